@@ -1,0 +1,128 @@
+"""Shared pieces of the liftick benches: decks, ngspice runs and the measurement program."""
+
+import os
+import pathlib
+import subprocess
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+MEASURE = ROOT / "build" / "bin" / "liftick-measure"
+
+# the specification's corners, for development runs outside signoff
+CORNERS = {
+    "tt": dict(mos="tt", res="typ", cap="typ", hbt="typ", vdd=1.5, vddd=1.2, temp=27),
+    "slow": dict(mos="ss", res="wcs", cap="wcs", hbt="wcs", vdd=1.425, vddd=1.14, temp=125),
+    "fast": dict(mos="ff", res="bcs", cap="bcs", hbt="bcs", vdd=1.575, vddd=1.26, temp=-40),
+}
+
+MAX_STEP = "2p"
+
+
+class BenchError(Exception):
+    pass
+
+
+def fail(message):
+    print(f"error: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+def signoff_sources():
+    """The header and netlist that signoff gives a command bench, or None outside signoff."""
+    header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist:
+        return None
+    return pathlib.Path(header), pathlib.Path(netlist)
+
+
+def supplies():
+    """VDDA and VDDD of the run's corner."""
+    if os.environ.get("SIGNOFF_VDD"):
+        return float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VDDD"])
+    corner = CORNERS[os.environ.get("LIFTICK_CORNER", "tt")]
+    return corner["vdd"], corner["vddd"]
+
+
+def dev_header(corner_name):
+    """Model lines of a corner for development decks, as signoff's header has them."""
+    corner = CORNERS[corner_name]
+    folder = "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models"
+    lines = [f".lib {folder}/cornerMOSlv.lib mos_{corner['mos']}",
+             f".lib {folder}/cornerMOShv.lib mos_{corner['mos']}",
+             f".lib {folder}/cornerRES.lib res_{corner['res']}",
+             f".lib {folder}/cornerCAP.lib cap_{corner['cap']}",
+             f".lib {folder}/cornerHBT.lib hbt_{corner['hbt']}",
+             f".temp {corner['temp']}",
+             f".param vdd={corner['vdd']}",
+             f".param vddd={corner['vddd']}",
+             f".include {stdcells()}"]
+    return "\n".join(os.path.expandvars(line) for line in lines) + "\n"
+
+
+def spiceinit(folder):
+    """A start-up file for ngspice runs outside signoff."""
+    osdi = sorted(pathlib.Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/ngspice/osdi").glob("*.osdi"))
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10", *(f"osdi {path}" for path in osdi)]
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def stdcells():
+    return pathlib.Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+
+
+def ngspice(deck, folder, name, minutes=60):
+    """Run one deck in batch mode; any error line or a non-zero exit fails the bench."""
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    if not signoff_sources():
+        spiceinit(folder)
+        environment["SPICE_USERINIT_DIR"] = str(folder)
+    try:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment, capture_output=True,
+                              text=True, timeout=minutes * 60)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"ngspice run {name} took over {minutes} minutes") from None
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    bad = [line for line in log.splitlines()
+           if line.lower().startswith(("error", "fatal")) or "timestep too small" in line.lower()
+           or "simulation(s) aborted" in line.lower()]
+    if done.returncode != 0 or bad:
+        raise BenchError(f"ngspice run {name} failed: {(bad or ['exit code %d' % done.returncode])[0]}")
+    return log
+
+
+def measure(*arguments):
+    """Run liftick-measure and return its figures as a dictionary of floats."""
+    if not MEASURE.exists():
+        raise BenchError(f"{MEASURE.relative_to(ROOT)} is not built (make measure)")
+    done = subprocess.run([str(MEASURE), *map(str, arguments)], capture_output=True, text=True)
+    if done.returncode != 0:
+        raise BenchError(f"liftick-measure {arguments[0]} failed: {done.stderr.strip()}")
+    figures = {}
+    for line in done.stdout.splitlines():
+        if line.startswith("#"):
+            continue
+        name, equals, value = line.partition(" = ")
+        if not equals:
+            raise BenchError(f"liftick-measure printed an unexpected line: {line}")
+        figures[name.strip()] = float(value)
+    return figures
+
+
+def run_folder(default):
+    """signoff's folder for this run, or a development folder under build/."""
+    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "benches" / default)
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder
+
+
+def sources_text(corner_name="tt", cells=None):
+    """The model header and the cells, from signoff or from the named files."""
+    given = signoff_sources()
+    if given:
+        header, netlist = given
+        return f".include {header}\n.include {netlist}\n"
+    files = cells or sorted((ROOT / "blocks").glob("*.spice"))
+    return dev_header(corner_name) + "".join(f".include {path}\n" for path in files)

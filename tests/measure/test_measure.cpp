@@ -1,0 +1,538 @@
+#include "measure.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <filesystem>
+#include <fstream>
+#include <functional>
+#include <iostream>
+#include <sstream>
+#include <sys/wait.h>
+
+using namespace liftick;
+
+namespace {
+
+std::string program;
+std::string cases;
+std::string scratch;
+std::vector<std::string> problems;
+
+void expect(bool condition, const std::string& message)
+{
+    if (!condition)
+        problems.push_back(message);
+}
+
+void expect_near(double value, double wanted, double tolerance, const std::string& what)
+{
+    std::ostringstream message;
+    message.precision(10);
+    message << what << " is " << value << ", expected " << wanted << " within " << tolerance;
+    expect(std::fabs(value - wanted) <= tolerance, message.str());
+}
+
+// waveform files
+
+std::string write_wave(const std::string& name, const std::vector<std::string>& columns, int samples,
+                       const std::function<std::vector<double>(int)>& row)
+{
+    std::string path = scratch + "/" + name;
+    std::FILE* file = std::fopen(path.c_str(), "w");
+    for (const std::string& column : columns)
+        std::fprintf(file, " %s", column.c_str());
+    std::fprintf(file, "\n");
+    for (int i = 0; i < samples; ++i) {
+        for (double value : row(i))
+            std::fprintf(file, " %.15e", value);
+        std::fprintf(file, "\n");
+    }
+    std::fclose(file);
+    return path;
+}
+
+// logic level with 20 ps ramps centred on each edge, rises and falls alternating
+double logic(double t, const std::vector<double>& rises, const std::vector<double>& falls)
+{
+    auto ramp = [t](double edge) { return std::clamp((t - edge + 10e-12) / 20e-12, 0.0, 1.0); };
+    double value = 0;
+    for (double edge : rises)
+        value += ramp(edge);
+    for (double edge : falls)
+        value -= ramp(edge);
+    return 1.2 * value;
+}
+
+const double pi = 3.14159265358979323846;
+
+std::string sine_file()
+{
+    return write_wave("sine.txt", {"time", "v(tank_p)", "v(tank_n)"}, 1001, [](int i) {
+        double t = i * 2e-12;
+        double wave = 0.15 * std::sin(2 * pi * 10e9 * t + 0.3);
+        return std::vector<double>{t, 0.9 + wave, 0.9 - wave};
+    });
+}
+
+std::string pulse_file()
+{
+    return write_wave("pulse.txt", {"time", "clk"}, 5001, [](int i) {
+        double t = i * 1e-12;
+        return std::vector<double>{t, logic(t, {1.0e-9, 2.0e-9, 3.0e-9, 4.0e-9}, {1.25e-9, 2.5e-9, 3.5e-9})};
+    });
+}
+
+// phase detector record: reference at 312.5 MHz, up and dn per cycle for a signed lead in ps
+struct Record {
+    Series time, reference, up, down;
+};
+
+Record lock_record(const std::vector<double>& leads)
+{
+    std::vector<double> ref_rises, ref_falls, up_rises, up_falls, dn_rises, dn_falls;
+    for (std::size_t k = 0; k < leads.size(); ++k) {
+        double edge = 2e-9 + 3.2e-9 * k;
+        double lead = leads[k] * 1e-12;
+        ref_rises.push_back(edge);
+        ref_falls.push_back(edge + 1.6e-9);
+        if (lead >= 0) {
+            up_rises.push_back(edge);
+            dn_rises.push_back(edge + lead);
+            up_falls.push_back(edge + lead + 50e-12);
+            dn_falls.push_back(edge + lead + 50e-12);
+        } else {
+            dn_rises.push_back(edge + lead);
+            up_rises.push_back(edge);
+            dn_falls.push_back(edge + 50e-12);
+            up_falls.push_back(edge + 50e-12);
+        }
+    }
+
+    // stop 1 ns after the last reference edge, leaving its cycle incomplete
+    Record record;
+    int samples = static_cast<int>(std::lround(ref_rises.back() / 5e-12)) + 201;
+    for (int i = 0; i < samples; ++i) {
+        double t = i * 5e-12;
+        record.time.push_back(t);
+        record.reference.push_back(logic(t, ref_rises, ref_falls));
+        record.up.push_back(logic(t, up_rises, up_falls));
+        record.down.push_back(logic(t, dn_rises, dn_falls));
+    }
+    return record;
+}
+
+// running the program
+
+struct Result {
+    int status;
+    std::string out;
+    std::string err;
+    std::map<std::string, std::string> figures;
+
+    double number(const std::string& name) const
+    {
+        auto found = figures.find(name);
+        return found == figures.end() ? NAN : std::atof(found->second.c_str());
+    }
+};
+
+std::string quote(const std::string& text)
+{
+    std::string quoted = "'";
+    for (char c : text)
+        quoted += c == '\'' ? std::string("'\\''") : std::string(1, c);
+    return quoted + "'";
+}
+
+std::string slurp(const std::string& path)
+{
+    std::ifstream input(path);
+    std::stringstream text;
+    text << input.rdbuf();
+    return text.str();
+}
+
+Result run(const std::vector<std::string>& arguments)
+{
+    std::string command = quote(program);
+    for (const std::string& argument : arguments)
+        command += " " + quote(argument);
+    command += " >" + quote(scratch + "/out") + " 2>" + quote(scratch + "/err");
+
+    Result result;
+    int status = std::system(command.c_str());
+    result.status = WIFEXITED(status) ? WEXITSTATUS(status) : -1;
+    result.out = slurp(scratch + "/out");
+    result.err = slurp(scratch + "/err");
+
+    std::istringstream lines(result.out);
+    std::string line;
+    while (std::getline(lines, line)) {
+        std::size_t equals = line.find(" = ");
+        if (equals != std::string::npos)
+            result.figures[line.substr(0, equals)] = line.substr(equals + 3);
+    }
+    return result;
+}
+
+void expect_success(const Result& result)
+{
+    expect(result.status == 0, "status " + std::to_string(result.status) + ", stderr: " + result.err);
+}
+
+void expect_failure(const Result& result)
+{
+    expect(result.status == 2, "status " + std::to_string(result.status) + ", expected 2");
+    expect(result.out.empty(), "a failure printed: " + result.out);
+    bool one_line = !result.err.empty() && result.err.find('\n') == result.err.size() - 1;
+    expect(one_line, "stderr is not one line: " + result.err);
+}
+
+// cases
+
+void freq_differential()
+{
+    Result result = run({"freq", sine_file(), "--pos", "v(tank_p)", "--neg", "v(tank_n)", "--name", "f_tank"});
+    expect_success(result);
+    expect_near(result.number("f_tank"), 10e9, 10e6, "f_tank");
+}
+
+void freq_single_ended_window()
+{
+    Result result = run({"freq", sine_file(), "--pos", "v(tank_p)", "--level", "0.9", "--from", "0.5e-9",
+                         "--to", "1.5e-9", "--name", "f_tank"});
+    expect_success(result);
+    expect_near(result.number("f_tank"), 10e9, 10e6, "f_tank");
+}
+
+void freq_needs_level()
+{
+    expect_failure(run({"freq", sine_file(), "--pos", "v(tank_p)", "--name", "f_tank"}));
+}
+
+void freq_too_few_edges()
+{
+    // one rising edge (195 ps) in this window
+    expect_failure(run({"freq", sine_file(), "--pos", "v(tank_p)", "--neg", "v(tank_n)", "--from", "0.1e-9",
+                        "--to", "0.25e-9", "--name", "f_tank"}));
+    expect_failure(run({"freq", cases + "/short_record.txt", "--pos", "clk", "--level", "0.6", "--name", "f_clk"}));
+}
+
+void count_rise_and_fall()
+{
+    std::string file = pulse_file();
+    Result rises = run({"count", file, "--pos", "clk", "--level", "0.6", "--edge", "rise", "--name", "n"});
+    Result falls = run({"count", file, "--pos", "clk", "--level", "0.6", "--edge", "fall", "--name", "n"});
+    Result early = run({"count", file, "--pos", "clk", "--level", "0.6", "--edge", "fall", "--to", "1.2e-9",
+                        "--name", "n"});
+    expect_success(rises);
+    expect_success(falls);
+    expect_success(early);
+    expect(rises.figures["n"] == "4", "rising count " + rises.figures["n"] + ", expected 4");
+    expect(falls.figures["n"] == "3", "falling count " + falls.figures["n"] + ", expected 3");
+    expect(early.figures["n"] == "0", "falling count before 1.2 ns " + early.figures["n"] + ", expected 0");
+}
+
+void edges_of_pulse()
+{
+    std::string file = pulse_file();
+    Result rises = run({"edges", file, "--pos", "clk", "--level", "0.6", "--edge", "rise", "--to", "2.2e-9"});
+    Result falls = run({"edges", file, "--pos", "clk", "--level", "0.6", "--edge", "fall", "--to", "2.2e-9"});
+    expect_success(rises);
+    expect_success(falls);
+
+    Table table = read_table(file);
+    std::vector<double> rise_times = crossings(table.time(), table.column("clk"), 0.6, Edge::rise, {0, 2.2e-9});
+    expect(rise_times.size() == 2, "rising edges before 2.2 ns: " + std::to_string(rise_times.size()));
+    expect(rises.out.find("edge = ") == 0, "edges output: " + rises.out);
+    expect_near(rises.number("edge"), 2.0e-9, 0.01e-12, "last rising edge");
+    expect_near(falls.number("edge"), 1.25e-9, 0.01e-12, "falling edge");
+    if (!rise_times.empty())
+        expect_near(falls.number("edge") - rise_times.front(), 250e-12, 0.01e-12, "pulse width");
+}
+
+void swing_of_offset_sine()
+{
+    std::string file = write_wave("offset.txt", {"time", "out", "ref"}, 1001, [](int i) {
+        double t = i * 1e-12;
+        return std::vector<double>{t, 0.2 + 0.3 * std::sin(2 * pi * 10e9 * t), 0.1};
+    });
+    Result single = run({"swing", file, "--pos", "out", "--name", "out"});
+    Result pair = run({"swing", file, "--pos", "out", "--neg", "ref", "--name", "diff"});
+    expect_success(single);
+    expect_success(pair);
+    expect_near(single.number("out_pp"), 0.6, 1e-9, "out_pp");
+    expect_near(single.number("out_max"), 0.5, 1e-9, "out_max");
+    expect_near(single.number("out_min"), -0.1, 1e-9, "out_min");
+    expect_near(pair.number("diff_max"), 0.4, 1e-9, "diff_max");
+    expect_near(pair.number("diff_min"), -0.2, 1e-9, "diff_min");
+
+    // no sample between 1.2 ps and 1.7 ps
+    expect_failure(run({"swing", file, "--pos", "out", "--from", "1.2e-12", "--to", "1.7e-12", "--name", "out"}));
+}
+
+void power_of_two_supplies()
+{
+    // vdda delivers a current ramping from 10 mA to 20 mA, vddd sinks 2 mA
+    std::string file = write_wave("supply.txt", {"time", "v(vdda)", "i(vdda)", "v(vddd)", "i(vddd)"}, 101,
+                                  [](int i) {
+                                      double t = i * 0.1e-9;
+                                      return std::vector<double>{t, 1.2, -10e-3 - 1e-3 * i * 0.1, 1.5, 2e-3};
+                                  });
+    Result analog = run({"power", file, "--supply", "v(vdda):i(vdda)", "--name", "p_vdda"});
+    Result both = run({"power", file, "--supply", "v(vdda):i(vdda)", "--supply", "v(vddd):i(vddd)", "--name", "p"});
+    Result early = run({"power", file, "--supply", "v(vdda):i(vdda)", "--from", "0", "--to", "5e-9", "--name", "p"});
+    expect_success(analog);
+    expect_success(both);
+    expect_success(early);
+    expect_near(analog.number("p_vdda"), 18e-3, 1e-9, "p_vdda");
+    expect_near(both.number("p"), 15e-3, 1e-9, "p with vddd sinking");
+    expect_near(early.number("p"), 15e-3, 1e-9, "p_vdda over the first 5 ns");
+}
+
+void clean_worst_first()
+{
+    Record record = lock_record({200, 200, 200, 120, 100, 100, -100, 500});
+    std::string file = scratch + "/lock.txt";
+    {
+        std::FILE* output = std::fopen(file.c_str(), "w");
+        std::fprintf(output, "time v(ref) v(up) v(dn)\n");
+        for (std::size_t i = 0; i < record.time.size(); ++i)
+            std::fprintf(output, "%.15e %.15e %.15e %.15e\n", record.time[i], record.reference[i], record.up[i],
+                         record.down[i]);
+        std::fclose(output);
+    }
+    std::string table = scratch + "/lock.csv";
+    Result result = run({"clean", file, "--ref", "v(ref)", "--up", "v(up)", "--dn", "v(dn)", "--level", "0.6",
+                         "--limit", "150e-12", "--table", table, "--name", "lock"});
+    expect_success(result);
+    expect_near(result.number("lock_cycles"), 4, 0, "lock_cycles");
+    expect_near(result.number("lock_last_ps"), -100, 0.01, "lock_last_ps");
+    expect_near(result.number("lock_worst_ps"), 120, 0.01, "lock_worst_ps");
+
+    std::istringstream rows(slurp(table));
+    std::string line;
+    std::vector<std::string> lines;
+    while (std::getline(rows, line))
+        lines.push_back(line);
+    expect(lines.size() == 8, "table has " + std::to_string(lines.size()) + " lines, expected 8");
+    if (lines.size() == 8) {
+        expect(lines[0] == "time_ns,difference_ps", "table header " + lines[0]);
+        expect(lines[1] == "2.000000,200.0000", "first table row " + lines[1]);
+        expect(lines[7] == "21.200000,-100.0000", "last table row " + lines[7]);
+    }
+}
+
+void clean_worst_last()
+{
+    Record record = lock_record({200, 100, 100, 100, -130, 500});
+    std::vector<Cycle> cycles = cycle_differences(record.time, record.reference, record.up, record.down, 0.6);
+    Clean clean = clean_run(cycles, 150e-12);
+    expect(cycles.size() == 5, "complete cycles " + std::to_string(cycles.size()) + ", expected 5");
+    expect(clean.cycles == 4, "clean cycles " + std::to_string(clean.cycles) + ", expected 4");
+    expect_near(clean.last, -130e-12, 0.01e-12, "last difference");
+    expect_near(clean.worst, 130e-12, 0.01e-12, "worst difference");
+
+    Clean strict = clean_run(cycles, 120e-12);
+    expect(strict.cycles == 0, "clean cycles under 120 ps " + std::to_string(strict.cycles) + ", expected 0");
+}
+
+void bands_worst_first()
+{
+    Result result = run({"bands", cases + "/bands_worst_first.csv", "--lo", "0.3", "--hi", "0.9", "--mid", "0.6"});
+    expect_success(result);
+    expect_near(result.number("f_low_ghz"), 10.4, 1e-9, "f_low_ghz");
+    expect_near(result.number("f_high_ghz"), 11.6, 1e-9, "f_high_ghz");
+    expect_near(result.number("reach_low_ghz"), 10.1, 1e-9, "reach_low_ghz");
+    expect_near(result.number("reach_high_ghz"), 11.7, 1e-9, "reach_high_ghz");
+    expect_near(result.number("overlap_pct"), 200.0 / 3, 1e-6, "overlap_pct");
+    expect(result.figures["overlap_pair"] == "0", "overlap_pair " + result.figures["overlap_pair"] + ", expected 0");
+    expect_near(result.number("kvco_mhz_v_min"), 2500.0 / 3, 1e-6, "kvco_mhz_v_min");
+    expect_near(result.number("kvco_mhz_v_max"), 3500.0 / 3, 1e-6, "kvco_mhz_v_max");
+}
+
+void bands_worst_last()
+{
+    std::vector<BandPoint> points = read_bands(cases + "/bands_worst_last.csv");
+    BandFigures figures = band_figures(points, 0.3, 0.9, 0.6);
+    expect_near(figures.f_low, 9.1, 1e-9, "f_low_ghz");
+    expect_near(figures.f_high, 12.3, 1e-9, "f_high_ghz");
+    expect_near(figures.reach_low, 9.0, 1e-9, "reach_low_ghz");
+    expect_near(figures.reach_high, 12.4, 1e-9, "reach_high_ghz");
+    expect_near(figures.overlap_pct, 200.0 / 3, 1e-6, "overlap_pct");
+    expect(figures.overlap_pair == 5, "overlap_pair " + std::to_string(figures.overlap_pair) + ", expected 5");
+    expect_near(figures.kvco_min, 1000.0 / 3, 1e-6, "kvco_mhz_v_min");
+    expect_near(figures.kvco_max, 1000.0, 1e-6, "kvco_mhz_v_max");
+}
+
+void bands_incomplete()
+{
+    expect_failure(run({"bands", cases + "/bands_no_mid.csv", "--lo", "0.3", "--hi", "0.9", "--mid", "0.6"}));
+    expect_failure(run({"bands", cases + "/bands_zero_step.csv", "--lo", "0.3", "--hi", "0.9", "--mid", "0.6"}));
+}
+
+void missing_file()
+{
+    expect_failure(run({"freq", scratch + "/absent.txt", "--pos", "v(tank_p)", "--neg", "v(tank_n)", "--name", "f"}));
+}
+
+void missing_column()
+{
+    expect_failure(run({"freq", sine_file(), "--pos", "tank_p", "--neg", "v(tank_n)", "--name", "f"}));
+}
+
+void garbled_number()
+{
+    expect_failure(run({"swing", cases + "/garbled.txt", "--pos", "v(tank_p)", "--name", "tank"}));
+}
+
+void wrong_field_count()
+{
+    expect_failure(run({"swing", cases + "/short_row.txt", "--pos", "v(tank_p)", "--name", "tank"}));
+}
+
+void time_goes_back()
+{
+    expect_failure(run({"swing", cases + "/time_back.txt", "--pos", "v(tank_p)", "--name", "tank"}));
+}
+
+void window_outside()
+{
+    expect_failure(run({"power", sine_file(), "--supply", "v(tank_p):v(tank_n)", "--to", "3e-9", "--name", "p"}));
+    expect_failure(run({"swing", sine_file(), "--pos", "v(tank_p)", "--from", "1e-9", "--to", "0.5e-9",
+                        "--name", "tank"}));
+}
+
+
+// divider record: a 10 GHz input and an output that rises every 32 input cycles, or every 31
+std::string divider_file(int ratio)
+{
+    return write_wave("divider" + std::to_string(ratio) + ".txt", {"time", "in_p", "in_n", "out"}, 40001, [ratio](int i) {
+        double t = i * 1e-12;
+        double wave = 0.2 * std::sin(2 * pi * 10e9 * t);
+        double phase = std::fmod(t * 10e9 / ratio, 1.0);
+        return std::vector<double>{t, 1.2 + wave, 1.2 - wave, phase < 0.5 ? 1.5 : 0.0};
+    });
+}
+
+void ratio_of_divider()
+{
+    Result exact = run({"ratio", divider_file(32), "--in", "in_p", "--in-neg", "in_n", "--out", "out",
+                        "--out-level", "0.75", "--name", "ratio"});
+    expect_success(exact);
+    expect_near(exact.number("ratio"), 32.0, 1e-9, "ratio of a divide-by-32");
+    Result short_count = run({"ratio", divider_file(31), "--in", "in_p", "--in-neg", "in_n", "--out", "out",
+                              "--out-level", "0.75", "--name", "ratio"});
+    expect_success(short_count);
+    expect_near(short_count.number("ratio"), 31.0, 1e-9, "ratio of a divide-by-31");
+}
+
+void ratio_needs_output_edges()
+{
+    expect_failure(run({"ratio", divider_file(32), "--in", "in_p", "--in-neg", "in_n", "--out", "out",
+                        "--out-level", "0.75", "--from", "0", "--to", "4e-9", "--name", "ratio"}));
+    expect_failure(run({"ratio", divider_file(32), "--in", "in_p", "--out", "out", "--out-level", "0.75",
+                        "--name", "ratio"}));
+}
+
+std::string points_file(const std::string& name, const std::vector<std::string>& rows)
+{
+    std::string path = scratch + "/" + name;
+    std::ofstream output(path);
+    output << "band,vctl,swing_v\n";
+    for (const std::string& row : rows)
+        output << row << "\n";
+    return path;
+}
+
+void worst_in_both_orders()
+{
+    std::string first = points_file("worst_first.csv", {"3,0.3,0.35", "3,1.2,0.52", "4,0.3,0.61"});
+    std::string last = points_file("worst_last.csv", {"4,0.3,0.61", "3,1.2,0.52", "3,0.3,0.35"});
+    for (const std::string& file : {first, last}) {
+        Result least = run({"worst", file, "--column", "swing_v", "--pick", "least", "--name", "swing"});
+        expect_success(least);
+        expect_near(least.number("swing"), 0.35, 1e-12, "least swing");
+        Result most = run({"worst", file, "--column", "swing_v", "--pick", "most", "--name", "swing"});
+        expect_success(most);
+        expect_near(most.number("swing"), 0.61, 1e-12, "largest swing");
+    }
+}
+
+void worst_bad_input()
+{
+    std::string garbled = points_file("worst_garbled.csv", {"3,0.3,0.35", "3,1.2,0.5x"});
+    expect_failure(run({"worst", garbled, "--column", "swing_v", "--pick", "least", "--name", "swing"}));
+    std::string fine = points_file("worst_fine.csv", {"3,0.3,0.35"});
+    expect_failure(run({"worst", fine, "--column", "vce_v", "--pick", "most", "--name", "vce"}));
+    expect_failure(run({"worst", fine, "--column", "swing_v", "--pick", "middle", "--name", "swing"}));
+    std::string empty = points_file("worst_empty.csv", {});
+    expect_failure(run({"worst", empty, "--column", "swing_v", "--pick", "least", "--name", "swing"}));
+}
+
+}
+
+int main(int argc, char** argv)
+{
+    std::string self = argv[0];
+    program = argc > 1 ? argv[1] : self.substr(0, self.rfind('/') + 1) + "liftick-measure";
+    cases = argc > 2 ? argv[2] : "tests/cases/measure";
+
+    std::string pattern = (std::filesystem::temp_directory_path() / "liftick-measure-XXXXXX").string();
+    std::vector<char> name(pattern.begin(), pattern.end());
+    name.push_back('\0');
+    if (!mkdtemp(name.data())) {
+        std::perror(pattern.c_str());
+        return 1;
+    }
+    scratch = name.data();
+
+    const std::vector<std::pair<std::string, void (*)()>> all = {
+        {"freq of a differential 10 GHz sine", freq_differential},
+        {"freq single-ended in a window", freq_single_ended_window},
+        {"freq without --neg needs --level", freq_needs_level},
+        {"freq with too few edges", freq_too_few_edges},
+        {"count of rising and falling edges", count_rise_and_fall},
+        {"edges of a 250 ps pulse", edges_of_pulse},
+        {"swing of an offset sine", swing_of_offset_sine},
+        {"power of two supplies", power_of_two_supplies},
+        {"clean cycles, worst first", clean_worst_first},
+        {"clean cycles, worst last", clean_worst_last},
+        {"bands, worst pair first", bands_worst_first},
+        {"bands, worst pair last", bands_worst_last},
+        {"bands without mid point or step", bands_incomplete},
+        {"missing file", missing_file},
+        {"missing column", missing_column},
+        {"garbled number", garbled_number},
+        {"wrong number of fields", wrong_field_count},
+        {"time going back", time_goes_back},
+        {"window outside the data", window_outside},
+        {"ratio of a divide-by-32 and a divide-by-31", ratio_of_divider},
+        {"ratio without output edges or level", ratio_needs_output_edges},
+        {"worst of a column in both orders", worst_in_both_orders},
+        {"worst with bad input", worst_bad_input},
+    };
+
+    int passed = 0;
+    int failed = 0;
+    for (const auto& [title, test] : all) {
+        problems.clear();
+        try {
+            test();
+        } catch (const std::exception& error) {
+            problems.push_back(std::string("exception: ") + error.what());
+        }
+        std::printf("%s %s\n", problems.empty() ? "pass" : "FAIL", title.c_str());
+        for (const std::string& problem : problems)
+            std::printf("    %s\n", problem.c_str());
+        (problems.empty() ? passed : failed)++;
+    }
+
+    std::error_code ignored;
+    std::filesystem::remove_all(scratch, ignored);
+
+    std::printf("%d passed, %d failed\n", passed, failed);
+    return failed == 0 ? 0 : 1;
+}

@@ -1,0 +1,254 @@
+#include "measure.hpp"
+
+#include <cstdio>
+#include <fstream>
+#include <set>
+
+using namespace liftick;
+
+namespace {
+
+const std::map<std::string, std::set<std::string>> allowed = {
+    {"freq", {"pos", "neg", "level", "from", "to", "name"}},
+    {"count", {"pos", "neg", "level", "edge", "from", "to", "name"}},
+    {"edges", {"pos", "neg", "level", "edge", "from", "to"}},
+    {"swing", {"pos", "neg", "from", "to", "name"}},
+    {"power", {"supply", "from", "to", "name"}},
+    {"clean", {"ref", "up", "dn", "level", "limit", "table", "name"}},
+    {"bands", {"lo", "hi", "mid"}},
+    {"ratio", {"in", "in-neg", "in-level", "out", "out-level", "from", "to", "name"}},
+    {"worst", {"column", "pick", "name"}},
+};
+
+struct Options {
+    std::string command;
+    std::string file;
+    std::map<std::string, std::vector<std::string>> values;
+
+    bool has(const std::string& name) const { return values.count(name) > 0; }
+
+    std::string text(const std::string& name) const
+    {
+        if (!has(name))
+            throw Failure(command + " needs --" + name);
+        return values.at(name).front();
+    }
+
+    double number(const std::string& name) const
+    {
+        return parse_number(text(name), "--" + name + " ");
+    }
+
+    std::optional<double> optional_number(const std::string& name) const
+    {
+        if (!has(name))
+            return std::nullopt;
+        return number(name);
+    }
+};
+
+Options parse(int argc, char** argv)
+{
+    if (argc < 2 || !allowed.count(argv[1]))
+        throw Failure("usage: liftick-measure freq|count|edges|swing|power|clean|bands|ratio|worst FILE [--option value ...]");
+
+    Options options;
+    options.command = argv[1];
+    const std::set<std::string>& names = allowed.at(options.command);
+    for (int i = 2; i < argc; ++i) {
+        std::string argument = argv[i];
+        if (argument.rfind("--", 0) != 0) {
+            if (!options.file.empty())
+                throw Failure("unexpected argument '" + argument + "'");
+            options.file = argument;
+            continue;
+        }
+        std::string name = argument.substr(2);
+        if (!names.count(name))
+            throw Failure(options.command + " has no option " + argument);
+        if (i + 1 == argc)
+            throw Failure(argument + " needs a value");
+        if (options.has(name) && name != "supply")
+            throw Failure(argument + " given twice");
+        options.values[name].push_back(argv[++i]);
+    }
+    if (options.file.empty())
+        throw Failure(options.command + " needs a file");
+    return options;
+}
+
+struct Signal {
+    Series value;
+    double level;
+};
+
+Signal signal(const Table& table, const Options& options, bool needs_level)
+{
+    Signal result{table.column(options.text("pos")), 0};
+    if (options.has("neg")) {
+        const Series& negative = table.column(options.text("neg"));
+        for (std::size_t i = 0; i < result.value.size(); ++i)
+            result.value[i] -= negative[i];
+    }
+    if (options.has("level"))
+        result.level = options.number("level");
+    else if (needs_level && !options.has("neg"))
+        throw Failure(options.command + " needs --level when --neg is not given");
+    return result;
+}
+
+Edge edge(const Options& options)
+{
+    std::string sense = options.text("edge");
+    if (sense == "rise")
+        return Edge::rise;
+    if (sense == "fall")
+        return Edge::fall;
+    throw Failure("--edge must be rise or fall, not '" + sense + "'");
+}
+
+std::string figure(const std::string& name, double value)
+{
+    char text[64];
+    std::snprintf(text, sizeof text, " = %.10g", value);
+    return name + text;
+}
+
+std::vector<std::string> run(const Options& options)
+{
+    std::vector<std::string> lines;
+    const std::string& command = options.command;
+
+    if (command == "bands") {
+        BandFigures figures = band_figures(read_bands(options.file), options.number("lo"),
+                                           options.number("hi"), options.number("mid"));
+        lines.push_back(figure("f_low_ghz", figures.f_low));
+        lines.push_back(figure("f_high_ghz", figures.f_high));
+        lines.push_back(figure("reach_low_ghz", figures.reach_low));
+        lines.push_back(figure("reach_high_ghz", figures.reach_high));
+        lines.push_back(figure("overlap_pct", figures.overlap_pct));
+        lines.push_back("overlap_pair = " + std::to_string(figures.overlap_pair));
+        lines.push_back(figure("kvco_mhz_v_min", figures.kvco_min));
+        lines.push_back(figure("kvco_mhz_v_max", figures.kvco_max));
+        return lines;
+    }
+
+    if (command == "worst") {
+        std::string pick = options.text("pick");
+        if (pick != "least" && pick != "most")
+            throw Failure("--pick must be least or most, not '" + pick + "'");
+        Extreme extreme = pick_extreme(options.file, options.text("column"), pick == "most");
+        lines.push_back(figure(options.text("name"), extreme.value));
+        lines.push_back("# at " + extreme.key);
+        return lines;
+    }
+
+    Table table = read_table(options.file);
+    const Series& time = table.time();
+
+    if (command == "clean") {
+        double level = options.number("level");
+        std::vector<Cycle> cycles = cycle_differences(time, table.column(options.text("ref")),
+                                                      table.column(options.text("up")),
+                                                      table.column(options.text("dn")), level);
+        Clean clean = clean_run(cycles, options.number("limit"));
+        std::string name = options.text("name");
+
+        if (options.has("table")) {
+            std::ofstream output(options.text("table"));
+            output << "time_ns,difference_ps\n";
+            char row[64];
+            for (const Cycle& cycle : cycles) {
+                std::snprintf(row, sizeof row, "%.6f,%.4f\n", cycle.edge * 1e9, cycle.difference * 1e12);
+                output << row;
+            }
+            if (!output.flush())
+                throw Failure("cannot write " + options.text("table"));
+        }
+
+        lines.push_back(figure(name + "_cycles", clean.cycles));
+        lines.push_back(figure(name + "_last_ps", clean.last * 1e12));
+        lines.push_back(figure(name + "_worst_ps", clean.worst * 1e12));
+        return lines;
+    }
+
+    Window window = resolve_window(time, options.optional_number("from"), options.optional_number("to"));
+
+    if (command == "ratio") {
+        Series input = table.column(options.text("in"));
+        if (options.has("in-neg")) {
+            const Series& negative = table.column(options.text("in-neg"));
+            for (std::size_t i = 0; i < input.size(); ++i)
+                input[i] -= negative[i];
+        }
+        double input_level = options.has("in-level") ? options.number("in-level") : 0.0;
+        if (!options.has("in-level") && !options.has("in-neg"))
+            throw Failure("ratio needs --in-level when --in-neg is not given");
+        std::vector<double> output = crossings(time, table.column(options.text("out")), options.number("out-level"),
+                                               Edge::rise, window);
+        std::vector<double> inputs = crossings(time, input, input_level, Edge::rise, window);
+        lines.push_back(figure(options.text("name"), division_ratio(inputs, output)));
+        return lines;
+    }
+
+    if (command == "power") {
+        if (!options.has("supply"))
+            throw Failure("power needs --supply");
+        Series power(time.size(), 0.0);
+        for (const std::string& supply : options.values.at("supply")) {
+            std::size_t colon = supply.find(':');
+            if (colon == std::string::npos)
+                throw Failure("--supply needs VCOL:ICOL, not '" + supply + "'");
+            const Series& voltage = table.column(supply.substr(0, colon));
+            const Series& current = table.column(supply.substr(colon + 1));
+            for (std::size_t i = 0; i < time.size(); ++i)
+                power[i] -= voltage[i] * current[i];
+        }
+        lines.push_back(figure(options.text("name"), mean(time, power, window)));
+        return lines;
+    }
+
+    if (command == "swing") {
+        Swing result = swing(time, signal(table, options, false).value, window);
+        std::string name = options.text("name");
+        lines.push_back(figure(name + "_pp", result.max - result.min));
+        lines.push_back(figure(name + "_max", result.max));
+        lines.push_back(figure(name + "_min", result.min));
+        return lines;
+    }
+
+    Signal input = signal(table, options, true);
+    if (command == "freq") {
+        std::string name = options.text("name");
+        std::vector<double> rising = crossings(time, input.value, input.level, Edge::rise, window);
+        lines.push_back(figure(name, frequency(rising)));
+        return lines;
+    }
+
+    std::vector<double> found = crossings(time, input.value, input.level, edge(options), window);
+    if (command == "count") {
+        lines.push_back(options.text("name") + " = " + std::to_string(found.size()));
+        return lines;
+    }
+    for (double t : found)
+        lines.push_back(figure("edge", t));
+    return lines;
+}
+
+}
+
+int main(int argc, char** argv)
+{
+    // print nothing until every figure is known, so a failure leaves stdout empty
+    try {
+        std::vector<std::string> lines = run(parse(argc, argv));
+        for (const std::string& line : lines)
+            std::printf("%s\n", line.c_str());
+        return 0;
+    } catch (const Failure& failure) {
+        std::fprintf(stderr, "liftick-measure: %s\n", failure.what());
+    } catch (const std::exception& error) {
+        std::fprintf(stderr, "liftick-measure: %s\n", error.what());
+    }
+    return 2;
+}

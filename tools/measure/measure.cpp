@@ -1,0 +1,460 @@
+#include "measure.hpp"
+
+#include <algorithm>
+#include <cerrno>
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <fstream>
+#include <limits>
+
+namespace liftick {
+
+namespace {
+
+std::vector<std::string> split_blank(const std::string& line)
+{
+    std::vector<std::string> fields;
+    std::size_t position = 0;
+    while (true) {
+        position = line.find_first_not_of(" \t\r", position);
+        if (position == std::string::npos)
+            break;
+        std::size_t end = line.find_first_of(" \t\r", position);
+        fields.push_back(line.substr(position, end - position));
+        position = end;
+    }
+    return fields;
+}
+
+std::string trim(const std::string& text)
+{
+    std::size_t first = text.find_first_not_of(" \t\r");
+    if (first == std::string::npos)
+        return "";
+    std::size_t last = text.find_last_not_of(" \t\r");
+    return text.substr(first, last - first + 1);
+}
+
+std::vector<std::string> split_comma(const std::string& line)
+{
+    std::vector<std::string> fields;
+    std::size_t position = 0;
+    while (true) {
+        std::size_t comma = line.find(',', position);
+        fields.push_back(trim(line.substr(position, comma - position)));
+        if (comma == std::string::npos)
+            break;
+        position = comma + 1;
+    }
+    return fields;
+}
+
+std::string where(const std::string& path, int line)
+{
+    return path + ":" + std::to_string(line) + ": ";
+}
+
+double interpolate(double t0, double v0, double t1, double v1, double t)
+{
+    return v0 + (v1 - v0) * (t - t0) / (t1 - t0);
+}
+
+double level_time(double t0, double v0, double t1, double v1, double level)
+{
+    return t0 + (level - v0) / (v1 - v0) * (t1 - t0);
+}
+
+// first segment that can reach the window start
+std::size_t first_segment(const Series& time, double from)
+{
+    auto after = std::upper_bound(time.begin(), time.end(), from);
+    std::size_t index = after - time.begin();
+    return index > 0 ? index - 1 : 0;
+}
+
+}
+
+const Series& Table::column(const std::string& name) const
+{
+    for (std::size_t i = 0; i < names.size(); ++i)
+        if (names[i] == name)
+            return columns[i];
+    throw Failure("no column '" + name + "'");
+}
+
+double parse_number(const std::string& text, const std::string& what)
+{
+    const char* begin = text.c_str();
+    char* end = nullptr;
+    errno = 0;
+    double value = std::strtod(begin, &end);
+    if (text.empty() || end != begin + text.size() || errno == ERANGE || !std::isfinite(value))
+        throw Failure(what + "'" + text + "' is not a number");
+    return value;
+}
+
+Table read_table(const std::string& path)
+{
+    std::ifstream input(path);
+    if (!input)
+        throw Failure("cannot open " + path);
+
+    Table table;
+    std::string line;
+    int number = 0;
+    while (table.names.empty() && std::getline(input, line)) {
+        ++number;
+        table.names = split_blank(line);
+    }
+    if (table.names.size() < 2)
+        throw Failure(path + ": no header with a scale and a column");
+    table.columns.resize(table.names.size());
+
+    while (std::getline(input, line)) {
+        ++number;
+        std::vector<std::string> fields = split_blank(line);
+        if (fields.empty())
+            continue;
+        if (fields.size() != table.names.size())
+            throw Failure(where(path, number) + std::to_string(fields.size()) + " fields, expected "
+                          + std::to_string(table.names.size()));
+        for (std::size_t i = 0; i < fields.size(); ++i)
+            table.columns[i].push_back(parse_number(fields[i], where(path, number)));
+        const Series& time = table.columns.front();
+        if (time.size() > 1 && time.back() <= time[time.size() - 2])
+            throw Failure(where(path, number) + "time does not increase");
+    }
+
+    if (table.time().size() < 2)
+        throw Failure(path + ": fewer than two samples");
+    return table;
+}
+
+Window resolve_window(const Series& time, std::optional<double> from, std::optional<double> to)
+{
+    double first = time.front();
+    double last = time.back();
+    Window window{from.value_or(first), to.value_or(last)};
+
+    // allow for the rounding of a bound copied from the deck
+    double slack = 1e-9 * (last - first);
+    if (window.from < first - slack || window.to > last + slack || window.from >= window.to) {
+        char text[160];
+        std::snprintf(text, sizeof text, "window [%.9g, %.9g] outside the data [%.9g, %.9g]",
+                      window.from, window.to, first, last);
+        throw Failure(text);
+    }
+    window.from = std::max(window.from, first);
+    window.to = std::min(window.to, last);
+    return window;
+}
+
+std::vector<double> crossings(const Series& time, const Series& value, double level, Edge edge,
+                              Window window)
+{
+    std::vector<double> found;
+    for (std::size_t i = first_segment(time, window.from); i + 1 < time.size(); ++i) {
+        if (time[i] > window.to)
+            break;
+        double v0 = value[i];
+        double v1 = value[i + 1];
+        bool rising = v0 < level && v1 >= level;
+        bool falling = v0 >= level && v1 < level;
+        if ((edge == Edge::rise && !rising) || (edge == Edge::fall && !falling))
+            continue;
+        double t = level_time(time[i], v0, time[i + 1], v1, level);
+        if (t >= window.from && t <= window.to)
+            found.push_back(t);
+    }
+    return found;
+}
+
+double frequency(const std::vector<double>& rising)
+{
+    if (rising.size() < 3)
+        throw Failure(std::to_string(rising.size()) + " rising edges, at least 3 needed");
+    return (rising.size() - 1) / (rising.back() - rising.front());
+}
+
+Swing swing(const Series& time, const Series& value, Window window)
+{
+    Swing result{-std::numeric_limits<double>::infinity(), std::numeric_limits<double>::infinity()};
+    bool any = false;
+    for (std::size_t i = 0; i < time.size(); ++i) {
+        if (time[i] < window.from || time[i] > window.to)
+            continue;
+        result.max = std::max(result.max, value[i]);
+        result.min = std::min(result.min, value[i]);
+        any = true;
+    }
+    if (!any)
+        throw Failure("no sample in the window");
+    return result;
+}
+
+double mean(const Series& time, const Series& value, Window window)
+{
+    double area = 0;
+    for (std::size_t i = first_segment(time, window.from); i + 1 < time.size(); ++i) {
+        double start = std::max(time[i], window.from);
+        double end = std::min(time[i + 1], window.to);
+        if (start >= window.to)
+            break;
+        if (end <= start)
+            continue;
+        double v0 = interpolate(time[i], value[i], time[i + 1], value[i + 1], start);
+        double v1 = interpolate(time[i], value[i], time[i + 1], value[i + 1], end);
+        area += 0.5 * (v0 + v1) * (end - start);
+    }
+    return area / (window.to - window.from);
+}
+
+double time_above(const Series& time, const Series& value, double level, Window window)
+{
+    double total = 0;
+    for (std::size_t i = first_segment(time, window.from); i + 1 < time.size(); ++i) {
+        double t0 = time[i];
+        double t1 = time[i + 1];
+        if (t0 >= window.to)
+            break;
+        double v0 = value[i];
+        double v1 = value[i + 1];
+
+        // part of the segment above the level
+        double start = t0;
+        double end = t1;
+        if (v0 <= level && v1 <= level)
+            continue;
+        if (v0 <= level)
+            start = level_time(t0, v0, t1, v1, level);
+        else if (v1 <= level)
+            end = level_time(t0, v0, t1, v1, level);
+
+        start = std::max(start, window.from);
+        end = std::min(end, window.to);
+        if (end > start)
+            total += end - start;
+    }
+    return total;
+}
+
+std::vector<Cycle> cycle_differences(const Series& time, const Series& reference, const Series& up,
+                                     const Series& down, double level)
+{
+    Window record{time.front(), time.back()};
+    std::vector<double> edges = crossings(time, reference, level, Edge::rise, record);
+    if (edges.size() < 2)
+        throw Failure(std::to_string(edges.size()) + " reference edges, at least 2 needed");
+
+    // each cycle runs from half a period before its reference edge to half a period after
+    std::vector<Cycle> cycles;
+    std::size_t count = edges.size();
+    for (std::size_t k = 0; k < count; ++k) {
+        double start = k > 0 ? 0.5 * (edges[k - 1] + edges[k]) : edges[0] - 0.5 * (edges[1] - edges[0]);
+        double end = k + 1 < count ? 0.5 * (edges[k] + edges[k + 1])
+                                   : edges[k] + 0.5 * (edges[k] - edges[k - 1]);
+        if (start < record.from || end > record.to)
+            continue;
+        Window window{start, end};
+        double difference = time_above(time, up, level, window) - time_above(time, down, level, window);
+        cycles.push_back({edges[k], difference});
+    }
+    if (cycles.empty())
+        throw Failure("no complete reference cycle");
+    return cycles;
+}
+
+Clean clean_run(const std::vector<Cycle>& cycles, double limit)
+{
+    if (!(limit > 0))
+        throw Failure("the limit must be positive");
+
+    // the worst figure stays 0 when the last cycle is already over the limit
+    Clean result{0, cycles.back().difference, 0};
+    for (auto cycle = cycles.rbegin(); cycle != cycles.rend(); ++cycle) {
+        double size = std::fabs(cycle->difference);
+        if (size >= limit)
+            break;
+        ++result.cycles;
+        result.worst = std::max(result.worst, size);
+    }
+    return result;
+}
+
+std::vector<BandPoint> read_bands(const std::string& path)
+{
+    std::ifstream input(path);
+    if (!input)
+        throw Failure("cannot open " + path);
+
+    std::string line;
+    int number = 1;
+    if (!std::getline(input, line) || trim(line) != "band,vctl,f_hz")
+        throw Failure(where(path, number) + "header must be band,vctl,f_hz");
+
+    std::vector<BandPoint> points;
+    while (std::getline(input, line)) {
+        ++number;
+        if (trim(line).empty())
+            continue;
+        std::vector<std::string> fields = split_comma(line);
+        if (fields.size() != 3)
+            throw Failure(where(path, number) + std::to_string(fields.size()) + " fields, expected 3");
+
+        const char* begin = fields[0].c_str();
+        char* end = nullptr;
+        errno = 0;
+        long band = std::strtol(begin, &end, 10);
+        if (fields[0].empty() || *end != '\0' || errno == ERANGE)
+            throw Failure(where(path, number) + "band '" + fields[0] + "' is not an integer");
+
+        points.push_back({band, parse_number(fields[1], where(path, number)),
+                          parse_number(fields[2], where(path, number))});
+    }
+    if (points.empty())
+        throw Failure(path + ": no bands");
+    return points;
+}
+
+BandFigures band_figures(const std::vector<BandPoint>& points, double lo, double hi, double mid)
+{
+    if (!(lo < hi) || mid < lo || mid > hi)
+        throw Failure("control window needs lo < hi and mid between them");
+
+    // control voltages are matched to within a microvolt
+    const double tolerance = 1e-6;
+
+    std::map<long, std::vector<BandPoint>> bands;
+    for (const BandPoint& point : points)
+        bands[point.band].push_back(point);
+
+    auto at = [&](long band, double vctl) {
+        const BandPoint* found = nullptr;
+        for (const BandPoint& point : bands[band]) {
+            if (std::fabs(point.vctl - vctl) > tolerance)
+                continue;
+            if (found)
+                throw Failure("band " + std::to_string(band) + " has two points at vctl = "
+                              + std::to_string(vctl));
+            found = &point;
+        }
+        if (!found)
+            throw Failure("band " + std::to_string(band) + " has no point at vctl = "
+                          + std::to_string(vctl));
+        return found->frequency;
+    };
+
+    const double infinity = std::numeric_limits<double>::infinity();
+    BandFigures figures{infinity, -infinity, infinity, -infinity, infinity, 0, infinity, -infinity};
+
+    // range over the control window
+    std::map<long, std::pair<double, double>> range;
+    for (const auto& [band, list] : bands) {
+        double low = infinity;
+        double high = -infinity;
+        for (const BandPoint& point : list) {
+            figures.reach_low = std::min(figures.reach_low, point.frequency);
+            figures.reach_high = std::max(figures.reach_high, point.frequency);
+            if (point.vctl < lo - tolerance || point.vctl > hi + tolerance)
+                continue;
+            low = std::min(low, point.frequency);
+            high = std::max(high, point.frequency);
+        }
+        double f_lo = at(band, lo);
+        double f_hi = at(band, hi);
+        at(band, mid);
+        range[band] = {low, high};
+        figures.f_low = std::min(figures.f_low, low);
+        figures.f_high = std::max(figures.f_high, high);
+
+        double kvco = std::fabs(f_hi - f_lo) / (hi - lo) / 1e6;
+        figures.kvco_min = std::min(figures.kvco_min, kvco);
+        figures.kvco_max = std::max(figures.kvco_max, kvco);
+    }
+
+    // overlap of adjacent codes
+    bool paired = false;
+    for (const auto& [band, limits] : range) {
+        auto next = range.find(band + 1);
+        if (next == range.end())
+            continue;
+        double step = std::fabs(at(band, mid) - at(band + 1, mid));
+        if (step == 0)
+            throw Failure("bands " + std::to_string(band) + " and " + std::to_string(band + 1)
+                          + " have the same frequency at mid");
+        double shared = std::min(limits.second, next->second.second)
+                        - std::max(limits.first, next->second.first);
+        double overlap = 100 * shared / step;
+        if (!paired || overlap < figures.overlap_pct) {
+            figures.overlap_pct = overlap;
+            figures.overlap_pair = band;
+        }
+        paired = true;
+    }
+    if (!paired)
+        throw Failure("no two adjacent band codes");
+
+    figures.f_low /= 1e9;
+    figures.f_high /= 1e9;
+    figures.reach_low /= 1e9;
+    figures.reach_high /= 1e9;
+    return figures;
+}
+
+
+double division_ratio(const std::vector<double>& input_rising, const std::vector<double>& output_rising)
+{
+    if (output_rising.size() < 2)
+        throw Failure("ratio needs at least 2 output rising edges, found " + std::to_string(output_rising.size()));
+
+    // input edges in [first output edge, last output edge), whole output periods only
+    std::size_t inside = 0;
+    for (double t : input_rising)
+        if (t >= output_rising.front() && t < output_rising.back())
+            ++inside;
+    if (input_rising.empty() || input_rising.front() > output_rising.front() || input_rising.back() < output_rising.back())
+        throw Failure("ratio: the input edges do not span the output edges");
+    return static_cast<double>(inside) / static_cast<double>(output_rising.size() - 1);
+}
+
+Extreme pick_extreme(const std::string& path, const std::string& column, bool most)
+{
+    std::ifstream input(path);
+    if (!input)
+        throw Failure("cannot open " + path);
+
+    std::string line;
+    int number = 1;
+    if (!std::getline(input, line))
+        throw Failure(path + ": no header");
+    std::vector<std::string> names = split_comma(trim(line));
+    auto found = std::find(names.begin(), names.end(), column);
+    if (found == names.end())
+        throw Failure(path + ": no column '" + column + "'");
+    std::size_t index = found - names.begin();
+
+    std::optional<Extreme> best;
+    while (std::getline(input, line)) {
+        ++number;
+        if (trim(line).empty())
+            continue;
+        std::vector<std::string> fields = split_comma(trim(line));
+        if (fields.size() != names.size())
+            throw Failure(where(path, number) + std::to_string(fields.size()) + " fields, expected "
+                          + std::to_string(names.size()));
+        double value = parse_number(fields[index], where(path, number));
+        if (!best || (most ? value > best->value : value < best->value)) {
+            std::string key;
+            for (std::size_t i = 0; i < fields.size(); ++i)
+                if (i != index)
+                    key += (key.empty() ? "" : " ") + names[i] + "=" + fields[i];
+            best = Extreme{value, key};
+        }
+    }
+    if (!best)
+        throw Failure(path + ": no rows");
+    return *best;
+}
+
+}

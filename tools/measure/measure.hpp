@@ -1,0 +1,94 @@
+#pragma once
+
+#include <map>
+#include <optional>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+namespace liftick {
+
+struct Failure : std::runtime_error {
+    using std::runtime_error::runtime_error;
+};
+
+using Series = std::vector<double>;
+
+struct Table {
+    std::vector<std::string> names;
+    std::vector<Series> columns;
+
+    const Series& time() const { return columns.front(); }
+    const Series& column(const std::string& name) const;
+};
+
+double parse_number(const std::string& text, const std::string& what);
+Table read_table(const std::string& path);
+
+struct Window {
+    double from;
+    double to;
+};
+
+Window resolve_window(const Series& time, std::optional<double> from, std::optional<double> to);
+
+enum class Edge { rise, fall };
+
+std::vector<double> crossings(const Series& time, const Series& value, double level, Edge edge,
+                              Window window);
+double frequency(const std::vector<double>& rising);
+
+struct Swing {
+    double max;
+    double min;
+};
+
+Swing swing(const Series& time, const Series& value, Window window);
+double mean(const Series& time, const Series& value, Window window);
+double time_above(const Series& time, const Series& value, double level, Window window);
+
+struct Cycle {
+    double edge;
+    double difference;
+};
+
+struct Clean {
+    int cycles;
+    double last;
+    double worst;
+};
+
+std::vector<Cycle> cycle_differences(const Series& time, const Series& reference, const Series& up,
+                                     const Series& down, double level);
+Clean clean_run(const std::vector<Cycle>& cycles, double limit);
+
+struct BandPoint {
+    long band;
+    double vctl;
+    double frequency;
+};
+
+struct BandFigures {
+    double f_low;
+    double f_high;
+    double reach_low;
+    double reach_high;
+    double overlap_pct;
+    long overlap_pair;
+    double kvco_min;
+    double kvco_max;
+};
+
+std::vector<BandPoint> read_bands(const std::string& path);
+
+double division_ratio(const std::vector<double>& input_rising, const std::vector<double>& output_rising);
+
+struct Extreme {
+    double value;
+    std::string key;
+};
+
+Extreme pick_extreme(const std::string& path, const std::string& column, bool most);
+BandFigures band_figures(const std::vector<BandPoint>& points, double lo, double hi, double mid);
+
+}
