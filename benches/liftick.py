@@ -124,5 +124,5 @@ def sources_text(corner_name="tt", cells=None):
     if given:
         header, netlist = given
         return f".include {header}\n.include {netlist}\n"
-    files = cells or sorted((ROOT / "blocks").glob("*.spice"))
+    files = cells or [*sorted((ROOT / "blocks").glob("*.spice")), ROOT / "models" / "coil.spice"]
     return dev_header(corner_name) + "".join(f".include {path}\n" for path in files)

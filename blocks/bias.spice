@@ -18,13 +18,13 @@ xhalfcap vhalf vss cap_cmim w=36u l=36u
 * the amplifiers take their tail from this resistor, so the reference loop has no zero-current state
 xbiasres vdda biasin vss rppd w=0.5u l=442u
 xbiassw biasin ena nbias vss sg13_lv_nmos w=1u l=0.13u
-* gmid_nmos l 0.5 gm_id 15
+* gmid_nmos l 0.5 gm_id 16
 xbiasdio nbias nbias vss vss sg13_lv_nmos w=2u l=0.5u
 xbiasoff nbias enb vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * reference loop amplifier
 * output taken on the vhalf side, so vres rising lifts pgate and closes the loop negatively
-* gmid_nmos l 0.5 gm_id 15
+* gmid_nmos l 0.5 gm_id 16
 xrefinp reftail nbias vss vss sg13_lv_nmos w=2u l=0.5u m=2
 xrefina pgate vhalf reftail vss sg13_lv_nmos w=2u l=0.5u
 xrefinb refdio vres reftail vss sg13_lv_nmos w=2u l=0.5u
@@ -53,7 +53,7 @@ xoutwin ib_win pgate vdda vdda sg13_lv_pmos w=7u l=0.5u ng=2 m=5
 
 * vmid buffer, first stage
 * output taken on the vhalf side, so vmid rising turns the output device down
-* gmid_nmos l 0.5 gm_id 15
+* gmid_nmos l 0.5 gm_id 16
 xmidtailp midtail nbias vss vss sg13_lv_nmos w=2u l=0.5u m=2
 xmidina midstage vhalf midtail vss sg13_lv_nmos w=2u l=0.5u
 xmidinb middio vmid midtail vss sg13_lv_nmos w=2u l=0.5u
@@ -63,7 +63,8 @@ xmidlda midstage middio vdda vdda sg13_lv_pmos w=2u l=0.5u
 xmidoff midstage ena vdda vdda sg13_lv_pmos w=0.5u l=0.13u
 
 * vmid buffer, output stage
-* twelve load units against twelve tail units, so the stage carries 60 ua with no systematic offset
+* twelve first-stage load units over twelve bias units, 60 ua with no systematic offset
+* sinks at most 60 ua, enough for the preset from either rail
 xmidsrc vmid midstage vdda vdda sg13_lv_pmos w=2u l=0.5u m=12
 xmidsink vmid nbias vss vss sg13_lv_nmos w=2u l=0.5u m=12
 xmidzero midstage midcomp vss rppd w=0.5u l=6u

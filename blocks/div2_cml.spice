@@ -12,21 +12,25 @@ xrck_n ck_n ibias vss rppd w=0.5u l=19u
 * ibias ends in a diode nmos over one rppd unit, so the pin sits at the switch vgs plus about
 * 0.2 V. The pin drives the clock gates, and each tail is 14 of the same units in parallel, so
 * the tails copy the replica 14 to 1 with no tail transistor under the switches.
+* gmid_nmos l 0.13 gm_id 9
 xmrep ibias ibias srep vss sg13_lv_nmos w=3.5u l=0.13u ng=2 as=0.6p ad=0.5p ps=4.6u pd=2.3u
 xrrep srep vss vss rppd w=1u l=7.5u
 
 * master latch, tracks while in_p is high
+* npn13g2 ic_ua 631, about 0.7 mA an emitter when fully switched
 xq1 i_n q_n emt vss npn13G2 Nx=2
 xq2 i_p q_p emt vss npn13G2 Nx=2
 xq3 i_n i_p emh vss npn13G2 Nx=2
 xq4 i_p i_n emh vss npn13G2 Nx=2
+* delay_cml itail_ua 1500, 240 ohm for 340 mV a side at 1.4 mA
 xrl1 vdda i_p vss rppd w=2u l=1.6u
 xrl2 vdda i_n vss rppd w=2u l=1.6u
 
 * master clock switches and tail
 * three npn levels do not fit. With the loads, data pairs and clock pairs all npn, the clock
-* pair emitters sit near 0.05 V at tt and below ground at slow, so the clock is switched by lv
-* nmos whose drains need only about 0.25 V under the data pair emitters.
+* pair emitters would sit near 0.05 V at tt and below ground at slow, so the clock is switched
+* by lv nmos whose drains need only about 0.25 V under the data pair emitters.
+* gmid_nmos l 0.13 gm_id 9, 0.7 mA a side at balance
 xm1 emt ck_p sm vss sg13_lv_nmos w=24.5u l=0.13u ng=14 as=4.1p ad=3.6p ps=8.1u pd=4.1u
 xm2 emh ck_n sm vss sg13_lv_nmos w=24.5u l=0.13u ng=14 as=4.1p ad=3.6p ps=8.1u pd=4.1u
 xrtm sm vss vss rppd w=1u l=7.5u m=14

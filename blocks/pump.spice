@@ -5,18 +5,53 @@ xmbt ibias ibias nb vss sg13_lv_nmos w=10u l=0.5u
 xmbb nb nb vss vss sg13_lv_nmos w=10u l=0.5u m=2
 
 * pmos reference
-xmbn pb nb vss vss sg13_lv_nmos w=10u l=0.5u m=2
-xmbp pb pb vdda vdda sg13_lv_pmos w=10u l=0.5u m=8
+xmbn pc nb vss vss sg13_lv_nmos w=10u l=0.5u
+xmbc pb ibias pc vss sg13_lv_nmos w=5u l=0.5u
+xmbp pb pb vdda vdda sg13_lv_pmos w=10u l=0.5u m=4
 
 * pump currents
 xmsp sp pb vdda vdda sg13_lv_pmos w=10u l=0.5u m=16
-xmsn sn nb vss vss sg13_lv_nmos w=10u l=0.5u m=4
+xmsn sn nctl vss vss sg13_lv_nmos w=10u l=0.5u m=4
 
 * steering switches
 xmwuo vctl guo sp vdda sg13_lv_pmos w=20u l=0.13u ng=4
 xmwud dump gud sp vdda sg13_lv_pmos w=20u l=0.13u ng=4
 xmwdo vctl gdo sn vss sg13_lv_nmos w=10u l=0.13u ng=2
 xmwdd dump gdd sn vss sg13_lv_nmos w=10u l=0.13u ng=2
+
+* replica branch at a quarter of the pump current
+xmrp rp pb vdda vdda sg13_lv_pmos w=10u l=0.5u m=4
+xmrwp rep vss rp vdda sg13_lv_pmos w=5u l=0.13u
+xmrwn rep vdda rn vss sg13_lv_nmos w=2.5u l=0.13u
+xmrn rn nctl vss vss sg13_lv_nmos w=10u l=0.5u
+xrt rep dump vss rppd w=1u l=76u
+
+* matching amplifier
+* both pairs fold into diode loads and are summed by mirrors at nctl,
+* so that neither pair runs out of drain voltage at the window ends
+xmct tcn nb vss vss sg13_lv_nmos w=1u l=0.5u
+xmc1 cpa1 rep tcn vss sg13_lv_nmos w=1u l=0.5u
+xmc2 cpa2 dump tcn vss sg13_lv_nmos w=1u l=0.5u
+xmc3 cpa1 cpa1 vdda vdda sg13_lv_pmos w=1.5u l=0.5u
+xmc4 cpa2 cpa2 vdda vdda sg13_lv_pmos w=1.5u l=0.5u
+xmcp tcp pb vdda vdda sg13_lv_pmos w=4u l=0.5u
+xmc5 cnb1 rep tcp vdda sg13_lv_pmos w=2.5u l=0.5u
+xmc6 cnb2 dump tcp vdda sg13_lv_pmos w=2.5u l=0.5u
+xmc7 cnb1 cnb1 vss vss sg13_lv_nmos w=0.5u l=0.5u
+xmc8 cnb2 cnb2 vss vss sg13_lv_nmos w=0.5u l=0.5u
+xmc9 cc1 cpa1 vdda vdda sg13_lv_pmos w=1.5u l=0.5u
+xmc17 nctl nb cc1 vdda sg13_lv_pmos w=1.5u l=0.5u
+xmc10 cc2 cpa2 vdda vdda sg13_lv_pmos w=1.5u l=0.5u
+xmc18 cx nb cc2 vdda sg13_lv_pmos w=1.5u l=0.5u
+xmc11 cx cx vss vss sg13_lv_nmos w=0.5u l=0.5u
+xmc12 nctl cx vss vss sg13_lv_nmos w=0.5u l=0.5u
+xmc13 cc3 cnb2 vss vss sg13_lv_nmos w=0.5u l=0.5u
+xmc19 cy ibias cc3 vss sg13_lv_nmos w=0.5u l=0.5u
+xmc14 cy cy vdda vdda sg13_lv_pmos w=1.5u l=0.5u
+xmc15 cc4 cy vdda vdda sg13_lv_pmos w=1.5u l=0.5u
+xmc20 nctl nb cc4 vdda sg13_lv_pmos w=1.5u l=0.5u
+xmc16 nctl cnb1 vss vss sg13_lv_nmos w=0.5u l=0.5u
+xcn nctl vss cap_cmim w=50u l=50u
 
 * disable level shift
 xls dis disa vddd vdda vss lshift
@@ -47,23 +82,33 @@ xmg14 gdd disb vdda vdda sg13_lv_pmos w=2u l=0.13u
 xmg15 gdd dn g4 vss sg13_lv_nmos w=2u l=0.13u
 xmg16 g4 disb vss vss sg13_lv_nmos w=2u l=0.13u
 
-* dump buffer, nmos input pair
-xmat ta nb vss vss sg13_lv_nmos w=4u l=0.5u
-xma1 la dump ta vss sg13_lv_nmos w=4u l=0.5u
-xma2 o1 vctl ta vss sg13_lv_nmos w=4u l=0.5u
-xma3 la la vdda vdda sg13_lv_pmos w=2u l=0.5u
-xma4 o1 la vdda vdda sg13_lv_pmos w=2u l=0.5u
-
-* dump buffer, pmos input pair
-xmbt2 tb pb vdda vdda sg13_lv_pmos w=10u l=0.5u m=2
-xmb1 lb dump tb vdda sg13_lv_pmos w=10u l=0.5u
-xmb2 o1 vctl tb vdda sg13_lv_pmos w=10u l=0.5u
-xmb3 lb lb vss vss sg13_lv_nmos w=2u l=0.5u
-xmb4 o1 lb vss vss sg13_lv_nmos w=2u l=0.5u
+* dump buffer input stage, folded as the matching amplifier
+xmat tan nb vss vss sg13_lv_nmos w=4u l=0.5u
+xma1 apa1 dump tan vss sg13_lv_nmos w=4u l=0.5u
+xma2 apa2 vctl tan vss sg13_lv_nmos w=4u l=0.5u
+xma3 apa1 apa1 vdda vdda sg13_lv_pmos w=6u l=0.5u
+xma4 apa2 apa2 vdda vdda sg13_lv_pmos w=6u l=0.5u
+xmap tap pb vdda vdda sg13_lv_pmos w=16u l=0.5u
+xma5 anb1 dump tap vdda sg13_lv_pmos w=10u l=0.5u
+xma6 anb2 vctl tap vdda sg13_lv_pmos w=10u l=0.5u
+xma7 anb1 anb1 vss vss sg13_lv_nmos w=2u l=0.5u
+xma8 anb2 anb2 vss vss sg13_lv_nmos w=2u l=0.5u
+xma9 o1 apa1 vdda vdda sg13_lv_pmos w=6u l=0.5u
+xma10 ac3 apa2 vdda vdda sg13_lv_pmos w=6u l=0.5u
+xma19 ax nb ac3 vdda sg13_lv_pmos w=6u l=0.5u
+xma11 ax ax vss vss sg13_lv_nmos w=2u l=0.5u
+xma12 ac1 ax vss vss sg13_lv_nmos w=2u l=0.5u
+xma17 o1 ibias ac1 vss sg13_lv_nmos w=2u l=0.5u
+xma13 ac4 anb2 vss vss sg13_lv_nmos w=2u l=0.5u
+xma20 ay ibias ac4 vss sg13_lv_nmos w=2u l=0.5u
+xma14 ay ay vdda vdda sg13_lv_pmos w=6u l=0.5u
+xma15 o1 ay vdda vdda sg13_lv_pmos w=6u l=0.5u
+xma16 ac2 anb1 vss vss sg13_lv_nmos w=2u l=0.5u
+xma18 o1 ibias ac2 vss sg13_lv_nmos w=2u l=0.5u
 
 * dump buffer, output stage
-xmo1 dump o1 vdda vdda sg13_lv_pmos w=40u l=0.26u ng=8
-xmo2 dump nb vss vss sg13_lv_nmos w=10u l=0.5u m=4
+xmo1 dump o1 vdda vdda sg13_lv_pmos w=80u l=0.26u ng=16
+xmo2 dump nb vss vss sg13_lv_nmos w=10u l=0.5u m=5
 xrz o1 oz vss rppd w=1u l=4u
 xcc oz dump cap_cmim w=20u l=20u
 xcd dump vss cap_cmim w=25u l=25u

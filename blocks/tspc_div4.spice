@@ -1,8 +1,12 @@
 .subckt tspc_div4 clk out vddd vss
 
-* input inverter, a vdda high on its gates is safe and keeps the load on ref and fb small
-xin_n clock clk vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-xin_p clock clk vddd vddd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* input buffer, a vdda high on its gates is safe and keeps the load on ref and fb small
+* two inverters so that the stages move on rising edges of fb, the edges the pfd has taken,
+* and the first fb4 edge after a realign restart comes after the pfd was cleared
+xin_n clock_n clk vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xin_p clock_n clk vddd vddd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xbuf_n clock clock_n vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xbuf_p clock clock_n vddd vddd sg13_lv_pmos w=0.6u l=0.13u as=0.2p ad=0.2p ps=1.88u pd=1.88u
 
 * stage 1, delay_tspc vdd 1.2 cload 2
 xst1_p1 st1_a q1 vddd vddd sg13_lv_pmos w=0.4u l=0.13u

@@ -62,15 +62,43 @@ xsync3_p4 stop sync3_c vdda vdda sg13_lv_pmos w=0.6u l=0.13u
 xsync3_n4 stop clock sync3_e vss sg13_lv_nmos w=0.6u l=0.13u
 xsync3_n5 sync3_e sync3_c vss vss sg13_lv_nmos w=0.6u l=0.13u
 
+* state 7 decode, registered into the clock domain
+* the hold takes effect only in state 7, where out is high and the reset raises q1 alone,
+* so entering the hold makes no extra out edge and no stage clock rises
+xdecode_n1 decode_n q1 decode_a vss sg13_lv_nmos w=0.4u l=0.13u
+xdecode_n2 decode_a q3 decode_b vss sg13_lv_nmos w=0.4u l=0.13u
+xdecode_n3 decode_b clock3 vss vss sg13_lv_nmos w=0.4u l=0.13u
+xdecode_p1 decode_n q1 vdda vdda sg13_lv_pmos w=0.3u l=0.13u
+xdecode_p2 decode_n q3 vdda vdda sg13_lv_pmos w=0.3u l=0.13u
+xdecode_p3 decode_n clock3 vdda vdda sg13_lv_pmos w=0.3u l=0.13u
+
+xwindow_p1 window_a decode_n vdda vdda sg13_lv_pmos w=0.4u l=0.13u
+xwindow_p2 window_b clock window_a vdda sg13_lv_pmos w=0.4u l=0.13u
+xwindow_n1 window_b decode_n vss vss sg13_lv_nmos w=0.3u l=0.13u
+xwindow_p3 window_c clock vdda vdda sg13_lv_pmos w=0.4u l=0.13u
+xwindow_n2 window_c window_b window_d vss sg13_lv_nmos w=0.4u l=0.13u
+xwindow_n3 window_d clock vss vss sg13_lv_nmos w=0.4u l=0.13u
+xwindow_p4 window window_c vdda vdda sg13_lv_pmos w=0.6u l=0.13u
+xwindow_n4 window clock window_e vss sg13_lv_nmos w=0.6u l=0.13u
+xwindow_n5 window_e window_c vss vss sg13_lv_nmos w=0.6u l=0.13u
+
+* stop request, passed while held or in the state 7 window
+xrequest_n1 request stop request_a vss sg13_lv_nmos w=0.4u l=0.13u
+xrequest_n2 request_a window vss vss sg13_lv_nmos w=0.4u l=0.13u
+xrequest_n3 request_a stop_held vss vss sg13_lv_nmos w=0.4u l=0.13u
+xrequest_p1 request_b window vdda vdda sg13_lv_pmos w=0.6u l=0.13u
+xrequest_p2 request stop_held request_b vdda sg13_lv_pmos w=0.6u l=0.13u
+xrequest_p3 request stop vdda vdda sg13_lv_pmos w=0.3u l=0.13u
+
 * clock gate, latch open while clock is low
-xgate_p1 gate_a stop vdda vdda sg13_lv_pmos w=0.4u l=0.13u
+xgate_p1 gate_a request vdda vdda sg13_lv_pmos w=0.4u l=0.13u
 xgate_p2 gate_b clock gate_a vdda sg13_lv_pmos w=0.4u l=0.13u
-xgate_n1 gate_b stop vss vss sg13_lv_nmos w=0.3u l=0.13u
+xgate_n1 gate_b request vss vss sg13_lv_nmos w=0.3u l=0.13u
 xgate_p3 gate_c gate_b vdda vdda sg13_lv_pmos w=0.6u l=0.13u
-xgate_p4 stop_held clock gate_c vdda sg13_lv_pmos w=0.6u l=0.13u
-xgate_n2 stop_held gate_b vss vss sg13_lv_nmos w=0.4u l=0.13u
-xenable_n enable stop_held vss vss sg13_lv_nmos w=0.4u l=0.13u
-xenable_p enable stop_held vdda vdda sg13_lv_pmos w=0.8u l=0.13u
+xgate_p4 enable clock gate_c vdda sg13_lv_pmos w=0.6u l=0.13u
+xgate_n2 enable gate_b vss vss sg13_lv_nmos w=0.4u l=0.13u
+xheld_n stop_held enable vss vss sg13_lv_nmos w=0.5u l=0.13u
+xheld_p stop_held enable vdda vdda sg13_lv_pmos w=1u l=0.13u
 
 xgclk_p1 gclk_a clock_n vdda vdda sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xgclk_p2 gclk stop_held gclk_a vdda sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u

@@ -6,6 +6,7 @@ import re
 import shutil
 import subprocess
 import sys
+import tempfile
 
 TOOL = "tables/generate.py"
 KIT = "ihp-sg13g2"
@@ -89,7 +90,6 @@ class Simulator:
     def __init__(self, run_dir, pdk_root):
         self.run_dir = run_dir
         self.pdk_root = pdk_root
-        os.makedirs(run_dir, exist_ok=True)
         osdi_dir = os.path.join(pdk_root, KIT, "libs.tech", "ngspice", "osdi")
         model_dir = os.path.join(pdk_root, KIT, "libs.tech", "ngspice", "models")
         lines = [f"setcs sourcepath = ( $sourcepath {model_dir} )"]
@@ -109,7 +109,7 @@ class Simulator:
         try:
             result = subprocess.run(
                 ["ngspice", "-b", name + ".sp"], cwd=self.run_dir, env=environment,
-                capture_output=True, text=True, timeout=600)
+                capture_output=True, text=True, errors="replace", timeout=600)
         except FileNotFoundError:
             fail("ngspice not found on PATH")
         except subprocess.TimeoutExpired:
@@ -175,11 +175,11 @@ def falling_crossings(time, signal, level):
     return rising_crossings(time, [-value for value in signal], -level)
 
 
-# gm/ID tables
-#
-# gm, gds and the intrinsic gate capacitances cgg, cgsol and cgdol are PSP103's own operating-point
-# quantities, saved at every point of a 2 mV VGS sweep. Cgg for fT is cgg + cgsol + cgdol, because
-# PSP keeps the overlap capacitances out of its cgg.
+# gm/id tables
+
+# gm, gds and the gate capacitances are PSP103's own operating-point quantities, saved at every
+# point of a 2 mV VGS sweep. fT uses cgg + cgsol + cgdol, because PSP keeps the overlap
+# capacitances out of its cgg.
 
 def mos_deck(kind):
     sign = 1 if kind == "nmos" else -1
@@ -198,12 +198,13 @@ def mos_deck(kind):
 def gmid_rows(simulator, kind):
     simulator.run(f"gmid_{kind}", mos_deck(kind))
     data = simulator.read_columns(f"{kind}.dat", 6 * len(MOS_LENGTHS))
+    sweep = [abs(value) for value in first_column(simulator, f"{kind}.dat")]
     rows = []
     for index, length in enumerate(MOS_LENGTHS):
         ids, gm, gds, cgg, cgsol, cgdol = (data[6 * index + k] for k in range(6))
         points = []
         for k in range(len(ids)):
-            vgs = k * VGS_STEP
+            vgs = sweep[k]
             current = abs(ids[k])
             if current <= 0 or gds[k] <= 0:
                 continue
@@ -255,9 +256,9 @@ def npn_sweep_deck():
 
 
 # fT is f |h21| where |h21| falls through 10, on the 20 dB/decade slope. gm and the capacitances
-# are terminal admittances at 1 GHz with every other terminal held, so that they include re, rb and
-# the substrate network as a driving stage sees them. Cbe comes from Y11 less Cbc, Cbc from the
-# base current with the collector driven, Ccs from the collector current with bn driven.
+# are terminal admittances at 1 GHz with every other terminal held, so they include re, rb and the
+# substrate network as a driving stage sees them. Cbe is Im(Y11)/w less Cbc, Cbc comes from the
+# base current with the collector driven, and Ccs from the collector current with bn driven.
 
 def npn_ac_deck(biases):
     lines = ["npn13G2 small signal", MODEL_LIBS, OPTIONS,
@@ -306,7 +307,7 @@ def transit_frequency(simulator, filename):
 def npn_rows(simulator):
     simulator.run("npn_gummel", npn_sweep_deck())
     (collector,) = simulator.read_columns("gummel.dat", 1)
-    vbe = [0.6 + 0.001 * k for k in range(len(collector))]
+    vbe = first_column(simulator, "gummel.dat")
     currents = [-value for value in collector]
 
     biases = []
@@ -331,18 +332,18 @@ def npn_rows(simulator):
                        values["cbc"], values["ccs"]))
 
     peak = max(range(len(points)), key=lambda k: points[k][3])
-    if peak >= len(points) - 3:
+    if peak + 2 >= len(points):
         fail("npn13G2 fT has no peak inside the bias grid")
-    last = min(len(points) - 1, peak + 3)
-    return points, peak, [points[k] for k in range(0, last + 1, 2)] + \
-        ([points[last]] if last % 2 else [])
+    selected = [points[k] for k in range(0, min(len(points), peak + 4), 2)]
+    return points, peak, selected
 
 
-# TSPC divide-by-2
-#
-# Nine-transistor positive-edge TSPC flip-flop, all L = 0.13 um. Stage 1 (p1, p2, n1) is the
-# clock-low transparent input, stage 2 (p3, n2, n3) precharges on clock low, stage 3 (p4, n4, n5)
-# drives the output, which is D inverted and goes back to D.
+# tspc divide-by-2
+
+# nine-transistor positive-edge flip-flop, all at L 0.13 um. Stage 1 (p1, p2, n1) follows D while
+# the clock is low, stage 2 (p3, n2, n3) precharges on clock low, and stage 3 (p4, n4, n5) drives q,
+# which is D inverted and goes back to D. q floats while the clock is low, so light loads show
+# clock feedthrough beyond the rails.
 TSPC_SIZES = {"p1": 1.0, "p2": 1.0, "n1": 0.5, "p3": 1.0, "n2": 1.0, "n3": 1.0,
               "p4": 2.0, "n4": 2.0, "n5": 2.0}
 TSPC_SUBCIRCUIT = """
@@ -386,7 +387,7 @@ def tspc_rows(simulator):
               ".endc", ".end", ""]
     simulator.run("tspc", "\n".join(lines))
     data = simulator.read_columns("tspc.dat", 2 * len(cases))
-    time = time_axis(simulator, "tspc.dat")
+    time = first_column(simulator, "tspc.dat")
 
     rows = []
     settle = 4 * period
@@ -412,16 +413,17 @@ def tspc_rows(simulator):
     return rows
 
 
-def time_axis(simulator, filename):
+def first_column(simulator, filename):
     with open(os.path.join(simulator.run_dir, filename), encoding="ascii") as handle:
         return [number(line.split()[0], filename) for line in handle if line.split()]
 
 
-# CML latch
-#
-# A three-high npn stack does not fit in 1.5 V with 400 mV swing, so the clock pair is sg13_lv_nmos
-# under the npn tracking and holding pairs, and the tail is an nmos mirror. Two latches form a
+# cml latch
+
+# a three-high npn stack does not fit in 1.5 V with 400 mV swing, so the clock pair is sg13_lv_nmos
+# under the npn tracking and holding pairs, over an nmos mirror tail. Two latches form a
 # master-slave divide-by-2, so each latch is loaded by the other and by its own holding pair.
+# The clock and tail devices scale with the tail current and the npn13G2 pairs stay at Nx 1.
 CML_SUBCIRCUIT = """
 .subckt cml_latch d_p d_n clk_p clk_n q_p q_n vbias vdda vss rl=1u wsw=10u ngsw=2 wtail=80u ngtail=16
 xr1 vdda q_p vss rppd w={width}u l={{rl}} b=0
@@ -490,7 +492,8 @@ def cml_run(simulator, name, lengths, references):
             f"vdda{index} 0 cml_latch {sizes}",
             f"xb{index} ap{index} an{index} cn{index} cp{index} sp_{index} sn_{index} vb{index} "
             f"vdda{index} 0 cml_latch {sizes}",
-            f".ic v(ap{index})={CML_VDDA} v(an{index})={CML_VDDA - CML_SWING}",
+            f".ic v(ap{index})={CML_VDDA} v(an{index})={CML_VDDA - CML_SWING} "
+            f"v(sp_{index})={CML_VDDA} v(sn_{index})={CML_VDDA - CML_SWING}",
             f"vr{index} rp{index} 0 {CML_SWING}",
             f"xrp{index} rp{index} 0 0 rppd w={RPPD_WIDTH_UM}u l={length}u b=0",
         ]
@@ -500,7 +503,7 @@ def cml_run(simulator, name, lengths, references):
               ".endc", ".end", ""]
     simulator.run(name, "\n".join(lines))
     data = simulator.read_columns(f"{name}.dat", 8 * len(CML_TAILS_UA))
-    time = time_axis(simulator, f"{name}.dat")
+    time = first_column(simulator, f"{name}.dat")
 
     results = []
     settle = 3 * period
@@ -528,9 +531,10 @@ def cml_run(simulator, name, lengths, references):
                 fail(f"cml latch at {tail} uA: too few clock edges to measure")
             delays += found[-2:]
 
-        # swing from the settled levels held just before each tracking edge, which leaves out
-        # the clock feedthrough spikes
-        held = [sample(time, a_p, t) for t in rising_crossings(time, clock, 0) if t > settle][-4:]
+        # swing from the levels held 20 ps before each tracking crossing, ahead of the clock edge,
+        # to leave out the feedthrough spikes
+        held = [sample(time, a_p, t - 20e-12) for t in rising_crossings(time, clock, 0)
+                if t > settle][-4:]
         if len(held) < 4:
             fail(f"cml latch at {tail} uA: too few held levels")
         held.sort()
@@ -551,8 +555,8 @@ def sample(time, signal, moment):
     fail(f"no sample at {moment * 1e12:.1f} ps")
 
 
-# The tail mirror runs at a lower VDS than its diode, so the reference is trimmed once from the
-# first run to put the nominal current in the tail.
+# the tail mirror runs at a lower VDS than its diode, so the reference is trimmed once from the
+# first run to put the nominal current in the tail
 def cml_rows(simulator):
     lengths = rppd_lengths(simulator)
     nominal = [tail * 1e-6 for tail in CML_TAILS_UA]
@@ -583,45 +587,51 @@ def main():
 
     out = os.path.abspath(arguments.out)
     os.makedirs(out, exist_ok=True)
-    run_dir = os.path.join(out, "tables_run")
-    if os.path.isdir(run_dir):
-        shutil.rmtree(run_dir)
+    run_dir = tempfile.mkdtemp(prefix=".tables-run-", dir=out)
     try:
         simulator = Simulator(run_dir, pdk_root)
+        tables = []
 
         for kind in ("nmos", "pmos"):
-            rows = gmid_rows(simulator, kind)
-            write_table(os.path.join(out, f"gmid_{kind}.csv"),
-                        f"sg13_lv_{kind} tt 27 C |VDS| 0.75 V VSB 0 W 1 um ng 1",
-                        ["l_um", "gm_id", "id_w_ua_um", "vgs_v", "ft_ghz", "gm_gds"], rows)
+            tables.append((f"gmid_{kind}.csv",
+                           f"sg13_lv_{kind} tt 27 C |VDS| 0.75 V VSB 0 W 1 um ng 1",
+                           ["l_um", "gm_id", "id_w_ua_um", "vgs_v", "ft_ghz", "gm_gds"],
+                           gmid_rows(simulator, kind)))
 
         le_um, we_um, mask_length, mask_width = emitter_area(pdk_root)
         area = le_um * we_um
         points, peak, selected = npn_rows(simulator)
-        rows = [[ic * 1e6, ic * 1e3 / area, vbe, gm * 1e3, ft * 1e-9, cbe * 1e15, cbc * 1e15,
-                 ccs * 1e15] for ic, vbe, gm, ft, cbe, cbc, ccs in selected]
-        write_table(os.path.join(out, "npn13g2.csv"),
-                    f"npn13G2 Nx 1 tt 27 C VCE 1.0 V self-heating on; jc over le x we "
-                    f"{le_um:g} x {we_um:g} um from the model card (drawn {mask_length:g} x "
-                    f"{mask_width:g} um); peak ft {sig4(points[peak][3] * 1e-9)} GHz at "
-                    f"{sig4(points[peak][0] * 1e6)} uA",
-                    ["ic_ua", "jc_ma_um2", "vbe_v", "gm_ms", "ft_ghz", "cbe_ff", "cbc_ff", "ccs_ff"],
-                    rows)
+        tables.append((
+            "npn13g2.csv",
+            f"npn13G2 Nx 1 tt 27 C VCE 1.0 V self-heating on; jc over le x we {le_um:g} x {we_um:g} um "
+            f"of the model card (drawn {mask_length:g} x {mask_width:g} um); gm and capacitances are "
+            f"terminal values at 1 GHz; peak ft {sig4(points[peak][3] * 1e-9)} GHz at "
+            f"{sig4(points[peak][0] * 1e6)} uA",
+            ["ic_ua", "jc_ma_um2", "vbe_v", "gm_ms", "ft_ghz", "cbe_ff", "cbc_ff", "ccs_ff"],
+            [[ic * 1e6, ic * 1e3 / area, vbe, gm * 1e3, ft * 1e-9, cbe * 1e15, cbc * 1e15, ccs * 1e15]
+             for ic, vbe, gm, ft, cbe, cbc, ccs in selected]))
 
-        write_table(os.path.join(out, "delay_tspc.csv"),
-                    f"9T TSPC divide-by-2 tt 27 C clock {TSPC_CLOCK_GHZ:g} GHz 30 ps edges via 50 ohm; "
-                    f"widths um at L 0.13 um {tspc_sizes_text()}",
-                    ["vdd_v", "cload_ff", "tpd_ps"], tspc_rows(simulator))
+        tables.append((
+            "delay_tspc.csv",
+            f"9T TSPC divide-by-2 tt 27 C clock {TSPC_CLOCK_GHZ:g} GHz 30 ps edges via 50 ohm; "
+            f"widths in um at L 0.13 um {tspc_sizes_text()}",
+            ["vdd_v", "cload_ff", "tpd_ps"], tspc_rows(simulator)))
 
-        write_table(os.path.join(out, "delay_cml.csv"),
-                    f"npn13G2 Nx 1 CML latch in a master-slave divide-by-2 tt 27 C VDDA {CML_VDDA:g} V; "
-                    f"sg13_lv_nmos clock pair {CML_SWITCH_UM_PER_MA} um/mA at L 0.13 um under the npn pairs and {CML_TAIL_UM_PER_MA} um/mA tail mirror at L 0.26 um; clock {CML_CLOCK_GHZ:g} GHz "
-                    f"{CML_CLOCK_LOW:g} to {CML_CLOCK_HIGH:g} V 30 ps edges via 50 ohm; rppd w "
-                    f"{RPPD_WIDTH_UM:g} um loads plus {CML_WIRE_FF:g} fF wire",
-                    ["itail_ua", "rload_ohm", "tpd_ps", "swing_mv"], cml_rows(simulator))
+        tables.append((
+            "delay_cml.csv",
+            f"npn13G2 Nx 1 CML latch in a master-slave divide-by-2 tt 27 C VDDA {CML_VDDA:g} V; "
+            f"sg13_lv_nmos clock pair {CML_SWITCH_UM_PER_MA:g} um per mA at L 0.13 um under the npn "
+            f"pairs; sg13_lv_nmos tail mirror {CML_TAIL_UM_PER_MA:g} um per mA at L 0.26 um; clock "
+            f"{CML_CLOCK_GHZ:g} GHz {CML_CLOCK_LOW:g} to {CML_CLOCK_HIGH:g} V 30 ps edges via 50 ohm; "
+            f"rppd loads {RPPD_WIDTH_UM:g} um wide; {CML_WIRE_FF:g} fF wire a side",
+            ["itail_ua", "rload_ohm", "tpd_ps", "swing_mv"], cml_rows(simulator)))
+
+        for name, conditions, columns, rows in tables:
+            write_table(os.path.join(out, name), conditions, columns, rows)
     except TableError as error:
-        print(f"generate.py: {error}", file=sys.stderr)
+        print(f"generate.py: {error} (decks and logs kept in {run_dir})", file=sys.stderr)
         return 1
+    shutil.rmtree(run_dir)
     return 0
 
 

@@ -8,5 +8,6 @@ i5 vdda ib_div2 60u
 i6 vdda ib_c2c 100u
 i7 vdda ib_cp 100u
 i8 vdda ib_win 100u
-bmid vmid vss v = 0.5*v(vdda,vss)
+bmid midsource vss v = 0.5*v(vdda,vss)
+rmid midsource vmid 1k
 .ends bias

@@ -8,6 +8,8 @@ bomega omega vss v = 6.283185307e-9*(fcentre + fstep*(7.5 - v(code,vss)) + kvco*
 * states in volts on 1 nF, so a current of omega times a state turns them at omega
 cx x vss 1n
 cy y vss 1n
+rx x vss 1g
+ry y vss 1g
 bx vss x i = -v(omega,vss)*v(y,vss) + 0.05*v(omega,vss)*(1 - v(x,vss)*v(x,vss) - v(y,vss)*v(y,vss))*v(x,vss)
 by vss y i = v(omega,vss)*v(x,vss) + 0.05*v(omega,vss)*(1 - v(x,vss)*v(x,vss) - v(y,vss)*v(y,vss))*v(y,vss)
 

@@ -76,6 +76,18 @@ print ivdda ivddd ioverhead pvdda poverhead
 echo "tracking, ib_cp/5 times the rppd copy (v) and over vdda"
 print rref icpr icpr_vdda
 
+* output compliance, ib_win pin swept through its series source
+let vtop = v(vdda)-0.35
+set vtop = "$&vtop"
+dc vswin -0.1 1.0 0.005
+meas dc iwin_low find i(vswin) when v(ib_win)=0.5
+meas dc iwin_high find i(vswin) when v(ib_win)=$vtop
+let compliance_low = iwin_low*1e6
+let compliance_high = iwin_high*1e6
+let compliance_drop = (1-iwin_high/iwin_low)*100
+echo "ib_win at 0.5 v and at vdda - 0.35 v (ua), drop (%)"
+print compliance_low compliance_high compliance_drop
+
 * disabled
 alter ven dc=0
 op
@@ -87,7 +99,6 @@ echo "disabled (ua)"
 print ivdda_off ivddd_off icp_off ivco_off
 
 * start-up from a 1 us supply ramp, then vmid load steps
-alter ven dc={vddd_v}
 tran 1n 10u
 meas tran ivco_end avg i(vsvco) from=3.8u to=4u
 meas tran icp_end avg i(vscp) from=3.8u to=4u

@@ -45,55 +45,80 @@ xwire_fb4 fb4 0 cparasitic c=10f
 
 .control
 set noaskquit
-foreach frequency 2.0e9 2.5e9 3.0e9 2.5e9 2.5e9 2.5e9 2.5e9 2.5e9 2.5e9 2.5e9
+compose phases values 0 0 0 100p 200p 300p
+let run = 0
+foreach frequency 2.0e9 3.0e9 2.5e9 2.5e9 2.5e9 2.5e9
+  let shift = phases[run]
   alterparam fclk = $frequency
   alterparam phase = $&shift
   reset
-  tran 0.5p 75n
+  tran 2p 75n
   echo "run fclk $frequency phase $&shift"
 
-  * eight out cycles before realign, then supply current over four
-  unlet first
-  meas tran first when v(fb)=v(half) rise=1 td=8n
-  let edges = vector(9)
-  let k = 0
-  while k < 9
-    unlet edge
-    meas tran edge when v(fb)=v(half) rise=1 td=first[0]+(k-0.5)*8/$frequency
-    let edges[k] = edge
+  * every out cycle from 8 ns until realign falls, entering the hold included
+  let k = 1
+  let previous = 0
+  while k < 30
+    unlet edge ratio
+    meas tran edge when v(fb)=v(half) rise=$&k td=8n
+    if edge > 50.6e-9
+      break
+    end
+    if k > 1
+      let ratio = (edge - previous) * $frequency
+      echo "ratio $&ratio"
+    end
+    let previous = edge
     let k = k + 1
   end
-  let ratios = (edges[1,8] - edges[0,7]) * $frequency
-  print ratios
-  unlet ia id
-  meas tran ia avg i(vdda) from=edges[0] to=edges[4]
-  meas tran id avg i(vddd) from=edges[0] to=edges[4]
-  let power_uw = -(ia * 1.5 + id * 1.2) * 1e6
-  print power_uw
+
+  * supply current over four out cycles
+  unlet ia id power_uw
+  meas tran ia avg i(vdda) from=10n to=20n
+  meas tran id avg i(vddd) from=10n to=20n
+  let power_uw = -(ia * v(vdda)[0] + id * v(vddd)[0]) * 1e6
+  echo "power_uw $&power_uw"
+
+  * held state, fb must stay high with no clock reaching the stages
+  unlet held_low gated_high
+  meas tran held_low min v(fb) from=30n to=50.6n
+  meas tran gated_high max v(xdut.gclk) from=30n to=50.6n
+  echo "held_low $&held_low gated_high $&gated_high"
 
   * restart, from the first ref rise after realign falls
-  unlet ref_edge restart
+  * fb rises on the fifth gated edge, so the clk edge count is the one behind the first gated edge plus 4
+  unlet ref_edge restart latency_ps
   meas tran ref_edge when v(ref)=v(half) rise=1 td=50.7n
   meas tran restart when v(fb)=v(half) rise=1 td=50.7n
   let latency_ps = (restart - ref_edge) * 1e12
-  let clock_edges = 0
+  unlet gated_first gated_fifth ripple_ps
+  meas tran gated_first when v(xdut.gclk)=v(half) rise=1 td=$&ref_edge
+  meas tran gated_fifth when v(xdut.gclk)=v(half) rise=5 td=$&ref_edge
+  let ripple_ps = (restart - gated_fifth) * 1e12
+  let clock_edges = 4
   let k = 1
-  while k < 14
+  while k < 8
     unlet clock_edge
-    meas tran clock_edge when v(clk)=v(half) rise=k td=ref_edge[0]
-    if clock_edge < restart
+    meas tran clock_edge when v(clk)=v(half) rise=$&k td=$&ref_edge
+    if clock_edge < gated_first
       let clock_edges = clock_edges + 1
     end
     let k = k + 1
   end
-  print latency_ps clock_edges
+  echo "latency_ps $&latency_ps clock_edges $&clock_edges ripple_ps $&ripple_ps"
 
-  * after restart
-  unlet after
-  meas tran after when v(fb)=v(half) rise=1 td=restart[0]+0.5/$frequency
-  let second_ratio = (after - restart) * $frequency
-  print second_ratio
-  let shift = shift + 0.05e-9
+  * out cycles after restart
+  let k = 1
+  while k < 4
+    unlet early late ratio
+    meas tran early when v(fb)=v(half) rise=$&k td=$&ref_edge
+    let next = k + 1
+    meas tran late when v(fb)=v(half) rise=$&next td=$&ref_edge
+    let ratio = (late - early) * $frequency
+    echo "ratio_after $&ratio"
+    let k = k + 1
+  end
+  let run = run + 1
 end
 .endc
 

@@ -309,6 +309,7 @@ void clean_worst_first()
                          "--limit", "150e-12", "--table", table, "--name", "lock"});
     expect_success(result);
     expect_near(result.number("lock_cycles"), 4, 0, "lock_cycles");
+    expect_near(result.number("lock_first_ps"), 200, 0.01, "lock_first_ps");
     expect_near(result.number("lock_last_ps"), -100, 0.01, "lock_last_ps");
     expect_near(result.number("lock_worst_ps"), 120, 0.01, "lock_worst_ps");
 
@@ -437,41 +438,6 @@ void ratio_needs_output_edges()
                         "--name", "ratio"}));
 }
 
-std::string points_file(const std::string& name, const std::vector<std::string>& rows)
-{
-    std::string path = scratch + "/" + name;
-    std::ofstream output(path);
-    output << "band,vctl,swing_v\n";
-    for (const std::string& row : rows)
-        output << row << "\n";
-    return path;
-}
-
-void worst_in_both_orders()
-{
-    std::string first = points_file("worst_first.csv", {"3,0.3,0.35", "3,1.2,0.52", "4,0.3,0.61"});
-    std::string last = points_file("worst_last.csv", {"4,0.3,0.61", "3,1.2,0.52", "3,0.3,0.35"});
-    for (const std::string& file : {first, last}) {
-        Result least = run({"worst", file, "--column", "swing_v", "--pick", "least", "--name", "swing"});
-        expect_success(least);
-        expect_near(least.number("swing"), 0.35, 1e-12, "least swing");
-        Result most = run({"worst", file, "--column", "swing_v", "--pick", "most", "--name", "swing"});
-        expect_success(most);
-        expect_near(most.number("swing"), 0.61, 1e-12, "largest swing");
-    }
-}
-
-void worst_bad_input()
-{
-    std::string garbled = points_file("worst_garbled.csv", {"3,0.3,0.35", "3,1.2,0.5x"});
-    expect_failure(run({"worst", garbled, "--column", "swing_v", "--pick", "least", "--name", "swing"}));
-    std::string fine = points_file("worst_fine.csv", {"3,0.3,0.35"});
-    expect_failure(run({"worst", fine, "--column", "vce_v", "--pick", "most", "--name", "vce"}));
-    expect_failure(run({"worst", fine, "--column", "swing_v", "--pick", "middle", "--name", "swing"}));
-    std::string empty = points_file("worst_empty.csv", {});
-    expect_failure(run({"worst", empty, "--column", "swing_v", "--pick", "least", "--name", "swing"}));
-}
-
 }
 
 int main(int argc, char** argv)
@@ -511,8 +477,6 @@ int main(int argc, char** argv)
         {"window outside the data", window_outside},
         {"ratio of a divide-by-32 and a divide-by-31", ratio_of_divider},
         {"ratio without output edges or level", ratio_needs_output_edges},
-        {"worst of a column in both orders", worst_in_both_orders},
-        {"worst with bad input", worst_bad_input},
     };
 
     int passed = 0;

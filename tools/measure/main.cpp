@@ -17,7 +17,6 @@ const std::map<std::string, std::set<std::string>> allowed = {
     {"clean", {"ref", "up", "dn", "level", "limit", "table", "name"}},
     {"bands", {"lo", "hi", "mid"}},
     {"ratio", {"in", "in-neg", "in-level", "out", "out-level", "from", "to", "name"}},
-    {"worst", {"column", "pick", "name"}},
 };
 
 struct Options {
@@ -50,7 +49,7 @@ struct Options {
 Options parse(int argc, char** argv)
 {
     if (argc < 2 || !allowed.count(argv[1]))
-        throw Failure("usage: liftick-measure freq|count|edges|swing|power|clean|bands|ratio|worst FILE [--option value ...]");
+        throw Failure("usage: liftick-measure freq|count|edges|swing|power|clean|bands|ratio FILE [--option value ...]");
 
     Options options;
     options.command = argv[1];
@@ -133,16 +132,6 @@ std::vector<std::string> run(const Options& options)
         return lines;
     }
 
-    if (command == "worst") {
-        std::string pick = options.text("pick");
-        if (pick != "least" && pick != "most")
-            throw Failure("--pick must be least or most, not '" + pick + "'");
-        Extreme extreme = pick_extreme(options.file, options.text("column"), pick == "most");
-        lines.push_back(figure(options.text("name"), extreme.value));
-        lines.push_back("# at " + extreme.key);
-        return lines;
-    }
-
     Table table = read_table(options.file);
     const Series& time = table.time();
 
@@ -167,6 +156,7 @@ std::vector<std::string> run(const Options& options)
         }
 
         lines.push_back(figure(name + "_cycles", clean.cycles));
+        lines.push_back(figure(name + "_first_ps", clean.first * 1e12));
         lines.push_back(figure(name + "_last_ps", clean.last * 1e12));
         lines.push_back(figure(name + "_worst_ps", clean.worst * 1e12));
         return lines;

@@ -271,7 +271,7 @@ Clean clean_run(const std::vector<Cycle>& cycles, double limit)
         throw Failure("the limit must be positive");
 
     // the worst figure stays 0 when the last cycle is already over the limit
-    Clean result{0, cycles.back().difference, 0};
+    Clean result{0, cycles.front().difference, cycles.back().difference, 0};
     for (auto cycle = cycles.rbegin(); cycle != cycles.rend(); ++cycle) {
         double size = std::fabs(cycle->difference);
         if (size >= limit)
@@ -416,45 +416,6 @@ double division_ratio(const std::vector<double>& input_rising, const std::vector
     if (input_rising.empty() || input_rising.front() > output_rising.front() || input_rising.back() < output_rising.back())
         throw Failure("ratio: the input edges do not span the output edges");
     return static_cast<double>(inside) / static_cast<double>(output_rising.size() - 1);
-}
-
-Extreme pick_extreme(const std::string& path, const std::string& column, bool most)
-{
-    std::ifstream input(path);
-    if (!input)
-        throw Failure("cannot open " + path);
-
-    std::string line;
-    int number = 1;
-    if (!std::getline(input, line))
-        throw Failure(path + ": no header");
-    std::vector<std::string> names = split_comma(trim(line));
-    auto found = std::find(names.begin(), names.end(), column);
-    if (found == names.end())
-        throw Failure(path + ": no column '" + column + "'");
-    std::size_t index = found - names.begin();
-
-    std::optional<Extreme> best;
-    while (std::getline(input, line)) {
-        ++number;
-        if (trim(line).empty())
-            continue;
-        std::vector<std::string> fields = split_comma(trim(line));
-        if (fields.size() != names.size())
-            throw Failure(where(path, number) + std::to_string(fields.size()) + " fields, expected "
-                          + std::to_string(names.size()));
-        double value = parse_number(fields[index], where(path, number));
-        if (!best || (most ? value > best->value : value < best->value)) {
-            std::string key;
-            for (std::size_t i = 0; i < fields.size(); ++i)
-                if (i != index)
-                    key += (key.empty() ? "" : " ") + names[i] + "=" + fields[i];
-            best = Extreme{value, key};
-        }
-    }
-    if (!best)
-        throw Failure(path + ": no rows");
-    return *best;
 }
 
 }

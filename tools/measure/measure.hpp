@@ -54,6 +54,7 @@ struct Cycle {
 
 struct Clean {
     int cycles;
+    double first;
     double last;
     double worst;
 };
@@ -82,13 +83,6 @@ struct BandFigures {
 std::vector<BandPoint> read_bands(const std::string& path);
 
 double division_ratio(const std::vector<double>& input_rising, const std::vector<double>& output_rising);
-
-struct Extreme {
-    double value;
-    std::string key;
-};
-
-Extreme pick_extreme(const std::string& path, const std::string& column, bool most);
 BandFigures band_figures(const std::vector<BandPoint>& points, double lo, double hi, double mid);
 
 }

@@ -1,0 +1,53 @@
+# Liftick: tables, benches, the lock run, plots and the check
+
+BUILD := $(abspath build)
+PYTHON ?= python3
+CORNER ?= tt
+BENCH ?= vco
+SIGNOFF ?= signoff
+CONFIG := signoff/liftick.toml
+
+.PHONY: all setup measure test tables tables-built bench lock behavioural plots check clean
+
+all: measure
+
+setup:
+	sh scripts/setup
+
+measure:
+	$(MAKE) -C tools/measure BUILD=$(BUILD)
+
+test: measure
+	$(MAKE) -C tools/measure BUILD=$(BUILD) test
+
+# sizing tables: the committed ones, and the fresh ones that signoff compares with them
+tables:
+	$(PYTHON) tables/generate.py --out tables
+
+tables-built:
+	$(PYTHON) tables/generate.py --out $(BUILD)/tables
+
+# one bench at one corner, for example make bench BENCH=divider CORNER=slow
+bench: measure
+	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# the locked transistor loop at typical, its figures and the lock transient plot
+lock: setup measure
+	$(SIGNOFF) sim $(CONFIG) lock --corner tt | tee $(BUILD)/lock.txt
+	$(PYTHON) benches/plot.py lock $(BUILD)/signoff/liftick.sim.lock/spec/lock/tt doc/lock_transient.png
+
+# the loop with every block behavioural, for development only
+behavioural: measure
+	$(PYTHON) benches/loop.py --behavioural all --folder behavioural
+
+plots: setup measure
+	$(SIGNOFF) sim $(CONFIG) vco --corner tt
+	$(PYTHON) benches/plot.py tuning $(BUILD)/signoff/liftick.sim.vco/spec/vco/tt doc/tuning_curves.png
+
+check: setup test tables-built
+	$(SIGNOFF) run $(CONFIG)
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,91 @@
+#!/usr/bin/env python3
+"""Divider bench: the chain from the tank buffer to fb, counting input cycles per fb cycle."""
+
+import os
+import pathlib
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import liftick  # noqa: E402
+
+SETTLE = 5e-9
+CYCLES = 6
+
+
+def deck(sources, frequency, stop):
+    vdd, vddd = liftick.supplies()
+    period = 1 / frequency
+    half = period / 2 - 20e-12
+    ref_period = 32 * period
+    lines = ["* liftick divider chain", sources,
+             "vdda vdda 0 {vdd}",
+             "vddd vddd 0 {vddd}",
+             "",
+             "* oscillator stand-in: 500 mV a side around vdda through 50 ohm, 20 ps edges",
+             f"vinp inp_source 0 pulse({vdd - 0.25:g} {vdd + 0.25:g} 0 20p 20p {half:.5e} {period:.5e})",
+             f"vinn inn_source 0 pulse({vdd + 0.25:g} {vdd - 0.25:g} 0 20p 20p {half:.5e} {period:.5e})",
+             "rinp inp_source tank_p 50",
+             "rinn inn_source tank_n 50",
+             "",
+             "* reference and controls",
+             f"vref ref_source 0 pulse(0 {{vdd}} 1n 50p 50p {ref_period / 2 - 50e-12:.5e} {ref_period:.5e})",
+             "rref ref_source ref 50",
+             "vrealign realign_source 0 0",
+             "rrealign realign_source realign 1k",
+             "ven en_source 0 {vddd}",
+             "ren en_source en 1k",
+             "",
+             "xbias en ib_vco ib_buf ib_out ib_div1 ib_div2 ib_c2c ib_cp ib_win vmid vddd vdda 0 bias",
+             "xbuf tank_p tank_n buf_p buf_n ib_buf vdda 0 ce_buf",
+             "xout buf_p buf_n clk_p clk_n ib_out vdda 0 cml_outbuf",
+             "xdiv1 buf_p buf_n d1_p d1_n d1q_p d1q_n ib_div1 vdda 0 div2_cml",
+             "xdiv2 d1_p d1_n d2_p d2_n d2q_p d2q_n ib_div2 vdda 0 div2_cml",
+             "xc2c d2_p d2_n clk25 ib_c2c vdda 0 cml2cmos",
+             "xdiv8 clk25 ref realign fb vddd vdda 0 tspc_div8",
+             "xfb4 fb fb4 vddd 0 tspc_div4",
+             "",
+             "* unused bias outputs into diode loads",
+             "xsink1 ib_vco ib_vco 0 0 sg13_lv_nmos w=2u l=1u",
+             "xsink2 ib_cp ib_cp 0 0 sg13_lv_nmos w=2u l=1u",
+             "xsink3 ib_win ib_win 0 0 sg13_lv_nmos w=2u l=1u",
+             "",
+             "* wire loads, the serializer's clock load and the pfd's inputs",
+             "xwbp buf_p 0 cparasitic c=15f", "xwbn buf_n 0 cparasitic c=15f",
+             "xloadp clk_p 0 cparasitic c=70f", "xloadn clk_n 0 cparasitic c=70f",
+             "xwd1p d1_p 0 cparasitic c=10f", "xwd1n d1_n 0 cparasitic c=10f",
+             "xwq1p d1q_p 0 cparasitic c=5f", "xwq1n d1q_n 0 cparasitic c=5f",
+             "xwd2p d2_p 0 cparasitic c=10f", "xwd2n d2_n 0 cparasitic c=10f",
+             "xwq2p d2q_p 0 cparasitic c=5f", "xwq2n d2q_n 0 cparasitic c=5f",
+             "xwc25 clk25 0 cparasitic c=10f",
+             "xwfb fb 0 cparasitic c=25f",
+             "xwf4 fb4 0 cparasitic c=10f",
+             "",
+             f".tran 1p {stop:.4e} 0 {liftick.MAX_STEP}",
+             ".options method=trap",
+             ".control",
+             "set wr_singlescale",
+             "set wr_vecnames",
+             "run",
+             "wrdata divider.txt v(tank_p) v(tank_n) v(fb)",
+             ".endc",
+             ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def main():
+    frequency = float(os.environ.get("SIGNOFF_FIN_GHZ") or (sys.argv[1] if len(sys.argv) > 1 else "10")) * 1e9
+    vdd, _ = liftick.supplies()
+    stop = SETTLE + (CYCLES + 0.5) * 32 / frequency
+    folder = liftick.run_folder("divider")
+    try:
+        liftick.ngspice(deck(liftick.sources_text(os.environ.get("LIFTICK_CORNER", "tt")), frequency, stop),
+                        folder, "divider")
+        figures = liftick.measure("ratio", folder / "divider.txt", "--in", "v(tank_p)", "--in-neg", "v(tank_n)",
+                                  "--out", "v(fb)", "--out-level", vdd / 2, "--from", SETTLE, "--name", "ratio")
+    except liftick.BenchError as error:
+        liftick.fail(str(error))
+    print(f"ratio = {figures['ratio']:.6g}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,112 @@
+"""Short oscillator runs: vco_core with its coil and buffers, loaded as in the loop."""
+
+import re
+
+import liftick
+
+SETTLE = 1.5e-9
+STOP = 3.0e-9
+
+
+def npn_nodes(block):
+    """(instance, collector, emitter) of every npn13G2 in a block's subcircuit."""
+    text = (liftick.ROOT / "blocks" / f"{block}.spice").read_text()
+    found = []
+    for line in re.sub(r"\n\+", " ", text).splitlines():
+        words = line.split()
+        if words and words[0].lower().startswith("x") and any(word.lower() == "npn13g2" for word in words):
+            found.append((words[0], words[1], words[3]))
+    return found
+
+
+def ports(block):
+    text = (liftick.ROOT / "blocks" / f"{block}.spice").read_text()
+    return re.search(rf"(?im)^\.subckt\s+{block}\s+(.*)$", text)[1].split()
+
+
+def node(instance, block, name, connections):
+    """The top-level name of a node of a block instance."""
+    ports_of = ports(block)
+    if name.lower() in (port.lower() for port in ports_of):
+        return connections[[port.lower() for port in ports_of].index(name.lower())]
+    return f"{instance}.{name}"
+
+
+def vce_pairs():
+    """Collector and emitter probes of every npn13G2 in vco_core and ce_buf."""
+    pairs = []
+    for instance, block, connections in (("xvco", "vco_core", VCO_PORTS), ("xbuf", "ce_buf", BUF_PORTS)):
+        for device, collector, emitter in npn_nodes(block):
+            pairs.append((f"{instance}.{device}", node(instance, block, collector, connections),
+                          node(instance, block, emitter, connections)))
+    return pairs
+
+
+VCO_PORTS = ["tank_p", "tank_n", "vctl", "b0", "b1", "b2", "b3", "ib_vco", "vdda", "0"]
+BUF_PORTS = ["tank_p", "tank_n", "buf_p", "buf_n", "ib_buf", "vdda", "0"]
+
+
+def deck(sources, points, stem="point"):
+    """One ngspice run over (band, vctl) points, each written to STEM_INDEX.txt."""
+    vdd, vddd = liftick.supplies()
+    probes = ["v(tank_p)", "v(tank_n)", "v(clk_p)", "v(clk_n)"]
+    for _, collector, emitter in vce_pairs():
+        probes += [f"v({collector})", f"v({emitter})"]
+    probes = list(dict.fromkeys(probes))
+    lines = ["* liftick oscillator points", sources,
+             "vdda vdda 0 {vdd}",
+             "vddd vddd 0 {vddd}",
+             "",
+             "* controls through 1 kohm",
+             "vctlsource vctlin 0 0.75",
+             "rctl vctlin vctl 1k",
+             "xwctl vctl 0 cparasitic c=20f"]
+    for bit in range(4):
+        lines += [f"vb{bit} b{bit}source 0 0", f"rb{bit} b{bit}source b{bit} 1k"]
+    lines += ["ven ensource 0 {vddd}", "ren ensource en 1k",
+              "",
+              "xbias en ib_vco ib_buf ib_out ib_div1 ib_div2 ib_c2c ib_cp ib_win vmid vddd vdda 0 bias",
+              "xvco " + " ".join(VCO_PORTS) + " vco_core",
+              "xcoil tank_p tank_n vdda coil",
+              "xbuf " + " ".join(BUF_PORTS) + " ce_buf",
+              "xout buf_p buf_n clk_p clk_n ib_out vdda 0 cml_outbuf",
+              "xdiv1 buf_p buf_n d1_p d1_n d1q_p d1q_n ib_div1 vdda 0 div2_cml",
+              "xdiv2 d1_p d1_n d2_p d2_n d2q_p d2q_n ib_div2 vdda 0 div2_cml",
+              "",
+              "* unused bias outputs into diode loads",
+              "xsink1 ib_c2c ib_c2c 0 0 sg13_lv_nmos w=2u l=1u",
+              "xsink2 ib_cp ib_cp 0 0 sg13_lv_nmos w=2u l=1u",
+              "xsink3 ib_win ib_win 0 0 sg13_lv_nmos w=2u l=1u",
+              "",
+              "* wire loads and the serializer's clock load",
+              "xwtp tank_p 0 cparasitic c=10f", "xwtn tank_n 0 cparasitic c=10f",
+              "xwbp buf_p 0 cparasitic c=15f", "xwbn buf_n 0 cparasitic c=15f",
+              "xwcp clk_p 0 cparasitic c=20f", "xwcn clk_n 0 cparasitic c=20f",
+              "xloadp clk_p 0 cparasitic c=50f", "xloadn clk_n 0 cparasitic c=50f",
+              "xwd1p d1_p 0 cparasitic c=10f", "xwd1n d1_n 0 cparasitic c=10f",
+              "xwd2p d2_p 0 cparasitic c=10f", "xwd2n d2_n 0 cparasitic c=10f",
+              "",
+              f".ic v(tank_p)={vdd + 0.05:.4f} v(tank_n)={vdd - 0.05:.4f}",
+              f".tran 1p {STOP:.3e} 0 {liftick.MAX_STEP}",
+              ".options method=trap",
+              ".control",
+              "set wr_singlescale",
+              "set wr_vecnames"]
+    for index, (band, vctl) in enumerate(points):
+        for bit in range(4):
+            lines.append(f"alter vb{bit} dc = {vddd * ((band >> bit) & 1):g}")
+        lines += [f"alter vctlsource dc = {vctl:g}", "run", f"wrdata {stem}_{index}.txt " + " ".join(probes), "destroy all"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def frequency(folder, stem, index):
+    figures = liftick.measure("freq", folder / f"{stem}_{index}.txt", "--pos", "v(tank_p)", "--neg", "v(tank_n)",
+                              "--from", SETTLE, "--to", STOP, "--name", "f")
+    return figures["f"]
+
+
+def run(folder, points, stem="point", corner="tt"):
+    """Frequencies of the points, in Hz."""
+    liftick.ngspice(deck(liftick.sources_text(corner), points, stem), folder, stem)
+    return [frequency(folder, stem, index) for index in range(len(points))]

@@ -1,0 +1,55 @@
+#!/usr/bin/env python3
+"""Plots of bench results with gnuplot: the lock transient and the tuning curves."""
+
+import pathlib
+import subprocess
+import sys
+
+
+def gnuplot(script, output):
+    script = f"set terminal pngcairo size 800,500 font 'sans,11'\nset output '{output}'\nset grid\n" + script
+    done = subprocess.run(["gnuplot"], input=script, text=True, capture_output=True)
+    if done.returncode != 0 or not pathlib.Path(output).exists():
+        sys.exit(f"plot: gnuplot failed: {done.stderr.strip()}")
+
+
+def lock(folder, output):
+    table = pathlib.Path(folder) / "phase.csv"
+    if not table.exists():
+        sys.exit(f"plot: no {table}")
+    gnuplot("set datafile separator ','\n"
+            "set xlabel 'time (ns)'\nset ylabel 'up - dn (ps)'\n"
+            "set title 'Lock transient at tt, transistor loop'\n"
+            "set arrow from graph 0, first 150 to graph 1, first 150 nohead dt 2\n"
+            "set arrow from graph 0, first -150 to graph 1, first -150 nohead dt 2\n"
+            f"plot '{table}' every ::1 using 1:2 with linespoints pt 7 ps 0.4 title 'phase error per reference cycle'\n",
+            output)
+
+
+def tuning(folder, output):
+    table = pathlib.Path(folder) / "tuning.csv"
+    if not table.exists():
+        sys.exit(f"plot: no {table}")
+    rows = [line.split(",") for line in table.read_text().splitlines()[1:]]
+    bands = sorted({int(row[0]) for row in rows})
+    data = pathlib.Path(output).with_suffix(".dat")
+    with data.open("w") as handle:
+        for band in bands:
+            for row in rows:
+                if int(row[0]) == band:
+                    handle.write(f"{row[1]} {float(row[2]) / 1e9:.5f}\n")
+            handle.write("\n\n")
+    plots = ", ".join(f"'{data}' index {index} using 1:2 with linespoints pt 7 ps 0.5 title 'band {band}'"
+                      for index, band in enumerate(bands))
+    gnuplot("set xlabel 'vctl (V)'\nset ylabel 'frequency (GHz)'\nset key outside right\n"
+            "set title 'Oscillator tuning curves at tt'\n"
+            "set arrow from 0.3, graph 0 to 0.3, graph 1 nohead dt 2\n"
+            "set arrow from 1.2, graph 0 to 1.2, graph 1 nohead dt 2\n"
+            f"plot {plots}\n", output)
+    data.unlink()
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 4 or sys.argv[1] not in ("lock", "tuning"):
+        sys.exit("usage: plot.py lock|tuning RUN_FOLDER OUTPUT.png")
+    {"lock": lock, "tuning": tuning}[sys.argv[1]](sys.argv[2], sys.argv[3])

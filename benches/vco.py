@@ -1,0 +1,51 @@
+#!/usr/bin/env python3
+"""Oscillator bench: every band at vctl 0, 0.3, 0.75, 1.2 V and VDDA, loaded as in the loop."""
+
+import pathlib
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import liftick  # noqa: E402
+import oscillator  # noqa: E402
+
+WINDOW = (0.3, 0.75, 1.2)
+
+
+def main():
+    folder = liftick.run_folder("vco")
+    vdd, _ = liftick.supplies()
+    controls = [0.0, *WINDOW, vdd]
+    points = [(band, vctl) for band in range(16) for vctl in controls]
+    try:
+        frequencies = oscillator.run(folder, points)
+        table = folder / "tuning.csv"
+        table.write_text("band,vctl,f_hz\n" + "".join(f"{band},{vctl:g},{f:.6e}\n"
+                                                       for (band, vctl), f in zip(points, frequencies)))
+        figures = liftick.measure("bands", table, "--lo", WINDOW[0], "--hi", WINDOW[2], "--mid", WINDOW[1])
+
+        swings, peaks = [], []
+        for index in range(len(points)):
+            wave = folder / f"point_{index}.txt"
+            swing = liftick.measure("swing", wave, "--pos", "v(clk_p)", "--neg", "v(clk_n)",
+                                    "--from", oscillator.SETTLE, "--name", "clk")
+            swings.append(swing["clk_pp"])
+            for _, collector, emitter in oscillator.vce_pairs():
+                vce = liftick.measure("swing", wave, "--pos", f"v({collector})", "--neg", f"v({emitter})",
+                                      "--from", oscillator.SETTLE, "--name", "vce")
+                peaks.append(vce["vce_max"])
+    except liftick.BenchError as error:
+        liftick.fail(str(error))
+
+    for name in ("f_low_ghz", "f_high_ghz", "overlap_pct", "reach_low_ghz", "reach_high_ghz",
+                 "kvco_mhz_v_min", "kvco_mhz_v_max"):
+        print(f"{name} = {figures[name]:.6g}")
+    print(f"overlap_pair = {figures['overlap_pair']:g}")
+    # every point and device is printed, so that signoff judges the worst
+    for swing in swings:
+        print(f"clk_swing_mv = {swing * 1e3:.5g}")
+    for peak in peaks:
+        print(f"vce_peak_v = {peak:.5g}")
+
+
+if __name__ == "__main__":
+    main()

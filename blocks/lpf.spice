@@ -1,0 +1,33 @@
+.subckt lpf vctl vmid preset vddd vdda vss
+
+* loop filter values
+* r1 8.0 kohm, rppd 2 um wide
+* c1 55.4 pf, nine cap_cmim units of 64 um square
+* c2 3.68 pf, one cap_cmim unit of 49.5 um square
+.param r1_length=61.6u c1_side=64u c2_side=49.5u
+
+xr1 vctl vz vss rppd w=2u l=r1_length
+xc1a vz vss cap_cmim w=c1_side l=c1_side
+xc1b vz vss cap_cmim w=c1_side l=c1_side
+xc1c vz vss cap_cmim w=c1_side l=c1_side
+xc1d vz vss cap_cmim w=c1_side l=c1_side
+xc1e vz vss cap_cmim w=c1_side l=c1_side
+xc1f vz vss cap_cmim w=c1_side l=c1_side
+xc1g vz vss cap_cmim w=c1_side l=c1_side
+xc1h vz vss cap_cmim w=c1_side l=c1_side
+xc1i vz vss cap_cmim w=c1_side l=c1_side
+xc2 vctl vss cap_cmim w=c2_side l=c2_side
+
+* preset drive at vdda
+xls preset pa vddd vdda vss lshift
+xmpi1 pab pa vss vss sg13_lv_nmos w=0.5u l=0.13u
+xmpi2 pab pa vdda vdda sg13_lv_pmos w=1u l=0.13u
+
+* preset gates
+* a second gate on the c1 node, because through r1 alone c1 settles with 440 ns
+* 400 ohm at tt and 610 ohm at slow with vctl at 0.75 v
+xmtn1 vctl pa vmid vss sg13_lv_nmos w=4u l=0.13u
+xmtp1 vctl pab vmid vdda sg13_lv_pmos w=8u l=0.13u
+xmtn2 vz pa vmid vss sg13_lv_nmos w=4u l=0.13u
+xmtp2 vz pab vmid vdda sg13_lv_pmos w=8u l=0.13u
+.ends lpf

@@ -1,0 +1,107 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who worked concrete cases through it by hand
+and with the kit's model files. Each finding below is kept with its failing case, its severity, the
+fix taken into the design, and the test or run that covers it. Where the covering part is not built
+yet, the part that will bring it is named and the item stands in ``signoff/pending``.
+
+Severity is *high* where the loop fails to lock or a binding row fails, *medium* where a row passes
+only by luck of the bench, and *low* where a budget is misstated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 25 33
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R1
+     - On the reference's return, realign holds tspc_div8, so fb and fb4 stop and nothing in the
+       fb4 domain can release it. Relock hangs.
+     - high
+     - Loss detected in the fb4 domain, return handled in the ref4 domain (realign for 2 ref4
+       cycles, pump enabled on the first fb4 edge), every flop with an asynchronous reset.
+     - Logic bench, 2 us loss with codes held, and the relock row. Comes with the logic.
+   * - R2
+     - ref4 stops with the reference, so lock stays high through a loss, and loss of lock fires on
+       the return and starts a search that overwrites the held codes.
+     - high
+     - A reference loss clears lock at once. Loss of lock is armed only once lock is declared again.
+     - Logic bench: lock low during the loss, no search on the return. Comes with the logic.
+   * - R3
+     - The npn13G2 base-collector junction grades weakly (mc 0.12), so a varactor of 3.3 % of the
+       tank covers less than one band step and band_overlap fails.
+     - high
+     - Control window 0.3 to 1.2 V, varactor at least 60 % of the tank at the top band, a small
+       coil, bands of at least 1.6 steps.
+     - ``vco`` bench rows range_low, range_high and band_overlap at every corner, the junction's
+       C-V measured from the kit model before the tank was sized, and the tuning-curve plot.
+   * - R4
+     - One count in 256 is 0.36 of a band step and a plain binary search ends on the lower
+       neighbour, so vctl needs up to 1.38 V and the loop does not lock at slow.
+     - high
+     - Both fb4 edges counted, a 512-cycle last window, the comparison offset by half a step,
+       the pump disabled through the search, lock point held within 0.35 to 1.15 V.
+     - Loop bench lock-point figure over 304.7 to 320.3 MHz, logic bench boundary case. Comes with
+       the model and the logic.
+   * - R5
+     - With the zero at fc/4 and the third pole at 4 fc, peaking reaches 2.36 dB at the fast RC
+       corner, and Icp x R1 does not track a bias set by a VBE.
+     - high
+     - Crossover 2.0 MHz, zero at fc/6, third pole at 5 fc, bias current a fixed fraction of VDDA
+       over rppd.
+     - Loop bench rows bandwidth and peaking at every corner. Comes with the model.
+   * - R6
+     - VDDD controls enter VDDA blocks with no level shifter, so an NMOS preset leaves vctl
+       floating at slow and a PMOS gate sits near threshold at VDDA 1.575 V.
+     - high
+     - vddd ports on pump, lpf, window and tspc_div8 with lshift inside, and a transmission-gate
+       preset driven at VDDA levels.
+     - Crossings run of the preset's on-resistance and the disabled pump's leakage, at slow and at
+       VDDA 1.575 V with VDDD 1.14 V (results under Runs).
+   * - R7
+     - The logic samples wide once a ref4 cycle and misses three PFD cycles in four, and wide
+       changes on the edge that samples it.
+     - medium
+     - wide is the OR over one ref4 period and changes on ref4's falling edge.
+     - Window bench, and the logic bench with wide pulses at each PFD cycle position. Comes with
+       the window bench and the logic.
+   * - R8
+     - A counter in the fb4 domain cannot see fb4 stop, a loss mid-search sends the search up to 8
+       bands off, and a monitor read across an update tears.
+     - high
+     - Free-running Gray counter sampled into ref4, windows that span a loss discarded, a search
+       failed status, a snapshot of the monitor count.
+     - Logic bench cases for a stopped fb4, a loss mid-search, a read across an update and a
+       calibration that cannot succeed. Comes with the logic.
+   * - R9
+     - A starved delay spreads 1.6 to 1 over corners against the row's 1.5 to 1.
+     - medium
+     - Threshold centred on 125 ps +- 12 % from a bias current into cap_cmim, matched flops
+       sampling both orders.
+     - Window bench threshold at every corner and the crossings run. Comes with the window bench.
+   * - R10
+     - The top band must reach 10.80 GHz at tt for range_high at slow, which puts it past 11.5 GHz
+       at fast, beyond the divider's proven range.
+     - high
+     - Divider proven over 8.0 to 12.0 GHz and the reach rows moved with it.
+     - ``divider`` bench ratio at 8.0 and 12.0 GHz at every corner, ``vco`` bench reach rows.
+   * - R11
+     - A 45 minute lock bench a corner does not fit a 30 minute CI.
+     - medium
+     - The loop starts near lock from preset codes and voltages with a phase error, at most 30
+       minutes a corner, else the split run.
+     - CI wall time and the lock run's CPU time, recorded in the README.
+   * - R12
+     - The oscillator's budget of -100 dBc/Hz at 6 mW is a figure of merit of 172 dB, not 180 dB.
+     - low
+     - Budget set at -105 dBc/Hz (177 dB).
+     - Phase noise by source from the loop bench. Comes with the model.
+   * - R13
+     - Sampling ref4 with fb4 aliases at lock, so a missing reference is not seen.
+     - high
+     - A flop toggled by each ref4 edge is watched from fb4.
+     - Logic bench case of a reference loss while locked. Comes with the logic.
