@@ -19,7 +19,7 @@ TARGET = 10.0e9
 STOP = 500e-9
 POWER_WINDOW = 50e-9
 # time from the restarting reference edge to the first fb edge: 32 oscillator cycles and the chain's delay
-FB_DELAY = 3.2e-9 + 0.35e-9
+FB_DELAY = 3.3e-9
 PHASE_ERROR = 300e-12
 
 

@@ -51,7 +51,7 @@ def deck(sources, points, stem="point"):
     vdd, vddd = liftick.supplies()
     probes = ["v(tank_p)", "v(tank_n)", "v(clk_p)", "v(clk_n)"]
     for _, collector, emitter in vce_pairs():
-        probes += [f"v({collector})", f"v({emitter})"]
+        probes += [f"v({name})" for name in (collector, emitter) if name != "0"]
     probes = list(dict.fromkeys(probes))
     lines = ["* liftick oscillator points", sources,
              "vdda vdda 0 {vdd}",

@@ -30,7 +30,8 @@ def main():
                                     "--from", oscillator.SETTLE, "--name", "clk")
             swings.append(swing["clk_pp"])
             for _, collector, emitter in oscillator.vce_pairs():
-                vce = liftick.measure("swing", wave, "--pos", f"v({collector})", "--neg", f"v({emitter})",
+                emitter_probe = [] if emitter == "0" else ["--neg", f"v({emitter})"]
+                vce = liftick.measure("swing", wave, "--pos", f"v({collector})", *emitter_probe,
                                       "--from", oscillator.SETTLE, "--name", "vce")
                 peaks.append(vce["vce_max"])
     except liftick.BenchError as error:

@@ -12,7 +12,8 @@ xdivtop vdda vhalf vss rppd w=1u l=388u
 xdivbot vhalf divfoot vss rppd w=1u l=388u
 * switch kept wide so its resistance stays below 0.1 % of the lower leg
 xdivsw divfoot ena vss vss sg13_lv_nmos w=10u l=0.13u
-xhalfcap vhalf vss cap_cmim w=36u l=36u
+* small, so the reference settles with the supply in about 40 ns
+xhalfcap vhalf vss cap_cmim w=10u l=10u
 
 * amplifier bias branch
 * the amplifiers take their tail from this resistor, so the reference loop has no zero-current state
@@ -34,6 +35,14 @@ xreflda pgate refdio vdda vdda sg13_lv_pmos w=2u l=0.5u
 * dominant pole on the mirror gate line, returned to vdda for supply rejection
 xrefcomp vdda pgate cap_cmim w=58u l=58u
 xrefoff pgate ena vdda vdda sg13_lv_pmos w=0.5u l=0.13u
+
+* start-up assist
+* the amplifier alone slews the mirror gate line for about 400 ns, so a pull-down acts while
+* vres is under about 0.4 V and lets go well before the loop settles
+xstartp starting vres vdda vdda sg13_lv_pmos w=0.5u l=2u
+xstartn starting vres vss vss sg13_lv_nmos w=2u l=0.13u
+xstartpull pgate starting startfoot vss sg13_lv_nmos w=1u l=0.13u
+xstarten startfoot ena vss vss sg13_lv_nmos w=1u l=0.13u
 
 * reference current, vhalf across rppd
 * 20 ua at tt, so 37.5 kohm

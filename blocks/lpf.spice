@@ -1,10 +1,10 @@
 .subckt lpf vctl vmid preset vddd vdda vss
 
-* loop filter values
-* r1 8.0 kohm, rppd 2 um wide
-* c1 55.4 pf, nine cap_cmim units of 64 um square
-* c2 3.68 pf, one cap_cmim unit of 49.5 um square
-.param r1_length=61.6u c1_side=64u c2_side=49.5u
+* loop filter values, from the measured oscillator gain of about 205 MHz/V at lock
+* r1 9.8 kohm, rppd 2 um wide
+* c1 49.2 pf, eight cap_cmim units of 64 um square
+* c2 1.0 pf, one unit of 26 um square; the varactor adds about 3.1 pf on vctl
+.param r1_length=75.5u c1_side=64u c2_side=26u
 
 xr1 vctl vz vss rppd w=2u l=r1_length
 xc1a vz vss cap_cmim w=c1_side l=c1_side
@@ -15,7 +15,6 @@ xc1e vz vss cap_cmim w=c1_side l=c1_side
 xc1f vz vss cap_cmim w=c1_side l=c1_side
 xc1g vz vss cap_cmim w=c1_side l=c1_side
 xc1h vz vss cap_cmim w=c1_side l=c1_side
-xc1i vz vss cap_cmim w=c1_side l=c1_side
 xc2 vctl vss cap_cmim w=c2_side l=c2_side
 
 * preset drive at vdda

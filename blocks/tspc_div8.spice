@@ -32,6 +32,7 @@ xclko_n clock clock_n vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.6
 xclko_p clock clock_n vdda vdda sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * run into the clock domain, three inverting tspc flops
+* with the gate and the reset state below, fb rises on the eighth clk edge after the ref edge
 xsync1_p1 sync1_a run vdda vdda sg13_lv_pmos w=0.4u l=0.13u
 xsync1_p2 sync1_b clock sync1_a vdda sg13_lv_pmos w=0.4u l=0.13u
 xsync1_n1 sync1_b run vss vss sg13_lv_nmos w=0.3u l=0.13u
@@ -106,7 +107,7 @@ xgclk_n1 gclk clock_n vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.6
 xgclk_n2 gclk stop_held vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * stage 1, sizes of the reference stage, delay_tspc vdd 1.5 cload 5
-* held with gclk low and q1 pulled high, a static state
+* while held, gclk is low and q1 to q3 are pulled high, so no node is left floating
 xst1_p1 st1_a q1 vdda vdda sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xst1_p2 st1_b gclk st1_a vdda sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xst1_n1 st1_b q1 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u

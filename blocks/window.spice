@@ -35,7 +35,7 @@ xdnlead dnlead dnleadb upck dnlate active vdda vss sg13g2_dfrbp_1
 * cleared by a pulse of one delay cell after ref4 falls, once the output flop has taken it
 xref4 ref4 ref4a vddd vdda vss lshift
 xref4inv ref4b ref4a vdda vss sg13g2_inv_1
-xref4dly ref4d ref4a vdda vss sg13g2_dlygate4sd1_1
+xref4dly ref4d ref4a vdda vss sg13g2_dlygate4sd3_1
 xclear clearb ref4b ref4d vdda vss sg13g2_nand2_1
 xseen seen uplead dnlead vdda vss sg13g2_or2_1
 xsticky sticky stickyb seen vdda clearb vdda vss sg13g2_dfrbp_1

@@ -21,7 +21,7 @@ xmdiv1 ib_div1 ib_div1 0 0 sg13_lv_nmos w=4u l=0.5u
 xmdiv2 ib_div2 ib_div2 0 0 sg13_lv_nmos w=4u l=0.5u
 xmc2c ib_c2c ib_c2c 0 0 sg13_lv_nmos w=4u l=0.5u
 xmwin ib_win ib_win 0 0 sg13_lv_nmos w=4u l=0.5u
-cwmid vmid 0 20f
+xwmid vmid 0 cparasitic c=20f
 
 * preset from the logic through 1 kohm, pump disabled as in the band search
 vpre pres 0 pwl(0 0 {tpre} 0 {tpre+50p} {vddd_v})
@@ -35,7 +35,7 @@ vdnb dnb 0 {vdda_v}
 xpump up upb dn dnb dis vctl ib_cp vddd vdda 0 pump
 
 xlpf vctl vmid preset vddd vdda 0 lpf
-cwv vctl 0 20f
+xwv vctl 0 cparasitic c=20f
 .ic v(vctl)={vstart} v(xlpf.vz)={vstart}
 
 .csparam tpre={tpre}

@@ -34,7 +34,7 @@ vstep vs 0 pwl(0 0.7 100n 0.7 101n 0.75)
 rstep vs vctl 1k
 xpump up upb dn dnb dis vctl ib_cp vddd vdda 0 pump
 xlpf vctl vmid 0 vddd vdda 0 lpf
-cwv vctl 0 20f
+xwv vctl 0 cparasitic c=20f
 .ic v(vctl)=0.7 v(xlpf.vz)=0.7
 
 .tran 0.1n 400n
@@ -46,6 +46,7 @@ meas tran dump_peak_mv max offset from=100n to=200n
 meas tran dump_low_mv min offset from=100n to=200n
 meas tran dump_end_mv find offset at=199n
 meas tran dump_up_pulse_mv min offset from=200n to=300n
+meas tran dump_pulse_end_mv find offset at=299n
 meas tran dump_after_mv find offset at=399n
 meas tran rep_peak_mv max mismatch from=100n to=200n
 meas tran rep_end_mv find mismatch at=199n

@@ -1,4 +1,4 @@
-oscillator start-up and supply current by block, one band and vctl
+oscillator start-up from a small kick and supply power by block, one band and vctl
 
 .lib cornerMOSlv.lib mos_tt
 .lib cornerHBT.lib hbt_typ
@@ -63,8 +63,8 @@ xwd1n d1_n 0 cparasitic c=10f
 xwd2p d2_p 0 cparasitic c=10f
 xwd2n d2_n 0 cparasitic c=10f
 
-* small start-up kick
-.ic v(tank_p)={vdd+0.05} v(tank_n)={vdd-0.05}
+* 2 mv kick, small enough that the swing grows from below its settled value
+.ic v(tank_p)={vdd+0.001} v(tank_n)={vdd-0.001}
 
 .control
 set num_threads=1
@@ -83,17 +83,16 @@ alter vb1 dc = $&level1
 alter vb2 dc = $&level2
 alter vb3 dc = $&level3
 alter vctl_src dc = $vc
-tran 1p 3n 0 2p
+tran 1p 5n 0 2p
 
 * settled swing, then the first cycle that reaches 90 % of it
+* one run in a fresh plot, so a failed measure is missing rather than stale
 let vd = v(tank_p) - v(tank_n)
-let tank_pk = -1
-meas tran tank_pk max vd from=2n to=3n
-let t_start = -1
+meas tran tank_pk max vd from=4n to=5n
 let level = 0.9*tank_pk
 meas tran t_start when vd=level rise=1
-meas tran i_vco avg i(vvdda_vco) from=2n to=3n
-meas tran i_buf avg i(vvdda_buf) from=2n to=3n
+meas tran i_vco avg i(vvdda_vco) from=4n to=5n
+meas tran i_buf avg i(vvdda_buf) from=4n to=5n
 let p_vco_mw = -1000*$vddv*i_vco
 let p_buf_mw = -1000*$vddv*i_buf
 print tank_pk t_start p_vco_mw p_buf_mw

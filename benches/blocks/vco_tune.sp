@@ -91,27 +91,28 @@ foreach band $bands
     tran 1p 3n 0 2p
 
 *   every point runs in a fresh plot, so a failed measure leaves no old value behind
-*   and f stays 0 (measuring into vectors made beforehand corrupted ngspice's heap)
+*   and f stays 0. The crossings are taken on the node voltages themselves, because a
+*   crossing search on a derived vector now and then corrupted ngspice's heap.
     let f = 0
-    let vd = v(tank_p) - v(tank_n)
-    meas tran t1 when vd=0 rise=1 td=1.5n
-    meas tran t2 when vd=0 rise=11 td=1.5n
+    meas tran t1 when v(tank_p)=v(tank_n) rise=1 td=1.5n
+    meas tran t2 when v(tank_p)=v(tank_n) rise=11 td=1.5n
     let f = 10/(t2 - t1)
+    let vd = v(tank_p) - v(tank_n)
 
     let vclk = v(clk_p) - v(clk_n)
-    let vcore = max(v(tank_p) - v(xvco.tail), v(tank_n) - v(xvco.tail))
-    let vvar = max(v(vctl) - v(xvco.var_p), v(vctl) - v(xvco.var_n))
-    let vbuf = max(v(buf_p) - v(xbuf.tail), v(buf_n) - v(xbuf.tail))
-    let fvar = max(v(xvco.var_p) - v(vctl), v(xvco.var_n) - v(vctl))
-    let fcore = max(v(xvco.base_p) - v(tank_p), v(xvco.base_n) - v(tank_n))
+    let core_vce = max(v(tank_p) - v(xvco.tail), v(tank_n) - v(xvco.tail))
+    let varactor_vce = max(v(vctl) - v(xvco.var_p), v(vctl) - v(xvco.var_n))
+    let buffer_vce = max(v(buf_p) - v(xbuf.tail), v(buf_n) - v(xbuf.tail))
+    let varactor_forward = max(v(xvco.var_p) - v(vctl), v(xvco.var_n) - v(vctl))
+    let core_forward = max(v(xvco.base_p) - v(tank_p), v(xvco.base_n) - v(tank_n))
     meas tran tank_pk max vd from=1.5n to=3n
     meas tran clk_hi max vclk from=1.5n to=3n
     meas tran clk_lo min vclk from=1.5n to=3n
-    meas tran vce_core max vcore from=1.5n to=3n
-    meas tran vce_var max vvar from=1.5n to=3n
-    meas tran vce_buf max vbuf from=1.5n to=3n
-    meas tran vbc_var max fvar from=1.5n to=3n
-    meas tran vbc_core max fcore from=1.5n to=3n
+    meas tran vce_core max core_vce from=1.5n to=3n
+    meas tran vce_var max varactor_vce from=1.5n to=3n
+    meas tran vce_buf max buffer_vce from=1.5n to=3n
+    meas tran vbc_var max varactor_forward from=1.5n to=3n
+    meas tran vbc_core max core_forward from=1.5n to=3n
     meas tran i_vdda avg i(vvdda) from=1.5n to=3n
     meas tran vvar_avg avg v(xvco.vvar) from=1.5n to=3n
     let clk_pp = clk_hi - clk_lo

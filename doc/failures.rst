@@ -1,0 +1,127 @@
+Design failures
+===============
+
+Each entry is a circuit or bench that did not work as first designed, with its cause and the fix
+now in the design.
+
+Oscillator
+----------
+
+Fixed varactor bias
+   With the first 0.5 nH coil and a 4 mA tail the tank swung 0.47 V a side. The junctions were
+   forward-biased by 0.67 V at vctl 0 and the varactor's collector-emitter voltage reached 1.67 V at
+   vctl VDDA. The span of 0 to VDDA plus twice the swing does not fit between conduction and the
+   model's vce_max. Fixed with a lower swing (0.4 nH coil, 1.9 mA in the top band) and a varactor
+   base bias that falls with temperature.
+
+Swing varied with band
+   The swing fell 1.8 times from code 0 to code 15, because the coil's parallel resistance falls
+   with frequency and the bank's switches add loss. Fixed with tail legs switched by b0 to b3.
+
+Flat varactor bias over temperature
+   A VBE less I x R bias moved only from 0.26 to 0.21 V over temperature, since the npn13G2 VBE
+   moves about -1 mV/K at 100 uA and the subtracted drop follows VDDA. The junctions were
+   forward-biased by 0.39 V at 125 C. Fixed with a low-density VBE multiplier and an NMOS follower
+   at its zero-temperature-coefficient current.
+
+Starved VBE multiplier
+   The multiplier's divider took nearly all its current, so the varactor bias sat at 0.04 V.
+   Fixed by resizing the divider.
+
+Weak start-up gain
+   With two-emitter core devices, emitter resistance left the small-signal loop gain at slow,
+   code 15, near 1.15, and start-up took about 5 ns. Fixed with four emitters and a larger
+   cross-coupling capacitor (2 ns start-up, and more swing at slow).
+
+Coarse span too wide
+   With 0.5 nH the smallest cap_cmim made the unit step too large and the span reached 24 %
+   against the planned 19 %. The coil was cut to 0.4 nH and the varactor enlarged.
+
+range_low missed at fast
+   Band 15 at vctl 0.3 V ran at 9.78 GHz at fast. A 10 % larger varactor then moved the tuning by
+   4.4 % instead of 2 %, since the coupling capacitor's share changed too. Fixed by re-centring
+   the varactor at 624 emitters a side with a 4.25 pF coupling capacitor.
+
+ngspice crashes in long sweeps
+   Long oscillator sweeps crashed ngspice right after a zero-crossing measure on a derived vector.
+   The sweep deck takes crossings on ``v(tank_p)=v(tank_n)`` and runs each point in a fresh plot.
+
+CML blocks
+----------
+
+cml_outbuf tail starved at slow
+   The base reference was VBE + 0.3 V from a 50 uA replica. At 125 C the pair's base current took
+   a third of it, and the tail's drain sat at 0.15 to 0.24 V, giving 2.8 mA instead of 4.1 mA.
+   Fixed with a 100 uA replica and VBE + 0.55 V, which leaves the tail 0.32 V at slow.
+
+Resistor-degenerated tail in cml_outbuf
+   The current followed the replica's VBE error and fell to 2.8 mA at slow. Replaced by an NMOS
+   mirror.
+
+ib_out pin too low
+   With a wide or long mirror diode the pin sat at 0.47 V at fast and hot, under the 0.5 V floor of
+   the bias outputs. Fixed with a 3 um, 0.13 um diode (0.56 V).
+
+Divider count in the chain bench
+   Counting input edges one by one between output edges miscounted when the chain's delay sat
+   within 3 ps of a whole input period. The count is now of whole input periods spanned by the
+   output cycles, after the coupling has settled.
+
+Chain operating point at slow
+   Once ce_buf was fed from the bias block, the chain's operating point at slow did not converge
+   without a nodeset on the ce_buf tail and its base reference.
+
+TSPC dividers
+-------------
+
+Extra fb edge on entering the hold
+   The first tspc_div8 stopped its clock in any state, and the hold pull-ups then forced all three
+   stage outputs high, making an extra fb edge. The hold now takes effect only in state 7, through
+   a registered state decode.
+
+tspc_div4 on the wrong fb edge
+   A single input inverter moved the stages on falling fb edges, so after a restart the first fb4
+   edge came before the first fb rise had cleared the PFD. Fixed with a two-inverter input buffer.
+
+Bias and window
+---------------
+
+Bias start-up stuck
+   The reference PMOS had junction areas given in mm2 instead of um2. The supply ramp charged vres
+   to VDDA through that capacitance and the loop never started. Fixed by removing the areas.
+
+Bias overhead doubled
+   The amplifiers' bias resistor was half its intended length. Fixed at 442 um.
+
+Bias slow to start in the loop
+   The reference amplifier slewed the mirror gate line for about 400 ns, and the half-supply
+   divider's 1.9 pF filter settled with a 100 ns time constant, so the whole loop started with its
+   blocks unbiased for the first few hundred nanoseconds. Fixed with a start-up pull-down on the
+   mirror gate line while vres is under about 0.4 V, and a 150 fF filter. The reference now
+   settles in about 40 ns after a 1 ns supply ramp.
+
+Window detector tripped too deep
+   A PMOS detector tripped at a ramp of 0.65 V and took about 95 ps, so the first threshold was
+   245 ps. A kit inverter now senses the ramp directly.
+
+Window flag never cleared
+   A clear pulse of 20 to 40 ps was too short to reset the kit flip-flop, so wide stayed high from
+   its power-up state. Fixed with a 224 ps pulse from dlygate4sd3.
+
+Window threshold bench read stale data
+   tspc_div4 wakes at any phase, so a fixed read time caught the power-up value of wide. The bench
+   now reads wide 1 ns after the measured third falling edge of ref4.
+
+Loop
+----
+
+Behavioural flip-flops 1 ns late
+   XSPICE d_dff has output delays of its own (rise_delay, fall_delay) that default to 1 ns. The
+   behavioural PFD then paired each feedback edge with the wrong reference edge. Both delays are
+   now set in every behavioural flip-flop, and the behavioural dividers use d_fdiv.
+
+Whole-loop operating point
+   The operating point of the whole transistor loop at full supply did not converge (gmin and
+   source stepping and ngspice's transient operating point all failed), although every block
+   converged alone beside behavioural neighbours. The loop decks now start unpowered and ramp both
+   supplies in 1 ns, which also exercises start-up.
