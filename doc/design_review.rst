@@ -105,3 +105,38 @@ only by luck of the bench, and *low* where a budget is misstated.
      - high
      - A flop toggled by each ref4 edge is watched from fb4.
      - Logic bench case of a reference loss while locked. Comes with the logic.
+
+Second review
+-------------
+
+A second reading of the plan found two more cases. They are kept here in the same form.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 25 33
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - S1
+     - The band is searched once, at start-up. A tank that drifts by 1 % over temperature moves
+       vctl by about 0.5 V with the code held, so a loop that locks at 1.0 V cold needs about
+       1.5 V hot, past the pump's window, and nothing searches again.
+     - high
+     - Not fixed yet. The tank's drift must be compensated, or the search repeated, so that drift
+       and search error fit the control window.
+     - Oscillator run at band 6, tt devices, vctl 0.3, 0.75 and 1.2 V at -40, 27 and 125 C: at
+       0.75 V the frequency falls from 10.106 to 10.008 GHz (-0.97 %), with a gain of 150 to
+       220 MHz/V, so the lock point moves by 0.45 to 0.65 V. The case holds. A row that searches at
+       each temperature extreme and measures the lock point at the other, with codes held, comes
+       with the model and the logic; the item stands in ``signoff/pending``.
+   * - S2
+     - The frequency monitor's window is not tied to lock, so a window that spans a 2 us reference
+       loss or a cold start ends near 2,200 counts and flags an error while the loop is locked.
+     - medium
+     - The window restarts when lock is declared, a window that spans a loss of lock or of the
+       reference is discarded, and MON carries a valid bit.
+     - Monitor bench cases of a relock and a cold start. The monitor is not built yet, so the rule
+       stands in the monitor's entry of ``signoff/pending``.
