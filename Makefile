@@ -7,7 +7,7 @@ BENCH ?= vco
 SIGNOFF ?= signoff
 CONFIG := signoff/liftick.toml
 
-.PHONY: all setup measure test tables tables-built bench lock behavioural plots check clean
+.PHONY: all setup measure test tables tables-built bench lock behavioural swap plots check clean
 
 all: measure
 
@@ -39,6 +39,10 @@ lock: setup measure
 # the loop with every block behavioural, for development only
 behavioural: measure
 	$(PYTHON) benches/loop.py --behavioural all --folder behavioural
+
+# the swap ladder: every block behavioural, then one block after another on transistors
+swap: measure
+	$(PYTHON) benches/swap.py | tee $(BUILD)/swap.txt
 
 plots: setup measure
 	$(SIGNOFF) sim $(CONFIG) vco --corner tt

@@ -62,6 +62,8 @@ def deck(sources, frequency, stop):
              "",
              f".tran 1p {stop:.4e} 0 {liftick.MAX_STEP}",
              ".options method=trap",
+             "* 100 Mohm from every node to ground lets the chain's operating point converge at slow",
+             ".options rshunt=1e8",
              ".control",
              "set wr_singlescale",
              "set wr_vecnames",

@@ -16,7 +16,7 @@ import loop  # noqa: E402
 import oscillator  # noqa: E402
 
 TARGET = 10.0e9
-STOP = 500e-9
+STOP = 200e-9
 POWER_WINDOW = 50e-9
 # time from the restarting reference edge to the first fb edge: 32 oscillator cycles and the chain's delay
 FB_DELAY = 3.3e-9
@@ -28,14 +28,15 @@ def find_band(folder, vmid):
     code = 0
     for bit in (3, 2, 1, 0):
         trial = code | (1 << bit)
-        if oscillator.run(folder, [(trial, vmid)], stem=f"search{bit}")[0] > TARGET:
+        if oscillator.run(folder, [(trial, vmid)], stem=f"search{bit}", options=loop.SHUNT)[0] > TARGET:
             code = trial
     neighbour = min(code + 1, 15)
     low, mid, high, other = oscillator.run(folder, [(code, 0.3), (code, vmid), (code, 1.2), (neighbour, vmid)],
-                                           stem="chosen")
+                                           stem="chosen", options=loop.SHUNT)
     if abs(other - TARGET) < abs(mid - TARGET):
         code = neighbour
-        low, mid, high = oscillator.run(folder, [(code, 0.3), (code, vmid), (code, 1.2)], stem="neighbour")
+        low, mid, high = oscillator.run(folder, [(code, 0.3), (code, vmid), (code, 1.2)], stem="neighbour",
+                                        options=loop.SHUNT)
     return code, [(0.3, low), (vmid, mid), (1.2, high)]
 
 

@@ -15,7 +15,7 @@ import liftick  # noqa: E402
 BLOCKS = ["bias", "vco_core", "coil", "ce_buf", "cml_outbuf", "div2_cml", "cml2cmos", "tspc_div8",
           "tspc_div4", "pfd", "pump", "lpf", "window", "lshift"]
 REF_PERIOD = 3.2e-9
-RAMP = 1e-9
+SHUNT = ".options rshunt=1e8"
 PROBES = ["v(ref)", "v(xtop.fb)", "v(xtop.up)", "v(xtop.dn)", "v(xtop.vctl)", "v(vdda)", "i(vdda)", "v(vddd)", "i(vddd)"]
 
 
@@ -33,7 +33,7 @@ def reference_edges(first_edge, start, tstop, vdd, edge=50e-12):
     return " ".join(f"{time:.6e} {volts:g}" for time, volts in points)
 
 
-def deck(sources, band, vctl, tstop, fb_delay, release=8.0e-9, phase_error=300e-12, wave="loop.txt", coil=None):
+def deck(sources, band, vctl, tstop, fb_delay, release=3.0e-9, phase_error=300e-12, wave="loop.txt", coil=None):
     """coil names a coil model to include, where the sources do not hold one."""
     """A loop deck text. The reference restarts the divider at its first edge after realign falls.
     The divider's first feedback edge follows fb_delay later, and the reference's run of edges
@@ -48,9 +48,9 @@ def deck(sources, band, vctl, tstop, fb_delay, release=8.0e-9, phase_error=300e-
              f".include {liftick.ROOT / 'top' / 'pll_top.spice'}",
              f".include {coil}" if coil else "",
              "",
-             "* supplies ramp up in 1 ns, so the run starts from an unpowered operating point",
-             f"vdda vdda 0 pwl(0 0 {RAMP:.3e} {vdd:g})",
-             f"vddd vddd 0 pwl(0 0 {RAMP:.3e} {vddd:g})",
+             "* supplies",
+             "vdda vdda 0 {vdd}",
+             "vddd vddd 0 {vddd}",
              "",
              "* reference at vdda cmos through 50 ohm: one edge to restart the divider, then the run",
              f"vref refsource 0 pwl({reference_edges(first_edge, start, tstop, vdd)})",
@@ -58,11 +58,11 @@ def deck(sources, band, vctl, tstop, fb_delay, release=8.0e-9, phase_error=300e-
              "",
              "* controls at vddd levels through 1 kohm"]
     for bit, value in enumerate(bits):
-        lines += [f"vb{bit} b{bit}source 0 pwl(0 0 {RAMP:.3e} {vddd * value:g})", f"rb{bit} b{bit}source b{bit} 1k"]
-    lines += [f"ven ensource 0 pwl(0 0 {RAMP:.3e} {vddd:g})", "ren ensource en 1k",
+        lines += [f"vb{bit} b{bit}source 0 {vddd * value:g}", f"rb{bit} b{bit}source b{bit} 1k"]
+    lines += [f"ven ensource 0 {vddd:g}", "ren ensource en 1k",
               "vpreset presetsource 0 0", "rpreset presetsource preset 1k",
               "vdis dissource 0 0", "rdis dissource dis 1k",
-              f"vrealign realignsource 0 pwl(0 0 {RAMP:.3e} {vddd:g} {release:.4e} {vddd:g} {release + 50e-12:.4e} 0)",
+              f"vrealign realignsource 0 pwl(0 {vddd:g} {release:.4e} {vddd:g} {release + 50e-12:.4e} 0)",
               "rrealign realignsource realign 1k",
               "",
               "* serializer clock load and logic inputs",
@@ -76,7 +76,10 @@ def deck(sources, band, vctl, tstop, fb_delay, release=8.0e-9, phase_error=300e-
               "",
               "* preset voltage on the filter and a kick to the tank",
               f".ic v(xtop.vctl)={vctl:.4f} v({filter_node(sources)})={vctl:.4f} "
-              "v(xtop.tank_p)=0.05 v(xtop.tank_n)=-0.05",
+              f"v(xtop.tank_p)={vdd + 0.05:.4f} v(xtop.tank_n)={vdd - 0.05:.4f}",
+              "* 100 Mohm from every node to ground lets the whole loop's operating point converge;",
+              "* it adds 7.5 nA at vctl (0.1 ps of static phase error) and 0.04 % to the bias current",
+              SHUNT,
               f".tran 1p {tstop:.4e} 0 {liftick.MAX_STEP}",
               ".options method=trap",
               ".control",

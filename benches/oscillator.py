@@ -46,7 +46,7 @@ VCO_PORTS = ["tank_p", "tank_n", "vctl", "b0", "b1", "b2", "b3", "ib_vco", "vdda
 BUF_PORTS = ["tank_p", "tank_n", "buf_p", "buf_n", "ib_buf", "vdda", "0"]
 
 
-def deck(sources, points, stem="point"):
+def deck(sources, points, stem="point", options=""):
     """One ngspice run over (band, vctl) points, each written to STEM_INDEX.txt."""
     vdd, vddd = liftick.supplies()
     probes = ["v(tank_p)", "v(tank_n)", "v(clk_p)", "v(clk_n)"]
@@ -89,6 +89,7 @@ def deck(sources, points, stem="point"):
               f".ic v(tank_p)={vdd + 0.05:.4f} v(tank_n)={vdd - 0.05:.4f}",
               f".tran 1p {STOP:.3e} 0 {liftick.MAX_STEP}",
               ".options method=trap",
+              options,
               ".control",
               "set wr_singlescale",
               "set wr_vecnames"]
@@ -106,7 +107,7 @@ def frequency(folder, stem, index):
     return figures["f"]
 
 
-def run(folder, points, stem="point", corner="tt"):
+def run(folder, points, stem="point", corner="tt", options=""):
     """Frequencies of the points, in Hz."""
-    liftick.ngspice(deck(liftick.sources_text(corner), points, stem), folder, stem)
+    liftick.ngspice(deck(liftick.sources_text(corner), points, stem, options), folder, stem)
     return [frequency(folder, stem, index) for index in range(len(points))]

@@ -140,3 +140,30 @@ A second reading of the plan found two more cases. They are kept here in the sam
        reference is discarded, and MON carries a valid bit.
      - Monitor bench cases of a relock and a cold start. The monitor is not built yet, so the rule
        stands in the monitor's entry of ``signoff/pending``.
+
+Runs
+----
+
+Crossings run for R6, on the schematic, from the development decks ``lpf_ron_*.sp`` and
+``pump_leak_*.sp`` in ``benches/blocks/`` (``PDK=ihp-sg13g2 ngspice -b DECK`` in a run folder).
+The on-resistance is that of the vctl gate alone at vctl 0.75 V. The leakage is the disabled pump's
+current onto vctl, with dis high through lshift and the PFD toggling as at lock.
+
+.. list-table::
+   :header-rows: 1
+
+   * - conditions
+     - preset on-resistance
+     - disabled leakage at vctl 0.3, 0.75, 1.2 V
+   * - slow (ss, 125 C, VDDA 1.425 V, VDDD 1.14 V)
+     - 610 ohm
+     - 2.15, 1.31, 0.47 nA
+   * - VDDA 1.575 V, VDDD 1.14 V, tt devices, 27 C
+     - 319 ohm
+     - 0.024, -0.006, -0.030 nA
+   * - VDDA 1.575 V, VDDD 1.14 V, ff devices, -40 C
+     - 258 ohm
+     - 0.041, -0.002, -0.047 nA
+
+The preset holds vctl through at most 610 ohm and the disabled pump leaks at most 2.15 nA, which
+moves the filter (C1 49 pF) by 0.09 V in a 2 us reference loss at slow.

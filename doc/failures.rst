@@ -120,8 +120,16 @@ Behavioural flip-flops 1 ns late
    behavioural PFD then paired each feedback edge with the wrong reference edge. Both delays are
    now set in every behavioural flip-flop, and the behavioural dividers use d_fdiv.
 
+Measurement refused denormals
+   ngspice writes values under the smallest normal double as denormals (6.4e-311), which
+   ``strtod`` flags as a range error, and liftick-measure refused the whole record. Only an
+   overflow is refused now, and a test holds both cases.
+
 Whole-loop operating point
    The operating point of the whole transistor loop at full supply did not converge (gmin and
    source stepping and ngspice's transient operating point all failed), although every block
-   converged alone beside behavioural neighbours. The loop decks now start unpowered and ramp both
-   supplies in 1 ns, which also exercises start-up.
+   converged alone beside behavioural neighbours. A start from unpowered supplies ramped in 1 ns
+   was tried next. It left slow nodes far from their operating point (the varactor's base bias
+   took about 200 ns to recover from the tank's ramp, the pump's matching amplifier about
+   100 ns), so the loop started with a 2 ns phase error and drifted. The loop decks now set
+   ``rshunt`` to 100 Mohm, which lets the operating point converge, and start from it.

@@ -389,6 +389,26 @@ void garbled_number()
     expect_failure(run({"swing", cases + "/garbled.txt", "--pos", "v(tank_p)", "--name", "tank"}));
 }
 
+// ngspice prints values under the smallest normal double as denormals; they are numbers
+void denormal_and_overflow()
+{
+    std::string path = scratch + "/denormal.txt";
+    {
+        std::ofstream output(path);
+        output << "time out\n0 0.5\n1e-12 6.4079762852e-311\n2e-12 -0.25\n";
+    }
+    Result result = run({"swing", path, "--pos", "out", "--name", "out"});
+    expect_success(result);
+    expect_near(result.number("out_pp"), 0.75, 1e-12, "swing across a denormal sample");
+
+    std::string huge = scratch + "/overflow.txt";
+    {
+        std::ofstream output(huge);
+        output << "time out\n0 0.5\n1e-12 1e999\n2e-12 -0.25\n";
+    }
+    expect_failure(run({"swing", huge, "--pos", "out", "--name", "out"}));
+}
+
 void wrong_field_count()
 {
     expect_failure(run({"swing", cases + "/short_row.txt", "--pos", "v(tank_p)", "--name", "tank"}));
@@ -472,6 +492,7 @@ int main(int argc, char** argv)
         {"missing file", missing_file},
         {"missing column", missing_column},
         {"garbled number", garbled_number},
+        {"denormal accepted, overflow refused", denormal_and_overflow},
         {"wrong number of fields", wrong_field_count},
         {"time going back", time_goes_back},
         {"window outside the data", window_outside},

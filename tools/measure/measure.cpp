@@ -89,7 +89,9 @@ double parse_number(const std::string& text, const std::string& what)
     char* end = nullptr;
     errno = 0;
     double value = std::strtod(begin, &end);
-    if (text.empty() || end != begin + text.size() || errno == ERANGE || !std::isfinite(value))
+    // ngspice writes denormals such as 6.4e-311, which strtod flags as an underflow
+    bool overflow = errno == ERANGE && std::fabs(value) > 1.0;
+    if (text.empty() || end != begin + text.size() || overflow || !std::isfinite(value))
         throw Failure(what + "'" + text + "' is not a number");
     return value;
 }
@@ -405,17 +407,20 @@ BandFigures band_figures(const std::vector<BandPoint>& points, double lo, double
 
 double division_ratio(const std::vector<double>& input_rising, const std::vector<double>& output_rising)
 {
-    if (output_rising.size() < 2)
-        throw Failure("ratio needs at least 2 output rising edges, found " + std::to_string(output_rising.size()));
+    // output edges inside the span of the input edges, whole output periods only
+    std::vector<double> output;
+    for (double t : output_rising)
+        if (!input_rising.empty() && t >= input_rising.front() && t <= input_rising.back())
+            output.push_back(t);
+    if (output.size() < 2)
+        throw Failure("ratio needs at least 2 output rising edges inside the input's edges, found "
+                      + std::to_string(output.size()));
 
-    // input edges in [first output edge, last output edge), whole output periods only
     std::size_t inside = 0;
     for (double t : input_rising)
-        if (t >= output_rising.front() && t < output_rising.back())
+        if (t >= output.front() && t < output.back())
             ++inside;
-    if (input_rising.empty() || input_rising.front() > output_rising.front() || input_rising.back() < output_rising.back())
-        throw Failure("ratio: the input edges do not span the output edges");
-    return static_cast<double>(inside) / static_cast<double>(output_rising.size() - 1);
+    return static_cast<double>(inside) / static_cast<double>(output.size() - 1);
 }
 
 }
