@@ -64,7 +64,7 @@ def main():
         wave = folder / "loop.txt"
         clean = liftick.measure("clean", wave, "--ref", "v(ref)", "--up", "v(xtop.up)", "--dn", "v(xtop.dn)",
                                 "--level", vdd / 2, "--limit", 150e-12, "--table", folder / "phase.csv",
-                                "--name", "clean")
+                                "--from", loop.pump_enable(loop.RELEASE, FB_DELAY), "--name", "clean")
         power = liftick.measure("power", wave, "--supply", "v(vdda):i(vdda)", "--supply", "v(vddd):i(vddd)",
                                 "--from", STOP - POWER_WINDOW, "--to", STOP, "--name", "power")
     except liftick.BenchError as error:

@@ -16,6 +16,7 @@ BLOCKS = ["bias", "vco_core", "coil", "ce_buf", "cml_outbuf", "div2_cml", "cml2c
           "tspc_div4", "pfd", "pump", "lpf", "window", "lshift"]
 REF_PERIOD = 3.2e-9
 SHUNT = ".options rshunt=1e8"
+RELEASE = 3.0e-9
 PROBES = ["v(ref)", "v(xtop.fb)", "v(xtop.up)", "v(xtop.dn)", "v(xtop.vctl)", "v(vdda)", "i(vdda)", "v(vddd)", "i(vddd)"]
 
 
@@ -33,12 +34,18 @@ def reference_edges(first_edge, start, tstop, vdd, edge=50e-12):
     return " ".join(f"{time:.6e} {volts:g}" for time, volts in points)
 
 
-def deck(sources, band, vctl, tstop, fb_delay, release=3.0e-9, phase_error=300e-12, wave="loop.txt", coil=None):
+def pump_enable(release, fb_delay):
+    """When the pump is enabled: just after the divider's first edge after the restart."""
+    return release + 0.5e-9 + fb_delay + 0.25e-9
+
+
+def deck(sources, band, vctl, tstop, fb_delay, release=RELEASE, phase_error=300e-12, wave="loop.txt", coil=None):
     """coil names a coil model to include, where the sources do not hold one."""
     """A loop deck text. The reference restarts the divider at its first edge after realign falls.
     The divider's first feedback edge follows fb_delay later, and the reference's run of edges
     leads it by phase_error."""
     first_edge = release + 0.5e-9
+    enable = pump_enable(release, fb_delay)
     start = first_edge + fb_delay - phase_error
     while start < first_edge + 1.7e-9:
         start += REF_PERIOD
@@ -61,7 +68,9 @@ def deck(sources, band, vctl, tstop, fb_delay, release=3.0e-9, phase_error=300e-
         lines += [f"vb{bit} b{bit}source 0 {vddd * value:g}", f"rb{bit} b{bit}source b{bit} 1k"]
     lines += [f"ven ensource 0 {vddd:g}", "ren ensource en 1k",
               "vpreset presetsource 0 0", "rpreset presetsource preset 1k",
-              "vdis dissource 0 0", "rdis dissource dis 1k",
+              "* the pump is enabled just after the divider's first edge, as the relock sequence does",
+              f"vdis dissource 0 pwl(0 {vddd:g} {enable:.4e} {vddd:g} {enable + 50e-12:.4e} 0)",
+              "rdis dissource dis 1k",
               f"vrealign realignsource 0 pwl(0 {vddd:g} {release:.4e} {vddd:g} {release + 50e-12:.4e} 0)",
               "rrealign realignsource realign 1k",
               "",

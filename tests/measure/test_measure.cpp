@@ -326,6 +326,27 @@ void clean_worst_first()
     }
 }
 
+void clean_from()
+{
+    Record record = lock_record({900, 800, 200, 100, 100, 90});
+    std::string file = scratch + "/lock_from.txt";
+    {
+        std::FILE* output = std::fopen(file.c_str(), "w");
+        std::fprintf(output, "time v(ref) v(up) v(dn)\n");
+        for (std::size_t i = 0; i < record.time.size(); ++i)
+            std::fprintf(output, "%.15e %.15e %.15e %.15e\n", record.time[i], record.reference[i], record.up[i],
+                         record.down[i]);
+        std::fclose(output);
+    }
+    Result result = run({"clean", file, "--ref", "v(ref)", "--up", "v(up)", "--dn", "v(dn)", "--level", "0.6",
+                         "--limit", "150e-12", "--from", "7e-9", "--name", "lock"});
+    expect_success(result);
+    expect_near(result.number("lock_first_ps"), 200, 0.01, "first difference after --from");
+    expect_near(result.number("lock_cycles"), 2, 0, "clean cycles after --from");
+    expect_failure(run({"clean", file, "--ref", "v(ref)", "--up", "v(up)", "--dn", "v(dn)", "--level", "0.6",
+                        "--limit", "150e-12", "--from", "1e-6", "--name", "lock"}));
+}
+
 void clean_worst_last()
 {
     Record record = lock_record({200, 100, 100, 100, -130, 500});
@@ -486,6 +507,7 @@ int main(int argc, char** argv)
         {"power of two supplies", power_of_two_supplies},
         {"clean cycles, worst first", clean_worst_first},
         {"clean cycles, worst last", clean_worst_last},
+        {"clean cycles after --from", clean_from},
         {"bands, worst pair first", bands_worst_first},
         {"bands, worst pair last", bands_worst_last},
         {"bands without mid point or step", bands_incomplete},

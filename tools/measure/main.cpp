@@ -14,7 +14,7 @@ const std::map<std::string, std::set<std::string>> allowed = {
     {"edges", {"pos", "neg", "level", "edge", "from", "to"}},
     {"swing", {"pos", "neg", "from", "to", "name"}},
     {"power", {"supply", "from", "to", "name"}},
-    {"clean", {"ref", "up", "dn", "level", "limit", "table", "name"}},
+    {"clean", {"ref", "up", "dn", "level", "limit", "table", "from", "name"}},
     {"bands", {"lo", "hi", "mid"}},
     {"ratio", {"in", "in-neg", "in-level", "out", "out-level", "from", "to", "name"}},
 };
@@ -140,6 +140,16 @@ std::vector<std::string> run(const Options& options)
         std::vector<Cycle> cycles = cycle_differences(time, table.column(options.text("ref")),
                                                       table.column(options.text("up")),
                                                       table.column(options.text("dn")), level);
+        if (options.has("from")) {
+            double from = options.number("from");
+            std::vector<Cycle> kept;
+            for (const Cycle& cycle : cycles)
+                if (cycle.edge >= from)
+                    kept.push_back(cycle);
+            if (kept.empty())
+                throw Failure("clean: no complete cycle after --from");
+            cycles = kept;
+        }
         Clean clean = clean_run(cycles, options.number("limit"));
         std::string name = options.text("name");
 
