@@ -16,10 +16,11 @@ import loop  # noqa: E402
 import oscillator  # noqa: E402
 
 TARGET = 10.0e9
-STOP = 200e-9
+STOP = 260e-9
 POWER_WINDOW = 50e-9
-# time from the restarting reference edge to the first fb edge: 32 oscillator cycles and the chain's delay
-FB_DELAY = 3.3e-9
+# fb rises on the divider's 8th clock edge after the restarting reference edge, 3.13 to 3.43 ns
+# at tt with the clock's phase; this value puts the first phase error near PHASE_ERROR
+FB_DELAY = 3.16e-9
 PHASE_ERROR = 300e-12
 
 

@@ -42,7 +42,8 @@ def run_step(index):
                     folder, "loop")
     figures = liftick.measure("clean", folder / "loop.txt", "--ref", "v(ref)", "--up", "v(xtop.up)",
                               "--dn", "v(xtop.dn)", "--level", 0.75, "--limit", 150e-12,
-                              "--table", folder / "phase.csv", "--name", "clean")
+                              "--table", folder / "phase.csv",
+                              "--from", loop.pump_enable(loop.RELEASE, lock.FB_DELAY), "--name", "clean")
     return index, sorted(real), figures
 
 

@@ -125,6 +125,17 @@ Measurement refused denormals
    ``strtod`` flags as a range error, and liftick-measure refused the whole record. Only an
    overflow is refused now, and a test holds both cases.
 
+Restart pulse pumped the filter
+   The lock run's first reference edge restarts the divider, and the PFD, left with up set during
+   the hold, pumped for the 3.3 ns until fb's first edge. Two such cycles threw vctl from 0.99 to
+   1.18 V and the loop then needed most of the run to return. The pump is now enabled just after
+   the divider's first edge, as the relock sequence does.
+
+Swap ladder, tspc_div8 on transistors
+   With tspc_div8 on transistors beside a behavioural cml2cmos, whose XSPICE output drives the
+   TSPC clock, the loop's operating point did not converge. The step before and the steps after it
+   (with cml2cmos on transistors too) converge and lock, so the ladder goes on past it.
+
 Whole-loop operating point
    The operating point of the whole transistor loop at full supply did not converge (gmin and
    source stepping and ngspice's transient operating point all failed), although every block

@@ -20,9 +20,53 @@ A frequency monitor, read by firmware to confirm lock, follows with the control 
  bias: one reference current, a fixed fraction of VDDA across an rppd resistor, mirrored to every block
 ```
 
+## Design
+
+| block | design |
+|---|---|
+| vco_core | cross-coupled npn13G2 pair (four emitters each) on a 0.4 nH coil with a Q of 10, NMOS mirror tail of 1.9 mA at code 0 rising to 3.1 mA at code 15 through legs switched by the band bits. Varactor of 624 npn13G2 base-collector junctions a side, collectors on vctl, bases AC-coupled to the tank through 4.25 pF and biased by a VBE multiplier that falls with temperature. Band bank of 37, 74, 147 and 294 fF cap_cmim with series sg13_lv_nmos switches |
+| ce_buf | AC-coupled common-emitter npn13G2 pair, 2 mA |
+| cml_outbuf | npn13G2 pair of four emitters each, 76 ohm rppd loads, about 4.9 mA |
+| div2_cml | master-slave latch of npn13G2 pairs over sg13_lv_nmos clock switches, rppd replica tails; 2.8 mA at 10 GHz, 1.8 mA at 5 GHz |
+| cml2cmos | NMOS pair into a self-biased inverter and two inverters, duty cycle 50 to 52 % |
+| tspc_div8 | three TSPC divide-by-2 stages on VDDA; realign holds them statically in state 7 and restarts them on the first ref edge after it falls, fb rising on the 8th clock edge |
+| tspc_div4 | TSPC divide-by-4 on VDDD with a two-inverter input, for ref4 and fb4 |
+| pfd | two TSPC stages with a NOR reset and an inverter delay, reset pulse of 140 ps at tt |
+| pump | 200 uA current steering with a replica and a matching amplifier that set the down current equal to the up current, a rail-to-rail buffer holding the dump node at vctl, dis through lshift |
+| lpf | R1 9.8 kohm rppd, C1 49.2 pF and C2 1.0 pF cap_cmim (the varactor adds 3.1 pF on vctl), preset transmission gates on vctl and on the C1 node, driven at VDDA |
+| bias | VDDA/2 forced across a 37.5 kohm rppd by an amplifier, mirrored by PMOS to 100 uA outputs (60 uA for the second divider), vmid buffer, start-up pull-down |
+| window | a bias current into cap_cmim sensed by a kit inverter sets the delay, kit flip-flops sample both orders, a sticky flag is read on ref4's falling edge |
+| lshift | VDDD to VDDA cross-coupled level shifter |
+
+The loop is sized from the measured oscillator gain at lock (about 205 MHz/V at tt): crossover near
+2 MHz, zero at a sixth of it.
+
 ## Results
 
-RESULTS
+Every figure below is from the schematic (no block is drawn yet), made by the bench named beside it
+under `signoff run signoff/liftick.toml` at each corner; `make bench BENCH=NAME CORNER=CORNER` runs
+one of them alone. Corners: tt (27 C, VDDA 1.5 V, VDDD 1.2 V), slow (ss, 125 C, 1.425 V, 1.14 V,
+passives and HBTs at their worst case), fast (ff, -40 C, 1.575 V, 1.26 V, best case).
+
+| row | bench | tt | slow | fast | limit |
+|---|---|---|---|---|---|
+| range_low | vco | 9.091 GHz | 8.613 GHz | 9.600 GHz | at most 9.75 GHz |
+| range_high | vco | 10.922 GHz | 10.414 GHz | 11.448 GHz | at least 10.25 GHz |
+| band_overlap | vco | 50.2 % | 78.6 % | 38.8 % | at least 20 % |
+| reach_low | vco | 8.994 GHz | 8.483 GHz | 9.511 GHz | at least 8.0 GHz |
+| reach_high | vco | 10.970 GHz | 10.454 GHz | 11.504 GHz | at most 12.0 GHz |
+| vce_peak | vco | 1.525 V | 1.478 V | 1.577 V | at most 1.6 V |
+| clock_swing | vco | 784 mV | 529 mV | 968 mV | at least 400 mV |
+| divide_ratio | divider, 8.0 and 12.0 GHz | 32 | 32 | 32 | exactly 32 |
+LOCKROWS
+
+The oscillator's gain over the control window runs from 157 MHz/V (band 15) to 258 MHz/V (band 0)
+at tt. Every other row of the specification is not built yet and stands in `signoff/pending` with
+its reason.
+
+![tuning curves](doc/tuning_curves.png)
+
+![lock transient](doc/lock_transient.png)
 
 ## Commands
 
