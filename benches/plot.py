@@ -20,6 +20,7 @@ def lock(folder, output):
     gnuplot("set datafile separator ','\n"
             "set xlabel 'time (ns)'\nset ylabel 'up - dn (ps)'\n"
             "set title 'Lock transient at tt, transistor loop'\n"
+            "set yrange [*<-200:200<*]\n"
             "set arrow from graph 0, first 150 to graph 1, first 150 nohead dt 2\n"
             "set arrow from graph 0, first -150 to graph 1, first -150 nohead dt 2\n"
             f"plot '{table}' every ::1 using 1:2 with linespoints pt 7 ps 0.4 title 'phase error per reference cycle'\n",

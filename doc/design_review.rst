@@ -165,5 +165,12 @@ current onto vctl, with dis high through lshift and the PFD toggling as at lock.
      - 258 ohm
      - 0.041, -0.002, -0.047 nA
 
+The oscillator and divider runs for R3 and R10 are rows of the sign-off itself (``vco`` and
+``divider`` benches at tt, slow and fast, figures in the README). The junction's C-V, measured from
+the kit model before the tank was sized (``benches/blocks/varactor_cv.sp``, one emitter, emitter
+tied to base, 27 C), is 1.862 fF at 0 V reverse bias, 1.798 fF at 0.3 V, 1.724 fF at 0.9 V and
+1.699 fF at 1.2 V: 5.5 % over 0.3 to 1.2 V, which is why the varactor is about 80 % of the tank's
+capacitance in the top band.
+
 The preset holds vctl through at most 610 ohm and the disabled pump leaks at most 2.15 nA, which
 moves the filter (C1 49 pF) by 0.09 V in a 2 us reference loss at slow.

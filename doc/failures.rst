@@ -134,7 +134,10 @@ Restart pulse pumped the filter
 Swap ladder, tspc_div8 on transistors
    With tspc_div8 on transistors beside a behavioural cml2cmos, whose XSPICE output drives the
    TSPC clock, the loop's operating point did not converge. The step before and the steps after it
-   (with cml2cmos on transistors too) converge and lock, so the ladder goes on past it.
+   (with cml2cmos on transistors too) converge, so the ladder goes on past it. With the behavioural
+   oscillator those later steps start 2.3 to 3 ns off (the restart latency differs from the
+   behavioural divider's) and reach 8 to 21 clean cycles in 200 ns, still settling, with last
+   differences of 1 to 32 ps. Steps 0 to 5 reach 35 to 41 clean cycles (``make swap``).
 
 Whole-loop operating point
    The operating point of the whole transistor loop at full supply did not converge (gmin and

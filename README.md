@@ -58,7 +58,20 @@ passives and HBTs at their worst case), fast (ff, -40 C, 1.575 V, 1.26 V, best c
 | vce_peak | vco | 1.525 V | 1.478 V | 1.577 V | at most 1.6 V |
 | clock_swing | vco | 784 mV | 529 mV | 968 mV | at least 400 mV |
 | divide_ratio | divider, 8.0 and 12.0 GHz | 32 | 32 | 32 | exactly 32 |
-LOCKROWS
+| lock_typical | lock | 49 clean cycles | | | at least 32 at tt |
+| lock_corners | lock | 49 | 0 (pending) | 28 (pending) | at least 32 |
+| power | lock | 24.9 mW | | | at most 40 mW at tt |
+
+The lock bench finds the band by short oscillator runs of its own (band 7 at tt, with vctl preset to
+0.987 V), starts the whole transistor loop from its operating point with the pump held off until
+the divider's first edge after the restart, and runs 260 ns. At tt the first phase error is
++305 ps, it falls under 150 ps after about 100 ns, and the run ends at -88 ps. The correction is
+slower than the loop design predicts, which the pump bench must explain. The run took 2,048 s of
+CPU at tt (1,859 s at slow and 2,566 s at fast), over the 30 minutes a corner, and the split run
+that the specification allows in that case is not built yet. `make check` took 2,975 s of wall time
+on 8 cores, against an aim of 30 minutes. At slow the loop does not lock (its feedback runs at half
+the reference rate) and at fast it had not held 32 clean cycles by the end of the run. These items
+stand in `signoff/pending`.
 
 The oscillator's gain over the control window runs from 157 MHz/V (band 15) to 258 MHz/V (band 0)
 at tt. Every other row of the specification is not built yet and stands in `signoff/pending` with
