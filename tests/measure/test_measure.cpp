@@ -292,18 +292,22 @@ void power_of_two_supplies()
     expect_near(early.number("p"), 15e-3, 1e-9, "p_vdda over the first 5 ns");
 }
 
+std::string write_record(const Record& record, const std::string& name)
+{
+    std::string file = scratch + "/" + name;
+    std::FILE* output = std::fopen(file.c_str(), "w");
+    std::fprintf(output, "time v(ref) v(up) v(dn)\n");
+    for (std::size_t i = 0; i < record.time.size(); ++i)
+        std::fprintf(output, "%.15e %.15e %.15e %.15e\n", record.time[i], record.reference[i], record.up[i],
+                     record.down[i]);
+    std::fclose(output);
+    return file;
+}
+
 void clean_worst_first()
 {
     Record record = lock_record({200, 200, 200, 120, 100, 100, -100, 500});
-    std::string file = scratch + "/lock.txt";
-    {
-        std::FILE* output = std::fopen(file.c_str(), "w");
-        std::fprintf(output, "time v(ref) v(up) v(dn)\n");
-        for (std::size_t i = 0; i < record.time.size(); ++i)
-            std::fprintf(output, "%.15e %.15e %.15e %.15e\n", record.time[i], record.reference[i], record.up[i],
-                         record.down[i]);
-        std::fclose(output);
-    }
+    std::string file = write_record(record, "lock.txt");
     std::string table = scratch + "/lock.csv";
     Result result = run({"clean", file, "--ref", "v(ref)", "--up", "v(up)", "--dn", "v(dn)", "--level", "0.6",
                          "--limit", "150e-12", "--table", table, "--name", "lock"});
@@ -329,15 +333,7 @@ void clean_worst_first()
 void clean_from()
 {
     Record record = lock_record({900, 800, 200, 100, 100, 90});
-    std::string file = scratch + "/lock_from.txt";
-    {
-        std::FILE* output = std::fopen(file.c_str(), "w");
-        std::fprintf(output, "time v(ref) v(up) v(dn)\n");
-        for (std::size_t i = 0; i < record.time.size(); ++i)
-            std::fprintf(output, "%.15e %.15e %.15e %.15e\n", record.time[i], record.reference[i], record.up[i],
-                         record.down[i]);
-        std::fclose(output);
-    }
+    std::string file = write_record(record, "lock_from.txt");
     Result result = run({"clean", file, "--ref", "v(ref)", "--up", "v(up)", "--dn", "v(dn)", "--level", "0.6",
                          "--limit", "150e-12", "--from", "7e-9", "--name", "lock"});
     expect_success(result);
