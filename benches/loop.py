@@ -17,12 +17,9 @@ BLOCKS = ["bias", "vco_core", "coil", "ce_buf", "cml_outbuf", "div2_cml", "cml2c
 REF_PERIOD = 3.2e-9
 SHUNT = ".options rshunt=1e8"
 RELEASE = 3.0e-9
+# the loop filter's inner node (R1 to C1), preset with vctl
+FILTER_NODE = "xtop.xlpf.vz"
 PROBES = ["v(ref)", "v(xtop.fb)", "v(xtop.up)", "v(xtop.dn)", "v(xtop.vctl)", "v(vdda)", "i(vdda)", "v(vddd)", "i(vddd)"]
-
-
-def filter_node(cells_text):
-    """The loop filter's inner node (R1 to C1), so that it starts at the preset voltage too."""
-    return "xtop.xlpf.vz"
 
 
 def reference_edges(first_edge, start, tstop, vdd, edge=50e-12):
@@ -40,10 +37,9 @@ def pump_enable(release, fb_delay):
 
 
 def deck(sources, band, vctl, tstop, fb_delay, release=RELEASE, phase_error=300e-12, wave="loop.txt", coil=None):
-    """coil names a coil model to include, where the sources do not hold one."""
     """A loop deck text. The reference restarts the divider at its first edge after realign falls.
     The divider's first feedback edge follows fb_delay later, and the reference's run of edges
-    leads it by phase_error."""
+    leads it by phase_error. coil names a coil model to include where the sources hold none."""
     first_edge = release + 0.5e-9
     enable = pump_enable(release, fb_delay)
     start = first_edge + fb_delay - phase_error
@@ -84,7 +80,7 @@ def deck(sources, band, vctl, tstop, fb_delay, release=RELEASE, phase_error=300e
               "xtop ref b0 b1 b2 b3 en preset dis realign clk_p clk_n ref4 fb4 wide vdda vddd 0 pll_top",
               "",
               "* preset voltage on the filter and a kick to the tank",
-              f".ic v(xtop.vctl)={vctl:.4f} v({filter_node(sources)})={vctl:.4f} "
+              f".ic v(xtop.vctl)={vctl:.4f} v({FILTER_NODE})={vctl:.4f} "
               f"v(xtop.tank_p)={vdd + 0.05:.4f} v(xtop.tank_n)={vdd - 0.05:.4f}",
               "* 100 Mohm from every node to ground lets the whole loop's operating point converge;",
               "* it adds 7.5 nA at vctl (0.1 ps of static phase error) and 0.04 % to the bias current",
