@@ -475,6 +475,228 @@ void ratio_needs_output_edges()
                         "--name", "ratio"}));
 }
 
+// divided record: a 10 GHz input, and an output rising a quarter input period after an input edge
+// at the end of each listed count of input cycles and falling halfway through each period
+std::string counts_file(const std::string& name, const std::vector<int>& periods)
+{
+    std::vector<double> rises{1.025e-9};
+    for (int period : periods)
+        rises.push_back(rises.back() + period * 100e-12);
+    std::vector<double> falls;
+    for (std::size_t k = 0; k + 1 < rises.size(); ++k)
+        falls.push_back(0.5 * (rises[k] + rises[k + 1]));
+
+    int samples = static_cast<int>(std::lround(rises.back() / 1e-12)) + 501;
+    return write_wave(name, {"time", "in_p", "in_n", "out"}, samples, [&](int i) {
+        double t = i * 1e-12;
+        double wave = 0.2 * std::sin(2 * pi * 10e9 * t);
+        return std::vector<double>{t, 1.2 + wave, 1.2 - wave, logic(t, rises, falls)};
+    });
+}
+
+void counts_odd_periods_first()
+{
+    std::string file = counts_file("counts_first.txt", {31, 33, 32, 32, 32});
+    Result result = run({"counts", file, "--in", "in_p", "--in-neg", "in_n", "--out", "out", "--out-level", "0.6",
+                         "--name", "n"});
+    expect_success(result);
+    expect_near(result.number("n_min"), 31, 0, "n_min");
+    expect_near(result.number("n_max"), 33, 0, "n_max");
+    expect_near(result.number("n_periods"), 5, 0, "n_periods");
+
+    // output edges at 1.025 ns and 4.125 ns; the window drops the 31-cycle period
+    Result later = run({"counts", file, "--in", "in_p", "--in-neg", "in_n", "--out", "out", "--out-level", "0.6",
+                        "--from", "2e-9", "--name", "n"});
+    expect_success(later);
+    expect_near(later.number("n_min"), 32, 0, "n_min after 2 ns");
+    expect_near(later.number("n_max"), 33, 0, "n_max after 2 ns");
+    expect_near(later.number("n_periods"), 4, 0, "n_periods after 2 ns");
+}
+
+void counts_odd_periods_last()
+{
+    std::string file = counts_file("counts_last.txt", {32, 32, 32, 33, 31});
+    Result result = run({"counts", file, "--in", "in_p", "--in-level", "1.2", "--out", "out", "--out-level", "0.6",
+                         "--name", "n"});
+    expect_success(result);
+    expect_near(result.number("n_min"), 31, 0, "n_min");
+    expect_near(result.number("n_max"), 33, 0, "n_max");
+    expect_near(result.number("n_periods"), 5, 0, "n_periods");
+}
+
+void counts_edge_on_output_edge()
+{
+    // an input edge at an output edge belongs to the period that starts there
+    Counts counts = period_counts({0, 1, 2, 3, 4, 5, 6}, {1, 4, 6});
+    expect(counts.least == 2, "least count " + std::to_string(counts.least) + ", expected 2");
+    expect(counts.most == 3, "most count " + std::to_string(counts.most) + ", expected 3");
+    expect(counts.periods == 2, "periods " + std::to_string(counts.periods) + ", expected 2");
+}
+
+void counts_refused()
+{
+    std::string file = counts_file("counts_short.txt", {32, 32});
+
+    // one output edge (4.225 ns) in this window
+    expect_failure(run({"counts", file, "--in", "in_p", "--in-neg", "in_n", "--out", "out", "--out-level", "0.6",
+                        "--from", "2e-9", "--to", "5e-9", "--name", "n"}));
+    expect_failure(run({"counts", file, "--in", "in_p", "--out", "out", "--out-level", "0.6", "--name", "n"}));
+    expect_failure(run({"counts", scratch + "/absent.txt", "--in", "in_p", "--in-neg", "in_n", "--out", "out",
+                        "--out-level", "0.6", "--name", "n"}));
+}
+
+void settle_last_cycles()
+{
+    // the row at 8.4 ns, just before the window, would widen the spread to 15.5 ps
+    std::string table = cases + "/settle_table.csv";
+    Result result = run({"settle", table, "--last", "9.6e-9", "--name", "lock"});
+    expect_success(result);
+    expect_near(result.number("lock_spread_ps"), 5.0, 1e-6, "lock_spread_ps");
+    expect_near(result.number("lock_mean_ps"), 0.875, 1e-6, "lock_mean_ps");
+    expect_near(result.number("lock_cycles"), 4, 0, "lock_cycles");
+
+    Result wider = run({"settle", table, "--last", "12.8e-9", "--name", "lock"});
+    expect_success(wider);
+    expect_near(wider.number("lock_spread_ps"), 15.5, 1e-6, "lock_spread_ps over 12.8 ns");
+    expect_near(wider.number("lock_mean_ps"), -1.7, 1e-6, "lock_mean_ps over 12.8 ns");
+    expect_near(wider.number("lock_cycles"), 5, 0, "lock_cycles over 12.8 ns");
+
+    Result whole = run({"settle", table, "--last", "19.2e-9", "--name", "lock"});
+    expect_success(whole);
+    expect_near(whole.number("lock_cycles"), 7, 0, "lock_cycles over the whole table");
+}
+
+void settle_refused()
+{
+    expect_failure(run({"settle", cases + "/settle_table.csv", "--last", "19.3e-9", "--name", "lock"}));
+    expect_failure(run({"settle", scratch + "/absent.csv", "--last", "1e-9", "--name", "lock"}));
+    expect_failure(run({"settle", cases + "/settle_header.csv", "--last", "1e-9", "--name", "lock"}));
+    expect_failure(run({"settle", cases + "/settle_short_row.csv", "--last", "1e-9", "--name", "lock"}));
+    expect_failure(run({"settle", cases + "/settle_time_back.csv", "--last", "1e-9", "--name", "lock"}));
+    expect_failure(run({"settle", cases + "/settle_garbled.csv", "--last", "1e-9", "--name", "lock"}));
+
+    std::string empty = scratch + "/empty.csv";
+    {
+        std::ofstream output(empty);
+        output << "time_ns,difference_ps\n";
+    }
+    expect_failure(run({"settle", empty, "--last", "1e-9", "--name", "lock"}));
+}
+
+// clean table of one run, a row every 3.2 ns from 2 ns plus an offset
+std::string write_cycles(const std::string& name, double offset_ns, const std::vector<double>& differences_ps)
+{
+    std::string path = scratch + "/" + name;
+    std::FILE* file = std::fopen(path.c_str(), "w");
+    std::fprintf(file, "time_ns,difference_ps\n");
+    for (std::size_t k = 0; k < differences_ps.size(); ++k)
+        std::fprintf(file, "%.6f,%.4f\n", 2.0 + offset_ns + 3.2 * k, differences_ps[k]);
+    std::fclose(file);
+    return path;
+}
+
+void correction_shrinks()
+{
+    // the minus run's edges lag by the 200 ps between the two steps
+    std::string plus = write_cycles("plus.csv", 0, {100, 60, 30, 10});
+    std::string minus = write_cycles("minus.csv", 0.2, {-100, -55, -25, -8});
+    Result result = run({"correction", plus, minus, "--cycles", "3", "--name", "step"});
+    expect_success(result);
+    expect_near(result.number("step_first_ps"), 200, 1e-6, "step_first_ps");
+    expect_near(result.number("step_last_ps"), 55, 1e-6, "step_last_ps");
+    expect_near(result.number("step_shrink_ps"), 145, 1e-6, "step_shrink_ps");
+
+    Result swapped = run({"correction", minus, plus, "--cycles", "3", "--name", "step"});
+    expect_success(swapped);
+    expect_near(swapped.number("step_first_ps"), -200, 1e-6, "step_first_ps, tables swapped");
+    expect_near(swapped.number("step_last_ps"), -55, 1e-6, "step_last_ps, tables swapped");
+    expect_near(swapped.number("step_shrink_ps"), 145, 1e-6, "step_shrink_ps, tables swapped");
+}
+
+void correction_reversed_pump()
+{
+    std::string plus = write_cycles("plus_reversed.csv", 0, {100, 150, 210, 280});
+    std::string minus = write_cycles("minus_reversed.csv", 0, {-100, -150, -210, -280});
+    Result result = run({"correction", plus, minus, "--cycles", "3", "--name", "step"});
+    expect_success(result);
+    expect_near(result.number("step_first_ps"), 200, 1e-6, "step_first_ps");
+    expect_near(result.number("step_last_ps"), 420, 1e-6, "step_last_ps");
+    expect_near(result.number("step_shrink_ps"), -220, 1e-6, "step_shrink_ps");
+}
+
+void correction_smallest_step()
+{
+    std::string plus = write_cycles("plus_small.csv", 0, {0.6, 0.2});
+    std::string minus = write_cycles("minus_small.csv", 0, {-0.6, -0.1});
+    Result result = run({"correction", plus, minus, "--cycles", "2", "--name", "step"});
+    expect_success(result);
+    expect_near(result.number("step_shrink_ps"), 0.9, 1e-6, "step_shrink_ps of a 1.2 ps step");
+}
+
+void correction_refused()
+{
+    std::string plus = write_cycles("plus_refused.csv", 0, {100, 60, 30, 10});
+    std::string minus = write_cycles("minus_refused.csv", 0, {-100, -55, -25, -8});
+    std::string late = write_cycles("minus_late.csv", 1.5, {-100, -55, -25, -8});
+    std::string still_plus = write_cycles("plus_still.csv", 0, {0.4, 10});
+    std::string still_minus = write_cycles("minus_still.csv", 0, {-0.4, 5});
+
+    expect_failure(run({"correction", plus, minus, "--cycles", "5", "--name", "step"}));
+    expect_failure(run({"correction", plus, minus, "--cycles", "1", "--name", "step"}));
+    expect_failure(run({"correction", plus, minus, "--cycles", "2.5", "--name", "step"}));
+    expect_failure(run({"correction", plus, "--cycles", "3", "--name", "step"}));
+    expect_failure(run({"correction", plus, late, "--cycles", "3", "--name", "step"}));
+    expect_failure(run({"correction", still_plus, still_minus, "--cycles", "2", "--name", "step"}));
+    expect_failure(run({"correction", plus, scratch + "/absent.csv", "--cycles", "3", "--name", "step"}));
+    expect_failure(run({"correction", cases + "/settle_header.csv", minus, "--cycles", "3", "--name", "step"}));
+    expect_failure(run({"correction", plus, cases + "/settle_short_row.csv", "--cycles", "3", "--name", "step"}));
+    expect_failure(run({"correction", cases + "/settle_time_back.csv", minus, "--cycles", "3", "--name", "step"}));
+}
+
+// 5 uA with a current pulse from 4.0 ns to 6.0 ns on 0.1 ns ramps, sampled every 0.1 ns
+std::string charge_file(const std::string& name, double pulse)
+{
+    return write_wave(name, {"time", "i(vctl)"}, 101, [pulse](int i) {
+        double t = i * 0.1e-9;
+        double shape = std::clamp(std::min(t - 4.0e-9, 6.0e-9 - t) / 0.1e-9, 0.0, 1.0);
+        return std::vector<double>{t, 5e-6 + pulse * shape};
+    });
+}
+
+void charge_of_current_pulse()
+{
+    std::string file = charge_file("charge.txt", 1e-3);
+    Result whole = run({"charge", file, "--current", "i(vctl)", "--from", "3e-9", "--to", "8e-9",
+                        "--baseline-from", "0.5e-9", "--baseline-to", "3.5e-9", "--name", "q"});
+    expect_success(whole);
+    expect_near(whole.number("q"), 1.9e-12, 1e-18, "charge of the whole pulse");
+
+    // ends between samples: half the first ramp, 0.5 mA by 50 ps
+    Result part = run({"charge", file, "--current", "i(vctl)", "--from", "3.03e-9", "--to", "4.05e-9",
+                       "--baseline-from", "0.55e-9", "--baseline-to", "3.45e-9", "--name", "q"});
+    expect_success(part);
+    expect_near(part.number("q"), 1.25e-14, 1e-20, "charge of half a ramp");
+
+    Result falling = run({"charge", charge_file("charge_negative.txt", -1e-3), "--current", "i(vctl)", "--from",
+                          "3e-9", "--to", "8e-9", "--baseline-from", "0.5e-9", "--baseline-to", "3.5e-9",
+                          "--name", "q"});
+    expect_success(falling);
+    expect_near(falling.number("q"), -1.9e-12, 1e-18, "charge of a negative pulse");
+}
+
+void charge_refused()
+{
+    std::string file = charge_file("charge_refused.txt", 1e-3);
+    expect_failure(run({"charge", file, "--current", "i(vctl)", "--from", "3e-9", "--baseline-from", "0.5e-9",
+                        "--baseline-to", "3.5e-9", "--name", "q"}));
+    expect_failure(run({"charge", file, "--current", "i(vctl)", "--from", "3e-9", "--to", "8e-9",
+                        "--baseline-from", "0.5e-9", "--baseline-to", "12e-9", "--name", "q"}));
+    expect_failure(run({"charge", file, "--current", "i(vdd)", "--from", "3e-9", "--to", "8e-9",
+                        "--baseline-from", "0.5e-9", "--baseline-to", "3.5e-9", "--name", "q"}));
+    expect_failure(run({"charge", scratch + "/absent.txt", "--current", "i(vctl)", "--from", "3e-9", "--to", "8e-9",
+                        "--baseline-from", "0.5e-9", "--baseline-to", "3.5e-9", "--name", "q"}));
+}
+
 }
 
 int main(int argc, char** argv)
@@ -516,6 +738,18 @@ int main(int argc, char** argv)
         {"window outside the data", window_outside},
         {"ratio of a divide-by-32 and a divide-by-31", ratio_of_divider},
         {"ratio without output edges or level", ratio_needs_output_edges},
+        {"counts with the odd periods first", counts_odd_periods_first},
+        {"counts with the odd periods last", counts_odd_periods_last},
+        {"counts with an input edge on an output edge", counts_edge_on_output_edge},
+        {"counts without output edges, level or file", counts_refused},
+        {"settle over the last cycles", settle_last_cycles},
+        {"settle of a short or garbled table", settle_refused},
+        {"correction of a step", correction_shrinks},
+        {"correction with a reversed pump", correction_reversed_pump},
+        {"correction of a 1.2 ps step", correction_smallest_step},
+        {"correction of short, unpaired or garbled tables", correction_refused},
+        {"charge of a current pulse", charge_of_current_pulse},
+        {"charge without window, column or file", charge_refused},
     };
 
     int passed = 0;

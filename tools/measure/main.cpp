@@ -17,11 +17,15 @@ const std::map<std::string, std::set<std::string>> allowed = {
     {"clean", {"ref", "up", "dn", "level", "limit", "table", "from", "name"}},
     {"bands", {"lo", "hi", "mid"}},
     {"ratio", {"in", "in-neg", "in-level", "out", "out-level", "from", "to", "name"}},
+    {"counts", {"in", "in-neg", "in-level", "out", "out-level", "from", "to", "name"}},
+    {"settle", {"last", "name"}},
+    {"correction", {"cycles", "name"}},
+    {"charge", {"current", "from", "to", "baseline-from", "baseline-to", "name"}},
 };
 
 struct Options {
     std::string command;
-    std::string file;
+    std::vector<std::string> files;
     std::map<std::string, std::vector<std::string>> values;
 
     bool has(const std::string& name) const { return values.count(name) > 0; }
@@ -38,6 +42,11 @@ struct Options {
         return parse_number(text(name), "--" + name + " ");
     }
 
+    long integer(const std::string& name) const
+    {
+        return parse_integer(text(name), "--" + name + " ");
+    }
+
     std::optional<double> optional_number(const std::string& name) const
     {
         if (!has(name))
@@ -49,17 +58,19 @@ struct Options {
 Options parse(int argc, char** argv)
 {
     if (argc < 2 || !allowed.count(argv[1]))
-        throw Failure("usage: liftick-measure freq|count|edges|swing|power|clean|bands|ratio FILE [--option value ...]");
+        throw Failure("usage: liftick-measure freq|count|edges|swing|power|clean|bands|ratio|counts|settle|charge FILE"
+                      " [--option value ...], or correction PLUS MINUS [--option value ...]");
 
     Options options;
     options.command = argv[1];
     const std::set<std::string>& names = allowed.at(options.command);
+    std::size_t files = options.command == "correction" ? 2 : 1;
     for (int i = 2; i < argc; ++i) {
         std::string argument = argv[i];
         if (argument.rfind("--", 0) != 0) {
-            if (!options.file.empty())
+            if (options.files.size() == files)
                 throw Failure("unexpected argument '" + argument + "'");
-            options.file = argument;
+            options.files.push_back(argument);
             continue;
         }
         std::string name = argument.substr(2);
@@ -71,8 +82,8 @@ Options parse(int argc, char** argv)
             throw Failure(argument + " given twice");
         options.values[name].push_back(argv[++i]);
     }
-    if (options.file.empty())
-        throw Failure(options.command + " needs a file");
+    if (options.files.size() < files)
+        throw Failure(options.command + " needs " + (files == 1 ? "a file" : "two files"));
     return options;
 }
 
@@ -93,6 +104,21 @@ Signal signal(const Table& table, const Options& options, bool needs_level)
         result.level = options.number("level");
     else if (needs_level && !options.has("neg"))
         throw Failure(options.command + " needs --level when --neg is not given");
+    return result;
+}
+
+Signal input_signal(const Table& table, const Options& options)
+{
+    Signal result{table.column(options.text("in")), 0};
+    if (options.has("in-neg")) {
+        const Series& negative = table.column(options.text("in-neg"));
+        for (std::size_t i = 0; i < result.value.size(); ++i)
+            result.value[i] -= negative[i];
+    }
+    if (options.has("in-level"))
+        result.level = options.number("in-level");
+    else if (!options.has("in-neg"))
+        throw Failure(options.command + " needs --in-level when --in-neg is not given");
     return result;
 }
 
@@ -119,7 +145,7 @@ std::vector<std::string> run(const Options& options)
     const std::string& command = options.command;
 
     if (command == "bands") {
-        BandFigures figures = band_figures(read_bands(options.file), options.number("lo"),
+        BandFigures figures = band_figures(read_bands(options.files.front()), options.number("lo"),
                                            options.number("hi"), options.number("mid"));
         lines.push_back(figure("f_low_ghz", figures.f_low));
         lines.push_back(figure("f_high_ghz", figures.f_high));
@@ -132,7 +158,26 @@ std::vector<std::string> run(const Options& options)
         return lines;
     }
 
-    Table table = read_table(options.file);
+    if (command == "settle") {
+        Settle result = settle(read_cycles(options.files.front()), options.number("last"));
+        std::string name = options.text("name");
+        lines.push_back(figure(name + "_spread_ps", result.spread * 1e12));
+        lines.push_back(figure(name + "_mean_ps", result.mean * 1e12));
+        lines.push_back(figure(name + "_cycles", result.cycles));
+        return lines;
+    }
+
+    if (command == "correction") {
+        Correction result = correction(read_cycles(options.files[0]), read_cycles(options.files[1]),
+                                       options.integer("cycles"));
+        std::string name = options.text("name");
+        lines.push_back(figure(name + "_first_ps", result.first * 1e12));
+        lines.push_back(figure(name + "_last_ps", result.last * 1e12));
+        lines.push_back(figure(name + "_shrink_ps", result.shrink * 1e12));
+        return lines;
+    }
+
+    Table table = read_table(options.files.front());
     const Series& time = table.time();
 
     if (command == "clean") {
@@ -172,22 +217,30 @@ std::vector<std::string> run(const Options& options)
         return lines;
     }
 
+    if (command == "charge") {
+        Window window = resolve_window(time, options.number("from"), options.number("to"));
+        Window baseline = resolve_window(time, options.number("baseline-from"), options.number("baseline-to"));
+        const Series& current = table.column(options.text("current"));
+        lines.push_back(figure(options.text("name"), charge(time, current, window, baseline)));
+        return lines;
+    }
+
     Window window = resolve_window(time, options.optional_number("from"), options.optional_number("to"));
 
-    if (command == "ratio") {
-        Series input = table.column(options.text("in"));
-        if (options.has("in-neg")) {
-            const Series& negative = table.column(options.text("in-neg"));
-            for (std::size_t i = 0; i < input.size(); ++i)
-                input[i] -= negative[i];
-        }
-        double input_level = options.has("in-level") ? options.number("in-level") : 0.0;
-        if (!options.has("in-level") && !options.has("in-neg"))
-            throw Failure("ratio needs --in-level when --in-neg is not given");
+    if (command == "ratio" || command == "counts") {
+        Signal input = input_signal(table, options);
         std::vector<double> output = crossings(time, table.column(options.text("out")), options.number("out-level"),
                                                Edge::rise, window);
-        std::vector<double> inputs = crossings(time, input, input_level, Edge::rise, window);
-        lines.push_back(figure(options.text("name"), division_ratio(inputs, output)));
+        std::vector<double> inputs = crossings(time, input.value, input.level, Edge::rise, window);
+        std::string name = options.text("name");
+        if (command == "ratio") {
+            lines.push_back(figure(name, division_ratio(inputs, output)));
+            return lines;
+        }
+        Counts counts = period_counts(inputs, output);
+        lines.push_back(figure(name + "_min", counts.least));
+        lines.push_back(figure(name + "_max", counts.most));
+        lines.push_back(figure(name + "_periods", counts.periods));
         return lines;
     }
 

@@ -65,6 +65,9 @@ double level_time(double t0, double v0, double t1, double v1, double level)
     return t0 + (level - v0) / (v1 - v0) * (t1 - t0);
 }
 
+// the clean table writes its times to a femtosecond
+const double table_slack = 0.5e-15;
+
 // first segment that can reach the window start
 std::size_t first_segment(const Series& time, double from)
 {
@@ -93,6 +96,17 @@ double parse_number(const std::string& text, const std::string& what)
     bool overflow = errno == ERANGE && std::fabs(value) > 1.0;
     if (text.empty() || end != begin + text.size() || overflow || !std::isfinite(value))
         throw Failure(what + "'" + text + "' is not a number");
+    return value;
+}
+
+long parse_integer(const std::string& text, const std::string& what)
+{
+    const char* begin = text.c_str();
+    char* end = nullptr;
+    errno = 0;
+    long value = std::strtol(begin, &end, 10);
+    if (text.empty() || *end != '\0' || errno == ERANGE)
+        throw Failure(what + "'" + text + "' is not an integer");
     return value;
 }
 
@@ -241,6 +255,12 @@ double time_above(const Series& time, const Series& value, double level, Window 
     return total;
 }
 
+double charge(const Series& time, const Series& current, Window window, Window baseline)
+{
+    double width = window.to - window.from;
+    return (mean(time, current, window) - mean(time, current, baseline)) * width;
+}
+
 std::vector<Cycle> cycle_differences(const Series& time, const Series& reference, const Series& up,
                                      const Series& down, double level)
 {
@@ -284,6 +304,86 @@ Clean clean_run(const std::vector<Cycle>& cycles, double limit)
     return result;
 }
 
+std::vector<Cycle> read_cycles(const std::string& path)
+{
+    std::ifstream input(path);
+    if (!input)
+        throw Failure("cannot open " + path);
+
+    std::string line;
+    int number = 1;
+    if (!std::getline(input, line) || trim(line) != "time_ns,difference_ps")
+        throw Failure(where(path, number) + "header must be time_ns,difference_ps");
+
+    std::vector<Cycle> cycles;
+    while (std::getline(input, line)) {
+        ++number;
+        if (trim(line).empty())
+            continue;
+        std::vector<std::string> fields = split_comma(line);
+        if (fields.size() != 2)
+            throw Failure(where(path, number) + std::to_string(fields.size()) + " fields, expected 2");
+        double edge = parse_number(fields[0], where(path, number)) * 1e-9;
+        double difference = parse_number(fields[1], where(path, number)) * 1e-12;
+        if (!cycles.empty() && edge <= cycles.back().edge)
+            throw Failure(where(path, number) + "time does not increase");
+        cycles.push_back({edge, difference});
+    }
+    if (cycles.empty())
+        throw Failure(path + ": no cycles");
+    return cycles;
+}
+
+Settle settle(const std::vector<Cycle>& cycles, double last)
+{
+    if (!(last > 0))
+        throw Failure("--last must be positive");
+    double span = cycles.back().edge - cycles.front().edge;
+    if (span < last - table_slack) {
+        char text[120];
+        std::snprintf(text, sizeof text, "the table spans %.6g ns, less than %.6g ns", span * 1e9, last * 1e9);
+        throw Failure(text);
+    }
+
+    double start = cycles.back().edge - last - table_slack;
+    Settle result{0, 0, 0};
+    double low = std::numeric_limits<double>::infinity();
+    double high = -low;
+    double sum = 0;
+    for (const Cycle& cycle : cycles) {
+        if (cycle.edge < start)
+            continue;
+        low = std::min(low, cycle.difference);
+        high = std::max(high, cycle.difference);
+        sum += cycle.difference;
+        ++result.cycles;
+    }
+    result.spread = high - low;
+    result.mean = sum / result.cycles;
+    return result;
+}
+
+Correction correction(const std::vector<Cycle>& plus, const std::vector<Cycle>& minus, long count)
+{
+    if (count < 2)
+        throw Failure("--cycles must be at least 2");
+    std::size_t rows = static_cast<std::size_t>(count);
+    if (plus.size() < rows || minus.size() < rows)
+        throw Failure("tables of " + std::to_string(plus.size()) + " and " + std::to_string(minus.size())
+                      + " cycles, " + std::to_string(count) + " needed");
+
+    // the runs' edges differ by the phase step; a cycle lost from one table shifts them by a 3.2 ns period
+    for (std::size_t k = 0; k < rows; ++k)
+        if (std::fabs(plus[k].edge - minus[k].edge) > 1e-9)
+            throw Failure("cycle " + std::to_string(k) + " is more than 1 ns apart in the two tables");
+
+    double first = plus.front().difference - minus.front().difference;
+    double last = plus[rows - 1].difference - minus[rows - 1].difference;
+    if (std::fabs(first) < 1e-12)
+        throw Failure("the first cycles differ by less than 1 ps, no step to correct");
+    return {first, last, first > 0 ? first - last : last - first};
+}
+
 std::vector<BandPoint> read_bands(const std::string& path)
 {
     std::ifstream input(path);
@@ -304,13 +404,7 @@ std::vector<BandPoint> read_bands(const std::string& path)
         if (fields.size() != 3)
             throw Failure(where(path, number) + std::to_string(fields.size()) + " fields, expected 3");
 
-        const char* begin = fields[0].c_str();
-        char* end = nullptr;
-        errno = 0;
-        long band = std::strtol(begin, &end, 10);
-        if (fields[0].empty() || *end != '\0' || errno == ERANGE)
-            throw Failure(where(path, number) + "band '" + fields[0] + "' is not an integer");
-
+        long band = parse_integer(fields[0], where(path, number) + "band ");
         points.push_back({band, parse_number(fields[1], where(path, number)),
                           parse_number(fields[2], where(path, number))});
     }
@@ -421,6 +515,22 @@ double division_ratio(const std::vector<double>& input_rising, const std::vector
         if (t >= output.front() && t < output.back())
             ++inside;
     return static_cast<double>(inside) / static_cast<double>(output.size() - 1);
+}
+
+Counts period_counts(const std::vector<double>& input_rising, const std::vector<double>& output_rising)
+{
+    if (output_rising.size() < 2)
+        throw Failure("counts needs at least 2 output rising edges, found " + std::to_string(output_rising.size()));
+
+    Counts counts{std::numeric_limits<long>::max(), 0, static_cast<long>(output_rising.size() - 1)};
+    for (std::size_t k = 0; k + 1 < output_rising.size(); ++k) {
+        auto start = std::lower_bound(input_rising.begin(), input_rising.end(), output_rising[k]);
+        auto end = std::lower_bound(start, input_rising.end(), output_rising[k + 1]);
+        long inside = end - start;
+        counts.least = std::min(counts.least, inside);
+        counts.most = std::max(counts.most, inside);
+    }
+    return counts;
 }
 
 }

@@ -23,6 +23,7 @@ struct Table {
 };
 
 double parse_number(const std::string& text, const std::string& what);
+long parse_integer(const std::string& text, const std::string& what);
 Table read_table(const std::string& path);
 
 struct Window {
@@ -46,6 +47,7 @@ struct Swing {
 Swing swing(const Series& time, const Series& value, Window window);
 double mean(const Series& time, const Series& value, Window window);
 double time_above(const Series& time, const Series& value, double level, Window window);
+double charge(const Series& time, const Series& current, Window window, Window baseline);
 
 struct Cycle {
     double edge;
@@ -62,6 +64,22 @@ struct Clean {
 std::vector<Cycle> cycle_differences(const Series& time, const Series& reference, const Series& up,
                                      const Series& down, double level);
 Clean clean_run(const std::vector<Cycle>& cycles, double limit);
+
+struct Settle {
+    double spread;
+    double mean;
+    long cycles;
+};
+
+struct Correction {
+    double first;
+    double last;
+    double shrink;
+};
+
+std::vector<Cycle> read_cycles(const std::string& path);
+Settle settle(const std::vector<Cycle>& cycles, double last);
+Correction correction(const std::vector<Cycle>& plus, const std::vector<Cycle>& minus, long count);
 
 struct BandPoint {
     long band;
@@ -83,6 +101,14 @@ struct BandFigures {
 std::vector<BandPoint> read_bands(const std::string& path);
 
 double division_ratio(const std::vector<double>& input_rising, const std::vector<double>& output_rising);
+
+struct Counts {
+    long least;
+    long most;
+    long periods;
+};
+
+Counts period_counts(const std::vector<double>& input_rising, const std::vector<double>& output_rising);
 BandFigures band_figures(const std::vector<BandPoint>& points, double lo, double hi, double mid);
 
 }
