@@ -84,43 +84,59 @@ std::string pulse_file()
     });
 }
 
-// phase detector record: reference at 312.5 MHz, up and dn per cycle for a signed lead in ps
-struct Record {
-    Series time, reference, up, down;
+// phase detector record: reference at 312.5 MHz, fb rising a signed lead in ps after it, up and dn per cycle
+struct Edges {
+    std::vector<double> ref_rises, ref_falls, fb_rises, fb_falls, up_rises, up_falls, dn_rises, dn_falls;
 };
 
-Record lock_record(const std::vector<double>& leads)
+struct Record {
+    Series time, reference, feedback, up, down;
+};
+
+Edges lock_edges(const std::vector<double>& leads)
 {
-    std::vector<double> ref_rises, ref_falls, up_rises, up_falls, dn_rises, dn_falls;
+    Edges edges;
     for (std::size_t k = 0; k < leads.size(); ++k) {
         double edge = 2e-9 + 3.2e-9 * k;
         double lead = leads[k] * 1e-12;
-        ref_rises.push_back(edge);
-        ref_falls.push_back(edge + 1.6e-9);
+        edges.ref_rises.push_back(edge);
+        edges.ref_falls.push_back(edge + 1.6e-9);
+        edges.fb_rises.push_back(edge + lead);
+        edges.fb_falls.push_back(edge + lead + 1.6e-9);
         if (lead >= 0) {
-            up_rises.push_back(edge);
-            dn_rises.push_back(edge + lead);
-            up_falls.push_back(edge + lead + 50e-12);
-            dn_falls.push_back(edge + lead + 50e-12);
+            edges.up_rises.push_back(edge);
+            edges.dn_rises.push_back(edge + lead);
+            edges.up_falls.push_back(edge + lead + 50e-12);
+            edges.dn_falls.push_back(edge + lead + 50e-12);
         } else {
-            dn_rises.push_back(edge + lead);
-            up_rises.push_back(edge);
-            dn_falls.push_back(edge + 50e-12);
-            up_falls.push_back(edge + 50e-12);
+            edges.dn_rises.push_back(edge + lead);
+            edges.up_rises.push_back(edge);
+            edges.dn_falls.push_back(edge + 50e-12);
+            edges.up_falls.push_back(edge + 50e-12);
         }
     }
+    return edges;
+}
 
+Record sample(const Edges& edges)
+{
     // stop 1 ns after the last reference edge, leaving its cycle incomplete
     Record record;
-    int samples = static_cast<int>(std::lround(ref_rises.back() / 5e-12)) + 201;
+    int samples = static_cast<int>(std::lround(edges.ref_rises.back() / 5e-12)) + 201;
     for (int i = 0; i < samples; ++i) {
         double t = i * 5e-12;
         record.time.push_back(t);
-        record.reference.push_back(logic(t, ref_rises, ref_falls));
-        record.up.push_back(logic(t, up_rises, up_falls));
-        record.down.push_back(logic(t, dn_rises, dn_falls));
+        record.reference.push_back(logic(t, edges.ref_rises, edges.ref_falls));
+        record.feedback.push_back(logic(t, edges.fb_rises, edges.fb_falls));
+        record.up.push_back(logic(t, edges.up_rises, edges.up_falls));
+        record.down.push_back(logic(t, edges.dn_rises, edges.dn_falls));
     }
     return record;
+}
+
+Record lock_record(const std::vector<double>& leads)
+{
+    return sample(lock_edges(leads));
 }
 
 // running the program
@@ -294,14 +310,19 @@ void power_of_two_supplies()
 
 std::string write_record(const Record& record, const std::string& name)
 {
-    std::string file = scratch + "/" + name;
-    std::FILE* output = std::fopen(file.c_str(), "w");
-    std::fprintf(output, "time v(ref) v(up) v(dn)\n");
-    for (std::size_t i = 0; i < record.time.size(); ++i)
-        std::fprintf(output, "%.15e %.15e %.15e %.15e\n", record.time[i], record.reference[i], record.up[i],
-                     record.down[i]);
-    std::fclose(output);
-    return file;
+    return write_wave(name, {"time", "v(ref)", "v(fb)", "v(up)", "v(dn)"}, static_cast<int>(record.time.size()),
+                      [&record](int i) {
+                          return std::vector<double>{record.time[i], record.reference[i], record.feedback[i],
+                                                     record.up[i], record.down[i]};
+                      });
+}
+
+Result clean(const std::string& file, const std::vector<std::string>& extra = {})
+{
+    std::vector<std::string> arguments{"clean", file, "--ref", "v(ref)", "--fb", "v(fb)", "--up", "v(up)",
+                                       "--dn", "v(dn)", "--level", "0.6", "--limit", "150e-12", "--name", "lock"};
+    arguments.insert(arguments.end(), extra.begin(), extra.end());
+    return run(arguments);
 }
 
 void clean_worst_first()
@@ -309,8 +330,7 @@ void clean_worst_first()
     Record record = lock_record({200, 200, 200, 120, 100, 100, -100, 500});
     std::string file = write_record(record, "lock.txt");
     std::string table = scratch + "/lock.csv";
-    Result result = run({"clean", file, "--ref", "v(ref)", "--up", "v(up)", "--dn", "v(dn)", "--level", "0.6",
-                         "--limit", "150e-12", "--table", table, "--name", "lock"});
+    Result result = clean(file, {"--table", table});
     expect_success(result);
     expect_near(result.number("lock_cycles"), 4, 0, "lock_cycles");
     expect_near(result.number("lock_first_ps"), 200, 0.01, "lock_first_ps");
@@ -334,27 +354,161 @@ void clean_from()
 {
     Record record = lock_record({900, 800, 200, 100, 100, 90});
     std::string file = write_record(record, "lock_from.txt");
-    Result result = run({"clean", file, "--ref", "v(ref)", "--up", "v(up)", "--dn", "v(dn)", "--level", "0.6",
-                         "--limit", "150e-12", "--from", "7e-9", "--name", "lock"});
+    Result result = clean(file, {"--from", "7e-9"});
     expect_success(result);
     expect_near(result.number("lock_first_ps"), 200, 0.01, "first difference after --from");
     expect_near(result.number("lock_cycles"), 2, 0, "clean cycles after --from");
-    expect_failure(run({"clean", file, "--ref", "v(ref)", "--up", "v(up)", "--dn", "v(dn)", "--level", "0.6",
-                        "--limit", "150e-12", "--from", "1e-6", "--name", "lock"}));
+    expect_failure(clean(file, {"--from", "1e-6"}));
 }
 
 void clean_worst_last()
 {
     Record record = lock_record({200, 100, 100, 100, -130, 500});
-    std::vector<Cycle> cycles = cycle_differences(record.time, record.reference, record.up, record.down, 0.6);
-    Clean clean = clean_run(cycles, 150e-12);
+    std::vector<PfdCycle> cycles = cycle_differences(record.time, record.reference, record.feedback, record.up,
+                                                     record.down, 0.6);
+    Clean result = clean_run(cycles, 150e-12);
     expect(cycles.size() == 5, "complete cycles " + std::to_string(cycles.size()) + ", expected 5");
-    expect(clean.cycles == 4, "clean cycles " + std::to_string(clean.cycles) + ", expected 4");
-    expect_near(clean.last, -130e-12, 0.01e-12, "last difference");
-    expect_near(clean.worst, 130e-12, 0.01e-12, "worst difference");
+    expect(result.cycles == 4, "clean cycles " + std::to_string(result.cycles) + ", expected 4");
+    expect_near(result.last, -130e-12, 0.01e-12, "last difference");
+    expect_near(result.worst, 130e-12, 0.01e-12, "worst difference");
+    for (const PfdCycle& cycle : cycles)
+        expect(cycle.fb_edges == 1 && cycle.up_pulse && cycle.dn_pulse,
+               "cycle at " + std::to_string(cycle.edge * 1e9) + " ns lacks an fb edge or a pulse");
 
     Clean strict = clean_run(cycles, 120e-12);
     expect(strict.cycles == 0, "clean cycles under 120 ps " + std::to_string(strict.cycles) + ", expected 0");
+}
+
+// each fault alone in the third cycle from the end, with every difference under the limit
+void clean_run_faults()
+{
+    std::vector<PfdCycle> good(6, PfdCycle{0, 40e-12, 1, true, true});
+    for (std::size_t k = 0; k < good.size(); ++k)
+        good[k].edge = 2e-9 + 3.2e-9 * k;
+    good[4].difference = -90e-12;
+    Clean whole = clean_run(good, 150e-12);
+    expect(whole.cycles == 6, "clean cycles without a fault " + std::to_string(whole.cycles) + ", expected 6");
+    expect_near(whole.worst, 90e-12, 1e-18, "worst difference without a fault");
+
+    const std::vector<std::pair<std::string, std::function<void(PfdCycle&)>>> faults = {
+        {"no fb edge", [](PfdCycle& cycle) { cycle.fb_edges = 0; }},
+        {"two fb edges", [](PfdCycle& cycle) { cycle.fb_edges = 2; }},
+        {"no up pulse", [](PfdCycle& cycle) { cycle.up_pulse = false; }},
+        {"no dn pulse", [](PfdCycle& cycle) { cycle.dn_pulse = false; }},
+        {"difference at the limit", [](PfdCycle& cycle) { cycle.difference = -150e-12; }},
+    };
+    for (const auto& [fault, apply] : faults) {
+        std::vector<PfdCycle> cycles = good;
+        apply(cycles[3]);
+        Clean result = clean_run(cycles, 150e-12);
+        expect(result.cycles == 2, "clean cycles with " + fault + " " + std::to_string(result.cycles)
+                                       + ", expected 2");
+        expect_near(result.worst, 90e-12, 1e-18, "worst difference with " + fault);
+        expect_near(result.first, 40e-12, 1e-18, "first difference with " + fault);
+    }
+}
+
+void clean_dead_pfd()
+{
+    Edges edges = lock_edges({100, 100, 100, 100, 100, 100, 100, 100});
+    edges.up_rises.clear();
+    edges.up_falls.clear();
+    edges.dn_rises.clear();
+    edges.dn_falls.clear();
+    Result result = clean(write_record(sample(edges), "dead.txt"));
+    expect_success(result);
+    expect_near(result.number("lock_cycles"), 0, 0, "clean cycles of a dead PFD");
+    expect_near(result.number("lock_worst_ps"), 0, 0, "worst difference of a dead PFD");
+}
+
+void clean_stuck_high()
+{
+    // up and dn high from before the record starts, so neither ever rises
+    Edges edges = lock_edges({100, 100, 100, 100, 100, 100, 100, 100});
+    edges.up_rises = {-1e-9};
+    edges.up_falls.clear();
+    edges.dn_rises = {-1e-9};
+    edges.dn_falls.clear();
+    Record record = sample(edges);
+    Result result = clean(write_record(record, "stuck.txt"));
+    expect_success(result);
+    expect_near(result.number("lock_cycles"), 0, 0, "clean cycles with up and dn stuck high");
+    expect_near(result.number("lock_last_ps"), 0, 0.01, "last difference with up and dn stuck high");
+
+    std::vector<PfdCycle> cycles = cycle_differences(record.time, record.reference, record.feedback, record.up,
+                                                     record.down, 0.6);
+    for (const PfdCycle& cycle : cycles)
+        expect(!cycle.up_pulse && !cycle.dn_pulse && cycle.fb_edges == 1,
+               "stuck cycle at " + std::to_string(cycle.edge * 1e9) + " ns judged a pulse or lost its fb edge");
+}
+
+void clean_dying_pfd()
+{
+    Edges edges = lock_edges({100, 100, 100, 100, 100, 100, 100, 100});
+    edges.up_rises.resize(3);
+    edges.up_falls.resize(3);
+    edges.dn_rises.resize(3);
+    edges.dn_falls.resize(3);
+    Result result = clean(write_record(sample(edges), "dying.txt"));
+    expect_success(result);
+    expect_near(result.number("lock_cycles"), 0, 0, "clean cycles of a PFD that stops after three");
+    expect_near(result.number("lock_first_ps"), 100, 0.01, "first difference of a PFD that stops after three");
+    expect_near(result.number("lock_last_ps"), 0, 0.01, "last difference of a PFD that stops after three");
+}
+
+// eight complete cycles; without the fault all eight are clean, with the worst 140 ps in the fifth
+const std::vector<double> fault_leads = {90, 90, 90, 90, 140, 80, -110, 60, 500};
+
+void clean_missing_fb_edge()
+{
+    Edges edges = lock_edges(fault_leads);
+    Result whole = clean(write_record(sample(edges), "fb_whole.txt"));
+    expect_success(whole);
+    expect_near(whole.number("lock_cycles"), 8, 0, "clean cycles with every fb edge");
+    expect_near(whole.number("lock_worst_ps"), 140, 0.01, "worst difference with every fb edge");
+
+    // up and dn still pulse in the sixth cycle, so only the lost fb edge stops the count
+    edges.fb_rises.erase(edges.fb_rises.begin() + 5);
+    edges.fb_falls.erase(edges.fb_falls.begin() + 5);
+    Result result = clean(write_record(sample(edges), "fb_missing.txt"));
+    expect_success(result);
+    expect_near(result.number("lock_cycles"), 2, 0, "clean cycles after a missing fb edge");
+    expect_near(result.number("lock_first_ps"), 90, 0.01, "first difference");
+    expect_near(result.number("lock_last_ps"), 60, 0.01, "last difference");
+    expect_near(result.number("lock_worst_ps"), 110, 0.01, "worst difference after a missing fb edge");
+}
+
+void clean_two_fb_edges()
+{
+    // a 200 ps glitch on fb 1 ns before the fifth reference edge, after the fourth fb pulse has fallen
+    Edges edges = lock_edges(fault_leads);
+    double edge = edges.ref_rises[4];
+    edges.fb_rises.insert(edges.fb_rises.begin() + 4, edge - 1.0e-9);
+    edges.fb_falls.insert(edges.fb_falls.begin() + 4, edge - 0.8e-9);
+    Record record = sample(edges);
+    Result result = clean(write_record(record, "fb_glitch.txt"));
+    expect_success(result);
+    expect_near(result.number("lock_cycles"), 3, 0, "clean cycles after two fb edges in one cycle");
+    expect_near(result.number("lock_worst_ps"), 110, 0.01, "worst difference after two fb edges in one cycle");
+
+    std::vector<PfdCycle> cycles = cycle_differences(record.time, record.reference, record.feedback, record.up,
+                                                     record.down, 0.6);
+    expect(cycles.size() == 8, "complete cycles " + std::to_string(cycles.size()) + ", expected 8");
+    if (cycles.size() == 8)
+        expect(cycles[3].fb_edges == 1 && cycles[4].fb_edges == 2 && cycles[5].fb_edges == 1,
+               "fb edges in the fourth to sixth cycles " + std::to_string(cycles[3].fb_edges) + ", "
+                   + std::to_string(cycles[4].fb_edges) + ", " + std::to_string(cycles[5].fb_edges)
+                   + ", expected 1, 2, 1");
+}
+
+void clean_needs_fb()
+{
+    std::string file = write_record(lock_record({100, 100, 100}), "lock_no_fb.txt");
+    expect_failure(run({"clean", file, "--ref", "v(ref)", "--up", "v(up)", "--dn", "v(dn)", "--level", "0.6",
+                        "--limit", "150e-12", "--name", "lock"}));
+    expect_failure(run({"clean", file, "--ref", "v(ref)", "--fb", "v(xtop.fb)", "--up", "v(up)", "--dn", "v(dn)",
+                        "--level", "0.6", "--limit", "150e-12", "--name", "lock"}));
+    expect_success(clean(file));
 }
 
 void bands_worst_first()
@@ -383,6 +537,63 @@ void bands_worst_last()
     expect(figures.overlap_pair == 5, "overlap_pair " + std::to_string(figures.overlap_pair) + ", expected 5");
     expect_near(figures.kvco_min, 1000.0 / 3, 1e-6, "kvco_mhz_v_min");
     expect_near(figures.kvco_max, 1000.0, 1e-6, "kvco_mhz_v_max");
+}
+
+BandFigures printed(const Result& result)
+{
+    return {result.number("f_low_ghz"),      result.number("f_high_ghz"),
+            result.number("reach_low_ghz"),  result.number("reach_high_ghz"),
+            result.number("overlap_pct"),    std::lround(result.number("overlap_pair")),
+            result.number("kvco_mhz_v_min"), result.number("kvco_mhz_v_max")};
+}
+
+void expect_bands(const BandFigures& figures, const BandFigures& wanted, const std::string& table)
+{
+    expect_near(figures.f_low, wanted.f_low, 1e-9, table + " f_low_ghz");
+    expect_near(figures.f_high, wanted.f_high, 1e-9, table + " f_high_ghz");
+    expect_near(figures.reach_low, wanted.reach_low, 1e-9, table + " reach_low_ghz");
+    expect_near(figures.reach_high, wanted.reach_high, 1e-9, table + " reach_high_ghz");
+    expect_near(figures.overlap_pct, wanted.overlap_pct, 1e-6, table + " overlap_pct");
+    expect(figures.overlap_pair == wanted.overlap_pair, table + " overlap_pair " + std::to_string(figures.overlap_pair)
+                                                            + ", expected " + std::to_string(wanted.overlap_pair));
+    expect_near(figures.kvco_min, wanted.kvco_min, 1e-6, table + " kvco_mhz_v_min");
+    expect_near(figures.kvco_max, wanted.kvco_max, 1e-6, table + " kvco_mhz_v_max");
+}
+
+BandFigures without_band(std::vector<BandPoint> points, long band)
+{
+    points.erase(std::remove_if(points.begin(), points.end(),
+                                [band](const BandPoint& point) { return point.band == band; }),
+                 points.end());
+    return band_figures(points, 0.3, 1.2, 0.75);
+}
+
+// gains of 500, 700, 800 and 1200 MHz/V over bands 0 to 3, the worst pair 2 and 3
+void bands_least_gain_first()
+{
+    std::string table = cases + "/bands_least_gain_first.csv";
+    Result result = run({"bands", table, "--lo", "0.3", "--hi", "1.2", "--mid", "0.75"});
+    expect_success(result);
+    expect_bands(printed(result), {9.00, 11.38, 8.90, 11.50, 16, 2, 500, 1200}, "whole table");
+
+    // either end band alone sets a gain
+    std::vector<BandPoint> points = read_bands(table);
+    expect_bands(without_band(points, 0), {9.30, 11.38, 9.20, 11.50, 16, 2, 700, 1200}, "without band 0");
+    expect_bands(without_band(points, 3), {9.00, 10.42, 8.90, 10.50, 37.5, 0, 500, 800}, "without band 3");
+}
+
+// gains of 1100, 900, 800 and 400 MHz/V over bands 0 to 3, the worst pair 0 and 1
+void bands_most_gain_first()
+{
+    std::string table = cases + "/bands_most_gain_first.csv";
+    Result result = run({"bands", table, "--lo", "0.3", "--hi", "1.2", "--mid", "0.75"});
+    expect_success(result);
+    expect_bands(printed(result), {9.80, 11.99, 9.70, 12.10, 30, 0, 400, 1100}, "whole table");
+
+    // either end band alone sets a gain
+    std::vector<BandPoint> points = read_bands(table);
+    expect_bands(without_band(points, 0), {9.80, 11.21, 9.70, 11.30, 60, 1, 400, 900}, "without band 0");
+    expect_bands(without_band(points, 3), {9.95, 11.99, 9.85, 12.10, 30, 0, 800, 1100}, "without band 3");
 }
 
 void bands_incomplete()
@@ -726,8 +937,17 @@ int main(int argc, char** argv)
         {"clean cycles, worst first", clean_worst_first},
         {"clean cycles, worst last", clean_worst_last},
         {"clean cycles after --from", clean_from},
+        {"clean run stopped by each fault", clean_run_faults},
+        {"clean cycles of a dead PFD", clean_dead_pfd},
+        {"clean cycles with up and dn stuck high", clean_stuck_high},
+        {"clean cycles of a PFD that stops", clean_dying_pfd},
+        {"clean cycles after a missing fb edge", clean_missing_fb_edge},
+        {"clean cycles after two fb edges in a cycle", clean_two_fb_edges},
+        {"clean without --fb or its column", clean_needs_fb},
         {"bands, worst pair first", bands_worst_first},
         {"bands, worst pair last", bands_worst_last},
+        {"bands, least gain first", bands_least_gain_first},
+        {"bands, most gain first", bands_most_gain_first},
         {"bands without mid point or step", bands_incomplete},
         {"missing file", missing_file},
         {"missing column", missing_column},

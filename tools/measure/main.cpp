@@ -14,7 +14,7 @@ const std::map<std::string, std::set<std::string>> allowed = {
     {"edges", {"pos", "neg", "level", "edge", "from", "to"}},
     {"swing", {"pos", "neg", "from", "to", "name"}},
     {"power", {"supply", "from", "to", "name"}},
-    {"clean", {"ref", "up", "dn", "level", "limit", "table", "from", "name"}},
+    {"clean", {"ref", "fb", "up", "dn", "level", "limit", "table", "from", "name"}},
     {"bands", {"lo", "hi", "mid"}},
     {"ratio", {"in", "in-neg", "in-level", "out", "out-level", "from", "to", "name"}},
     {"counts", {"in", "in-neg", "in-level", "out", "out-level", "from", "to", "name"}},
@@ -182,13 +182,14 @@ std::vector<std::string> run(const Options& options)
 
     if (command == "clean") {
         double level = options.number("level");
-        std::vector<Cycle> cycles = cycle_differences(time, table.column(options.text("ref")),
-                                                      table.column(options.text("up")),
-                                                      table.column(options.text("dn")), level);
+        std::vector<PfdCycle> cycles = cycle_differences(time, table.column(options.text("ref")),
+                                                         table.column(options.text("fb")),
+                                                         table.column(options.text("up")),
+                                                         table.column(options.text("dn")), level);
         if (options.has("from")) {
             double from = options.number("from");
-            std::vector<Cycle> kept;
-            for (const Cycle& cycle : cycles)
+            std::vector<PfdCycle> kept;
+            for (const PfdCycle& cycle : cycles)
                 if (cycle.edge >= from)
                     kept.push_back(cycle);
             if (kept.empty())
@@ -202,7 +203,7 @@ std::vector<std::string> run(const Options& options)
             std::ofstream output(options.text("table"));
             output << "time_ns,difference_ps\n";
             char row[64];
-            for (const Cycle& cycle : cycles) {
+            for (const PfdCycle& cycle : cycles) {
                 std::snprintf(row, sizeof row, "%.6f,%.4f\n", cycle.edge * 1e9, cycle.difference * 1e12);
                 output << row;
             }

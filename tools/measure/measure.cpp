@@ -261,16 +261,25 @@ double charge(const Series& time, const Series& current, Window window, Window b
     return (mean(time, current, window) - mean(time, current, baseline)) * width;
 }
 
-std::vector<Cycle> cycle_differences(const Series& time, const Series& reference, const Series& up,
-                                     const Series& down, double level)
+std::vector<PfdCycle> cycle_differences(const Series& time, const Series& reference, const Series& feedback,
+                                        const Series& up, const Series& down, double level)
 {
     Window record{time.front(), time.back()};
     std::vector<double> edges = crossings(time, reference, level, Edge::rise, record);
     if (edges.size() < 2)
         throw Failure(std::to_string(edges.size()) + " reference edges, at least 2 needed");
+    std::vector<double> fb_rises = crossings(time, feedback, level, Edge::rise, record);
+    std::vector<double> up_rises = crossings(time, up, level, Edge::rise, record);
+    std::vector<double> dn_rises = crossings(time, down, level, Edge::rise, record);
+
+    // the windows are half-open, so an edge on the boundary of two belongs to the later one only
+    auto inside = [](const std::vector<double>& rises, Window window) {
+        auto first = std::lower_bound(rises.begin(), rises.end(), window.from);
+        return static_cast<long>(std::lower_bound(first, rises.end(), window.to) - first);
+    };
 
     // each cycle runs from half a period before its reference edge to half a period after
-    std::vector<Cycle> cycles;
+    std::vector<PfdCycle> cycles;
     std::size_t count = edges.size();
     for (std::size_t k = 0; k < count; ++k) {
         double start = k > 0 ? 0.5 * (edges[k - 1] + edges[k]) : edges[0] - 0.5 * (edges[1] - edges[0]);
@@ -279,24 +288,30 @@ std::vector<Cycle> cycle_differences(const Series& time, const Series& reference
         if (start < record.from || end > record.to)
             continue;
         Window window{start, end};
-        double difference = time_above(time, up, level, window) - time_above(time, down, level, window);
-        cycles.push_back({edges[k], difference});
+
+        // a pulse rises in the window; a signal high all window long has no rise and is not one
+        double up_high = time_above(time, up, level, window);
+        double dn_high = time_above(time, down, level, window);
+        bool up_pulse = up_high > 0 && inside(up_rises, window) > 0;
+        bool dn_pulse = dn_high > 0 && inside(dn_rises, window) > 0;
+        cycles.push_back({edges[k], up_high - dn_high, inside(fb_rises, window), up_pulse, dn_pulse});
     }
     if (cycles.empty())
         throw Failure("no complete reference cycle");
     return cycles;
 }
 
-Clean clean_run(const std::vector<Cycle>& cycles, double limit)
+Clean clean_run(const std::vector<PfdCycle>& cycles, double limit)
 {
     if (!(limit > 0))
         throw Failure("the limit must be positive");
 
-    // the worst figure stays 0 when the last cycle is already over the limit
+    // the worst figure stays 0 when the last cycle is already not clean
     Clean result{0, cycles.front().difference, cycles.back().difference, 0};
     for (auto cycle = cycles.rbegin(); cycle != cycles.rend(); ++cycle) {
         double size = std::fabs(cycle->difference);
-        if (size >= limit)
+        bool clean = cycle->fb_edges == 1 && cycle->up_pulse && cycle->dn_pulse && size < limit;
+        if (!clean)
             break;
         ++result.cycles;
         result.worst = std::max(result.worst, size);

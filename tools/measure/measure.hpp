@@ -54,6 +54,14 @@ struct Cycle {
     double difference;
 };
 
+struct PfdCycle {
+    double edge;
+    double difference;
+    long fb_edges;
+    bool up_pulse;
+    bool dn_pulse;
+};
+
 struct Clean {
     int cycles;
     double first;
@@ -61,9 +69,9 @@ struct Clean {
     double worst;
 };
 
-std::vector<Cycle> cycle_differences(const Series& time, const Series& reference, const Series& up,
-                                     const Series& down, double level);
-Clean clean_run(const std::vector<Cycle>& cycles, double limit);
+std::vector<PfdCycle> cycle_differences(const Series& time, const Series& reference, const Series& feedback,
+                                        const Series& up, const Series& down, double level);
+Clean clean_run(const std::vector<PfdCycle>& cycles, double limit);
 
 struct Settle {
     double spread;
