@@ -1,5 +1,6 @@
 # Liftick: tables, benches, the lock run, plots and the check
 
+SHELL := /bin/bash
 BUILD := $(abspath build)
 PYTHON ?= python3
 CORNER ?= tt
@@ -7,7 +8,7 @@ BENCH ?= vco
 SIGNOFF ?= signoff
 CONFIG := signoff/liftick.toml
 
-.PHONY: all setup measure test tables tables-built bench lock behavioural swap plots check clean
+.PHONY: all setup measure test tables tables-built bench lock whole behavioural swap plots check clean
 
 all: measure
 
@@ -31,10 +32,14 @@ tables-built:
 bench: measure
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-# the locked transistor loop at typical, its figures and the lock transient plot
+# the lock bench at typical (settling run and transistor check), its figures and the lock transient plot
 lock: setup measure
-	$(SIGNOFF) sim $(CONFIG) lock --corner tt | tee $(BUILD)/lock.txt
+	set -o pipefail; $(SIGNOFF) sim $(CONFIG) lock --corner tt | tee $(BUILD)/lock.txt
 	$(PYTHON) benches/plot.py lock $(BUILD)/signoff/liftick.sim.lock/spec/lock/tt doc/lock_transient.png
+
+# the whole transistor loop for 260 ns from band 7 and vctl 0.987 V at typical, about 35 minutes of CPU
+whole: measure
+	$(PYTHON) benches/loop.py --folder whole --band 7 --vctl 0.987 --fb-delay 3.16e-9 --tstop 260e-9
 
 # the loop with every block behavioural, for development only
 behavioural: measure

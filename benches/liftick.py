@@ -93,22 +93,33 @@ def ngspice(deck, folder, name, minutes=60):
     return log
 
 
-def measure(*arguments):
-    """Run liftick-measure and return its figures as a dictionary of floats."""
+def measure_lines(*arguments):
+    """Run liftick-measure and return its figures as (name, value) pairs in the order printed."""
     if not MEASURE.exists():
         raise BenchError(f"{MEASURE.relative_to(ROOT)} is not built (make measure)")
     done = subprocess.run([str(MEASURE), *map(str, arguments)], capture_output=True, text=True)
     if done.returncode != 0:
         raise BenchError(f"liftick-measure {arguments[0]} failed: {done.stderr.strip()}")
-    figures = {}
+    pairs = []
     for line in done.stdout.splitlines():
         if line.startswith("#"):
             continue
         name, equals, value = line.partition(" = ")
         if not equals:
             raise BenchError(f"liftick-measure printed an unexpected line: {line}")
-        figures[name.strip()] = float(value)
-    return figures
+        pairs.append((name.strip(), float(value)))
+    return pairs
+
+
+def measure(*arguments):
+    """Run liftick-measure and return its figures as a dictionary of floats."""
+    return dict(measure_lines(*arguments))
+
+
+def edges(wave, column, level, start, stop, sense="rise"):
+    """Crossing times of one column, in order."""
+    return [value for _, value in measure_lines("edges", wave, "--pos", column, "--level", level, "--edge", sense,
+                                                "--from", start, "--to", stop)]
 
 
 def run_folder(default):

@@ -36,15 +36,24 @@ def pump_enable(release, fb_delay):
     return release + 0.5e-9 + fb_delay + 0.25e-9
 
 
-def deck(sources, band, vctl, tstop, fb_delay, release=RELEASE, phase_error=300e-12, wave="loop.txt", coil=None):
-    """A loop deck text. The reference restarts the divider at its first edge after realign falls.
-    The divider's first feedback edge follows fb_delay later, and the reference's run of edges
-    leads it by phase_error. coil names a coil model to include where the sources hold none."""
+def run_start(release, fb_delay, phase_error):
+    """The reference run's first edge: phase_error ahead of the divider's first edge after the restart."""
     first_edge = release + 0.5e-9
-    enable = pump_enable(release, fb_delay)
     start = first_edge + fb_delay - phase_error
     while start < first_edge + 1.7e-9:
         start += REF_PERIOD
+    return start
+
+
+def deck(sources, band, vctl, tstop, fb_delay, release=RELEASE, phase_error=300e-12, wave="loop.txt", coil=None,
+         pump=True, probes=PROBES):
+    """A loop deck text. The reference restarts the divider at its first edge after realign falls.
+    The divider's first feedback edge follows fb_delay later, and the reference's run of edges
+    leads it by phase_error. coil names a coil model to include where the sources hold none. With
+    pump false the pump stays disabled."""
+    first_edge = release + 0.5e-9
+    enable = pump_enable(release, fb_delay) if pump else 2 * tstop
+    start = run_start(release, fb_delay, phase_error)
     bits = [(band >> bit) & 1 for bit in range(4)]
     vdd, vddd = liftick.supplies()
     lines = ["* liftick closed loop", sources,
@@ -85,13 +94,14 @@ def deck(sources, band, vctl, tstop, fb_delay, release=RELEASE, phase_error=300e
               "* 100 Mohm from every node to ground lets the whole loop's operating point converge;",
               "* it adds 7.5 nA at vctl (0.1 ps of static phase error) and 0.04 % to the bias current",
               SHUNT,
+              ".save " + " ".join(probes),
               f".tran 1p {tstop:.4e} 0 {liftick.MAX_STEP}",
               ".options method=trap",
               ".control",
               "set wr_singlescale",
               "set wr_vecnames",
               "run",
-              f"wrdata {wave} " + " ".join(PROBES),
+              f"wrdata {wave} " + " ".join(probes),
               ".endc",
               ".end"]
     return "\n".join(lines) + "\n"
@@ -119,8 +129,8 @@ def main():
     text = deck(sources, options.band, options.vctl, options.tstop, options.fb_delay, coil=coil)
     try:
         liftick.ngspice(text, folder, "loop")
-        figures = liftick.measure("clean", folder / "loop.txt", "--ref", "v(ref)", "--up", "v(xtop.up)",
-                                  "--dn", "v(xtop.dn)", "--level", 0.75, "--limit", 150e-12,
+        figures = liftick.measure("clean", folder / "loop.txt", "--ref", "v(ref)", "--fb", "v(xtop.fb)",
+                                  "--up", "v(xtop.up)", "--dn", "v(xtop.dn)", "--level", 0.75, "--limit", 150e-12,
                                   "--table", folder / "phase.csv", "--name", "clean")
     except liftick.BenchError as error:
         liftick.fail(str(error))

@@ -46,20 +46,20 @@ VCO_PORTS = ["tank_p", "tank_n", "vctl", "b0", "b1", "b2", "b3", "ib_vco", "vdda
 BUF_PORTS = ["tank_p", "tank_n", "buf_p", "buf_n", "ib_buf", "vdda", "0"]
 
 
-def deck(sources, points, stem="point", options=""):
-    """One ngspice run over (band, vctl) points, each written to STEM_INDEX.txt."""
+def deck(sources, points, stem="point", options="", control=None, stop=STOP, extra_probes=()):
+    """One ngspice run over (band, vctl) points, each written to STEM_INDEX.txt. control replaces the
+    vctl source and its 1 kohm."""
     vdd, vddd = liftick.supplies()
     probes = ["v(tank_p)", "v(tank_n)", "v(clk_p)", "v(clk_n)"]
     for _, collector, emitter in vce_pairs():
         probes += [f"v({name})" for name in (collector, emitter) if name != "0"]
-    probes = list(dict.fromkeys(probes))
+    probes = list(dict.fromkeys(probes + list(extra_probes)))
     lines = ["* liftick oscillator points", sources,
              "vdda vdda 0 {vdd}",
              "vddd vddd 0 {vddd}",
              "",
              "* controls through 1 kohm",
-             "vctlsource vctlin 0 0.75",
-             "rctl vctlin vctl 1k",
+             *(control or ["vctlsource vctlin 0 0.75", "rctl vctlin vctl 1k"]),
              "xwctl vctl 0 cparasitic c=20f"]
     for bit in range(4):
         lines += [f"vb{bit} b{bit}source 0 0", f"rb{bit} b{bit}source b{bit} 1k"]
@@ -87,7 +87,7 @@ def deck(sources, points, stem="point", options=""):
               "xwd2p d2_p 0 cparasitic c=10f", "xwd2n d2_n 0 cparasitic c=10f",
               "",
               f".ic v(tank_p)={vdd + 0.05:.4f} v(tank_n)={vdd - 0.05:.4f}",
-              f".tran 1p {STOP:.3e} 0 {liftick.MAX_STEP}",
+              f".tran 1p {stop:.3e} 0 {liftick.MAX_STEP}",
               ".options method=trap",
               options,
               ".control",
@@ -96,7 +96,9 @@ def deck(sources, points, stem="point", options=""):
     for index, (band, vctl) in enumerate(points):
         for bit in range(4):
             lines.append(f"alter vb{bit} dc = {vddd * ((band >> bit) & 1):g}")
-        lines += [f"alter vctlsource dc = {vctl:g}", "run", f"wrdata {stem}_{index}.txt " + " ".join(probes), "destroy all"]
+        if control is None:
+            lines.append(f"alter vctlsource dc = {vctl:g}")
+        lines += ["run", f"wrdata {stem}_{index}.txt " + " ".join(probes), "destroy all"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -111,3 +113,19 @@ def run(folder, points, stem="point", corner="tt", options=""):
     """Frequencies of the points, in Hz."""
     liftick.ngspice(deck(liftick.sources_text(corner), points, stem, options), folder, stem)
     return [frequency(folder, stem, index) for index in range(len(points))]
+
+
+def varactor_capacitance(folder, band, vctl, step=0.05, corner="tt", options=""):
+    """Capacitance on vctl with the tank running at band and vctl, from the charge that a step of
+    vctl draws through 100 ohm. It includes vctl's 20 fF wire load."""
+    start, ramp, stop = 2.0e-9, 0.2e-9, 5.0e-9
+    control = [f"vctlsource vctlin 0 pwl(0 {vctl:.5f} {start:.3e} {vctl:.5f} {start + ramp:.3e} {vctl + step:.5f})",
+               "rctl vctlin vctl 100"]
+    text = deck(liftick.sources_text(corner), [(band, vctl)], "varactor", options, control, stop,
+                ["i(vctlsource)"])
+    liftick.ngspice(text, folder, "varactor")
+    charge = liftick.measure("charge", folder / "varactor_0.txt", "--current", "i(vctlsource)",
+                             "--from", start, "--to", stop, "--baseline-from", SETTLE, "--baseline-to", start,
+                             "--name", "q")["q"]
+    # the source's current is counted into its positive node, so a rising vctl draws a negative charge
+    return -charge / step

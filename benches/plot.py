@@ -14,16 +14,32 @@ def gnuplot(script, output):
 
 
 def lock(folder, output):
-    table = pathlib.Path(folder) / "phase.csv"
-    if not table.exists():
-        sys.exit(f"plot: no {table}")
-    gnuplot("set datafile separator ','\n"
-            "set xlabel 'time (ns)'\nset ylabel 'up - dn (ps)'\n"
-            "set title 'Lock transient at tt, transistor loop'\n"
+    folder = pathlib.Path(folder)
+    names = ("phase.csv", "check_plus.csv", "check_minus.csv", "predicted_plus.csv", "predicted_minus.csv")
+    tables = [folder / name for name in names]
+    for table in tables:
+        if not table.exists():
+            sys.exit(f"plot: no {table}")
+    settling, plus, minus, predicted_plus, predicted_minus = tables
+    gnuplot("set terminal pngcairo size 800,760 font 'sans,11'\n"
+            f"set output '{output}'\n"
+            "set datafile separator ','\n"
+            "set multiplot layout 2,1\n"
+            "set xlabel 'time (us)'\nset ylabel 'up - dn (ps)'\n"
+            "set title 'Settling run at tt: PFD, pump, filter and bias on transistors, oscillator behavioural'\n"
             "set yrange [*<-200:200<*]\n"
-            "set arrow from graph 0, first 150 to graph 1, first 150 nohead dt 2\n"
-            "set arrow from graph 0, first -150 to graph 1, first -150 nohead dt 2\n"
-            f"plot '{table}' every ::1 using 1:2 with linespoints pt 7 ps 0.4 title 'phase error per reference cycle'\n",
+            "set arrow 1 from graph 0, first 150 to graph 1, first 150 nohead dt 2\n"
+            "set arrow 2 from graph 0, first -150 to graph 1, first -150 nohead dt 2\n"
+            f"plot '{settling}' every ::1 using ($1/1000):2 with lines lw 1.5 title 'phase error per reference cycle'\n"
+            "unset arrow 1\nunset arrow 2\n"
+            "set xlabel 'reference cycle'\nset yrange [*:*]\n"
+            "set title 'Whole transistor loop at tt, ten cycles from lock with steps of +100 and -100 ps'\n"
+            "set key center left\n"
+            f"plot '{plus}' every ::1 using 0:2 with linespoints pt 7 ps 0.5 lc 1 title '+100 ps', "
+            f"'{minus}' every ::1 using 0:2 with linespoints pt 7 ps 0.5 lc 2 title '-100 ps', "
+            f"'{predicted_plus}' every ::1 using 0:2 with lines dt 2 lc 1 title 'settling loop, +100 ps', "
+            f"'{predicted_minus}' every ::1 using 0:2 with lines dt 2 lc 2 title 'settling loop, -100 ps'\n"
+            "unset multiplot\n",
             output)
 
 

@@ -12,6 +12,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import liftick  # noqa: E402
 import loop  # noqa: E402
 import lock  # noqa: E402
+import oscillator  # noqa: E402
 
 # each step puts these blocks on transistors, on top of the steps before it
 STEPS = [[], ["lpf"], ["pump"], ["pfd"], ["tspc_div4"], ["window"], ["tspc_div8"], ["cml2cmos"],
@@ -19,6 +20,10 @@ STEPS = [[], ["lpf"], ["pump"], ["pfd"], ["tspc_div4"], ["window"], ["tspc_div8"
 BEHAVIOURAL = liftick.ROOT / "benches" / "behavioural"
 # the behavioural oscillator puts band 7 at 10 GHz with vctl at 0.75 V - 60 MHz / 230 MHz/V
 BEHAVIOURAL_START = (7, 0.489)
+STOP = 260e-9
+PHASE_ERROR = 300e-12
+# fb's first edge after the restart, at tt
+FB_DELAY = 3.16e-9
 
 
 def run_step(index):
@@ -36,14 +41,15 @@ def run_step(index):
     sources = liftick.dev_header("tt") + "".join(f".include {path}\n" for path in files)
     band, vctl = BEHAVIOURAL_START
     if "vco_core" in real:
-        band, curve = lock.find_band(folder, 0.75)
-        vctl = lock.lock_voltage(curve)
-    liftick.ngspice(loop.deck(sources, band, vctl, lock.STOP, lock.FB_DELAY, phase_error=lock.PHASE_ERROR, coil=coil),
-                    folder, "loop")
-    figures = liftick.measure("clean", folder / "loop.txt", "--ref", "v(ref)", "--up", "v(xtop.up)",
-                              "--dn", "v(xtop.dn)", "--level", 0.75, "--limit", 150e-12,
+        band = lock.find_band(folder, 0.75)
+        frequencies = oscillator.run(folder, [(band, point) for point in lock.CURVE_POINTS], stem="curve",
+                                     options=loop.SHUNT)
+        vctl = lock.lock_voltage(list(zip(lock.CURVE_POINTS, frequencies)))
+    liftick.ngspice(loop.deck(sources, band, vctl, STOP, FB_DELAY, phase_error=PHASE_ERROR, coil=coil), folder, "loop")
+    figures = liftick.measure("clean", folder / "loop.txt", "--ref", "v(ref)", "--fb", "v(xtop.fb)",
+                              "--up", "v(xtop.up)", "--dn", "v(xtop.dn)", "--level", 0.75, "--limit", 150e-12,
                               "--table", folder / "phase.csv",
-                              "--from", loop.pump_enable(loop.RELEASE, lock.FB_DELAY), "--name", "clean")
+                              "--from", loop.pump_enable(loop.RELEASE, FB_DELAY), "--name", "clean")
     return index, sorted(real), figures
 
 

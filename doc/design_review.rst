@@ -92,9 +92,12 @@ only by luck of the bench, and *low* where a budget is misstated.
    * - R11
      - A 45 minute lock bench a corner does not fit a 30 minute CI.
      - medium
-     - The loop starts near lock from preset codes and voltages with a phase error, at most 30
-       minutes a corner, else the split run.
-     - CI wall time and the lock run's CPU time, recorded in the README.
+     - The whole transistor loop took 34 to 43 minutes of CPU a corner for 260 ns, so the lock
+       bench uses the split at every corner: a 3 us settling run with a behavioural oscillator and
+       dividers fitted at the corner, and two ten-cycle runs of the whole transistor loop started in
+       lock.
+     - CI wall time and the lock bench's CPU time, recorded in the README. The whole transistor
+       loop stays ``make whole``.
    * - R12
      - The oscillator's budget of -100 dBc/Hz at 6 mW is a figure of merit of 172 dB, not 180 dB.
      - low
@@ -140,6 +143,105 @@ A second reading of the plan found two more cases. They are kept here in the sam
        reference is discarded, and MON carries a valid bit.
      - Monitor bench cases of a relock and a cold start. The monitor is not built yet, so the rule
        stands in the monitor's entry of ``signoff/pending``.
+
+Review of the first transistor loop
+-----------------------------------
+
+The first transistor loop was read as a design review (netlists, lock transient, measurement code,
+pending list and budgets), with two short ngspice runs and a linear model of the loop. The plan's
+answers were reviewed once more before they were built (P1 to P5).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 25 33
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - L1
+     - The clean-cycle count judged only the up-down difference, so a dead, stuck or dying PFD
+       counted every cycle clean.
+     - high
+     - A cycle is clean only when one fb edge falls in it, up and dn both pulse, and the
+       difference is under the limit.
+     - Measurement tests with dead, stuck-high and dying PFD records, each giving 0.
+   * - L2
+     - At slow the tank swings about 0.10 V a side, ce_buf's tail sits in triode, and the chain
+       drops edges (fb near divide-by-64). The divider bench drives 2.5 times the tank's swing.
+     - high
+     - Not fixed yet. The chain must be sized for the tank's smallest swing and the bench must
+       drive at the tank's own swing.
+     - The lock bench's transistor check counts oscillator cycles in every reference cycle at each
+       corner (row correction_sign). ``divider_drive`` stands in ``signoff/pending``.
+   * - L3
+     - At 125 C with VDDA 1.575 V and vctl at VDDA the varactor's collector-emitter voltage reaches
+       1.63 V, a pairing the three corners do not make.
+     - high
+     - Not fixed yet.
+     - ``vce_hot_high_supply`` stands in ``signoff/pending``.
+   * - L4, P2
+     - The window's threshold moves with rppd and cap_cmim and with the kit gates around the ramp
+       (96 to 183 ps).
+     - high
+     - Not fixed yet. The threshold becomes the difference of two matched paths with a
+       switched-capacitor ramp current.
+     - Row lock_window, pending.
+   * - L5, P3
+     - The varactor's capacitance on vctl puts the third pole at 2.1 to 2.9 fc, and a series
+       resistor to the varactor cannot serve.
+     - high
+     - Not fixed yet. Filter of lower impedance with Icp x R1 kept (400 uA, 5.1 kohm, 94 pF).
+     - Rows bandwidth and peaking, pending with the model. ``loop_filter`` stands in
+       ``signoff/pending``.
+   * - L6
+     - The pending item loop_gain blamed the PFD and pump for the slow first correction, which the
+       filter's own arithmetic explains.
+     - medium
+     - loop_gain removed. The settling run, with a behavioural oscillator around the transistor
+       PFD and pump, corrects as slowly as the whole transistor loop did.
+     - Settling run of the lock bench. model_agreement comes with the model.
+   * - L7
+     - Every corner started with tt's divider latency, and the run stopped at 260 ns while still
+       moving.
+     - high
+     - The lock bench measures the divider's restart latency at the corner before its transistor
+       runs, and the settling run lasts 3 us.
+     - Rows settled and correction_sign at every corner.
+   * - L8, P1
+     - The tank drifts -0.97 % over temperature with codes held, and the curve's compression puts
+       a preset at VDDA/2 off the window's frequency centre.
+     - high
+     - Not fixed yet.
+     - Rows lock_point_min and lock_point_max pending, ``temperature_drift`` in
+       ``signoff/pending``.
+   * - L9
+     - The Kvco worst pick had no test with the extreme at the first band, ``make lock`` lost the
+       bench's failure through a pipe, a compiled Python file was committed, and the development
+       decks were one file a corner.
+     - low
+     - ``make lock`` runs under pipefail and no compiled Python is committed. The Kvco tests and
+       the development decks are not changed yet.
+     - A clean tree. ``review_l9`` stands in ``signoff/pending``.
+   * - L10
+     - CI took 2,975 s of wall time on 8 cores, set by three whole transistor loops.
+     - medium
+     - The split at every corner.
+     - CI wall time, recorded in the README.
+   * - P4
+     - Ten transistor cycles from one start cannot tell a correct loop from a reversed one, since
+       the start's frequency error drifts as much as the correction.
+     - high
+     - Two runs from the same start with steps of +100 and -100 ps, judged on the difference of
+       their error records.
+     - Row correction_sign at every corner, and a run with up and dn swapped at the pump (under
+       Runs).
+   * - P5
+     - A settling row over 32 cycles passes at a turning point of the type-II transient.
+     - medium
+     - The spread is judged over the last 1.2 us of a 3 us run.
+     - Row settled at every corner.
 
 Runs
 ----

@@ -147,3 +147,27 @@ Whole-loop operating point
    took about 200 ns to recover from the tank's ramp, the pump's matching amplifier about
    100 ns), so the loop started with a 2 ns phase error and drifted. The loop decks now set
    ``rshunt`` to 100 Mohm, which lets the operating point converge, and start from it.
+
+Settling run's oscillator lost phase
+   The first behavioural oscillator and dividers of the settling run were a quadrature pair of
+   integrators turning at f(vctl)/32. ngspice's truncation control holds each state only to its
+   relative tolerance, so the phase wandered by several picoseconds a cycle, and the same 300 ns
+   run ended at 61 ps with a 100 ps time step and at 211 ps with 200 ps. The settling run now uses
+   the XSPICE controlled square wave, which adds up its phase from the control at every time
+   point. Runs at 100 and 200 ps steps agree within 0.7 ps over 300 ns.
+
+Coincident time points in the settling record
+   The square wave's breakpoints put time points about 1e-19 s apart, which ngspice printed as
+   equal times at 10 digits, and liftick-measure refused the record. The settling deck writes its
+   record at 15 digits.
+
+Time step collapsed at a square-wave breakpoint
+   Two settling runs stopped with a time step of 1.25e-23 s at one of the square wave's
+   breakpoints (at 1.6 ns in one, at 952 ns in the other). The deck now sets ``minbreak`` to
+   10 fs, so breakpoints closer than that are merged.
+
+Settling run too slow with the window
+   With the window on transistors the 3 us settling run took over 28 minutes of CPU at tt, and
+   the kit flip-flops and delay cells of the window took about two thirds of it. Nothing in the
+   settling run reads wide, so the window is left out of it, with an estimated 9 fF of its input
+   gates on up and dn. The window stays on transistors in the ten-cycle runs of the whole loop.
