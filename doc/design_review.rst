@@ -276,3 +276,16 @@ capacitance in the top band.
 
 The preset holds vctl through at most 610 ohm and the disabled pump leaks at most 2.15 nA, which
 moves the filter (C1 49 pF) by 0.09 V in a 2 us reference loss at slow.
+
+The lock bench's new rows were run once against a copy with up and dn swapped at the pump's ports
+(``signoff sim signoff/liftick.toml lock --corner tt`` on the copy). The settling run ended 2,154 ps
+off with 0 clean cycles and a settled spread of 3,069 ps, the settling loop predicted a correction
+of -21.8 ps, and the whole transistor loop's difference of the +100 and -100 ps records grew from
+220.4 to 237.1 ps (a correction of -16.7 ps). Rows lock_typical, lock_corners, settled and
+correction_sign all failed, as they must. The unmodified design at tt gives 905 clean cycles, a
+spread of 1.16 ps and a correction of 16.3 ps against 21.6 ps predicted.
+
+The settling run leaves the window out (see the design failures). One settling run at tt with the
+window on transistors, made before it was dropped, gave the same clean cycles (905) and a spread
+of 1.21 ps against 1.16 ps, and its phase error record stays within 4.8 ps of the run without
+the window over the whole 3 us.

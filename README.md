@@ -58,20 +58,42 @@ passives and HBTs at their worst case), fast (ff, -40 C, 1.575 V, 1.26 V, best c
 | vce_peak | vco | 1.525 V | 1.478 V | 1.577 V | at most 1.6 V |
 | clock_swing | vco | 784 mV | 529 mV | 968 mV | at least 400 mV |
 | divide_ratio | divider, 8.0 and 12.0 GHz | 32 | 32 | 32 | exactly 32 |
-| lock_typical | lock | 49 clean cycles | | | at least 32 at tt |
-| lock_corners | lock | 49 | 0 (pending) | 28 (pending) | at least 32 |
-| power | lock | 24.9 mW | | | at most 40 mW at tt |
+| lock_typical | lock, settling run | 905 clean cycles | | | at least 32 at tt |
+| lock_corners | lock, settling run | 905 | 913 | 903 | at least 32 |
+| settled | lock, settling run | 1.16 ps | 1.61 ps | 0.14 ps | at most 10 ps |
+| correction_sign | lock, transistor check | 1 | 0 (pending) | 1 | 1 |
+| power | lock, transistor check | 24.96 mW | | | at most 40 mW at tt |
 
-The lock bench finds the band by short oscillator runs of its own (band 7 at tt, with vctl preset to
-0.987 V), starts the whole transistor loop from its operating point with the pump held off until
-the divider's first edge after the restart, and runs 260 ns. At tt the first phase error is
-+305 ps, it falls under 150 ps after about 100 ns, and the run ends at -88 ps. The correction is
-slower than the loop design predicts, which the pump bench must explain. The run took 2,048 s of
-CPU at tt (1,859 s at slow and 2,566 s at fast), over the 30 minutes a corner, and the split run
-that the specification allows in that case is not built yet. `make check` took 2,975 s of wall time
-on 8 cores, against an aim of 30 minutes. At slow the loop does not lock (its feedback runs at half
-the reference rate) and at fast it had not held 32 clean cycles by the end of the run. These items
-stand in `signoff/pending`.
+A whole transistor loop that settles would take far over 30 minutes a corner (34 to 43 minutes of
+CPU for only 260 ns), so the lock bench uses the split that the specification allows, and each lock
+figure above names its run:
+
+- The **settling run** has the PFD, pump, filter and bias on transistors around a behavioural
+  oscillator and divider chain fitted at the corner: f(vctl) of the chosen band from five short
+  oscillator runs, and the varactor's capacitance on vctl (2.72 pF at tt) from the charge that a
+  50 mV step of vctl draws with the tank running. It starts at the vctl that puts the band at
+  10 GHz, with the reference 300 ps ahead of fb, and runs 3 us. The window is left out of it,
+  with an estimated 9 fF of its input gates on up and dn, because nothing in the run reads wide
+  and its kit flip-flops took two thirds of the CPU time (a run at tt with the window agreed
+  within 4.8 ps). Clean cycles need one fb edge, both up and dn pulses and a difference under
+  150 ps; settled is the spread of the difference over the last 1.2 us.
+- The **transistor check** runs the whole transistor loop twice for ten reference cycles from the
+  same start in lock, with phase steps of +100 and -100 ps, after a first run that measures the
+  divider's restart latency at the corner (3.15 ns at tt). Every fb period must hold 32 oscillator
+  cycles, and the difference of the two error records must shrink by at least half of what the
+  settling loop predicts over the same ten cycles, since the model that should predict it is not
+  built yet. At tt it shrinks from 220.4 to 204.1 ps (16.3 ps against 21.6 ps predicted), at fast
+  by 14.7 ps against 18.0 ps. Power is the mean of both supplies over the last five cycles.
+
+At slow the settling run locks, but its dividers are behavioural. On transistors the divider chain
+drops edges behind the tank's own swing at slow (63 to 65 oscillator cycles in each fb period, the
+first fb edge 7.9 ns after the restart), so the whole transistor loop does not lock at slow and
+correction_sign stands in `signoff/pending`. The divider bench still counts 32 there because it
+drives ce_buf harder than the tank does.
+
+The lock bench took 1,241 s of CPU at tt, 1,102 s at slow and 1,381 s at fast (`signoff sim
+signoff/liftick.toml lock --corner CORNER`, one core each). The whole transistor loop stays a make
+target (`make whole`), last recorded at 49 clean cycles after 260 ns at tt in 2,048 s of CPU.
 
 The oscillator's gain over the control window runs from 157 MHz/V (band 15) to 258 MHz/V (band 0)
 at tt. Every other row of the specification is not built yet and stands in `signoff/pending` with
@@ -87,12 +109,13 @@ Both commands set up what they need on a fresh machine with the tools below.
 
 | command | what it does |
 |---|---|
-| `make lock` | the main job: the whole transistor loop at typical, its figures, and `doc/lock_transient.png` |
+| `make lock` | the main job: the lock bench at typical (the settling run and the whole transistor loop's ten-cycle check), its figures, and `doc/lock_transient.png` |
 | `make check` | the tests: builds the measurement program and its tests, regenerates the sizing tables, runs `signoff run signoff/liftick.toml`, and prints `signoff/pending` |
 
 Other targets: `make tables` (rewrites the committed sizing tables), `make bench BENCH=vco CORNER=slow`
-(one bench at one corner), `make plots` (the tuning curves), `make behavioural` (the loop with every
-block behavioural, for development only).
+(one bench at one corner), `make plots` (the tuning curves), `make whole` (the whole transistor loop for
+260 ns at typical, about 35 minutes of CPU), `make behavioural` (the loop with every block behavioural,
+for development only).
 
 ## Tools
 
