@@ -4,10 +4,10 @@
 A whole transistor loop that settles takes over 30 minutes a corner, so two runs serve in its
 place. The settling run has the PFD, pump, filter and bias on transistors around a behavioural
 oscillator and divider chain fitted to this corner's oscillator runs, and gives the clean cycles
-and the settled spread. The check runs the whole transistor loop twice for ten
-reference cycles from the same start in lock, with phase steps of +100 and -100 ps, and gives the
-cycle counts, the correction of the difference of the two error records and the power. The
-settling loop, run for the same ten cycles, predicts that correction.
+and the settled spread. The check runs the whole transistor loop twice for ten reference cycles
+from the same start in lock, with phase steps of +100 and -100 ps, and gives the cycle counts, the
+correction of the difference of the two error records and the power. The settling loop, run for
+the same ten cycles, predicts that correction.
 
 The band comes from short oscillator runs of this bench's own, as the band search would find it.
 """
@@ -49,7 +49,7 @@ def find_band(folder, vmid):
 
 
 def lock_voltage(curve):
-    """vctl at the target on the piecewise-linear curve, held to the pump's window."""
+    """vctl at the target on the piecewise-linear curve, or the curve's nearer end."""
     for (v0, f0), (v1, f1) in zip(curve, curve[1:]):
         if min(f0, f1) <= TARGET <= max(f0, f1) and f1 != f0:
             return v0 + (TARGET - f0) * (v1 - v0) / (f1 - f0)

@@ -221,9 +221,10 @@ answers were reviewed once more before they were built (P1 to P5).
        bench's failure through a pipe, a compiled Python file was committed, and the development
        decks were one file a corner.
      - low
-     - ``make lock`` runs under pipefail and no compiled Python is committed. The Kvco tests and
-       the development decks are not changed yet.
-     - A clean tree. ``review_l9`` stands in ``signoff/pending``.
+     - The Kvco worst pick is tested with each extreme at the first and at the last band,
+       ``make lock`` runs under pipefail, and no compiled Python is committed. The development
+       decks are not changed yet.
+     - Measurement tests and a clean tree. ``review_l9`` stands in ``signoff/pending``.
    * - L10
      - CI took 2,975 s of wall time on 8 cores, set by three whole transistor loops.
      - medium
