@@ -92,33 +92,20 @@ struct Signal {
     double level;
 };
 
-Signal signal(const Table& table, const Options& options, bool needs_level)
+// one column, or the difference of two, and the level its crossings are taken at
+Signal signal(const Table& table, const Options& options, const std::string& positive, const std::string& negative,
+              const std::string& level, bool needs_level)
 {
-    Signal result{table.column(options.text("pos")), 0};
-    if (options.has("neg")) {
-        const Series& negative = table.column(options.text("neg"));
+    Signal result{table.column(options.text(positive)), 0};
+    if (options.has(negative)) {
+        const Series& subtracted = table.column(options.text(negative));
         for (std::size_t i = 0; i < result.value.size(); ++i)
-            result.value[i] -= negative[i];
+            result.value[i] -= subtracted[i];
     }
-    if (options.has("level"))
-        result.level = options.number("level");
-    else if (needs_level && !options.has("neg"))
-        throw Failure(options.command + " needs --level when --neg is not given");
-    return result;
-}
-
-Signal input_signal(const Table& table, const Options& options)
-{
-    Signal result{table.column(options.text("in")), 0};
-    if (options.has("in-neg")) {
-        const Series& negative = table.column(options.text("in-neg"));
-        for (std::size_t i = 0; i < result.value.size(); ++i)
-            result.value[i] -= negative[i];
-    }
-    if (options.has("in-level"))
-        result.level = options.number("in-level");
-    else if (!options.has("in-neg"))
-        throw Failure(options.command + " needs --in-level when --in-neg is not given");
+    if (options.has(level))
+        result.level = options.number(level);
+    else if (needs_level && !options.has(negative))
+        throw Failure(options.command + " needs --" + level + " when --" + negative + " is not given");
     return result;
 }
 
@@ -229,7 +216,7 @@ std::vector<std::string> run(const Options& options)
     Window window = resolve_window(time, options.optional_number("from"), options.optional_number("to"));
 
     if (command == "ratio" || command == "counts") {
-        Signal input = input_signal(table, options);
+        Signal input = signal(table, options, "in", "in-neg", "in-level", true);
         std::vector<double> output = crossings(time, table.column(options.text("out")), options.number("out-level"),
                                                Edge::rise, window);
         std::vector<double> inputs = crossings(time, input.value, input.level, Edge::rise, window);
@@ -263,7 +250,7 @@ std::vector<std::string> run(const Options& options)
     }
 
     if (command == "swing") {
-        Swing result = swing(time, signal(table, options, false).value, window);
+        Swing result = swing(time, signal(table, options, "pos", "neg", "level", false).value, window);
         std::string name = options.text("name");
         lines.push_back(figure(name + "_pp", result.max - result.min));
         lines.push_back(figure(name + "_max", result.max));
@@ -271,7 +258,7 @@ std::vector<std::string> run(const Options& options)
         return lines;
     }
 
-    Signal input = signal(table, options, true);
+    Signal input = signal(table, options, "pos", "neg", "level", true);
     if (command == "freq") {
         std::string name = options.text("name");
         std::vector<double> rising = crossings(time, input.value, input.level, Edge::rise, window);

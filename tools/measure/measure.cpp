@@ -6,6 +6,7 @@
 #include <cstdio>
 #include <cstdlib>
 #include <fstream>
+#include <functional>
 #include <limits>
 
 namespace liftick {
@@ -319,7 +320,11 @@ Clean clean_run(const std::vector<PfdCycle>& cycles, double limit)
     return result;
 }
 
-std::vector<Cycle> read_cycles(const std::string& path)
+namespace {
+
+// rows of a comma-separated file under a fixed header, each with its place for messages
+void read_csv(const std::string& path, const std::string& header,
+              const std::function<void(const std::vector<std::string>&, const std::string&)>& row)
 {
     std::ifstream input(path);
     if (!input)
@@ -327,23 +332,34 @@ std::vector<Cycle> read_cycles(const std::string& path)
 
     std::string line;
     int number = 1;
-    if (!std::getline(input, line) || trim(line) != "time_ns,difference_ps")
-        throw Failure(where(path, number) + "header must be time_ns,difference_ps");
+    if (!std::getline(input, line) || trim(line) != header)
+        throw Failure(where(path, number) + "header must be " + header);
 
-    std::vector<Cycle> cycles;
+    std::size_t count = split_comma(header).size();
     while (std::getline(input, line)) {
         ++number;
         if (trim(line).empty())
             continue;
         std::vector<std::string> fields = split_comma(line);
-        if (fields.size() != 2)
-            throw Failure(where(path, number) + std::to_string(fields.size()) + " fields, expected 2");
-        double edge = parse_number(fields[0], where(path, number)) * 1e-9;
-        double difference = parse_number(fields[1], where(path, number)) * 1e-12;
-        if (!cycles.empty() && edge <= cycles.back().edge)
-            throw Failure(where(path, number) + "time does not increase");
-        cycles.push_back({edge, difference});
+        if (fields.size() != count)
+            throw Failure(where(path, number) + std::to_string(fields.size()) + " fields, expected "
+                          + std::to_string(count));
+        row(fields, where(path, number));
     }
+}
+
+}
+
+std::vector<Cycle> read_cycles(const std::string& path)
+{
+    std::vector<Cycle> cycles;
+    read_csv(path, "time_ns,difference_ps", [&](const std::vector<std::string>& fields, const std::string& place) {
+        double edge = parse_number(fields[0], place) * 1e-9;
+        double difference = parse_number(fields[1], place) * 1e-12;
+        if (!cycles.empty() && edge <= cycles.back().edge)
+            throw Failure(place + "time does not increase");
+        cycles.push_back({edge, difference});
+    });
     if (cycles.empty())
         throw Failure(path + ": no cycles");
     return cycles;
@@ -401,28 +417,11 @@ Correction correction(const std::vector<Cycle>& plus, const std::vector<Cycle>& 
 
 std::vector<BandPoint> read_bands(const std::string& path)
 {
-    std::ifstream input(path);
-    if (!input)
-        throw Failure("cannot open " + path);
-
-    std::string line;
-    int number = 1;
-    if (!std::getline(input, line) || trim(line) != "band,vctl,f_hz")
-        throw Failure(where(path, number) + "header must be band,vctl,f_hz");
-
     std::vector<BandPoint> points;
-    while (std::getline(input, line)) {
-        ++number;
-        if (trim(line).empty())
-            continue;
-        std::vector<std::string> fields = split_comma(line);
-        if (fields.size() != 3)
-            throw Failure(where(path, number) + std::to_string(fields.size()) + " fields, expected 3");
-
-        long band = parse_integer(fields[0], where(path, number) + "band ");
-        points.push_back({band, parse_number(fields[1], where(path, number)),
-                          parse_number(fields[2], where(path, number))});
-    }
+    read_csv(path, "band,vctl,f_hz", [&](const std::vector<std::string>& fields, const std::string& place) {
+        long band = parse_integer(fields[0], place + "band ");
+        points.push_back({band, parse_number(fields[1], place), parse_number(fields[2], place)});
+    });
     if (points.empty())
         throw Failure(path + ": no bands");
     return points;
