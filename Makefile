@@ -32,10 +32,11 @@ tables-built:
 bench: measure
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-# the lock bench at typical (settling run and transistor check), its figures and the lock transient plot
+# the lock bench on its own at typical (settling run and transistor check), its figures and the lock
+# transient plot; make bench BENCH=lock runs it under signoff, with its rows judged
 lock: setup measure
-	set -o pipefail; $(SIGNOFF) sim $(CONFIG) lock --corner tt | tee $(BUILD)/lock.txt
-	$(PYTHON) benches/plot.py lock $(BUILD)/signoff/liftick.sim.lock/spec/lock/tt doc/lock_transient.png
+	set -o pipefail; LIFTICK_CORNER=tt $(PYTHON) benches/lock.py | tee $(BUILD)/lock.txt
+	$(PYTHON) benches/plot.py lock $(BUILD)/benches/lock doc/lock_transient.png
 
 # the whole transistor loop for 260 ns from band 7 and vctl 0.987 V at typical, about 35 minutes of CPU
 whole: measure
