@@ -109,7 +109,7 @@ Both commands set up what they need on a fresh machine with the tools below.
 
 | command | what it does |
 |---|---|
-| `make lock` | the main job: the lock bench at typical (the settling run and the whole transistor loop's ten-cycle check), its figures, and `doc/lock_transient.png` |
+| `make lock` | the main job: the lock bench at typical (the settling run and the whole transistor loop's ten-cycle check), its figures, and `doc/lock_transient.png`. It runs the bench's own command, so it fails only when the bench does; `make bench BENCH=lock` runs it under `signoff sim` with its rows judged, where model_agreement is still not measured |
 | `make check` | the tests: builds the measurement program and its tests, regenerates the sizing tables, runs `signoff run signoff/liftick.toml`, and prints `signoff/pending` |
 
 Other targets: `make tables` (rewrites the committed sizing tables), `make bench BENCH=vco CORNER=slow`
