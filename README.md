@@ -92,7 +92,9 @@ correction_sign stands in `signoff/pending`. The divider bench still counts 32 t
 drives ce_buf harder than the tank does.
 
 The lock bench took 1,241 s of CPU at tt, 1,102 s at slow and 1,381 s at fast (`signoff sim
-signoff/liftick.toml lock --corner CORNER`, one core each). The whole transistor loop stays a make
+signoff/liftick.toml lock --corner CORNER`, one core each). `.ci/run` on a clean clone with an
+empty HOME (`make check`, every bench at every corner and the band-bit fault) took 1,698 s of wall
+time on 8 cores and ended SIGNOFF OPEN. The whole transistor loop stays a make
 target (`make whole`), last recorded at 49 clean cycles after 260 ns at tt in 2,048 s of CPU.
 
 The oscillator's gain over the control window runs from 157 MHz/V (band 15) to 258 MHz/V (band 0)
