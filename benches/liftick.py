@@ -129,11 +129,12 @@ def run_folder(default):
     return folder
 
 
-def sources_text(corner_name="tt", cells=None):
-    """The model header and the cells, from signoff or from the named files."""
+def sources_text(corner_name=None, cells=None):
+    """The model header and the cells, from signoff or from the named files. Outside signoff the
+    corner defaults to LIFTICK_CORNER, as the supplies do."""
     given = signoff_sources()
     if given:
         header, netlist = given
         return f".include {header}\n.include {netlist}\n"
     files = cells or [*sorted((ROOT / "blocks").glob("*.spice")), ROOT / "models" / "coil.spice"]
-    return dev_header(corner_name) + "".join(f".include {path}\n" for path in files)
+    return dev_header(corner_name or os.environ.get("LIFTICK_CORNER", "tt")) + "".join(f".include {path}\n" for path in files)

@@ -48,6 +48,13 @@ def find_band(folder, vmid):
     return neighbour if abs(there - TARGET) < abs(here - TARGET) else code
 
 
+def band_and_curve(folder, vmid):
+    """The band as the search would find it, and its f(vctl) over CURVE_POINTS."""
+    band = find_band(folder, vmid)
+    frequencies = oscillator.run(folder, [(band, vctl) for vctl in CURVE_POINTS], stem="curve", options=loop.SHUNT)
+    return band, list(zip(CURVE_POINTS, frequencies))
+
+
 def lock_voltage(curve):
     """vctl at the target on the piecewise-linear curve, or the curve's nearer end."""
     for (v0, f0), (v1, f1) in zip(curve, curve[1:]):
@@ -132,10 +139,7 @@ def main():
     vdd, vddd = liftick.supplies()
     corner = os.environ.get("LIFTICK_CORNER", "tt")
     try:
-        band = find_band(folder, vdd / 2)
-        frequencies = oscillator.run(folder, [(band, vctl) for vctl in CURVE_POINTS], stem="curve",
-                                     options=loop.SHUNT)
-        curve = list(zip(CURVE_POINTS, frequencies))
+        band, curve = band_and_curve(folder, vdd / 2)
         vctl = lock_voltage(curve)
         cvar = oscillator.varactor_capacitance(folder, band, vctl, corner=corner, options=loop.SHUNT)
 

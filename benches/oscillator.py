@@ -109,13 +109,13 @@ def frequency(folder, stem, index):
     return figures["f"]
 
 
-def run(folder, points, stem="point", corner="tt", options=""):
+def run(folder, points, stem="point", corner=None, options=""):
     """Frequencies of the points, in Hz."""
     liftick.ngspice(deck(liftick.sources_text(corner), points, stem, options), folder, stem)
     return [frequency(folder, stem, index) for index in range(len(points))]
 
 
-def varactor_capacitance(folder, band, vctl, step=0.05, corner="tt", options=""):
+def varactor_capacitance(folder, band, vctl, step=0.05, corner=None, options=""):
     """Capacitance on vctl with the tank running at band and vctl, from the charge that a step of
     vctl draws through 100 ohm. It includes vctl's 20 fF wire load."""
     start, ramp, stop = 2.0e-9, 0.2e-9, 5.0e-9
