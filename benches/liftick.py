@@ -15,6 +15,16 @@ CORNERS = {
     "fast": dict(mos="ff", res="bcs", cap="bcs", hbt="bcs", vdd=1.575, vddd=1.26, temp=-40),
 }
 
+# crossings that the corners do not pair, for runs outside CI (make crossings)
+CROSSINGS = {
+    "cold": dict(mos="ss", res="wcs", cap="wcs", hbt="wcs", vdd=1.425, vddd=1.14, temp=-40),
+    "hot_low": dict(mos="ff", res="bcs", cap="bcs", hbt="bcs", vdd=1.425, vddd=1.14, temp=125),
+    "hot_high": dict(mos="tt", res="typ", cap="typ", hbt="typ", vdd=1.575, vddd=1.26, temp=125),
+    "slow_devices": dict(mos="ss", res="bcs", cap="bcs", hbt="wcs", vdd=1.5, vddd=1.2, temp=27),
+    "fast_devices": dict(mos="ff", res="wcs", cap="wcs", hbt="bcs", vdd=1.5, vddd=1.2, temp=27),
+}
+CORNERS.update(CROSSINGS)
+
 MAX_STEP = "2p"
 
 
