@@ -864,6 +864,57 @@ void correction_refused()
     expect_failure(run({"correction", cases + "/settle_time_back.csv", minus, "--cycles", "3", "--name", "step"}));
 }
 
+void agreement_worst_first()
+{
+    // the model's edges run 10 ns behind, which the offset takes back
+    std::string measured = write_cycles("agree_measured_first.csv", 0, {300, 180, 90, 40});
+    std::string model = write_cycles("agree_model_first.csv", 10, {300, 240, 100, 45});
+    Result result = run({"agreement", measured, model, "--step", "300e-12", "--offset", "-10e-9", "--name", "model"});
+    expect_success(result);
+    expect_near(result.number("model_error_pct"), 20, 1e-6, "model_error_pct");
+    expect_near(result.number("model_gap_ps"), 60, 1e-6, "model_gap_ps");
+    expect_near(result.number("model_gap_ns"), 5.2, 1e-6, "model_gap_ns");
+    expect_near(result.number("model_cycles"), 4, 1e-9, "model_cycles");
+}
+
+void agreement_worst_last()
+{
+    std::string measured = write_cycles("agree_measured_last.csv", 0, {300, 180, 90, 40});
+    std::string model = write_cycles("agree_model_last.csv", 0, {305, 185, 95, 10});
+    Result result = run({"agreement", measured, model, "--step", "-300e-12", "--offset", "0", "--name", "model"});
+    expect_success(result);
+    expect_near(result.number("model_error_pct"), 10, 1e-6, "model_error_pct");
+    expect_near(result.number("model_gap_ns"), 11.6, 1e-6, "model_gap_ns");
+}
+
+void agreement_no_correction()
+{
+    // a loop that does not correct keeps its step, so the gap grows to most of it
+    std::string measured = write_cycles("agree_measured_dead.csv", 0, {300, 300, 300, 300});
+    std::string model = write_cycles("agree_model_dead.csv", 0, {300, 150, 60, 10});
+    Result result = run({"agreement", measured, model, "--step", "300e-12", "--offset", "0", "--name", "model"});
+    expect_success(result);
+    expect_near(result.number("model_error_pct"), 96.6667, 1e-3, "model_error_pct");
+}
+
+void agreement_refused()
+{
+    std::string measured = write_cycles("agree_measured.csv", 0, {300, 180, 90, 40});
+    std::string short_model = write_cycles("agree_short.csv", 0, {300, 180});
+    std::string late_model = write_cycles("agree_late.csv", 1.0, {300, 180, 90, 40});
+    std::string model = write_cycles("agree_model.csv", 0, {300, 180, 90, 40});
+
+    expect_failure(run({"agreement", measured, short_model, "--step", "300e-12", "--offset", "0", "--name", "m"}));
+    expect_failure(run({"agreement", measured, late_model, "--step", "300e-12", "--offset", "0", "--name", "m"}));
+    expect_failure(run({"agreement", measured, model, "--step", "0", "--offset", "0", "--name", "m"}));
+    expect_failure(run({"agreement", measured, model, "--offset", "0", "--name", "m"}));
+    expect_failure(run({"agreement", measured, "--step", "300e-12", "--offset", "0", "--name", "m"}));
+    expect_failure(run({"agreement", measured, scratch + "/absent.csv", "--step", "300e-12", "--offset", "0",
+                        "--name", "m"}));
+    expect_failure(run({"agreement", cases + "/settle_garbled.csv", model, "--step", "300e-12", "--offset", "0",
+                        "--name", "m"}));
+}
+
 // 5 uA with a current pulse from 4.0 ns to 6.0 ns on 0.1 ns ramps, sampled every 0.1 ns
 std::string charge_file(const std::string& name, double pulse)
 {
@@ -968,6 +1019,10 @@ int main(int argc, char** argv)
         {"correction with a reversed pump", correction_reversed_pump},
         {"correction of a 1.2 ps step", correction_smallest_step},
         {"correction of short, unpaired or garbled tables", correction_refused},
+        {"agreement, largest gap first", agreement_worst_first},
+        {"agreement, largest gap last", agreement_worst_last},
+        {"agreement with a loop that does not correct", agreement_no_correction},
+        {"agreement of short, unpaired or garbled tables", agreement_refused},
         {"charge of a current pulse", charge_of_current_pulse},
         {"charge without window, column or file", charge_refused},
     };

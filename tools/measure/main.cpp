@@ -1,5 +1,6 @@
 #include "measure.hpp"
 
+#include <cmath>
 #include <cstdio>
 #include <fstream>
 #include <set>
@@ -20,6 +21,7 @@ const std::map<std::string, std::set<std::string>> allowed = {
     {"counts", {"in", "in-neg", "in-level", "out", "out-level", "from", "to", "name"}},
     {"settle", {"last", "name"}},
     {"correction", {"cycles", "name"}},
+    {"agreement", {"step", "offset", "name"}},
     {"charge", {"current", "from", "to", "baseline-from", "baseline-to", "name"}},
 };
 
@@ -59,12 +61,12 @@ Options parse(int argc, char** argv)
 {
     if (argc < 2 || !allowed.count(argv[1]))
         throw Failure("usage: liftick-measure freq|count|edges|swing|power|clean|bands|ratio|counts|settle|charge FILE"
-                      " [--option value ...], or correction PLUS MINUS [--option value ...]");
+                      " [--option value ...], or correction PLUS MINUS or agreement MEASURED MODEL [--option value ...]");
 
     Options options;
     options.command = argv[1];
     const std::set<std::string>& names = allowed.at(options.command);
-    std::size_t files = options.command == "correction" ? 2 : 1;
+    std::size_t files = options.command == "correction" || options.command == "agreement" ? 2 : 1;
     for (int i = 2; i < argc; ++i) {
         std::string argument = argv[i];
         if (argument.rfind("--", 0) != 0) {
@@ -161,6 +163,20 @@ std::vector<std::string> run(const Options& options)
         lines.push_back(figure(name + "_first_ps", result.first * 1e12));
         lines.push_back(figure(name + "_last_ps", result.last * 1e12));
         lines.push_back(figure(name + "_shrink_ps", result.shrink * 1e12));
+        return lines;
+    }
+
+    if (command == "agreement") {
+        double step = options.number("step");
+        if (!(std::fabs(step) >= 1e-12))
+            throw Failure("--step must be at least 1 ps");
+        Agreement result = agreement(read_cycles(options.files[0]), read_cycles(options.files[1]),
+                                     options.number("offset"));
+        std::string name = options.text("name");
+        lines.push_back(figure(name + "_error_pct", 100 * result.gap / std::fabs(step)));
+        lines.push_back(figure(name + "_gap_ps", result.gap * 1e12));
+        lines.push_back(figure(name + "_gap_ns", result.gap_edge * 1e9));
+        lines.push_back(figure(name + "_cycles", result.cycles));
         return lines;
     }
 

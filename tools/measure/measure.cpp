@@ -415,6 +415,34 @@ Correction correction(const std::vector<Cycle>& plus, const std::vector<Cycle>& 
     return {first, last, first > 0 ? first - last : last - first};
 }
 
+Agreement agreement(const std::vector<Cycle>& measured, const std::vector<Cycle>& model, double offset)
+{
+    if (measured.size() < 2 || model.size() < 2)
+        throw Failure("agreement needs at least 2 cycles in each table");
+
+    // each measured cycle takes the model's cycle whose edge, moved by offset, is within a quarter period
+    double period = (measured.back().edge - measured.front().edge) / static_cast<double>(measured.size() - 1);
+    Agreement result{0, measured.front().edge, 0};
+    std::size_t next = 0;
+    for (const Cycle& cycle : measured) {
+        while (next < model.size() && model[next].edge + offset < cycle.edge - 0.25 * period)
+            ++next;
+        if (next == model.size() || std::fabs(model[next].edge + offset - cycle.edge) > 0.25 * period) {
+            char text[120];
+            std::snprintf(text, sizeof text, "no model cycle within a quarter period of the cycle at %.6g ns",
+                          cycle.edge * 1e9);
+            throw Failure(text);
+        }
+        double gap = std::fabs(cycle.difference - model[next].difference);
+        if (gap > result.gap) {
+            result.gap = gap;
+            result.gap_edge = cycle.edge;
+        }
+        ++result.cycles;
+    }
+    return result;
+}
+
 std::vector<BandPoint> read_bands(const std::string& path)
 {
     std::vector<BandPoint> points;

@@ -89,6 +89,14 @@ std::vector<Cycle> read_cycles(const std::string& path);
 Settle settle(const std::vector<Cycle>& cycles, double last);
 Correction correction(const std::vector<Cycle>& plus, const std::vector<Cycle>& minus, long count);
 
+struct Agreement {
+    double gap;
+    double gap_edge;
+    long cycles;
+};
+
+Agreement agreement(const std::vector<Cycle>& measured, const std::vector<Cycle>& model, double offset);
+
 struct BandPoint {
     long band;
     double vctl;
