@@ -1,0 +1,235 @@
+#pragma once
+
+#include <array>
+#include <cstdint>
+#include <functional>
+#include <map>
+#include <memory>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+namespace liftick {
+
+// every failure of the model: a bad parameter file, a run that does not lock where it must
+class Error : public std::runtime_error {
+public:
+    using std::runtime_error::runtime_error;
+};
+
+constexpr int band_count = 16;
+
+// piecewise-linear y(x), rows in any order, carried on past both ends by the end segments
+class Table {
+public:
+    void add(double x, double y);
+    double operator()(double x) const;
+    double slope(double x) const;
+    std::size_t size() const { return points_.size(); }
+    const std::vector<std::array<double, 2>>& points() const { return points_; }
+
+private:
+    std::vector<std::array<double, 2>> points_;
+};
+
+using Bands = std::array<Table, band_count>;
+
+// the parameter file of the loop bench, in SI units
+struct Parameters {
+    std::string corner;
+    double temperature = 0;
+    double vdda = 0;
+    int divide = 0;
+    double reference = 0;
+    double r1 = 0;
+    double c1 = 0;
+    double c2 = 0;
+    double vmid = 0;
+    double reset_pulse = 0;
+    double latency = 0;
+    double window = 0;
+    bool has_window = false;
+
+    Table i_up;
+    Table i_down;
+    Table leak;
+    Bands band;
+    std::map<double, Bands> band_at;
+    std::map<double, double> vmid_at;
+
+    // noise rows: dBc/Hz for the oscillator and divider, A^2/Hz for the pump
+    Table osc_noise;
+    Table pump_noise;
+    Table divider_noise;
+
+    double frequency(int code, double vctl) const { return band.at(code)(vctl); }
+
+    // the same parameters with the band tables and vmid of another measured temperature
+    Parameters at_temperature(double celsius) const;
+};
+
+// throws Error with the file name and line on anything the contract calls an error
+Parameters load_parameters(const std::string& path);
+Parameters parse_parameters(const std::string& text, const std::string& name);
+
+// one PFD cycle, closed by the reset of up and dn
+struct PfdCycle {
+    long index = 0;         // reference edges counted from the start, the first being 0
+    double ref_edge = 0;    // s
+    double fb_edge = 0;     // s
+    double difference = 0;  // up width less dn width, s, positive when ref leads
+    bool wide = false;      // |difference| over the window, or injected
+};
+
+// the analog loop: PFD, pump, filter, oscillator and dividers, with the logic's controls as inputs
+class Loop {
+public:
+    explicit Loop(const Parameters& parameters);
+    ~Loop();
+    Loop(const Loop&) = delete;
+    Loop& operator=(const Loop&) = delete;
+
+    // controls, as the logic drives them
+    void set_band(int code);
+    void set_preset(bool on);
+    void set_disable(bool on);
+    void set_realign(bool on);
+    void set_oscillator(bool running);
+
+    // stimulus
+    void set_reference(double hz);
+    void stop_reference();
+    void start_reference();
+    void stop_fb4(bool stopped);
+    void inject_phase(long cycle, double seconds);  // ref edges from that cycle on move earlier by seconds
+    void inject_wide(long cycle);                   // that cycle flags wide whatever its difference
+
+    // state
+    void set_state(double vctl, double c1_node);
+    void set_tables(const Parameters& parameters);  // band tables and vmid move, codes held
+    void start_fb(double first_edge);               // next fb edge at that time, divider counting from it
+    void swap_pump(bool swapped);                   // fault: up sinks and dn sources
+
+    // time: advance to the next event no later than stop; returns the time reached
+    double advance(double stop);
+
+    // observation
+    double time() const;
+    double vctl() const;
+    double c1_node() const;
+    bool ref4() const;
+    bool fb4() const;
+    bool wide() const;
+    bool up() const;
+    bool dn() const;
+    long cycles() const;
+    void on_cycle(std::function<void(const PfdCycle&)> callback);
+
+private:
+    struct State;
+    std::unique_ptr<State> state_;
+};
+
+// the loop joined with the Verilated liftick_ctrl, each evaluated on its own edges
+class Chip {
+public:
+    explicit Chip(const Parameters& parameters);
+    ~Chip();
+    Chip(const Chip&) = delete;
+    Chip& operator=(const Chip&) = delete;
+
+    // pins
+    void set_reset(bool asserted);
+    void set_enable(bool on);
+
+    // stimulus, as in Loop; cycle numbers count reference edges
+    void set_reference(double hz);
+    void stop_reference();
+    void start_reference();
+    void stop_fb4(bool stopped);
+    void inject_phase(long cycle, double seconds);
+    void inject_wide(long cycle);
+    void set_tables(const Parameters& parameters);
+
+    // register bus: pclk at 50 MHz runs for the transfer only, after four idle cycles for the
+    // register file's synchronisers; the setup and access phases follow APB
+    void apb_write(unsigned address, std::uint8_t data);
+    std::uint8_t apb_read(unsigned address);
+
+    // time
+    void run_until(double time);
+    // runs until done() holds or the time passes timeout (absolute); true when done() held
+    bool run_until(const std::function<bool(const Chip&)>& done, double timeout);
+
+    // observation
+    double time() const;
+    bool lock() const;
+    int band() const;
+    bool bias_enabled() const;
+    bool preset() const;
+    bool disabled() const;
+    bool realign() const;
+    std::uint8_t status();  // register 2 read over the bus
+    double vctl() const;
+    Loop& loop();
+    const Loop& loop() const;
+
+private:
+    struct Logic;
+    std::unique_ptr<Logic> logic_;
+    std::unique_ptr<Loop> loop_;
+    void sync();
+};
+
+// linear part: the continuous-time loop at one lock point
+struct LinearLoop {
+    double icp = 0;      // A, mean of i_up and i_down at the lock vctl
+    double kvco = 0;     // Hz/V, the table's slope there
+    double r1 = 0;
+    double c1 = 0;
+    double c2 = 0;
+    int divide = 0;
+    double reference = 0;
+    double f0 = 0;       // Hz, the oscillator at lock
+    double temperature = 27;
+};
+
+struct LoopFigures {
+    double bandwidth = 0;     // Hz, closed-loop -3 dB of |H|
+    double peaking = 0;       // dB, max of 20 log |H|
+    double phase_margin = 0;  // degrees
+    double crossover = 0;     // Hz
+};
+
+struct Jitter {
+    double total = 0;  // s rms over 10 kHz to 100 MHz
+    double oscillator = 0;
+    double pump = 0;
+    double r1 = 0;
+    double divider = 0;
+};
+
+struct NoiseRow {
+    double offset = 0;  // Hz
+    double total = 0;   // dBc/Hz, closed loop
+    double oscillator = 0;
+    double pump = 0;
+    double r1 = 0;
+};
+
+LinearLoop linear_loop(const Parameters& parameters, int band, double vctl);
+LoopFigures loop_figures(const LinearLoop& loop);
+// the input phase error left t after a unit phase step at the reference, continuous time
+double step_error(const LinearLoop& loop, double t);
+std::vector<NoiseRow> phase_noise(const Parameters& parameters, const LinearLoop& loop, int points_per_decade);
+Jitter jitter(const Parameters& parameters, const LinearLoop& loop);
+// integral of a single-sided L(f) in dBc/Hz from low to high, with log spacing
+double integrate_dbc(const std::function<double(double)>& dbc, double low, double high);
+
+// the band search's choice at vmid: the nearest band to the target, as the logic's counts see it
+int nearest_band(const Parameters& parameters, double target);
+
+// smallest and largest of values, in any order
+std::array<double, 2> extremes(const std::vector<double>& values);
+
+}
