@@ -8,7 +8,7 @@ BENCH ?= vco
 SIGNOFF ?= signoff
 CONFIG := signoff/liftick.toml
 
-.PHONY: all setup measure test tables tables-built bench lock whole behavioural swap plots check clean
+.PHONY: all setup measure model model-test test tables tables-built bench lock whole behavioural swap plots check clean rtl logic
 
 all: measure
 
@@ -18,8 +18,19 @@ setup:
 measure:
 	$(MAKE) -C tools/measure BUILD=$(BUILD)
 
-test: measure
+test: measure rtl
 	$(MAKE) -C tools/measure BUILD=$(BUILD) test
+
+# the logic: lint and the reset test in Icarus, which fails on any unknown output
+rtl:
+	verilator --lint-only -Wall --top-module liftick_ctrl rtl/*.sv
+	mkdir -p $(BUILD)/rtl
+	iverilog -g2012 -Wall -Wno-timescale -o $(BUILD)/rtl/reset_test rtl/*.sv tests/rtl/reset_test.sv
+	vvp -n $(BUILD)/rtl/reset_test
+
+# the logic's self-checking bench around the model, at typical
+logic:
+	$(PYTHON) benches/logic.py
 
 # sizing tables: the committed ones, and the fresh ones that signoff compares with them
 tables:
