@@ -18,8 +18,15 @@ setup:
 measure:
 	$(MAKE) -C tools/measure BUILD=$(BUILD)
 
-test: measure rtl
+test: measure rtl model-test
 	$(MAKE) -C tools/measure BUILD=$(BUILD) test
+
+# the loop model around the Verilated logic, build/bin/liftick-model, and its tests
+model:
+	$(MAKE) -C model BUILD=$(BUILD)
+
+model-test: model
+	$(MAKE) -C model BUILD=$(BUILD) test
 
 # the logic: lint and the reset test in Icarus, which fails on any unknown output
 rtl:

@@ -99,9 +99,9 @@ public:
     // stimulus
     void set_reference(double hz);
     void stop_reference();
-    void start_reference();
+    void start_reference(double first_edge = -1);   // a period from now unless a later time is given
     void stop_fb4(bool stopped);
-    void inject_phase(long cycle, double seconds);  // ref edges from that cycle on move earlier by seconds
+    void inject_phase(long cycle, double seconds);  // a step: ref edges from that cycle on move earlier
     void inject_wide(long cycle);                   // that cycle flags wide whatever its difference
 
     // state
@@ -123,6 +123,7 @@ public:
     bool up() const;
     bool dn() const;
     long cycles() const;
+    const Parameters& parameters() const;
     void on_cycle(std::function<void(const PfdCycle&)> callback);
 
 private:
@@ -181,6 +182,12 @@ private:
     void sync();
 };
 
+// the loop alone from vctl (filter at rest, C1 node at vctl) on one band, with the reference's first
+// edge phase seconds ahead of fb's and the pump enabled 0.25 ns after fb's first edge; the cycles
+// whose reference edge comes at or after the enable, count of them
+std::vector<PfdCycle> step_run(const Parameters& parameters, int band, double vctl, double phase, int count,
+                               bool swapped = false);
+
 // linear part: the continuous-time loop at one lock point
 struct LinearLoop {
     double icp = 0;      // A, mean of i_up and i_down at the lock vctl
@@ -226,8 +233,16 @@ Jitter jitter(const Parameters& parameters, const LinearLoop& loop);
 // integral of a single-sided L(f) in dBc/Hz from low to high, with log spacing
 double integrate_dbc(const std::function<double(double)>& dbc, double low, double high);
 
-// the band search's choice at vmid: the nearest band to the target, as the logic's counts see it
+// the band search's aim at vmid: the band nearest the target oscillator frequency
 int nearest_band(const Parameters& parameters, double target);
+
+// vctl that puts a band at the target oscillator frequency, on the table and its extension
+double tuning_voltage(const Parameters& parameters, int band, double target);
+
+// references over the usable range: a grid, and those whose targets sit on a boundary between
+// neighbouring bands at vmid and one and a half counts either side of it, where the search leaves its
+// largest residual
+std::vector<double> lock_references(const Parameters& parameters, double low, double high);
 
 // smallest and largest of values, in any order
 std::array<double, 2> extremes(const std::vector<double>& values);

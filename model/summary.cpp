@@ -1,0 +1,173 @@
+#include "summary.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <iostream>
+
+namespace liftick {
+
+namespace {
+
+constexpr double usable_low = 304.7e6;
+constexpr double usable_high = 320.3e6;
+constexpr double reset_time = 100e-9;
+constexpr double enable_time = 200e-9;
+constexpr double lock_timeout = 60e-6;
+constexpr double settle_time = 4e-6;
+constexpr double average_time = 1e-6;
+constexpr double loss_time = 2e-6;
+constexpr double relock_timeout = 20e-6;
+constexpr double drift_time = 20e-6;
+constexpr int drift_steps = 200;
+
+bool locked(const Chip& chip) { return chip.lock(); }
+
+// vctl averaged over the last microsecond of a settling span; lock must hold throughout
+double settle(Chip& chip, double span, bool& held)
+{
+    double start = chip.time();
+    held = chip.run_until([](const Chip& c) { return !c.lock(); }, start + span - average_time) == false;
+    double sum = 0;
+    int samples = 0;
+    for (double t = chip.time(); t < start + span; t += 10e-9) {
+        chip.run_until(t);
+        held = held && chip.lock();
+        sum += chip.vctl();
+        ++samples;
+    }
+    return sum / samples;
+}
+
+void cold_start(Chip& chip, double reference, const std::string& what)
+{
+    chip.set_reference(reference);
+    chip.set_reset(true);
+    chip.run_until(reset_time);
+    chip.set_reset(false);
+    chip.run_until(enable_time);
+    chip.set_enable(true);
+    if (!chip.run_until(locked, enable_time + lock_timeout))
+        throw Error(what + ": no lock within " + std::to_string(lock_timeout * 1e6) + " us of en");
+}
+
+// band tables part way from one temperature to another, on the points of both
+Parameters blend(const Parameters& from, const Parameters& to, double share)
+{
+    Parameters result = from;
+    for (int code = 0; code < band_count; ++code) {
+        Table table;
+        std::vector<double> points;
+        for (const auto& p : from.band[code].points())
+            points.push_back(p[0]);
+        for (const auto& p : to.band[code].points())
+            points.push_back(p[0]);
+        std::sort(points.begin(), points.end());
+        points.erase(std::unique(points.begin(), points.end()), points.end());
+        for (double v : points)
+            table.add(v, (1 - share) * from.band[code](v) + share * to.band[code](v));
+        result.band[code] = table;
+    }
+    result.vmid = (1 - share) * from.vmid + share * to.vmid;
+    return result;
+}
+
+}
+
+ReferenceRun lock_run(const Parameters& parameters, double reference)
+{
+    ReferenceRun run;
+    run.reference = reference;
+    std::string what = "reference " + std::to_string(reference * 1e-6) + " MHz";
+    Chip chip(parameters);
+    cold_start(chip, reference, what);
+    run.coldstart = chip.time() - enable_time;
+    run.band = chip.band();
+
+    bool held = false;
+    run.vctl = settle(chip, settle_time, held);
+    if (!held)
+        throw Error(what + ": lock dropped while settling");
+
+    chip.stop_reference();
+    chip.run_until(chip.time() + loss_time);
+    int band = chip.band();
+    chip.start_reference();
+    double back = chip.time();
+    if (!chip.run_until(locked, back + relock_timeout))
+        throw Error(what + ": no relock within " + std::to_string(relock_timeout * 1e6) + " us");
+    run.relock = chip.time() - back;
+    if (chip.band() != band)
+        throw Error(what + ": the band moved from " + std::to_string(band) + " to " + std::to_string(chip.band())
+                    + " through the relock");
+    return run;
+}
+
+double drift_run(const Parameters& parameters, double reference, double from, double to)
+{
+    std::string what = "reference " + std::to_string(reference * 1e-6) + " MHz from " + std::to_string(from)
+                       + " to " + std::to_string(to) + " C";
+    Parameters start = parameters.at_temperature(from);
+    Parameters end = parameters.at_temperature(to);
+    Chip chip(start);
+    cold_start(chip, reference, what);
+    bool held = false;
+    settle(chip, settle_time, held);
+    int band = chip.band();
+
+    // the tables move in small steps that the loop tracks; codes stay as the search left them
+    double step = drift_time / drift_steps;
+    for (int i = 1; i <= drift_steps; ++i) {
+        chip.set_tables(blend(start, end, static_cast<double>(i) / drift_steps));
+        bool kept = chip.run_until([](const Chip& c) { return !c.lock(); }, chip.time() + step) == false;
+        if (!kept || chip.band() != band) {
+            std::cerr << what << ": lock lost at " << chip.time() * 1e6 << " us with vctl " << chip.vctl()
+                      << " V, taken as the drift figure\n";
+            return chip.vctl();
+        }
+    }
+    double vctl = settle(chip, settle_time, held);
+    if (!held || chip.band() != band)
+        std::cerr << what << ": lock dropped while settling at " << vctl << " V\n";
+    return vctl;
+}
+
+Summary summary(const Parameters& parameters)
+{
+    Summary result;
+    std::vector<double> references = lock_references(parameters, usable_low, usable_high);
+    if (parameters.band_at.size() < 2)
+        throw Error("the drift needs band_at tables at two temperatures");
+    double cold = parameters.band_at.begin()->first;
+    double hot = parameters.band_at.rbegin()->first;
+
+    std::vector<double> coldstarts;
+    std::vector<double> relocks;
+    std::vector<double> locks;
+    std::vector<double> drifts;
+    for (double reference : references) {
+        ReferenceRun run = lock_run(parameters, reference);
+        coldstarts.push_back(run.coldstart);
+        relocks.push_back(run.relock);
+        locks.push_back(run.vctl);
+        drifts.push_back(drift_run(parameters, reference, cold, hot));
+        drifts.push_back(drift_run(parameters, reference, hot, cold));
+        std::cerr << "reference " << reference * 1e-6 << " MHz: band " << run.band << ", vctl " << run.vctl
+                  << " V, cold start " << run.coldstart * 1e6 << " us, relock " << run.relock * 1e6
+                  << " us, drift " << drifts[drifts.size() - 2] << " and " << drifts.back() << " V\n";
+    }
+    result.references = references.size();
+    result.coldstart = extremes(coldstarts)[1];
+    result.relock = extremes(relocks)[1];
+    result.lock = extremes(locks);
+    result.drift = extremes(drifts);
+
+    ReferenceRun nominal = lock_run(parameters, parameters.reference);
+    result.linear = linear_loop(parameters, nominal.band, nominal.vctl);
+    result.figures = loop_figures(result.linear);
+    result.jitter = jitter(parameters, result.linear);
+    result.band = nominal.band;
+    result.vctl = nominal.vctl;
+    return result;
+}
+
+}

@@ -1,0 +1,343 @@
+#include "model.hpp"
+
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <fstream>
+#include <functional>
+#include <iostream>
+#include <sstream>
+#include <sys/wait.h>
+
+using namespace liftick;
+
+namespace {
+
+constexpr double pi = 3.14159265358979323846;
+
+std::string program;
+std::string cases;
+std::vector<std::string> problems;
+int checks = 0;
+
+void expect(bool condition, const std::string& message)
+{
+    ++checks;
+    if (!condition)
+        problems.push_back(message);
+}
+
+void expect_near(double value, double wanted, double tolerance, const std::string& what)
+{
+    std::ostringstream message;
+    message.precision(10);
+    message << what << " is " << value << ", expected " << wanted << " within " << tolerance;
+    expect(std::fabs(value - wanted) <= tolerance, message.str());
+}
+
+void expect_throws(const std::function<void()>& action, const std::string& what)
+{
+    bool thrown = false;
+    try {
+        action();
+    } catch (const Error&) {
+        thrown = true;
+    }
+    expect(thrown, what + " did not fail");
+}
+
+int run(const std::string& arguments)
+{
+    std::string command = program + " " + arguments + " >/dev/null 2>&1";
+    int status = std::system(command.c_str());
+    return WIFEXITED(status) ? WEXITSTATUS(status) : -1;
+}
+
+Parameters typical() { return load_parameters(cases + "/tt.params"); }
+
+// second-order loop: C2 a ten-thousandth of C1 puts the third pole four decades up
+void closed_form_loop()
+{
+    LinearLoop loop;
+    loop.icp = 200e-6;
+    loop.kvco = 200e6;
+    loop.r1 = 4e3;
+    loop.c1 = 60e-12;
+    loop.c2 = 6e-15;
+    loop.divide = 32;
+    loop.reference = 312.5e6;
+    loop.f0 = 10e9;
+    double wn = std::sqrt(loop.icp * loop.kvco / (loop.divide * loop.c1));
+    double zeta = 0.5 * loop.r1 * std::sqrt(loop.icp * loop.kvco * loop.c1 / loop.divide);
+    double a = 1 + 2 * zeta * zeta;
+    double bandwidth = wn * std::sqrt(a + std::sqrt(a * a + 1)) / (2 * pi);
+    double peak = wn * wn * (std::sqrt(1 + 8 * zeta * zeta) - 1) / (4 * zeta * zeta);
+    double top = wn * wn * wn * wn + 4 * zeta * zeta * wn * wn * peak;
+    double bottom = (wn * wn - peak) * (wn * wn - peak) + 4 * zeta * zeta * wn * wn * peak;
+    double peaking = 10 * std::log10(top / bottom);
+    double x = 2 * zeta * zeta + std::sqrt(4 * zeta * zeta * zeta * zeta + 1);
+    double margin = std::atan(2 * zeta * std::sqrt(x)) * 180 / pi;
+
+    LoopFigures figures = loop_figures(loop);
+    expect_near(figures.bandwidth / bandwidth, 1, 0.005, "second-order bandwidth over its closed form");
+    expect_near(figures.peaking, peaking, 0.01, "second-order peaking, dB");
+    expect_near(figures.phase_margin, margin, 0.05, "second-order phase margin, degrees");
+    expect(peaking > 0.5 && zeta < 0.8, "the closed-form case is underdamped, with peaking to find");
+
+    // the step error of the same loop: e(t) = exp(-zeta wn t) (cos wd t - zeta wn / wd sin wd t)
+    double wd = wn * std::sqrt(1 - zeta * zeta);
+    for (double t : {20e-9, 100e-9, 300e-9}) {
+        double wanted = std::exp(-zeta * wn * t) * (std::cos(wd * t) - zeta * wn / wd * std::sin(wd * t));
+        expect_near(step_error(loop, t), wanted, 2e-3, "second-order step error at " + std::to_string(t * 1e9) + " ns");
+    }
+}
+
+// Icp is the mean of up and down at the lock vctl, Kvco the table's slope there
+void loop_from_parameters()
+{
+    Parameters p = typical();
+    Table up;
+    Table down;
+    up.add(0.3, 300e-6);
+    up.add(1.2, 300e-6);
+    down.add(0.3, 100e-6);
+    down.add(1.2, 100e-6);
+    p.i_up = up;
+    p.i_down = down;
+    LinearLoop loop = linear_loop(p, 7, 0.6);
+    expect_near(loop.icp, 200e-6, 1e-12, "Icp from 300 and 100 uA");
+    double slope = (p.band[7](0.75) - p.band[7](0.5)) / 0.25;
+    expect_near(loop.kvco / slope, 1, 1e-9, "Kvco as the band's slope at 0.6 V");
+    expect_near(loop.f0, p.band[7](0.6), 1, "f0 at 0.6 V");
+}
+
+void jitter_integrals()
+{
+    double flat = integrate_dbc([](double) { return -100.0; }, 1e4, 1e8);
+    expect_near(flat / (1e-10 * (1e8 - 1e4)), 1, 1e-4, "flat L(f) integral over its closed form");
+    double falling = integrate_dbc([](double f) { return -80 - 20 * std::log10(f / 1e5); }, 1e4, 1e8);
+    double wanted = 1e-8 * 1e10 * (1 / 1e4 - 1 / 1e8);
+    expect_near(falling / wanted, 1, 1e-4, "1/f^2 L(f) integral over its closed form");
+
+    // a loop far too slow to touch 10 kHz leaves a flat oscillator as it is
+    Parameters p = typical();
+    Table osc;
+    osc.add(1e3, -130);
+    osc.add(1e9, -130);
+    Table silent;
+    silent.add(1e3, 0);
+    silent.add(1e9, 0);
+    p.osc_noise = osc;
+    p.pump_noise = silent;
+    LinearLoop loop = linear_loop(p, 7, 0.6);
+    loop.icp = 1e-12;
+    loop.f0 = 10e9;
+    Jitter j = jitter(p, loop);
+    double rms = std::sqrt(2 * 1e-13 * (1e8 - 1e4)) / (2 * pi * 10e9);
+    expect_near(j.oscillator / rms, 1, 0.01, "flat oscillator rj over sqrt(2 integral L) / (2 pi f0)");
+    expect(j.pump < 1e-18, "a silent pump adds no jitter");
+    expect_near(j.total, std::hypot(j.oscillator, j.r1), 1e-18, "sources sum in power");
+
+    // the oscillator's share is high-passed: a faster loop takes more of it away
+    Parameters q = typical();
+    LinearLoop slow = linear_loop(q, 7, 0.6);
+    LinearLoop fast = slow;
+    fast.icp *= 4;
+    expect(jitter(q, fast).oscillator < jitter(q, slow).oscillator, "a wider loop cuts the oscillator's share");
+    LinearLoop hot = slow;
+    hot.r1 *= 4;
+    expect(jitter(q, hot).r1 > jitter(q, slow).r1, "a larger R1 adds thermal noise");
+}
+
+// constant current into the filter: charge grows linearly, R1 settles at I R1 C1 / (C1 + C2)
+void filter_exact()
+{
+    Parameters p = typical();
+    Table leak;
+    leak.add(0, 1e-6);
+    leak.add(1.5, 1e-6);
+    p.leak = leak;
+    Loop loop(p);
+    loop.stop_reference();
+    loop.set_preset(false);
+    loop.set_disable(true);
+    loop.set_state(0.5, 0.5);
+    while (loop.time() < 2e-6)
+        loop.advance(2e-6);
+    double charge = p.c2 * loop.vctl() + p.c1 * loop.c1_node() - (p.c1 + p.c2) * 0.5;
+    expect_near(charge / (1e-6 * 2e-6), 1, 1e-9, "charge into the filter over I t");
+    expect_near((loop.vctl() - loop.c1_node()) / (1e-6 * p.r1 * p.c1 / (p.c1 + p.c2)), 1, 1e-6,
+                "voltage across R1 settled");
+}
+
+// an open loop on a band: the difference moves each cycle by the fb period less the reference period
+void oscillator_phase()
+{
+    Parameters p = typical();
+    Table none;
+    none.add(0, 0);
+    none.add(1.5, 0);
+    p.leak = none;
+    double vctl = 0.62;
+    double f = p.band[5](vctl);
+    for (double offset : {0.0, 2e-4}) {
+        p.reference = f / p.divide * (1 + offset);
+        Loop loop(p);
+        loop.set_band(5);
+        loop.set_preset(false);
+        loop.set_disable(true);
+        loop.set_state(vctl, vctl);
+        loop.stop_reference();
+        loop.set_oscillator(true);
+        loop.start_fb(10e-9);
+        loop.start_reference(10e-9 - 200e-12);
+        std::vector<PfdCycle> cycles;
+        loop.on_cycle([&](const PfdCycle& c) { cycles.push_back(c); });
+        while (cycles.size() < 20)
+            loop.advance(1e-6);
+        double drift = p.divide / f - 1 / p.reference;
+        expect_near(cycles[0].difference, 200e-12, 1e-15, "first difference with ref 200 ps ahead");
+        expect_near(cycles[19].difference - cycles[0].difference, 19 * drift, 1e-15,
+                    "open-loop drift over 19 cycles at offset " + std::to_string(offset));
+    }
+}
+
+double correction(const Parameters& p, int band, double vctl, bool swapped)
+{
+    auto plus = step_run(p, band, vctl, 100e-12, 10, swapped);
+    auto minus = step_run(p, band, vctl, -100e-12, 10, swapped);
+    double first = plus.front().difference - minus.front().difference;
+    double last = plus.back().difference - minus.back().difference;
+    expect_near(first, 200e-12, 2e-12, "step pair's first difference");
+    return first - last;
+}
+
+void step_correction()
+{
+    Parameters p = typical();
+    int band = nearest_band(p, 10e9);
+    double vctl = tuning_voltage(p, band, 10e9);
+    expect_near(p.frequency(band, vctl), 10e9, 1, "tuning voltage's frequency");
+
+    LinearLoop loop = linear_loop(p, band, vctl);
+    double predicted = 200e-12 * (1 - step_error(loop, 9 / p.reference));
+    double measured = correction(p, band, vctl, false);
+    expect(predicted > 5e-12, "the linear loop predicts a correction");
+    expect_near(measured / predicted, 1, 0.2, "event-driven correction over the linear prediction");
+    double reversed = correction(p, band, vctl, true);
+    expect(reversed < -0.5 * predicted, "a swapped pump reverses the correction (" + std::to_string(reversed * 1e12)
+                                            + " ps)");
+
+    auto first = step_run(p, band, vctl, 300e-12, 1);
+    expect_near(first[0].difference, 300e-12, 1e-12, "ref 300 ps ahead reads +300 ps");
+    auto behind = step_run(p, band, vctl, -300e-12, 1);
+    expect_near(behind[0].difference, -300e-12, 1e-12, "ref 300 ps behind reads -300 ps");
+
+    // the long run settles
+    auto settling = step_run(p, band, vctl, 300e-12, 1200);
+    expect(std::fabs(settling.back().difference) < 5e-12, "the loop settles within 5 ps in 3.8 us");
+}
+
+void bad_files()
+{
+    for (const char* name : {"missing_key", "garbled", "missing_band", "short_table", "unknown_key"}) {
+        std::string path = cases + "/" + name + ".params";
+        expect_throws([&] { load_parameters(path); }, name);
+        expect(run("summary " + path) != 0, std::string("summary on ") + name + " exits non-zero");
+        expect(run("step " + path + " --band 7 --vctl 0.6 --phase 1e-10 --cycles 10 --out /dev/null") != 0,
+               std::string("step on ") + name + " exits non-zero");
+    }
+    expect_throws([] { load_parameters("no/such/file.params"); }, "a missing file");
+    expect(run("summary no/such/file.params") != 0, "summary on a missing file exits non-zero");
+    expect_throws([] { parse_parameters("corner tt\nr1 1k\n", "text"); }, "a number with a suffix");
+    expect_throws([] { parse_parameters("band 16 0.3 1e10\n", "text"); }, "band code 16");
+
+    Parameters p = typical();
+    expect(p.corner == "tt" && p.divide == 32 && p.has_window, "tt.params reads back");
+    expect_near(p.c2, 3.72e-12, 1e-18, "c2");
+    std::string path = cases + "/tt.params";
+    expect(run("step " + path + " --band 7 --vctl 0.6 --phase 1e-10 --cycles 10") != 0, "step without --out fails");
+    expect(run("step " + path + " --band 7 --vctl 0.6x --phase 1e-10 --cycles 10 --out /dev/null") != 0,
+           "step with a garbled --vctl fails");
+}
+
+void worst_pick()
+{
+    auto low_first = extremes({0.31, 0.7, 0.9, 1.18});
+    expect(low_first[0] == 0.31 && low_first[1] == 1.18, "extremes in ascending order");
+    auto high_first = extremes({1.18, 0.9, 0.7, 0.31});
+    expect(high_first[0] == 0.31 && high_first[1] == 1.18, "extremes in descending order");
+    auto middle = extremes({0.7, 1.18, 0.31, 0.9});
+    expect(middle[0] == 0.31 && middle[1] == 1.18, "extremes inside");
+    expect_throws([] { extremes({}); }, "extremes of nothing");
+}
+
+void references()
+{
+    Parameters p = typical();
+    auto list = lock_references(p, 304.7e6, 320.3e6);
+    expect(list.front() == 304.7e6 && list.back() == 320.3e6, "the usable range's ends are run");
+    int boundaries = 0;
+    for (int code = 0; code + 1 < band_count; ++code) {
+        double boundary = 0.5 * (p.frequency(code, p.vmid) + p.frequency(code + 1, p.vmid)) / p.divide;
+        if (boundary < 304.7e6 || boundary > 320.3e6)
+            continue;
+        ++boundaries;
+        bool found = false;
+        for (double r : list)
+            found = found || std::fabs(r - boundary) < 1;
+        expect(found, "boundary between bands " + std::to_string(code) + " and " + std::to_string(code + 1));
+    }
+    expect(boundaries >= 4, "the usable range spans several band boundaries");
+}
+
+void program_step()
+{
+    std::string out = "/tmp/liftick-model-test-step.csv";
+    expect(run("step " + cases + "/tt.params --band 7 --vctl 0.6488 --phase 1e-10 --cycles 10 --out " + out) == 0,
+           "step runs");
+    std::ifstream input(out);
+    std::string line;
+    std::getline(input, line);
+    expect(line == "time_ns,difference_ps", "step header");
+    int rows = 0;
+    double first = 0;
+    while (std::getline(input, line)) {
+        if (rows == 0)
+            first = std::stod(line.substr(line.find(',') + 1));
+        ++rows;
+    }
+    expect(rows == 10, "step writes 10 rows");
+    expect_near(first, 100, 0.5, "step's first row, ps");
+    std::remove(out.c_str());
+}
+
+}
+
+int main(int argc, char** argv)
+{
+    if (argc != 3) {
+        std::cerr << "usage: liftick-model-tests PROGRAM CASES\n";
+        return 2;
+    }
+    program = argv[1];
+    cases = argv[2];
+    try {
+        closed_form_loop();
+        loop_from_parameters();
+        jitter_integrals();
+        filter_exact();
+        oscillator_phase();
+        step_correction();
+        bad_files();
+        worst_pick();
+        references();
+        program_step();
+    } catch (const std::exception& error) {
+        problems.push_back(std::string("exception: ") + error.what());
+    }
+    for (const auto& problem : problems)
+        std::cerr << "FAIL " << problem << "\n";
+    std::cout << checks << " checks, " << problems.size() << " failed\n";
+    return problems.empty() ? 0 : 1;
+}
