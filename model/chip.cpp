@@ -3,6 +3,7 @@
 #include "Vliftick_ctrl.h"
 #include "verilated.h"
 
+#include <algorithm>
 #include <cmath>
 
 namespace liftick {
@@ -10,7 +11,6 @@ namespace liftick {
 namespace {
 
 constexpr double pclk_period = 20e-9;
-constexpr int idle_cycles = 4;
 
 }
 
@@ -39,6 +39,7 @@ Chip::Chip(const Parameters& parameters)
     top.paddr = 0;
     top.pwdata = 0;
     top.eval();
+    pclk_next_ = 0.5 * pclk_period;
     sync();
 }
 
@@ -97,12 +98,23 @@ void Chip::inject_phase(long cycle, double seconds) { loop_->inject_phase(cycle,
 void Chip::inject_wide(long cycle) { loop_->inject_wide(cycle); }
 void Chip::set_tables(const Parameters& parameters) { loop_->set_tables(parameters); }
 
+void Chip::step(double stop)
+{
+    Vliftick_ctrl& top = *logic_->top;
+    double next = pclk_running_ ? std::min(stop, pclk_next_) : stop;
+    loop_->advance(next);
+    if (pclk_running_ && loop_->time() >= pclk_next_) {
+        top.pclk = !top.pclk;
+        top.eval();
+        pclk_next_ += 0.5 * pclk_period;
+    }
+    sync();
+}
+
 void Chip::run_until(double time)
 {
-    while (loop_->time() < time) {
-        loop_->advance(time);
-        sync();
-    }
+    while (loop_->time() < time)
+        step(time);
 }
 
 bool Chip::run_until(const std::function<bool(const Chip&)>& done, double timeout)
@@ -110,33 +122,32 @@ bool Chip::run_until(const std::function<bool(const Chip&)>& done, double timeou
     if (done(*this))
         return true;
     while (loop_->time() < timeout) {
-        loop_->advance(timeout);
-        sync();
+        step(timeout);
         if (done(*this))
             return true;
     }
     return false;
 }
 
-namespace {
-
-// one pclk cycle: the inputs change with the falling edge, the registers take them on the rising one
-template <typename Change>
-void pclk_cycle(Chip& chip, Vliftick_ctrl& top, Change change)
+void Chip::set_pclk(bool running)
 {
-    chip.run_until(chip.time() + 0.5 * pclk_period);
-    top.pclk = 0;
-    change();
-    top.eval();
-    chip.run_until(chip.time() + 0.5 * pclk_period);
+    if (running && !pclk_running_)
+        pclk_next_ = loop_->time() + 0.5 * pclk_period;
+    pclk_running_ = running;
 }
 
-void rise(Vliftick_ctrl& top)
+void Chip::pclk_edge(bool rising)
 {
-    top.pclk = 1;
-    top.eval();
-}
-
+    if (!pclk_running_)
+        throw Error("a bus transfer needs pclk running");
+    Vliftick_ctrl& top = *logic_->top;
+    bool want = rising;
+    while (true) {
+        bool before = top.pclk;
+        step(pclk_next_);
+        if (before != top.pclk && top.pclk == want)
+            return;
+    }
 }
 
 void Chip::apb_write(unsigned address, std::uint8_t data)
@@ -144,26 +155,23 @@ void Chip::apb_write(unsigned address, std::uint8_t data)
     if (address > 15)
         throw Error("register address " + std::to_string(address));
     Vliftick_ctrl& top = *logic_->top;
-    for (int i = 0; i < idle_cycles; ++i) {
-        pclk_cycle(*this, top, [] {});
-        rise(top);
-    }
-    pclk_cycle(*this, top, [&] {
-        top.psel = 1;
-        top.penable = 0;
-        top.pwrite = 1;
-        top.paddr = address;
-        top.pwdata = data;
-    });
-    rise(top);
-    pclk_cycle(*this, top, [&] { top.penable = 1; });
-    rise(top);
-    pclk_cycle(*this, top, [&] {
-        top.psel = 0;
-        top.penable = 0;
-        top.pwrite = 0;
-    });
-    rise(top);
+    pclk_edge(false);
+    top.psel = 1;
+    top.penable = 0;
+    top.pwrite = 1;
+    top.paddr = address;
+    top.pwdata = data;
+    top.eval();
+    pclk_edge(true);
+    pclk_edge(false);
+    top.penable = 1;
+    top.eval();
+    pclk_edge(true);
+    pclk_edge(false);
+    top.psel = 0;
+    top.penable = 0;
+    top.pwrite = 0;
+    top.eval();
     sync();
 }
 
@@ -172,25 +180,22 @@ std::uint8_t Chip::apb_read(unsigned address)
     if (address > 15)
         throw Error("register address " + std::to_string(address));
     Vliftick_ctrl& top = *logic_->top;
-    for (int i = 0; i < idle_cycles; ++i) {
-        pclk_cycle(*this, top, [] {});
-        rise(top);
-    }
-    pclk_cycle(*this, top, [&] {
-        top.psel = 1;
-        top.penable = 0;
-        top.pwrite = 0;
-        top.paddr = address;
-    });
-    rise(top);
-    pclk_cycle(*this, top, [&] { top.penable = 1; });
+    pclk_edge(false);
+    top.psel = 1;
+    top.penable = 0;
+    top.pwrite = 0;
+    top.paddr = address;
+    top.eval();
+    pclk_edge(true);
+    pclk_edge(false);
+    top.penable = 1;
+    top.eval();
     std::uint8_t data = top.prdata;
-    rise(top);
-    pclk_cycle(*this, top, [&] {
-        top.psel = 0;
-        top.penable = 0;
-    });
-    rise(top);
+    pclk_edge(true);
+    pclk_edge(false);
+    top.psel = 0;
+    top.penable = 0;
+    top.eval();
     sync();
     return data;
 }

@@ -131,10 +131,11 @@ struct Loop::State {
             return 0;
         if (disabled)
             return p.leak(v);
-        double source = swapped ? p.i_down(v) : p.i_up(v);
-        double sink = swapped ? p.i_up(v) : p.i_down(v);
-        double sign = swapped ? -1 : 1;
-        return sign * ((up ? source : 0) - (dn ? sink : 0));
+        // the source stops at vdda and the sink at ground, where their devices leave saturation;
+        // swapped, up drives the sink and dn the source
+        bool source_on = (swapped ? dn : up) && v < p.vdda;
+        bool sink_on = (swapped ? up : dn) && v > 0;
+        return (source_on ? std::max(0.0, p.i_up(v)) : 0) - (sink_on ? std::max(0.0, p.i_down(v)) : 0);
     }
 
     Path path(double amps) const
@@ -166,7 +167,7 @@ struct Loop::State {
         double charge = p.c2 * v + p.c1 * node + amps * span;
         double settled = amps * p.r1 * p.c1 / total;
         double difference = settled + (v - node - settled) * std::exp(-span / decay);
-        v = (charge + p.c1 * difference) / total;
+        v = std::clamp((charge + p.c1 * difference) / total, 0.0, p.vdda);
         node = (charge - p.c2 * difference) / total;
     }
 

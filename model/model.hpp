@@ -152,8 +152,9 @@ public:
     void inject_wide(long cycle);
     void set_tables(const Parameters& parameters);
 
-    // register bus: pclk at 50 MHz runs for the transfer only, after four idle cycles for the
-    // register file's synchronisers; the setup and access phases follow APB
+    // register bus: pclk runs at 50 MHz from the start unless stopped; a transfer starts on the
+    // next falling edge with APB's setup and access phases, and read data is taken in the access phase
+    void set_pclk(bool running);
     void apb_write(unsigned address, std::uint8_t data);
     std::uint8_t apb_read(unsigned address);
 
@@ -179,7 +180,11 @@ private:
     struct Logic;
     std::unique_ptr<Logic> logic_;
     std::unique_ptr<Loop> loop_;
+    bool pclk_running_ = true;
+    double pclk_next_ = 0;
     void sync();
+    void step(double stop);
+    void pclk_edge(bool rising);
 };
 
 // the loop alone from vctl (filter at rest, C1 node at vctl) on one band, with the reference's first

@@ -22,20 +22,21 @@ constexpr int drift_steps = 200;
 
 bool locked(const Chip& chip) { return chip.lock(); }
 
-// vctl averaged over the last microsecond of a settling span; lock must hold throughout
+// vctl averaged over the last microsecond of a settling span; held goes false, and the run stops,
+// where lock drops
 double settle(Chip& chip, double span, bool& held)
 {
     double start = chip.time();
-    held = chip.run_until([](const Chip& c) { return !c.lock(); }, start + span - average_time) == false;
+    held = !chip.run_until([](const Chip& c) { return !c.lock(); }, start + span - average_time);
     double sum = 0;
     int samples = 0;
-    for (double t = chip.time(); t < start + span; t += 10e-9) {
+    for (double t = chip.time(); held && t < start + span; t += 10e-9) {
         chip.run_until(t);
-        held = held && chip.lock();
+        held = chip.lock();
         sum += chip.vctl();
         ++samples;
     }
-    return sum / samples;
+    return held ? sum / samples : chip.vctl();
 }
 
 void cold_start(Chip& chip, double reference, const std::string& what)
@@ -113,22 +114,26 @@ double drift_run(const Parameters& parameters, double reference, double from, do
     bool held = false;
     settle(chip, settle_time, held);
     int band = chip.band();
+    auto lost = [band](const Chip& c) { return !c.lock() || c.band() != band; };
 
     // the tables move in small steps that the loop tracks; codes stay as the search left them
     double step = drift_time / drift_steps;
-    for (int i = 1; i <= drift_steps; ++i) {
+    bool kept = held;
+    for (int i = 1; i <= drift_steps && kept; ++i) {
         chip.set_tables(blend(start, end, static_cast<double>(i) / drift_steps));
-        bool kept = chip.run_until([](const Chip& c) { return !c.lock(); }, chip.time() + step) == false;
-        if (!kept || chip.band() != band) {
-            std::cerr << what << ": lock lost at " << chip.time() * 1e6 << " us with vctl " << chip.vctl()
-                      << " V, taken as the drift figure\n";
-            return chip.vctl();
-        }
+        kept = !chip.run_until(lost, chip.time() + step);
     }
-    double vctl = settle(chip, settle_time, held);
-    if (!held || chip.band() != band)
-        std::cerr << what << ": lock dropped while settling at " << vctl << " V\n";
-    return vctl;
+    double vctl = 0;
+    if (kept)
+        vctl = settle(chip, settle_time, kept);
+    if (kept && chip.band() == band)
+        return vctl;
+
+    // out of the loop's reach: the voltage that the held band needs, from the tables
+    double needed = tuning_voltage(end, band, reference * parameters.divide);
+    std::cerr << what << ": lock lost at " << chip.time() * 1e6 << " us with vctl " << chip.vctl()
+              << " V; band " << band << " needs " << needed << " V, taken as the drift figure\n";
+    return needed;
 }
 
 Summary summary(const Parameters& parameters)
