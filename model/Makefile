@@ -47,7 +47,7 @@ $(LIBRARY): $(ANALOG_OBJECTS) $(OBJ)/chip.o $(OBJ)/summary.o
 $(PROGRAM): $(OBJ)/main.o $(LIBRARY) $(LOGIC) | $(BIN)
 	$(CXX) $(CXXFLAGS) $< $(LIBRARY) $(LOGIC) $(VERILATED)/libverilated.a -lpthread -o $@
 
-$(OBJ)/test_model.o: $(TESTS)/test_model.cpp model.hpp | $(OBJ)
+$(OBJ)/test_model.o: $(TESTS)/test_model.cpp model.hpp summary.hpp | $(OBJ)
 	$(CXX) $(CXXFLAGS) -I$(CURDIR) -c $< -o $@
 
 $(TEST_PROGRAM): $(OBJ)/test_model.o $(LIBRARY) $(LOGIC) | $(BIN)

@@ -1,4 +1,5 @@
 #include "model.hpp"
+#include "summary.hpp"
 
 #include <cmath>
 #include <cstdio>
@@ -149,6 +150,34 @@ void jitter_integrals()
     expect(jitter(q, hot).r1 > jitter(q, slow).r1, "a larger R1 adds thermal noise");
 }
 
+// in band the pump's noise reaches the output as N 2 pi / Icp, scaled by the share of the period
+// that both currents are on; far out R1's reaches it through C2 and the oscillator's gain
+void noise_shapes()
+{
+    Parameters p = typical();
+    Table quiet;
+    quiet.add(1e3, -250);
+    quiet.add(1e9, -250);
+    Table flat;
+    flat.add(1e3, 1e-20);
+    flat.add(1e9, 1e-20);
+    p.osc_noise = quiet;
+    p.pump_noise = flat;
+    LinearLoop loop = linear_loop(p, 7, 0.65);
+    auto rows = phase_noise(p, loop, 10);
+    double share = p.reset_pulse * p.reference;
+    double gain = 2 * pi * p.divide / loop.icp;
+    double pump = 10 * std::log10(0.5 * 1e-20 * share * gain * gain);
+    expect_near(rows.front().offset, 1e4, 1e-6, "first noise row's offset");
+    expect_near(rows.front().pump, pump, 0.05, "in-band pump noise, dBc/Hz");
+
+    double w = 2 * pi * 1e8;
+    double thermal = 4 * 1.380649e-23 * (p.temperature + 273.15) * p.r1;
+    double r1 = 10 * std::log10(0.5 * thermal * std::pow(2 * pi * loop.kvco / (w * w * p.c2 * p.r1), 2));
+    expect_near(rows.back().offset, 1e8, 1, "last noise row's offset");
+    expect_near(rows.back().r1, r1, 0.1, "R1 noise at 100 MHz, dBc/Hz");
+}
+
 // constant current into the filter: charge grows linearly, R1 settles at I R1 C1 / (C1 + C2)
 void filter_exact()
 {
@@ -162,6 +191,16 @@ void filter_exact()
     loop.set_preset(false);
     loop.set_disable(true);
     loop.set_state(0.5, 0.5);
+    // across R1 after one time constant of R1 with C1 and C2 in series
+    double total = p.c1 + p.c2;
+    double decay = p.r1 * p.c1 * p.c2 / total;
+    double across = 1e-6 * p.r1 * p.c1 / total;
+    while (loop.time() < decay)
+        loop.advance(decay);
+    expect_near((loop.vctl() - loop.c1_node()) / across, 1 - std::exp(-1.0), 1e-6, "voltage across R1 at R1 C1 C2 / (C1 + C2)");
+    expect_near(loop.vctl(), 0.5 + (1e-6 * decay + p.c1 * across * (1 - std::exp(-1.0))) / total, 1e-9,
+                "vctl at one time constant");
+
     while (loop.time() < 2e-6)
         loop.advance(2e-6);
     double charge = p.c2 * loop.vctl() + p.c1 * loop.c1_node() - (p.c1 + p.c2) * 0.5;
@@ -291,6 +330,35 @@ void references()
     expect(boundaries >= 4, "the usable range spans several band boundaries");
 }
 
+// the logic's own search lands on the band nearest the target, and the loop on the table's vctl
+void chip_runs()
+{
+    Parameters p = typical();
+    ReferenceRun run = lock_run(p, 312.5e6);
+    int band = nearest_band(p, 10e9);
+    expect(run.band == band, "the search picks band " + std::to_string(band) + ", got " + std::to_string(run.band));
+    expect_near(run.vctl, tuning_voltage(p, band, 10e9), 0.01, "settled vctl against the table");
+    // three 144-cycle windows and one of 528 ref4 cycles alone take 12.3 us
+    expect(run.coldstart > 12.3e-6 && run.coldstart < 20e-6, "cold start " + std::to_string(run.coldstart * 1e6) + " us");
+    expect(run.relock > 0.1e-6 && run.relock < 1.5e-6, "relock " + std::to_string(run.relock * 1e6) + " us");
+
+    // codes from the search at 125 C, held while the die cools: the table's vctl at -40 C
+    double to_cold = drift_run(p, 312.5e6, 125, -40);
+    int hot_band = nearest_band(p.at_temperature(125), 10e9);
+    expect_near(to_cold, tuning_voltage(p.at_temperature(-40), hot_band, 10e9), 0.01, "drift from 125 to -40 C");
+    expect(to_cold < run.vctl, "cooling raises the tank, so vctl falls");
+
+    // no drift leaves the lock point where it was
+    Parameters flat = p;
+    for (auto& [celsius, bands] : flat.band_at)
+        bands = p.band;
+    for (auto& [celsius, v] : flat.vmid_at)
+        v = p.vmid;
+    expect_near(drift_run(flat, 312.5e6, -40, 125), run.vctl, 0.01, "drift with unchanged tables");
+
+    expect_throws([&] { lock_run(p, 270e6); }, "a reference that no band reaches");
+}
+
 void program_step()
 {
     std::string out = "/tmp/liftick-model-test-step.csv";
@@ -326,12 +394,14 @@ int main(int argc, char** argv)
         closed_form_loop();
         loop_from_parameters();
         jitter_integrals();
+        noise_shapes();
         filter_exact();
         oscillator_phase();
         step_correction();
         bad_files();
         worst_pick();
         references();
+        chip_runs();
         program_step();
     } catch (const std::exception& error) {
         problems.push_back(std::string("exception: ") + error.what());
