@@ -1,13 +1,17 @@
-// Counts are of both fb4 edges, so a window of W ref4 cycles reads 2 W at the target. A trial
-// code keeps its bit when its count is above the target less half a band step (1.2 %), so the
-// search ends on the nearest band although the oscillator's frequency falls as the code rises.
+// Counts are of both fb4 edges, so a window of W ref4 cycles reads 2 W at the target. The
+// oscillator's frequency falls as the code rises, by a band step of 1.1 % at tt. A short window reads
+// one count in 256, a third of a step, so steps 1 to 3 keep their bit only at 2 W or more. They can then end one band
+// low near the boundary that they decide, but never high, and never two bands off. The last window
+// keeps its bit above the target less half a step, and moves the code one band up where its count
+// shows the target past the next boundary, half a step above. The search so ends on the nearest band.
 module band_search #(
   parameter int SETTLE = 16,
   parameter int SHORT = 128,
   parameter int LONG = 512,
   parameter int GUARD = 4,
-  parameter logic [11:0] KEEP_SHORT = 12'd255,
-  parameter logic [11:0] KEEP_LONG = 12'd1018,
+  parameter logic [11:0] KEEP_SHORT = 12'd256,
+  parameter logic [11:0] KEEP_LONG = 12'd1019,
+  parameter logic [11:0] ABOVE_LONG = 12'd1029,
   parameter logic [11:0] BOTTOM_SHORT = 12'd253,
   parameter logic [11:0] TOP_LONG = 12'd1036
 ) (
@@ -33,11 +37,13 @@ module band_search #(
   logic [11:0] count;
   logic        keep;
   logic [3:0]  kept;
+  logic [3:0]  final_code;
   logic [3:0]  bit_mask;
 
   assign bit_mask = 4'b0001 << bit_index;
   assign keep = (checking || bit_index != 2'd0) ? count >= KEEP_SHORT : count >= KEEP_LONG;
   assign kept = keep ? code : code & ~bit_mask;
+  assign final_code = keep && count > ABOVE_LONG && code != 4'd15 ? code + 1'b1 : kept;
 
   always_ff @(posedge ref4 or negedge reset_n)
     if (!reset_n) begin
@@ -100,7 +106,7 @@ module band_search #(
             timer <= 10'(SETTLE - 1);
             code <= kept | (bit_mask >> 1);
             bit_index <= bit_index - 1'b1;
-          end else if (kept == 4'd0) begin
+          end else if (final_code == 4'd0) begin
             // code 0 was never counted, so count it once to tell a far target from a near one
             state <= SETTLING;
             timer <= 10'(SETTLE - 1);
@@ -108,10 +114,10 @@ module band_search #(
             checking <= 1'b1;
           end else begin
             state <= IDLE;
-            code <= kept;
+            code <= final_code;
             busy <= 1'b0;
-            done <= !(kept == 4'd15 && count > TOP_LONG);
-            failed <= kept == 4'd15 && count > TOP_LONG;
+            done <= !(final_code == 4'd15 && count > TOP_LONG);
+            failed <= final_code == 4'd15 && count > TOP_LONG;
           end
 
         default: ;

@@ -53,6 +53,11 @@ module liftick_ctrl (
   logic        lock_held;
   logic        lost_lock;
   logic        lock_loss_toggle;
+  logic [11:0] edges_last;
+  logic [3:0]  still;
+  logic        stalled;
+  logic        stall;
+  logic        lock_lost;
 
   function automatic logic [11:0] from_gray(input logic [11:0] gray);
     for (int i = 10; i >= 0; i--) gray[i] = gray[i] ^ gray[i + 1];
@@ -100,6 +105,22 @@ module liftick_ctrl (
 
   assign edges = from_gray(rising_sample) + from_gray(falling_sample);
 
+  // fb4 stopped: no edge in STALL ref4 cycles, longer than the realign's own pause
+  localparam logic [3:0] STALL = 4'd8;
+
+  always_ff @(posedge ref4 or negedge ref4_reset_n)
+    if (!ref4_reset_n) begin
+      edges_last <= '0;
+      still <= '0;
+    end else begin
+      edges_last <= edges;
+      if (edges != edges_last) still <= '0;
+      else if (still != STALL) still <= still + 1'b1;
+    end
+
+  assign stalled = still == STALL;
+  assign stall = still == STALL - 1'b1 && edges == edges_last;
+
   // register settings
   word_synchroniser #(.WIDTH(7), .RESET(7'b000_1000)) control_stages (
     .clock(ref4), .reset_n(ref4_reset_n), .d(regs_control), .q(control_word)
@@ -115,7 +136,7 @@ module liftick_ctrl (
     .ref4(ref4), .reset_n(ref4_reset_n), .enable(enable), .manual(control_word[6]),
     .hold(control_word[5]), .manual_code(control_word[3:0]), .restart(restart), .loss(loss),
     .search_code(search_code), .search_busy(search_busy), .search_done(search_done),
-    .search_failed(search_failed), .lost_lock(lost_lock), .bias_en(bias_en), .preset(preset),
+    .search_failed(search_failed), .lost_lock(lock_lost), .bias_en(bias_en), .preset(preset),
     .band(band), .search_start(search_start), .search_abort(search_abort),
     .relock_start(relock_start), .relock_stop(relock_stop), .tracking(tracking),
     .searching(searching)
@@ -133,16 +154,18 @@ module liftick_ctrl (
   );
 
   lock_det detector (
-    .ref4(ref4), .reset_n(ref4_reset_n), .enable(tracking && arm), .clear(loss), .wide(wide),
+    .ref4(ref4), .reset_n(ref4_reset_n), .enable(tracking && arm && !stalled), .clear(loss), .wide(wide),
     .lock(lock_held), .lost(lost_lock)
   );
 
   always_ff @(posedge ref4 or negedge ref4_reset_n)
     if (!ref4_reset_n) lock_loss_toggle <= 1'b0;
-    else if (lost_lock) lock_loss_toggle <= !lock_loss_toggle;
+    else if (lock_lost) lock_loss_toggle <= !lock_loss_toggle;
+
+  assign lock_lost = lost_lock || (tracking && stall);
 
   regs registers (
-    .pclk(pclk), .reset_n(pclk_reset_n), .psel(psel), .penable(penable), .pwrite(pwrite),
+    .pclk(pclk), .rst_n(rst_n), .reset_n(pclk_reset_n), .psel(psel), .penable(penable), .pwrite(pwrite),
     .paddr(paddr), .pwdata(pwdata), .prdata(prdata),
     .core({lock_held, search_failed, search_done, searching, lock_loss_toggle, band}),
     .reference({lost, loss_toggle}), .control(regs_control)

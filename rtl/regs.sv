@@ -1,5 +1,6 @@
 module regs (
   input  logic       pclk,
+  input  logic       rst_n,
   input  logic       reset_n,
   input  logic       psel,
   input  logic       penable,
@@ -34,14 +35,17 @@ module regs (
   logic [7:0] status;
   logic [7:0] read_word;
 
+  // The synchronisers leave reset with rst_n itself, since their inputs are asynchronous anyway,
+  // so that the first access after reset already reads current values.
+
   // core: lock, search failed, search done, searching, loss-of-lock toggle, code
   word_synchroniser #(.WIDTH(9), .RESET(9'b0_0000_1000)) core_stages (
-    .clock(pclk), .reset_n(reset_n), .d(core), .q(core_word)
+    .clock(pclk), .reset_n(rst_n), .d(core), .q(core_word)
   );
 
   // reference: absent, loss toggle
   word_synchroniser #(.WIDTH(2)) reference_stages (
-    .clock(pclk), .reset_n(reset_n), .d(reference), .q(reference_word)
+    .clock(pclk), .reset_n(rst_n), .d(reference), .q(reference_word)
   );
 
   assign write = psel && penable && pwrite;
