@@ -1,0 +1,650 @@
+#include "model.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <ctime>
+#include <functional>
+#include <iostream>
+#include <sstream>
+#include <string>
+#include <vector>
+
+using namespace liftick;
+
+namespace {
+
+// register map
+constexpr unsigned control_register = 0;
+constexpr unsigned band_register = 1;
+constexpr unsigned status_register = 2;
+constexpr unsigned monitor_low = 3;
+constexpr unsigned monitor_high = 4;
+
+constexpr std::uint8_t status_lock = 1 << 0;
+constexpr std::uint8_t status_lock_loss = 1 << 1;
+constexpr std::uint8_t status_reference_loss = 1 << 2;
+constexpr std::uint8_t status_done = 1 << 3;
+constexpr std::uint8_t status_failed = 1 << 4;
+constexpr std::uint8_t status_absent = 1 << 5;
+constexpr std::uint8_t status_searching = 1 << 6;
+
+constexpr std::uint8_t control_manual = 1 << 0;
+constexpr std::uint8_t control_hold = 1 << 1;
+constexpr std::uint8_t control_restart = 1 << 2;
+
+constexpr double ref4_cycles_per_count = 512;  // last search window
+constexpr double usable_low = 304.7e6;
+constexpr double usable_high = 320.3e6;
+constexpr double coldstart_limit = 20e-6;
+constexpr double relock_limit = 1.5e-6;
+
+// STATUS follows the logic through the register file's synchronisers, four pclk cycles
+constexpr double register_latency = 200e-9;
+
+Parameters parameters;
+
+// one case: its checks, and a message on stderr for each that fails
+class Case {
+public:
+    explicit Case(std::string name) : name_(std::move(name)) {}
+
+    void expect(bool condition, const std::string& message)
+    {
+        ++checks_;
+        if (!condition) {
+            ++failed_;
+            std::cerr << name_ << ": " << message << "\n";
+        }
+    }
+
+    const std::string& name() const { return name_; }
+    int failed() const { return failed_; }
+    int checks() const { return checks_; }
+
+private:
+    std::string name_;
+    int checks_ = 0;
+    int failed_ = 0;
+};
+
+std::string text(double value, int precision = 6)
+{
+    std::ostringstream out;
+    out.precision(precision);
+    out << value;
+    return out.str();
+}
+
+// the logic's outputs after every step of the loop, kept as a list of changes
+struct Sample {
+    double time = 0;
+    bool lock = false;
+    bool bias = false;
+    int band = 0;
+    bool preset = false;
+    bool disabled = false;
+    bool realign = false;
+    bool fb4 = false;
+    bool ref4 = false;
+};
+
+class Recorder {
+public:
+    explicit Recorder(Chip& chip) : chip_(chip) { take(); }
+
+    // runs to time, or until stop holds; true when stop held
+    bool run(double time, const std::function<bool(const Chip&)>& stop = nullptr)
+    {
+        return chip_.run_until(
+            [&](const Chip& chip) {
+                take();
+                return stop && stop(chip);
+            },
+            time);
+    }
+
+    void take()
+    {
+        Sample sample;
+        sample.time = chip_.time();
+        sample.lock = chip_.lock();
+        sample.bias = chip_.bias_enabled();
+        sample.band = chip_.band();
+        sample.preset = chip_.preset();
+        sample.disabled = chip_.disabled();
+        sample.realign = chip_.realign();
+        sample.fb4 = chip_.loop().fb4();
+        sample.ref4 = chip_.loop().ref4();
+        if (!samples_.empty()) {
+            const Sample& last = samples_.back();
+            if (last.lock == sample.lock && last.bias == sample.bias && last.band == sample.band
+                && last.preset == sample.preset && last.disabled == sample.disabled
+                && last.realign == sample.realign && last.fb4 == sample.fb4 && last.ref4 == sample.ref4)
+                return;
+        }
+        samples_.push_back(sample);
+    }
+
+    const std::vector<Sample>& samples() const { return samples_; }
+
+    // first time from 'from' on where the predicate holds, or -1
+    double first(double from, const std::function<bool(const Sample&)>& predicate) const
+    {
+        for (const auto& sample : samples_)
+            if (sample.time >= from && predicate(sample))
+                return sample.time;
+        return -1;
+    }
+
+    // whether the predicate holds at some change in [from, to]
+    bool any(double from, double to, const std::function<bool(const Sample&)>& predicate) const
+    {
+        for (const auto& sample : samples_)
+            if (sample.time >= from && sample.time <= to && predicate(sample))
+                return true;
+        return false;
+    }
+
+    // the value in force at time
+    const Sample& at(double time) const
+    {
+        const Sample* found = &samples_.front();
+        for (const auto& sample : samples_) {
+            if (sample.time > time)
+                break;
+            found = &sample;
+        }
+        return *found;
+    }
+
+private:
+    Chip& chip_;
+    std::vector<Sample> samples_;
+};
+
+Parameters with_reference(double reference)
+{
+    Parameters result = parameters;
+    result.reference = reference;
+    return result;
+}
+
+// a chip from reset with en raised at time zero
+struct Start {
+    explicit Start(double reference) : chip(with_reference(reference)), recorder(chip)
+    {
+        // the loop counts closed PFD cycles, which lag its reference edges whenever the pump is
+        // off, so the reference edge of the last closed cycle is kept for injections
+        chip.loop().on_cycle([this](const PfdCycle& cycle) { last_edge = cycle.index; });
+        chip.set_reset(false);
+        chip.set_reset(true);
+        chip.run_until(100e-9);
+        chip.set_reset(false);
+        chip.run_until(200e-9);
+        enabled = chip.time();
+        chip.set_enable(true);
+        recorder.take();
+    }
+
+    // a reference edge safely ahead of the loop
+    long ahead(long edges) const { return last_edge + 8 + edges; }
+
+    Chip chip;
+    Recorder recorder;
+    double enabled = 0;
+    long last_edge = 0;
+};
+
+double target_of(double reference) { return reference * parameters.divide; }
+
+double band_error(int code, double target) { return parameters.frequency(code, parameters.vmid) - target; }
+
+int nearest(double target)
+{
+    int best = 0;
+    for (int code = 1; code < band_count; ++code)
+        if (std::fabs(band_error(code, target)) < std::fabs(band_error(best, target)))
+            best = code;
+    return best;
+}
+
+// references: a grid over the usable range, and those whose targets sit on a boundary between
+// neighbouring bands at vmid, and one to five counts of the last window either side of it
+std::vector<double> cold_start_references()
+{
+    std::vector<double> references;
+    for (int i = 0; i <= 8; ++i)
+        references.push_back(usable_low + (usable_high - usable_low) * i / 8);
+    for (int code = 0; code + 1 < band_count; ++code) {
+        double boundary = 0.5 * (parameters.frequency(code, parameters.vmid)
+                                 + parameters.frequency(code + 1, parameters.vmid));
+        for (double counts : {-5.0, -4.0, -3.0, -2.0, -1.0, 0.0, 1.0, 2.0, 3.0, 4.0, 5.0}) {
+            double reference = boundary * (1 + counts / (2 * ref4_cycles_per_count)) / parameters.divide;
+            if (reference >= usable_low && reference <= usable_high)
+                references.push_back(reference);
+        }
+    }
+    std::sort(references.begin(), references.end());
+    return references;
+}
+
+// the checks of a cold start: the search's band, the pump's enable and lock
+struct ColdStart {
+    bool locked = false;
+    double lock_time = 0;
+    int band = -1;
+};
+
+ColdStart check_cold_start(Case& test, Start& start, double reference, bool full)
+{
+    ColdStart result;
+    Chip& chip = start.chip;
+    Recorder& recorder = start.recorder;
+    std::string where = "reference " + text(reference * 1e-6, 7) + " MHz: ";
+
+    result.locked = recorder.run(start.enabled + 2 * coldstart_limit, [](const Chip& c) { return c.lock(); });
+    result.lock_time = chip.time() - start.enabled;
+    result.band = chip.band();
+    test.expect(result.locked && result.lock_time <= coldstart_limit,
+                where + "lock " + (result.locked ? "after " + text(result.lock_time * 1e6) + " us" : "never"));
+    if (!result.locked)
+        return result;
+
+    double target = target_of(reference);
+    int best = nearest(target);
+    double excess = std::fabs(band_error(result.band, target)) - std::fabs(band_error(best, target));
+    double count = target / (2 * ref4_cycles_per_count);
+    // half a step and one count: the count's own quantisation, either side of the boundary
+    test.expect(excess <= 2.05 * count,
+                where + "band " + std::to_string(result.band) + " is " + text(excess / count, 3)
+                    + " counts further from the target than band " + std::to_string(best));
+
+    // the sequence: bias, search with preset on and the pump off, release, realign, pump
+    double bias = recorder.first(start.enabled, [](const Sample& s) { return s.bias; });
+    double release = recorder.first(start.enabled, [](const Sample& s) { return !s.preset; });
+    double align = recorder.first(start.enabled, [](const Sample& s) { return s.realign; });
+    double aligned = recorder.first(align, [](const Sample& s) { return !s.realign; });
+    double pump = recorder.first(start.enabled, [](const Sample& s) { return !s.disabled; });
+    test.expect(bias >= 0 && release > bias + 0.9e-6 && align > release && aligned > align && pump >= aligned,
+                where + "sequence out of order: bias " + text(bias * 1e6) + ", release " + text(release * 1e6)
+                    + ", realign " + text(align * 1e6) + " to " + text(aligned * 1e6) + ", pump "
+                    + text(pump * 1e6) + " us");
+    test.expect(!recorder.any(start.enabled, release, [](const Sample& s) { return !s.disabled; }),
+                where + "pump enabled while the filter was preset");
+    double ref4_period = 4 / reference;
+    test.expect(std::fabs(aligned - align - 2 * ref4_period) < 0.3 * ref4_period,
+                where + "realign lasted " + text((aligned - align) * 1e9) + " ns");
+
+    // the pump turns on with the first rising fb4 edge after the restart
+    double fb4_edge = -1;
+    bool fb4_then = recorder.at(aligned).fb4;
+    for (const auto& sample : recorder.samples())
+        if (sample.time > aligned && sample.fb4 != fb4_then) {
+            fb4_then = sample.fb4;
+            if (sample.fb4) {
+                fb4_edge = sample.time;
+                break;
+            }
+        }
+    test.expect(fb4_edge >= 0 && std::fabs(pump - fb4_edge) < 1e-12,
+                where + "pump enabled at " + text(pump * 1e9, 9) + " ns, first rising fb4 edge at "
+                    + text(fb4_edge * 1e9, 9) + " ns");
+
+    if (full) {
+        recorder.run(chip.time() + register_latency);
+        std::uint8_t status = chip.apb_read(status_register);
+        test.expect((status & (status_lock | status_done)) == (status_lock | status_done)
+                        && !(status & (status_failed | status_lock_loss | status_reference_loss | status_searching)),
+                    where + "status " + std::to_string(status) + " at lock");
+        std::uint8_t band = chip.apb_read(band_register);
+        test.expect((band & 0x0f) == result.band, where + "BAND reads " + std::to_string(band & 0x0f)
+                                                      + " while the band is " + std::to_string(result.band));
+
+        // lock holds, with vctl inside the pump's window
+        double until = chip.time() + 3e-6;
+        bool dropped = recorder.run(until, [](const Chip& c) { return !c.lock(); });
+        test.expect(!dropped, where + "lock dropped at " + text(chip.time() * 1e6) + " us");
+        double vctl = chip.vctl();
+        test.expect(vctl >= 0.3 && vctl <= 1.2, where + "vctl " + text(vctl, 4) + " V at lock");
+        status = chip.apb_read(status_register);
+        test.expect(!(status & status_lock_loss), where + "loss of lock flagged while locked");
+    }
+    return result;
+}
+
+void cold_start(Case& test, std::vector<double>& lock_times)
+{
+    for (double reference : cold_start_references()) {
+        Start start(reference);
+        ColdStart result = check_cold_start(test, start, reference, true);
+        if (result.locked)
+            lock_times.push_back(result.lock_time);
+        std::cerr << "cold start at " << text(reference * 1e-6, 7) << " MHz: band " << result.band << ", lock after "
+                  << text(result.lock_time * 1e6, 4) << " us\n";
+    }
+}
+
+// references whose targets lie beyond the outer bands by two band steps
+void search_failed(Case& test)
+{
+    double top = parameters.frequency(0, parameters.vmid);
+    double bottom = parameters.frequency(band_count - 1, parameters.vmid);
+    double step_high = top / parameters.frequency(1, parameters.vmid);
+    double step_low = parameters.frequency(band_count - 2, parameters.vmid) / bottom;
+    for (double target : {top * step_high * step_high, bottom / (step_low * step_low)}) {
+        double reference = target / parameters.divide;
+        std::string where = "reference " + text(reference * 1e-6, 7) + " MHz: ";
+        Start start(reference);
+        bool locked = start.recorder.run(start.enabled + 40e-6, [](const Chip& c) { return c.lock(); });
+        test.expect(!locked, where + "lock declared");
+        std::uint8_t status = start.chip.apb_read(status_register);
+        test.expect((status & status_failed) && !(status & (status_done | status_lock | status_searching)),
+                    where + "status " + std::to_string(status) + " after the search");
+        test.expect(!start.recorder.any(start.enabled, start.chip.time(), [](const Sample& s) { return !s.disabled; }),
+                    where + "pump enabled");
+        test.expect(start.chip.preset(), where + "preset released");
+    }
+}
+
+// lock at the nominal reference; false if it does not
+bool lock_at(Case& test, Start& start)
+{
+    bool locked = start.recorder.run(start.enabled + 2 * coldstart_limit, [](const Chip& c) { return c.lock(); });
+    test.expect(locked, "no lock at the nominal reference");
+    if (locked)
+        start.recorder.run(start.chip.time() + 1e-6);
+    return locked;
+}
+
+// a 2 us reference loss while locked: lock low, pump off, codes held, no new search, relock
+void relock(Case& test, double& relock_time)
+{
+    Start start(parameters.reference);
+    if (!lock_at(test, start))
+        return;
+    Chip& chip = start.chip;
+    Recorder& recorder = start.recorder;
+    int band = chip.band();
+
+    double stop = chip.time();
+    chip.stop_reference();
+    recorder.run(stop + 2e-6);
+    double back = chip.time();
+    chip.start_reference();
+    bool locked = recorder.run(back + 3e-6, [](const Chip& c) { return c.lock(); });
+    relock_time = chip.time() - back;
+
+    double unlocked = recorder.first(stop, [](const Sample& s) { return !s.lock; });
+    double disabled = recorder.first(stop, [](const Sample& s) { return s.disabled; });
+    test.expect(unlocked >= 0 && unlocked - stop < 100e-9,
+                "lock fell " + text((unlocked - stop) * 1e9) + " ns after the reference stopped");
+    test.expect(disabled >= 0 && disabled - stop < 100e-9,
+                "pump disabled " + text((disabled - stop) * 1e9) + " ns after the reference stopped");
+    test.expect(!recorder.any(unlocked, back, [](const Sample& s) { return s.lock || !s.disabled; }),
+                "lock or pump on during the loss");
+    test.expect(!recorder.any(stop, chip.time(), [&](const Sample& s) { return s.band != band || s.preset; }),
+                "codes or preset changed: no new search may follow a reference loss");
+    test.expect(locked && relock_time <= relock_limit,
+                locked ? "relock after " + text(relock_time * 1e6) + " us" : "no relock");
+
+    // realign for two ref4 cycles, four ref4 edges after the return
+    double align = recorder.first(back, [](const Sample& s) { return s.realign; });
+    double aligned = recorder.first(align, [](const Sample& s) { return !s.realign; });
+    double ref4_period = 4 / parameters.reference;
+    test.expect(align > back && align - back < 6 * ref4_period,
+                "realign " + text((align - back) * 1e9) + " ns after the return");
+    test.expect(std::fabs(aligned - align - 2 * ref4_period) < 0.3 * ref4_period,
+                "realign lasted " + text((aligned - align) * 1e9) + " ns");
+    double pump = recorder.first(aligned, [](const Sample& s) { return !s.disabled; });
+    test.expect(pump > aligned && pump - aligned < 20e-9, "pump enabled " + text((pump - aligned) * 1e9)
+                                                              + " ns after realign fell");
+
+    recorder.run(chip.time() + register_latency);
+    std::uint8_t status = chip.apb_read(status_register);
+    test.expect((status & status_reference_loss) && !(status & status_lock_loss) && (status & status_lock),
+                "status " + std::to_string(status) + " after the relock");
+    chip.apb_write(status_register, status_reference_loss);
+    status = chip.apb_read(status_register);
+    test.expect(!(status & status_reference_loss), "loss of reference not cleared by writing 1");
+}
+
+// a reference loss in a search window of each length: the window is repeated and the search ends
+// on the band that an undisturbed search finds
+void loss_mid_search(Case& test)
+{
+    double reference = usable_low + 0.37 * (usable_high - usable_low);
+    Start clean(reference);
+    ColdStart undisturbed = check_cold_start(test, clean, reference, false);
+    double short_window = (16 + 128 + 4) * 4 / reference;
+    double settle = 16 * 4 / reference;
+    for (double into : {1.2e-6 + settle + 0.5 * short_window, 1.2e-6 + 3 * short_window + 0.5e-6}) {
+        Start start(reference);
+        start.recorder.run(start.enabled + into);
+        std::uint8_t status = start.chip.apb_read(status_register);
+        test.expect(status & status_searching, "not searching " + text(into * 1e6) + " us after enable");
+        double stop = start.chip.time();
+        start.chip.stop_reference();
+        start.recorder.run(stop + 2e-6);
+        start.chip.start_reference();
+        ColdStart disturbed = check_cold_start(test, start, reference, false);
+        test.expect(disturbed.band == undisturbed.band,
+                    "loss " + text(into * 1e6) + " us after enable: band " + std::to_string(disturbed.band)
+                        + ", undisturbed " + std::to_string(undisturbed.band));
+        status = start.chip.apb_read(status_register);
+        test.expect((status & status_done) && (status & status_reference_loss) && !(status & status_failed),
+                    "status " + std::to_string(status) + " after a search with a loss");
+    }
+}
+
+// a phase step that the lock detector must see: a new search and lock again on the same band;
+// with hold set, no search and the loop's own recovery
+void loss_of_lock(Case& test)
+{
+    for (bool hold : {false, true}) {
+        std::string where = hold ? "hold: " : "";
+        Start start(parameters.reference);
+        if (!lock_at(test, start))
+            return;
+        Chip& chip = start.chip;
+        Recorder& recorder = start.recorder;
+        if (hold)
+            chip.apb_write(control_register, control_hold);
+        int band = chip.band();
+        double step = chip.time();
+        chip.inject_phase(start.ahead(0), 1.2e-9);
+        recorder.run(step + 0.5e-6, [](const Chip& c) { return !c.lock(); });
+        test.expect(!chip.lock(), where + "lock held through a 1.2 ns phase step");
+        recorder.run(chip.time() + register_latency);
+        std::uint8_t status = chip.apb_read(status_register);
+        test.expect(status & status_lock_loss, where + "loss of lock not flagged, status " + std::to_string(status));
+        bool locked = recorder.run(step + 2 * coldstart_limit, [](const Chip& c) { return c.lock(); });
+        test.expect(locked, where + "no lock after the loss of lock");
+        bool searched = recorder.any(step, chip.time(), [](const Sample& s) { return s.preset; });
+        test.expect(searched != hold, where + (hold ? "searched" : "no new search"));
+        test.expect(chip.band() == band, where + "band " + std::to_string(chip.band()) + " after the new lock, "
+                                             + std::to_string(band) + " before");
+    }
+
+    // a reference that moves by five bands: the new search finds the new nearest band
+    Start start(parameters.reference);
+    if (!lock_at(test, start))
+        return;
+    double reference = parameters.reference * 0.945;
+    start.chip.set_reference(reference);
+    bool locked = start.recorder.run(start.chip.time() + 2 * coldstart_limit + 5e-6, [&](const Chip& c) {
+        return c.lock() && !c.preset() && c.band() != nearest(target_of(parameters.reference));
+    });
+    test.expect(locked, "no lock after the reference moved to " + text(reference * 1e-6, 6) + " MHz");
+    int best = nearest(target_of(reference));
+    test.expect(std::abs(start.chip.band() - best) <= 1,
+                "band " + std::to_string(start.chip.band()) + " after the reference moved, nearest " + std::to_string(best));
+}
+
+// fb4 stops while locked: lock falls, loss of lock, a search that fails
+void fb4_stopped(Case& test)
+{
+    Start start(parameters.reference);
+    if (!lock_at(test, start))
+        return;
+    Chip& chip = start.chip;
+    double stop = chip.time();
+    chip.stop_fb4(true);
+    start.recorder.run(stop + 1e-6, [](const Chip& c) { return !c.lock(); });
+    test.expect(!chip.lock() && chip.time() - stop < 0.5e-6,
+                "lock still high " + text((chip.time() - stop) * 1e9) + " ns after fb4 stopped");
+    bool relocked = start.recorder.run(stop + 40e-6, [](const Chip& c) { return c.lock(); });
+    test.expect(!relocked, "lock declared with fb4 stopped");
+    std::uint8_t status = chip.apb_read(status_register);
+    test.expect((status & status_lock_loss) && (status & status_failed) && !(status & status_lock),
+                "status " + std::to_string(status) + " with fb4 stopped");
+    test.expect(chip.disabled(), "pump enabled with fb4 stopped");
+}
+
+// reads of BAND and STATUS back to back through a search: every value read is one that the logic
+// held in the last 300 ns, in the order it held them; then the writable fields read back
+void register_read(Case& test)
+{
+    Start start(parameters.reference);
+    Chip& chip = start.chip;
+    Recorder& recorder = start.recorder;
+    std::vector<int> codes;
+    int reads = 0;
+    int stale = 0;
+    std::size_t position = 0;
+    int out_of_order = 0;
+    bool searching_seen = false;
+    while (chip.time() < start.enabled + 16e-6) {
+        // the recorder sees no step inside a transfer, so it takes the pins on both sides
+        recorder.take();
+        std::uint8_t band = chip.apb_read(band_register);
+        recorder.take();
+        double now = chip.time();
+        ++reads;
+        int code = band & 0x0f;
+        if (!recorder.any(now - 300e-9, now, [&](const Sample& s) { return s.band == code; })
+            && recorder.at(now - 300e-9).band != code) {
+            if (++stale <= 3)
+                std::cerr << "register_read: BAND " << code << " at " << text(now * 1e9) << " ns, held "
+                          << recorder.at(now - 300e-9).band << " at -300 ns and " << recorder.at(now).band << "\n";
+        }
+        if (codes.empty() || codes.back() != code)
+            codes.push_back(code);
+        std::uint8_t status = chip.apb_read(status_register);
+        recorder.take();
+        searching_seen = searching_seen || (status & status_searching);
+        if ((status & status_done) && (status & status_searching))
+            ++out_of_order;
+    }
+    test.expect(reads > 50 && stale == 0, std::to_string(stale) + " of " + std::to_string(reads)
+                                              + " BAND reads gave a code not held in the last 300 ns");
+    test.expect(searching_seen && out_of_order == 0, "STATUS read searching and done together "
+                                                         + std::to_string(out_of_order) + " times");
+
+    // the codes read, in order, are a subsequence of those the search set
+    std::vector<int> held;
+    for (const auto& sample : recorder.samples())
+        if (held.empty() || held.back() != sample.band)
+            held.push_back(sample.band);
+    for (int code : codes) {
+        while (position < held.size() && held[position] != code)
+            ++position;
+        if (position == held.size())
+            ++out_of_order;
+    }
+    test.expect(out_of_order == 0 && codes.size() >= 4,
+                "BAND reads out of the search's order (" + std::to_string(codes.size()) + " codes read)");
+
+    chip.apb_write(band_register, 0x5f);
+    chip.apb_write(control_register, control_hold);
+    std::uint8_t band = chip.apb_read(band_register);
+    std::uint8_t control = chip.apb_read(control_register);
+    test.expect((band & 0xf0) == 0x50 && (band & 0x0f) == chip.band(), "BAND reads " + std::to_string(band));
+    test.expect(control == control_hold, "CTRL reads " + std::to_string(control));
+    test.expect(chip.apb_read(monitor_low) == 0 && chip.apb_read(monitor_high) == 0, "MON reads nonzero");
+
+    // a manual code with a restart: no search, the code on the pins
+    chip.apb_write(control_register, control_manual | control_restart);
+    recorder.run(chip.time() + 2e-6);
+    test.expect(chip.band() == 5 && !chip.preset(), "manual code " + std::to_string(chip.band()));
+    test.expect(chip.apb_read(control_register) == control_manual, "restart reads back as set");
+}
+
+// wide in one reference cycle of four ref4 periods within 32, at each position of the cycle in the
+// ref4 period: loss of lock; the same at three periods: none
+void wide_position(Case& test, int position)
+{
+    for (int periods : {3, 4}) {
+        Start start(parameters.reference);
+        if (!lock_at(test, start))
+            return;
+        Chip& chip = start.chip;
+        chip.apb_write(control_register, control_hold);
+        std::uint8_t status = chip.apb_read(status_register);
+        test.expect(!(status & status_lock_loss), "loss of lock before the wide pulses");
+        long base = start.ahead(40) / 4 * 4;
+        for (int i = 0; i < periods; ++i)
+            chip.inject_wide(base + 28 * i + position);
+        double from = chip.time();
+        start.recorder.run(from + 1.5e-6);
+        status = chip.apb_read(status_register);
+        bool flagged = status & status_lock_loss;
+        test.expect(flagged == (periods == 4), "wide in cycle " + std::to_string(position) + " of "
+                                                   + std::to_string(periods) + " ref4 periods: loss of lock "
+                                                   + (flagged ? "flagged" : "missed"));
+    }
+}
+
+}
+
+int main(int argc, char** argv)
+{
+    if (argc != 2) {
+        std::cerr << "usage: logic_bench PARAMS\n";
+        return 2;
+    }
+    std::clock_t begin = std::clock();
+    std::vector<Case> cases;
+    std::vector<double> lock_times;
+    double relock_time = 0;
+    try {
+        parameters = load_parameters(argv[1]);
+        if (!parameters.has_window)
+            throw Error("the parameter file has no window");
+
+        auto run = [&](const std::string& name, const std::function<void(Case&)>& body) {
+            Case test(name);
+            try {
+                body(test);
+            } catch (const std::exception& error) {
+                test.expect(false, std::string("stopped: ") + error.what());
+            }
+            test.expect(test.checks() > 0, "no checks ran");
+            cases.push_back(test);
+        };
+        run("cold_start", [&](Case& test) { cold_start(test, lock_times); });
+        run("search_failed", search_failed);
+        run("relock", [&](Case& test) { relock(test, relock_time); });
+        run("loss_mid_search", loss_mid_search);
+        run("loss_of_lock", loss_of_lock);
+        run("fb4_stopped", fb4_stopped);
+        run("register_read", register_read);
+        for (int position = 0; position < 4; ++position)
+            run("wide_position_" + std::to_string(position), [&](Case& test) { wide_position(test, position); });
+    } catch (const std::exception& error) {
+        std::cerr << "logic bench: " << error.what() << "\n";
+        return 1;
+    }
+
+    int failures = 0;
+    for (const auto& test : cases)
+        failures += test.failed() > 0;
+    std::printf("failures = %d\n", failures);
+    for (const auto& test : cases)
+        std::printf("case_%s_failed = %d\n", test.name().c_str(), test.failed());
+    if (!lock_times.empty())
+        std::printf("coldstart_max_us = %.4g\n", *std::max_element(lock_times.begin(), lock_times.end()) * 1e6);
+    std::printf("relock_us = %.4g\n", relock_time * 1e6);
+    std::printf("cpu_s = %.3g\n", double(std::clock() - begin) / CLOCKS_PER_SEC);
+    return 0;
+}
