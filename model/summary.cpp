@@ -149,8 +149,13 @@ Summary summary(const Parameters& parameters)
     std::vector<double> relocks;
     std::vector<double> locks;
     std::vector<double> drifts;
+    std::vector<double> bandwidths;
+    std::vector<double> peakings;
     for (double reference : references) {
         ReferenceRun run = lock_run(parameters, reference);
+        LoopFigures figures = loop_figures(linear_loop(parameters, run.band, run.vctl));
+        bandwidths.push_back(figures.bandwidth);
+        peakings.push_back(figures.peaking);
         coldstarts.push_back(run.coldstart);
         relocks.push_back(run.relock);
         locks.push_back(run.vctl);
@@ -165,6 +170,9 @@ Summary summary(const Parameters& parameters)
     result.relock = extremes(relocks)[1];
     result.lock = extremes(locks);
     result.drift = extremes(drifts);
+    auto spread = extremes(bandwidths);
+    std::cerr << "over the references' lock points: bandwidth " << spread[0] * 1e-6 << " to " << spread[1] * 1e-6
+              << " MHz, peaking up to " << extremes(peakings)[1] << " dB\n";
 
     ReferenceRun nominal = lock_run(parameters, parameters.reference);
     result.linear = linear_loop(parameters, nominal.band, nominal.vctl);

@@ -1,0 +1,88 @@
+# Loop model
+
+`liftick-model` joins an event-driven model of the analog loop with the Verilated `liftick_ctrl`.
+It reads the parameter file that the loop bench writes from its block measurements, and gives the
+loop's bandwidth, peaking, random jitter, cold start, relock and lock points. `make model` builds it
+to `build/bin/liftick-model`, and `make model-test` builds and runs its tests.
+
+## Analog loop
+
+The loop advances from event to event: a reference edge, a feedback edge, the PFD's reset, the
+window's threshold, a clock edge of the logic, or the end of a step of at most 1 ns while a current
+flows.
+
+| part | model |
+|---|---|
+| PFD | tri-state. up rises on a reference edge, dn on a feedback edge, and both clear `reset_pulse` after both are high. An edge that finds its output already high is lost |
+| pump | sources `i_up(vctl)` while up is high and sinks `i_down(vctl)` while dn is high. While dis is high both go to the dump node and only `leak(vctl)` reaches vctl. The source stops at VDDA and the sink at ground |
+| filter | C2 on vctl, R1 in series with C1. For a constant current i the charge C2 vctl + C1 v1 grows as i t, and the voltage across R1 relaxes towards i R1 C1 / (C1 + C2) with the time constant R1 C1 C2 / (C1 + C2). Each step uses this exact solution, with i taken at the step's start |
+| preset | holds vctl and the C1 node at `vmid` |
+| oscillator | phase is the integral of the band's f(vctl), linear between table points and carried on by the end segments. The integral is exact over the filter's exponentials on each segment, and a feedback edge falls where it reaches `divide` cycles |
+| dividers | fb is the oscillator divided by `divide`. realign holds the divider, which restarts `latency` after the first reference edge after realign falls. ref4 and fb4 are ref and fb divided by 4 |
+| window | a PFD cycle whose up and dn differ by more than `window` flags. wide is the OR over one ref4 period and changes on ref4's falling edge |
+| logic | `liftick_ctrl` evaluated at every edge of ref4, fb4 and pclk (50 MHz, free-running). bias_en starts the oscillator |
+
+The start phases of the reference, the dividers and the oscillator are drawn from a generator with a
+fixed seed, so every run repeats exactly.
+
+## Linear part
+
+The open-loop gain at a lock point is G(s) = Icp Kvco Z(s) / (N s), with Icp the mean of the up and
+down currents at the lock vctl, Kvco the band table's slope there, and Z(s) the impedance of C2 in
+parallel with R1 and C1 in series. The closed-loop phase transfer is H = N G / (1 + G). The
+bandwidth is the frequency where |H| / N falls 3 dB, the peaking the maximum of 20 log(|H| / N),
+and the phase margin 180 degrees plus the phase of G where |G| = 1. `summary` takes the lock point
+from the nominal reference's run, and prints the spread over every reference's lock point on stderr.
+
+## Random jitter
+
+Each source is shaped by the closed loop and the sources add in power.
+
+| source | input | transfer to the output's phase |
+|---|---|---|
+| oscillator | `osc_noise` L(f) | \|1 / (1 + G)\|² |
+| pump | `pump_noise` current PSD times `reset_pulse` / Tref, the share of the period that both currents are on | \|Z 2π Kvco / (s (1 + G))\|² |
+| R1 | 4kT R1 at `temperature` | \|Z / (R1 + 1 / (s C1)) 2π Kvco / (s (1 + G))\|² |
+| divider (optional) | `divider_noise` referred to fb | N² \|G / (1 + G)\|² |
+
+Noise tables are read as straight lines in dB against log frequency. The output's L(f) is
+integrated from 10 kHz to 100 MHz, and rj = sqrt(2 ∫ L df) / (2π f0). The reference is taken as
+noiseless.
+
+## Commands
+
+| command | result |
+|---|---|
+| `liftick-model summary PARAMS` | bw_mhz, peaking_db, phase_margin_deg, rj_ps, rj_osc_ps, rj_pump_ps, rj_r1_ps, coldstart_us, relock_us, vctl_lock_min_v, vctl_lock_max_v, vctl_drift_min_v, vctl_drift_max_v |
+| `liftick-model step PARAMS --band B --vctl V --phase S --cycles K --out CSV` | the loop alone from vctl V with the filter at rest, fb's first edge half a divided period in, the reference's first edge S ahead of it and the pump enabled 0.25 ns after it. The CSV holds `time_ns,difference_ps` for the K cycles whose reference edge comes at or after the enable |
+| `liftick-model noise PARAMS --out CSV` | `offset_hz,total,osc,pump,r1` in dBc/Hz, closed loop, at the band nearest 32 times the reference at vmid and the table's vctl there |
+
+Figures go to stdout as `name = value` and everything else to stderr. A parameter file that breaks
+the format, or a run that does not lock where it must, ends the program with a non-zero status.
+
+`summary` runs references over 304.7 to 320.3 MHz: a grid of 13, and every boundary between
+neighbouring bands at vmid inside that range, on the boundary and 1.5 counts of the search's last
+window either side of it, where the search's residual is largest. Each reference is a cold start
+through the logic's own band search (en to the lock flag), 4 us of settling (vctl averaged over its
+last microsecond), and a 2 us loss of the reference with codes held (the reference's return to the
+lock flag). The drift runs search with the tables and vmid of the coldest `band_at` temperature,
+move the tables to the hottest one in 200 steps over 20 us, and settle, and the same the other way
+round. Where the loop cannot follow (lock drops, or the band changes), the drift figure is the vctl
+that the held band needs at the end temperature on its table. Cold start and relock are the worst
+over the references, and the lock and drift voltages their extremes.
+
+## What the model leaves out
+
+- The linear part leaves out the PFD's sampling, the dividers' and PFD's delays, the charge of the
+  reset pulse from unequal currents, and the change of Icp and Kvco over a transient. The
+  event-driven run keeps all of these except the delays.
+- The pump's current is taken at the start of each step, and a pulse moves vctl by a few mV.
+- The time-domain runs are noiseless.
+- The oscillator starts at full amplitude when bias_en rises, and the preset is ideal, with no
+  release charge.
+- The window is an ideal threshold on the up-down difference, and the logic is two-state with zero
+  delay, so no synchroniser goes metastable.
+- The drift moves the band tables and vmid only. The pump, leak and filter stay at the file's
+  temperature.
+- The oscillator's noise is taken as given in `osc_noise`, with no impulse sensitivity function of
+  the model's own.
