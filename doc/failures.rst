@@ -171,3 +171,23 @@ Settling run too slow with the window
    the kit flip-flops and delay cells of the window took about two thirds of it. Nothing in the
    settling run reads wide, so the window is left out of it, with an estimated 9 fF of its input
    gates on up and dn. The window stays on transistors in the ten-cycle runs of the whole loop.
+
+Model
+-----
+
+Registers read as zero
+   The first model ran pclk only for a bus transfer, with four idle cycles before it. The
+   register file leaves reset and passes the logic's state through synchronisers on pclk edges,
+   so the first read of STATUS after lock returned 0. pclk now runs at 50 MHz from the start, as
+   a host's does.
+
+vctl driven below ground
+   The pump's tables are carried on past their ends, so during a reference loss dn held the sink
+   on for the 68 ns of detection and vctl reached -0.84 V. The source now stops at VDDA and the
+   sink at ground, and vctl is held between them.
+
+Drift figure from a second search
+   When the tank drifted past the pump's reach, lock dropped, the logic searched again, and the
+   drift run settled at 0.75 V on new codes, which read as a pass. A drift run now stops where
+   lock drops or the band changes, and takes the voltage that the held band needs at the end
+   temperature from its table (1.50 to 1.76 V on the hand-written typical case).
