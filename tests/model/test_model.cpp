@@ -293,6 +293,23 @@ void bad_files()
 
     Parameters p = typical();
     expect(p.corner == "tt" && p.divide == 32 && p.has_window, "tt.params reads back");
+
+    // lines in any order read the same
+    std::ifstream input(cases + "/tt.params");
+    std::vector<std::string> lines;
+    for (std::string line; std::getline(input, line);)
+        lines.insert(lines.begin(), line);
+    std::string reversed;
+    for (const auto& line : lines)
+        reversed += line + "\n";
+    Parameters q = parse_parameters(reversed, "reversed");
+    expect(q.frequency(7, 0.6) == p.frequency(7, 0.6) && q.i_up(0.6) == p.i_up(0.6) && q.leak(1.0) == p.leak(1.0)
+               && q.at_temperature(125).frequency(3, 0.9) == p.at_temperature(125).frequency(3, 0.9),
+           "lines in reverse order read the same");
+
+    Parameters open = p;
+    open.has_window = false;
+    expect_throws([&] { Chip chip(open); }, "a chip without a window");
     expect_near(p.c2, 3.72e-12, 1e-18, "c2");
     std::string path = cases + "/tt.params";
     expect(run("step " + path + " --band 7 --vctl 0.6 --phase 1e-10 --cycles 10") != 0, "step without --out fails");
