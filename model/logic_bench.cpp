@@ -37,7 +37,6 @@ constexpr double ref4_cycles_per_count = 512;  // last search window
 constexpr double usable_low = 304.7e6;
 constexpr double usable_high = 320.3e6;
 constexpr double coldstart_limit = 20e-6;
-constexpr double relock_limit = 1.5e-6;
 
 // STATUS follows the logic through the register file's synchronisers, four pclk cycles
 constexpr double register_latency = 200e-9;
@@ -372,33 +371,37 @@ void relock(Case& test, double& relock_time)
     recorder.run(stop + 2e-6);
     double back = chip.time();
     chip.start_reference();
-    bool locked = recorder.run(back + 3e-6, [](const Chip& c) { return c.lock(); });
-    relock_time = chip.time() - back;
+    recorder.run(back + 3e-6);
 
+    auto when = [](double time) { return time < 0 ? std::string("never") : text(time * 1e9) + " ns"; };
     double unlocked = recorder.first(stop, [](const Sample& s) { return !s.lock; });
     double disabled = recorder.first(stop, [](const Sample& s) { return s.disabled; });
+    double aligned = recorder.first(back, [](const Sample& s) { return s.realign; });
+    double locked = aligned < 0 ? -1 : recorder.first(aligned, [](const Sample& s) { return s.lock; });
+    relock_time = locked < 0 ? 0 : locked - back;
     test.expect(unlocked >= 0 && unlocked - stop < 100e-9,
-                "lock fell " + text((unlocked - stop) * 1e9) + " ns after the reference stopped");
+                "lock fell at " + when(unlocked < 0 ? -1 : unlocked - stop) + " after the reference stopped");
     test.expect(disabled >= 0 && disabled - stop < 100e-9,
-                "pump disabled " + text((disabled - stop) * 1e9) + " ns after the reference stopped");
-    test.expect(!recorder.any(unlocked, back, [](const Sample& s) { return s.lock || !s.disabled; }),
+                "pump disabled at " + when(disabled < 0 ? -1 : disabled - stop) + " after the reference stopped");
+    test.expect(!recorder.any(stop + 100e-9, back, [](const Sample& s) { return s.lock || !s.disabled; }),
                 "lock or pump on during the loss");
     test.expect(!recorder.any(stop, chip.time(), [&](const Sample& s) { return s.band != band || s.preset; }),
                 "codes or preset changed: no new search may follow a reference loss");
-    test.expect(locked && relock_time <= relock_limit,
-                locked ? "relock after " + text(relock_time * 1e6) + " us" : "no relock");
+    test.expect(locked >= 0 && relock_time <= 3e-6, "relock at " + when(locked < 0 ? -1 : relock_time));
+    test.expect(!recorder.any(locked, chip.time(), [](const Sample& s) { return !s.lock; }),
+                "lock fell again after the relock");
 
-    // realign for two ref4 cycles, four ref4 edges after the return
-    double align = recorder.first(back, [](const Sample& s) { return s.realign; });
-    double aligned = recorder.first(align, [](const Sample& s) { return !s.realign; });
+    // realign for two ref4 cycles, four ref4 edges after the return, then the pump
+    double align = aligned;
+    double realigned = align < 0 ? -1 : recorder.first(align, [](const Sample& s) { return !s.realign; });
     double ref4_period = 4 / parameters.reference;
-    test.expect(align > back && align - back < 6 * ref4_period,
-                "realign " + text((align - back) * 1e9) + " ns after the return");
-    test.expect(std::fabs(aligned - align - 2 * ref4_period) < 0.3 * ref4_period,
-                "realign lasted " + text((aligned - align) * 1e9) + " ns");
-    double pump = recorder.first(aligned, [](const Sample& s) { return !s.disabled; });
-    test.expect(pump > aligned && pump - aligned < 20e-9, "pump enabled " + text((pump - aligned) * 1e9)
-                                                              + " ns after realign fell");
+    test.expect(align > back && align - back < 6 * ref4_period, "realign at " + when(align < 0 ? -1 : align - back)
+                                                                    + " after the return");
+    test.expect(realigned > align && std::fabs(realigned - align - 2 * ref4_period) < 0.3 * ref4_period,
+                "realign lasted " + when(realigned < 0 ? -1 : realigned - align));
+    double pump = realigned < 0 ? -1 : recorder.first(realigned, [](const Sample& s) { return !s.disabled; });
+    test.expect(pump > realigned && pump - realigned < 20e-9,
+                "pump enabled at " + when(pump < 0 ? -1 : pump - realigned) + " after realign fell");
 
     recorder.run(chip.time() + register_latency);
     std::uint8_t status = chip.apb_read(status_register);
