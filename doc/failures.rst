@@ -191,3 +191,24 @@ Drift figure from a second search
    drift run settled at 0.75 V on new codes, which read as a pass. A drift run now stops where
    lock drops or the band changes, and takes the voltage that the held band needs at the end
    temperature from its table (1.50 to 1.76 V on the hand-written typical case).
+
+Logic
+-----
+
+Band search one band off
+   The binary search as first planned (each step keeps its bit when the count is above the target
+   less half a band step) chose band 8 for a 312.13 MHz reference whose target lay two counts of the
+   last window past the boundary of bands 7 and 8, so it ended 3.99 counts further from the target
+   than band 7 (logic bench, cold_start case, tt parameters). A 128-cycle window reads one count in
+   256, a third of a band step, and the boundaries that steps 1 to 3 decide can't be revisited.
+   Fixed with steps 1 to 3 keeping their bit only at the target count or above, so that they can end
+   one band low and never high, and with step 4 moving the code one band up when its count shows the
+   target past the next boundary. Thresholds set from the band plan's 1.2 % step then left a search
+   at 318.16 MHz two counts off, because tt's bands step 1.1 %. The last window's thresholds are now
+   set from 1.1 %.
+
+First register read after reset
+   The first STATUS read after reset returned the reset value, because the register file's
+   synchronisers were held in reset by pclk's own reset synchroniser for two of the four pclk
+   cycles before the access. Fixed with those synchronisers released by rst_n directly, since their
+   inputs are asynchronous anyway.

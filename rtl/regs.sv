@@ -7,7 +7,7 @@ module regs (
   input  logic       pwrite,
   input  logic [3:0] paddr,
   /* verilator lint_off UNUSEDSIGNAL */
-  input  logic [7:0] pwdata,  // bit 3 is reserved in every register
+  input  logic [7:0] pwdata,  // no register takes a write in bit 3
   /* verilator lint_on UNUSEDSIGNAL */
   output logic [7:0] prdata,
   input  logic [8:0] core,
