@@ -206,9 +206,3 @@ Band search one band off
    target past the next boundary. Thresholds set from the band plan's 1.2 % step then left a search
    at 318.16 MHz two counts off, because tt's bands step 1.1 %. The last window's thresholds are now
    set from 1.1 %.
-
-First register read after reset
-   The first STATUS read after reset returned the reset value, because the register file's
-   synchronisers were held in reset by pclk's own reset synchroniser for two of the four pclk
-   cycles before the access. Fixed with those synchronisers released by rst_n directly, since their
-   inputs are asynchronous anyway.
