@@ -106,77 +106,82 @@ Parameters parse_parameters(const std::string& text, const std::string& name)
         if (fields.empty())
             continue;
         const std::string& key = fields[0];
-        auto want = [&](std::size_t count) {
-            if (fields.size() != count + 1)
-                throw Error(place + key + " takes " + std::to_string(count) + " values, got "
-                            + std::to_string(fields.size() - 1));
-        };
-        auto value = [&](std::size_t i) { return number(fields[i], place); };
+        try {
+            auto want = [&](std::size_t count) {
+                if (fields.size() != count + 1)
+                    throw Error(place + key + " takes " + std::to_string(count) + " values, got "
+                                + std::to_string(fields.size() - 1));
+            };
+            auto value = [&](std::size_t i) { return number(fields[i], place); };
 
-        if (key == "corner") {
-            want(1);
-            if (!seen.insert(key).second)
-                throw Error(place + "corner given twice");
-            p.corner = fields[1];
-        } else if (scalars.count(key)) {
-            want(1);
-            if (!seen.insert(key).second)
-                throw Error(place + key + " given twice");
-            double v = value(1);
-            if (key == "temperature")
-                p.temperature = v;
-            else if (key == "vdda")
-                p.vdda = v;
-            else if (key == "divide") {
-                if (v != std::floor(v) || v < 1)
-                    throw Error(place + "divide must be a positive integer");
-                p.divide = static_cast<int>(v);
-            } else if (key == "reference")
-                p.reference = v;
-            else if (key == "r1")
-                p.r1 = v;
-            else if (key == "c1")
-                p.c1 = v;
-            else if (key == "c2")
-                p.c2 = v;
-            else if (key == "vmid")
-                p.vmid = v;
-            else if (key == "reset_pulse")
-                p.reset_pulse = v;
-            else if (key == "latency")
-                p.latency = v;
-            else {
-                p.window = v;
-                p.has_window = true;
+            if (key == "corner") {
+                want(1);
+                if (!seen.insert(key).second)
+                    throw Error(place + "corner given twice");
+                p.corner = fields[1];
+            } else if (scalars.count(key)) {
+                want(1);
+                if (!seen.insert(key).second)
+                    throw Error(place + key + " given twice");
+                double v = value(1);
+                if (key == "temperature")
+                    p.temperature = v;
+                else if (key == "vdda")
+                    p.vdda = v;
+                else if (key == "divide") {
+                    if (v != std::floor(v) || v < 1)
+                        throw Error(place + "divide must be a positive integer");
+                    p.divide = static_cast<int>(v);
+                } else if (key == "reference")
+                    p.reference = v;
+                else if (key == "r1")
+                    p.r1 = v;
+                else if (key == "c1")
+                    p.c1 = v;
+                else if (key == "c2")
+                    p.c2 = v;
+                else if (key == "vmid")
+                    p.vmid = v;
+                else if (key == "reset_pulse")
+                    p.reset_pulse = v;
+                else if (key == "latency")
+                    p.latency = v;
+                else {
+                    p.window = v;
+                    p.has_window = true;
+                }
+            } else if (key == "pump") {
+                want(3);
+                p.i_up.add(value(1), value(2));
+                p.i_down.add(value(1), value(3));
+            } else if (key == "leak") {
+                want(2);
+                p.leak.add(value(1), value(2));
+            } else if (key == "band") {
+                want(3);
+                p.band[code_of(fields[1], place)].add(value(2), value(3));
+            } else if (key == "band_at") {
+                want(4);
+                p.band_at[value(1)][code_of(fields[2], place)].add(value(3), value(4));
+            } else if (key == "vmid_at") {
+                want(2);
+                if (!p.vmid_at.emplace(value(1), value(2)).second)
+                    throw Error(place + "vmid_at given twice for one temperature");
+            } else if (key == "osc_noise") {
+                want(2);
+                p.osc_noise.add(value(1), value(2));
+            } else if (key == "pump_noise") {
+                want(2);
+                p.pump_noise.add(value(1), value(2));
+            } else if (key == "divider_noise") {
+                want(2);
+                p.divider_noise.add(value(1), value(2));
+            } else {
+                throw Error(place + "unknown key " + key);
             }
-        } else if (key == "pump") {
-            want(3);
-            p.i_up.add(value(1), value(2));
-            p.i_down.add(value(1), value(3));
-        } else if (key == "leak") {
-            want(2);
-            p.leak.add(value(1), value(2));
-        } else if (key == "band") {
-            want(3);
-            p.band[code_of(fields[1], place)].add(value(2), value(3));
-        } else if (key == "band_at") {
-            want(4);
-            p.band_at[value(1)][code_of(fields[2], place)].add(value(3), value(4));
-        } else if (key == "vmid_at") {
-            want(2);
-            if (!p.vmid_at.emplace(value(1), value(2)).second)
-                throw Error(place + "vmid_at given twice for one temperature");
-        } else if (key == "osc_noise") {
-            want(2);
-            p.osc_noise.add(value(1), value(2));
-        } else if (key == "pump_noise") {
-            want(2);
-            p.pump_noise.add(value(1), value(2));
-        } else if (key == "divider_noise") {
-            want(2);
-            p.divider_noise.add(value(1), value(2));
-        } else {
-            throw Error(place + "unknown key " + key);
+        } catch (const Error& error) {
+            std::string text = error.what();
+            throw Error(text.rfind(name, 0) == 0 ? text : place + text);
         }
     }
 

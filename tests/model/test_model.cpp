@@ -1,6 +1,7 @@
 #include "model.hpp"
 #include "summary.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
@@ -258,11 +259,22 @@ void step_correction()
     double vctl = tuning_voltage(p, band, 10e9);
     expect_near(p.frequency(band, vctl), 10e9, 1, "tuning voltage's frequency");
 
+    // the linear loop spreads each pulse's charge over the period after it, half a period late
     LinearLoop loop = linear_loop(p, band, vctl);
-    double predicted = 200e-12 * (1 - step_error(loop, 9 / p.reference));
+    double predicted = 200e-12 * (1 - step_error(loop, 9.5 / p.reference));
     double measured = correction(p, band, vctl, false);
     expect(predicted > 5e-12, "the linear loop predicts a correction");
-    expect_near(measured / predicted, 1, 0.2, "event-driven correction over the linear prediction");
+    expect_near(measured / predicted, 1, 0.05, "event-driven correction over the linear prediction");
+
+    auto plus = step_run(p, band, vctl, 100e-12, 400);
+    auto minus = step_run(p, band, vctl, -100e-12, 400);
+    double worst = 0;
+    for (int k = 0; k < 400; ++k) {
+        double error = (plus[k].difference - minus[k].difference) / 200e-12;
+        worst = std::max(worst, std::fabs(error - step_error(loop, (k + 0.5) / p.reference)));
+    }
+    expect(worst < 0.01, "the step pair follows the linear loop over 400 cycles within 1 % of the step (worst "
+                             + std::to_string(worst) + ")");
     double reversed = correction(p, band, vctl, true);
     expect(reversed < -0.5 * predicted, "a swapped pump reverses the correction (" + std::to_string(reversed * 1e12)
                                             + " ps)");
