@@ -206,3 +206,10 @@ Band search one band off
    target past the next boundary. Thresholds set from the band plan's 1.2 % step then left a search
    at 318.16 MHz two counts off, because tt's bands step 1.1 %. The last window's thresholds are now
    set from 1.1 %.
+
+Lock point short of the largest residual
+   The first reference list ran the tables' boundary between neighbouring bands and 1.5 counts
+   either side of it. The logic's search flips between -0.52 and +0.56 counts from that boundary
+   on the typical case, so the references either side of the flip, which leave the largest
+   residual, were not run. The summary now finds each flip by bisection with the logic's own
+   search and runs a reference on either side of it.

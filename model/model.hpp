@@ -245,8 +245,8 @@ int nearest_band(const Parameters& parameters, double target);
 double tuning_voltage(const Parameters& parameters, int band, double target);
 
 // references over the usable range: a grid, and those whose targets sit on a boundary between
-// neighbouring bands at vmid and one and a half counts either side of it, where the search leaves its
-// largest residual
+// neighbouring bands at vmid and one and a half counts either side of it; the search's own flip
+// points come from flip_references in summary.hpp
 std::vector<double> lock_references(const Parameters& parameters, double low, double high);
 
 // smallest and largest of values, in any order

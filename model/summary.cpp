@@ -136,10 +136,52 @@ double drift_run(const Parameters& parameters, double reference, double from, do
     return needed;
 }
 
+int search_band(const Parameters& parameters, double reference)
+{
+    Chip chip(parameters);
+    cold_start(chip, reference, "reference " + std::to_string(reference * 1e-6) + " MHz");
+    return chip.band();
+}
+
+std::vector<double> flip_references(const Parameters& parameters, double low, double high)
+{
+    // the search's last window counts 1,024 at lock; its flip lies within a count of the tables' boundary
+    constexpr double count = 1.0 / 1024;
+    std::vector<double> centres;
+    for (int code = 0; code < band_count; ++code)
+        centres.push_back(parameters.frequency(code, parameters.vmid));
+    std::sort(centres.begin(), centres.end());
+
+    std::vector<double> references;
+    for (std::size_t i = 0; i + 1 < centres.size(); ++i) {
+        double boundary = 0.5 * (centres[i] + centres[i + 1]) / parameters.divide;
+        double below = boundary * (1 - 3 * count);
+        double above = boundary * (1 + 3 * count);
+        if (above < low || below > high)
+            continue;
+        int band_below = search_band(parameters, below);
+        if (search_band(parameters, above) == band_below) {
+            std::cerr << "no flip of the search within 3 counts of " << boundary * 1e-6 << " MHz\n";
+            continue;
+        }
+        for (int step = 0; step < 16; ++step) {
+            double middle = 0.5 * (below + above);
+            (search_band(parameters, middle) == band_below ? below : above) = middle;
+        }
+        for (double reference : {below, above})
+            if (reference >= low && reference <= high)
+                references.push_back(reference);
+    }
+    return references;
+}
+
 Summary summary(const Parameters& parameters)
 {
     Summary result;
     std::vector<double> references = lock_references(parameters, usable_low, usable_high);
+    for (double reference : flip_references(parameters, usable_low, usable_high))
+        references.push_back(reference);
+    std::sort(references.begin(), references.end());
     if (parameters.band_at.size() < 2)
         throw Error("the drift needs band_at tables at two temperatures");
     double cold = parameters.band_at.begin()->first;

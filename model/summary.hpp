@@ -29,6 +29,11 @@ struct Summary {
 ReferenceRun lock_run(const Parameters& parameters, double reference);
 // the search at one temperature, the tables moved to the other with codes held, settled vctl
 double drift_run(const Parameters& parameters, double reference, double from, double to);
+// the band that the logic's search picks from a cold start
+int search_band(const Parameters& parameters, double reference);
+// references either side of the point where the search flips between neighbouring bands, found by
+// bisection from the tables' boundaries, within 1e-5 of a count
+std::vector<double> flip_references(const Parameters& parameters, double low, double high);
 Summary summary(const Parameters& parameters);
 
 }

@@ -386,6 +386,17 @@ void chip_runs()
     expect_near(drift_run(flat, 312.5e6, -40, 125), run.vctl, 0.01, "drift with unchanged tables");
 
     expect_throws([&] { lock_run(p, 270e6); }, "a reference that no band reaches");
+
+    // the search's flip between bands 7 and 8, from the boundary of the tables near 311.52 MHz
+    auto flips = flip_references(p, 311.3e6, 311.8e6);
+    expect(flips.size() == 2, "one flip gives two references");
+    if (flips.size() == 2) {
+        expect(flips[1] - flips[0] < 1e-6 * flips[0], "the flip's references lie within 1 ppm");
+        int below = search_band(p, flips[0]);
+        int above = search_band(p, flips[1]);
+        expect(below == 8 && above == 7, "bands " + std::to_string(below) + " and " + std::to_string(above)
+                                             + " either side of the flip, 8 and 7 expected");
+    }
 }
 
 void program_step()

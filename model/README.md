@@ -62,7 +62,10 @@ the format, or a run that does not lock where it must, ends the program with a n
 
 `summary` runs references over 304.7 to 320.3 MHz: a grid of 13, and every boundary between
 neighbouring bands at vmid inside that range, on the boundary and 1.5 counts of the search's last
-window either side of it, where the search's residual is largest. Each reference is a cold start
+window either side of it. Where the search's residual is largest, on the point where its choice
+flips between neighbours, two more references are run, one either side of it. That point is found
+by bisection with the logic's own search, from 3 counts either side of the tables' boundary down to
+1e-5 of a count. Each reference is a cold start
 through the logic's own band search (en to the lock flag), 4 us of settling (vctl averaged over its
 last microsecond), and a 2 us loss of the reference with codes held (the reference's return to the
 lock flag). The drift runs search with the tables and vmid of the coldest `band_at` temperature,
