@@ -484,24 +484,34 @@ void loss_of_lock(Case& test)
                 "band " + std::to_string(start.chip.band()) + " after the reference moved, nearest " + std::to_string(best));
 }
 
-// fb4 stops while locked: lock falls, loss of lock, a search that fails
+// fb4 stops while locked: lock falls, loss of lock, a search that fails; with hold set, lock stays
+// low and no search starts
 void fb4_stopped(Case& test)
 {
-    Start start(parameters.reference);
-    if (!lock_at(test, start))
-        return;
-    Chip& chip = start.chip;
-    double stop = chip.time();
-    chip.stop_fb4(true);
-    start.recorder.run(stop + 1e-6, [](const Chip& c) { return !c.lock(); });
-    test.expect(!chip.lock() && chip.time() - stop < 0.5e-6,
-                "lock still high " + text((chip.time() - stop) * 1e9) + " ns after fb4 stopped");
-    bool relocked = start.recorder.run(stop + 40e-6, [](const Chip& c) { return c.lock(); });
-    test.expect(!relocked, "lock declared with fb4 stopped");
-    std::uint8_t status = chip.apb_read(status_register);
-    test.expect((status & status_lock_loss) && (status & status_failed) && !(status & status_lock),
-                "status " + std::to_string(status) + " with fb4 stopped");
-    test.expect(chip.disabled(), "pump enabled with fb4 stopped");
+    for (bool hold : {false, true}) {
+        std::string where = hold ? "hold: " : "";
+        Start start(parameters.reference);
+        if (!lock_at(test, start))
+            return;
+        Chip& chip = start.chip;
+        if (hold)
+            chip.apb_write(control_register, control_hold);
+        double stop = chip.time();
+        chip.stop_fb4(true);
+        start.recorder.run(stop + 1e-6, [](const Chip& c) { return !c.lock(); });
+        test.expect(!chip.lock() && chip.time() - stop < 0.5e-6,
+                    where + "lock still high " + text((chip.time() - stop) * 1e9) + " ns after fb4 stopped");
+        double fell = chip.time();
+        bool relocked = start.recorder.run(stop + 40e-6, [](const Chip& c) { return c.lock(); });
+        test.expect(!relocked, where + "lock declared with fb4 stopped");
+        std::uint8_t status = chip.apb_read(status_register);
+        bool searched = start.recorder.any(fell, chip.time(), [](const Sample& s) { return s.preset; });
+        test.expect((status & status_lock_loss) && !(status & status_lock), where + "status " + std::to_string(status)
+                                                                                + " with fb4 stopped");
+        test.expect(searched != hold, where + (hold ? "searched" : "no new search"));
+        if (!hold)
+            test.expect((status & status_failed) && chip.disabled(), "the search did not fail with the pump off");
+    }
 }
 
 // reads of BAND and STATUS back to back through a search: every value read is one that the logic
