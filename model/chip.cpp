@@ -4,7 +4,6 @@
 #include "verilated.h"
 
 #include <algorithm>
-#include <cmath>
 
 namespace liftick {
 

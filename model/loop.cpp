@@ -196,7 +196,7 @@ struct Loop::State {
             callback(cycle);
     }
 
-    void both_high()
+    void edge_taken()
     {
         if (up && dn) {
             reset = t + p.reset_pulse;
@@ -219,7 +219,7 @@ struct Loop::State {
             up = true;
             up_time = t;
             up_index = index;
-            both_high();
+            edge_taken();
         }
         if (divider == Divider::armed) {
             divider = Divider::restarting;
@@ -242,7 +242,7 @@ struct Loop::State {
         if (!dn && reset == never) {
             dn = true;
             dn_time = t;
-            both_high();
+            edge_taken();
         }
         if (!fb4_stopped && ++fb_count % 2 == 0)
             fb4 = !fb4;
