@@ -94,9 +94,16 @@ ReferenceRun lock_run(const Parameters& parameters, double reference)
     int band = chip.band();
     chip.start_reference();
     double back = chip.time();
-    if (!chip.run_until(locked, back + relock_timeout))
+    bool searched = false;
+    auto relocked = [&searched](const Chip& c) {
+        searched = searched || c.preset();
+        return c.lock();
+    };
+    if (!chip.run_until(relocked, back + relock_timeout))
         throw Error(what + ": no relock within " + std::to_string(relock_timeout * 1e6) + " us");
     run.relock = chip.time() - back;
+    if (searched)
+        throw Error(what + ": the logic searched again through the relock");
     if (chip.band() != band)
         throw Error(what + ": the band moved from " + std::to_string(band) + " to " + std::to_string(chip.band())
                     + " through the relock");

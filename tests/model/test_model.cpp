@@ -172,6 +172,17 @@ void noise_shapes()
     expect_near(rows.front().offset, 1e4, 1e-6, "first noise row's offset");
     expect_near(rows.front().pump, pump, 0.05, "in-band pump noise, dBc/Hz");
 
+    // a divider's noise referred to fb comes out N^2 larger in band
+    Parameters q = p;
+    Table divider;
+    divider.add(1e3, -150);
+    divider.add(1e9, -150);
+    q.divider_noise = divider;
+    auto with = phase_noise(q, loop, 10);
+    double expected = 10 * std::log10(std::pow(10.0, pump / 10) + std::pow(10.0, (-150 + 20 * std::log10(32.0)) / 10));
+    expect_near(with.front().total, expected, 0.05, "in-band total with a divider's noise, dBc/Hz");
+    expect(jitter(q, loop).divider > 0 && jitter(p, loop).divider == 0, "the divider's share only where given");
+
     double w = 2 * pi * 1e8;
     double thermal = 4 * 1.380649e-23 * (p.temperature + 273.15) * p.r1;
     double r1 = 10 * std::log10(0.5 * thermal * std::pow(2 * pi * loop.kvco / (w * w * p.c2 * p.r1), 2));
