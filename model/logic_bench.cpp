@@ -357,7 +357,9 @@ bool lock_at(Case& test, Start& start)
 }
 
 // a 2 us reference loss while locked: lock low, pump off, codes held, no new search, relock
-void relock(Case& test, double& relock_time)
+// With wide_before, four ref4 periods before the loss are wide, the last of them taken by the lock
+// detector only on the return: the loss of lock that it makes must give way to the loss of reference.
+void relock(Case& test, double& relock_time, bool wide_before)
 {
     Start start(parameters.reference);
     if (!lock_at(test, start))
@@ -365,6 +367,21 @@ void relock(Case& test, double& relock_time)
     Chip& chip = start.chip;
     Recorder& recorder = start.recorder;
     int band = chip.band();
+
+    if (wide_before) {
+        long first = start.ahead(0);
+        for (int i = 0; i < 4; ++i)
+            chip.inject_wide(first + 4 * i);
+        long last = first + 12;
+        recorder.run(chip.time() + 1e-6, [&](const Chip&) { return start.last_edge > last; });
+        bool was = chip.loop().ref4();
+        recorder.run(chip.time() + 20e-9, [&](const Chip& c) {
+            bool fell = was && !c.loop().ref4();
+            was = c.loop().ref4();
+            return fell;
+        });
+        test.expect(chip.loop().wide() && chip.lock(), "the fourth wide period is not pending at the loss");
+    }
 
     double stop = chip.time();
     chip.stop_reference();
@@ -383,8 +400,9 @@ void relock(Case& test, double& relock_time)
                 "lock fell at " + when(unlocked < 0 ? -1 : unlocked - stop) + " after the reference stopped");
     test.expect(disabled >= 0 && disabled - stop < 100e-9,
                 "pump disabled at " + when(disabled < 0 ? -1 : disabled - stop) + " after the reference stopped");
-    test.expect(!recorder.any(stop + 100e-9, back, [](const Sample& s) { return s.lock || !s.disabled; }),
-                "lock or pump on during the loss");
+    double realigned_at = aligned < 0 ? chip.time() : recorder.first(aligned, [](const Sample& s) { return !s.realign; });
+    test.expect(!recorder.any(stop + 100e-9, realigned_at, [](const Sample& s) { return s.lock || !s.disabled; }),
+                "lock or pump on between the loss and the realign");
     test.expect(!recorder.any(stop, chip.time(), [&](const Sample& s) { return s.band != band || s.preset; }),
                 "codes or preset changed: no new search may follow a reference loss");
     test.expect(locked >= 0 && relock_time <= 3e-6, "relock at " + when(locked < 0 ? -1 : relock_time));
@@ -637,7 +655,11 @@ int main(int argc, char** argv)
         };
         run("cold_start", [&](Case& test) { cold_start(test, lock_times); });
         run("search_failed", search_failed);
-        run("relock", [&](Case& test) { relock(test, relock_time); });
+        run("relock", [&](Case& test) { relock(test, relock_time, false); });
+        run("relock_after_wide", [&](Case& test) {
+            double ignored = 0;
+            relock(test, ignored, true);
+        });
         run("loss_mid_search", loss_mid_search);
         run("loss_of_lock", loss_of_lock);
         run("fb4_stopped", fb4_stopped);
