@@ -1,6 +1,6 @@
 #include "model.hpp"
 
-#include <algorithm>
+#include <cmath>
 
 namespace liftick {
 
@@ -17,8 +17,12 @@ std::vector<PfdCycle> step_run(const Parameters& parameters, int band, double vc
     loop.swap_pump(swapped);
     loop.stop_reference();
 
-    // fb's first edge half a divided period in, as the settling run's square wave starts
-    double first_fb = 0.5 * parameters.divide / parameters.frequency(band, vctl) + std::max(0.0, phase);
+    // fb's first edge half a divided period in, as the settling run's square wave starts, and later
+    // by whole reference periods where the reference's first edge would come before the start
+    double period = 1 / parameters.reference;
+    double first_fb = 0.5 * parameters.divide / parameters.frequency(band, vctl);
+    if (phase > first_fb)
+        first_fb += std::ceil((phase - first_fb) / period) * period;
     double enable = first_fb + 0.25e-9;
     loop.set_oscillator(true);
     loop.start_fb(first_fb);
@@ -33,7 +37,6 @@ std::vector<PfdCycle> step_run(const Parameters& parameters, int band, double vc
         loop.advance(enable);
     loop.set_disable(false);
 
-    double period = 1 / parameters.reference;
     double stop = enable + (count + 4) * period;
     while (static_cast<int>(cycles.size()) < count && loop.time() < stop)
         loop.advance(stop);
