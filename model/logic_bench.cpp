@@ -601,6 +601,35 @@ void register_read(Case& test)
     test.expect(chip.apb_read(control_register) == control_manual, "restart reads back as set");
 }
 
+// wide in one ref4 period of every 20 from the pump's enable on: no lock while they last, since lock
+// needs 32 clean periods in a row, and lock 32 periods after the last
+void lock_count(Case& test)
+{
+    Start start(parameters.reference);
+    Chip& chip = start.chip;
+    Recorder& recorder = start.recorder;
+    bool armed = recorder.run(start.enabled + 2 * coldstart_limit, [](const Chip& c) { return c.realign(); })
+                 && recorder.run(chip.time() + 1e-6, [](const Chip& c) { return !c.realign(); });
+    test.expect(armed, "no realign after the search");
+    if (!armed)
+        return;
+    constexpr int pulses = 40;
+    constexpr int spacing = 4 * 20;
+    long first = start.ahead(0);
+    for (int i = 0; i < pulses; ++i)
+        chip.inject_wide(first + spacing * i);
+    long last = first + spacing * (pulses - 1);
+    bool early = recorder.run(chip.time() + 20e-6, [&](const Chip& c) { return c.lock() || start.last_edge > last; });
+    test.expect(!chip.lock(), "lock at " + text(chip.time() * 1e6) + " us with a wide period in every 20");
+    test.expect(early, "the wide periods did not pass");
+    double passed = chip.time();
+    bool locked = recorder.run(passed + 3e-6, [](const Chip& c) { return c.lock(); });
+    double ref4_period = 4 / parameters.reference;
+    test.expect(locked && chip.time() - passed > 30 * ref4_period,
+                "lock " + (locked ? text((chip.time() - passed) * 1e9) + " ns" : std::string("never"))
+                    + " after the last wide period");
+}
+
 // wide in one reference cycle of four ref4 periods within 32, at each position of the cycle in the
 // ref4 period: loss of lock; the same at three periods: none
 void wide_position(Case& test, int position)
@@ -664,6 +693,7 @@ int main(int argc, char** argv)
         run("loss_of_lock", loss_of_lock);
         run("fb4_stopped", fb4_stopped);
         run("register_read", register_read);
+        run("lock_count", lock_count);
         for (int position = 0; position < 4; ++position)
             run("wide_position_" + std::to_string(position), [&](Case& test) { wide_position(test, position); });
     } catch (const std::exception& error) {
