@@ -300,6 +300,19 @@ void step_correction()
     expect(std::fabs(settling.back().difference) < 5e-12, "the loop settles within 5 ps in 3.8 us");
 }
 
+// the lock bench's settling run at tt (transistor PFD, pump, filter and bias) from 300 ps, typed at
+// five cycles; the model starts from the same band curve and filter
+void settling_record()
+{
+    Parameters p = load_parameters(cases + "/settling_tt.params");
+    auto cycles = step_run(p, 7, 0.9706, 300e-12, 400);
+    const std::vector<std::array<double, 2>> measured = {{10, 277.7}, {30, 153.1}, {60, -7.6}, {100, -65.1},
+                                                         {300, -12.3}};
+    for (const auto& [cycle, picoseconds] : measured)
+        expect_near(cycles[static_cast<std::size_t>(cycle)].difference * 1e12, picoseconds, 15,
+                    "settling record at cycle " + std::to_string(static_cast<int>(cycle)) + ", ps");
+}
+
 void bad_files()
 {
     for (const char* name : {"missing_key", "garbled", "missing_band", "short_table", "unknown_key"}) {
@@ -449,6 +462,7 @@ int main(int argc, char** argv)
         filter_exact();
         oscillator_phase();
         step_correction();
+        settling_record();
         bad_files();
         worst_pick();
         references();

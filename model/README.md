@@ -74,6 +74,15 @@ round. Where the loop cannot follow (lock drops, or the band changes), the drift
 that the held band needs at the end temperature on its table. Cold start and relock are the worst
 over the references, and the lock and drift voltages their extremes.
 
+## Against the transistors
+
+The lock bench's settling run at tt (PFD, pump, filter and bias on transistors, the oscillator fitted
+to band 7) was compared with `liftick-model step tests/cases/model/settling_tt.params --band 7
+--vctl 0.9706 --phase 300e-12 --cycles 936`, which takes the run's band curve and the first loop's
+filter values. Over the 936 cycles from the 300 ps step the two records differ by 4.3 ps rms and at
+most 18 ps. The model's undershoot is -59 ps against -65 ps, and it crosses zero at 203 ns against
+193 ns. The tests hold five cycles of that record to 15 ps.
+
 ## What the model leaves out
 
 - The linear part leaves out the PFD's sampling, the dividers' and PFD's delays, the charge of the
