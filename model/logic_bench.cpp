@@ -458,6 +458,33 @@ void loss_mid_search(Case& test)
     }
 }
 
+// a loss that starts just before the last ref4 edge of the first search window, so that the
+// window closes on the return: swept over the edges before the first code change, at a reference
+// whose first step clears its bit undisturbed
+void loss_at_window_end(Case& test)
+{
+    double reference = usable_low + 0.75 * (usable_high - usable_low);
+    Start clean(reference);
+    ColdStart undisturbed = check_cold_start(test, clean, reference, false);
+    double changed = clean.recorder.first(clean.enabled, [](const Sample& s) { return s.band != 8; });
+    test.expect(changed > 0 && undisturbed.band < 8, "the first step kept its bit undisturbed");
+    if (changed < 0)
+        return;
+    double ref4_period = 4 / reference;
+    for (int edges = 2; edges <= 12; ++edges) {
+        Start start(reference);
+        start.recorder.run(changed - (edges - 0.5) * ref4_period);
+        double stop = start.chip.time();
+        start.chip.stop_reference();
+        start.recorder.run(stop + 2e-6);
+        start.chip.start_reference();
+        ColdStart disturbed = check_cold_start(test, start, reference, false);
+        test.expect(disturbed.band == undisturbed.band,
+                    "loss " + std::to_string(edges) + " ref4 periods before the first code change: band "
+                        + std::to_string(disturbed.band) + ", undisturbed " + std::to_string(undisturbed.band));
+    }
+}
+
 // a phase step that the lock detector must see: a new search and lock again on the same band;
 // with hold set, no search and the loop's own recovery
 void loss_of_lock(Case& test)
@@ -690,6 +717,7 @@ int main(int argc, char** argv)
             relock(test, ignored, true);
         });
         run("loss_mid_search", loss_mid_search);
+        run("loss_at_window_end", loss_at_window_end);
         run("loss_of_lock", loss_of_lock);
         run("fb4_stopped", fb4_stopped);
         run("register_read", register_read);
