@@ -458,9 +458,10 @@ void loss_mid_search(Case& test)
     }
 }
 
-// a loss that starts just before the last ref4 edge of the first search window, so that the
-// window closes on the return: swept over the edges before the first code change, at a reference
-// whose first step clears its bit undisturbed
+// a loss that starts just before the last ref4 edges of the first search window, so that the
+// window closes on the return, swept over those edges, at a reference whose first step clears its bit
+// undisturbed. The losses last 2 us, and 50 to 90 ns, about as long as detection takes, so that the
+// loss is seen in the ref4 domain a few cycles after the return.
 void loss_at_window_end(Case& test)
 {
     double reference = usable_low + 0.75 * (usable_high - usable_low);
@@ -471,18 +472,24 @@ void loss_at_window_end(Case& test)
     if (changed < 0)
         return;
     double ref4_period = 4 / reference;
-    for (int edges = 2; edges <= 12; ++edges) {
-        Start start(reference);
-        start.recorder.run(changed - (edges - 0.5) * ref4_period);
-        double stop = start.chip.time();
-        start.chip.stop_reference();
-        start.recorder.run(stop + 2e-6);
-        start.chip.start_reference();
-        ColdStart disturbed = check_cold_start(test, start, reference, false);
-        test.expect(disturbed.band == undisturbed.band,
-                    "loss " + std::to_string(edges) + " ref4 periods before the first code change: band "
-                        + std::to_string(disturbed.band) + ", undisturbed " + std::to_string(undisturbed.band));
-    }
+    for (double length : {2e-6, 50e-9, 60e-9, 70e-9, 80e-9, 90e-9})
+        for (int edges = 2; edges <= 12; ++edges) {
+            Start start(reference);
+            start.recorder.run(changed - (edges - 0.5) * ref4_period);
+            double stop = start.chip.time();
+            start.chip.stop_reference();
+            start.recorder.run(stop + length);
+            start.chip.start_reference();
+            std::uint8_t status = 0;
+            ColdStart disturbed = check_cold_start(test, start, reference, false);
+            start.recorder.run(start.chip.time() + register_latency);
+            status = start.chip.apb_read(status_register);
+            std::string where = "loss of " + text(length * 1e9) + " ns from " + std::to_string(edges)
+                                + " ref4 periods before the first code change: ";
+            test.expect(disturbed.band == undisturbed.band || !(status & status_reference_loss),
+                        where + "band " + std::to_string(disturbed.band) + ", undisturbed "
+                            + std::to_string(undisturbed.band));
+        }
 }
 
 // a phase step that the lock detector must see: a new search and lock again on the same band;
