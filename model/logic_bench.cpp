@@ -566,6 +566,31 @@ void fb4_stopped(Case& test)
     }
 }
 
+// en falls while locked: everything off within a few ref4 cycles; en rises: a new cold start
+void enable(Case& test)
+{
+    Start start(parameters.reference);
+    if (!lock_at(test, start))
+        return;
+    Chip& chip = start.chip;
+    int band = chip.band();
+    double off = chip.time();
+    chip.set_enable(false);
+    start.recorder.run(off + 100e-9);
+    test.expect(!chip.lock() && !chip.bias_enabled() && chip.preset() && chip.disabled() && !chip.realign(),
+                "outputs 100 ns after en fell: lock " + std::to_string(chip.lock()) + ", bias_en "
+                    + std::to_string(chip.bias_enabled()) + ", preset " + std::to_string(chip.preset()) + ", dis "
+                    + std::to_string(chip.disabled()));
+    start.recorder.run(off + 2e-6);
+    double on = chip.time();
+    chip.set_enable(true);
+    bool locked = start.recorder.run(on + 2 * coldstart_limit, [](const Chip& c) { return c.lock(); });
+    test.expect(locked && chip.band() == band, "after en rose again: lock " + std::to_string(locked) + ", band "
+                                                   + std::to_string(chip.band()) + ", first " + std::to_string(band));
+    test.expect(start.recorder.any(on, chip.time(), [](const Sample& s) { return s.preset && s.bias; }),
+                "no search after en rose again");
+}
+
 // reads of BAND and STATUS back to back through a search: every value read is one that the logic
 // held in the last 300 ns, in the order it held them; then the writable fields read back
 void register_read(Case& test)
@@ -619,6 +644,33 @@ void register_read(Case& test)
     }
     test.expect(out_of_order == 0 && codes.size() >= 4,
                 "BAND reads out of the search's order (" + std::to_string(codes.size()) + " codes read)");
+
+    // reads started from 100 ns before to 20 ns after each code change of this search, each on a
+    // fresh start with the same seeds: the code read is the old one or the new one
+    std::vector<double> changes;
+    for (std::size_t i = 1; i < recorder.samples().size(); ++i)
+        if (recorder.samples()[i].band != recorder.samples()[i - 1].band && recorder.samples()[i].time > start.enabled)
+            changes.push_back(recorder.samples()[i].time);
+    int spanned = 0;
+    int mixed = 0;
+    for (double change : changes)
+        for (double offset = -100e-9; offset <= 20e-9; offset += 10e-9) {
+            Start again(parameters.reference);
+            again.recorder.run(change + offset);
+            int before = again.chip.band();
+            int code = again.chip.apb_read(band_register) & 0x0f;
+            int after = again.chip.band();
+            double read_end = again.chip.time();
+            int settled = again.recorder.at(read_end).band;
+            spanned += before != after;
+            bool known = code == before || code == after || code == settled
+                         || code == again.recorder.at(change - 300e-9).band;
+            if (!known && ++mixed <= 3)
+                std::cerr << "register_read: BAND " << code << " read across " << before << " to " << after << "\n";
+        }
+    test.expect(changes.size() >= 3 && spanned > 0,
+                std::to_string(changes.size()) + " code changes, " + std::to_string(spanned) + " reads across one");
+    test.expect(mixed == 0, std::to_string(mixed) + " reads across a code change gave neither code");
 
     chip.apb_write(band_register, 0x5f);
     chip.apb_write(control_register, control_hold);
@@ -727,6 +779,7 @@ int main(int argc, char** argv)
         run("loss_at_window_end", loss_at_window_end);
         run("loss_of_lock", loss_of_lock);
         run("fb4_stopped", fb4_stopped);
+        run("enable", enable);
         run("register_read", register_read);
         run("lock_count", lock_count);
         for (int position = 0; position < 4; ++position)
