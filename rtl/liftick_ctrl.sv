@@ -48,7 +48,6 @@ module liftick_ctrl (
   logic        relock_start;
   logic        relock_stop;
   logic        tracking;
-  logic        searching;
   logic        arm;
   logic        lock_held;
   logic        lost_lock;
@@ -138,8 +137,7 @@ module liftick_ctrl (
     .search_code(search_code), .search_busy(search_busy), .search_done(search_done),
     .search_failed(search_failed), .lost_lock(lock_lost), .bias_en(bias_en), .preset(preset),
     .band(band), .search_start(search_start), .search_abort(search_abort),
-    .relock_start(relock_start), .relock_stop(relock_stop), .tracking(tracking),
-    .searching(searching)
+    .relock_start(relock_start), .relock_stop(relock_stop), .tracking(tracking)
   );
 
   band_search search (
@@ -167,7 +165,7 @@ module liftick_ctrl (
   regs registers (
     .pclk(pclk), .rst_n(rst_n), .reset_n(pclk_reset_n), .psel(psel), .penable(penable), .pwrite(pwrite),
     .paddr(paddr), .pwdata(pwdata), .prdata(prdata),
-    .core({lock_held, search_failed, search_done, searching, lock_loss_toggle, band}),
+    .core({lock_held, search_failed, search_done, search_busy, lock_loss_toggle, band}),
     .reference({lost, loss_toggle}), .control(regs_control)
   );
 

@@ -24,8 +24,7 @@ module seq #(
   output logic       search_abort,
   output logic       relock_start,
   output logic       relock_stop,
-  output logic       tracking,
-  output logic       searching
+  output logic       tracking
 );
 
   typedef enum logic [2:0] {OFF, STARTING, SEARCHING, RELEASING, TRACKING, FAILED} state_t;
@@ -37,7 +36,6 @@ module seq #(
   assign search_abort = state != SEARCHING;
   assign relock_stop = state != TRACKING;
   assign tracking = state == TRACKING;
-  assign searching = state == SEARCHING;
 
   always_ff @(posedge ref4 or negedge reset_n)
     if (!reset_n) begin
