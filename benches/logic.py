@@ -1,3 +1,4 @@
+#!/usr/bin/env python3
 """Logic bench: the Verilated liftick_ctrl from rtl/ closed around the loop model, with its
 self-checking cases, at the typical corner's parameters."""
 
