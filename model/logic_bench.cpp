@@ -396,12 +396,14 @@ void relock(Case& test, double& relock_time, bool wide_before)
     double aligned = recorder.first(back, [](const Sample& s) { return s.realign; });
     double locked = aligned < 0 ? -1 : recorder.first(aligned, [](const Sample& s) { return s.lock; });
     relock_time = locked < 0 ? 0 : locked - back;
-    test.expect(unlocked >= 0 && unlocked - stop < 100e-9,
+    // the missing ref4 edge, three quiet fb4 cycles, two synchroniser stages and the flag's own flop
+    double detection = 7 * 4 / parameters.reference;
+    test.expect(unlocked >= 0 && unlocked - stop < detection,
                 "lock fell at " + when(unlocked < 0 ? -1 : unlocked - stop) + " after the reference stopped");
-    test.expect(disabled >= 0 && disabled - stop < 100e-9,
+    test.expect(disabled >= 0 && disabled - stop < detection,
                 "pump disabled at " + when(disabled < 0 ? -1 : disabled - stop) + " after the reference stopped");
     double realigned_at = aligned < 0 ? chip.time() : recorder.first(aligned, [](const Sample& s) { return !s.realign; });
-    test.expect(!recorder.any(stop + 100e-9, realigned_at, [](const Sample& s) { return s.lock || !s.disabled; }),
+    test.expect(!recorder.any(stop + detection, realigned_at, [](const Sample& s) { return s.lock || !s.disabled; }),
                 "lock or pump on between the loss and the realign");
     test.expect(!recorder.any(stop, chip.time(), [&](const Sample& s) { return s.band != band || s.preset; }),
                 "codes or preset changed: no new search may follow a reference loss");
@@ -418,6 +420,10 @@ void relock(Case& test, double& relock_time, bool wide_before)
     test.expect(realigned > align && std::fabs(realigned - align - 2 * ref4_period) < 0.3 * ref4_period,
                 "realign lasted " + when(realigned < 0 ? -1 : realigned - align));
     double pump = realigned < 0 ? -1 : recorder.first(realigned, [](const Sample& s) { return !s.disabled; });
+    std::cerr << "relock: lock fell " << when(unlocked - stop) << " and the pump stopped " << when(disabled - stop)
+              << " after the loss; realign " << when(align - back) << " after the return for "
+              << when(realigned - align) << ", pump " << when(pump - realigned) << " later, lock "
+              << when(relock_time) << " after the return\n";
     test.expect(pump > realigned && pump - realigned < 20e-9,
                 "pump enabled at " + when(pump < 0 ? -1 : pump - realigned) + " after realign fell");
 
