@@ -80,8 +80,9 @@ the outer band. A stopped fb4 counts nothing and fails at code 0.
 ## Loss of reference
 
 A flop toggled by every ref4 rising edge is sampled on both edges of fb4. When three fb4 cycles pass
-with no change, the reference is lost. At once, from the fb4 domain, lock falls and dis rises. The
-codes stay as they are, because ref4 stops with the reference.
+with no change, the reference is lost. At once, from the fb4 domain, lock falls and dis rises. With
+the two synchroniser stages this comes at most seven fb4 cycles after the last ref4 edge (71 to 76 ns
+in the logic bench). The codes stay as they are, because ref4 stops with the reference.
 
 On the return, the loss reaches the ref4 domain two ref4 edges later. The lock detector is cleared,
 realign rises on the fourth ref4 edge for 2 ref4 cycles, dis falls on the first rising fb4 edge after
