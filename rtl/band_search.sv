@@ -1,9 +1,10 @@
 // Counts are of both fb4 edges, so a window of W ref4 cycles reads 2 W at the target. The
-// oscillator's frequency falls as the code rises, by a band step of 1.1 % at tt. A short window reads
-// one count in 256, a third of a step, so steps 1 to 3 keep their bit only at 2 W or more. They can then end one band
-// low near the boundary that they decide, but never high, and never two bands off. The last window
-// keeps its bit above the target less half a step, and moves the code one band up where its count
-// shows the target past the next boundary, half a step above. The search so ends on the nearest band.
+// oscillator's frequency falls as the code rises, by a band step of 1.1 % at tt. A short window
+// reads one count in 256, a third of a step, so steps 1 to 3 keep their bit only at 2 W or more.
+// They can then end one band low near the boundary that they decide, but never high and never two
+// bands off. The last window keeps its bit above the target less half a step, and moves the code
+// one band up where its count shows the target past the next boundary, half a step above. The
+// search so ends on the nearest band, within one count of the last window.
 module band_search #(
   parameter int SETTLE = 16,
   parameter int SHORT = 128,
