@@ -26,6 +26,7 @@ module ref_loss #(
   logic [1:0] quiet;
   logic [1:0] quiet_next;
   logic       missing_next;
+  logic       primed;
   logic       acknowledged;
   logic       pump_reset_n;
   logic       blocked;
@@ -59,17 +60,20 @@ module ref_loss #(
   );
 
   assign changed = rise_sample != rise_last || fall_changed;
-  assign quiet_next = changed ? 2'd0 : (quiet == 2'(QUIET) ? quiet : quiet + 1'b1);
+  // quiet counts only once a change has come through the synchronisers, which start from reset
+  assign quiet_next = changed || !primed ? 2'd0 : (quiet == 2'(QUIET) ? quiet : quiet + 1'b1);
   assign missing_next = quiet_next == 2'(QUIET);
 
   // lost holds until the ref4 domain has taken this loss, so that lock stays low until it has
   always_ff @(posedge fb4 or negedge reset_n)
     if (!reset_n) begin
+      primed <= 1'b0;
       quiet <= '0;
       missing <= 1'b0;
       lost <= 1'b0;
       loss_toggle <= 1'b0;
     end else begin
+      if (changed) primed <= 1'b1;
       quiet <= quiet_next;
       missing <= missing_next;
       if (missing_next && !missing) loss_toggle <= !loss_toggle;
