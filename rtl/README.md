@@ -80,7 +80,8 @@ the outer band. A stopped fb4 counts nothing and fails at code 0.
 ## Loss of reference
 
 A flop toggled by every ref4 rising edge is sampled on both edges of fb4. When three fb4 cycles pass
-with no change, the reference is lost. At once, from the fb4 domain, lock falls and dis rises. With
+with no change, the reference is lost. Quiet cycles are counted only after the first change has come
+through the synchronisers since reset. At once, from the fb4 domain, lock falls and dis rises. With
 the two synchroniser stages this comes at most seven fb4 cycles after the last ref4 edge (71 to 76 ns
 in the logic bench). The codes stay as they are, because ref4 stops with the reference.
 
