@@ -171,3 +171,45 @@ Settling run too slow with the window
    the kit flip-flops and delay cells of the window took about two thirds of it. Nothing in the
    settling run reads wide, so the window is left out of it, with an estimated 9 fF of its input
    gates on up and dn. The window stays on transistors in the ten-cycle runs of the whole loop.
+
+Model
+-----
+
+Registers read as zero
+   The first model ran pclk only for a bus transfer, with four idle cycles before it. The
+   register file leaves reset and passes the logic's state through synchronisers on pclk edges,
+   so the first read of STATUS after lock returned 0. pclk now runs at 50 MHz from the start, as
+   a host's does.
+
+vctl driven below ground
+   The pump's tables are carried on past their ends, so during a reference loss dn held the sink
+   on for the 68 ns of detection and vctl reached -0.84 V. The source now stops at VDDA and the
+   sink at ground, and vctl is held between them.
+
+Drift figure from a second search
+   When the tank drifted past the pump's reach, lock dropped, the logic searched again, and the
+   drift run settled at 0.75 V on new codes, which read as a pass. A drift run now stops where
+   lock drops or the band changes, and takes the voltage that the held band needs at the end
+   temperature from its table (1.50 to 1.76 V on the hand-written typical case).
+
+Logic
+-----
+
+Band search one band off
+   The binary search as first planned (each step keeps its bit when the count is above the target
+   less half a band step) chose band 8 for a 312.13 MHz reference whose target lay two counts of the
+   last window past the boundary of bands 7 and 8, so it ended 3.99 counts further from the target
+   than band 7 (logic bench, cold_start case, tt parameters). A 128-cycle window reads one count in
+   256, a third of a band step, and the boundaries that steps 1 to 3 decide can't be revisited.
+   Fixed with steps 1 to 3 keeping their bit only at the target count or above, so that they can end
+   one band low and never high, and with step 4 moving the code one band up when its count shows the
+   target past the next boundary. Thresholds set from the band plan's 1.2 % step then left a search
+   at 318.16 MHz two counts off, because tt's bands step 1.1 %. The last window's thresholds are now
+   set from 1.1 %.
+
+Lock point short of the largest residual
+   The first reference list ran the tables' boundary between neighbouring bands and 1.5 counts
+   either side of it. The logic's search flips between -0.52 and +0.56 counts from that boundary
+   on the typical case, so the references either side of the flip, which leave the largest
+   residual, were not run. The summary now finds each flip by bisection with the logic's own
+   search and runs a reference on either side of it.
