@@ -8,7 +8,7 @@ BENCH ?= vco
 SIGNOFF ?= signoff
 CONFIG := signoff/liftick.toml
 
-.PHONY: all setup measure model model-test test tables tables-built bench lock whole behavioural swap plots check clean rtl logic
+.PHONY: all setup measure model model-test test tables tables-built bench lock loop params crossings whole behavioural swap plots check clean rtl logic
 
 all: measure
 
@@ -50,11 +50,30 @@ tables-built:
 bench: measure
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-# the lock bench on its own at typical (settling run and transistor check), its figures and the lock
-# transient plot; make bench BENCH=lock runs it under signoff, with its rows judged
-lock: setup measure
-	set -o pipefail; LIFTICK_CORNER=tt $(PYTHON) benches/lock.py | tee $(BUILD)/lock.txt
+# the lock bench on its own at typical (block measurements, model, settling run and transistor
+# check), its figures and the lock transient plot; make bench BENCH=lock runs it under signoff
+lock: setup measure model
+	set -o pipefail; LIFTICK_CORNER=tt $(PYTHON) benches/pll.py lock | tee $(BUILD)/lock.txt
 	$(PYTHON) benches/plot.py lock $(BUILD)/benches/lock doc/lock_transient.png
+
+# the loop bench on its own at typical, and the phase noise plot from its parameters at slow
+loop: measure model
+	set -o pipefail; LIFTICK_CORNER=tt $(PYTHON) benches/pll.py loop | tee $(BUILD)/loop.txt
+
+# the typical corner's measured parameters, which the logic bench runs on
+params: measure model
+	LIFTICK_CORNER=tt $(PYTHON) benches/pll.py params --out tests/cases/logic/tt.params
+
+# each block's shortest bench at the crossings that the corners do not pair, outside CI; every
+# result goes to build/crossings, failures too
+CROSSINGS := cold hot_low hot_high slow_devices fast_devices
+CROSSING_BENCHES := vco divider pump window
+crossings: measure
+	mkdir -p $(BUILD)/crossings
+	for crossing in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+	    LIFTICK_CORNER=$$crossing $(PYTHON) benches/$$bench.py > $(BUILD)/crossings/$$bench.$$crossing.txt 2>&1 \
+	        || echo "$$bench at $$crossing failed" | tee -a $(BUILD)/crossings/failed.txt; \
+	done; done
 
 # the whole transistor loop for 260 ns from band 7 and vctl 0.987 V at typical, about 35 minutes of CPU
 whole: measure
