@@ -908,6 +908,155 @@ void charge_refused()
                         "--baseline-from", "0.5e-9", "--baseline-to", "3.5e-9", "--name", "q"}));
 }
 
+// admittance of r1 in series with c1, c2 across, as an AC run writes it
+std::string filter_file(const std::string& name, double r1, double c1, double c2, double scatter)
+{
+    return write_wave(name, {"frequency", "yr", "yi"}, 61, [=](int i) {
+        double f = std::pow(10.0, 3 + i * 0.1);
+        double w = 2 * pi * f;
+        double magnitude = r1 * r1 + 1 / (w * c1 * w * c1);
+        double real = r1 / magnitude;
+        double imag = 1 / (w * c1) / magnitude + w * c2;
+        double wobble = 1 + scatter * ((i % 3) - 1);
+        return std::vector<double>{f, real * wobble, imag};
+    });
+}
+
+void filter_of_known_network()
+{
+    Result result = run({"filter", filter_file("filter.txt", 5100, 94e-12, 3e-12, 0), "--real", "yr", "--imag", "yi",
+                         "--from", "1e3", "--to", "1e9", "--tolerance", "0.01", "--name", "lpf"});
+    expect_success(result);
+    expect_near(result.number("lpf_r1"), 5100, 1, "r1");
+    expect_near(result.number("lpf_c1"), 94e-12, 0.02e-12, "c1");
+    expect_near(result.number("lpf_c2"), 3e-12, 0.001e-12, "c2");
+    expect(result.number("lpf_error") < 1e-6, "error of an exact network");
+
+    // the capacitors the other way round
+    Result swapped = run({"filter", filter_file("filter_swapped.txt", 9800, 3e-12, 94e-12, 0), "--real", "yr",
+                          "--imag", "yi", "--tolerance", "0.01", "--name", "lpf"});
+    expect_success(swapped);
+    expect_near(swapped.number("lpf_r1"), 9800, 2, "r1 with the capacitors swapped");
+    expect_near(swapped.number("lpf_c1"), 3e-12, 0.001e-12, "c1 with the capacitors swapped");
+    expect_near(swapped.number("lpf_c2"), 94e-12, 0.02e-12, "c2 with the capacitors swapped");
+}
+
+void filter_refused()
+{
+    // a capacitor alone, a scattered record, a window of too few points, a missing column or file
+    std::string capacitor = write_wave("filter_cap.txt", {"frequency", "yr", "yi"}, 61, [](int i) {
+        double f = std::pow(10.0, 3 + i * 0.1);
+        return std::vector<double>{f, 0, 2 * pi * f * 97e-12};
+    });
+    expect_failure(run({"filter", capacitor, "--real", "yr", "--imag", "yi", "--tolerance", "0.01", "--name", "lpf"}));
+    expect_failure(run({"filter", filter_file("filter_scatter.txt", 5100, 94e-12, 3e-12, 0.2), "--real", "yr",
+                        "--imag", "yi", "--tolerance", "0.01", "--name", "lpf"}));
+    std::string file = filter_file("filter_refused.txt", 5100, 94e-12, 3e-12, 0);
+    expect_failure(run({"filter", file, "--real", "yr", "--imag", "yi", "--from", "1e3", "--to", "2e3",
+                        "--tolerance", "0.01", "--name", "lpf"}));
+    expect_failure(run({"filter", file, "--real", "yr", "--imag", "i(v)", "--tolerance", "0.01", "--name", "lpf"}));
+    expect_failure(run({"filter", file, "--real", "yr", "--imag", "yi", "--name", "lpf"}));
+    expect_failure(run({"filter", scratch + "/absent.txt", "--real", "yr", "--imag", "yi", "--tolerance", "0.01",
+                        "--name", "lpf"}));
+}
+
+void shunt_of_known_load()
+{
+    std::string file = write_wave("shunt.txt", {"frequency", "yr", "yi"}, 31, [](int i) {
+        double f = std::pow(10.0, 6 + i * 0.1);
+        return std::vector<double>{f, 2e-6, 2 * pi * f * 150e-15};
+    });
+    Result result = run({"shunt", file, "--real", "yr", "--imag", "yi", "--tolerance", "0.01", "--name", "pump"});
+    expect_success(result);
+    expect_near(result.number("pump_c"), 150e-15, 0.01e-15, "capacitance");
+    expect_near(result.number("pump_g"), 2e-6, 1e-12, "conductance");
+
+    // a filter is no shunt capacitor, and a negative capacitance is refused
+    expect_failure(run({"shunt", filter_file("shunt_filter.txt", 5100, 94e-12, 3e-12, 0), "--real", "yr", "--imag",
+                        "yi", "--tolerance", "0.01", "--name", "pump"}));
+    std::string inductive = write_wave("shunt_negative.txt", {"frequency", "yr", "yi"}, 31, [](int i) {
+        double f = std::pow(10.0, 6 + i * 0.1);
+        return std::vector<double>{f, 0, -2 * pi * f * 150e-15};
+    });
+    expect_failure(run({"shunt", inductive, "--real", "yr", "--imag", "yi", "--tolerance", "0.01", "--name", "pump"}));
+}
+
+// up leads dn by 200 ps in the first cycle, dn leads up in the second; both reset 100 and 140 ps after the later
+std::string overlap_file(const std::string& name, bool cut)
+{
+    std::vector<double> up_rises = {1.0e-9, 4.4e-9};
+    std::vector<double> up_falls = {1.3e-9, 4.54e-9};
+    std::vector<double> dn_rises = {1.2e-9, 4.2e-9};
+    std::vector<double> dn_falls = {1.3e-9, 4.54e-9};
+    if (cut) {
+        up_rises.push_back(6.2e-9);
+        dn_rises.push_back(6.3e-9);
+    }
+    return write_wave(name, {"time", "v(up)", "v(dn)"}, 6501, [=](int i) {
+        double t = i * 1e-12;
+        return std::vector<double>{t, logic(t, up_rises, up_falls), logic(t, dn_rises, dn_falls)};
+    });
+}
+
+void overlap_of_reset_pulses()
+{
+    std::string file = overlap_file("overlap.txt", true);
+    for (const auto& [first, second] : {std::pair{"v(up)", "v(dn)"}, std::pair{"v(dn)", "v(up)"}}) {
+        Result result = run({"overlap", file, "--first", first, "--second", second, "--level", "0.6", "--name",
+                             "reset"});
+        expect_success(result);
+        expect_near(result.number("reset_count"), 2, 0, "pulses");
+        expect_near(result.number("reset_mean"), 120e-12, 0.1e-12, "mean overlap");
+        expect_near(result.number("reset_min"), 100e-12, 0.1e-12, "least overlap");
+        expect_near(result.number("reset_max"), 140e-12, 0.1e-12, "most overlap");
+    }
+    Result later = run({"overlap", file, "--first", "v(up)", "--second", "v(dn)", "--level", "0.6", "--from", "3e-9",
+                        "--name", "reset"});
+    expect_success(later);
+    expect_near(later.number("reset_count"), 1, 0, "pulses after 3 ns");
+    expect_near(later.number("reset_mean"), 140e-12, 0.1e-12, "overlap after 3 ns");
+}
+
+void overlap_refused()
+{
+    // dn never rises: a dead feedback side
+    std::string file = write_wave("overlap_dead.txt", {"time", "v(up)", "v(dn)"}, 3001, [](int i) {
+        double t = i * 1e-12;
+        return std::vector<double>{t, logic(t, {1e-9}, {1.3e-9}), 0};
+    });
+    expect_failure(run({"overlap", file, "--first", "v(up)", "--second", "v(dn)", "--level", "0.6", "--name", "reset"}));
+    std::string both = overlap_file("overlap_refused.txt", false);
+    expect_failure(run({"overlap", both, "--first", "v(up)", "--second", "v(dn)", "--name", "reset"}));
+    expect_failure(run({"overlap", both, "--first", "v(up)", "--second", "v(x)", "--level", "0.6", "--name", "reset"}));
+}
+
+void sample_of_sweep()
+{
+    std::string file = write_wave("sweep.txt", {"v-sweep", "i(vhold)"}, 31, [](int i) {
+        double v = i * 0.05;
+        return std::vector<double>{v, 400e-6 - 100e-6 * v * v};
+    });
+    Result result = run({"sample", file, "--column", "i(vhold)", "--at", "0.3", "--at", "1.225", "--at", "1.5",
+                         "--name", "i"});
+    expect_success(result);
+    std::vector<double> values;
+    std::istringstream lines(result.out);
+    std::string line;
+    while (std::getline(lines, line))
+        values.push_back(std::stod(line.substr(line.find(" = ") + 3)));
+    expect(values.size() == 3, std::to_string(values.size()) + " samples, 3 expected");
+    if (values.size() == 3) {
+        expect_near(values[0], 391e-6, 1e-12, "sample on a point");
+        expect_near(values[1], 400e-6 - 100e-6 * 0.5 * (1.2 * 1.2 + 1.25 * 1.25), 1e-12, "sample between points");
+        expect_near(values[2], 175e-6, 1e-12, "sample at the last point");
+    }
+    expect_failure(run({"sample", file, "--column", "i(vhold)", "--at", "1.6", "--name", "i"}));
+    expect_failure(run({"sample", file, "--column", "i(vhold)", "--at", "-0.1", "--name", "i"}));
+    expect_failure(run({"sample", file, "--column", "i(vhold)", "--name", "i"}));
+    expect_failure(run({"sample", file, "--column", "i(vdd)", "--at", "0.3", "--name", "i"}));
+    expect_failure(run({"sample", file, "--column", "i(vhold)", "--at", "0.3x", "--name", "i"}));
+}
+
 }
 
 int main(int argc, char** argv)
@@ -970,6 +1119,12 @@ int main(int argc, char** argv)
         {"correction of short, unpaired or garbled tables", correction_refused},
         {"charge of a current pulse", charge_of_current_pulse},
         {"charge without window, column or file", charge_refused},
+        {"filter fit of a known network, both ways round", filter_of_known_network},
+        {"filter fit of a capacitor, a scattered record, a short window", filter_refused},
+        {"shunt fit of a known load, a filter and a negative capacitance", shunt_of_known_load},
+        {"overlap of reset pulses in both orders", overlap_of_reset_pulses},
+        {"overlap of a dead side, without level or column", overlap_refused},
+        {"sample of a sweep", sample_of_sweep},
     };
 
     int passed = 0;

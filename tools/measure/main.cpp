@@ -21,6 +21,10 @@ const std::map<std::string, std::set<std::string>> allowed = {
     {"settle", {"last", "name"}},
     {"correction", {"cycles", "name"}},
     {"charge", {"current", "from", "to", "baseline-from", "baseline-to", "name"}},
+    {"filter", {"real", "imag", "from", "to", "tolerance", "name"}},
+    {"shunt", {"real", "imag", "from", "to", "tolerance", "name"}},
+    {"overlap", {"first", "second", "level", "from", "to", "name"}},
+    {"sample", {"column", "at", "name"}},
 };
 
 struct Options {
@@ -58,7 +62,8 @@ struct Options {
 Options parse(int argc, char** argv)
 {
     if (argc < 2 || !allowed.count(argv[1]))
-        throw Failure("usage: liftick-measure freq|count|edges|swing|power|clean|bands|ratio|counts|settle|charge FILE"
+        throw Failure("usage: liftick-measure freq|count|edges|swing|power|clean|bands|ratio|counts|settle|charge|filter|shunt|"
+                      "overlap|sample FILE"
                       " [--option value ...], or correction PLUS MINUS [--option value ...]");
 
     Options options;
@@ -78,7 +83,7 @@ Options parse(int argc, char** argv)
             throw Failure(options.command + " has no option " + argument);
         if (i + 1 == argc)
             throw Failure(argument + " needs a value");
-        if (options.has(name) && name != "supply")
+        if (options.has(name) && name != "supply" && name != "at")
             throw Failure(argument + " given twice");
         options.values[name].push_back(argv[++i]);
     }
@@ -213,7 +218,56 @@ std::vector<std::string> run(const Options& options)
         return lines;
     }
 
+    if (command == "sample") {
+        if (!options.has("at"))
+            throw Failure("sample needs --at");
+        const Series& value = table.column(options.text("column"));
+        std::string name = options.text("name");
+        for (const std::string& at : options.values.at("at"))
+            lines.push_back(figure(name, sample(time, value, parse_number(at, "--at "))));
+        return lines;
+    }
+
     Window window = resolve_window(time, options.optional_number("from"), options.optional_number("to"));
+
+    if (command == "filter" || command == "shunt") {
+        const Series& real = table.column(options.text("real"));
+        const Series& imag = table.column(options.text("imag"));
+        double tolerance = options.number("tolerance");
+        std::string name = options.text("name");
+        double error = 0;
+        if (command == "filter") {
+            FilterFit fit = fit_filter(time, real, imag, window);
+            lines.push_back(figure(name + "_r1", fit.r1));
+            lines.push_back(figure(name + "_c1", fit.c1));
+            lines.push_back(figure(name + "_c2", fit.c2));
+            error = fit.error;
+        } else {
+            ShuntFit fit = fit_shunt(time, real, imag, window);
+            lines.push_back(figure(name + "_g", fit.conductance));
+            lines.push_back(figure(name + "_c", fit.capacitance));
+            error = fit.error;
+        }
+        if (!(error <= tolerance)) {
+            char text[120];
+            std::snprintf(text, sizeof text, "%s fit misses by %.3g rms, over the tolerance %.3g", command.c_str(),
+                          error, tolerance);
+            throw Failure(text);
+        }
+        lines.push_back(figure(name + "_error", error));
+        return lines;
+    }
+
+    if (command == "overlap") {
+        Pulses pulses = overlaps(time, table.column(options.text("first")), table.column(options.text("second")),
+                                 options.number("level"), window);
+        std::string name = options.text("name");
+        lines.push_back(figure(name + "_count", pulses.count));
+        lines.push_back(figure(name + "_mean", pulses.mean));
+        lines.push_back(figure(name + "_min", pulses.least));
+        lines.push_back(figure(name + "_max", pulses.most));
+        return lines;
+    }
 
     if (command == "ratio" || command == "counts") {
         Signal input = signal(table, options, "in", "in-neg", "in-level", true);

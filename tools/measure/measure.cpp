@@ -547,4 +547,204 @@ Counts period_counts(const std::vector<double>& input_rising, const std::vector<
     return counts;
 }
 
+namespace {
+
+const double two_pi = 6.28318530717958647692;
+
+struct Admittance {
+    double omega;
+    double conductance;
+    double susceptance;
+};
+
+std::vector<Admittance> admittances(const Series& frequency, const Series& conductance, const Series& susceptance,
+                                    Window window, std::size_t least)
+{
+    std::vector<Admittance> points;
+    for (std::size_t i = 0; i < frequency.size(); ++i) {
+        if (frequency[i] < window.from || frequency[i] > window.to)
+            continue;
+        if (!(frequency[i] > 0))
+            throw Failure("frequency must be positive");
+        if (conductance[i] == 0 && susceptance[i] == 0)
+            throw Failure("zero admittance at " + std::to_string(frequency[i]) + " Hz");
+        points.push_back({two_pi * frequency[i], conductance[i], susceptance[i]});
+    }
+    if (points.size() < least)
+        throw Failure(std::to_string(points.size()) + " frequencies in the window, at least "
+                      + std::to_string(least) + " needed");
+    return points;
 }
+
+// least squares of rows x = rhs, three unknowns, columns scaled to unit norm first
+std::vector<double> solve_three(const std::vector<std::vector<double>>& rows, const std::vector<double>& rhs)
+{
+    double scale[3] = {0, 0, 0};
+    for (const std::vector<double>& row : rows)
+        for (int j = 0; j < 3; ++j)
+            scale[j] += row[j] * row[j];
+    for (double& value : scale) {
+        if (!(value > 0))
+            throw Failure("fit has an unknown that no point sets");
+        value = std::sqrt(value);
+    }
+
+    double normal[3][4] = {};
+    for (std::size_t k = 0; k < rows.size(); ++k)
+        for (int i = 0; i < 3; ++i) {
+            for (int j = 0; j < 3; ++j)
+                normal[i][j] += rows[k][i] / scale[i] * rows[k][j] / scale[j];
+            normal[i][3] += rows[k][i] / scale[i] * rhs[k];
+        }
+
+    for (int column = 0; column < 3; ++column) {
+        int pivot = column;
+        for (int i = column + 1; i < 3; ++i)
+            if (std::fabs(normal[i][column]) > std::fabs(normal[pivot][column]))
+                pivot = i;
+        if (std::fabs(normal[pivot][column]) < 1e-12)
+            throw Failure("fit is singular");
+        std::swap(normal[pivot], normal[column]);
+        for (int i = 0; i < 3; ++i) {
+            if (i == column)
+                continue;
+            double factor = normal[i][column] / normal[column][column];
+            for (int j = column; j < 4; ++j)
+                normal[i][j] -= factor * normal[column][j];
+        }
+    }
+    std::vector<double> result(3);
+    for (int i = 0; i < 3; ++i)
+        result[i] = normal[i][3] / normal[i][i] / scale[i];
+    return result;
+}
+
+}
+
+FilterFit fit_filter(const Series& frequency, const Series& conductance, const Series& susceptance, Window window)
+{
+    std::vector<Admittance> points = admittances(frequency, conductance, susceptance, window, 6);
+
+    // Y (1 + j w tau) = j w (c1 + c2) - w^2 tau c2 is linear in c1 + c2, tau c2 and tau. Each pass
+    // weighs a point by its size and by the last pass's denominator, so the residual is relative.
+    double tau = 0;
+    double total = 0;
+    double product = 0;
+    bool converged = false;
+    for (int pass = 0; pass < 100 && !converged; ++pass) {
+        std::vector<std::vector<double>> rows;
+        std::vector<double> rhs;
+        for (const Admittance& point : points) {
+            double w = point.omega;
+            double size = std::hypot(point.conductance, point.susceptance) * std::hypot(1.0, w * tau);
+            rows.push_back({0, -w * w / size, w * point.susceptance / size});
+            rhs.push_back(point.conductance / size);
+            rows.push_back({w / size, 0, -w * point.conductance / size});
+            rhs.push_back(point.susceptance / size);
+        }
+        std::vector<double> x = solve_three(rows, rhs);
+        converged = pass > 0 && std::fabs(x[2] - tau) <= 1e-9 * std::fabs(x[2]);
+        total = x[0];
+        product = x[1];
+        tau = x[2];
+    }
+    if (!converged)
+        throw Failure("filter fit does not converge");
+    if (!(tau > 0) || !(product > 0))
+        throw Failure("filter fit has no series time constant or no shunt capacitance");
+
+    FilterFit fit{0, 0, product / tau, 0};
+    fit.c1 = total - fit.c2;
+    if (!(fit.c1 > 0))
+        throw Failure("filter fit has no series capacitance");
+    fit.r1 = tau / fit.c1;
+
+    double sum = 0;
+    for (const Admittance& point : points) {
+        double w = point.omega;
+        // c2 in parallel with r1 and c1 in series
+        double series_real = fit.r1;
+        double series_imag = -1 / (w * fit.c1);
+        double magnitude = series_real * series_real + series_imag * series_imag;
+        double real = series_real / magnitude;
+        double imag = -series_imag / magnitude + w * fit.c2;
+        double miss = std::hypot(real - point.conductance, imag - point.susceptance);
+        double size = std::hypot(point.conductance, point.susceptance);
+        sum += miss * miss / (size * size);
+    }
+    fit.error = std::sqrt(sum / points.size());
+    return fit;
+}
+
+ShuntFit fit_shunt(const Series& frequency, const Series& conductance, const Series& susceptance, Window window)
+{
+    std::vector<Admittance> points = admittances(frequency, conductance, susceptance, window, 3);
+
+    // capacitance by the least relative error of the susceptance, conductance as the mean
+    double numerator = 0;
+    double denominator = 0;
+    double conductances = 0;
+    for (const Admittance& point : points) {
+        double ratio = point.omega / point.susceptance;
+        numerator += ratio;
+        denominator += ratio * ratio;
+        conductances += point.conductance;
+    }
+    ShuntFit fit{conductances / points.size(), numerator / denominator, 0};
+    if (!(fit.capacitance > 0))
+        throw Failure("shunt fit has no positive capacitance");
+
+    double sum = 0;
+    for (const Admittance& point : points) {
+        double miss = std::hypot(fit.conductance - point.conductance, point.omega * fit.capacitance - point.susceptance);
+        double size = std::hypot(point.conductance, point.susceptance);
+        sum += miss * miss / (size * size);
+    }
+    fit.error = std::sqrt(sum / points.size());
+    return fit;
+}
+
+Pulses overlaps(const Series& time, const Series& first, const Series& second, double level, Window window)
+{
+    Series both(time.size());
+    for (std::size_t i = 0; i < time.size(); ++i)
+        both[i] = std::min(first[i], second[i]);
+    std::vector<double> rises = crossings(time, both, level, Edge::rise, window);
+    std::vector<double> falls = crossings(time, both, level, Edge::fall, window);
+
+    // a pulse cut by either end of the window is left out
+    Pulses pulses{0, 0, std::numeric_limits<double>::infinity(), 0};
+    double sum = 0;
+    auto fall = falls.begin();
+    for (double rise : rises) {
+        fall = std::upper_bound(fall, falls.end(), rise);
+        if (fall == falls.end())
+            break;
+        double width = *fall - rise;
+        ++pulses.count;
+        sum += width;
+        pulses.least = std::min(pulses.least, width);
+        pulses.most = std::max(pulses.most, width);
+    }
+    if (pulses.count == 0)
+        throw Failure("no pulse in which both columns are above the level");
+    pulses.mean = sum / pulses.count;
+    return pulses;
+}
+
+double sample(const Series& scale, const Series& value, double at)
+{
+    // the scale rises, as read_table checks
+    if (at < scale.front() || at > scale.back()) {
+        char text[120];
+        std::snprintf(text, sizeof text, "%.9g is outside the data [%.9g, %.9g]", at, scale.front(), scale.back());
+        throw Failure(text);
+    }
+    std::size_t i = std::upper_bound(scale.begin(), scale.end(), at) - scale.begin();
+    if (i == scale.size())
+        return value.back();
+    return interpolate(scale[i - 1], value[i - 1], scale[i], value[i], at);
+}
+
+}
+

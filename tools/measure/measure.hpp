@@ -119,4 +119,29 @@ struct Counts {
 Counts period_counts(const std::vector<double>& input_rising, const std::vector<double>& output_rising);
 BandFigures band_figures(const std::vector<BandPoint>& points, double lo, double hi, double mid);
 
+struct FilterFit {
+    double r1;
+    double c1;
+    double c2;
+    double error;
+};
+
+struct ShuntFit {
+    double conductance;
+    double capacitance;
+    double error;
+};
+
+struct Pulses {
+    long count;
+    double mean;
+    double least;
+    double most;
+};
+
+FilterFit fit_filter(const Series& frequency, const Series& conductance, const Series& susceptance, Window window);
+ShuntFit fit_shunt(const Series& frequency, const Series& conductance, const Series& susceptance, Window window);
+Pulses overlaps(const Series& time, const Series& first, const Series& second, double level, Window window);
+double sample(const Series& scale, const Series& value, double at);
+
 }
