@@ -1,0 +1,592 @@
+#!/usr/bin/env python3
+"""Block measurements of one corner for the model's parameter file.
+
+Every value is measured on the blocks through real sources and loads, one ngspice run after
+another: the pump's currents and leakage and the preset voltage from DC runs, the oscillator's
+tuning tables at the corner's temperature and at -40 and 125 C, the filter and the pump's output
+from AC runs, the varactor with the tank running, the PFD's reset pulse and the divider's restart
+latency from short transients. The window threshold and the noise rows come from their own
+modules and are merged before writing.
+"""
+
+import argparse
+import os
+import pathlib
+import re
+import resource
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import liftick  # noqa: E402
+import lock  # noqa: E402
+import loop  # noqa: E402
+import oscillator  # noqa: E402
+
+DIVIDE = 32
+REFERENCE = 312.5e6
+TARGET = DIVIDE * REFERENCE
+CODES = range(16)
+BAND_POINTS = (0.3, 0.75, 1.2)
+DRIFT_TEMPERATURES = (-40, 125)
+# codes within this of the reference range over the control window get drift tables: the search's
+# residual at one temperature extreme and the drift to the other stay under 1.2 % together
+DRIFT_MARGIN = 0.02
+REFERENCE_RANGE = (304.7e6, 320.3e6)
+PUMP_POINTS = tuple(round(0.3 + 0.05 * step, 2) for step in range(19))
+SWEEP = (0.2, 1.3, 0.05)
+# below this the pump is taken as dead or reversed
+PUMP_FLOOR = 1e-6
+FILTER_SPAN = (1e3, 1e9)
+# the loop's bandwidth up to its third pole and beyond
+PUMP_SPAN = (1e5, 1e7)
+FIT_TOLERANCE = 0.01
+# the thermometer must move by at least this between -40 and 125 C (about 0.2 V expected)
+THERMOMETER_SHIFT = 0.1
+RESET_OFFSETS = (0.0, 0.0, 50e-12, -50e-12)
+RESET_STEP = "5p"
+LATENCY_STOP = loop.RELEASE + 0.5e-9 + 2 * loop.REF_PERIOD + 0.6e-9
+BIAS_OUTPUTS = ["ib_vco", "ib_buf", "ib_out", "ib_div1", "ib_div2", "ib_c2c", "ib_cp", "ib_win"]
+
+REQUIRED = ["corner", "temperature", "vdda", "divide", "reference", "r1", "c1", "c2", "vmid", "reset_pulse",
+            "latency", "pump", "leak", "band", "band_at", "vmid_at"]
+# written when another module has merged them in
+OPTIONAL = ["window", "osc_noise", "pump_noise", "divider_noise"]
+
+
+def corner_name():
+    return os.environ.get("SIGNOFF_CORNER") or os.environ.get("LIFTICK_CORNER", "tt")
+
+
+def temperature():
+    if os.environ.get("SIGNOFF_TEMP"):
+        return float(os.environ["SIGNOFF_TEMP"])
+    return float(liftick.CORNERS[os.environ.get("LIFTICK_CORNER", "tt")]["temp"])
+
+
+def at_temperature(text, celsius):
+    """A deck run at another die temperature. The option is set in the control block, so that it
+    overrides the header's .temp whichever way the header sets it."""
+    if celsius is None:
+        return text
+    if text.count(".control\n") != 1:
+        raise liftick.BenchError("deck without one control block")
+    return text.replace(".control\n", f".control\noption temp={celsius:g}\n")
+
+
+def check_temperature(log, expected, name):
+    """ngspice states the temperature of every analysis: each must be the one asked for."""
+    found = [float(value) for value in re.findall(r"Doing analysis at TEMP = (\S+)", log)]
+    if len(found) != len(expected) or any(abs(value - wanted) > 1e-6 for value, wanted in zip(found, expected)):
+        raise liftick.BenchError(f"{name}: analyses at {found} C, {expected} expected")
+
+
+def thermometer(node):
+    """A kit npn13G2 as a diode from VDDA through 100 kohm, whose base-emitter voltage reads the die
+    temperature (about -1.2 mV/K)."""
+    return [f"rtherm{node} vdda {node} 100k", f"xtherm{node} {node} {node} 0 0 npn13G2"]
+
+
+def sinks(prefix, outputs):
+    """Unused bias outputs into diode loads."""
+    return [f"x{prefix}sink{index} {pin} {pin} 0 0 sg13_lv_nmos w=2u l=1u" for index, pin in enumerate(outputs)]
+
+
+def bias(prefix, used):
+    pins = [f"{prefix}_{name}" for name in BIAS_OUTPUTS]
+    line = f"x{prefix}bias en {' '.join(pins)} {prefix}_vmid vddd vdda 0 bias"
+    return [line, *sinks(prefix, [pin for name, pin in zip(BIAS_OUTPUTS, pins) if name not in used])]
+
+
+def static_deck(sources):
+    """DC runs: the pump's currents with up or dn held on at the pump's inputs, the leakage on vctl
+    with the pump disabled, and the preset voltage, at the corner's temperature and at -40 and 125 C."""
+    vdd, vddd = liftick.supplies()
+    start, stop, step = SWEEP
+    lines = ["* liftick static parameters", sources,
+             "vdda vdda 0 {vdd}", "vddd vddd 0 {vddd}", "ven ensource 0 {vddd}", "ren ensource en 1k", "",
+             "* pump with up or dn held at vdda levels through 1 kohm, vctl held",
+             *bias("p", ["ib_cp"]),
+             f"vup upsource 0 {vdd:g}", "rup upsource up 1k",
+             "vupb upbsource 0 0", "rupb upbsource upb 1k",
+             "vdn dnsource 0 0", "rdn dnsource dn 1k",
+             f"vdnb dnbsource 0 {vdd:g}", "rdnb dnbsource dnb 1k",
+             "vdis dissource 0 0", "rdis dissource dis 1k",
+             "xpump up upb dn dnb dis pump_vctl p_ib_cp vddd vdda 0 pump",
+             "vpump pump_vctl 0 0.75", "",
+             "* everything on vctl with the pump disabled and the preset off: leakage",
+             *bias("l", ["ib_cp", "ib_vco"]),
+             f"vldis ldissource 0 {vddd:g}", "rldis ldissource ldis 1k",
+             "vlpreset lpresetsource 0 0", "rlpreset lpresetsource lpreset 1k",
+             f"vlup lupsource 0 0", "rlup lupsource lup 1k",
+             f"vlupb lupbsource 0 {vdd:g}", "rlupb lupbsource lupb 1k",
+             "vldn ldnsource 0 0", "rldn ldnsource ldn 1k",
+             f"vldnb ldnbsource 0 {vdd:g}", "rldnb ldnbsource ldnb 1k",
+             "xlpump lup lupb ldn ldnb ldis leak_vctl l_ib_cp vddd vdda 0 pump",
+             "xllpf leak_vctl l_vmid lpreset vddd vdda 0 lpf",
+             "xlvco ltank_p ltank_n leak_vctl 0 0 0 0 l_ib_vco vdda 0 vco_core",
+             "xlcoil ltank_p ltank_n vdda coil",
+             "vleak leak_vctl 0 0.75", "",
+             "* preset: vmid into the filter with the pump disabled",
+             *bias("m", []),
+             f"vmdis mdissource 0 {vddd:g}", "rmdis mdissource mdis 1k",
+             f"vmpreset mpresetsource 0 {vddd:g}", "rmpreset mpresetsource mpreset 1k",
+             "vmup mupsource 0 0", "rmup mupsource mup 1k",
+             f"vmupb mupbsource 0 {vdd:g}", "rmupb mupbsource mupb 1k",
+             "vmdn mdnsource 0 0", "rmdn mdnsource mdn 1k",
+             f"vmdnb mdnbsource 0 {vdd:g}", "rmdnb mdnbsource mdnb 1k",
+             "xmpump mup mupb mdn mdnb mdis m_vctl m_ib_cp vddd vdda 0 pump",
+             "xmlpf m_vctl m_vmid mpreset vddd vdda 0 lpf",
+             "xwmid m_vmid 0 cparasitic c=10f", "xwctl m_vctl 0 cparasitic c=20f", "",
+             *thermometer("therm"), "",
+             ".control",
+             "set wr_singlescale",
+             "set wr_vecnames",
+             "op",
+             "let vmid_here = v(m_vmid)",
+             "let therm_here = v(therm)",
+             "echo \"vmid = $&vmid_here\"",
+             "echo \"thermometer = $&therm_here\"",
+             f"dc vpump {start:g} {stop:g} {step:g}",
+             "wrdata pump_up.txt i(vpump)",
+             "alter vup dc = 0",
+             f"alter vupb dc = {vdd:g}",
+             f"alter vdn dc = {vdd:g}",
+             "alter vdnb dc = 0",
+             f"dc vpump {start:g} {stop:g} {step:g}",
+             "wrdata pump_down.txt i(vpump)",
+             f"dc vleak {start:g} {stop:g} {step:g}",
+             "wrdata leak.txt i(vleak)"]
+    for celsius in DRIFT_TEMPERATURES:
+        lines += [f"option temp={celsius:g}", "op",
+                  "let vmid_here = v(m_vmid)", "let therm_here = v(therm)",
+                  f"echo \"vmid_at {celsius:g} = $&vmid_here\"",
+                  f"echo \"thermometer_at {celsius:g} = $&therm_here\""]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def echoed(log, name):
+    found = re.findall(rf"^{re.escape(name)} = (\S+)$", log, re.MULTILINE)
+    if len(found) != 1:
+        raise liftick.BenchError(f"static run printed {len(found)} values of {name}, 1 expected")
+    try:
+        return float(found[0])
+    except ValueError:
+        raise liftick.BenchError(f"static run printed {name} = {found[0]}") from None
+
+
+def samples(wave, column, points):
+    values = [value for _, value in liftick.measure_lines("sample", wave, "--column", column,
+                                                          *[word for point in points for word in ("--at", point)],
+                                                          "--name", "value")]
+    if len(values) != len(points):
+        raise liftick.BenchError(f"{len(values)} samples of {wave.name}, {len(points)} expected")
+    return values
+
+
+def static(folder, sources):
+    vdd, _ = liftick.supplies()
+    log = liftick.ngspice(static_deck(sources), folder, "static")
+    check_temperature(log, [temperature()] * 4 + list(DRIFT_TEMPERATURES), "static run")
+
+    figures = {"vmid": echoed(log, "vmid")}
+    figures["vmid_at"] = [(celsius, echoed(log, f"vmid_at {celsius:g}")) for celsius in DRIFT_TEMPERATURES]
+    for name, value in [("vmid", figures["vmid"]), *[(f"vmid at {c:g} C", v) for c, v in figures["vmid_at"]]]:
+        if not 0.1 < value < vdd - 0.1:
+            raise liftick.BenchError(f"{name} is {value:.4g} V, outside the supply")
+    cold, hot = (echoed(log, f"thermometer_at {celsius:g}") for celsius in DRIFT_TEMPERATURES)
+    if cold - hot < THERMOMETER_SHIFT:
+        raise liftick.BenchError(f"the thermometer moved {(cold - hot) * 1e3:.1f} mV from -40 to 125 C: "
+                                 f"the temperature option did not take")
+    figures["thermometer"] = (cold, echoed(log, "thermometer"), hot)
+
+    # the source's current is counted into its positive node, which is the current the pump drives into vctl
+    ups = samples(folder / "pump_up.txt", "i(vpump)", PUMP_POINTS)
+    downs = [-value for value in samples(folder / "pump_down.txt", "i(vpump)", PUMP_POINTS)]
+    for vctl, up, down in zip(PUMP_POINTS, ups, downs):
+        if up < PUMP_FLOOR or down < PUMP_FLOOR:
+            raise liftick.BenchError(f"pump at vctl {vctl:g} V gives up {up * 1e6:.4g} uA and down {down * 1e6:.4g} "
+                                     f"uA into vctl: dead or reversed")
+    figures["pump"] = list(zip(PUMP_POINTS, ups, downs))
+    figures["leak"] = list(zip(PUMP_POINTS, samples(folder / "leak.txt", "i(vleak)", PUMP_POINTS)))
+    return figures
+
+
+def band_table(folder, sources, celsius=None, codes=CODES):
+    """f(vctl) of the codes, at the corner's temperature or at celsius."""
+    points = [(code, vctl) for code in codes for vctl in BAND_POINTS]
+    stem = "band" if celsius is None else f"band_{celsius:g}".replace("-", "m")
+    text = oscillator.deck(sources, points, stem, loop.SHUNT + "\n" + "\n".join(thermometer("therm")),
+                           extra_probes=["v(therm)"])
+    log = liftick.ngspice(at_temperature(text, celsius), folder, stem, minutes=30)
+    check_temperature(log, [temperature() if celsius is None else celsius] * len(points), stem)
+    frequencies = [oscillator.frequency(folder, stem, index) for index in range(len(points))]
+    reading = liftick.measure("swing", folder / f"{stem}_0.txt", "--pos", "v(therm)", "--name", "therm")["therm_max"]
+
+    table = {}
+    for (code, vctl), frequency in zip(points, frequencies):
+        table.setdefault(code, []).append((vctl, frequency))
+    check_bands(table, codes, stem)
+    return table, reading
+
+
+def check_bands(table, codes, name):
+    """Every code asked for, each rising with vctl, and the codes falling in frequency at every point."""
+    missing = [code for code in codes if len(table.get(code, [])) != len(BAND_POINTS)]
+    if missing or sorted(table) != sorted(codes):
+        raise liftick.BenchError(f"{name}: codes {missing} are missing points")
+    for code in codes:
+        curve = sorted(table[code])
+        if any(f1 <= f0 for (_, f0), (_, f1) in zip(curve, curve[1:])):
+            raise liftick.BenchError(f"{name}: code {code} does not rise with vctl: {curve}")
+    for index, vctl in enumerate(BAND_POINTS):
+        column = [sorted(table[code])[index][1] for code in sorted(codes)]
+        if any(f1 >= f0 for f0, f1 in zip(column, column[1:])):
+            raise liftick.BenchError(f"{name}: the codes do not fall in frequency at vctl {vctl:g} V")
+
+
+def drift_codes(table):
+    """The codes that the search can leave for some reference at either temperature extreme."""
+    low = DIVIDE * REFERENCE_RANGE[0] * (1 - DRIFT_MARGIN)
+    high = DIVIDE * REFERENCE_RANGE[1] * (1 + DRIFT_MARGIN)
+    return [code for code in CODES if max(f for _, f in table[code]) >= low and min(f for _, f in table[code]) <= high]
+
+
+def lock_point(table, vmid):
+    """The band that the search would leave at vmid, and vctl at the target on its curve."""
+    def at_vmid(code):
+        return oscillator_value(sorted(table[code]), vmid)
+
+    code = min(CODES, key=lambda candidate: abs(at_vmid(candidate) - TARGET))
+    return code, lock.lock_voltage(sorted(table[code]))
+
+
+def oscillator_value(curve, vctl):
+    for (v0, f0), (v1, f1) in zip(curve, curve[1:]):
+        if v0 <= vctl <= v1:
+            return f0 + (vctl - v0) * (f1 - f0) / (v1 - v0)
+    (v0, f0), (v1, f1) = curve[:2] if vctl < curve[0][0] else curve[-2:]
+    return f0 + (vctl - v0) * (f1 - f0) / (v1 - v0)
+
+
+def admittance_deck(sources, vctl):
+    """AC runs at vctl: the filter alone with the preset off, and the pump alone, enabled with up and
+    dn off."""
+    vdd, vddd = liftick.supplies()
+    lines = ["* liftick filter and pump admittance", sources,
+             "vdda vdda 0 {vdd}", "vddd vddd 0 {vddd}", "ven ensource 0 {vddd}", "ren ensource en 1k", "",
+             "* filter, vmid from its bias",
+             *bias("f", []),
+             "vfpreset fpresetsource 0 0", "rfpreset fpresetsource fpreset 1k",
+             "xwmid f_vmid 0 cparasitic c=10f",
+             "xlpf filter_vctl f_vmid fpreset vddd vdda 0 lpf",
+             f"vfilter filter_vctl 0 dc {vctl:.5f} ac 1", "",
+             "* pump at its inputs' idle levels",
+             *bias("p", ["ib_cp"]),
+             "vup upsource 0 0", "rup upsource up 1k",
+             f"vupb upbsource 0 {vdd:g}", "rupb upbsource upb 1k",
+             "vdn dnsource 0 0", "rdn dnsource dn 1k",
+             f"vdnb dnbsource 0 {vdd:g}", "rdnb dnbsource dnb 1k",
+             "vdis dissource 0 0", "rdis dissource dis 1k",
+             "xpump up upb dn dnb dis pump_vctl p_ib_cp vddd vdda 0 pump",
+             f"vpump pump_vctl 0 dc {vctl:.5f} ac 1", "",
+             ".control",
+             "set wr_singlescale",
+             "set wr_vecnames",
+             "ac dec 20 1k 1g",
+             "let filter_real = -real(i(vfilter))",
+             "let filter_imag = -imag(i(vfilter))",
+             "let pump_real = -real(i(vpump))",
+             "let pump_imag = -imag(i(vpump))",
+             "wrdata admittance.txt filter_real filter_imag pump_real pump_imag",
+             ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def admittance(folder, sources, vctl):
+    log = liftick.ngspice(admittance_deck(sources, vctl), folder, "admittance")
+    check_temperature(log, [temperature()], "admittance run")
+    wave = folder / "admittance.txt"
+    fit = liftick.measure("filter", wave, "--real", "filter_real", "--imag", "filter_imag", "--from", FILTER_SPAN[0],
+                          "--to", FILTER_SPAN[1], "--tolerance", FIT_TOLERANCE, "--name", "filter")
+    pump = liftick.measure("shunt", wave, "--real", "pump_real", "--imag", "pump_imag", "--from", PUMP_SPAN[0],
+                           "--to", PUMP_SPAN[1], "--tolerance", FIT_TOLERANCE, "--name", "pump")
+    return fit, pump
+
+
+def pwl(edges, vdd, rise):
+    points = [(0.0, 0.0)]
+    for edge in edges:
+        points += [(edge, 0.0), (edge + rise, vdd), (edge + loop.REF_PERIOD / 2, vdd),
+                   (edge + loop.REF_PERIOD / 2 + rise, 0.0)]
+    return " ".join(f"{time:.6e} {volts:g}" for time, volts in points)
+
+
+def reset_deck(sources, vctl):
+    """The PFD with its loads as in the loop (pump, filter, window and its ref4 divider), ref through
+    50 ohm and fb through the divider's 200 ohm, with fb on, ahead of and behind ref by RESET_OFFSETS."""
+    vdd, vddd = liftick.supplies()
+    first = 1.0e-9
+    references = [first + cycle * loop.REF_PERIOD for cycle in range(len(RESET_OFFSETS))]
+    feedbacks = [edge + offset for edge, offset in zip(references, RESET_OFFSETS)]
+    stop = references[-1] + loop.REF_PERIOD
+    probes = ["v(ref)", "v(fb)", "v(up)", "v(dn)"]
+    lines = ["* liftick pfd reset pulse", sources,
+             "vdda vdda 0 {vdd}", "vddd vddd 0 {vddd}", "ven ensource 0 {vddd}", "ren ensource en 1k", "",
+             f"vref refsource 0 pwl({pwl(references, vdd, 50e-12)})", "rref refsource ref 50",
+             f"vfb fbsource 0 pwl({pwl(feedbacks, vdd, 30e-12)})", "rfb fbsource fb 200",
+             "vpreset presetsource 0 0", "rpreset presetsource preset 1k",
+             "vdis dissource 0 0", "rdis dissource dis 1k", "",
+             *bias("r", ["ib_cp", "ib_win"]),
+             "xpfd ref fb up upb dn dnb vdda 0 pfd",
+             "xcp up upb dn dnb dis vctl r_ib_cp vddd vdda 0 pump",
+             "xlpf vctl r_vmid preset vddd vdda 0 lpf",
+             "xref4 ref ref4 vddd 0 tspc_div4",
+             "xwin up dn ref4 wide r_ib_win vddd vdda 0 window", "",
+             "* wire loads as in pll_top, the logic's input on wide and ref4",
+             *(f"xw{net} {net} 0 cparasitic c={load}"
+               for net, load in [("fb", "20f"), ("ref", "20f"), ("up", "10f"), ("upb", "10f"), ("dn", "10f"),
+                                 ("dnb", "10f"), ("vctl", "20f"), ("vmid", "10f"), ("ref4", "20f"),
+                                 ("wide", "20f")]),
+             "",
+             f".ic v(vctl)={vctl:.5f}",
+             "* 100 mohm from every node to ground, as in the loop decks, for the operating point",
+             loop.SHUNT,
+             ".save " + " ".join(probes),
+             f".tran 1p {stop:.4e} 0 {RESET_STEP}",
+             ".options method=trap",
+             ".control",
+             "set wr_singlescale",
+             "set wr_vecnames",
+             "run",
+             "wrdata reset.txt " + " ".join(probes),
+             ".endc", ".end"]
+    return "\n".join(lines) + "\n", references
+
+
+def reset_pulse(folder, sources, vctl):
+    vdd, _ = liftick.supplies()
+    text, references = reset_deck(sources, vctl)
+    log = liftick.ngspice(text, folder, "reset")
+    check_temperature(log, [temperature()], "reset run")
+    # the first cycle leaves both sides in a known state and is not counted
+    pulses = liftick.measure("overlap", folder / "reset.txt", "--first", "v(up)", "--second", "v(dn)",
+                             "--level", vdd / 2, "--from", references[1] - loop.REF_PERIOD / 2, "--name", "reset")
+    if pulses["reset_count"] != len(references) - 1:
+        raise liftick.BenchError(f"{pulses['reset_count']:g} reset pulses, {len(references) - 1} expected")
+    return pulses
+
+
+def latency(folder, sources, band, vctl):
+    """The whole transistor loop from realign with the pump disabled, as the lock bench's check runs
+    it: the reference's restart edge to the divider's first edge."""
+    vdd, _ = liftick.supplies()
+    text = loop.deck(sources, band, vctl, LATENCY_STOP, 3.2e-9, phase_error=0, wave="latency.txt", pump=False,
+                     probes=["v(ref)", "v(xtop.fb)"])
+    log = liftick.ngspice(text, folder, "latency", minutes=20)
+    check_temperature(log, [temperature()], "latency run")
+    restart = loop.RELEASE + 0.5e-9
+    wave = folder / "latency.txt"
+    references = liftick.edges(wave, "v(ref)", vdd / 2, restart - 0.1e-9, restart + 0.5e-9)
+    feedbacks = liftick.edges(wave, "v(xtop.fb)", vdd / 2, restart, LATENCY_STOP)
+    if len(references) != 1:
+        raise liftick.BenchError(f"{len(references)} restart edges in the latency run, 1 expected")
+    if not feedbacks:
+        raise liftick.BenchError(f"no fb edge within {(LATENCY_STOP - restart) * 1e9:.1f} ns of the restart")
+    return feedbacks[0] - references[0]
+
+
+class Clock:
+    """CPU time of this process's children, part by part."""
+
+    def __init__(self):
+        self.parts = []
+        self.last = self.now()
+
+    @staticmethod
+    def now():
+        usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+        return usage.ru_utime + usage.ru_stime
+
+    def lap(self, name):
+        now = self.now()
+        self.parts.append((name, now - self.last))
+        self.last = now
+
+
+def measure(folder, sources, clock=None):
+    """Every parameter but the noise rows, as a dictionary of values and row lists. The window
+    threshold is included where benches/window.py provides threshold(folder, sources). The noise
+    rows (osc_noise, pump_noise, divider_noise) are merged into the dictionary as lists of
+    (offset, value) pairs before write."""
+    clock = clock or Clock()
+    vdd, _ = liftick.supplies()
+    figures = {"corner": corner_name(), "temperature": temperature(), "vdda": vdd, "divide": DIVIDE,
+               "reference": REFERENCE}
+
+    figures.update(static(folder, sources))
+    clock.lap("static")
+
+    table, reading = band_table(folder, sources)
+    figures["band"] = table
+    clock.lap("band")
+
+    figures["band_at"] = {}
+    readings = {}
+    codes = drift_codes(table)
+    for celsius in DRIFT_TEMPERATURES:
+        figures["band_at"][celsius], readings[celsius] = band_table(folder, sources, celsius, codes)
+    cold, hot = (readings[celsius] for celsius in DRIFT_TEMPERATURES)
+    if cold - hot < THERMOMETER_SHIFT:
+        raise liftick.BenchError(f"the oscillator runs' thermometer moved {(cold - hot) * 1e3:.1f} mV from -40 to "
+                                 f"125 C: the temperature option did not take")
+    figures["oscillator_thermometer"] = (cold, reading, hot)
+    clock.lap("band_at")
+
+    band, vctl = lock_point(table, figures["vmid"])
+    figures["lock_band"], figures["lock_vctl"] = band, vctl
+    fit, pump = admittance(folder, sources, vctl)
+    clock.lap("admittance")
+
+    varactor = oscillator.varactor_capacitance(folder, band, vctl, corner=os.environ.get("LIFTICK_CORNER", "tt"),
+                                               options=loop.SHUNT)
+    if not 0 < varactor < 100e-12:
+        raise liftick.BenchError(f"varactor capacitance {varactor * 1e12:.4g} pF")
+    clock.lap("varactor")
+    figures["r1"], figures["c1"] = fit["filter_r1"], fit["filter_c1"]
+    figures["c2_parts"] = {"filter": fit["filter_c2"], "varactor": varactor, "pump": pump["pump_c"]}
+    figures["c2"] = sum(figures["c2_parts"].values())
+    figures["fit_error"] = (fit["filter_error"], pump["pump_error"])
+    figures["pump_conductance"] = pump["pump_g"]
+
+    pulses = reset_pulse(folder, sources, vctl)
+    figures["reset_pulse"] = pulses["reset_mean"]
+    figures["reset_spread"] = (pulses["reset_min"], pulses["reset_max"])
+    clock.lap("reset")
+
+    figures["latency"] = latency(folder, sources, band, vctl)
+    clock.lap("latency")
+
+    if (liftick.ROOT / "benches" / "window.py").exists():
+        import window
+        figures["window"] = window.threshold(folder, sources)
+        clock.lap("window")
+    return figures
+
+
+def lines(figures):
+    """The parameter file's lines."""
+    missing = [key for key in REQUIRED if key not in figures]
+    if missing:
+        raise liftick.BenchError(f"parameters missing: {', '.join(missing)}")
+    parts = figures.get("c2_parts", {})
+    text = [f"corner {figures['corner']}",
+            f"temperature {figures['temperature']:g}",
+            f"vdda {figures['vdda']:g}",
+            f"divide {figures['divide']:d}",
+            f"reference {figures['reference']:.6g}",
+            f"r1 {figures['r1']:.6g}",
+            f"c1 {figures['c1']:.6g}",
+            f"c2 {figures['c2']:.6g}" + ("  # " + ", ".join(f"{name} {value:.4g}" for name, value in parts.items())
+                                         if parts else ""),
+            f"vmid {figures['vmid']:.6g}",
+            f"reset_pulse {figures['reset_pulse']:.6g}",
+            f"latency {figures['latency']:.6g}"]
+    if "window" in figures:
+        text.append(f"window {figures['window']:.6g}")
+    text += [f"pump {vctl:g} {up:.6g} {down:.6g}" for vctl, up, down in figures["pump"]]
+    text += [f"leak {vctl:g} {current:.6g}" for vctl, current in figures["leak"]]
+    text += [f"band {code} {vctl:g} {frequency:.9g}" for code, curve in sorted(figures["band"].items())
+             for vctl, frequency in sorted(curve)]
+    text += [f"band_at {celsius:g} {code} {vctl:g} {frequency:.9g}"
+             for celsius, table in sorted(figures["band_at"].items()) for code, curve in sorted(table.items())
+             for vctl, frequency in sorted(curve)]
+    text += [f"vmid_at {celsius:g} {value:.6g}" for celsius, value in figures["vmid_at"]]
+    for key in ("osc_noise", "pump_noise", "divider_noise"):
+        text += [f"{key} {offset:.6g} {value:.6g}" for offset, value in figures.get(key, [])]
+    if "lock_band" in figures:
+        text += [f"# lock band {figures['lock_band']} at vctl {figures['lock_vctl']:.4f} V, where c2 and the latency "
+                 f"were measured",
+                 f"# fit errors rms: filter {figures['fit_error'][0]:.2g}, pump {figures['fit_error'][1]:.2g}; "
+                 f"pump output conductance {figures['pump_conductance']:.3g} S",
+                 f"# reset pulses {figures['reset_spread'][0]:.4g} to {figures['reset_spread'][1]:.4g} s"]
+    return text
+
+
+def write(path, figures):
+    text = lines(figures)
+    pathlib.Path(path).write_text("\n".join(text) + "\n")
+    return text
+
+
+def sources_with(replacements):
+    """Development sources with some blocks taken from other files, for dead or reversed copies."""
+    if not replacements:
+        return liftick.sources_text()
+    files = {path.stem: path for path in sorted((liftick.ROOT / "blocks").glob("*.spice"))}
+    for item in replacements:
+        block, _, path = item.partition("=")
+        if block not in files or not pathlib.Path(path).exists():
+            liftick.fail(f"--replace {item}: no such block or file")
+        files[block] = pathlib.Path(path).resolve()
+    return liftick.sources_text(cells=[*files.values(), liftick.ROOT / "models" / "coil.spice"])
+
+
+def main():
+    parser = argparse.ArgumentParser(description="block measurements for the model's parameter file")
+    parser.add_argument("--out", help="parameter file to write")
+    parser.add_argument("--folder", default="parameters")
+    parser.add_argument("--replace", action="append", default=[], metavar="BLOCK=FILE",
+                        help="take a block from another file (development runs only)")
+    parser.add_argument("--part", choices=["static", "admittance", "reset", "latency"],
+                        help="run one part alone and print its values, at --band and --vctl")
+    parser.add_argument("--band", type=int, default=7)
+    parser.add_argument("--vctl", type=float, default=0.75)
+    options = parser.parse_args()
+    if not options.out and not options.part:
+        parser.error("--out or --part is needed")
+
+    folder = liftick.run_folder(options.folder)
+    clock = Clock()
+    if options.part:
+        sources = sources_with(options.replace)
+        try:
+            if options.part == "static":
+                values = static(folder, sources)
+            elif options.part == "admittance":
+                values = dict(zip(("filter", "pump"), admittance(folder, sources, options.vctl)))
+            elif options.part == "latency":
+                values = {"latency": latency(folder, sources, options.band, options.vctl)}
+            else:
+                values = reset_pulse(folder, sources, options.vctl)
+        except liftick.BenchError as error:
+            liftick.fail(str(error))
+        for name, value in values.items():
+            print(f"{name} = {value}")
+        clock.lap(options.part)
+        print(f"cpu_s = {clock.parts[0][1]:.1f}")
+        return
+
+    try:
+        figures = measure(folder, sources_with(options.replace), clock)
+        text = write(options.out, figures)
+    except liftick.BenchError as error:
+        for name, seconds in clock.parts:
+            print(f"cpu_{name}_s = {seconds:.1f}", file=sys.stderr)
+        liftick.fail(str(error))
+
+    print("\n".join(text))
+    parts = figures["c2_parts"]
+    print(f"# lock band {figures['lock_band']}, vctl {figures['lock_vctl']:.4f} V")
+    print(f"# c2 parts: filter {parts['filter'] * 1e12:.4g} pF, varactor {parts['varactor'] * 1e12:.4g} pF, "
+          f"pump {parts['pump'] * 1e12:.4g} pF; fit errors {figures['fit_error'][0]:.2g}, {figures['fit_error'][1]:.2g}")
+    print(f"# reset pulse {figures['reset_spread'][0] * 1e12:.1f} to {figures['reset_spread'][1] * 1e12:.1f} ps")
+    print("# thermometer at -40, corner, 125 C: static %.4f %.4f %.4f V, oscillator %.4f %.4f %.4f V"
+          % (*figures["thermometer"], *figures["oscillator_thermometer"]))
+    for name, seconds in clock.parts:
+        print(f"cpu_{name}_s = {seconds:.1f}")
+    print(f"cpu_s = {sum(seconds for _, seconds in clock.parts):.1f}")
+
+
+if __name__ == "__main__":
+    main()
