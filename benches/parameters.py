@@ -97,82 +97,70 @@ def bias(prefix, used):
     return [line, *sinks(prefix, [pin for name, pin in zip(BIAS_OUTPUTS, pins) if name not in used])]
 
 
-def static_deck(sources):
-    """DC runs: the pump's currents with up or dn held on at the pump's inputs, the leakage on vctl
-    with the pump disabled, and the preset voltage, at the corner's temperature and at -40 and 125 C."""
+def static_deck(sources, part, celsius=None):
+    """DC runs of one part: the pump's currents with up or dn held on at the pump's inputs, the
+    leakage on vctl with the pump disabled, or the preset voltage. Parts and temperatures have
+    runs of their own, because a sweep after another analysis, or a change of temperature within
+    a run, lost the operating point at slow."""
     vdd, vddd = liftick.supplies()
     start, stop, step = SWEEP
-    lines = ["* liftick static parameters", sources,
-             "vdda vdda 0 {vdd}", "vddd vddd 0 {vddd}", "ven ensource 0 {vddd}", "ren ensource en 1k", "",
-             "* pump with up or dn held at vdda levels through 1 kohm, vctl held",
-             *bias("p", ["ib_cp"]),
-             f"vup upsource 0 {vdd:g}", "rup upsource up 1k",
-             "vupb upbsource 0 0", "rupb upbsource upb 1k",
-             "vdn dnsource 0 0", "rdn dnsource dn 1k",
-             f"vdnb dnbsource 0 {vdd:g}", "rdnb dnbsource dnb 1k",
-             "vdis dissource 0 0", "rdis dissource dis 1k",
-             "xpump up upb dn dnb dis pump_vctl p_ib_cp vddd vdda 0 pump",
-             "vpump pump_vctl 0 0.75", "",
-             "* everything on vctl with the pump disabled and the preset off: leakage",
-             *bias("l", ["ib_cp", "ib_vco"]),
-             f"vldis ldissource 0 {vddd:g}", "rldis ldissource ldis 1k",
-             "vlpreset lpresetsource 0 0", "rlpreset lpresetsource lpreset 1k",
-             f"vlup lupsource 0 0", "rlup lupsource lup 1k",
-             f"vlupb lupbsource 0 {vdd:g}", "rlupb lupbsource lupb 1k",
-             "vldn ldnsource 0 0", "rldn ldnsource ldn 1k",
-             f"vldnb ldnbsource 0 {vdd:g}", "rldnb ldnbsource ldnb 1k",
-             "xlpump lup lupb ldn ldnb ldis leak_vctl l_ib_cp vddd vdda 0 pump",
-             "xllpf leak_vctl l_vmid lpreset vddd vdda 0 lpf",
-             "xlvco ltank_p ltank_n leak_vctl 0 0 0 0 l_ib_vco vdda 0 vco_core",
-             "xlcoil ltank_p ltank_n vdda coil",
-             "vleak leak_vctl 0 0.75", "",
-             "* preset: vmid into the filter with the pump disabled",
-             *bias("m", []),
-             f"vmdis mdissource 0 {vddd:g}", "rmdis mdissource mdis 1k",
-             f"vmpreset mpresetsource 0 {vddd:g}", "rmpreset mpresetsource mpreset 1k",
-             "vmup mupsource 0 0", "rmup mupsource mup 1k",
-             f"vmupb mupbsource 0 {vdd:g}", "rmupb mupbsource mupb 1k",
-             "vmdn mdnsource 0 0", "rmdn mdnsource mdn 1k",
-             f"vmdnb mdnbsource 0 {vdd:g}", "rmdnb mdnbsource mdnb 1k",
-             "xmpump mup mupb mdn mdnb mdis m_vctl m_ib_cp vddd vdda 0 pump",
-             "xmlpf m_vctl m_vmid mpreset vddd vdda 0 lpf",
-             "xwmid m_vmid 0 cparasitic c=10f", "xwctl m_vctl 0 cparasitic c=20f", "",
-             *thermometer("therm"), "",
-             ".control",
-             "set wr_singlescale",
-             "set wr_vecnames",
-             "op",
-             "let vmid_here = v(m_vmid)",
-             "let therm_here = v(therm)",
-             "echo \"vmid = $&vmid_here\"",
-             "echo \"thermometer = $&therm_here\"",
-             f"dc vpump {start:g} {stop:g} {step:g}",
-             "wrdata pump_up.txt i(vpump)",
-             "alter vup dc = 0",
-             f"alter vupb dc = {vdd:g}",
-             f"alter vdn dc = {vdd:g}",
-             "alter vdnb dc = 0",
-             f"dc vpump {start:g} {stop:g} {step:g}",
-             "wrdata pump_down.txt i(vpump)",
-             f"dc vleak {start:g} {stop:g} {step:g}",
-             "wrdata leak.txt i(vleak)"]
-    for celsius in DRIFT_TEMPERATURES:
-        lines += [f"option temp={celsius:g}", "op",
-                  "let vmid_here = v(m_vmid)", "let therm_here = v(therm)",
-                  f"echo \"vmid_at {celsius:g} = $&vmid_here\"",
-                  f"echo \"thermometer_at {celsius:g} = $&therm_here\""]
-    lines += [".endc", ".end"]
-    return "\n".join(lines) + "\n"
+    lines = [f"* liftick {part}", sources,
+             "vdda vdda 0 {vdd}", "vddd vddd 0 {vddd}", "ven ensource 0 {vddd}", "ren ensource en 1k", ""]
+    if part == "pump":
+        lines += ["* up held through 1 kohm at vdda levels, then dn",
+                  *bias("p", ["ib_cp"]),
+                  f"vup upsource 0 {vdd:g}", "rup upsource up 1k",
+                  "vupb upbsource 0 0", "rupb upbsource upb 1k",
+                  "vdn dnsource 0 0", "rdn dnsource dn 1k",
+                  f"vdnb dnbsource 0 {vdd:g}", "rdnb dnbsource dnb 1k",
+                  "vdis dissource 0 0", "rdis dissource dis 1k",
+                  "xpump up upb dn dnb dis vctl p_ib_cp vddd vdda 0 pump",
+                  "vhold vctl 0 0.75"]
+        analyses = [f"dc vhold {start:g} {stop:g} {step:g}", "wrdata pump_up.txt i(vhold)",
+                    "alter vup dc = 0", f"alter vupb dc = {vdd:g}", f"alter vdn dc = {vdd:g}", "alter vdnb dc = 0",
+                    f"dc vhold {start:g} {stop:g} {step:g}", "wrdata pump_down.txt i(vhold)"]
+    elif part == "leak":
+        lines += ["* everything on vctl with the pump disabled and the preset off",
+                  *bias("l", ["ib_cp", "ib_vco"]),
+                  f"vdis dissource 0 {vddd:g}", "rdis dissource dis 1k",
+                  "vpreset presetsource 0 0", "rpreset presetsource preset 1k",
+                  "vup upsource 0 0", "rup upsource up 1k",
+                  f"vupb upbsource 0 {vdd:g}", "rupb upbsource upb 1k",
+                  "vdn dnsource 0 0", "rdn dnsource dn 1k",
+                  f"vdnb dnbsource 0 {vdd:g}", "rdnb dnbsource dnb 1k",
+                  "xpump up upb dn dnb dis vctl l_ib_cp vddd vdda 0 pump",
+                  "xlpf vctl l_vmid preset vddd vdda 0 lpf",
+                  "xvco tank_p tank_n vctl 0 0 0 0 l_ib_vco vdda 0 vco_core",
+                  "xcoil tank_p tank_n vdda coil",
+                  "vhold vctl 0 0.75"]
+        analyses = [f"dc vhold {start:g} {stop:g} {step:g}", "wrdata leak.txt i(vhold)"]
+    else:
+        lines += ["* vmid into the filter with the pump disabled",
+                  *bias("m", []),
+                  f"vdis dissource 0 {vddd:g}", "rdis dissource dis 1k",
+                  f"vpreset presetsource 0 {vddd:g}", "rpreset presetsource preset 1k",
+                  "vup upsource 0 0", "rup upsource up 1k",
+                  f"vupb upbsource 0 {vdd:g}", "rupb upbsource upb 1k",
+                  "vdn dnsource 0 0", "rdn dnsource dn 1k",
+                  f"vdnb dnbsource 0 {vdd:g}", "rdnb dnbsource dnb 1k",
+                  "xpump up upb dn dnb dis vctl m_ib_cp vddd vdda 0 pump",
+                  "xlpf vctl m_vmid preset vddd vdda 0 lpf",
+                  "xwmid m_vmid 0 cparasitic c=10f", "xwctl vctl 0 cparasitic c=20f", "",
+                  *thermometer("therm")]
+        analyses = ["op", "let vmid_here = v(m_vmid)", "let therm_here = v(therm)",
+                    "echo \"vmid = $&vmid_here\"", "echo \"thermometer = $&therm_here\""]
+    lines += ["", ".control", "set wr_singlescale", "set wr_vecnames", *analyses, ".endc", ".end"]
+    return at_temperature("\n".join(lines) + "\n", celsius)
 
 
-def echoed(log, name):
-    found = re.findall(rf"^{re.escape(name)} = (\S+)$", log, re.MULTILINE)
+def echoed(log, name, run):
+    found = re.findall(rf"^{re.escape(name)} = (\S*)$", log, re.MULTILINE)
     if len(found) != 1:
-        raise liftick.BenchError(f"static run printed {len(found)} values of {name}, 1 expected")
+        raise liftick.BenchError(f"{run} run printed {len(found)} values of {name}, 1 expected")
     try:
         return float(found[0])
     except ValueError:
-        raise liftick.BenchError(f"static run printed {name} = {found[0]}") from None
+        raise liftick.BenchError(f"{run} run printed {name} = {found[0]}") from None
 
 
 def samples(wave, column, points):
@@ -186,29 +174,40 @@ def samples(wave, column, points):
 
 def static(folder, sources):
     vdd, _ = liftick.supplies()
-    log = liftick.ngspice(static_deck(sources), folder, "static")
-    check_temperature(log, [temperature()] * 4 + list(DRIFT_TEMPERATURES), "static run")
+    figures = {"vmid_at": []}
+    readings = {}
+    for celsius in (None, *DRIFT_TEMPERATURES):
+        name = "preset" if celsius is None else f"preset_{celsius:g}".replace("-", "m")
+        log = liftick.ngspice(static_deck(sources, "preset", celsius), folder, name)
+        check_temperature(log, [temperature() if celsius is None else celsius], name)
+        readings[celsius] = echoed(log, "thermometer", name)
+        if celsius is None:
+            figures["vmid"] = echoed(log, "vmid", name)
+        else:
+            figures["vmid_at"].append((celsius, echoed(log, "vmid", name)))
 
-    figures = {"vmid": echoed(log, "vmid")}
-    figures["vmid_at"] = [(celsius, echoed(log, f"vmid_at {celsius:g}")) for celsius in DRIFT_TEMPERATURES]
     for name, value in [("vmid", figures["vmid"]), *[(f"vmid at {c:g} C", v) for c, v in figures["vmid_at"]]]:
         if not 0.1 < value < vdd - 0.1:
             raise liftick.BenchError(f"{name} is {value:.4g} V, outside the supply")
-    cold, hot = (echoed(log, f"thermometer_at {celsius:g}") for celsius in DRIFT_TEMPERATURES)
+    cold, hot = (readings[celsius] for celsius in DRIFT_TEMPERATURES)
     if cold - hot < THERMOMETER_SHIFT:
         raise liftick.BenchError(f"the thermometer moved {(cold - hot) * 1e3:.1f} mV from -40 to 125 C: "
                                  f"the temperature option did not take")
-    figures["thermometer"] = (cold, echoed(log, "thermometer"), hot)
+    figures["thermometer"] = (cold, readings[None], hot)
+
+    for part, runs in (("pump", 2), ("leak", 1)):
+        log = liftick.ngspice(static_deck(sources, part), folder, part)
+        check_temperature(log, [temperature()] * runs, part)
 
     # the source's current is counted into its positive node, which is the current the pump drives into vctl
-    ups = samples(folder / "pump_up.txt", "i(vpump)", PUMP_POINTS)
-    downs = [-value for value in samples(folder / "pump_down.txt", "i(vpump)", PUMP_POINTS)]
+    ups = samples(folder / "pump_up.txt", "i(vhold)", PUMP_POINTS)
+    downs = [-value for value in samples(folder / "pump_down.txt", "i(vhold)", PUMP_POINTS)]
     for vctl, up, down in zip(PUMP_POINTS, ups, downs):
         if up < PUMP_FLOOR or down < PUMP_FLOOR:
             raise liftick.BenchError(f"pump at vctl {vctl:g} V gives up {up * 1e6:.4g} uA and down {down * 1e6:.4g} "
                                      f"uA into vctl: dead or reversed")
     figures["pump"] = list(zip(PUMP_POINTS, ups, downs))
-    figures["leak"] = list(zip(PUMP_POINTS, samples(folder / "leak.txt", "i(vleak)", PUMP_POINTS)))
+    figures["leak"] = list(zip(PUMP_POINTS, samples(folder / "leak.txt", "i(vhold)", PUMP_POINTS)))
     return figures
 
 

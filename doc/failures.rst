@@ -171,3 +171,22 @@ Settling run too slow with the window
    the kit flip-flops and delay cells of the window took about two thirds of it. Nothing in the
    settling run reads wide, so the window is left out of it, with an estimated 9 fF of its input
    gates on up and dn. The window stays on transistors in the ten-cycle runs of the whole loop.
+
+Reset pulse run without an operating point
+   The parameter bench's reset pulse run (PFD, pump, filter, bias, window and its ref4 divider)
+   failed at its operating point with a time step too small at node en, after gmin and source
+   stepping. The run now sets ``rshunt`` to 100 Mohm, as the loop decks do. Its reset pulses
+   agree within 0.3 ps between a 2 ps and a 5 ps time step cap.
+
+Pump output is no capacitor above 10 MHz
+   A fit of the pump's output admittance at vctl to a conductance and a capacitance missed by
+   38 % rms over 1 MHz to 1 GHz. With up and dn off, the susceptance rises from 37 fF to 57 fF
+   near 100 MHz and the conductance turns negative (about -7 uS at 100 MHz), through the dump
+   buffer's loop. The capacitance is now fitted over 100 kHz to 10 MHz, the loop's bandwidth up
+   to its third pole, where it holds within 0.3 %.
+
+Parameter run over its CPU budget
+   The first whole parameter run at tt took 722 s of CPU, over the 600 s budget, of which the
+   tuning tables of all 16 codes at -40 and 125 C took 397 s. The drift tables now hold only the
+   codes that come within 2 % of the reference range times 32 at the corner's temperature (2 to
+   11 at tt), which covers the codes that the search leaves at either extreme (4 to 9 at tt).
