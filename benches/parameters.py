@@ -44,13 +44,13 @@ FIT_TOLERANCE = 0.01
 THERMOMETER_SHIFT = 0.1
 RESET_OFFSETS = (0.0, 0.0, 50e-12, -50e-12)
 RESET_STEP = "5p"
-LATENCY_STOP = loop.RELEASE + 0.5e-9 + 2 * loop.REF_PERIOD + 0.6e-9
+# two fb periods after the restart and some margin: the second edge shows whether the chain counts 32
+LATENCY_STOP = loop.RELEASE + 0.5e-9 + 2 * loop.REF_PERIOD + 1.2e-9
+PERIOD_TOLERANCE = 0.1
 BIAS_OUTPUTS = ["ib_vco", "ib_buf", "ib_out", "ib_div1", "ib_div2", "ib_c2c", "ib_cp", "ib_win"]
 
 REQUIRED = ["corner", "temperature", "vdda", "divide", "reference", "r1", "c1", "c2", "vmid", "reset_pulse",
             "latency", "pump", "leak", "band", "band_at", "vmid_at"]
-# written when another module has merged them in
-OPTIONAL = ["window", "osc_noise", "pump_noise", "divider_noise"]
 
 
 def corner_name():
@@ -376,9 +376,10 @@ def reset_pulse(folder, sources, vctl):
     return pulses
 
 
-def latency(folder, sources, band, vctl):
+def latency(folder, sources, band, vctl, frequency):
     """The whole transistor loop from realign with the pump disabled, as the lock bench's check runs
-    it: the reference's restart edge to the divider's first edge."""
+    it: the reference's restart edge to the divider's first edge. The next fb edge must follow
+    32 oscillator cycles later, so that a chain that drops edges fails here."""
     vdd, _ = liftick.supplies()
     text = loop.deck(sources, band, vctl, LATENCY_STOP, 3.2e-9, phase_error=0, wave="latency.txt", pump=False,
                      probes=["v(ref)", "v(xtop.fb)"])
@@ -390,8 +391,13 @@ def latency(folder, sources, band, vctl):
     feedbacks = liftick.edges(wave, "v(xtop.fb)", vdd / 2, restart, LATENCY_STOP)
     if len(references) != 1:
         raise liftick.BenchError(f"{len(references)} restart edges in the latency run, 1 expected")
-    if not feedbacks:
-        raise liftick.BenchError(f"no fb edge within {(LATENCY_STOP - restart) * 1e9:.1f} ns of the restart")
+    if len(feedbacks) < 2:
+        raise liftick.BenchError(f"{len(feedbacks)} fb edges within {(LATENCY_STOP - restart) * 1e9:.1f} ns of the "
+                                 f"restart, 2 expected: the divider chain is dead or drops edges")
+    period, expected = feedbacks[1] - feedbacks[0], DIVIDE / frequency
+    if abs(period / expected - 1) > PERIOD_TOLERANCE:
+        raise liftick.BenchError(f"fb period {period * 1e9:.3f} ns after the restart, {expected * 1e9:.3f} ns "
+                                 f"expected: the divider chain does not count {DIVIDE}")
     return feedbacks[0] - references[0]
 
 
@@ -413,11 +419,12 @@ class Clock:
         self.last = now
 
 
-def measure(folder, sources, clock=None):
+def measure(folder, sources, clock=None, keep_going=False):
     """Every parameter but the noise rows, as a dictionary of values and row lists. The window
     threshold is included where benches/window.py provides threshold(folder, sources). The noise
     rows (osc_noise, pump_noise, divider_noise) are merged into the dictionary as lists of
-    (offset, value) pairs before write."""
+    (offset, value) pairs before write. With keep_going a part after the lock point that fails is
+    left out and its error kept under "failed", for development runs."""
     clock = clock or Clock()
     vdd, _ = liftick.supplies()
     figures = {"corner": corner_name(), "temperature": temperature(), "vdda": vdd, "divide": DIVIDE,
@@ -444,76 +451,91 @@ def measure(folder, sources, clock=None):
 
     band, vctl = lock_point(table, figures["vmid"])
     figures["lock_band"], figures["lock_vctl"] = band, vctl
-    fit, pump = admittance(folder, sources, vctl)
-    clock.lap("admittance")
+    figures["failed"] = []
 
-    varactor = oscillator.varactor_capacitance(folder, band, vctl, corner=os.environ.get("LIFTICK_CORNER", "tt"),
-                                               options=loop.SHUNT)
-    if not 0 < varactor < 100e-12:
-        raise liftick.BenchError(f"varactor capacitance {varactor * 1e12:.4g} pF")
-    clock.lap("varactor")
-    figures["r1"], figures["c1"] = fit["filter_r1"], fit["filter_c1"]
-    figures["c2_parts"] = {"filter": fit["filter_c2"], "varactor": varactor, "pump": pump["pump_c"]}
-    figures["c2"] = sum(figures["c2_parts"].values())
-    figures["fit_error"] = (fit["filter_error"], pump["pump_error"])
-    figures["pump_conductance"] = pump["pump_g"]
+    def part(name, run):
+        try:
+            run()
+        except liftick.BenchError as error:
+            if not keep_going:
+                raise
+            figures["failed"].append((name, str(error)))
+        clock.lap(name)
 
-    pulses = reset_pulse(folder, sources, vctl)
-    figures["reset_pulse"] = pulses["reset_mean"]
-    figures["reset_spread"] = (pulses["reset_min"], pulses["reset_max"])
-    clock.lap("reset")
+    def capacitances():
+        fit, pump = admittance(folder, sources, vctl)
+        varactor = oscillator.varactor_capacitance(folder, band, vctl, corner=os.environ.get("LIFTICK_CORNER", "tt"),
+                                                   options=loop.SHUNT)
+        if not 0 < varactor < 100e-12:
+            raise liftick.BenchError(f"varactor capacitance {varactor * 1e12:.4g} pF")
+        figures["r1"], figures["c1"] = fit["filter_r1"], fit["filter_c1"]
+        figures["c2_parts"] = {"filter": fit["filter_c2"], "varactor": varactor, "pump": pump["pump_c"]}
+        figures["c2"] = sum(figures["c2_parts"].values())
+        figures["fit_error"] = (fit["filter_error"], pump["pump_error"])
+        figures["pump_conductance"] = pump["pump_g"]
 
-    figures["latency"] = latency(folder, sources, band, vctl)
-    clock.lap("latency")
+    def reset():
+        pulses = reset_pulse(folder, sources, vctl)
+        figures["reset_pulse"] = pulses["reset_mean"]
+        figures["reset_spread"] = (pulses["reset_min"], pulses["reset_max"])
 
-    if (liftick.ROOT / "benches" / "window.py").exists():
+    def divider():
+        figures["latency"] = latency(folder, sources, band, vctl, oscillator_value(sorted(table[band]), vctl))
+
+    def threshold():
         import window
         figures["window"] = window.threshold(folder, sources)
-        clock.lap("window")
+
+    part("capacitance", capacitances)
+    part("reset", reset)
+    part("latency", divider)
+    if (liftick.ROOT / "benches" / "window.py").exists():
+        part("window", threshold)
     return figures
 
 
-def lines(figures):
-    """The parameter file's lines."""
+SCALARS = [("corner", "{}"), ("temperature", "{:g}"), ("vdda", "{:g}"), ("divide", "{:d}"), ("reference", "{:.6g}"),
+           ("r1", "{:.6g}"), ("c1", "{:.6g}"), ("c2", "{:.6g}"), ("vmid", "{:.6g}"), ("reset_pulse", "{:.6g}"),
+           ("latency", "{:.6g}"), ("window", "{:.6g}")]
+
+
+def lines(figures, complete=True):
+    """The parameter file's lines. Unless complete is false, a missing key fails."""
     missing = [key for key in REQUIRED if key not in figures]
-    if missing:
+    if missing and complete:
         raise liftick.BenchError(f"parameters missing: {', '.join(missing)}")
-    parts = figures.get("c2_parts", {})
-    text = [f"corner {figures['corner']}",
-            f"temperature {figures['temperature']:g}",
-            f"vdda {figures['vdda']:g}",
-            f"divide {figures['divide']:d}",
-            f"reference {figures['reference']:.6g}",
-            f"r1 {figures['r1']:.6g}",
-            f"c1 {figures['c1']:.6g}",
-            f"c2 {figures['c2']:.6g}" + ("  # " + ", ".join(f"{name} {value:.4g}" for name, value in parts.items())
-                                         if parts else ""),
-            f"vmid {figures['vmid']:.6g}",
-            f"reset_pulse {figures['reset_pulse']:.6g}",
-            f"latency {figures['latency']:.6g}"]
-    if "window" in figures:
-        text.append(f"window {figures['window']:.6g}")
-    text += [f"pump {vctl:g} {up:.6g} {down:.6g}" for vctl, up, down in figures["pump"]]
-    text += [f"leak {vctl:g} {current:.6g}" for vctl, current in figures["leak"]]
-    text += [f"band {code} {vctl:g} {frequency:.9g}" for code, curve in sorted(figures["band"].items())
+    text = [f"{key} {form.format(figures[key])}" for key, form in SCALARS if key in figures]
+    text += [f"pump {vctl:g} {up:.6g} {down:.6g}" for vctl, up, down in figures.get("pump", [])]
+    text += [f"leak {vctl:g} {current:.6g}" for vctl, current in figures.get("leak", [])]
+    text += [f"band {code} {vctl:g} {frequency:.9g}" for code, curve in sorted(figures.get("band", {}).items())
              for vctl, frequency in sorted(curve)]
     text += [f"band_at {celsius:g} {code} {vctl:g} {frequency:.9g}"
-             for celsius, table in sorted(figures["band_at"].items()) for code, curve in sorted(table.items())
+             for celsius, table in sorted(figures.get("band_at", {}).items()) for code, curve in sorted(table.items())
              for vctl, frequency in sorted(curve)]
-    text += [f"vmid_at {celsius:g} {value:.6g}" for celsius, value in figures["vmid_at"]]
+    text += [f"vmid_at {celsius:g} {value:.6g}" for celsius, value in figures.get("vmid_at", [])]
     for key in ("osc_noise", "pump_noise", "divider_noise"):
         text += [f"{key} {offset:.6g} {value:.6g}" for offset, value in figures.get(key, [])]
+
+    text += [f"# {name} not measured: {error}" for name, error in figures.get("failed", [])]
     if "lock_band" in figures:
-        text += [f"# lock band {figures['lock_band']} at vctl {figures['lock_vctl']:.4f} V, where c2 and the latency "
-                 f"were measured",
+        text.append(f"# lock band {figures['lock_band']} at vctl {figures['lock_vctl']:.4f} V, where the "
+                    f"capacitances, reset pulse and latency were measured")
+    if "c2_parts" in figures:
+        parts = figures["c2_parts"]
+        text += [f"# c2 of filter {parts['filter']:.4g}, varactor with its wire {parts['varactor']:.4g}, "
+                 f"pump {parts['pump']:.4g} F",
                  f"# fit errors rms: filter {figures['fit_error'][0]:.2g}, pump {figures['fit_error'][1]:.2g}; "
-                 f"pump output conductance {figures['pump_conductance']:.3g} S",
-                 f"# reset pulses {figures['reset_spread'][0]:.4g} to {figures['reset_spread'][1]:.4g} s"]
+                 f"pump output conductance {figures['pump_conductance']:.3g} S"]
+    if "reset_spread" in figures:
+        text.append(f"# reset pulses {figures['reset_spread'][0]:.4g} to {figures['reset_spread'][1]:.4g} s")
+    if "thermometer" in figures:
+        text.append("# thermometer at -40 C, the corner and 125 C: preset runs %.4f %.4f %.4f V" % figures["thermometer"]
+                    + ", oscillator runs %.4f %.4f %.4f V" % figures.get("oscillator_thermometer", (0, 0, 0)))
     return text
 
 
-def write(path, figures):
-    text = lines(figures)
+def write(path, figures, complete=True):
+    text = lines(figures, complete)
     pathlib.Path(path).write_text("\n".join(text) + "\n")
     return text
 
@@ -541,6 +563,9 @@ def main():
                         help="run one part alone and print its values, at --band and --vctl")
     parser.add_argument("--band", type=int, default=7)
     parser.add_argument("--vctl", type=float, default=0.75)
+    parser.add_argument("--frequency", type=float, default=TARGET, help="oscillator frequency at --band and --vctl")
+    parser.add_argument("--keep-going", action="store_true",
+                        help="write what was measured when a part after the lock point fails, and exit non-zero")
     options = parser.parse_args()
     if not options.out and not options.part:
         parser.error("--out or --part is needed")
@@ -555,7 +580,7 @@ def main():
             elif options.part == "admittance":
                 values = dict(zip(("filter", "pump"), admittance(folder, sources, options.vctl)))
             elif options.part == "latency":
-                values = {"latency": latency(folder, sources, options.band, options.vctl)}
+                values = {"latency": latency(folder, sources, options.band, options.vctl, options.frequency)}
             else:
                 values = reset_pulse(folder, sources, options.vctl)
         except liftick.BenchError as error:
@@ -567,24 +592,19 @@ def main():
         return
 
     try:
-        figures = measure(folder, sources_with(options.replace), clock)
-        text = write(options.out, figures)
+        figures = measure(folder, sources_with(options.replace), clock, options.keep_going)
+        text = write(options.out, figures, complete=not figures["failed"])
     except liftick.BenchError as error:
         for name, seconds in clock.parts:
             print(f"cpu_{name}_s = {seconds:.1f}", file=sys.stderr)
         liftick.fail(str(error))
 
     print("\n".join(text))
-    parts = figures["c2_parts"]
-    print(f"# lock band {figures['lock_band']}, vctl {figures['lock_vctl']:.4f} V")
-    print(f"# c2 parts: filter {parts['filter'] * 1e12:.4g} pF, varactor {parts['varactor'] * 1e12:.4g} pF, "
-          f"pump {parts['pump'] * 1e12:.4g} pF; fit errors {figures['fit_error'][0]:.2g}, {figures['fit_error'][1]:.2g}")
-    print(f"# reset pulse {figures['reset_spread'][0] * 1e12:.1f} to {figures['reset_spread'][1] * 1e12:.1f} ps")
-    print("# thermometer at -40, corner, 125 C: static %.4f %.4f %.4f V, oscillator %.4f %.4f %.4f V"
-          % (*figures["thermometer"], *figures["oscillator_thermometer"]))
     for name, seconds in clock.parts:
         print(f"cpu_{name}_s = {seconds:.1f}")
     print(f"cpu_s = {sum(seconds for _, seconds in clock.parts):.1f}")
+    if figures["failed"]:
+        liftick.fail(f"{options.out} is incomplete: " + "; ".join(f"{name}: {error}" for name, error in figures["failed"]))
 
 
 if __name__ == "__main__":
