@@ -910,6 +910,266 @@ void charge_refused()
 
 }
 
+// kicked oscillator: a 10 GHz sine whose phase steps by a cos(x) + b at each kick, x its phase there
+struct KickedSine {
+    std::string path;
+    std::vector<double> phases;
+    std::vector<double> shifts;
+};
+
+const double kick_first = 1e-9;
+const double kick_spacing = 20.0625e-10;
+const double kick_charge = 1e-14;
+
+KickedSine kicked_sine(const std::string& name, double a, double b, int kicks)
+{
+    KickedSine sine;
+    double omega = 2 * pi * 10e9;
+    std::vector<double> times;
+    double before = 0.3;
+    for (int k = 0; k < kicks; ++k) {
+        double t = kick_first + k * kick_spacing;
+        double x = std::fmod(omega * t + before, 2 * pi);
+        double shift = a * std::cos(x) + b;
+        times.push_back(t);
+        sine.phases.push_back(x);
+        sine.shifts.push_back(shift);
+        before += shift;
+    }
+    // each step spreads over 2 ps, as a kick's pulse does
+    auto phase = [&](double t) {
+        double total = 0.3;
+        for (std::size_t k = 0; k < times.size(); ++k)
+            total += sine.shifts[k] * std::clamp((t - times[k] + 1e-12) / 2e-12, 0.0, 1.0);
+        return total;
+    };
+    double stop = kick_first + kicks * kick_spacing + 0.2e-9;
+    int samples = static_cast<int>(stop / 1e-12);
+    sine.path = write_wave(name, {"time", "v(tank_p)", "v(tank_n)"}, samples, [&](int i) {
+        double t = i * 1e-12;
+        double wave = 0.15 * std::sin(omega * t + phase(t));
+        return std::vector<double>{t, 1.4 + wave, 1.4 - wave};
+    });
+    return sine;
+}
+
+std::vector<std::string> kick_arguments(const std::string& path, int count, const std::string& table)
+{
+    char spacing[32];
+    std::snprintf(spacing, sizeof spacing, "%.6e", kick_spacing);
+    return {"kicks", path, "--pos", "v(tank_p)", "--neg", "v(tank_n)", "--first", "1e-9", "--spacing", spacing,
+            "--count", std::to_string(count), "--charge", "1e-14", "--window", "6", "--settle", "0.5e-9",
+            "--width", "2e-12", "--table", table, "--name", "isf"};
+}
+
+std::vector<std::vector<double>> read_rows(const std::string& path)
+{
+    std::vector<std::vector<double>> rows;
+    std::ifstream input(path);
+    std::string line;
+    std::getline(input, line);
+    while (std::getline(input, line)) {
+        std::vector<double> row;
+        std::stringstream fields(line);
+        std::string field;
+        while (std::getline(fields, field, ','))
+            row.push_back(std::atof(field.c_str()));
+        rows.push_back(row);
+    }
+    return rows;
+}
+
+void kicks_known_shifts()
+{
+    KickedSine sine = kicked_sine("kicked.txt", 0.02, 0.004, 16);
+    std::string table = scratch + "/isf.csv";
+    Result result = run(kick_arguments(sine.path, 16, table));
+    expect_success(result);
+    expect_near(result.number("isf_kicks"), 16, 0, "kicks");
+    expect_near(result.number("isf_period_ps"), 100, 1e-3, "period");
+    expect_near(result.number("isf_peak"), 0.024 / kick_charge, 1e-4 / kick_charge, "peak sensitivity");
+    double mean = 0;
+    for (double shift : sine.shifts)
+        mean += shift / kick_charge / sine.shifts.size();
+    expect_near(result.number("isf_mean"), mean, 1e-5 / kick_charge, "mean sensitivity");
+
+    // each row is a kick: its phase and its shift over the charge
+    std::vector<std::vector<double>> rows = read_rows(table);
+    expect(rows.size() == 16, "isf table has " + std::to_string(rows.size()) + " rows");
+    for (const std::vector<double>& row : rows) {
+        std::size_t nearest = 0;
+        for (std::size_t k = 1; k < sine.phases.size(); ++k)
+            if (std::fabs(sine.phases[k] - row[0]) < std::fabs(sine.phases[nearest] - row[0]))
+                nearest = k;
+        expect_near(row[0], sine.phases[nearest], 2e-3, "kick phase");
+        expect_near(row[1] * kick_charge, sine.shifts[nearest], 1e-4, "kick shift");
+    }
+}
+
+void kicks_refused()
+{
+    std::string table = scratch + "/isf_refused.csv";
+    // no phase step at all: a kick with no charge
+    KickedSine dead = kicked_sine("dead.txt", 0, 0, 16);
+    expect_failure(run(kick_arguments(dead.path, 16, table)));
+    // a kick past the record's end
+    KickedSine sine = kicked_sine("kicked_short.txt", 0.02, 0.004, 16);
+    expect_failure(run(kick_arguments(sine.path, 17, table)));
+    // too few kicks to cover the cycle
+    expect_failure(run(kick_arguments(sine.path, 4, table)));
+    // windows that start before the phase settles
+    std::vector<std::string> arguments = kick_arguments(sine.path, 16, table);
+    arguments[std::find(arguments.begin(), arguments.end(), "--settle") - arguments.begin() + 1] = "1.5e-9";
+    expect_failure(run(arguments));
+    // no charge, a missing column, a garbled record
+    arguments = kick_arguments(sine.path, 16, table);
+    arguments[std::find(arguments.begin(), arguments.end(), "--charge") - arguments.begin() + 1] = "0";
+    expect_failure(run(arguments));
+    arguments = kick_arguments(sine.path, 16, table);
+    arguments[std::find(arguments.begin(), arguments.end(), "--neg") - arguments.begin() + 1] = "v(tank_q)";
+    expect_failure(run(arguments));
+    expect_failure(run(kick_arguments(cases + "/garbled.txt", 16, table)));
+}
+
+void cycle_samples()
+{
+    std::string table = scratch + "/cycle.csv";
+    Result result = run({"cycle", sine_file(), "--pos", "v(tank_p)", "--neg", "v(tank_n)", "--from", "0.5e-9",
+                         "--points", "8", "--table", table, "--name", "bias"});
+    expect_success(result);
+    expect_near(result.number("bias_period_ps"), 100, 1e-3, "period");
+    std::vector<std::vector<double>> rows = read_rows(table);
+    expect(rows.size() == 8, "cycle table has " + std::to_string(rows.size()) + " rows");
+    // tank_p is 0.9 + 0.15 sin(x) at the differential's phase x
+    for (const std::vector<double>& row : rows) {
+        expect_near(row[1], 0.9 + 0.15 * std::sin(row[0]), 2e-4, "tank_p at its phase");
+        expect_near(row[2], 0.9 - 0.15 * std::sin(row[0]), 2e-4, "tank_n at its phase");
+    }
+    expect_failure(run({"cycle", sine_file(), "--pos", "v(tank_p)", "--neg", "v(tank_n)", "--from", "1.9e-9",
+                        "--points", "8", "--table", table, "--name", "bias"}));
+    expect_failure(run({"cycle", sine_file(), "--pos", "v(tank_p)", "--neg", "v(tank_n)", "--from", "0.5e-9",
+                        "--points", "2", "--table", table, "--name", "bias"}));
+}
+
+// phase noise from a sensitivity table and bias-point sources
+std::string isf_file(const std::string& name, const std::function<double(double)>& sensitivity, int rows)
+{
+    std::string path = scratch + "/" + name;
+    std::FILE* file = std::fopen(path.c_str(), "w");
+    std::fprintf(file, "phase_rad,h_rad_per_c\n");
+    for (int i = 0; i < rows; ++i) {
+        double x = 2 * pi * i / rows;
+        std::fprintf(file, "%.9f,%.9e\n", x, sensitivity(x));
+    }
+    std::fclose(file);
+    return path;
+}
+
+struct Density {
+    double pp, nn, dd;
+};
+
+std::string sources_file(const std::string& name, int points, const Density& carrier,
+                         const std::function<Density(double)>& slow)
+{
+    std::string path = scratch + "/" + name;
+    std::FILE* file = std::fopen(path.c_str(), "w");
+    std::fprintf(file, "phase_rad,freq_hz,s_pp,s_nn,s_dd\n");
+    for (int i = 0; i < points; ++i) {
+        double x = 2 * pi * i / points;
+        std::fprintf(file, "%.9f,1e10,%.9e,%.9e,%.9e\n", x, carrier.pp, carrier.nn, carrier.dd);
+        for (double f = 1e3; f < 1.5e9; f *= 10) {
+            Density density = slow(f);
+            std::fprintf(file, "%.9f,%.6e,%.9e,%.9e,%.9e\n", x, f, density.pp, density.nn, density.dd);
+        }
+    }
+    std::fclose(file);
+    return path;
+}
+
+std::vector<std::string> noise_arguments(const std::string& isf, const std::string& sources)
+{
+    return {"phasenoise", isf, sources, "--carrier", "1e10", "--from", "1e4", "--to", "1e8", "--per-decade", "1",
+            "--table", scratch + "/pn.csv", "--name", "osc"};
+}
+
+std::vector<double> levels(const Result& result)
+{
+    std::vector<double> found;
+    std::istringstream lines(result.out);
+    std::string line;
+    while (std::getline(lines, line))
+        if (line.rfind("osc_l_dbc_hz = ", 0) == 0)
+            found.push_back(std::atof(line.substr(15).c_str()));
+    return found;
+}
+
+void phasenoise_white_differential()
+{
+    // h = h0 cos x on tank_p, so -h0 cos x on tank_n; uncorrelated-differential white noise S a node
+    // gives a rate of 4 S mean(h^2) = 2 S h0^2, and L = 2 S h0^2 / (2 (2 pi f)^2)
+    double h0 = 1e12;
+    double s = 1e-22;
+    std::string isf = isf_file("isf_cos.csv", [&](double x) { return h0 * std::cos(x); }, 16);
+    std::string sources = sources_file("white.csv", 8, {s, s, 4 * s}, [&](double) { return Density{s, s, 4 * s}; });
+    Result result = run(noise_arguments(isf, sources));
+    expect_success(result);
+    expect_near(result.number("osc_white_rate"), 2 * s * h0 * h0, 1e-6 * s * h0 * h0, "white rate");
+    std::vector<double> found = levels(result);
+    expect(found.size() == 5, std::to_string(found.size()) + " offsets, expected 5");
+    for (std::size_t i = 0; i < found.size(); ++i) {
+        double f = 1e4 * std::pow(10.0, i);
+        expect_near(found[i], 10 * std::log10(2 * s * h0 * h0 / (2 * std::pow(2 * pi * f, 2))), 1e-3, "white L");
+    }
+
+    // the same noise in common mode moves no phase
+    std::string common = sources_file("common.csv", 8, {s, s, 0}, [&](double) { return Density{s, s, 0}; });
+    expect_failure(run(noise_arguments(isf, common)));
+}
+
+void phasenoise_flicker()
+{
+    // constant h0 on both nodes, uncorrelated: white rate 2 h0^2 S, slow rate 2 h0^2 (k/f - k/f_top)
+    double h0 = 1e12;
+    double s = 1e-22;
+    double k = 1e-16;
+    std::string isf = isf_file("isf_flat.csv", [&](double) { return h0; }, 12);
+    auto slow = [&](double f) {
+        double density = s + k / f;
+        return Density{density, density, 2 * density};
+    };
+    std::string sources = sources_file("flicker.csv", 6, {s, s, 2 * s}, slow);
+    Result result = run(noise_arguments(isf, sources));
+    expect_success(result);
+    std::vector<double> found = levels(result);
+    expect(found.size() == 5, std::to_string(found.size()) + " offsets, expected 5");
+    for (std::size_t i = 0; i < found.size(); ++i) {
+        double f = 1e4 * std::pow(10.0, i);
+        double rate = 2 * h0 * h0 * s + 2 * h0 * h0 * (k / f - k / 1e9);
+        expect_near(found[i], 10 * std::log10(rate / (2 * std::pow(2 * pi * f, 2))), 1e-3, "flicker L");
+    }
+}
+
+void phasenoise_refused()
+{
+    double h0 = 1e12;
+    double s = 1e-22;
+    std::string isf = isf_file("isf_ok.csv", [&](double x) { return h0 * std::cos(x); }, 16);
+    std::string negative = sources_file("negative.csv", 8, {s, -s, 4 * s}, [&](double) { return Density{s, s, 4 * s}; });
+    expect_failure(run(noise_arguments(isf, negative)));
+    std::string sources = sources_file("sources_ok.csv", 8, {s, s, 4 * s}, [&](double) { return Density{s, s, 4 * s}; });
+    std::string few = isf_file("isf_few.csv", [&](double x) { return h0 * std::cos(x); }, 5);
+    expect_failure(run(noise_arguments(few, sources)));
+    std::vector<std::string> arguments = noise_arguments(isf, sources);
+    arguments[std::find(arguments.begin(), arguments.end(), "--to") - arguments.begin() + 1] = "1e10";
+    expect_failure(run(arguments));
+    arguments = noise_arguments(isf, sources);
+    arguments[std::find(arguments.begin(), arguments.end(), "--carrier") - arguments.begin() + 1] = "9e9";
+    expect_failure(run(arguments));
+    expect_failure(run(noise_arguments(isf, cases + "/sources_garbled.csv")));
+    expect_failure(run(noise_arguments(scratch + "/absent.csv", sources)));
+}
+
 int main(int argc, char** argv)
 {
     std::string self = argv[0];
@@ -970,6 +1230,12 @@ int main(int argc, char** argv)
         {"correction of short, unpaired or garbled tables", correction_refused},
         {"charge of a current pulse", charge_of_current_pulse},
         {"charge without window, column or file", charge_refused},
+        {"kicks of known phase shifts", kicks_known_shifts},
+        {"kicks without charge, past the end, too few, unsettled or garbled", kicks_refused},
+        {"cycle samples of a sine", cycle_samples},
+        {"phase noise of differential white noise", phasenoise_white_differential},
+        {"phase noise with flicker", phasenoise_flicker},
+        {"phase noise of negative, short, garbled or out-of-range inputs", phasenoise_refused},
     };
 
     int passed = 0;

@@ -21,10 +21,10 @@ $(OBJ)/%.o: %.cpp measure.hpp | $(OBJ)
 $(OBJ)/test_measure.o: $(TESTS)/test_measure.cpp measure.hpp | $(OBJ)
 	$(CXX) $(CXXFLAGS) -I$(CURDIR) -c $< -o $@
 
-$(PROGRAM): $(OBJ)/main.o $(OBJ)/measure.o | $(BIN)
+$(PROGRAM): $(OBJ)/main.o $(OBJ)/measure.o $(OBJ)/noise.o | $(BIN)
 	$(CXX) $(CXXFLAGS) $^ -o $@
 
-$(TEST_PROGRAM): $(OBJ)/test_measure.o $(OBJ)/measure.o | $(BIN)
+$(TEST_PROGRAM): $(OBJ)/test_measure.o $(OBJ)/measure.o $(OBJ)/noise.o | $(BIN)
 	$(CXX) $(CXXFLAGS) $^ -o $@
 
 test: all

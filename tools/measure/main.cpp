@@ -1,5 +1,7 @@
 #include "measure.hpp"
 
+#include <algorithm>
+#include <cmath>
 #include <cstdio>
 #include <fstream>
 #include <set>
@@ -21,6 +23,10 @@ const std::map<std::string, std::set<std::string>> allowed = {
     {"settle", {"last", "name"}},
     {"correction", {"cycles", "name"}},
     {"charge", {"current", "from", "to", "baseline-from", "baseline-to", "name"}},
+    {"kicks", {"pos", "neg", "level", "first", "spacing", "count", "charge", "window", "settle", "width", "table",
+               "name"}},
+    {"cycle", {"pos", "neg", "level", "from", "points", "table", "name"}},
+    {"phasenoise", {"carrier", "from", "to", "per-decade", "table", "name"}},
 };
 
 struct Options {
@@ -58,13 +64,14 @@ struct Options {
 Options parse(int argc, char** argv)
 {
     if (argc < 2 || !allowed.count(argv[1]))
-        throw Failure("usage: liftick-measure freq|count|edges|swing|power|clean|bands|ratio|counts|settle|charge FILE"
-                      " [--option value ...], or correction PLUS MINUS [--option value ...]");
+        throw Failure("usage: liftick-measure freq|count|edges|swing|power|clean|bands|ratio|counts|settle|charge|"
+                      "kicks|cycle FILE [--option value ...], correction PLUS MINUS [--option value ...], or "
+                      "phasenoise ISF SOURCES [--option value ...]");
 
     Options options;
     options.command = argv[1];
     const std::set<std::string>& names = allowed.at(options.command);
-    std::size_t files = options.command == "correction" ? 2 : 1;
+    std::size_t files = options.command == "correction" || options.command == "phasenoise" ? 2 : 1;
     for (int i = 2; i < argc; ++i) {
         std::string argument = argv[i];
         if (argument.rfind("--", 0) != 0) {
@@ -164,8 +171,121 @@ std::vector<std::string> run(const Options& options)
         return lines;
     }
 
+    if (command == "phasenoise") {
+        double from = options.number("from");
+        double to = options.number("to");
+        long per_decade = options.integer("per-decade");
+        if (!(from > 0) || !(to > from) || per_decade < 1)
+            throw Failure("phasenoise needs 0 < --from < --to and --per-decade of at least 1");
+        std::vector<double> offsets;
+        long steps = std::lround(per_decade * std::log10(to / from));
+        for (long i = 0; i <= steps; ++i)
+            offsets.push_back(from * std::pow(10.0, static_cast<double>(i) / per_decade));
+        PhaseNoise noise = phase_noise(read_isf(options.files[0]), read_sources(options.files[1]),
+                                       options.number("carrier"), offsets);
+        std::string name = options.text("name");
+        std::ofstream output(options.text("table"));
+        output << "offset_hz,l_dbc_hz,white_dbc_hz,flicker_share\n";
+        char row[128];
+        for (const NoiseLine& line : noise.lines) {
+            std::snprintf(row, sizeof row, "%.6e,%.4f,%.4f,%.5f\n", line.offset, line.total, line.white,
+                          line.flicker_share);
+            output << row;
+        }
+        if (!output.flush())
+            throw Failure("cannot write " + options.text("table"));
+        lines.push_back(figure(name + "_white_rate", noise.white_rate));
+        for (const NoiseLine& line : noise.lines) {
+            lines.push_back(figure(name + "_offset_hz", line.offset));
+            lines.push_back(figure(name + "_l_dbc_hz", line.total));
+        }
+        return lines;
+    }
+
     Table table = read_table(options.files.front());
     const Series& time = table.time();
+
+    if (command == "kicks") {
+        Signal input = signal(table, options, "pos", "neg", "level", true);
+        Window whole{time.front(), time.back()};
+        std::vector<double> rising = crossings(time, input.value, input.level, Edge::rise, whole);
+        long count = options.integer("count");
+        double first = options.number("first");
+        double spacing = options.number("spacing");
+        if (count < 1 || !(spacing > 0))
+            throw Failure("kicks needs a positive --count and --spacing");
+        std::vector<double> kick_times;
+        for (long k = 0; k < count; ++k)
+            kick_times.push_back(first + k * spacing);
+        KickResponse response = kick_response(rising, kick_times, time.back(), options.integer("window"),
+                                              options.number("settle"), options.number("width"));
+        std::vector<IsfPoint> isf = isf_table(response, options.number("charge"));
+
+        std::ofstream output(options.text("table"));
+        output << "phase_rad,h_rad_per_c\n";
+        char row[96];
+        double squares = 0;
+        double sum = 0;
+        double peak = 0;
+        for (const IsfPoint& point : isf) {
+            std::snprintf(row, sizeof row, "%.6f,%.6e\n", point.phase, point.sensitivity);
+            output << row;
+            squares += point.sensitivity * point.sensitivity;
+            sum += point.sensitivity;
+            peak = std::max(peak, std::fabs(point.sensitivity));
+        }
+        if (!output.flush())
+            throw Failure("cannot write " + options.text("table"));
+        std::string name = options.text("name");
+        lines.push_back(figure(name + "_kicks", static_cast<double>(isf.size())));
+        lines.push_back(figure(name + "_period_ps", response.period * 1e12));
+        lines.push_back(figure(name + "_floor_rad", response.floor));
+        lines.push_back(figure(name + "_peak", peak));
+        lines.push_back(figure(name + "_rms", std::sqrt(squares / isf.size())));
+        lines.push_back(figure(name + "_mean", sum / isf.size()));
+        return lines;
+    }
+
+    if (command == "cycle") {
+        Signal input = signal(table, options, "pos", "neg", "level", true);
+        Window window = resolve_window(time, options.number("from"), std::nullopt);
+        std::vector<double> rising = crossings(time, input.value, input.level, Edge::rise, window);
+        if (rising.size() < 2)
+            throw Failure("cycle needs two rising crossings after --from");
+        long points = options.integer("points");
+        if (points < 4)
+            throw Failure("cycle needs at least 4 --points");
+        double start = rising[0];
+        double period = rising[1] - rising[0];
+
+        std::ofstream output(options.text("table"));
+        output << "phase_rad";
+        for (std::size_t c = 1; c < table.names.size(); ++c)
+            output << "," << table.names[c];
+        output << "\n";
+        char cell[32];
+        for (long k = 0; k < points; ++k) {
+            double t = start + k * period / points;
+            std::size_t upper = std::upper_bound(time.begin(), time.end(), t) - time.begin();
+            if (upper == 0 || upper == time.size())
+                throw Failure("the cycle runs past the record");
+            std::snprintf(cell, sizeof cell, "%.6f", 2 * 3.14159265358979323846 * k / points);
+            output << cell;
+            for (std::size_t c = 1; c < table.names.size(); ++c) {
+                const Series& value = table.columns[c];
+                double v = value[upper - 1] + (value[upper] - value[upper - 1]) * (t - time[upper - 1])
+                                                  / (time[upper] - time[upper - 1]);
+                std::snprintf(cell, sizeof cell, ",%.8g", v);
+                output << cell;
+            }
+            output << "\n";
+        }
+        if (!output.flush())
+            throw Failure("cannot write " + options.text("table"));
+        lines.push_back(figure(options.text("name") + "_period_ps", period * 1e12));
+        lines.push_back(figure(options.text("name") + "_start_ns", start * 1e9));
+        return lines;
+    }
 
     if (command == "clean") {
         double level = options.number("level");

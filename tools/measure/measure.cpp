@@ -320,8 +320,6 @@ Clean clean_run(const std::vector<PfdCycle>& cycles, double limit)
     return result;
 }
 
-namespace {
-
 // rows of a comma-separated file under a fixed header, each with its place for messages
 void read_csv(const std::string& path, const std::string& header,
               const std::function<void(const std::vector<std::string>&, const std::string&)>& row)
@@ -346,8 +344,6 @@ void read_csv(const std::string& path, const std::string& header,
                           + std::to_string(count));
         row(fields, where(path, number));
     }
-}
-
 }
 
 std::vector<Cycle> read_cycles(const std::string& path)

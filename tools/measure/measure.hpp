@@ -1,5 +1,6 @@
 #pragma once
 
+#include <functional>
 #include <map>
 #include <optional>
 #include <stdexcept>
@@ -25,6 +26,8 @@ struct Table {
 double parse_number(const std::string& text, const std::string& what);
 long parse_integer(const std::string& text, const std::string& what);
 Table read_table(const std::string& path);
+void read_csv(const std::string& path, const std::string& header,
+              const std::function<void(const std::vector<std::string>&, const std::string&)>& row);
 
 struct Window {
     double from;
@@ -118,5 +121,53 @@ struct Counts {
 
 Counts period_counts(const std::vector<double>& input_rising, const std::vector<double>& output_rising);
 BandFigures band_figures(const std::vector<BandPoint>& points, double lo, double hi, double mid);
+
+struct Kick {
+    double time;
+    double phase;
+    double shift;
+};
+
+struct KickResponse {
+    std::vector<Kick> kicks;
+    double period;
+    double floor;
+};
+
+KickResponse kick_response(const std::vector<double>& rising, const std::vector<double>& kick_times, double end,
+                           long window, double settle, double width);
+
+struct IsfPoint {
+    double phase;
+    double sensitivity;
+};
+
+std::vector<IsfPoint> isf_table(const KickResponse& response, double charge);
+std::vector<IsfPoint> read_isf(const std::string& path);
+double isf_at(const std::vector<IsfPoint>& isf, double phase);
+
+struct SourceRow {
+    double phase;
+    double frequency;
+    double pp;
+    double nn;
+    double dd;
+};
+
+struct NoiseLine {
+    double offset;
+    double total;
+    double white;
+    double flicker_share;
+};
+
+struct PhaseNoise {
+    double white_rate;
+    std::vector<NoiseLine> lines;
+};
+
+std::vector<SourceRow> read_sources(const std::string& path);
+PhaseNoise phase_noise(const std::vector<IsfPoint>& isf, const std::vector<SourceRow>& sources, double carrier,
+                       const std::vector<double>& offsets);
 
 }
