@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Plots of bench results with gnuplot: the lock transient and the tuning curves."""
+"""Plots of bench results with gnuplot: the lock transient, the tuning curves and phase noise by source."""
 
 import pathlib
 import subprocess
@@ -66,7 +66,30 @@ def tuning(folder, output):
     data.unlink()
 
 
+def phase_noise(table, output, corner="slow"):
+    """The closed loop's phase noise by source, from the model's noise table (dBc/Hz)."""
+    table = pathlib.Path(table)
+    if not table.exists():
+        sys.exit(f"plot: no {table}")
+    lines = table.read_text().splitlines()
+    if not lines or lines[0].strip() != "offset_hz,total,osc,pump,r1" or len(lines) < 3:
+        sys.exit(f"plot: {table} is not an offset_hz,total,osc,pump,r1 table")
+    sources = [("total", "total", "lw 2.5 lc rgb 'black'"), ("osc", "oscillator", "lw 1.5 lc 1"),
+               ("pump", "pump and PFD", "lw 1.5 lc 2"), ("r1", "R1", "lw 1.5 lc 3")]
+    plots = ", ".join(f"'{table}' every ::1 using 1:{column} with lines {style} title '{title}'"
+                      for column, (_, title, style) in enumerate(sources, start=2))
+    gnuplot("set terminal pngcairo size 800,500 font 'sans,11'\n"
+            f"set output '{output}'\n"
+            "set datafile separator ','\n"
+            "set logscale x\nset format x '10^{%L}'\n"
+            "set xrange [1e4:1e8]\n"
+            "set xlabel 'offset (Hz)'\nset ylabel 'L(f) (dBc/Hz)'\n"
+            f"set title 'Closed-loop phase noise by source at {corner} (model estimate from .noise and the ISF)'\n"
+            "set key top right\n"
+            f"plot {plots}\n", output)
+
+
 if __name__ == "__main__":
-    if len(sys.argv) != 4 or sys.argv[1] not in ("lock", "tuning"):
-        sys.exit("usage: plot.py lock|tuning RUN_FOLDER OUTPUT.png")
-    {"lock": lock, "tuning": tuning}[sys.argv[1]](sys.argv[2], sys.argv[3])
+    if len(sys.argv) not in (4, 5) or sys.argv[1] not in ("lock", "tuning", "noise"):
+        sys.exit("usage: plot.py lock|tuning RUN_FOLDER OUTPUT.png, or plot.py noise TABLE.csv OUTPUT.png [CORNER]")
+    {"lock": lock, "tuning": tuning, "noise": phase_noise}[sys.argv[1]](*sys.argv[2:])

@@ -1089,8 +1089,8 @@ std::string sources_file(const std::string& name, int points, const Density& car
 
 std::vector<std::string> noise_arguments(const std::string& isf, const std::string& sources)
 {
-    return {"phasenoise", isf, sources, "--carrier", "1e10", "--from", "1e4", "--to", "1e8", "--per-decade", "1",
-            "--table", scratch + "/pn.csv", "--name", "osc"};
+    return {"phasenoise", isf, sources, "--carrier", "1e10", "--pushing", "-2e9", "--from", "1e4", "--to", "1e8",
+            "--per-decade", "1", "--table", scratch + "/pn.csv", "--name", "osc"};
 }
 
 std::vector<double> levels(const Result& result)
@@ -1114,7 +1114,7 @@ void phasenoise_white_differential()
     std::string sources = sources_file("white.csv", 8, {s, s, 4 * s}, [&](double) { return Density{s, s, 4 * s}; });
     Result result = run(noise_arguments(isf, sources));
     expect_success(result);
-    expect_near(result.number("osc_white_rate"), 2 * s * h0 * h0, 1e-6 * s * h0 * h0, "white rate");
+    expect_near(result.number("osc_fast_rate"), 2 * s * h0 * h0, 1e-6 * s * h0 * h0, "fast rate");
     std::vector<double> found = levels(result);
     expect(found.size() == 5, std::to_string(found.size()) + " offsets, expected 5");
     for (std::size_t i = 0; i < found.size(); ++i) {
@@ -1129,25 +1129,44 @@ void phasenoise_white_differential()
 
 void phasenoise_flicker()
 {
-    // constant h0 on both nodes, uncorrelated: white rate 2 h0^2 S, slow rate 2 h0^2 (k/f - k/f_top)
+    // differential white noise as above, and slow common-mode current s + k/f a node, whose sum
+    // 4 (s + k/f) pushes the frequency by -2 GHz/A
     double h0 = 1e12;
     double s = 1e-22;
     double k = 1e-16;
-    std::string isf = isf_file("isf_flat.csv", [&](double) { return h0; }, 12);
+    double pushing = -2e9;
+    std::string isf = isf_file("isf_cos_slow.csv", [&](double x) { return h0 * std::cos(x); }, 12);
     auto slow = [&](double f) {
         double density = s + k / f;
-        return Density{density, density, 2 * density};
+        return Density{density, density, 0};
     };
-    std::string sources = sources_file("flicker.csv", 6, {s, s, 2 * s}, slow);
+    std::string sources = sources_file("flicker.csv", 6, {s, s, 4 * s}, slow);
     Result result = run(noise_arguments(isf, sources));
     expect_success(result);
     std::vector<double> found = levels(result);
     expect(found.size() == 5, std::to_string(found.size()) + " offsets, expected 5");
     for (std::size_t i = 0; i < found.size(); ++i) {
         double f = 1e4 * std::pow(10.0, i);
-        double rate = 2 * h0 * h0 * s + 2 * h0 * h0 * (k / f - k / 1e9);
+        double rate = 2 * s * h0 * h0 + std::pow(2 * pi * pushing, 2) * 4 * (s + k / f);
         expect_near(found[i], 10 * std::log10(rate / (2 * std::pow(2 * pi * f, 2))), 1e-3, "flicker L");
     }
+
+    // the same slow noise in differential mode flows through the coil and pushes nothing
+    auto differential = [&](double f) {
+        double density = s + k / f;
+        return Density{density, density, 4 * density};
+    };
+    Result quiet = run(noise_arguments(isf, sources_file("differential.csv", 6, {s, s, 4 * s}, differential)));
+    expect_success(quiet);
+    std::vector<double> white = levels(quiet);
+    for (std::size_t i = 0; i < white.size(); ++i) {
+        double f = 1e4 * std::pow(10.0, i);
+        expect_near(white[i], 10 * std::log10(2 * s * h0 * h0 / (2 * std::pow(2 * pi * f, 2))), 1e-3, "white L alone");
+    }
+
+    // more common-mode density than two currents can have
+    auto impossible = [&](double) { return Density{s, s, -s}; };
+    expect_failure(run(noise_arguments(isf, sources_file("impossible.csv", 6, {s, s, 4 * s}, impossible))));
 }
 
 void phasenoise_refused()
@@ -1165,6 +1184,9 @@ void phasenoise_refused()
     expect_failure(run(arguments));
     arguments = noise_arguments(isf, sources);
     arguments[std::find(arguments.begin(), arguments.end(), "--carrier") - arguments.begin() + 1] = "9e9";
+    expect_failure(run(arguments));
+    arguments = noise_arguments(isf, sources);
+    arguments.erase(arguments.begin() + 5, arguments.begin() + 7);
     expect_failure(run(arguments));
     expect_failure(run(noise_arguments(isf, cases + "/sources_garbled.csv")));
     expect_failure(run(noise_arguments(scratch + "/absent.csv", sources)));

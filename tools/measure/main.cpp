@@ -26,7 +26,7 @@ const std::map<std::string, std::set<std::string>> allowed = {
     {"kicks", {"pos", "neg", "level", "first", "spacing", "count", "charge", "window", "settle", "width", "table",
                "name"}},
     {"cycle", {"pos", "neg", "level", "from", "points", "table", "name"}},
-    {"phasenoise", {"carrier", "from", "to", "per-decade", "table", "name"}},
+    {"phasenoise", {"carrier", "pushing", "from", "to", "per-decade", "table", "name"}},
 };
 
 struct Options {
@@ -182,22 +182,22 @@ std::vector<std::string> run(const Options& options)
         for (long i = 0; i <= steps; ++i)
             offsets.push_back(from * std::pow(10.0, static_cast<double>(i) / per_decade));
         PhaseNoise noise = phase_noise(read_isf(options.files[0]), read_sources(options.files[1]),
-                                       options.number("carrier"), offsets);
+                                       options.number("carrier"), options.number("pushing"), offsets);
         std::string name = options.text("name");
         std::ofstream output(options.text("table"));
-        output << "offset_hz,l_dbc_hz,white_dbc_hz,flicker_share\n";
+        output << "offset_hz,l_dbc_hz,slow_share\n";
         char row[128];
         for (const NoiseLine& line : noise.lines) {
-            std::snprintf(row, sizeof row, "%.6e,%.4f,%.4f,%.5f\n", line.offset, line.total, line.white,
-                          line.flicker_share);
+            std::snprintf(row, sizeof row, "%.6e,%.4f,%.5f\n", line.offset, line.level, line.slow_share);
             output << row;
         }
         if (!output.flush())
             throw Failure("cannot write " + options.text("table"));
-        lines.push_back(figure(name + "_white_rate", noise.white_rate));
+        lines.push_back(figure(name + "_fast_rate", noise.fast_rate));
         for (const NoiseLine& line : noise.lines) {
             lines.push_back(figure(name + "_offset_hz", line.offset));
-            lines.push_back(figure(name + "_l_dbc_hz", line.total));
+            lines.push_back(figure(name + "_l_dbc_hz", line.level));
+            lines.push_back(figure(name + "_slow_share", line.slow_share));
         }
         return lines;
     }

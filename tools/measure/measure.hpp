@@ -156,18 +156,17 @@ struct SourceRow {
 
 struct NoiseLine {
     double offset;
-    double total;
-    double white;
-    double flicker_share;
+    double level;
+    double slow_share;
 };
 
 struct PhaseNoise {
-    double white_rate;
+    double fast_rate;
     std::vector<NoiseLine> lines;
 };
 
 std::vector<SourceRow> read_sources(const std::string& path);
 PhaseNoise phase_noise(const std::vector<IsfPoint>& isf, const std::vector<SourceRow>& sources, double carrier,
-                       const std::vector<double>& offsets);
+                       double pushing, const std::vector<double>& offsets);
 
 }

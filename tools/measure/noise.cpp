@@ -213,7 +213,7 @@ std::vector<SourceRow> read_sources(const std::string& path)
 }
 
 PhaseNoise phase_noise(const std::vector<IsfPoint>& isf, const std::vector<SourceRow>& sources, double carrier,
-                       const std::vector<double>& offsets)
+                       double pushing, const std::vector<double>& offsets)
 {
     if (isf.size() < 8)
         throw Failure("the sensitivity needs at least 8 points");
@@ -244,7 +244,41 @@ PhaseNoise phase_noise(const std::vector<IsfPoint>& isf, const std::vector<Sourc
                 throw Failure("no row at " + text(frequency) + " Hz for phase " + text(phase));
     }
 
-    // white noise at the carrier, each tank node's sensitivity and their correlation
+    // the n = 0 term of the white noise with the tank nodes' sensitivity: slow noise holds its value
+    // over a cycle, so each node's share adds coherently, with the two nodes' correlation
+    auto coherent = [&](double frequency) {
+        double ap = 0;
+        double an = 0;
+        double correlation = 0;
+        for (const auto& [phase, rows] : points) {
+            const SourceRow& row = rows.at(frequency);
+            ap += isf_at(isf, phase) * std::sqrt(row.pp);
+            an += isf_at(isf, phase + pi) * std::sqrt(row.nn);
+            double product = std::sqrt(row.pp * row.nn);
+            if (product > 0)
+                correlation += std::clamp((row.pp + row.nn - row.dd) / (2 * product), -1.0, 1.0);
+        }
+        ap /= points.size();
+        an /= points.size();
+        correlation /= points.size();
+        return std::max(0.0, ap * ap + an * an + 2 * correlation * ap * an);
+    };
+
+    // slow common-mode current is the tail's, and moves the frequency by the measured pushing
+    auto slow_rate = [&](double frequency) {
+        double common = 0;
+        for (const auto& [phase, rows] : points) {
+            const SourceRow& row = rows.at(frequency);
+            double density = 2 * row.pp + 2 * row.nn - row.dd;
+            if (density < -1e-9 * (row.pp + row.nn))
+                throw Failure("the densities at phase " + text(phase) + " and " + text(frequency)
+                              + " Hz are not those of two currents");
+            common += std::max(0.0, density);
+        }
+        return std::pow(2 * pi * pushing, 2) * common / points.size();
+    };
+
+    // white noise at the carrier over the whole cycle, each node with its sensitivity
     double white = 0;
     double uncorrelated = 0;
     for (const auto& [phase, rows] : points) {
@@ -260,30 +294,16 @@ PhaseNoise phase_noise(const std::vector<IsfPoint>& isf, const std::vector<Sourc
     if (!(white > 1e-9 * uncorrelated))
         throw Failure("the white noise gives no phase noise");
 
-    // slow noise is coherent over the cycle; its excess over the top low frequency is the flicker
-    double top = *low_frequencies.rbegin();
+    // the carrier's density stands for the noise near every harmonic but zero, where a steady current
+    // into the tank flows through the coil and the pushing takes over
+    double fast = std::max(0.0, white - coherent(carrier));
     std::vector<double> frequencies(low_frequencies.begin(), low_frequencies.end());
-    std::vector<double> flicker;
-    for (double frequency : frequencies) {
-        double ap = 0;
-        double an = 0;
-        double correlation = 0;
-        for (const auto& [phase, rows] : points) {
-            const SourceRow& row = rows.at(frequency);
-            const SourceRow& floor = rows.at(top);
-            ap += isf_at(isf, phase) * std::sqrt(std::max(0.0, row.pp - floor.pp));
-            an += isf_at(isf, phase + pi) * std::sqrt(std::max(0.0, row.nn - floor.nn));
-            double product = std::sqrt(row.pp * row.nn);
-            if (product > 0)
-                correlation += std::clamp((row.pp + row.nn - row.dd) / (2 * product), -1.0, 1.0);
-        }
-        ap /= points.size();
-        an /= points.size();
-        correlation /= points.size();
-        flicker.push_back(std::max(0.0, ap * ap + an * an + 2 * correlation * ap * an));
-    }
+    std::vector<double> slow_rates;
+    for (double frequency : frequencies)
+        slow_rates.push_back(slow_rate(frequency));
+    double top = frequencies.back();
 
-    PhaseNoise result{white, {}};
+    PhaseNoise result{fast, {}};
     for (double offset : offsets) {
         if (offset < frequencies.front() * (1 - 1e-9) || offset > top * (1 + 1e-9))
             throw Failure("offset " + text(offset) + " Hz outside the sources' " + text(frequencies.front()) + " to "
@@ -293,11 +313,12 @@ PhaseNoise phase_noise(const std::vector<IsfPoint>& isf, const std::vector<Sourc
             ++upper;
         double share = std::log(offset / frequencies[upper - 1]) / std::log(frequencies[upper] / frequencies[upper - 1]);
         share = std::clamp(share, 0.0, 1.0);
-        double slow = flicker[upper - 1] + (flicker[upper] - flicker[upper - 1]) * share;
+        double slow = slow_rates[upper - 1] + (slow_rates[upper] - slow_rates[upper - 1]) * share;
         // L = S_phi / 2, with S_phi the rate's density over (2 pi f)^2
         double scale = 2 * std::pow(2 * pi * offset, 2);
-        result.lines.push_back({offset, 10 * std::log10((white + slow) / scale), 10 * std::log10(white / scale),
-                                slow / (white + slow)});
+        if (!(fast + slow > 0))
+            throw Failure("no phase noise at " + text(offset) + " Hz");
+        result.lines.push_back({offset, 10 * std::log10((fast + slow) / scale), slow / (fast + slow)});
     }
     return result;
 }
