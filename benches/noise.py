@@ -23,22 +23,22 @@ import oscillator  # noqa: E402
 
 TARGET = 10.0e9
 SHUNT = ".options rshunt=1e8"
-CURVE = (0.4, 1.0)
+CURVE = (0.3, 1.2)
 
-# kicks: 20 over the cycle, 20 cycles apart so that amplitude and phase settle between them
+# kicks: 20 over the cycle, 18 cycles apart so that amplitude and phase settle between them
 KICKS = 20
-CYCLES_APART = 20
-KICK_START = 4.0e-9
+CYCLES_APART = 18
+KICK_START = 3.5e-9
 KICK_CHARGE = 10e-15
 PULSE = 2e-12
-WINDOW = 8
+WINDOW = 6
 SETTLE_CYCLES = 11
 
 BIAS_POINTS = 16
 # a noiseless feed that holds a node's bias and is open at every noise frequency
 FEED = "1k"
 OFFSETS = (1e4, 1e8, 4)
-LOW_SWEEP = "dec 4 1e4 1e8"
+LOW_SWEEP = "dec 3 1e4 1e8"
 PUMP_SWEEP = "dec 4 1e4 1e8"
 
 # the bias current into vco_core moved either way to measure the frequency's pushing by the tail
@@ -49,8 +49,8 @@ TANK_Q = 10.0
 
 
 def cpu():
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return used.ru_utime + used.ru_stime
+    return sum(used.ru_utime + used.ru_stime
+               for used in map(resource.getrusage, (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)))
 
 
 def included_text(sources):
@@ -125,13 +125,17 @@ def frequencies(folder, sources, points, stem):
 def lock_point(folder, sources, vdd):
     """The band that the search would pick at mid-rail, and the vctl that puts it at the target."""
     code = 0
+    found = {}
     for bit in (3, 2, 1, 0):
         trial = code | (1 << bit)
-        if frequencies(folder, sources, [(trial, vdd / 2)], f"search{bit}")[0] > TARGET:
+        found[trial] = frequencies(folder, sources, [(trial, vdd / 2)], f"search{bit}")[0]
+        if found[trial] > TARGET:
             code = trial
-    neighbour = min(code + 1, 15)
-    here, there = frequencies(folder, sources, [(code, vdd / 2), (neighbour, vdd / 2)], "chosen")
-    band, middle = (neighbour, there) if abs(there - TARGET) < abs(here - TARGET) else (code, here)
+    missing = [band for band in (code, min(code + 1, 15)) if band not in found]
+    if missing:
+        found.update(zip(missing, frequencies(folder, sources, [(band, vdd / 2) for band in missing], "chosen")))
+    band = min((code, min(code + 1, 15)), key=lambda candidate: abs(found[candidate] - TARGET))
+    middle = found[band]
     low, high = frequencies(folder, sources, [(band, vctl) for vctl in CURVE], "curve")
     curve = [(CURVE[0], low), (vdd / 2, middle), (CURVE[1], high)]
     for (v0, f0), (v1, f1) in zip(curve, curve[1:]):
@@ -412,10 +416,10 @@ def run(folder, sources):
     return lines, figures
 
 
-def closed_loop(figures, temperature, current=400e-6, r1=5100.0, c1=94e-12, c2=3.0e-12, divide=32,
+def closed_loop(figures, temperature, kvco=None, current=400e-6, r1=5100.0, c1=94e-12, c2=3.0e-12, divide=32,
                 reset_pulse=125e-12, reference=312.5e6, f0=10e9):
     """Jitter shares in a linear loop of the plan's filter with this oscillator and pump, 10 kHz to 100 MHz."""
-    kvco = figures["kvco"]
+    kvco = kvco or figures["kvco"]
     duty = reset_pulse * reference
     osc = figures["osc"]
     pump = [(f, 10 * math.log10(s)) for f, s in figures["pump"]]
@@ -483,6 +487,13 @@ def main():
     tank = leeson(1e6, f0, figures["amplitude"], power, vdd, temperature)
     pump = figures["pump"]
     jitter, bandwidth, rows = closed_loop(figures, temperature)
+    # the same loop with its gain set for a 2.5 MHz bandwidth
+    low, high = 0.2 * figures["kvco"], 5 * figures["kvco"]
+    for _ in range(40):
+        middle = math.sqrt(low * high)
+        low, high = (middle, high) if closed_loop(figures, temperature, middle)[1] < 2.5e6 else (low, middle)
+    kvco_25 = math.sqrt(low * high)
+    jitter_25, bandwidth_25, _ = closed_loop(figures, temperature, kvco_25)
     with (folder / "closed_loop.csv").open("w") as handle:
         handle.write("offset_hz,total,osc,pump,r1\n")
         for row in rows[::10]:
@@ -513,6 +524,10 @@ def main():
     print(f"loop_bandwidth_mhz = {bandwidth / 1e6:.3g}")
     for name in ("osc", "pump", "r1", "total"):
         print(f"rj_{name}_ps = {jitter[name] * 1e12:.4g}")
+    print(f"loop_bandwidth_25_mhz = {bandwidth_25 / 1e6:.3g}")
+    print(f"kvco_25_mhz_v = {kvco_25 / 1e6:.4g}")
+    for name in ("osc", "pump", "r1", "total"):
+        print(f"rj_25_{name}_ps = {jitter_25[name] * 1e12:.4g}")
     for name, seconds in figures["cpu"].items():
         print(f"cpu_{name}_s = {seconds:.1f}")
     print(f"cpu_s = {sum(figures['cpu'].values()):.1f}")

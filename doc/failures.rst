@@ -171,3 +171,26 @@ Settling run too slow with the window
    the kit flip-flops and delay cells of the window took about two thirds of it. Nothing in the
    settling run reads wide, so the window is left out of it, with an estimated 9 fF of its input
    gates on up and dn. The window stays on transistors in the ten-cycle runs of the whole loop.
+
+Noise
+-----
+
+Unkicked reference run in the same ngspice process
+   The impulse sensitivity was first read against an unkicked run made after the kicked one in
+   the same ngspice process. Two identical unkicked runs made that way were 26 ps apart at their
+   first crossings, because the second run does not start from the first one's state, so the
+   difference held an offset and a drift. The shifts are now read from the kicked run alone,
+   from lines fitted to its crossings before and after each kick.
+
+Tank nodes alone held at the bias points
+   With only tank_p and tank_n held, the capacitively coupled bases and varactor nodes sat at
+   their DC bias at every point of the cycle, so both core devices had one bias and the noise
+   was not modulated. Every internal node of vco_core is now held at its voltage through a
+   noiseless 1 kH inductor, which is open at every noise frequency.
+
+Mean sensitivity taken for steady currents
+   The slow noise current into the tank was first weighted by the mean of the kicks'
+   sensitivity. That mean is a phase shift read 1 to 2 ns after a kick, and it moved from
+   -1.1e-4 to -3.1e-4 rad/fC between two runs at tt whose vctl differed by 16 mV. A steady
+   current into the tank flows in the coil, so the slow common-mode current (the tail's) is now
+   weighted by the frequency's pushing, measured by moving the core's bias current.

@@ -1,0 +1,90 @@
+Noise estimates
+===============
+
+The noise bench (``benches/noise.py``) measures the loop model's noise inputs: the free-running
+oscillator's phase noise (``osc_noise`` rows) and the pump's output current noise with up and dn
+both on (``pump_noise`` rows). ngspice has no periodic noise analysis and its devices are silent
+in transient, so both are estimates from simulated sensitivities and device noise. Every figure
+below is from the schematic with estimated wire loads. The bench reads no value out of a netlist;
+it takes only the names of vco_core's internal nodes from its subcircuit.
+
+Oscillator
+----------
+
+The oscillator runs as in the loop (vco_core, coil, ce_buf, cml_outbuf, both div2_cml and bias,
+with their wire loads), in the band that a search at VDDA/2 picks, at the vctl that puts it at
+10 GHz on a three-point curve over 0.3 V, VDDA/2 and 1.2 V. vco_core and the coil's centre tap run
+from a supply of their own, whose mean power over the 2 ns before the first kick is the
+oscillator's power.
+
+Impulse sensitivity
+   One transient carries 20 triangular current pulses of 10 fC and 2 ps into tank_p, 20 cycles
+   apart and a twentieth of a cycle later each time, so that they sample the cycle evenly. For
+   each kick a line is fitted to the rising crossings of tank_p - tank_n over the 8 cycles before
+   it and over the last 8 cycles before the next kick (at least 11 cycles after it, once the
+   amplitude has settled). The phase shift is the difference of the two lines at the first
+   crossing after the kick, and the kick's phase is taken from the line before it, with zero at
+   the differential's rising crossing. ``liftick-measure kicks`` refuses a record whose largest
+   shift is under 20 times the scatter of the crossings about their lines, or whose kicks leave a
+   quarter of the cycle unsampled. tank_n's sensitivity is tank_p's half a cycle later, since the
+   core is symmetric.
+
+Noise at the bias points
+   At 16 points of the cycle before the first kick every internal node of vco_core is held at its
+   voltage there through a 1 kH inductor from a source. The inductors are noiseless, short at DC
+   and open at every noise frequency, so each device sits at its bias of that point while its
+   noise reaches the tank freely. tank_p and tank_n are held by sources, and .noise of their
+   currents and of their difference gives each node's density and the correlation of the two.
+   The noise at the carrier is taken with the coil in place. The noise from 10 kHz to 100 MHz is
+   taken without it, since the held tank nodes would otherwise carry the coil's own low-frequency
+   thermal noise, which in the oscillator flows in the coil and moves nothing. The decks use the
+   default solver, because KLU breaks .noise, and every device's share at one point is checked
+   for a negative or missing value.
+
+Pushing
+   Two short runs move the bias current into vco_core by +10 and -10 uA. The change of frequency
+   over the change of the core's current is the pushing (Hz/A). The bias current also sets the
+   varactor's base bias, so the figure includes that path.
+
+Combination
+   The white part follows Hajimiri and Lee with the cyclostationary noise of each bias point:
+
+   .. math::
+
+      L_w(f) = \frac{\langle h_p^2 S_{pp} + h_n^2 S_{nn} + h_p h_n (S_{pp} + S_{nn} - S_{dd}) \rangle
+               - D}{2 (2 \pi f)^2}
+
+   where h is the phase shift per coulomb, S the carrier densities in A^2/Hz, the mean is over the
+   cycle and D is the same sum's term at zero frequency (each node's noise weighted coherently by
+   its sensitivity). A steady current into the tank flows through the coil, so the term at zero
+   frequency comes instead from the slow common-mode current, which is the tail's, through the
+   pushing K:
+
+   .. math::
+
+      L_s(f) = \frac{(2 \pi K)^2 \langle 2 S_{pp}(f) + 2 S_{nn}(f) - S_{dd}(f) \rangle}{2 (2 \pi f)^2}
+
+   L(f) = L_w(f) + L_s(f), the single-sided phase noise, from 10 kHz to 100 MHz at four points a
+   decade. ``liftick-measure phasenoise`` computes it from the two tables that the bench writes
+   (``isf.csv`` and ``sources.csv``).
+
+Checks
+   Leeson's formula with the tank's Q of 10, the measured differential amplitude A and the signal
+   power that a switched pair of the core's current I gives the tank (I A / pi), with a noise
+   factor of 1, is the floor that the estimate must stay above. The figure of merit is
+   -L(1 MHz) + 20 log(f0 / 1 MHz) - 10 log(P / 1 mW).
+
+Not covered
+   The noise of the varactor's base bias and of vctl's own source reaches the frequency through
+   the varactor's capacitance, not as a current into the tank, and is left out. The buffers'
+   noise enters only through their loading at the bias points. No ``divider_noise`` row is
+   measured.
+
+Pump
+----
+
+The pump runs with the bias block, its bias input at ib_cp, up and dn held at VDDA and upb and dnb
+at ground through 1 kohm, dis low, and vctl held at the oscillator's lock point by a source whose
+current is the pump's output. .noise of that current from 10 kHz to 100 MHz, four points a decade,
+gives the ``pump_noise`` rows in A^2/Hz. They hold while both currents flow, which in lock is the
+PFD's reset pulse of each reference cycle.
