@@ -1,5 +1,6 @@
 #pragma once
 
+#include <functional>
 #include <map>
 #include <optional>
 #include <stdexcept>
@@ -25,6 +26,8 @@ struct Table {
 double parse_number(const std::string& text, const std::string& what);
 long parse_integer(const std::string& text, const std::string& what);
 Table read_table(const std::string& path);
+void read_csv(const std::string& path, const std::string& header,
+              const std::function<void(const std::vector<std::string>&, const std::string&)>& row);
 
 struct Window {
     double from;
@@ -151,5 +154,51 @@ FilterFit fit_filter(const Series& frequency, const Series& conductance, const S
 ShuntFit fit_shunt(const Series& frequency, const Series& conductance, const Series& susceptance, Window window);
 Pulses overlaps(const Series& time, const Series& first, const Series& second, double level, Window window);
 double sample(const Series& scale, const Series& value, double at);
+struct Kick {
+    double time;
+    double phase;
+    double shift;
+};
+
+struct KickResponse {
+    std::vector<Kick> kicks;
+    double period;
+    double floor;
+};
+
+KickResponse kick_response(const std::vector<double>& rising, const std::vector<double>& kick_times, double end,
+                           long window, double settle, double width);
+
+struct IsfPoint {
+    double phase;
+    double sensitivity;
+};
+
+std::vector<IsfPoint> isf_table(const KickResponse& response, double charge);
+std::vector<IsfPoint> read_isf(const std::string& path);
+double isf_at(const std::vector<IsfPoint>& isf, double phase);
+
+struct SourceRow {
+    double phase;
+    double frequency;
+    double pp;
+    double nn;
+    double dd;
+};
+
+struct NoiseLine {
+    double offset;
+    double level;
+    double slow_share;
+};
+
+struct PhaseNoise {
+    double fast_rate;
+    std::vector<NoiseLine> lines;
+};
+
+std::vector<SourceRow> read_sources(const std::string& path);
+PhaseNoise phase_noise(const std::vector<IsfPoint>& isf, const std::vector<SourceRow>& sources, double carrier,
+                       double pushing, const std::vector<double>& offsets);
 
 }
