@@ -29,10 +29,10 @@ xmr5 rsb dbar vdda vdda sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=
 xmr6 rsn ubar rsb vdda sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmr3 rsn ubar vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmr4 rsn dbar vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* two inverters and a gate load set the reset pulse to 104 ps at fast, the floor against a dead zone
+* two inverters and a gate load set the reset pulse to 101 ps at fast, the floor against a dead zone
 xrd1 rsi rsn vdda vss sg13g2_inv_1
 xrd2 rst rsi vdda vss sg13g2_inv_1
-xrdc vss rsi vss vss sg13_lv_nmos w=0.5u l=0.26u
+xrdc vss rsi vss vss sg13_lv_nmos w=0.9u l=0.26u
 
 * up outputs
 * upb goes through a pass gate in place of the first inverter, so it stays within 22 ps of up

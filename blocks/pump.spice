@@ -14,21 +14,21 @@ xmbc pb ibias pc vss sg13_lv_nmos w=5u l=0.5u
 * gmid_pmos l 0.5 gm_id 14
 xmbp pb pb vdda vdda sg13_lv_pmos w=10u l=0.5u m=4
 
-* pump currents, 200 ua
+* pump currents, 400 ua, eight times the reference
 * gm_id 14 leaves the source in saturation at 0.2 v, vctl 1.2 v at slow, gmid_pmos l 0.5 gm_id 14
-xmsp sp pb vdda vdda sg13_lv_pmos w=10u l=0.5u m=16
+xmsp sp pb vdda vdda sg13_lv_pmos w=10u l=0.5u m=32
 * gmid_nmos l 0.5 gm_id 13
-xmsn sn nctl vss vss sg13_lv_nmos w=10u l=0.5u m=4
+xmsn sn nctl vss vss sg13_lv_nmos w=10u l=0.5u m=8
 
 * steering switches
-* 200 ua at vsg 0.57 v with vctl at 0.3 v, gmid_pmos l 0.13 gm_id 10
-xmwuo vctl guo sp vdda sg13_lv_pmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
-xmwud dump gud sp vdda sg13_lv_pmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
-* 200 ua at vgs 0.6 v with vctl at 1.2 v, gmid_nmos l 0.13 gm_id 10
-xmwdo vctl gdo sn vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
-xmwdd dump gdd sn vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+* 400 ua at vsg 0.57 v with vctl at 0.3 v, gmid_pmos l 0.13 gm_id 10
+xmwuo vctl guo sp vdda sg13_lv_pmos w=40u l=0.13u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
+xmwud dump gud sp vdda sg13_lv_pmos w=40u l=0.13u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
+* 400 ua at vgs 0.6 v with vctl at 1.2 v, gmid_nmos l 0.13 gm_id 10
+xmwdo vctl gdo sn vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+xmwdd dump gdd sn vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
 
-* replica at a quarter of the pump current
+* replica at an eighth of the pump current
 * the matching amplifier sets nctl so that the replica sink equals the replica source at the dump
 * voltage, which the buffer holds at vctl, so up and down match over the whole window
 xmrp rp pb vdda vdda sg13_lv_pmos w=10u l=0.5u m=4
@@ -77,25 +77,25 @@ xmdi2 disb disa vdda vdda sg13_lv_pmos w=1u l=0.13u
 * switch drivers
 * up and dn each drive a nand with disb, upb and dnb a nor with disa, so both sides load the pfd alike
 * nor pull-ups three times the nand pull-downs, for equal edges into the switch gates
-xmg1 guo up vdda vdda sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmg2 guo disb vdda vdda sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmg3 guo up g1 vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmg4 g1 disb vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmg1 guo up vdda vdda sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmg2 guo disb vdda vdda sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmg3 guo up g1 vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmg4 g1 disb vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-xmg5 g2 disa vdda vdda sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
-xmg6 gud upb g2 vdda sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
-xmg7 gud upb vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmg8 gud disa vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmg5 g2 disa vdda vdda sg13_lv_pmos w=12u l=0.13u as=4.08p ad=4.08p ps=24.68u pd=24.68u
+xmg6 gud upb g2 vdda sg13_lv_pmos w=12u l=0.13u as=4.08p ad=4.08p ps=24.68u pd=24.68u
+xmg7 gud upb vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmg8 gud disa vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-xmg9 g3 disa vdda vdda sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
-xmg10 gdo dnb g3 vdda sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
-xmg11 gdo dnb vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmg12 gdo disa vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmg9 g3 disa vdda vdda sg13_lv_pmos w=12u l=0.13u as=4.08p ad=4.08p ps=24.68u pd=24.68u
+xmg10 gdo dnb g3 vdda sg13_lv_pmos w=12u l=0.13u as=4.08p ad=4.08p ps=24.68u pd=24.68u
+xmg11 gdo dnb vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmg12 gdo disa vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-xmg13 gdd dn vdda vdda sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmg14 gdd disb vdda vdda sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmg15 gdd dn g4 vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmg16 g4 disb vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmg13 gdd dn vdda vdda sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmg14 gdd disb vdda vdda sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmg15 gdd dn g4 vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmg16 g4 disb vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * dump buffer input stage
 * folded and cascoded as the matching amplifier, so the dump node sits within 5 mv of vctl.
@@ -127,13 +127,13 @@ xma16 ac2 anb1 vss vss sg13_lv_nmos w=2u l=0.5u
 xma18 o1 ibias ac2 vss sg13_lv_nmos w=2u l=0.5u
 
 * dump buffer output stage
-* the sink takes 250 ua, above the full up current that lands on the dump during a long down pulse
+* the sink takes 500 ua, above the full up current that lands on the dump during a long down pulse
 * gmid_pmos l 0.26 gm_id 12
-xmo1 dump o1 vdda vdda sg13_lv_pmos w=80u l=0.26u ng=16
+xmo1 dump o1 vdda vdda sg13_lv_pmos w=160u l=0.26u ng=32
 * gmid_nmos l 0.5 gm_id 13
-xmo2 dump nb vss vss sg13_lv_nmos w=10u l=0.5u m=5
+xmo2 dump nb vss vss sg13_lv_nmos w=10u l=0.5u m=10
 xrz o1 oz vss rppd w=1u l=4u
 xcc oz dump cap_cmim w=20u l=20u
 * holds the dump node through the steering edges
-xcd dump vss cap_cmim w=25u l=25u
+xcd dump vss cap_cmim w=35u l=35u
 .ends pump
