@@ -908,6 +908,84 @@ void charge_refused()
                         "--baseline-from", "0.5e-9", "--baseline-to", "3.5e-9", "--name", "q"}));
 }
 
+
+// vctl at 0.7 V drifting 1 mV over 32 ns, with a 30 uV ripple at 312.5 MHz and 10 uV at twice that
+std::string ripple_file(const std::string& name, double ripple)
+{
+    return write_wave(name, {"time", "v(vctl)"}, 13334, [ripple](int i) {
+        double t = i * 3e-12;
+        double omega = 2 * pi * 312.5e6;
+        return std::vector<double>{t, 0.7 + 1e-3 * t / 32e-9 + ripple * std::sin(omega * t + 0.4)
+                                          + 10e-6 * std::sin(2 * omega * t)};
+    });
+}
+
+void fundamental_of_ripple()
+{
+    Result result = run({"fundamental", ripple_file("ripple.txt", 30e-6), "--pos", "v(vctl)", "--frequency",
+                         "312.5e6", "--from", "4e-9", "--to", "36e-9", "--name", "v1"});
+    expect_success(result);
+    expect_near(result.number("v1"), 30e-6, 0.3e-6, "fundamental of a 30 uV ripple");
+
+    // a window starting between samples, and a ripple three times smaller
+    Result small = run({"fundamental", ripple_file("ripple_small.txt", 10e-6), "--pos", "v(vctl)", "--frequency",
+                        "312.5e6", "--from", "4.0013e-9", "--to", "29.6013e-9", "--name", "v1"});
+    expect_success(small);
+    expect_near(small.number("v1"), 10e-6, 0.2e-6, "fundamental of a 10 uV ripple");
+
+    // the second harmonic alone, read at twice the frequency
+    Result second = run({"fundamental", ripple_file("ripple_none.txt", 0), "--pos", "v(vctl)", "--frequency",
+                         "625e6", "--from", "4e-9", "--to", "36e-9", "--name", "v2"});
+    expect_success(second);
+    expect_near(second.number("v2"), 10e-6, 0.2e-6, "second harmonic");
+}
+
+void fundamental_refused()
+{
+    std::string file = ripple_file("ripple_refused.txt", 30e-6);
+    // 9.6875 periods
+    expect_failure(run({"fundamental", file, "--pos", "v(vctl)", "--frequency", "312.5e6", "--from", "4e-9",
+                        "--to", "35e-9", "--name", "v1"}));
+    expect_failure(run({"fundamental", file, "--pos", "v(vctl)", "--frequency", "312.5e6", "--from", "4e-9",
+                        "--name", "v1"}));
+    expect_failure(run({"fundamental", file, "--pos", "v(vctl)", "--frequency", "-312.5e6", "--from", "4e-9",
+                        "--to", "36e-9", "--name", "v1"}));
+    expect_failure(run({"fundamental", file, "--pos", "v(vz)", "--frequency", "312.5e6", "--from", "4e-9",
+                        "--to", "36e-9", "--name", "v1"}));
+    // a letter l in place of the digit 1 on one line
+    expect_failure(run({"fundamental", cases + "/vctl_garbled.txt", "--pos", "v(vctl)", "--frequency", "312.5e6",
+                        "--from", "0", "--to", "3.2e-9", "--name", "v1"}));
+    expect_failure(run({"fundamental", scratch + "/absent.txt", "--pos", "v(vctl)", "--frequency", "312.5e6",
+                        "--from", "4e-9", "--to", "36e-9", "--name", "v1"}));
+}
+
+void average_of_current()
+{
+    // the charge file's pulse: 5 uA plus 1.9 pC over 10 ns
+    std::string file = charge_file("average.txt", 1e-3);
+    Result whole = run({"average", file, "--pos", "i(vctl)", "--name", "i"});
+    expect_success(whole);
+    expect_near(whole.number("i"), 5e-6 + 1.9e-12 / 10e-9, 1e-12, "average over the record");
+
+    Result flat = run({"average", file, "--pos", "i(vctl)", "--from", "0.5e-9", "--to", "3.5e-9", "--name", "i"});
+    expect_success(flat);
+    expect_near(flat.number("i"), 5e-6, 1e-12, "average before the pulse");
+
+    Result negative = run({"average", charge_file("average_negative.txt", -1e-3), "--pos", "i(vctl)", "--from",
+                           "3e-9", "--to", "8e-9", "--name", "i"});
+    expect_success(negative);
+    expect_near(negative.number("i"), 5e-6 - 1.9e-12 / 5e-9, 1e-12, "average of a negative pulse");
+}
+
+void average_refused()
+{
+    std::string file = charge_file("average_refused.txt", 1e-3);
+    expect_failure(run({"average", file, "--pos", "i(vdd)", "--name", "i"}));
+    expect_failure(run({"average", file, "--pos", "i(vctl)", "--from", "3e-9", "--to", "12e-9", "--name", "i"}));
+    expect_failure(run({"average", file, "--pos", "i(vctl)"}));
+    expect_failure(run({"average", cases + "/vctl_garbled.txt", "--pos", "i(vctl)", "--name", "i"}));
+    expect_failure(run({"average", scratch + "/absent.txt", "--pos", "i(vctl)", "--name", "i"}));
+}
 }
 
 int main(int argc, char** argv)
@@ -970,6 +1048,10 @@ int main(int argc, char** argv)
         {"correction of short, unpaired or garbled tables", correction_refused},
         {"charge of a current pulse", charge_of_current_pulse},
         {"charge without window, column or file", charge_refused},
+        {"fundamental of a ripple on a drifting level", fundamental_of_ripple},
+        {"fundamental over part periods, or without column or file", fundamental_refused},
+        {"average of a current pulse", average_of_current},
+        {"average without window, column, name or file", average_refused},
     };
 
     int passed = 0;

@@ -21,6 +21,8 @@ const std::map<std::string, std::set<std::string>> allowed = {
     {"settle", {"last", "name"}},
     {"correction", {"cycles", "name"}},
     {"charge", {"current", "from", "to", "baseline-from", "baseline-to", "name"}},
+    {"average", {"pos", "neg", "from", "to", "name"}},
+    {"fundamental", {"pos", "frequency", "from", "to", "name"}},
 };
 
 struct Options {
@@ -58,7 +60,7 @@ struct Options {
 Options parse(int argc, char** argv)
 {
     if (argc < 2 || !allowed.count(argv[1]))
-        throw Failure("usage: liftick-measure freq|count|edges|swing|power|clean|bands|ratio|counts|settle|charge FILE"
+        throw Failure("usage: liftick-measure freq|count|edges|swing|power|clean|bands|ratio|counts|settle|charge|average|fundamental FILE"
                       " [--option value ...], or correction PLUS MINUS [--option value ...]");
 
     Options options;
@@ -214,6 +216,20 @@ std::vector<std::string> run(const Options& options)
     }
 
     Window window = resolve_window(time, options.optional_number("from"), options.optional_number("to"));
+
+    if (command == "average") {
+        const Series& value = signal(table, options, "pos", "neg", "level", false).value;
+        lines.push_back(figure(options.text("name"), mean(time, value, window)));
+        return lines;
+    }
+
+    if (command == "fundamental") {
+        // both ends are required, since the window must hold whole periods
+        Window whole = resolve_window(time, options.number("from"), options.number("to"));
+        double amplitude = fundamental(time, table.column(options.text("pos")), options.number("frequency"), whole);
+        lines.push_back(figure(options.text("name"), amplitude));
+        return lines;
+    }
 
     if (command == "ratio" || command == "counts") {
         Signal input = signal(table, options, "in", "in-neg", "in-level", true);

@@ -262,6 +262,61 @@ double charge(const Series& time, const Series& current, Window window, Window b
     return (mean(time, current, window) - mean(time, current, baseline)) * width;
 }
 
+double fundamental(const Series& time, const Series& value, double frequency, Window window)
+{
+    if (!(frequency > 0))
+        throw Failure("the frequency must be positive");
+    double periods = (window.to - window.from) * frequency;
+    if (periods < 0.999 || std::fabs(periods - std::round(periods)) > 1e-3) {
+        char text[120];
+        std::snprintf(text, sizeof text, "the window holds %.6g periods, not a whole number", periods);
+        throw Failure(text);
+    }
+
+    // a least-squares line through the window is taken out first, so that neither the mean nor a
+    // slow drift leaks into the fundamental
+    double width = window.to - window.from;
+    double centre = 0.5 * (window.from + window.to);
+    Series offset(time.size());
+    for (std::size_t i = 0; i < time.size(); ++i)
+        offset[i] = (time[i] - centre) * value[i];
+    double level = mean(time, value, window);
+    double slope = mean(time, offset, window) * 12 / (width * width);
+
+    // each segment is linear, so its product with the complex exponential integrates exactly
+    double omega = 2 * 3.14159265358979323846 * frequency;
+    double real = 0;
+    double imaginary = 0;
+    auto detrended = [&](std::size_t i, double t) {
+        double v = interpolate(time[i], value[i], time[i + 1], value[i + 1], t);
+        return v - level - slope * (t - centre);
+    };
+    for (std::size_t i = first_segment(time, window.from); i + 1 < time.size(); ++i) {
+        double t0 = std::max(time[i], window.from);
+        double t1 = std::min(time[i + 1], window.to);
+        if (t0 >= window.to)
+            break;
+        if (t1 <= t0)
+            continue;
+        double v0 = detrended(i, t0);
+        double v1 = detrended(i, t1);
+        double b = (v1 - v0) / (t1 - t0);
+        // integral of (v0 + b (t - t0)) exp(-j omega t) from t0 to t1
+        double c0 = std::cos(omega * t0), s0 = std::sin(omega * t0);
+        double c1 = std::cos(omega * t1), s1 = std::sin(omega * t1);
+        // F(t) = exp(-j w t) (b / w^2 + j v(t) / w), with exp(-j w t) = c - j s
+        auto add = [&](double c, double s, double v, double sign) {
+            double in_phase = b / (omega * omega);
+            double quadrature = v / omega;
+            real += sign * (c * in_phase + s * quadrature);
+            imaginary += sign * (c * quadrature - s * in_phase);
+        };
+        add(c1, s1, v1, 1);
+        add(c0, s0, v0, -1);
+    }
+    return 2 * std::hypot(real, imaginary) / width;
+}
+
 std::vector<PfdCycle> cycle_differences(const Series& time, const Series& reference, const Series& feedback,
                                         const Series& up, const Series& down, double level)
 {

@@ -48,6 +48,7 @@ Swing swing(const Series& time, const Series& value, Window window);
 double mean(const Series& time, const Series& value, Window window);
 double time_above(const Series& time, const Series& value, double level, Window window);
 double charge(const Series& time, const Series& current, Window window, Window baseline);
+double fundamental(const Series& time, const Series& value, double frequency, Window window);
 
 struct Cycle {
     double edge;
