@@ -171,3 +171,29 @@ Settling run too slow with the window
    the kit flip-flops and delay cells of the window took about two thirds of it. Nothing in the
    settling run reads wide, so the window is left out of it, with an estimated 9 fF of its input
    gates on up and dn. The window stays on transistors in the ten-cycle runs of the whole loop.
+
+PFD, pump and filter
+--------------------
+
+Steering charge at the low window end
+   With the switches doubled for 400 uA and their gate drivers left at the first sizes, the
+   source node rose by 0.16 V at each steering edge, because the switch to vctl and the switch to
+   the dump node were both partly off for a moment. That node's charge went to vctl, so at vctl
+   0.3 V the zero-charge offset was 28 ps at tt and the charge a cycle was not symmetric about it.
+   The drivers were doubled with the switches, which leaves an offset of 11 ps at 0.3 V and -5 ps
+   at 1.2 V.
+
+Pump bench sweep without a reference
+   The first sweep deck kept the reference's and fb's wire loads with no PFD on those nets, so
+   its operating point was singular and the sweep stopped. The sweep deck now carries only the
+   nets that it drives.
+
+Reset pulse over the corners
+   The reset pulse is set by gate delays alone, which move from 1 at fast to 1.8 at slow, against
+   the 1.5 to 1 that 100 to 150 ps allows. Two compensated delays were tried in a copy and not
+   kept. A starved inverter biased at a share of VDDA below the zero-temperature-coefficient point
+   ran faster at fast than at tt, because ff and the higher VDDA outweigh the cold. A starved
+   inverter whose current is (VDDA - 2 VBE)/R gave 122, 138 and 109 ps at tt, slow and fast, but
+   at -40 C with VDDA 1.425 V (the crossing cold) 2 VBE exceeds VDDA, the current stops and the
+   reset pulse reaches 290 to 720 ps. The PFD keeps its inverter delay, with the floor at fast
+   (101 ps), so that no dead zone opens, and the pulse exceeds 150 ps at slow.

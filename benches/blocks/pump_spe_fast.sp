@@ -1,10 +1,0 @@
-pfd and pump static phase error at fast
-.lib cornerMOSlv.lib mos_ff
-.lib cornerHBT.lib hbt_bcs
-.lib cornerRES.lib res_bcs
-.lib cornerCAP.lib cap_bcs
-.param vdda_v=1.575 vddd_v=1.26
-.temp -40
-.include pump_spe_loads.sp
-.include pump_spe_run.sp
-.end

@@ -1,10 +1,0 @@
-pfd and pump static phase error at slow
-.lib cornerMOSlv.lib mos_ss
-.lib cornerHBT.lib hbt_wcs
-.lib cornerRES.lib res_wcs
-.lib cornerCAP.lib cap_wcs
-.param vdda_v=1.425 vddd_v=1.14
-.temp 125
-.include pump_spe_loads.sp
-.include pump_spe_run.sp
-.end

@@ -1,0 +1,153 @@
+#!/usr/bin/env python3
+"""Spur bench: the reference spur from the ripple on vctl at lock and the oscillator's gain.
+
+The band and its tuning curve come from the lock bench's short oscillator runs. At each end of the
+control window the PFD, pump and filter run on transistors with the oscillator running on vctl and
+fb offset by the zero-charge delay that the pump bench's runs give there, so that vctl sits at lock.
+The ripple's fundamental V1 at the reference frequency gives the spur by narrowband FM,
+20 log10(Kvco V1 / (2 fref)), with Kvco the larger of the gain at the lock point and at that end.
+"""
+
+import math
+import pathlib
+import resource
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import liftick  # noqa: E402
+import lock  # noqa: E402
+import oscillator  # noqa: E402
+import pump  # noqa: E402
+
+SETTLE_CYCLES = 5
+JUDGED_CYCLES = 5
+START = 1e-9
+PROBES = ["v(vctl)", "v(ref)", "v(fb)", "v(up)", "v(dn)"]
+
+
+def slope(curve, vctl):
+    """df/dvctl of the segment of the curve that holds vctl, in Hz/V."""
+    points = sorted(curve)
+    for (v0, f0), (v1, f1) in zip(points, points[1:]):
+        if v0 <= vctl <= v1:
+            return abs(f1 - f0) / (v1 - v0)
+    (v0, f0), (v1, f1) = (points[0], points[1]) if vctl < points[0][0] else (points[-2], points[-1])
+    return abs(f1 - f0) / (v1 - v0)
+
+
+def ripple_deck(sources, band, vctl, delay, vdd, vddd, wave):
+    """The oscillator on vctl with the PFD, pump and filter at lock, fb late by delay."""
+    period = pump.REF_PERIOD
+    stop = START + (SETTLE_CYCLES + JUDGED_CYCLES + 0.5) * period
+    lines = ["* liftick reference spur", sources,
+             "vdda vdda 0 {vdd}",
+             "vddd vddd 0 {vddd}",
+             "",
+             "* controls at vddd levels through 1 kohm",
+             "ven ensource 0 {vddd}", "ren ensource en 1k",
+             "vpreset presetsource 0 0", "rpreset presetsource preset 1k",
+             "vdis dissource 0 0", "rdis dissource dis 1k",
+             *(f"vb{bit} b{bit}source 0 {vddd * ((band >> bit) & 1):g}\nrb{bit} b{bit}source b{bit} 1k"
+               for bit in range(4)),
+             "",
+             "* reference and fb at vdda cmos through 50 ohm",
+             f"vref refsource 0 pulse(0 {vdd:g} {START:.4e} {pump.EDGE:g} {pump.EDGE:g} "
+             f"{period / 2 - pump.EDGE:.4e} {period:.4e})",
+             "rref refsource ref 50",
+             f"vfb fbsource 0 pulse(0 {vdd:g} {START + delay:.4e} {pump.EDGE:g} {pump.EDGE:g} "
+             f"{period / 2 - pump.EDGE:.4e} {period:.4e})",
+             "rfb fbsource fb 50",
+             "",
+             "xbias en ib_vco ib_buf ib_out ib_div1 ib_div2 ib_c2c ib_cp ib_win vmid vddd vdda 0 bias",
+             "xpfd ref fb up upb dn dnb vdda 0 pfd",
+             "xcp up upb dn dnb dis vctl ib_cp vddd vdda 0 pump",
+             "xlpf vctl vmid preset vddd vdda 0 lpf",
+             "xvco " + " ".join(oscillator.VCO_PORTS) + " vco_core",
+             "xcoil tank_p tank_n vdda coil",
+             "xbuf " + " ".join(oscillator.BUF_PORTS) + " ce_buf",
+             "xout buf_p buf_n clk_p clk_n ib_out vdda 0 cml_outbuf",
+             "xdiv1 buf_p buf_n d1_p d1_n d1q_p d1q_n ib_div1 vdda 0 div2_cml",
+             "",
+             "* the other blocks' bias inputs as diode loads, the second divider as its wire and clock load",
+             "xsink1 ib_c2c ib_c2c 0 0 sg13_lv_nmos w=2u l=1u",
+             "xsink2 ib_win ib_win 0 0 sg13_lv_nmos w=2u l=1u",
+             "xsink3 ib_div2 ib_div2 0 0 sg13_lv_nmos w=2u l=1u",
+             "xdiv2 d1_p d1_n d2_p d2_n d2q_p d2q_n ib_div2 vdda 0 div2_cml",
+             "",
+             "* wire loads as in pll_top, the window's input gates and the serializer's clock load",
+             *(f"xw{net} {net} 0 cparasitic c={load}"
+               for net, load in [("ref", "20f"), ("fb", "20f"), ("up", "19f"), ("upb", "10f"), ("dn", "19f"),
+                                 ("dnb", "10f"), ("vctl", "20f"), ("vmid", "10f"), ("ib_cp", "20f"),
+                                 ("tank_p", "10f"), ("tank_n", "10f"), ("buf_p", "15f"), ("buf_n", "15f"),
+                                 ("clk_p", "70f"), ("clk_n", "70f"), ("d1_p", "10f"), ("d1_n", "10f"),
+                                 ("d2_p", "10f"), ("d2_n", "10f")]),
+             "",
+             f".ic v(vctl)={vctl:g} v(xlpf.vz)={vctl:g} v(tank_p)={vdd + 0.05:.4f} v(tank_n)={vdd - 0.05:.4f}",
+             f".nodeset v(xpfd.nu)={vdd:g} v(xpfd.nd)={vdd:g} v(xpfd.ubar)={vdd:g} v(xpfd.dbar)={vdd:g} "
+             "v(xpfd.rst)=0",
+             ".save " + " ".join(PROBES),
+             f".tran 1p {stop:.4e} 0 {liftick.MAX_STEP}",
+             ".options method=trap",
+             ".control",
+             "set wr_singlescale",
+             "set wr_vecnames",
+             "set numdgt=12",
+             "run",
+             f"wrdata {wave} " + " ".join(PROBES),
+             ".endc",
+             ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def main():
+    folder = liftick.run_folder("spur")
+    vdd, vddd = liftick.supplies()
+    sources = liftick.sources_text()
+    try:
+        band, curve = lock.band_and_curve(folder, vdd / 2)
+        vlock = lock.lock_voltage(curve)
+        gain_lock = slope(curve, vlock)
+
+        liftick.ngspice(pump.phase_deck(sources, vdd, vddd), folder, "phase", minutes=20)
+        delays = {}
+        for vctl, charges, _ in pump.phase_figures(folder, vdd):
+            zero, gain = pump.offset(charges)
+            if zero is None:
+                raise liftick.BenchError(f"charge falls as fb lags at vctl {vctl:g} V, the pump is reversed or dead")
+            delays[vctl] = zero
+
+        ripples = {}
+        start = START + SETTLE_CYCLES * pump.REF_PERIOD - pump.REF_PERIOD / 2
+        stop = start + JUDGED_CYCLES * pump.REF_PERIOD
+        for index, vctl in enumerate(pump.ENDS):
+            wave = f"ripple_{index}.txt"
+            liftick.ngspice(ripple_deck(sources, band, vctl, delays[vctl], vdd, vddd, wave), folder,
+                            f"ripple_{index}", minutes=30)
+            ripples[vctl] = (
+                liftick.measure("fundamental", folder / wave, "--pos", "v(vctl)", "--frequency",
+                                1 / pump.REF_PERIOD, "--from", start, "--to", stop, "--name", "v1")["v1"],
+                liftick.measure("average", folder / wave, "--pos", "v(vctl)", "--from", start, "--to", stop,
+                                "--name", "v")["v"])
+            if not ripples[vctl][0] > 0:
+                raise liftick.BenchError(f"no ripple on vctl at {vctl:g} V")
+    except liftick.BenchError as error:
+        liftick.fail(str(error))
+
+    print(f"band = {band}")
+    print(f"vctl_lock_v = {vlock:.4f}")
+    print(f"kvco_lock_mhz_v = {gain_lock / 1e6:.4g}")
+    for vctl in pump.ENDS:
+        ripple, level = ripples[vctl]
+        gain = max(gain_lock, slope(curve, vctl))
+        spur = 20 * math.log10(gain * ripple * pump.REF_PERIOD / 2)
+        print(f"kvco_end_mhz_v = {slope(curve, vctl) / 1e6:.4g}")
+        print(f"offset_ps = {delays[vctl] * 1e12:.4g}")
+        print(f"vctl_mean_v = {level:.4f}")
+        print(f"ripple_uv = {ripple * 1e6:.4g}")
+        print(f"spur_dbc = {spur:.4g}")
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {cpu.ru_utime + cpu.ru_stime:.1f}")
+
+
+if __name__ == "__main__":
+    main()
