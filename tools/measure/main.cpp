@@ -32,6 +32,8 @@ const std::map<std::string, std::set<std::string>> allowed = {
                "name"}},
     {"cycle", {"pos", "neg", "level", "from", "points", "table", "name"}},
     {"phasenoise", {"carrier", "pushing", "from", "to", "per-decade", "table", "name"}},
+    {"average", {"pos", "neg", "from", "to", "name"}},
+    {"fundamental", {"pos", "frequency", "from", "to", "name"}},
 };
 
 struct Options {
@@ -400,6 +402,20 @@ std::vector<std::string> run(const Options& options)
         lines.push_back(figure(name + "_mean", pulses.mean));
         lines.push_back(figure(name + "_min", pulses.least));
         lines.push_back(figure(name + "_max", pulses.most));
+        return lines;
+    }
+
+    if (command == "average") {
+        const Series& value = signal(table, options, "pos", "neg", "level", false).value;
+        lines.push_back(figure(options.text("name"), mean(time, value, window)));
+        return lines;
+    }
+
+    if (command == "fundamental") {
+        // both ends are required, since the window must hold whole periods
+        Window whole = resolve_window(time, options.number("from"), options.number("to"));
+        double amplitude = fundamental(time, table.column(options.text("pos")), options.number("frequency"), whole);
+        lines.push_back(figure(options.text("name"), amplitude));
         return lines;
     }
 
