@@ -468,6 +468,10 @@ def measure(folder, sources, clock=None, keep_going=False):
                                                    options=loop.SHUNT)
         if not 0 < varactor < 100e-12:
             raise liftick.BenchError(f"varactor capacitance {varactor * 1e12:.4g} pF")
+        # a series capacitor under the shunt one is no loop filter: an open or shorted r1 or c1
+        if fit["filter_c1"] <= fit["filter_c2"]:
+            raise liftick.BenchError(f"filter fit gives c1 {fit['filter_c1'] * 1e12:.4g} pF under c2 "
+                                     f"{fit['filter_c2'] * 1e12:.4g} pF")
         figures["r1"], figures["c1"] = fit["filter_r1"], fit["filter_c1"]
         figures["c2_parts"] = {"filter": fit["filter_c2"], "varactor": varactor, "pump": pump["pump_c"]}
         figures["c2"] = sum(figures["c2_parts"].values())
