@@ -50,10 +50,10 @@ tables-built:
 bench: measure
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-# the lock bench on its own at typical (block measurements, model, settling run and transistor
-# check), its figures and the lock transient plot; make bench BENCH=lock runs it under signoff
-lock: setup measure model
-	set -o pipefail; LIFTICK_CORNER=tt $(PYTHON) benches/pll.py lock | tee $(BUILD)/lock.txt
+# the lock bench on its own at typical (settling run and transistor check), its figures and the lock
+# transient plot; make bench BENCH=lock runs it under signoff, with its rows judged
+lock: setup measure
+	set -o pipefail; LIFTICK_CORNER=tt $(PYTHON) benches/lock.py | tee $(BUILD)/lock.txt
 	$(PYTHON) benches/plot.py lock $(BUILD)/benches/lock doc/lock_transient.png
 
 # the loop bench on its own at typical, and the phase noise plot from its parameters at slow

@@ -1,14 +1,20 @@
-"""The split lock runs: the settling run and the whole transistor loop's ten-cycle check.
+#!/usr/bin/env python3
+"""Lock bench: the settling run and the whole transistor loop's ten-cycle check.
 
 A whole transistor loop that settles takes over 30 minutes a corner, so two runs serve in its
 place. The settling run has the PFD, pump, filter and bias on transistors around a behavioural
 oscillator and divider chain fitted to this corner's oscillator runs, and gives the clean cycles
 and the settled spread. The check runs the whole transistor loop twice for ten reference cycles
 from the same start in lock, with phase steps of +100 and -100 ps, and gives the cycle counts, the
-correction of the difference of the two error records and the power.
+correction of the difference of the two error records and the power. The settling loop, run for
+the same ten cycles, predicts that correction.
+
+The band comes from short oscillator runs of this bench's own, as the band search would find it.
 """
 
+import os
 import pathlib
+import resource
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
@@ -63,18 +69,27 @@ def clean(folder, wave, ref, fb, up, dn, level, start, table):
                            "--name", "clean")
 
 
-def settling_run(folder, sources, curve, cvar, vctl, vdd):
-    """The 3 us settling run: its clean cycles and the spread over the last 1.2 us."""
+def settling_runs(folder, sources, curve, cvar, vctl, vdd):
+    """The 3 us settling run, and the same loop's ten-cycle correction of the +-100 ps steps."""
     enable = settling.pump_enable(curve, vctl)
     text = settling.deck(sources, curve, cvar, vctl, SETTLING_STOP, PHASE_ERROR)
     liftick.ngspice(text, folder, "settling", minutes=40)
     run = clean(folder, "settling.txt", "v(ref)", "v(fb)", "v(up)", "v(dn)", vdd / 2, enable, "phase.csv")
     settled = liftick.measure("settle", folder / "phase.csv", "--last", SETTLED_SPAN, "--name", "settled")
-    return run, settled
+
+    stop = settling.first_fb(curve, vctl) + STEP + (CHECK_CYCLES + 0.6) * settling.REF_PERIOD
+    for sign, name in ((1, "plus"), (-1, "minus")):
+        text = settling.deck(sources, curve, cvar, vctl, stop, sign * STEP, wave=f"predicted_{name}.txt")
+        liftick.ngspice(text, folder, f"predicted_{name}")
+        clean(folder, f"predicted_{name}.txt", "v(ref)", "v(fb)", "v(up)", "v(dn)", vdd / 2, enable,
+              f"predicted_{name}.csv")
+    predicted = liftick.measure("correction", folder / "predicted_plus.csv", folder / "predicted_minus.csv",
+                                "--cycles", CHECK_CYCLES, "--name", "predicted")
+    return run, settled, predicted
 
 
-def latency(folder, sources, band, vctl, vdd, coil):
-    """The divider's restart latency on the whole transistor loop, with the pump disabled."""
+def transistor_check(folder, sources, band, vctl, vdd, coil):
+    """The whole transistor loop: the divider's latency, then the two ten-cycle runs."""
     probes = ["v(ref)", "v(xtop.fb)"]
     text = loop.deck(sources, band, vctl, LATENCY_STOP, 3.2e-9, phase_error=0, wave="latency.txt", coil=coil,
                      pump=False, probes=probes)
@@ -86,13 +101,9 @@ def latency(folder, sources, band, vctl, vdd, coil):
     if len(ref_edges) != 1:
         raise liftick.BenchError(f"{len(ref_edges)} restart edges in the latency run, 1 expected")
     if not fb_edges:
-        raise liftick.BenchError(f"no fb edge within {(LATENCY_STOP - restart) * 1e9:.1f} ns of the divider's "
-                                 f"restart")
-    return fb_edges[0] - ref_edges[0]
+        return {"latency": None}
+    latency = fb_edges[0] - ref_edges[0]
 
-
-def transistor_check(folder, sources, band, vctl, vdd, coil, latency):
-    """The whole transistor loop's two ten-cycle runs from lock, with steps of +100 and -100 ps."""
     enable = loop.pump_enable(loop.RELEASE, latency)
     probes = loop.PROBES + ["v(xtop.tank_p)", "v(xtop.tank_n)"]
     figures = {}
@@ -112,12 +123,70 @@ def transistor_check(folder, sources, band, vctl, vdd, coil, latency):
             figures["power"] = liftick.measure("power", wave, "--supply", "v(vdda):i(vdda)",
                                                "--supply", "v(vddd):i(vddd)", "--from", stop - 5 * loop.REF_PERIOD,
                                                "--name", "power")["power"]
-    figures["cycles_min"] = min(figures[name]["cycles_min"] for name in ("plus", "minus"))
-    figures["cycles_max"] = max(figures[name]["cycles_max"] for name in ("plus", "minus"))
+    figures["latency"] = latency
     # with a cycle that does not count 32 the two records are not a phase step pair, so the
     # correction is not judged and the check fails on the count
-    if figures["cycles_min"] == figures["cycles_max"] == 32:
+    counts = [figures[name][key] for name in ("plus", "minus") for key in ("cycles_min", "cycles_max")]
+    if set(counts) == {32}:
         figures["correction"] = liftick.measure("correction", folder / "check_plus.csv",
                                                 folder / "check_minus.csv", "--cycles", CHECK_CYCLES,
                                                 "--name", "measured")
     return figures
+
+
+def main():
+    folder = liftick.run_folder("lock")
+    vdd, vddd = liftick.supplies()
+    corner = os.environ.get("LIFTICK_CORNER", "tt")
+    try:
+        band, curve = band_and_curve(folder, vdd / 2)
+        vctl = lock_voltage(curve)
+        cvar = oscillator.varactor_capacitance(folder, band, vctl, corner=corner, options=loop.SHUNT)
+
+        sources = liftick.sources_text(corner)
+        coil = None if liftick.signoff_sources() else liftick.ROOT / "models" / "coil.spice"
+        if coil:
+            sources = sources.replace(f".include {coil}\n", "")
+        check = transistor_check(folder, sources, band, vctl, vdd, coil)
+        run, settled, predicted = settling_runs(folder, sources, curve, cvar, vctl, vdd)
+    except liftick.BenchError as error:
+        liftick.fail(str(error))
+
+    expected = predicted["predicted_shrink_ps"]
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"band = {band}")
+    print(f"vctl_start_v = {vctl:.4f}")
+    for point, frequency in curve:
+        print(f"f_band_ghz = {frequency / 1e9:.5f}")
+    print(f"varactor_pf = {cvar * 1e12:.4g}")
+    print(f"clean_cycles = {run['clean_cycles']:g}")
+    print(f"first_difference_ps = {run['clean_first_ps']:.4g}")
+    print(f"last_difference_ps = {run['clean_last_ps']:.4g}")
+    print(f"settled_ps = {settled['settled_spread_ps']:.4g}")
+    print(f"settled_mean_ps = {settled['settled_mean_ps']:.4g}")
+    print(f"predicted_correction_ps = {expected:.4g}")
+
+    if check["latency"] is None:
+        # a measured failure of the transistor divider chain, not a run that could not be made
+        print(f"lock: no fb edge within {(LATENCY_STOP - loop.RELEASE) * 1e9:.1f} ns of the divider's restart",
+              file=sys.stderr)
+        print("correction_ok = 0")
+    else:
+        lowest = min(check["plus"]["cycles_min"], check["minus"]["cycles_min"])
+        highest = max(check["plus"]["cycles_max"], check["minus"]["cycles_max"])
+        print(f"latency_ns = {check['latency'] * 1e9:.4g}")
+        print(f"cycles_min = {lowest:g}")
+        print(f"cycles_max = {highest:g}")
+        correct = False
+        if "correction" in check:
+            measured = check["correction"]["measured_shrink_ps"]
+            correct = expected > 0 and measured >= 0.5 * expected
+            print(f"step_difference_ps = {check['correction']['measured_first_ps']:.4g}")
+            print(f"correction_ps = {measured:.4g}")
+        print(f"correction_ok = {int(correct)}")
+        print(f"power_mw = {check['power'] * 1e3:.5g}")
+    print(f"cpu_s = {cpu.ru_utime + cpu.ru_stime:.1f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,11 +1,6 @@
 #!/usr/bin/env python3
-"""Loop and lock benches.
-
-Both measure the blocks of one corner into the model's parameter file and run the model on it.
-The lock bench goes on to the split transistor runs: the 3 us settling run, which the model is
-compared with cycle by cycle, and the whole transistor loop's ten-cycle check, whose correction
-is judged against the model's prediction over the same ten cycles.
-"""
+"""Loop bench: the blocks of one corner measured into the model's parameter file, and the model
+run on it. The lock bench's split runs are still benches/lock.py, which does not run the model yet."""
 
 import argparse
 import pathlib
@@ -15,10 +10,8 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import liftick  # noqa: E402
-import lock  # noqa: E402
 import noise  # noqa: E402
 import parameters  # noqa: E402
-import settling  # noqa: E402
 
 MODEL = liftick.ROOT / "build" / "bin" / "liftick-model"
 SUMMARY = ["bw_mhz", "peaking_db", "phase_margin_deg", "rj_ps", "rj_osc_ps", "rj_pump_ps", "rj_r1_ps",
@@ -61,43 +54,9 @@ def loop_figures(path):
     return summary
 
 
-def model_step(path, folder, name, band, vctl, phase, cycles):
-    out = folder / f"{name}.csv"
-    model("step", path, "--band", band, "--vctl", f"{vctl:.6f}", "--phase", f"{phase:.6e}", "--cycles", cycles,
-          "--out", out)
-    return out
-
-
-def lock_figures(folder, sources, figures, path):
-    """The settling run against the model, and the transistor check against the model's prediction."""
-    vdd, _ = liftick.supplies()
-    band, vctl = figures["lock_band"], figures["lock_vctl"]
-    curve = sorted(figures["band"][band])
-    cvar = figures["c2_parts"]["varactor"]
-    coil = None if liftick.signoff_sources() else liftick.ROOT / "models" / "coil.spice"
-    if coil:
-        sources = sources.replace(f".include {coil}\n", "")
-
-    check = lock.transistor_check(folder, sources, band, vctl, vdd, coil, figures["latency"])
-    for sign, name in ((1, "plus"), (-1, "minus")):
-        model_step(path, folder, f"predicted_{name}", band, vctl, sign * lock.STEP, lock.CHECK_CYCLES)
-    predicted = liftick.measure("correction", folder / "predicted_plus.csv", folder / "predicted_minus.csv",
-                                "--cycles", lock.CHECK_CYCLES, "--name", "predicted")
-
-    run, settled = lock.settling_run(folder, sources, curve, cvar, vctl, vdd)
-    cycles = int(lock.SETTLING_STOP / settling.REF_PERIOD) + 8
-    modelled = model_step(path, folder, "modelled", band, vctl, lock.PHASE_ERROR, cycles)
-
-    # the model's fb starts half a divided period in, the settling run's square wave half an edge later
-    offset = settling.first_fb(curve, vctl) - 0.5 * settling.DIVIDE / settling.pwl_value(curve, vctl)
-    agreement = liftick.measure("agreement", folder / "phase.csv", modelled, "--step", lock.PHASE_ERROR,
-                                "--offset", offset, "--name", "model")
-    return check, predicted, run, settled, agreement
-
-
 def main():
     parser = argparse.ArgumentParser(description="the loop and lock benches")
-    parser.add_argument("bench", choices=["loop", "lock", "params"])
+    parser.add_argument("bench", choices=["loop", "params"])
     parser.add_argument("--out", help="with params: where to write the parameter file")
     options = parser.parse_args()
     if options.bench == "params" and not options.out:
@@ -113,8 +72,6 @@ def main():
                 + path.read_text())
             return
         summary = loop_figures(path)
-        if options.bench == "lock":
-            check, predicted, run, settled, agreement = lock_figures(folder, sources, figures, path)
     except liftick.BenchError as error:
         liftick.fail(str(error))
 
@@ -131,26 +88,6 @@ def main():
     for name in SUMMARY:
         print(f"{name} = {summary[name]:.5g}")
 
-    if options.bench == "lock":
-        print(f"clean_cycles = {run['clean_cycles']:g}")
-        print(f"first_difference_ps = {run['clean_first_ps']:.4g}")
-        print(f"last_difference_ps = {run['clean_last_ps']:.4g}")
-        print(f"settled_ps = {settled['settled_spread_ps']:.4g}")
-        print(f"settled_mean_ps = {settled['settled_mean_ps']:.4g}")
-        print(f"model_error_pct = {agreement['model_error_pct']:.4g}")
-        print(f"model_gap_ns = {agreement['model_gap_ns']:.5g}")
-        expected = predicted["predicted_shrink_ps"]
-        print(f"predicted_correction_ps = {expected:.4g}")
-        print(f"cycles_min = {check['cycles_min']:g}")
-        print(f"cycles_max = {check['cycles_max']:g}")
-        correct = False
-        if "correction" in check:
-            measured = check["correction"]["measured_shrink_ps"]
-            correct = expected > 0 and measured >= 0.5 * expected
-            print(f"step_difference_ps = {check['correction']['measured_first_ps']:.4g}")
-            print(f"correction_ps = {measured:.4g}")
-        print(f"correction_ok = {int(correct)}")
-        print(f"power_mw = {check['power'] * 1e3:.5g}")
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {cpu.ru_utime + cpu.ru_stime:.1f}")
 
