@@ -1,6 +1,7 @@
 #include "model.hpp"
 #include "summary.hpp"
 
+#include <filesystem>
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
@@ -425,7 +426,7 @@ void chip_runs()
 
 void program_step()
 {
-    std::string out = "/tmp/liftick-model-test-step.csv";
+    std::string out = (std::filesystem::temp_directory_path() / "liftick-model-test-step.csv").string();
     expect(run("step " + cases + "/tt.params --band 7 --vctl 0.6488 --phase 1e-10 --cycles 10 --out " + out) == 0,
            "step runs");
     std::ifstream input(out);
