@@ -16,6 +16,7 @@ import sys
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import liftick  # noqa: E402
 import lock  # noqa: E402
+import loop  # noqa: E402
 import oscillator  # noqa: E402
 import pump  # noqa: E402
 
@@ -88,6 +89,9 @@ def ripple_deck(sources, band, vctl, delay, vdd, vddd, wave):
              ".save " + " ".join(PROBES),
              f".tran 1p {stop:.4e} 0 {liftick.MAX_STEP}",
              ".options method=trap",
+             "* the oscillator's operating point needs the shunt that its own benches use; its 3 nA on vctl",
+             "* only adds ripple, so the spur read here is slightly pessimistic",
+             loop.SHUNT,
              ".control",
              "set wr_singlescale",
              "set wr_vecnames",
