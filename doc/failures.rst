@@ -278,3 +278,10 @@ Reset pulse over the corners
    at -40 C with VDDA 1.425 V (the crossing cold) 2 VBE exceeds VDDA, the current stops and the
    reset pulse reaches 290 to 720 ps. The PFD keeps its inverter delay, with the floor at fast
    (101 ps), so that no dead zone opens, and the pulse exceeds 150 ps at slow.
+
+Spur run without an operating point
+   The ripple run put the whole oscillator on vctl with the PFD, pump and filter, but without the
+   100 Mohm shunt that the oscillator's own decks use, and its operating point failed at tt and
+   slow ("timestep too small" at the core's npn13G2). The run now takes the same shunt. It draws
+   at most 12 nA from vctl, which the pump must replace every cycle, so it can only add ripple
+   and the spur read is on the pessimistic side (tt: -72.2 dBc, slow: -65.2 dBc).
