@@ -24,13 +24,16 @@ only by luck of the bench, and *low* where a budget is misstated.
      - high
      - Loss detected in the fb4 domain, return handled in the ref4 domain (realign for 2 ref4
        cycles, pump enabled on the first fb4 edge), every flop with an asynchronous reset.
-     - Logic bench, 2 us loss with codes held, and the relock row. Comes with the logic.
+     - Logic bench cases relock and relock_after_wide (2 us loss, codes held, relock within the
+       relock row) pass at tt. The relock row's figure from the loop bench is still pending.
    * - R2
      - ref4 stops with the reference, so lock stays high through a loss, and loss of lock fires on
        the return and starts a search that overwrites the held codes.
      - high
      - A reference loss clears lock at once. Loss of lock is armed only once lock is declared again.
-     - Logic bench: lock low during the loss, no search on the return. Comes with the logic.
+     - Logic bench case relock (lock low through the loss, no search on the return) passes at
+       tt, and the planted fault lock_through_reference_loss (lock taken from ref4 alone) fails
+       it.
    * - R3
      - The npn13G2 base-collector junction grades weakly (mc 0.12), so a varactor of 3.3 % of the
        tank covers less than one band step and band_overlap fails.
@@ -67,16 +70,16 @@ only by luck of the bench, and *low* where a budget is misstated.
        changes on the edge that samples it.
      - medium
      - wide is the OR over one ref4 period and changes on ref4's falling edge.
-     - Window bench, and the logic bench with wide pulses at each PFD cycle position. Comes with
-       the window bench and the logic.
+     - Logic bench cases wide_position_0 to 3 (a wide pulse at each PFD cycle position of a ref4
+       period) pass at tt. The window's own timing is the window bench's.
    * - R8
      - A counter in the fb4 domain cannot see fb4 stop, a loss mid-search sends the search up to 8
        bands off, and a monitor read across an update tears.
      - high
      - Free-running Gray counter sampled into ref4, windows that span a loss discarded, a search
        failed status, a snapshot of the monitor count.
-     - Logic bench cases for a stopped fb4, a loss mid-search, a read across an update and a
-       calibration that cannot succeed. Comes with the logic.
+     - Logic bench cases fb4_stopped, loss_mid_search, loss_at_window_end, register_read and
+       search_failed pass at tt.
    * - R9
      - A starved delay spreads 1.6 to 1 over corners against the row's 1.5 to 1.
      - medium
@@ -107,7 +110,9 @@ only by luck of the bench, and *low* where a budget is misstated.
      - Sampling ref4 with fb4 aliases at lock, so a missing reference is not seen.
      - high
      - A flop toggled by each ref4 edge is watched from fb4.
-     - Logic bench case of a reference loss while locked. Comes with the logic.
+     - Logic bench case relock (reference lost while locked). The loss is flagged 71 to 76 ns
+       after the reference stops, over the 60 ns that the relock budget assumes, which stands
+       in ``signoff/pending`` as ``reference_loss_detection``.
 
 Second review
 -------------
