@@ -60,6 +60,8 @@ int step(const Parameters& parameters, const std::map<std::string, std::string>&
     double cycles = number(option.at("cycles"), "cycles");
     if (band != std::floor(band) || band < 0 || band >= band_count)
         throw Error("--band must be 0 to 15");
+    if (parameters.band[static_cast<int>(band)].size() == 0)
+        throw Error("no rows of band " + option.at("band") + " in the parameter file");
     if (cycles != std::floor(cycles) || cycles < 1 || cycles > 1e7)
         throw Error("--cycles must be a positive integer");
     auto rows = step_run(parameters, static_cast<int>(band), number(option.at("vctl"), "vctl"),
@@ -157,7 +159,7 @@ int main(int argc, char** argv)
             option = options(argc, argv, 3, {"out"});
         else
             option = options(argc, argv, 3, {});
-        Parameters parameters = load_parameters(argv[2]);
+        Parameters parameters = load_parameters(argv[2], command == "step" ? Contents::step : Contents::whole);
         if (command == "step")
             return step(parameters, option);
         if (command == "noise")

@@ -68,9 +68,13 @@ struct Parameters {
     Parameters at_temperature(double celsius) const;
 };
 
+// what a file must hold: everything, or only what a step run reads (scalars but latency and vmid,
+// pump and leak rows, and at least 2 rows for each band given)
+enum class Contents { whole, step };
+
 // throws Error with the file name and line on anything the contract calls an error
-Parameters load_parameters(const std::string& path);
-Parameters parse_parameters(const std::string& text, const std::string& name);
+Parameters load_parameters(const std::string& path, Contents contents = Contents::whole);
+Parameters parse_parameters(const std::string& text, const std::string& name, Contents contents = Contents::whole);
 
 // one PFD cycle, closed by the reset of up and dn
 struct PfdCycle {

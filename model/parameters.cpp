@@ -72,17 +72,19 @@ int code_of(const std::string& word, const std::string& place)
     return static_cast<int>(value);
 }
 
-void check_bands(const Bands& bands, const std::string& name)
+void check_bands(const Bands& bands, const std::string& name, Contents contents = Contents::whole)
 {
-    for (int code = 0; code < band_count; ++code)
-        if (bands[code].size() < 3)
-            throw Error(name + ": band " + std::to_string(code) + " has " + std::to_string(bands[code].size())
-                        + " rows, at least 3 needed");
+    for (int code = 0; code < band_count; ++code) {
+        std::size_t rows = bands[code].size();
+        if (contents == Contents::step ? rows == 1 : rows < 3)
+            throw Error(name + ": band " + std::to_string(code) + " has " + std::to_string(rows) + " rows, at least "
+                        + (contents == Contents::step ? "2" : "3") + " needed");
+    }
 }
 
 }
 
-Parameters parse_parameters(const std::string& text, const std::string& name)
+Parameters parse_parameters(const std::string& text, const std::string& name, Contents contents)
 {
     Parameters p;
     std::set<std::string> seen;
@@ -185,9 +187,10 @@ Parameters parse_parameters(const std::string& text, const std::string& name)
         }
     }
 
+    bool whole = contents == Contents::whole;
     for (const char* key : {"corner", "temperature", "vdda", "divide", "reference", "r1", "c1", "c2", "vmid",
                             "reset_pulse", "latency"})
-        if (!seen.count(key))
+        if (!seen.count(key) && (whole || (key != std::string("vmid") && key != std::string("latency"))))
             throw Error(name + ": missing " + key);
     struct Rows {
         const char* key;
@@ -195,13 +198,13 @@ Parameters parse_parameters(const std::string& text, const std::string& name)
         bool required;
     };
     for (const Rows& rows : {Rows{"pump", p.i_up, true}, Rows{"leak", p.leak, true},
-                             Rows{"osc_noise", p.osc_noise, true}, Rows{"pump_noise", p.pump_noise, true},
+                             Rows{"osc_noise", p.osc_noise, whole}, Rows{"pump_noise", p.pump_noise, whole},
                              Rows{"divider_noise", p.divider_noise, false}})
         if ((rows.required || rows.table.size() > 0) && rows.table.size() < 2)
             throw Error(name + ": " + rows.key + " needs at least 2 rows, has " + std::to_string(rows.table.size()));
-    check_bands(p.band, name);
+    check_bands(p.band, name, contents);
     for (const auto& [celsius, bands] : p.band_at)
-        check_bands(bands, name + " at " + std::to_string(celsius) + " C");
+        check_bands(bands, name + " at " + std::to_string(celsius) + " C", contents);
     for (const auto& [celsius, bands] : p.band_at)
         if (!p.vmid_at.count(celsius))
             throw Error(name + ": band_at " + std::to_string(celsius) + " C has no vmid_at");
@@ -209,7 +212,7 @@ Parameters parse_parameters(const std::string& text, const std::string& name)
     for (const auto& [key, v] : {std::pair<const char*, double>{"r1", p.r1}, {"c1", p.c1}, {"c2", p.c2},
                                  {"reference", p.reference}, {"vdda", p.vdda}, {"reset_pulse", p.reset_pulse},
                                  {"latency", p.latency}})
-        if (!(v > 0))
+        if (!(v > 0) && (whole || seen.count(key)))
             throw Error(name + ": " + key + " must be positive");
     if (p.has_window && !(p.window > 0))
         throw Error(name + ": window must be positive");
@@ -225,14 +228,14 @@ Parameters parse_parameters(const std::string& text, const std::string& name)
     return p;
 }
 
-Parameters load_parameters(const std::string& path)
+Parameters load_parameters(const std::string& path, Contents contents)
 {
     std::ifstream input(path);
     if (!input)
         throw Error("cannot open " + path);
     std::stringstream text;
     text << input.rdbuf();
-    return parse_parameters(text.str(), path);
+    return parse_parameters(text.str(), path, contents);
 }
 
 Parameters Parameters::at_temperature(double celsius) const

@@ -314,13 +314,68 @@ void settling_record()
                     "settling record at cycle " + std::to_string(static_cast<int>(cycle)) + ", ps");
 }
 
+// the lock bench's step file: only the lines that a step run reads, with one band
+std::string step_text(const std::vector<std::string>& dropped)
+{
+    std::ifstream input(cases + "/settling_tt.params");
+    std::string text;
+    for (std::string line; std::getline(input, line);) {
+        std::istringstream words(line);
+        std::string key, code;
+        words >> key >> code;
+        bool other_band = key == "band" && code != "7";
+        if (!other_band && std::find(dropped.begin(), dropped.end(), key) == dropped.end())
+            text += line + "\n";
+    }
+    return text;
+}
+
+void step_file()
+{
+    const std::vector<std::string> unread = {"vmid", "latency", "window", "osc_noise", "pump_noise", "band_at",
+                                             "vmid_at"};
+    std::string text = step_text(unread);
+    expect_throws([&] { parse_parameters(text, "step file"); }, "a step file read as a whole file");
+    Parameters whole = load_parameters(cases + "/settling_tt.params");
+    Parameters part = parse_parameters(text, "step file", Contents::step);
+    auto full = step_run(whole, 7, 0.9706, 300e-12, 50);
+    auto reduced = step_run(part, 7, 0.9706, 300e-12, 50);
+    // the window's events split the whole file's steps, so the two runs differ by rounding only
+    double worst = 0;
+    for (std::size_t k = 0; k < full.size(); ++k)
+        worst = std::max(worst, std::fabs(full[k].difference - reduced[k].difference));
+    expect_near(worst, 0, 0.01e-12, "largest gap between a step file and the whole file, s");
+
+    for (const char* key : {"pump", "leak", "r1", "reset_pulse", "reference"}) {
+        std::vector<std::string> more = unread;
+        more.push_back(key);
+        expect_throws([&] { parse_parameters(step_text(more), "step file", Contents::step); },
+                      std::string("a step file without ") + key);
+    }
+    expect_throws([&] { parse_parameters(text + "band 3 0.5 10.4e9\n", "step file", Contents::step); },
+                  "a step file with a band of one row");
+    expect_throws([&] { parse_parameters(text + "latency 0\n", "step file", Contents::step); },
+                  "a step file with a zero latency");
+
+    std::string path = (std::filesystem::temp_directory_path() / "liftick-model-test-step.params").string();
+    std::ofstream(path) << text;
+    std::string out = (std::filesystem::temp_directory_path() / "liftick-model-test-step-file.csv").string();
+    expect(run("step " + path + " --band 7 --vctl 0.9706 --phase 3e-10 --cycles 10 --out " + out) == 0,
+           "step on a step file runs");
+    expect(run("step " + path + " --band 6 --vctl 0.9706 --phase 3e-10 --cycles 10 --out " + out) != 0,
+           "step on a band the file does not hold fails");
+    expect(run("summary " + path) != 0, "summary on a step file fails");
+    std::remove(path.c_str());
+    std::remove(out.c_str());
+}
+
 void bad_files()
 {
     for (const char* name : {"missing_key", "garbled", "missing_band", "short_table", "unknown_key"}) {
         std::string path = cases + "/" + name + ".params";
         expect_throws([&] { load_parameters(path); }, name);
         expect(run("summary " + path) != 0, std::string("summary on ") + name + " exits non-zero");
-        expect(run("step " + path + " --band 7 --vctl 0.6 --phase 1e-10 --cycles 10 --out /dev/null") != 0,
+        expect(run("step " + path + " --band 9 --vctl 0.6 --phase 1e-10 --cycles 10 --out /dev/null") != 0,
                std::string("step on ") + name + " exits non-zero");
     }
     expect_throws([] { load_parameters("no/such/file.params"); }, "a missing file");
@@ -464,6 +519,7 @@ int main(int argc, char** argv)
         oscillator_phase();
         step_correction();
         settling_record();
+        step_file();
         bad_files();
         worst_pick();
         references();
