@@ -1,26 +1,35 @@
 #!/usr/bin/env python3
-"""Lock bench: the settling run and the whole transistor loop's ten-cycle check.
+"""Lock bench: the settling run, the whole transistor loop's ten-cycle check, and the model
+against both.
 
 A whole transistor loop that settles takes over 30 minutes a corner, so two runs serve in its
 place. The settling run has the PFD, pump, filter and bias on transistors around a behavioural
 oscillator and divider chain fitted to this corner's oscillator runs, and gives the clean cycles
 and the settled spread. The check runs the whole transistor loop twice for ten reference cycles
 from the same start in lock, with phase steps of +100 and -100 ps, and gives the cycle counts, the
-correction of the difference of the two error records and the power. The settling loop, run for
-the same ten cycles, predicts that correction.
+correction of the difference of the two error records and the power.
+
+The model's step runs take a parameter file of this corner: the band's curve, the varactor and the
+divider's latency from this bench, the pump, leakage, filter and reset pulse from the parameter
+bench's runs. Its run from the settling run's start is compared with the settling record cycle by
+cycle, and its runs of the two steps predict the check's correction.
 
 The band comes from short oscillator runs of this bench's own, as the band search would find it.
 """
 
+import argparse
+import math
 import os
 import pathlib
 import resource
+import subprocess
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import liftick  # noqa: E402
 import loop  # noqa: E402
 import oscillator  # noqa: E402
+import parameters  # noqa: E402
 import settling  # noqa: E402
 
 TARGET = 10.0e9
@@ -34,6 +43,9 @@ LIMIT = 150e-12
 # the divider's first edge after the restart comes about 3.2 ns later, or twice that where the
 # chain drops every other edge
 LATENCY_STOP = 16.0e-9
+# about the loop's bandwidth
+PUMP_AT = 3e6
+MODEL = liftick.ROOT / "build" / "bin" / "liftick-model"
 
 
 def find_band(folder, vmid):
@@ -69,23 +81,92 @@ def clean(folder, wave, ref, fb, up, dn, level, start, table):
                            "--name", "clean")
 
 
-def settling_runs(folder, sources, curve, cvar, vctl, vdd):
-    """The 3 us settling run, and the same loop's ten-cycle correction of the +-100 ps steps."""
+def settling_run(folder, sources, curve, cvar, vctl, vdd):
+    """The 3 us settling run from PHASE_ERROR, its clean cycles and its settled spread."""
     enable = settling.pump_enable(curve, vctl)
     text = settling.deck(sources, curve, cvar, vctl, SETTLING_STOP, PHASE_ERROR)
     liftick.ngspice(text, folder, "settling", minutes=40)
     run = clean(folder, "settling.txt", "v(ref)", "v(fb)", "v(up)", "v(dn)", vdd / 2, enable, "phase.csv")
     settled = liftick.measure("settle", folder / "phase.csv", "--last", SETTLED_SPAN, "--name", "settled")
+    return run, settled
 
-    stop = settling.first_fb(curve, vctl) + STEP + (CHECK_CYCLES + 0.6) * settling.REF_PERIOD
+
+def filter_and_pump(folder, sources, vctl):
+    """The filter's R1, C1 and C2 by the parameter bench's fit, and the pump's output capacitance.
+
+    The pump is read from its susceptance at PUMP_AT, not by the parameter bench's shunt fit. That
+    fit takes the mean conductance over 0.1 to 10 MHz, which the pump's -0.2 uS at 10 MHz pulls
+    negative, and then misses the 36 nS susceptance at 100 kHz by 25 % rms."""
+    log = liftick.ngspice(parameters.admittance_deck(sources, vctl), folder, "admittance")
+    parameters.check_temperature(log, [parameters.temperature()], "admittance run")
+    wave = folder / "admittance.txt"
+    fit = liftick.measure("filter", wave, "--real", "filter_real", "--imag", "filter_imag",
+                          "--from", parameters.FILTER_SPAN[0], "--to", parameters.FILTER_SPAN[1],
+                          "--tolerance", parameters.FIT_TOLERANCE, "--name", "filter")
+    if fit["filter_c1"] <= fit["filter_c2"]:
+        raise liftick.BenchError(f"filter fit gives c1 {fit['filter_c1'] * 1e12:.4g} pF under c2 "
+                                 f"{fit['filter_c2'] * 1e12:.4g} pF")
+    susceptance, = parameters.samples(wave, "pump_imag", [PUMP_AT])
+    if not susceptance > 0:
+        raise liftick.BenchError(f"pump susceptance {susceptance:.3g} S at {PUMP_AT:g} Hz")
+    return fit, susceptance / (2 * math.pi * PUMP_AT)
+
+
+def model_parameters(folder, sources, band, curve, cvar, vctl, latency):
+    """The step runs' parameter file of this corner. The varactor, pump and filter make up c2 as in
+    the parameter bench."""
+    vdd, _ = liftick.supplies()
+    figures = {"corner": parameters.corner_name(), "temperature": parameters.temperature(), "vdda": vdd,
+               "divide": settling.DIVIDE, "reference": 1 / settling.REF_PERIOD}
+    figures.update(parameters.static(folder, sources))
+    del figures["thermometer"]
+
+    fit, pump = filter_and_pump(folder, sources, vctl)
+    figures["r1"], figures["c1"] = fit["filter_r1"], fit["filter_c1"]
+    figures["c2"] = fit["filter_c2"] + cvar + pump
+
+    figures["reset_pulse"] = parameters.reset_pulse(folder, sources, vctl)["reset_mean"]
+    figures["band"] = {band: curve}
+    figures["lock_band"], figures["lock_vctl"] = band, vctl
+    if latency is not None:
+        figures["latency"] = latency
+    else:
+        figures["failed"] = [("latency", "no fb edge in the transistor loop's latency run")]
+    text = parameters.lines(figures, complete=False)
+    text += [f"# c2 of filter {fit['filter_c2']:.4g}, varactor with its wire {cvar:.4g}, pump {pump:.4g} F; "
+             f"filter fit error {fit['filter_error']:.2g} rms"]
+    path = folder / "step.params"
+    path.write_text("\n".join(text) + "\n")
+    return path, figures
+
+
+def model_step(folder, path, band, vctl, phase, cycles, name):
+    """liftick-model step into name.csv."""
+    if not MODEL.exists():
+        raise liftick.BenchError(f"{MODEL.relative_to(liftick.ROOT)} is not built (make model)")
+    out = folder / f"{name}.csv"
+    done = subprocess.run([str(MODEL), "step", str(path), "--band", str(band), "--vctl", f"{vctl:.6f}",
+                           "--phase", f"{phase:.6e}", "--cycles", str(cycles), "--out", str(out)],
+                          capture_output=True, text=True)
+    if done.returncode != 0:
+        raise liftick.BenchError(f"liftick-model step {name} failed: {done.stderr.strip()}")
+    return out
+
+
+def model_runs(folder, path, band, curve, vctl):
+    """The model against the settling record, and its prediction of the check's correction."""
+    cycles = math.ceil((SETTLING_STOP - settling.pump_enable(curve, vctl)) / settling.REF_PERIOD) + 1
+    record = model_step(folder, path, band, vctl, PHASE_ERROR, cycles, "model_step")
+    # the settling run's square wave crosses mid-rail half an edge after the model's fb edge
+    offset = settling.first_fb(curve, vctl) - 0.5 * settling.DIVIDE / settling.pwl_value(curve, vctl)
+    agreement = liftick.measure("agreement", folder / "phase.csv", record, "--step", PHASE_ERROR,
+                                "--offset", offset, "--name", "model")
+
     for sign, name in ((1, "plus"), (-1, "minus")):
-        text = settling.deck(sources, curve, cvar, vctl, stop, sign * STEP, wave=f"predicted_{name}.txt")
-        liftick.ngspice(text, folder, f"predicted_{name}")
-        clean(folder, f"predicted_{name}.txt", "v(ref)", "v(fb)", "v(up)", "v(dn)", vdd / 2, enable,
-              f"predicted_{name}.csv")
+        model_step(folder, path, band, vctl, sign * STEP, CHECK_CYCLES, f"predicted_{name}")
     predicted = liftick.measure("correction", folder / "predicted_plus.csv", folder / "predicted_minus.csv",
                                 "--cycles", CHECK_CYCLES, "--name", "predicted")
-    return run, settled, predicted
+    return agreement, predicted
 
 
 def transistor_check(folder, sources, band, vctl, vdd, coil):
@@ -135,6 +216,14 @@ def transistor_check(folder, sources, band, vctl, vdd, coil):
 
 
 def main():
+    parser = argparse.ArgumentParser(description="the lock bench")
+    parser.add_argument("--replace", action="append", default=[], metavar="BLOCK=FILE",
+                        help="take a block from another file in the settling and transistor runs, the model's "
+                             "parameter file staying on the blocks (development runs only)")
+    options = parser.parse_args()
+    if options.replace and liftick.signoff_sources():
+        liftick.fail("--replace is for development runs only")
+
     folder = liftick.run_folder("lock")
     vdd, vddd = liftick.supplies()
     corner = os.environ.get("LIFTICK_CORNER", "tt")
@@ -143,12 +232,15 @@ def main():
         vctl = lock_voltage(curve)
         cvar = oscillator.varactor_capacitance(folder, band, vctl, corner=corner, options=loop.SHUNT)
 
-        sources = liftick.sources_text(corner)
+        blocks = liftick.sources_text(corner)
+        sources = parameters.sources_with(options.replace) if options.replace else blocks
         coil = None if liftick.signoff_sources() else liftick.ROOT / "models" / "coil.spice"
         if coil:
             sources = sources.replace(f".include {coil}\n", "")
         check = transistor_check(folder, sources, band, vctl, vdd, coil)
-        run, settled, predicted = settling_runs(folder, sources, curve, cvar, vctl, vdd)
+        path, values = model_parameters(folder, blocks, band, curve, cvar, vctl, check["latency"])
+        run, settled = settling_run(folder, sources, curve, cvar, vctl, vdd)
+        agreement, predicted = model_runs(folder, path, band, curve, vctl)
     except liftick.BenchError as error:
         liftick.fail(str(error))
 
@@ -164,6 +256,18 @@ def main():
     print(f"last_difference_ps = {run['clean_last_ps']:.4g}")
     print(f"settled_ps = {settled['settled_spread_ps']:.4g}")
     print(f"settled_mean_ps = {settled['settled_mean_ps']:.4g}")
+    ups = [(point, up) for point, up, _ in values["pump"]]
+    downs = [(point, down) for point, _, down in values["pump"]]
+    print(f"pump_up_ua = {parameters.oscillator_value(ups, vctl) * 1e6:.4g}")
+    print(f"pump_down_ua = {parameters.oscillator_value(downs, vctl) * 1e6:.4g}")
+    print(f"r1_kohm = {values['r1'] * 1e-3:.4g}")
+    print(f"c1_pf = {values['c1'] * 1e12:.4g}")
+    print(f"c2_pf = {values['c2'] * 1e12:.4g}")
+    print(f"reset_ps = {values['reset_pulse'] * 1e12:.4g}")
+    print(f"model_error_pct = {agreement['model_error_pct']:.4g}")
+    print(f"model_gap_ps = {agreement['model_gap_ps']:.4g}")
+    print(f"model_gap_ns = {agreement['model_gap_ns']:.5g}")
+    print(f"model_cycles = {agreement['model_cycles']:g}")
     print(f"predicted_correction_ps = {expected:.4g}")
 
     if check["latency"] is None:

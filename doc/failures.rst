@@ -172,6 +172,14 @@ Settling run too slow with the window
    settling run reads wide, so the window is left out of it, with an estimated 9 fF of its input
    gates on up and dn. The window stays on transistors in the ten-cycle runs of the whole loop.
 
+Pump capacitance by the shunt fit
+   The lock bench's first step file took the pump's output capacitance from the parameter bench's
+   admittance run and its shunt fit, which failed at tt with a miss of 25 % rms. The fit takes the
+   mean conductance over 0.1 to 10 MHz, and the pump's conductance falls to -0.2 uS at 10 MHz, so
+   the mean is negative and larger than the 36 nS susceptance at 100 kHz. The pump is a steady
+   57 fF over that span, so the lock bench now reads it from the susceptance at 3 MHz. The filter
+   keeps the parameter bench's fit.
+
 Model
 -----
 
