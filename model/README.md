@@ -76,12 +76,32 @@ over the references, and the lock and drift voltages their extremes.
 
 ## Against the transistors
 
-The lock bench's settling run at tt (PFD, pump, filter and bias on transistors, the oscillator fitted
-to band 7) was compared with `liftick-model step tests/cases/model/settling_tt.params --band 7
---vctl 0.9706 --phase 300e-12 --cycles 936`, which takes the run's band curve and the first loop's
-filter values. Over the 936 cycles from the 300 ps step the two records differ by 4.3 ps rms and at
-most 18 ps. The model's undershoot is -59 ps against -65 ps, and it crosses zero at 203 ns against
-193 ns. The tests hold five cycles of that record to 15 ps.
+The lock bench runs the model at every corner on a step file of its own: the band's curve, the
+varactor and the divider's latency from its runs, and the pump, leakage, filter and reset pulse
+from the parameter bench's runs. `step` starts from the settling run's start (the same band, vctl
+and 300 ps), and its record is compared with the settling record cycle by cycle, with the model's
+edges moved by half the square wave's 30 ps edge (row model_agreement). The model's +100 and
+-100 ps steps over ten cycles predict the correction that row correction_sign asks of the whole
+transistor loop.
+
+| corner | largest gap | at | predicted correction | transistor loop |
+|---|---|---|---|---|
+| tt | 38.9 ps (13.0 %) | 187 ns | 36.0 ps | 33.6 ps |
+| slow | 38.6 ps (12.9 %) | 117 ns | 51.5 ps | not judged, 64 to 68 oscillator cycles an fb period |
+| fast | 35.1 ps (11.7 %) | 216 ns | 29.9 ps | 28.3 ps |
+
+Figures from `signoff sim signoff/liftick.toml lock --corner CORNER`. The transistor loop reaches
+zero about 40 ns before the model and undershoots to -51 ps against -41 ps at tt, which the PFD's
+gain near lock (1.8 times Icp per unit of phase in the pump bench) accounts for.
+
+A development run of the lock bench at tt with up and dn swapped at the pump's ports in the
+settling and transistor runs, the step file staying on the unmodified blocks, failed both rows.
+The settling record ran 2,947 ps from the model's (982 %), and the transistor loop's difference
+grew from 225.6 to 260.8 ps, a correction of -35.2 ps against 36.0 ps predicted.
+
+An earlier comparison on a hand-written case with the first filter and a 200 uA pump
+(`tests/cases/model/settling_tt.params`, band 7 from vctl 0.9706 V) stayed within 18 ps of a
+settling record over 936 cycles, and the tests hold five cycles of that record to 15 ps.
 
 ## What the model leaves out
 
