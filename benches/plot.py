@@ -37,8 +37,8 @@ def lock(folder, output):
             "set key center left\n"
             f"plot '{plus}' every ::1 using 0:2 with linespoints pt 7 ps 0.5 lc 1 title '+100 ps', "
             f"'{minus}' every ::1 using 0:2 with linespoints pt 7 ps 0.5 lc 2 title '-100 ps', "
-            f"'{predicted_plus}' every ::1 using 0:2 with lines dt 2 lc 1 title 'settling loop, +100 ps', "
-            f"'{predicted_minus}' every ::1 using 0:2 with lines dt 2 lc 2 title 'settling loop, -100 ps'\n"
+            f"'{predicted_plus}' every ::1 using 0:2 with lines dt 2 lc 1 title 'model, +100 ps', "
+            f"'{predicted_minus}' every ::1 using 0:2 with lines dt 2 lc 2 title 'model, -100 ps'\n"
             "unset multiplot\n",
             output)
 
