@@ -252,26 +252,35 @@ answers were reviewed once more before they were built (P1 to P5).
 Runs
 ----
 
-Crossings run for R6, on the schematic, from the development decks ``lpf_ron_*.sp`` and
-``pump_leak_*.sp`` in ``benches/blocks/`` (``PDK=ihp-sg13g2 ngspice -b DECK`` in a run folder).
-The on-resistance is that of the vctl gate alone at vctl 0.75 V. The leakage is the disabled pump's
-current onto vctl, with dis high through lshift and the PFD toggling as at lock.
+Crossings run for R6, on the schematic, with the present filter and pump (400 uA, 5.1 kohm,
+94 pF). The on-resistance is that of the vctl gate alone at vctl 0.75 V, from
+``python3 benches/blocks/lpf.py CORNER``. The leakage is the disabled pump's current onto vctl over
+vctl 0.3 to 1.2 V, from ``python3 benches/blocks/pump.py CORNER`` (the pump bench's DC sweep with
+dis high through lshift), the slow figure from the pump bench under ``signoff sim``.
 
 .. list-table::
    :header-rows: 1
 
    * - conditions
      - preset on-resistance
-     - disabled leakage at vctl 0.3, 0.75, 1.2 V
+     - largest disabled leakage
+   * - tt (27 C, VDDA 1.5 V, VDDD 1.2 V)
+     - 395 ohm
+     - 0.086 nA
    * - slow (ss, 125 C, VDDA 1.425 V, VDDD 1.14 V)
-     - 610 ohm
-     - 2.15, 1.31, 0.47 nA
-   * - VDDA 1.575 V, VDDD 1.14 V, tt devices, 27 C
-     - 319 ohm
-     - 0.024, -0.006, -0.030 nA
-   * - VDDA 1.575 V, VDDD 1.14 V, ff devices, -40 C
+     - 609 ohm
+     - 7.75 nA at vctl 0.3 V
+   * - hot_high (tt, 125 C, VDDA 1.575 V, VDDD 1.26 V)
+     - 309 ohm
+     - 9.76 nA at vctl 0.3 V
+   * - fast (ff, -40 C, VDDA 1.575 V, VDDD 1.26 V)
      - 258 ohm
-     - 0.041, -0.002, -0.047 nA
+     - 0.175 nA
+
+The preset holds vctl through at most 609 ohm. Hot, the doubled pump devices leak up to 9.76 nA,
+which moves the filter (C1 94 pF) by 0.21 V in a 2 us reference loss, about 42 MHz at 200 MHz/V.
+The relock must take that back, and the model carries the leakage rows that the parameter bench
+measures.
 
 The oscillator and divider runs for R3 and R10 are rows of the sign-off itself (``vco`` and
 ``divider`` benches at tt, slow and fast, figures in the README). The junction's C-V, measured from
@@ -280,16 +289,17 @@ tied to base, 27 C), is 1.862 fF at 0 V reverse bias, 1.798 fF at 0.3 V, 1.724 f
 1.699 fF at 1.2 V: 5.5 % over 0.3 to 1.2 V, which is why the varactor is about 80 % of the tank's
 capacitance in the top band.
 
-The preset holds vctl through at most 610 ohm and the disabled pump leaks at most 2.15 nA, which
-moves the filter (C1 49 pF) by 0.09 V in a 2 us reference loss at slow.
-
-The lock bench's new rows were run once against a copy with up and dn swapped at the pump's ports
-(``signoff sim signoff/liftick.toml lock --corner tt`` on the copy). The settling run ended 2,154 ps
-off with 0 clean cycles and a settled spread of 3,069 ps, the settling loop predicted a correction
-of -21.8 ps, and the whole transistor loop's difference of the +100 and -100 ps records grew from
-220.4 to 237.1 ps (a correction of -16.7 ps). Rows lock_typical, lock_corners, settled and
-correction_sign all failed, as they must. The unmodified design at tt gives 905 clean cycles, a
-spread of 1.16 ps and a correction of 16.3 ps against 21.6 ps predicted.
+The lock bench's rows were run once against a copy with up and dn swapped at the pump's ports,
+first with the 200 uA pump and filter (``signoff sim signoff/liftick.toml lock --corner tt`` on the
+copy): the settling run ended 2,154 ps off with 0 clean cycles and a settled spread of 3,069 ps, and
+the whole transistor loop's difference of the +100 and -100 ps records grew from 220.4 to 237.1 ps.
+Rows lock_typical, lock_corners, settled and correction_sign all failed, as they must. With the
+present 400 uA pump and filter and the model in the bench, the same swap
+(``LIFTICK_CORNER=tt python3 benches/lock.py --replace pump=COPY``, the model's parameters taken from
+the unmodified blocks) gives a model error of 982 % (a largest gap of 2,947 ps) and a correction of
+-35.2 ps against 36.0 ps predicted, so model_agreement and correction_sign fail. The unmodified
+design at tt gives 912 clean cycles, a spread of 1.0 ps, a model error of 13.0 % and a correction
+of 33.6 ps against 36.0 ps predicted by the model.
 
 The settling run leaves the window out (see the design failures). One settling run at tt with the
 window on transistors, made before it was dropped, gave the same clean cycles (905) and a spread
