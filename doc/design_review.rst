@@ -197,16 +197,20 @@ answers were reviewed once more before they were built (P1 to P5).
      - The varactor's capacitance on vctl puts the third pole at 2.1 to 2.9 fc, and a series
        resistor to the varactor cannot serve.
      - high
-     - Not fixed yet. Filter of lower impedance with Icp x R1 kept (400 uA, 5.1 kohm, 94 pF).
-     - Rows bandwidth and peaking, pending with the model. ``loop_filter`` stands in
-       ``signoff/pending``.
+     - Filter of lower impedance with Icp x R1 kept: 400 uA, 5.1 kohm, 94 pF and 0.1 pF, the
+       pump's current and switch devices doubled. The lock bench's admittance fit reads R1 5.09,
+       5.70 and 4.54 kohm, C1 93.9, 103.4 and 84.6 pF, C2 with the varactor 2.89, 3.35 and
+       2.58 pF at tt, slow and fast.
+     - Rows bandwidth and peaking from the loop bench, which has not yet run end to end at every
+       corner (pending).
    * - L6
      - The pending item loop_gain blamed the PFD and pump for the slow first correction, which the
        filter's own arithmetic explains.
      - medium
      - loop_gain removed. The settling run, with a behavioural oscillator around the transistor
        PFD and pump, corrects as slowly as the whole transistor loop did.
-     - Settling run of the lock bench. model_agreement comes with the model.
+     - Settling run of the lock bench, and row model_agreement: the model is within 13.0, 12.9
+       and 11.7 % of the settling run at tt, slow and fast (lock bench).
    * - L7
      - Every corner started with tt's divider latency, and the run stopped at 260 ns while still
        moving.
