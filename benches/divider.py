@@ -3,29 +3,47 @@
 
 import os
 import pathlib
+import re
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import liftick  # noqa: E402
+import oscillator  # noqa: E402
 
 SETTLE = 5e-9
 CYCLES = 6
 
 
-def deck(sources, frequency, stop):
+def tank_amplitude(folder):
+    """The tank's smallest amplitude a side over every band at vctl 0, where each band swings least,
+    from a short oscillator run loaded as in the loop."""
+    given = liftick.signoff_sources()
+    if given and not re.search(r"(?im)^\.subckt\s+vco_core\b", given[1].read_text()):
+        raise liftick.BenchError("the netlist has no vco_core, which the bench needs for the tank's swing")
+    points = [(band, 0.0) for band in range(16)]
+    oscillator.run(folder, points, stem="tank")
+    amplitudes = []
+    for index in range(len(points)):
+        swing = liftick.measure("swing", folder / f"tank_{index}.txt", "--pos", "v(tank_p)", "--neg", "v(tank_n)",
+                                "--from", oscillator.SETTLE, "--name", "tank")
+        amplitudes.append(swing["tank_pp"] / 4)
+    return min(amplitudes)
+
+
+def deck(sources, frequency, amplitude, stop, probes=()):
     vdd, vddd = liftick.supplies()
     period = 1 / frequency
-    half = period / 2 - 20e-12
     ref_period = 32 * period
     lines = ["* liftick divider chain", sources,
              "vdda vdda 0 {vdd}",
              "vddd vddd 0 {vddd}",
              "",
-             "* oscillator stand-in: 500 mV a side around vdda through 50 ohm, 20 ps edges",
-             f"vinp inp_source 0 pulse({vdd - 0.25:g} {vdd + 0.25:g} 0 20p 20p {half:.5e} {period:.5e})",
-             f"vinn inn_source 0 pulse({vdd + 0.25:g} {vdd - 0.25:g} 0 20p 20p {half:.5e} {period:.5e})",
+             "* the tank's smallest swing about vdda, open-circuit through 50 ohm a side",
+             f"vinp inp_source 0 sin({vdd:g} {amplitude:.5f} {frequency:.6e})",
+             f"vinn inn_source 0 sin({vdd:g} {-amplitude:.5f} {frequency:.6e})",
              "rinp inp_source tank_p 50",
              "rinn inn_source tank_n 50",
+             "xwtp tank_p 0 cparasitic c=10f", "xwtn tank_n 0 cparasitic c=10f",
              "",
              "* reference and controls",
              f"vref ref_source 0 pulse(0 {{vdd}} 1n 50p 50p {ref_period / 2 - 50e-12:.5e} {ref_period:.5e})",
@@ -68,7 +86,7 @@ def deck(sources, frequency, stop):
              "set wr_singlescale",
              "set wr_vecnames",
              "run",
-             "wrdata divider.txt v(tank_p) v(tank_n) v(fb)",
+             "wrdata divider.txt " + " ".join(dict.fromkeys(["v(tank_p)", "v(tank_n)", "v(fb)", *probes])),
              ".endc",
              ".end"]
     return "\n".join(lines) + "\n"
@@ -80,12 +98,13 @@ def main():
     stop = SETTLE + (CYCLES + 0.5) * 32 / frequency
     folder = liftick.run_folder("divider")
     try:
-        liftick.ngspice(deck(liftick.sources_text(os.environ.get("LIFTICK_CORNER", "tt")), frequency, stop),
-                        folder, "divider")
+        amplitude = tank_amplitude(folder)
+        liftick.ngspice(deck(liftick.sources_text(), frequency, amplitude, stop), folder, "divider")
         figures = liftick.measure("ratio", folder / "divider.txt", "--in", "v(tank_p)", "--in-neg", "v(tank_n)",
                                   "--out", "v(fb)", "--out-level", vdd / 2, "--from", SETTLE, "--name", "ratio")
     except liftick.BenchError as error:
         liftick.fail(str(error))
+    print(f"tank_amplitude_mv = {amplitude * 1e3:.4g}")
     print(f"ratio = {figures['ratio']:.6g}")
 
 
