@@ -8,23 +8,25 @@ xrb_p base_p bref vss rppd w=0.5u l=18u
 xrb_n base_n bref vss rppd w=0.5u l=18u
 
 * base reference
-* one vbe plus about 0.3 V, so the tail keeps its drain voltage as vbe moves with temperature
-xrref_top vdda bref vss rppd w=0.5u l=13u
-* npn13g2 ic_ua 63.1
+* one vbe plus about 0.45 V, so the tail keeps 0.3 V of drain at slow and the pair is fully
+* steered by the tank's 0.09 V a side there. About 30 ua, two thirds of vdda - vbe below.
+xrref_top vdda bref vss rppd w=0.5u l=14u
+* npn13g2 ic_ua 31.6
 xqref bref bref eref vss npn13G2 Nx=1
-xrref_bot eref vss vss rppd w=0.5u l=11u
+xrref_bot eref vss vss rppd w=0.5u l=30u
 xcref bref vss cap_cmim w=20u l=20u
 
 * switching pair
-* npn13g2 ic_ua 1000
-xq_p out_n base_p tail vss npn13G2 Nx=1
-xq_n out_p base_n tail vss npn13G2 Nx=1
-* 240 ohm loads, so the pole with both receivers' inputs stays near 7 ghz
+* npn13g2 ic_ua 1000, two emitters, so that base and emitter resistance do not degenerate the pair
+xq_p out_n base_p tail vss npn13G2 Nx=2
+xq_n out_p base_n tail vss npn13G2 Nx=2
+* 240 ohm loads. The receivers' inputs put about 140 fF on each side, so the pole sits near 5 ghz
+* and the swing at 12 ghz is set by the current into that capacitance, not by the resistor.
 xrl_p vdda out_p vss rppd w=2u l=1.6u
 xrl_n vdda out_n vss rppd w=2u l=1.6u
 
 * bias input and tail
-* gmid_nmos l 0.26 gm_id 8, five units take the 100 ua and 100 units give 2 ma
-xmbias ibias ibias vss vss sg13_lv_nmos w=0.8u l=0.26u m=5
-xmtail tail ibias vss vss sg13_lv_nmos w=0.8u l=0.26u m=100
+* l 0.5, so the tail copies 20 to 1 with only 0.35 V of drain at slow
+xmbias ibias ibias vss vss sg13_lv_nmos w=0.8u l=0.5u m=7
+xmtail tail ibias vss vss sg13_lv_nmos w=0.8u l=0.5u m=140
 .ends ce_buf

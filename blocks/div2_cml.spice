@@ -22,9 +22,10 @@ xq1 i_n q_n emt vss npn13G2 Nx=2
 xq2 i_p q_p emt vss npn13G2 Nx=2
 xq3 i_n i_p emh vss npn13G2 Nx=2
 xq4 i_p i_n emh vss npn13G2 Nx=2
-* delay_cml itail_ua 1500, 240 ohm for 340 mV a side at 1.4 mA
-xrl1 vdda i_p vss rppd w=2u l=1.6u
-xrl2 vdda i_n vss rppd w=2u l=1.6u
+* 306 ohm, 0.38 V a side at the first divider's 1.25 mA. The second divider runs on 60 % of
+* that current, and with 240 ohm it neither regenerated nor locked to a 6 ghz clock at slow.
+xrl1 vdda i_p vss rppd w=2u l=2.1u
+xrl2 vdda i_n vss rppd w=2u l=2.1u
 
 * master clock switches and tail
 * three npn levels do not fit. With the loads, data pairs and clock pairs all npn, the clock
@@ -40,8 +41,8 @@ xq5 q_n i_p est vss npn13G2 Nx=2
 xq6 q_p i_n est vss npn13G2 Nx=2
 xq7 q_n q_p esh vss npn13G2 Nx=2
 xq8 q_p q_n esh vss npn13G2 Nx=2
-xrl3 vdda q_p vss rppd w=2u l=1.6u
-xrl4 vdda q_n vss rppd w=2u l=1.6u
+xrl3 vdda q_p vss rppd w=2u l=2.1u
+xrl4 vdda q_n vss rppd w=2u l=2.1u
 
 * slave clock switches and tail
 xm3 est ck_n ss vss sg13_lv_nmos w=24.5u l=0.13u ng=14 as=4.1p ad=3.6p ps=8.1u pd=4.1u
