@@ -8,8 +8,8 @@ xrb_p base_p bref vss rppd w=0.5u l=18u
 xrb_n base_n bref vss rppd w=0.5u l=18u
 
 * base reference
-* one vbe plus about 0.45 V, so the tail keeps 0.3 V of drain at slow and the pair is fully
-* steered by the tank's 0.09 V a side there. About 30 ua, two thirds of vdda - vbe below.
+* one vbe plus about 0.45 V, so the tail keeps 0.35 V of drain at slow, out of triode under the
+* tank's 0.09 V a side. About 30 ua, with two thirds of vdda - vbe below the diode.
 xrref_top vdda bref vss rppd w=0.5u l=14u
 * npn13g2 ic_ua 31.6
 xqref bref bref eref vss npn13G2 Nx=1
