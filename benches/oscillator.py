@@ -6,6 +6,9 @@ import liftick
 
 SETTLE = 1.5e-9
 STOP = 3.0e-9
+# ngspice stopped with a bus error in long sweeps (after ten points in one), so runs take at most this
+# many points
+PART = 10
 
 
 def npn_nodes(block):
@@ -46,24 +49,26 @@ VCO_PORTS = ["tank_p", "tank_n", "vctl", "b0", "b1", "b2", "b3", "ib_vco", "vdda
 BUF_PORTS = ["tank_p", "tank_n", "buf_p", "buf_n", "ib_buf", "vdda", "0"]
 
 
-def deck(sources, points, stem="point", options="", control=None, stop=STOP, extra_probes=()):
-    """One ngspice run over (band, vctl) points, each written to STEM_INDEX.txt. control replaces the
-    vctl source and its 1 kohm."""
-    vdd, vddd = liftick.supplies()
+def deck(sources, points, stem="point", options="", control=None, stop=STOP, extra_probes=(), first=0,
+         supply=None):
+    """One ngspice run over (band, vctl) points, each written to STEM_INDEX.txt with the index counted
+    from first. control replaces the vctl source and its 1 kohm. supply, (VDDA, VDDD), replaces the
+    corner's supplies."""
+    vdd, vddd = supply or liftick.supplies()
     probes = ["v(tank_p)", "v(tank_n)", "v(clk_p)", "v(clk_n)"]
     for _, collector, emitter in vce_pairs():
         probes += [f"v({name})" for name in (collector, emitter) if name != "0"]
     probes = list(dict.fromkeys(probes + list(extra_probes)))
     lines = ["* liftick oscillator points", sources,
-             "vdda vdda 0 {vdd}",
-             "vddd vddd 0 {vddd}",
+             f"vdda vdda 0 {vdd:g}" if supply else "vdda vdda 0 {vdd}",
+             f"vddd vddd 0 {vddd:g}" if supply else "vddd vddd 0 {vddd}",
              "",
              "* controls through 1 kohm",
              *(control or ["vctlsource vctlin 0 0.75", "rctl vctlin vctl 1k"]),
              "xwctl vctl 0 cparasitic c=20f"]
     for bit in range(4):
         lines += [f"vb{bit} b{bit}source 0 0", f"rb{bit} b{bit}source b{bit} 1k"]
-    lines += ["ven ensource 0 {vddd}", "ren ensource en 1k",
+    lines += [f"ven ensource 0 {vddd:g}" if supply else "ven ensource 0 {vddd}", "ren ensource en 1k",
               "",
               "xbias en ib_vco ib_buf ib_out ib_div1 ib_div2 ib_c2c ib_cp ib_win vmid vddd vdda 0 bias",
               "xvco " + " ".join(VCO_PORTS) + " vco_core",
@@ -93,7 +98,7 @@ def deck(sources, points, stem="point", options="", control=None, stop=STOP, ext
               ".control",
               "set wr_singlescale",
               "set wr_vecnames"]
-    for index, (band, vctl) in enumerate(points):
+    for index, (band, vctl) in enumerate(points, first):
         for bit in range(4):
             lines.append(f"alter vb{bit} dc = {vddd * ((band >> bit) & 1):g}")
         if control is None:
@@ -109,9 +114,20 @@ def frequency(folder, stem, index):
     return figures["f"]
 
 
-def run(folder, points, stem="point", corner=None, options=""):
-    """Frequencies of the points, in Hz."""
-    liftick.ngspice(deck(liftick.sources_text(corner), points, stem, options), folder, stem)
+def run(folder, points, stem="point", corner=None, options="", celsius=None, supply=None, extra_probes=()):
+    """Frequencies of the points, in Hz, in runs of at most PART points. celsius sets the die
+    temperature in each run's control block, and supply replaces the corner's supplies."""
+    import parameters
+
+    sources = liftick.sources_text(corner)
+    for first in range(0, len(points), PART):
+        part = points[first:first + PART]
+        name = f"{stem}_part{first // PART}"
+        text = parameters.at_temperature(deck(sources, part, stem, options, first=first, supply=supply,
+                                                   extra_probes=extra_probes), celsius)
+        log = liftick.ngspice(text, folder, name)
+        if celsius is not None:
+            parameters.check_temperature(log, [celsius] * len(part), name)
     return [frequency(folder, stem, index) for index in range(len(points))]
 
 

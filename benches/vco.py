@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Oscillator bench: every band at vctl 0, 0.3, 0.75, 1.2 V and VDDA, loaded as in the loop."""
+"""Oscillator bench: every band at vctl 0, 0.3, 0.75, 1.2 V and VDDA, loaded as in the loop, and
+every band at 125 C with VDDA 1.575 V and vctl at VDDA."""
 
 import pathlib
 import sys
@@ -9,6 +10,19 @@ import liftick  # noqa: E402
 import oscillator  # noqa: E402
 
 WINDOW = (0.3, 0.75, 1.2)
+# the hot, high-supply crossing that the corners do not pair, in the corner's process
+HOT = 125
+HOT_SUPPLY = (1.575, 1.26)
+
+
+def collector_peaks(wave):
+    peaks = []
+    for _, collector, emitter in oscillator.vce_pairs():
+        emitter_probe = [] if emitter == "0" else ["--neg", f"v({emitter})"]
+        vce = liftick.measure("swing", wave, "--pos", f"v({collector})", *emitter_probe,
+                              "--from", oscillator.SETTLE, "--name", "vce")
+        peaks.append(vce["vce_max"])
+    return peaks
 
 
 def main():
@@ -29,11 +43,13 @@ def main():
             swing = liftick.measure("swing", wave, "--pos", "v(clk_p)", "--neg", "v(clk_n)",
                                     "--from", oscillator.SETTLE, "--name", "clk")
             swings.append(swing["clk_pp"])
-            for _, collector, emitter in oscillator.vce_pairs():
-                emitter_probe = [] if emitter == "0" else ["--neg", f"v({emitter})"]
-                vce = liftick.measure("swing", wave, "--pos", f"v({collector})", *emitter_probe,
-                                      "--from", oscillator.SETTLE, "--name", "vce")
-                peaks.append(vce["vce_max"])
+            peaks += collector_peaks(wave)
+
+        hot_points = [(band, HOT_SUPPLY[0]) for band in range(16)]
+        oscillator.run(folder, hot_points, "hot", celsius=HOT, supply=HOT_SUPPLY)
+        hot_peaks = []
+        for index in range(len(hot_points)):
+            hot_peaks += collector_peaks(folder / f"hot_{index}.txt")
     except liftick.BenchError as error:
         liftick.fail(str(error))
 
@@ -46,6 +62,8 @@ def main():
         print(f"clk_swing_mv = {swing * 1e3:.5g}")
     for peak in peaks:
         print(f"vce_peak_v = {peak:.5g}")
+    for peak in hot_peaks:
+        print(f"vce_hot_v = {peak:.5g}")
 
 
 if __name__ == "__main__":

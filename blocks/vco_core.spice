@@ -36,30 +36,43 @@ xrbb_bot vbb vss vss rppd w=1u l=100u
 xcbb vbb vss cap_cmim w=20u l=20u
 
 * varactor base bias
-* vvar must fall from about 0.22 V cold to about 0.07 V hot: cold it keeps the collectors
-* under 1.6 V at vctl = vdda, hot it keeps the junctions out of conduction at vctl = 0.
-* A vbe multiplier at low current density sets the slope, and an nmos follower near its
-* zero-temperature-coefficient current shifts the level down without adding slope.
-xrmul vdda vmul vss rppd w=0.5u l=100u
-* about 2 ua over eight emitters, a density below the first npn13g2 row (ic_ua 10)
+* vvar falls from about 0.40 V cold to 0.22 V hot, so the junctions' reverse bias grows with
+* temperature and takes up part of the tank's drift. Both ends sit at a limit: cold, the swing
+* must not forward-bias the junctions at vctl = 0 (a 0.69 V peak draws 70 ua at -40 c), and
+* hot at vdda 1.575 V the collectors must stay under 1.6 V at vctl = vdda.
+* vbe multiplier of 1.5 at about 10 ua over eight emitters
+xrmul vdda vmul vss rppd w=0.5u l=27u
 xqmul vmul bmul vss vss npn13G2 Nx=8
-xrmul_top vmul bmul vss rppd w=0.5u l=35u
-xrmul_bot bmul vss vss rppd w=0.5u l=100u
-* 40 ua, above the gmid_nmos l 0.5 gm_id 5 row and near the zero-tc point
-xmfollow vdda vmul vvar vss sg13_lv_nmos w=0.6u l=0.5u
-* two units, 40 ua
-xmvsink vvar ibias vss vss sg13_lv_nmos w=0.8u l=0.26u m=2
+xrmul_top vmul bmul vss rppd w=0.5u l=129u
+xrmul_bot bmul vss vss rppd w=0.5u l=258u
+* level shift of about 0.65 V, a 20 ua unit through rppd, so it holds as a ratio of rppd
+xrshift vmul vvar vss rppd w=0.5u l=74u
+xmvsink vvar ibias vss vss sg13_lv_nmos w=0.8u l=0.26u
 xcvvar vvar vss cap_cmim w=20u l=20u
 
+* compensation collector bias
+* vtc = vdda less two vbe rises from about 0.08 V cold to 0.52 V hot. A quarter of the varactor
+* has its collectors here, off vctl, so it is free of the vctl limits and loses capacitance
+* when hot over a wider reverse-bias swing than vvar can give.
+* 32 emitters at about 15 ua, a low density for the steeper vbe
+xqtc vdda btc vtc vss npn13G2 Nx=8 m=4
+xrtc_top vdda btc vss rppd w=0.5u l=250u
+xrtc_bot btc vtc vss rppd w=0.5u l=258u
+xmtcsink vtc ibias vss vss sg13_lv_nmos w=0.8u l=0.26u
+xctc vtc vss cap_cmim w=20u l=20u
+
 * varactor, base-collector junctions with emitter tied to base
-* collectors on vctl, bases ac-coupled to the tank. 624 emitters a side give about 1.07 pF
-* at 1 V reverse, and the 4.2 pF coupling cap passes 0.8 of the tank swing to them.
+* bases ac-coupled to the tank. 624 emitters a side give about 1.07 pF at 1 V reverse, and the
+* 4.2 pF coupling cap passes 0.8 of the tank swing to them. 464 have their collectors on vctl
+* and 160 on vtc.
 xccv_p tank_p var_p cap_cmim w=53.2u l=53.2u
 xccv_n tank_n var_n cap_cmim w=53.2u l=53.2u
 xrv_p var_p vvar vss rppd w=0.5u l=3.6u
 xrv_n var_n vvar vss rppd w=0.5u l=3.6u
-xqv_p vctl var_p var_p vss npn13G2 Nx=8 m=78
-xqv_n vctl var_n var_n vss npn13G2 Nx=8 m=78
+xqv_p vctl var_p var_p vss npn13G2 Nx=8 m=58
+xqv_n vctl var_n var_n vss npn13G2 Nx=8 m=58
+xqt_p vtc var_p var_p vss npn13G2 Nx=8 m=20
+xqt_n vtc var_n var_n vss npn13G2 Nx=8 m=20
 
 * band bank, bit 0
 * two minimum caps in series per side give the least step. Switch widths scale with the

@@ -46,6 +46,26 @@ ngspice crashes in long sweeps
    Long oscillator sweeps crashed ngspice right after a zero-crossing measure on a derived vector.
    The sweep deck takes crossings on ``v(tank_p)=v(tank_n)`` and runs each point in a fresh plot.
 
+Starved varactor bias generator
+   The VBE multiplier of the varactor bias drew about 10 uA through its divider out of a 10 uA
+   feed, so its transistor ran near cut-off and the node followed a resistor division of VDDA.
+   The bias fell only from 0.17 to 0.08 V over -40 to 125 C and compensated little of the drift,
+   and with the low hot end the varactor reached 1.694 V collector-emitter at 125 C, VDDA
+   1.575 V and vctl at VDDA in the fast process. Fixed with a multiplier fed well above its
+   divider's current and a level shift of a bias unit through rppd, which sets the hot end at
+   0.2 V at that crossing.
+
+Drift left by the varactor bias alone
+   With the varactor's base bias at both of its limits (forward conduction cold at vctl 0, the
+   1.6 V collector-emitter limit hot at vctl VDDA) the tank still drifted -0.88 % at band 6, vctl
+   0.75 V, tt. The junction's own capacitance rises with temperature, and no bias that shares
+   its collectors with vctl can move far enough. Fixed by putting a quarter of the junctions on a
+   separate collector bias that rises with temperature.
+
+Long oscillator sweeps still crash
+   A development sweep of 24 points stopped with an ngspice bus error in its eleventh run, the
+   same point on a rerun, while each part alone ran. Oscillator runs now take at most ten points.
+
 CML blocks
 ----------
 
