@@ -15,6 +15,13 @@ xdivsw divfoot ena vss vss sg13_lv_nmos w=10u l=0.13u
 * small, so the reference settles with the supply in about 40 ns
 xhalfcap vhalf vss cap_cmim w=10u l=10u
 
+* preset divider
+* 0.4225 of vdda puts vmid at the control window's frequency centre (0.63 V at tt), where the
+* tuning curve's compression leaves equal frequency either side
+xmidtop vdda vmidref vss rppd w=1u l=410u
+xmidbot vmidref divfoot vss rppd w=1u l=300u
+xmidrefcap vmidref vss cap_cmim w=10u l=10u
+
 * amplifier bias branch
 * the amplifiers take their tail from this resistor, so the reference loop has no zero-current state
 xbiasres vdda biasin vss rppd w=0.5u l=442u
@@ -61,10 +68,10 @@ xoutcp ib_cp pgate vdda vdda sg13_lv_pmos w=7u l=0.5u ng=2 m=5
 xoutwin ib_win pgate vdda vdda sg13_lv_pmos w=7u l=0.5u ng=2 m=5
 
 * vmid buffer, first stage
-* output taken on the vhalf side, so vmid rising turns the output device down
+* output taken on the vmidref side, so vmid rising turns the output device down
 * gmid_nmos l 0.5 gm_id 16
 xmidtailp midtail nbias vss vss sg13_lv_nmos w=2u l=0.5u m=2
-xmidina midstage vhalf midtail vss sg13_lv_nmos w=2u l=0.5u
+xmidina midstage vmidref midtail vss sg13_lv_nmos w=2u l=0.5u
 xmidinb middio vmid midtail vss sg13_lv_nmos w=2u l=0.5u
 * gmid_pmos l 0.5 gm_id 10
 xmidldb middio middio vdda vdda sg13_lv_pmos w=2u l=0.5u
