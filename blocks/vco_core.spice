@@ -51,12 +51,12 @@ xmvsink vvar ibias vss vss sg13_lv_nmos w=0.8u l=0.26u
 xcvvar vvar vss cap_cmim w=20u l=20u
 
 * compensation collector bias
-* vtc = vdda less two vbe rises from about 0.08 V cold to 0.52 V hot. A quarter of the varactor
+* vtc = vdda less two vbe rises from about 0.07 V cold to 0.56 V hot. A quarter of the varactor
 * has its collectors here, off vctl, so it is free of the vctl limits and loses capacitance
 * when hot over a wider reverse-bias swing than vvar can give.
-* 32 emitters at about 15 ua, a low density for the steeper vbe
-xqtc vdda btc vtc vss npn13G2 Nx=8 m=4
-xrtc_top vdda btc vss rppd w=0.5u l=250u
+* 128 emitters at about 15 ua, a low density for the steeper vbe
+xqtc vdda btc vtc vss npn13G2 Nx=8 m=16
+xrtc_top vdda btc vss rppd w=0.5u l=280u
 xrtc_bot btc vtc vss rppd w=0.5u l=258u
 xmtcsink vtc ibias vss vss sg13_lv_nmos w=0.8u l=0.26u
 xctc vtc vss cap_cmim w=20u l=20u

@@ -18,12 +18,12 @@ limits vvar alone leaves a drift of -0.88 %, because the junction's own capacita
 temperature.
 
 vtc is VDDA less two VBE of a low-density npn13G2. The junctions on it are not bound by the
-range of vctl, so their reverse bias swings 0.76 V over temperature against the 0.18 V of vvar.
+range of vctl, so their reverse bias swings 0.67 V over temperature against the 0.18 V of vvar.
 
 vmid is 0.4225 of VDDA from an rppd divider of its own, buffered as before. The reference current
 still takes VDDA/2.
 
-.. list-table:: Bias voltages at tt (development deck, ``python3 benches/blocks/vco.py tt --part drift``)
+.. list-table:: Bias voltages at tt (``python3 benches/blocks/vco.py tt --part centre drift``)
    :header-rows: 1
 
    * - node
@@ -35,9 +35,9 @@ still takes VDDA/2.
      - 0.328 V
      - 0.223 V
    * - vtc
-     - 0.080 V
-     - 0.239 V
-     - 0.517 V
+     - 0.066 V
+     - 0.241 V
+     - 0.558 V
    * - vmid
      - 0.633 V
      - 0.633 V
@@ -70,15 +70,15 @@ near 10 GHz at each corner, at the corner's own temperature and supply
      - 0.633 V
    * - slow, 125 C
      - 2
-     - 9.815 GHz
-     - 10.044 GHz
+     - 9.820 GHz
+     - 10.050 GHz
      - 230 MHz
      - 0.618 V
      - 0.601 V
    * - fast, -40 C
      - 11
-     - 9.908 GHz
-     - 10.036 GHz
+     - 9.905 GHz
+     - 10.034 GHz
      - 128 MHz
      - 0.644 V
      - 0.665 V
@@ -104,49 +104,49 @@ set by ``option temp`` in each run).
      - drift
    * - tt, 6
      - 0.3 V
-     - 9.9011 GHz
-     - 9.8295 GHz
-     - -0.723 %
+     - 9.8986 GHz
+     - 9.8331 GHz
+     - -0.662 %
    * - tt, 6
      - 0.75 V
-     - 9.9961 GHz
-     - 9.9550 GHz
-     - -0.412 %
+     - 9.9933 GHz
+     - 9.9587 GHz
+     - -0.346 %
    * - tt, 6
      - 1.2 V
-     - 10.0549 GHz
-     - 10.0244 GHz
-     - -0.303 %
+     - 10.0521 GHz
+     - 10.0283 GHz
+     - -0.236 %
    * - slow, 2
      - 0.3 V
-     - 9.9088 GHz
-     - 9.8149 GHz
-     - -0.947 %
+     - 9.9076 GHz
+     - 9.8197 GHz
+     - -0.888 %
    * - slow, 2
      - 0.75 V
-     - 10.0196 GHz
-     - 9.9626 GHz
-     - -0.569 %
+     - 10.0181 GHz
+     - 9.9678 GHz
+     - -0.503 %
    * - slow, 2
      - 1.2 V
-     - 10.0886 GHz
-     - 10.0444 GHz
-     - -0.437 %
+     - 10.0869 GHz
+     - 10.0497 GHz
+     - -0.369 %
    * - fast, 11
      - 0.3 V
-     - 9.9079 GHz
-     - 9.8451 GHz
-     - -0.633 %
+     - 9.9052 GHz
+     - 9.8478 GHz
+     - -0.579 %
    * - fast, 11
      - 0.75 V
-     - 9.9870 GHz
-     - 9.9507 GHz
-     - -0.364 %
+     - 9.9843 GHz
+     - 9.9536 GHz
+     - -0.307 %
    * - fast, 11
      - 1.2 V
-     - 10.0364 GHz
-     - 10.0093 GHz
-     - -0.270 %
+     - 10.0336 GHz
+     - 10.0123 GHz
+     - -0.212 %
 
 The lock vctl at one extreme for codes found at the other follows from the same runs. The search
 leaves the loop at vmid, or up to 64 MHz either side of it. Points outside 0.3 to 1.2 V are
@@ -161,28 +161,28 @@ extrapolated from the curve's end segment.
      - found at 125 C
      - held to -40 C
    * - tt
-     - 0.330 / 0.633 / 1.051 V
-     - 0.580 / 0.857 / 1.272 V
-     - 0.404 / 0.633 / 0.954 V
-     - 0.098 / 0.401 / 0.704 V
+     - 0.330 / 0.633 / 1.052 V
+     - 0.557 / 0.815 / 1.229 V
+     - 0.404 / 0.633 / 0.953 V
+     - 0.127 / 0.431 / 0.735 V
    * - slow
-     - 0.342 / 0.602 / 0.929 V
-     - 0.617 / 0.862 / 1.215 V
-     - 0.406 / 0.601 / 0.834 V
-     - 0.061 / 0.320 / 0.580 V
+     - 0.341 / 0.602 / 0.930 V
+     - 0.598 / 0.826 / 1.178 V
+     - 0.407 / 0.601 / 0.833 V
+     - 0.085 / 0.346 / 0.606 V
    * - fast
-     - 0.301 / 0.665 / 1.198 V
-     - 0.569 / 0.915 / 1.406 V
-     - 0.393 / 0.665 / 1.089 V
-     - 0.067 / 0.430 / 0.821 V
+     - 0.301 / 0.665 / 1.199 V
+     - 0.545 / 0.871 / 1.362 V
+     - 0.393 / 0.665 / 1.088 V
+     - 0.098 / 0.462 / 0.872 V
 
-From vmid the lock point moves by 0.22 to 0.28 V. With the largest residual it leaves the
-0.3 to 1.2 V window at every process corner, so the drift row is not met yet. The drift must
-come down to about 0.35 % over the whole window (it is 0.6 to 0.95 % at vctl 0.3 V), or a slow
-centring path must take up the rest.
+From vmid the lock point moves by 0.18 to 0.26 V. With the largest residual it leaves the
+0.3 to 1.2 V window at every process corner (at slow only from 125 to -40 C), so the drift row
+is not met yet. The drift must come down to about 0.35 % over the whole window (it is 0.58 to
+0.89 % at vctl 0.3 V), or a slow centring path must take up the rest.
 
 With the 160 compensating junctions moved back onto vctl (a dead copy of the compensation) the
-drift at tt, band 6, vctl 0.75 V reads -0.858 % instead of -0.412 %.
+drift at tt, band 6, vctl 0.75 V reads -0.858 % instead of -0.346 %.
 
 Collector-emitter limit when hot
 --------------------------------
@@ -205,33 +205,33 @@ The vco bench runs every band at 125 C, VDDA 1.575 V and vctl at VDDA in each co
      - at most 1.6 V
    * - vce_peak
      - 1.337 V
-     - 1.292 V
-     - 1.444 V
+     - 1.293 V
+     - 1.465 V
      - at most 1.6 V
    * - range_low
      - 9.032 GHz
-     - 8.559 GHz
-     - 9.547 GHz
+     - 8.563 GHz
+     - 9.545 GHz
      - at most 9.75 GHz
    * - range_high
-     - 10.801 GHz
-     - 10.308 GHz
-     - 11.330 GHz
+     - 10.802 GHz
+     - 10.314 GHz
+     - 11.326 GHz
      - at least 10.25 GHz
    * - band_overlap
      - 38.4 %
-     - 71.4 %
-     - 21.1 %
+     - 71.5 %
+     - 21.0 %
      - at least 20 %
    * - reach_low
      - 8.916 GHz
-     - 8.372 GHz
-     - 9.456 GHz
+     - 8.375 GHz
+     - 9.454 GHz
      - at least 8.0 GHz
    * - reach_high
      - 10.840 GHz
-     - 10.341 GHz
-     - 11.374 GHz
+     - 10.347 GHz
+     - 11.370 GHz
      - at most 12.0 GHz
    * - clock_swing
      - 784 mV

@@ -24,7 +24,6 @@ CENTRE_POINTS = (0.3, 0.5, 0.6, 0.65, 0.7, 0.75, 0.9, 1.2)
 EXTREMES = (-40, 125)
 # half a band step plus one count, the search's largest residual
 RESIDUAL = 64e6
-TARGET = 10e9
 PROBES = ["v(vmid)", "v(xvco.vvar)", "v(xvco.vtc)"]
 
 
@@ -53,7 +52,8 @@ def crossing(curve, frequency):
 def centre(folder, corner, bands):
     points = [(band, vctl) for band in bands for vctl in CENTRE_POINTS]
     frequencies, levels = sweep(folder, corner, points, "centre")
-    print(f"vmid at the corner: {levels[0][0]:.4f} V, varactor bias {levels[0][1]:.4f} V")
+    print(f"vmid at the corner: {levels[0][0]:.4f} V, varactor bias {levels[0][1]:.4f} V, "
+          f"compensation collectors {levels[0][2]:.4f} V")
     for band in bands:
         curve = [(v, f) for (b, v), f in zip(points, frequencies) if b == band]
         middle = (curve[0][1] + curve[-1][1]) / 2
