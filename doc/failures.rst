@@ -59,8 +59,9 @@ Drift left by the varactor bias alone
    With the varactor's base bias at both of its limits (forward conduction cold at vctl 0, the
    1.6 V collector-emitter limit hot at vctl VDDA) the tank still drifted -0.88 % at band 6, vctl
    0.75 V, tt. The junction's own capacitance rises with temperature, and no bias that shares
-   its collectors with vctl can move far enough. Fixed by putting a quarter of the junctions on a
-   separate collector bias that rises with temperature.
+   its collectors with vctl can move far enough. A quarter of the junctions now have their
+   collectors on a separate bias that rises with temperature, which brings the drift there to
+   -0.35 %. It is still -0.58 to -0.89 % at vctl 0.3 V, over the lock point budget.
 
 Long oscillator sweeps still crash
    A development sweep of 24 points stopped with an ngspice bus error in its eleventh run, the
