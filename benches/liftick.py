@@ -26,7 +26,6 @@ CROSSINGS = {
 CORNERS.update(CROSSINGS)
 
 MAX_STEP = "2p"
-CRASH_RUNS = 3
 
 
 class BenchError(Exception):
@@ -89,21 +88,12 @@ def ngspice(deck, folder, name, minutes=60):
     if not signoff_sources():
         spiceinit(folder)
         environment["SPICE_USERINIT_DIR"] = str(folder)
-    # ngspice 45 with the kit's OSDI models sometimes dies on a signal (abort, bus error) in a deck
-    # that completes when run again unchanged, so a run killed by a signal is repeated, at most
-    # CRASH_RUNS times in all, and every crash is written to the log and to stderr
-    crashes = []
-    for attempt in range(CRASH_RUNS):
-        try:
-            done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment, capture_output=True,
-                                  text=True, timeout=minutes * 60)
-        except subprocess.TimeoutExpired:
-            raise BenchError(f"ngspice run {name} took over {minutes} minutes") from None
-        if done.returncode >= 0:
-            break
-        crashes.append(f"ngspice run {name} was killed by signal {-done.returncode} (run {attempt + 1})")
-        print(f"note: {crashes[-1]}", file=sys.stderr)
-    log = "".join(f"note: {crash}\n" for crash in crashes) + done.stdout + done.stderr
+    try:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment, capture_output=True,
+                              text=True, timeout=minutes * 60)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"ngspice run {name} took over {minutes} minutes") from None
+    log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
     bad = [line for line in log.splitlines()
            if line.lower().startswith(("error", "fatal")) or "timestep too small" in line.lower()

@@ -336,12 +336,3 @@ Spur run without an operating point
    slow ("timestep too small" at the core's npn13G2). The run now takes the same shunt. It draws
    at most 12 nA from vctl, which the pump must replace every cycle, so it can only add ripple
    and the spur read is on the pessimistic side (tt: -72.2 dBc, slow: -65.2 dBc).
-
-ngspice killed by a signal
-   The divider bench's oscillator run over the 16 bands stopped once at tt with exit code -6
-   (abort) while the identical deck, run beside it for the other input frequency, completed, and
-   a -40 C tuning run of the parameter bench stopped with a bus error. ngspice 45 with the kit's
-   OSDI models sometimes dies on a signal in a deck that completes when run again unchanged. A run
-   killed by a signal is now repeated, at most three times in all, and each crash is noted in the
-   run's log and on the bench's error output. An error printed by ngspice, a non-zero exit or a
-   third crash still fails the bench.
