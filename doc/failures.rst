@@ -336,3 +336,12 @@ Spur run without an operating point
    slow ("timestep too small" at the core's npn13G2). The run now takes the same shunt. It draws
    at most 12 nA from vctl, which the pump must replace every cycle, so it can only add ripple
    and the spur read is on the pessimistic side (tt: -72.2 dBc, slow: -65.2 dBc).
+
+ngspice heap corruption in long runs
+   The divider bench's oscillator run over the 16 bands, one process with a run a point, aborted
+   at tt on "corrupted double-linked list" during its 15th point at 12 GHz, while the same deck
+   in the 8 GHz folder completed; the only difference was the length of the include paths. The
+   same abort came back on every rerun, so it is not a random crash. ngspice 45 with the kit's
+   OSDI models corrupts its heap after 10 to 14 runs in one process (a -40 C tuning run had
+   stopped with a bus error at its 11th point). Oscillator runs now take at most six points a
+   process.
