@@ -198,7 +198,7 @@ def recovery(sources, vdd, vddd, folder, trim):
     swing = vdd - settled
     droop = liftick.measure_lines("sample", wave, "--column", "v(xwin.vtrim)", "--name", "v",
                                   "--at", lost + 1e-9, "--at", back - 1e-9)
-    updates, ends, trims = replica(wave, vdd, back, back + after * REF4_PERIOD)
+    updates, ends, trims = replica(wave, vdd, back, back + (after - 1) * REF4_PERIOD)
     outside = [time for time, end in zip(updates, ends) if abs(end - settled) > RECOVERY_BAND * swing]
     if outside and outside[-1] == updates[-1]:
         raise liftick.BenchError(f"recovery: the bias is still {100 * (ends[-1] - settled) / swing:.1f} % off "

@@ -17,7 +17,7 @@ xrampdio nramp nramp vss vss sg13_lv_nmos w=1u l=0.26u m=2
 xulpre ulramp up vdda vdda sg13_lv_pmos w=1u l=0.13u
 xulsw ulramp up ulfoot vss sg13_lv_nmos w=2u l=0.13u
 xulsink ulfoot nramp vss vss sg13_lv_nmos w=1u l=0.26u m=10
-xulcap ulramp vss cap_cmim w=4.3u l=4.3u
+xulcap ulramp vss cap_cmim w=4.2u l=4.2u
 xuldet ultrip ulramp vdda vss sg13g2_inv_1
 
 * up, short ramp
@@ -30,7 +30,7 @@ xusdet ustrip usramp vdda vss sg13g2_inv_1
 xdlpre dlramp dn vdda vdda sg13_lv_pmos w=1u l=0.13u
 xdlsw dlramp dn dlfoot vss sg13_lv_nmos w=2u l=0.13u
 xdlsink dlfoot nramp vss vss sg13_lv_nmos w=1u l=0.26u m=10
-xdlcap dlramp vss cap_cmim w=4.3u l=4.3u
+xdlcap dlramp vss cap_cmim w=4.2u l=4.2u
 xdldet dltrip dlramp vdda vss sg13g2_inv_1
 
 * dn, short ramp

@@ -278,3 +278,37 @@ Reset pulse over the corners
    at -40 C with VDDA 1.425 V (the crossing cold) 2 VBE exceeds VDDA, the current stops and the
    reset pulse reaches 290 to 720 ps. The PFD keeps its inverter delay, with the floor at fast
    (101 ps), so that no dead zone opens, and the pulse exceeds 150 ps at slow.
+
+Window
+------
+
+Threshold moved with rppd and cap_cmim
+   A bias current into cap_cmim sensed by a kit inverter gave 127 to 133 ps at tt but about 183 ps
+   at slow and 96 ps at fast, because the current followed rppd while the ramp followed cap_cmim,
+   and the kit gates around the ramp added 40 to 66 ps that moved the same way. The threshold is
+   now the difference of a long and a short ramp into a NAND latch, with the ramp current trimmed
+   by a replica ramp over one ref4 period.
+
+Replica loop offset by the mirror's turn-off
+   The transconductor's PMOS mirror was left floating between update pulses and kept sourcing
+   after each pulse, so the loop settled with the replica's end voltage 0.18 V under VDDA/2 at tt
+   (ramp current 24 % high). The mirror's gate is now pulled to VDDA between pulses.
+
+Fixed current over the need at fast
+   With six tenths of ibias in every sink and the trim devices in parallel on vtrim, ibias alone
+   exceeded the replica's need at fast and the loop settled 0.21 V short of its target with the
+   trim off. The ramps' feet also coupled into vtrim through the trim devices. A tenth of ibias
+   and the trim current are now summed in a PMOS diode and mirrored into the ramps' diode, and
+   vtrim drives one device with a steady drain.
+
+Switching kicks offset the loop
+   A degenerated transconductor over a 216 fF hold capacitor left the end voltage 0.10 V under
+   its target at fast, since the charge that the switched pair kicks into vtrim is fixed an
+   update while the degenerated gain was low. The pair is now undegenerated over 864 fF, which
+   leaves 30 mV at tt and -58 mV at fast (window development runs, start).
+
+Trim voltage at the operating point
+   vtrim has no DC path while the transconductor is off, so its operating point is set by
+   leakage (0.73 V at tt, 1.19 V at slow, where about 0.5 V is needed), and the first loop took
+   over 300 ns from it. The larger update steps settle from it within about 25 ref4 periods. The
+   bench checks this start once a corner and runs its bisection from the settled trim.
