@@ -312,3 +312,13 @@ Trim voltage at the operating point
    leakage (0.73 V at tt, 1.19 V at slow, where about 0.5 V is needed), and the first loop took
    over 300 ns from it. The larger update steps settle from it within about 25 ref4 periods. The
    bench checks this start once a corner and runs its bisection from the settled trim.
+
+Threshold under 100 ps at fast
+   With the long ramp at 27 fF the window bench under signoff gave 123.6 ps at tt and 142.8 ps at
+   slow, but 96.3 ps at fast in the dn order and 98.4 ps in the up order. The replica holds the ramp
+   current within 7 % of its target at every corner (its end voltage is 30 mV over VDDA/2 at tt, 47
+   mV under at slow and 58 mV under at fast), so most of the 1.5 to 1 spread lies in the ramps and
+   their detectors. The difference of the two ramp delays does not follow the capacitor ratio alone,
+   and the part added by the kit inverter's slower response to the long ramp's slope moves with the
+   corner (not yet measured apart). Not yet fixed. The detector needs a response that does not
+   depend on the ramp's slope.

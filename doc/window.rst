@@ -86,4 +86,27 @@ recovery run stops ref, fb and ref4 for 2 us after 12 ref4 periods and runs 32 m
 Results
 -------
 
-RESULTS
+Every figure is from the schematic with estimated wire loads, by ``signoff sim
+signoff/liftick.toml window --corner CORNER -j 1``.
+
+==================  ========  ========  ========  ============
+figure              tt        slow      fast      limit
+==================  ========  ========  ========  ============
+threshold_ps        123.6     142.8     96.3      100 to 150
+threshold_up_ps     124.6     142.8     98.4
+threshold_dn_ps     123.6     142.8     96.3
+recovery_ns         128.2     281.9     51.4      at most 400
+trim_droop_mv       2.7       0.8       1.6
+replica_end_v       0.779     0.666     0.730
+window_power_uw     214.6     235.4     231.6
+pfd_power_uw        151.6     139.0     166.4
+==================  ========  ========  ========  ============
+
+lock_window is not met at fast. The difference of the two ramp delays spreads about 1.5 to 1 from
+slow to fast while the replica holds the current within 7 %, so the spread lies in the ramps and
+their detectors (see the design failures). The window's power excludes ibias (100 uA from VDDA, counted in bias); the
+pump's power was not measured in this bench. The first update after the return carries an error of
+87 to 110 % of the current, because the replica ran through the whole loss.
+
+A copy with both long-ramp capacitors shorted to vss failed the bench at tt (wide never set at a
+skew of 256 ps, exit 1), so lock_window is unmet on it.
