@@ -278,3 +278,40 @@ Reset pulse over the corners
    at -40 C with VDDA 1.425 V (the crossing cold) 2 VBE exceeds VDDA, the current stops and the
    reset pulse reaches 290 to 720 ps. The PFD keeps its inverter delay, with the floor at fast
    (101 ps), so that no dead zone opens, and the pulse exceeds 150 ps at slow.
+
+Inverter reset delay replaced by a ramp
+   The inverter delay of the entry above was replaced by a ramp. A PTAT current (delta VBE of one
+   and eight emitters over rppd) charges a node up to one VBE, where an npn fires the reset. Both
+   the current and the threshold shorten the ramp when hot, which offsets the gates, because the
+   corners pair hot with slow devices. The pulse reads 122 to 124, 107 to 111 and 123 to 124 ps at
+   tt, slow and fast (``signoff sim signoff/liftick.toml pump --corner X -j 1 --samples 2``,
+   nominal runs). The development deck (``python3 benches/blocks/pfd.py X``) gives 192 to 194 ps
+   at the crossing cold, 76 to 79 at hot_low, 86 to 88 at hot_high, 132 to 134 at slow_devices and
+   117 to 119 at fast_devices, with the later output peaking at 75 % of VDDA or more everywhere.
+   A copy with the ramp source's gate tied to ground gave no later output pulse at tt, and the
+   pump bench failed reset_pulse.
+
+Reset ramp from a constant-gm reference
+   A starved stage fed from a constant-gm (beta multiplier) reference drew a current that moved
+   only from 1.00 at fast to 1.08 at slow, because the ss thresholds take back most of what the
+   heat gives. The ramp could not offset the gates' 1.8 to 1, which is why the reference is now
+   PTAT and the threshold a VBE.
+
+Switched ramp source
+   With the ramp source switched by the NOR's PMOS stack, the node between stack and source sank
+   to about 0.9 V while idle, so the ramp started about 50 ps after the later stage switched. That
+   delay moves like a gate's, and the pulse stayed near 230 to 260 ps at every corner. The source
+   now runs into the two pull-downs whenever a stage is idle, which costs about 0.19 mA from VDDA
+   at tt.
+
+Ramp reference of unequal lengths
+   A 1 um long mirror diode in the PTAT reference, tried against mismatch, fed a 0.13 um ramp
+   source whose current then rose much faster with temperature than the reference's. The pulse
+   fell to 68 ps at slow, and at the crossing hot_low the later output no longer reached VDDA/2.
+   The diode and the ramp source keep the same length.
+
+Short later output at slow
+   At slow the output chain takes about 160 ps to raise the later output, so with an internal
+   reset near 135 ps the output turns back before it reaches VDDA, and its pulse reads up to
+   45 ps shorter than the internal reset. The ramp and the gates are balanced with that loss
+   included.
