@@ -283,13 +283,15 @@ Inverter reset delay replaced by a ramp
    The inverter delay of the entry above was replaced by a ramp. A PTAT current (delta VBE of one
    and eight emitters over rppd) charges a node up to one VBE, where an npn fires the reset. Both
    the current and the threshold shorten the ramp when hot, which offsets the gates, because the
-   corners pair hot with slow devices. The pulse reads 122 to 124, 107 to 111 and 123 to 124 ps at
-   tt, slow and fast (``signoff sim signoff/liftick.toml pump --corner X -j 1 --samples 2``,
-   nominal runs). The development deck (``python3 benches/blocks/pfd.py X``) gives 192 to 194 ps
-   at the crossing cold, 76 to 79 at hot_low, 86 to 88 at hot_high, 132 to 134 at slow_devices and
-   117 to 119 at fast_devices, with the later output peaking at 75 % of VDDA or more everywhere.
-   A copy with the ramp source's gate tied to ground gave no later output pulse at tt, and the
-   pump bench failed reset_pulse.
+   corners pair hot with slow devices. In the nominal runs of ``signoff sim signoff/liftick.toml
+   pump --corner X -j 1 --samples 2`` the pulse reads 131.7 to 132.3, 126.3 to 127.8 and 124.5 ps
+   at tt, slow and fast, and 117.3 to 137.5 ps in the mismatch samples. The development deck
+   (``python3 benches/blocks/pfd.py X``) gives 202 ps at the crossing cold, 81 to 82 at hot_low,
+   99 to 100 at hot_high, 142 to 143 at slow_devices and 121 at fast_devices, with the later
+   output peaking at 92 % of VDDA or more. The ramp is temperature-driven, so the crossings that
+   unpair temperature and process spread it. A copy with the ramp source's gate tied to ground
+   gave no later output pulse at tt, and the pump bench failed reset_pulse. The ramp source and
+   the reference add about 0.25 mA from VDDA at tt.
 
 Reset ramp from a constant-gm reference
    A starved stage fed from a constant-gm (beta multiplier) reference drew a current that moved
@@ -301,8 +303,7 @@ Switched ramp source
    With the ramp source switched by the NOR's PMOS stack, the node between stack and source sank
    to about 0.9 V while idle, so the ramp started about 50 ps after the later stage switched. That
    delay moves like a gate's, and the pulse stayed near 230 to 260 ps at every corner. The source
-   now runs into the two pull-downs whenever a stage is idle, which costs about 0.19 mA from VDDA
-   at tt.
+   now runs into the two pull-downs whenever a stage is idle.
 
 Ramp reference of unequal lengths
    A 1 um long mirror diode in the PTAT reference, tried against mismatch, fed a 0.13 um ramp
@@ -310,8 +311,16 @@ Ramp reference of unequal lengths
    fell to 68 ps at slow, and at the crossing hot_low the later output no longer reached VDDA/2.
    The diode and the ramp source keep the same length.
 
-Short later output at slow
-   At slow the output chain takes about 160 ps to raise the later output, so with an internal
-   reset near 135 ps the output turns back before it reaches VDDA, and its pulse reads up to
-   45 ps shorter than the internal reset. The ramp and the gates are balanced with that loss
-   included.
+Reset pulse under mismatch
+   The first ramp version took its PTAT mirror from 0.5 um devices, and at slow its output chain
+   needed about 160 ps to raise the later output, so the output turned back before reaching VDDA
+   and every shift of the internal reset showed two to three times larger. Its mismatch samples
+   read 80.5 to 100.7 ps at slow against 107 ps nominal. The mirror devices, the output chain and
+   the reset pull-downs were doubled in width, and the samples now read 120.2 to 133.3 ps at
+   slow.
+
+No operating point at the detector npn
+   ubar and dbar float while ref and fb are low, and the bench's nodeset is only a hint, so one
+   fast mismatch sample found no operating point (time step too small at the detector npn). A
+   keeper of 10 um length on each node now holds it at VDDA at the operating point. It sources
+   well under 1 uA, against about 100 uA of the stage's pull-down.
