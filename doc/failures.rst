@@ -290,8 +290,9 @@ Inverter reset delay replaced by a ramp
    99 to 100 at hot_high, 142 to 143 at slow_devices and 121 at fast_devices, with the later
    output peaking at 92 % of VDDA or more. The ramp is temperature-driven, so the crossings that
    unpair temperature and process spread it. A copy with the ramp source's gate tied to ground
-   gave no later output pulse at tt, and the pump bench failed reset_pulse. The ramp source and
-   the reference add about 0.25 mA from VDDA at tt.
+   gave no later output pulse at tt, and the pump bench failed reset_pulse. The PFD draws
+   0.37 mA from VDDA at tt with the pump as its load, against 0.11 mA with the inverter delay,
+   because the ramp source runs whenever a stage is idle.
 
 Reset ramp from a constant-gm reference
    A starved stage fed from a constant-gm (beta multiplier) reference drew a current that moved
