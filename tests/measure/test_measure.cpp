@@ -1021,6 +1021,34 @@ void shunt_of_known_load()
     expect_success(result);
     expect_near(result.number("pump_c"), 150e-15, 0.01e-15, "capacitance");
     expect_near(result.number("pump_g"), 2e-6, 1e-12, "conductance");
+    expect_near(result.number("pump_c_lagging"), 0, 0.01e-15, "lagging capacitance of a plain load");
+
+    // 25 fF of 52 fF behind a lag of 3.5 ns, as the pump's dump node follows vctl: the conductance
+    // goes negative above 1 MHz and reaches a tenth of the susceptance at 10 MHz
+    auto lagging = [](const std::string& name, double scatter) {
+        return write_wave(name, {"frequency", "yr", "yi"}, 41, [scatter](int i) {
+            double f = std::pow(10.0, 5 + i * 0.05);
+            double w = 2 * pi * f;
+            double tau = 3.5e-9;
+            double lag = 1 + w * w * tau * tau;
+            double wobble = 1 + scatter * (i % 2 ? 1 : -1);
+            return std::vector<double>{f, (3.7e-9 - 25e-15 * w * w * tau / lag) * wobble,
+                                       (52e-15 * w + 25e-15 * w * w * w * tau * tau / lag) * wobble};
+        });
+    };
+    result = run({"shunt", lagging("shunt_lagging.txt", 0), "--real", "yr", "--imag", "yi", "--tolerance", "0.01",
+                  "--name", "pump"});
+    expect_success(result);
+    expect_near(result.number("pump_c"), 52e-15, 0.05e-15, "capacitance under a lag");
+    expect_near(result.number("pump_c_lagging"), 25e-15, 0.25e-15, "lagging capacitance");
+    expect_near(result.number("pump_lag"), 3.5e-9, 0.035e-9, "lag");
+    expect_near(result.number("pump_g"), 3.7e-9, 0.05e-9, "conductance under a lag");
+    expect_failure(run({"shunt", lagging("shunt_scatter.txt", 0.05), "--real", "yr", "--imag", "yi", "--tolerance",
+                        "0.01", "--name", "pump"}));
+    expect_failure(run({"shunt", lagging("shunt_short.txt", 0), "--real", "yr", "--imag", "yi", "--from", "1e5",
+                        "--to", "1.2e5", "--tolerance", "0.01", "--name", "pump"}));
+    expect_failure(run({"shunt", scratch + "/absent.txt", "--real", "yr", "--imag", "yi", "--tolerance", "0.01",
+                        "--name", "pump"}));
 
     // a filter is no shunt capacitor, and a negative capacitance is refused
     expect_failure(run({"shunt", filter_file("shunt_filter.txt", 5100, 94e-12, 3e-12, 0), "--real", "yr", "--imag",
@@ -1536,7 +1564,7 @@ int main(int argc, char** argv)
         {"charge without window, column or file", charge_refused},
         {"filter fit of a known network, both ways round", filter_of_known_network},
         {"filter fit of a capacitor, a scattered record, a short window", filter_refused},
-        {"shunt fit of a known load, a filter and a negative capacitance", shunt_of_known_load},
+        {"shunt fit of a known load, a lagging load, a filter and a negative capacitance", shunt_of_known_load},
         {"overlap of reset pulses in both orders", overlap_of_reset_pulses},
         {"overlap of a dead side, without level or column", overlap_refused},
         {"sample of a sweep", sample_of_sweep},

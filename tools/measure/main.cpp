@@ -382,6 +382,8 @@ std::vector<std::string> run(const Options& options)
             ShuntFit fit = fit_shunt(time, real, imag, window);
             lines.push_back(figure(name + "_g", fit.conductance));
             lines.push_back(figure(name + "_c", fit.capacitance));
+            lines.push_back(figure(name + "_c_lagging", fit.lagging));
+            lines.push_back(figure(name + "_lag", fit.lag));
             error = fit.error;
         }
         if (!(error <= tolerance)) {

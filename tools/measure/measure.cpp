@@ -755,31 +755,73 @@ FilterFit fit_filter(const Series& frequency, const Series& conductance, const S
     return fit;
 }
 
-ShuntFit fit_shunt(const Series& frequency, const Series& conductance, const Series& susceptance, Window window)
-{
-    std::vector<Admittance> points = admittances(frequency, conductance, susceptance, window, 3);
+namespace {
 
-    // capacitance by the least relative error of the susceptance, conductance as the mean
-    double numerator = 0;
-    double denominator = 0;
-    double conductances = 0;
+// y = g + j w c + j w cb (j w tau) / (1 + j w tau) at a fixed tau: linear in g, c and cb
+ShuntFit fit_shunt_at(const std::vector<Admittance>& points, double tau)
+{
+    std::vector<std::vector<double>> rows;
+    std::vector<double> rhs;
     for (const Admittance& point : points) {
-        double ratio = point.omega / point.susceptance;
-        numerator += ratio;
-        denominator += ratio * ratio;
-        conductances += point.conductance;
+        double w = point.omega;
+        double size = std::hypot(point.conductance, point.susceptance);
+        double lag = 1 + w * w * tau * tau;
+        rows.push_back({1 / size, 0, -w * w * tau / lag / size});
+        rhs.push_back(point.conductance / size);
+        rows.push_back({0, w / size, w * w * w * tau * tau / lag / size});
+        rhs.push_back(point.susceptance / size);
     }
-    ShuntFit fit{conductances / points.size(), numerator / denominator, 0};
-    if (!(fit.capacitance > 0))
-        throw Failure("shunt fit has no positive capacitance");
+    std::vector<double> x = solve_three(rows, rhs);
+    ShuntFit fit{x[0], x[1], x[2], tau, 0};
 
     double sum = 0;
-    for (const Admittance& point : points) {
-        double miss = std::hypot(fit.conductance - point.conductance, point.omega * fit.capacitance - point.susceptance);
-        double size = std::hypot(point.conductance, point.susceptance);
-        sum += miss * miss / (size * size);
+    for (std::size_t i = 0; i < points.size(); ++i) {
+        double real = rows[2 * i][0] * x[0] + rows[2 * i][2] * x[2] - rhs[2 * i];
+        double imag = rows[2 * i + 1][1] * x[1] + rows[2 * i + 1][2] * x[2] - rhs[2 * i + 1];
+        sum += real * real + imag * imag;
     }
     fit.error = std::sqrt(sum / points.size());
+    return fit;
+}
+
+}
+
+ShuntFit fit_shunt(const Series& frequency, const Series& conductance, const Series& susceptance, Window window)
+{
+    std::vector<Admittance> points = admittances(frequency, conductance, susceptance, window, 4);
+
+    // a node that follows the port through a lag turns part of the capacitance into a conductance
+    // falling as -w^2 (a pump whose dump node tracks vctl through its buffer), so the lag is
+    // searched on a grid of eight a decade and refined by golden section
+    const double lowest = 1e-13;
+    const double highest = 1e-5;
+    const int steps = 8 * 8;
+    auto at = [&](int step) { return lowest * std::pow(highest / lowest, double(step) / steps); };
+    int best = 0;
+    for (int step = 1; step <= steps; ++step)
+        if (fit_shunt_at(points, at(step)).error < fit_shunt_at(points, at(best)).error)
+            best = step;
+    double low = std::log(at(std::max(best - 1, 0)));
+    double high = std::log(at(std::min(best + 1, steps)));
+    const double golden = (std::sqrt(5.0) - 1) / 2;
+    for (int pass = 0; pass < 60; ++pass) {
+        double left = high - golden * (high - low);
+        double right = low + golden * (high - low);
+        if (fit_shunt_at(points, std::exp(left)).error < fit_shunt_at(points, std::exp(right)).error)
+            high = right;
+        else
+            low = left;
+    }
+    ShuntFit fit = fit_shunt_at(points, std::exp((low + high) / 2));
+    ShuntFit grid = fit_shunt_at(points, at(best));
+    if (grid.error < fit.error)
+        fit = grid;
+
+    if (!(fit.capacitance > 0))
+        throw Failure("shunt fit has no positive capacitance");
+    // a negative lagging part is a capacitance behind a series resistance, as in a loop filter
+    if (!(fit.lagging >= -0.01 * fit.capacitance))
+        throw Failure("shunt fit has a conductance that rises with frequency: a series network, not a shunt");
     return fit;
 }
 

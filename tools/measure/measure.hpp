@@ -141,6 +141,8 @@ struct FilterFit {
 struct ShuntFit {
     double conductance;
     double capacitance;
+    double lagging;
+    double lag;
     double error;
 };
 
