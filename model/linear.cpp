@@ -25,7 +25,7 @@ Complex impedance(const LinearLoop& loop, Complex s)
 Complex open_gain(const LinearLoop& loop, double f)
 {
     Complex s(0, 2 * pi * f);
-    return loop.icp * loop.kvco * impedance(loop, s) / (static_cast<double>(loop.divide) * s);
+    return loop.gain * loop.icp * loop.kvco * impedance(loop, s) / (static_cast<double>(loop.divide) * s);
 }
 
 double closed_magnitude(const LinearLoop& loop, double f)
@@ -118,6 +118,7 @@ LinearLoop linear_loop(const Parameters& parameters, int band, double vctl)
 {
     LinearLoop loop;
     loop.icp = 0.5 * (parameters.i_up(vctl) + parameters.i_down(vctl));
+    loop.gain = parameters.pfd_gain;
     loop.kvco = parameters.band.at(band).slope(vctl);
     loop.r1 = parameters.r1;
     loop.c1 = parameters.c1;
@@ -201,7 +202,7 @@ double step_error(const LinearLoop& loop, double t)
     int steps = std::max(100, static_cast<int>(std::ceil(t / std::min(1e-12, decay / 50))));
     double h = t / steps;
     auto rates = [&](const std::array<double, 3>& x) {
-        double current = loop.icp * x[0] / period;
+        double current = loop.gain * loop.icp * x[0] / period;
         double through = (x[1] - x[2]) / loop.r1;
         return std::array<double, 3>{-gain * x[1], (current - through) / loop.c2, through / loop.c1};
     };

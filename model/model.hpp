@@ -47,6 +47,8 @@ struct Parameters {
     double vmid = 0;
     double reset_pulse = 0;
     double latency = 0;
+    // the PFD and pump's charge a cycle per second of skew near lock, over the DC pump current
+    double pfd_gain = 1;
     double window = 0;
     bool has_window = false;
 
@@ -54,6 +56,7 @@ struct Parameters {
     Table i_down;
     Table leak;
     Bands band;
+    // codes near the target only; at_temperature carries the others over from band
     std::map<double, Bands> band_at;
     std::map<double, double> vmid_at;
 
@@ -64,7 +67,8 @@ struct Parameters {
 
     double frequency(int code, double vctl) const { return band.at(code)(vctl); }
 
-    // the same parameters with the band tables and vmid of another measured temperature
+    // the same parameters with the band tables and vmid of another measured temperature. A code
+    // without rows there is the file's own table times the ratio of the nearest code that has them
     Parameters at_temperature(double celsius) const;
 };
 
@@ -196,6 +200,7 @@ std::vector<PfdCycle> step_run(const Parameters& parameters, int band, double vc
 // linear part: the continuous-time loop at one lock point
 struct LinearLoop {
     double icp = 0;      // A, mean of i_up and i_down at the lock vctl
+    double gain = 1;     // the PFD and pump's small-signal gain near lock, in units of icp
     double kvco = 0;     // Hz/V, the table's slope there
     double r1 = 0;
     double c1 = 0;

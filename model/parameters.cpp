@@ -72,12 +72,19 @@ int code_of(const std::string& word, const std::string& place)
     return static_cast<int>(value);
 }
 
-void check_bands(const Bands& bands, const std::string& name)
+void check_bands(const Bands& bands, const std::string& name, bool every)
 {
-    for (int code = 0; code < band_count; ++code)
+    int given = 0;
+    for (int code = 0; code < band_count; ++code) {
+        if (!every && bands[code].size() == 0)
+            continue;
+        ++given;
         if (bands[code].size() < 3)
             throw Error(name + ": band " + std::to_string(code) + " has " + std::to_string(bands[code].size())
                         + " rows, at least 3 needed");
+    }
+    if (given == 0)
+        throw Error(name + ": no band has rows");
 }
 
 }
@@ -92,7 +99,7 @@ Parameters parse_parameters(const std::string& text, const std::string& name)
     int number_of_line = 0;
 
     const std::set<std::string> scalars = {"temperature", "vdda", "divide", "reference", "r1", "c1", "c2",
-                                           "vmid", "reset_pulse", "latency", "window"};
+                                           "vmid", "reset_pulse", "latency", "pfd_gain", "window"};
     while (std::getline(input, line)) {
         ++number_of_line;
         std::string place = name + ":" + std::to_string(number_of_line) + ": ";
@@ -146,6 +153,8 @@ Parameters parse_parameters(const std::string& text, const std::string& name)
                     p.reset_pulse = v;
                 else if (key == "latency")
                     p.latency = v;
+                else if (key == "pfd_gain")
+                    p.pfd_gain = v;
                 else {
                     p.window = v;
                     p.has_window = true;
@@ -199,16 +208,16 @@ Parameters parse_parameters(const std::string& text, const std::string& name)
                              Rows{"divider_noise", p.divider_noise, false}})
         if ((rows.required || rows.table.size() > 0) && rows.table.size() < 2)
             throw Error(name + ": " + rows.key + " needs at least 2 rows, has " + std::to_string(rows.table.size()));
-    check_bands(p.band, name);
+    check_bands(p.band, name, true);
     for (const auto& [celsius, bands] : p.band_at)
-        check_bands(bands, name + " at " + std::to_string(celsius) + " C");
+        check_bands(bands, name + " at " + std::to_string(celsius) + " C", false);
     for (const auto& [celsius, bands] : p.band_at)
         if (!p.vmid_at.count(celsius))
             throw Error(name + ": band_at " + std::to_string(celsius) + " C has no vmid_at");
 
     for (const auto& [key, v] : {std::pair<const char*, double>{"r1", p.r1}, {"c1", p.c1}, {"c2", p.c2},
                                  {"reference", p.reference}, {"vdda", p.vdda}, {"reset_pulse", p.reset_pulse},
-                                 {"latency", p.latency}})
+                                 {"latency", p.latency}, {"pfd_gain", p.pfd_gain}})
         if (!(v > 0))
             throw Error(name + ": " + key + " must be positive");
     if (p.has_window && !(p.window > 0))
@@ -242,6 +251,16 @@ Parameters Parameters::at_temperature(double celsius) const
         throw Error("no band_at rows at " + std::to_string(celsius) + " C");
     Parameters moved = *this;
     moved.band = bands->second;
+    for (int code = 0; code < band_count; ++code) {
+        if (moved.band[code].size() > 0)
+            continue;
+        int nearest = -1;
+        for (int other = 0; other < band_count; ++other)
+            if (bands->second[other].size() > 0 && (nearest < 0 || std::abs(other - code) < std::abs(nearest - code)))
+                nearest = other;
+        for (const auto& row : band[code].points())
+            moved.band[code].add(row[0], row[1] * bands->second[nearest](row[0]) / band[nearest](row[0]));
+    }
     moved.vmid = vmid_at.at(celsius);
     moved.temperature = celsius;
     return moved;

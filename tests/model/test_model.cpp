@@ -114,6 +114,65 @@ void loop_from_parameters()
     expect_near(loop.f0, p.band[7](0.6), 1, "f0 at 0.6 V");
 }
 
+// the PFD and pump's gain near lock scales the open loop exactly as Icp does, in the linear part and
+// in the continuous-time step
+void pfd_gain()
+{
+    Parameters p = typical();
+    expect_near(linear_loop(p, 7, 0.6).gain, 1, 0, "pfd_gain without its line");
+    p.pfd_gain = 1.8;
+    LinearLoop gained = linear_loop(p, 7, 0.6);
+    expect_near(gained.gain, 1.8, 0, "pfd_gain carried into the loop");
+    LinearLoop scaled = gained;
+    scaled.gain = 1;
+    scaled.icp = 1.8 * gained.icp;
+    LoopFigures a = loop_figures(gained);
+    LoopFigures b = loop_figures(scaled);
+    expect_near(a.bandwidth / b.bandwidth, 1, 1e-9, "bandwidth with the gain against Icp times 1.8");
+    expect_near(a.crossover / b.crossover, 1, 1e-9, "crossover with the gain against Icp times 1.8");
+    expect_near(step_error(gained, 100e-9), step_error(scaled, 100e-9), 1e-12, "step error with the gain");
+    LoopFigures plain = loop_figures(linear_loop(typical(), 7, 0.6));
+    expect(a.crossover > 1.3 * plain.crossover, "a gain of 1.8 moves the crossover up");
+
+    std::ifstream input(cases + "/tt.params");
+    std::stringstream text;
+    text << input.rdbuf();
+    expect_near(parse_parameters(text.str() + "pfd_gain 1.8\n", "gain").pfd_gain, 1.8, 0, "pfd_gain read");
+    expect_throws([&] { parse_parameters(text.str() + "pfd_gain -1.8\n", "gain"); }, "a negative pfd_gain");
+    expect_throws([&] { parse_parameters(text.str() + "pfd_gain 0\n", "gain"); }, "a zero pfd_gain");
+}
+
+// band_at of a few codes: those codes as given, the others as the file's band times the ratio of the
+// nearest given code
+void partial_drift_tables()
+{
+    Parameters p = typical();
+    std::ifstream input(cases + "/tt.params");
+    std::string text;
+    for (std::string line; std::getline(input, line);)
+        if (line.rfind("band_at ", 0) != 0)
+            text += line + "\n";
+    for (int code : {6, 7})
+        for (const auto& [vctl, unused] : p.band[code].points()) {
+            char row[96];
+            std::snprintf(row, sizeof row, "band_at -40 %d %g %.9g\nband_at 125 %d %g %.9g\n", code, vctl,
+                          1.01 * p.band[code](vctl), code, vctl, (code == 6 ? 0.99 : 0.98) * p.band[code](vctl));
+            text += row;
+        }
+    Parameters q = parse_parameters(text, "partial");
+    Parameters cold = q.at_temperature(-40);
+    Parameters hot = q.at_temperature(125);
+    expect_near(cold.frequency(7, 0.75) / p.band[7](0.75), 1.01, 1e-9, "a given code at -40 C");
+    expect_near(cold.frequency(2, 0.5) / p.band[2](0.5), 1.01, 1e-9, "code 2 from code 6 at -40 C");
+    expect_near(hot.frequency(0, 1.2) / p.band[0](1.2), 0.99, 1e-9, "code 0 from code 6 at 125 C");
+    expect_near(hot.frequency(15, 0.3) / p.band[15](0.3), 0.98, 1e-9, "code 15 from code 7 at 125 C");
+    expect_near(q.frequency(15, 0.3), p.band[15](0.3), 0, "the file's own band unchanged");
+    expect_throws([&] { parse_parameters(text + "band_at 125 9 0.3 9.5e9\nband_at 125 9 0.75 9.6e9\n", "short"); },
+                  "a drift code of two rows");
+    expect_throws([&] { parse_parameters(text + "vmid_at 27 0.75\nband_at 27 9 0.3 9.5e9\n", "lone"); },
+                  "a drift code of one row");
+}
+
 void jitter_integrals()
 {
     double flat = integrate_dbc([](double) { return -100.0; }, 1e4, 1e8);
@@ -458,6 +517,8 @@ int main(int argc, char** argv)
     try {
         closed_form_loop();
         loop_from_parameters();
+        pfd_gain();
+        partial_drift_tables();
         jitter_integrals();
         noise_shapes();
         filter_exact();

@@ -27,9 +27,12 @@ fixed seed, so every run repeats exactly.
 
 ## Linear part
 
-The open-loop gain at a lock point is G(s) = Icp Kvco Z(s) / (N s), with Icp the mean of the up and
+The open-loop gain at a lock point is G(s) = g Icp Kvco Z(s) / (N s), with Icp the mean of the up and
 down currents at the lock vctl, Kvco the band table's slope there, and Z(s) the impedance of C2 in
-parallel with R1 and C1 in series. The closed-loop phase transfer is H = N G / (1 + G). The
+parallel with R1 and C1 in series. The factor g is `pfd_gain`, the charge that the PFD and pump
+deliver a cycle per second of skew near lock over Icp (1 when the file has no such line). It exceeds
+1 because near lock the PFD's output pulses differ by more than the input skew. The continuous-time
+step error takes the same factor, and the event-driven loop does not. The closed-loop phase transfer is H = N G / (1 + G). The
 bandwidth is the frequency where |H| / N falls 3 dB, the peaking the maximum of 20 log(|H| / N),
 and the phase margin 180 degrees plus the phase of G where |G| = 1. `summary` takes the lock point
 from the nominal reference's run, and prints the spread over every reference's lock point on stderr.
@@ -70,7 +73,9 @@ through the logic's own band search (en to the lock flag), 4 us of settling (vct
 last microsecond), and a 2 us loss of the reference with codes held (the reference's return to the
 lock flag). The drift runs search with the tables and vmid of the coldest `band_at` temperature,
 move the tables to the hottest one in 200 steps over 20 us, and settle, and the same the other way
-round. Where the loop cannot follow (lock drops, or the band changes), the drift figure is the vctl
+round. The `band_at` tables need only the codes that the search can leave near the target. A code
+without rows at a temperature is taken as its table in `band` times the ratio of the nearest code
+that has them, at each vctl of its rows. Where the loop cannot follow (lock drops, or the band changes), the drift figure is the vctl
 that the held band needs at the end temperature on its table. Cold start and relock are the worst
 over the references, and the lock and drift voltages their extremes.
 
