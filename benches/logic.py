@@ -10,7 +10,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 MODEL_SOURCES = ["parameters", "loop", "chip"]
-DEFAULT_PARAMETERS = "tests/cases/model/tt.params"
+DEFAULT_PARAMETERS = "tests/cases/logic/tt.params"
 
 
 def run(command, cwd, log):

@@ -4,9 +4,9 @@
 Every value is measured on the blocks through real sources and loads, one ngspice run after
 another: the pump's currents and leakage and the preset voltage from DC runs, the oscillator's
 tuning tables at the corner's temperature and at -40 and 125 C, the filter and the pump's output
-from AC runs, the varactor with the tank running, the PFD's reset pulse and the divider's restart
-latency from short transients. The window threshold and the noise rows come from their own
-modules and are merged before writing.
+from AC runs, the varactor with the tank running, the PFD's reset pulse and gain near lock, the
+window's threshold and the divider's restart latency from short transients. The noise rows come
+from their own module and are merged before writing.
 """
 
 import argparse
@@ -27,6 +27,8 @@ REFERENCE = 312.5e6
 TARGET = DIVIDE * REFERENCE
 CODES = range(16)
 BAND_POINTS = (0.3, 0.75, 1.2)
+# ngspice 45 stopped with a bus error in a 48-point tuning run at -40 C: runs of 18 points each
+BAND_CODES_A_RUN = 6
 DRIFT_TEMPERATURES = (-40, 125)
 # codes within this of the reference range over the control window get drift tables: the search's
 # residual at one temperature extreme and the drift to the other stay under 1.2 % together
@@ -43,14 +45,25 @@ FIT_TOLERANCE = 0.01
 # the thermometer must move by at least this between -40 and 125 C (about 0.2 V expected)
 THERMOMETER_SHIFT = 0.1
 RESET_OFFSETS = (0.0, 0.0, 50e-12, -50e-12)
+# then fb late and early by a skew near lock, GAIN_CYCLES each, for the PFD and pump's gain; the pump's
+# current after a pulse takes some nanoseconds to settle, so only the last GAIN_JUDGED of each count
+GAIN_SKEW = 15e-12
+GAIN_CYCLES = 8
+GAIN_JUDGED = 3
+# the window's threshold: fb late by a skew that grows every cycle, cycles at zero skew that clear
+# wide, then fb early the same way; wide is read on ref4's falling edges
+WINDOW_RAMP = (60e-12, 200e-12, 4e-12)
+WINDOW_SETTLE = 8
+WINDOW_CLEAR = 8
 RESET_STEP = "5p"
-# two fb periods after the restart and some margin: the second edge shows whether the chain counts 32
-LATENCY_STOP = loop.RELEASE + 0.5e-9 + 2 * loop.REF_PERIOD + 1.2e-9
+# three fb periods after the restart and some margin: the second edge shows whether the chain counts
+# 32, and at slow the first comes 4.4 ns after the restart, so two periods could not hold it
+LATENCY_STOP = loop.RELEASE + 0.5e-9 + 3 * loop.REF_PERIOD + 1.2e-9
 PERIOD_TOLERANCE = 0.1
 BIAS_OUTPUTS = ["ib_vco", "ib_buf", "ib_out", "ib_div1", "ib_div2", "ib_c2c", "ib_cp", "ib_win"]
 
-REQUIRED = ["corner", "temperature", "vdda", "divide", "reference", "r1", "c1", "c2", "vmid", "reset_pulse",
-            "latency", "pump", "leak", "band", "band_at", "vmid_at"]
+REQUIRED = ["corner", "temperature", "vdda", "divide", "reference", "r1", "c1", "c2", "vmid", "reset_pulse", "pfd_gain",
+            "window", "latency", "pump", "leak", "band", "band_at", "vmid_at"]
 
 
 def corner_name():
@@ -213,18 +226,23 @@ def static(folder, sources):
 
 def band_table(folder, sources, celsius=None, codes=CODES):
     """f(vctl) of the codes, at the corner's temperature or at celsius."""
-    points = [(code, vctl) for code in codes for vctl in BAND_POINTS]
     stem = "band" if celsius is None else f"band_{celsius:g}".replace("-", "m")
-    text = oscillator.deck(sources, points, stem, loop.SHUNT + "\n" + "\n".join(thermometer("therm")),
-                           extra_probes=["v(therm)"])
-    log = liftick.ngspice(at_temperature(text, celsius), folder, stem, minutes=30)
-    check_temperature(log, [temperature() if celsius is None else celsius] * len(points), stem)
-    frequencies = [oscillator.frequency(folder, stem, index) for index in range(len(points))]
-    reading = liftick.measure("swing", folder / f"{stem}_0.txt", "--pos", "v(therm)", "--name", "therm")["therm_max"]
-
+    codes = list(codes)
     table = {}
-    for (code, vctl), frequency in zip(points, frequencies):
-        table.setdefault(code, []).append((vctl, frequency))
+    reading = None
+    for first in range(0, len(codes), BAND_CODES_A_RUN):
+        points = [(code, vctl) for code in codes[first:first + BAND_CODES_A_RUN] for vctl in BAND_POINTS]
+        name = f"{stem}_part{first // BAND_CODES_A_RUN}"
+        text = oscillator.deck(sources, points, name, loop.SHUNT + "\n" + "\n".join(thermometer("therm")),
+                               extra_probes=["v(therm)"])
+        log = liftick.ngspice(at_temperature(text, celsius), folder, name, minutes=30)
+        check_temperature(log, [temperature() if celsius is None else celsius] * len(points), name)
+        for index, (code, vctl) in enumerate(points):
+            table.setdefault(code, []).append((vctl, oscillator.frequency(folder, name, index)))
+        if reading is None:
+            reading = liftick.measure("swing", folder / f"{name}_0.txt", "--pos", "v(therm)",
+                                      "--name", "therm")["therm_max"]
+
     check_bands(table, codes, stem)
     return table, reading
 
@@ -321,15 +339,27 @@ def pwl(edges, vdd, rise):
     return " ".join(f"{time:.6e} {volts:g}" for time, volts in points)
 
 
-def reset_deck(sources, vctl):
+def reset_offsets():
+    """fb on, ahead of and behind ref by RESET_OFFSETS, then late and early by GAIN_SKEW."""
+    return [*RESET_OFFSETS, *[GAIN_SKEW] * GAIN_CYCLES, *[-GAIN_SKEW] * GAIN_CYCLES]
+
+
+def window_offsets():
+    low, high, step = WINDOW_RAMP
+    ramp = [low + step * index for index in range(round((high - low) / step) + 1)]
+    return [*[0.0] * WINDOW_SETTLE, *ramp, *[0.0] * WINDOW_CLEAR, *[-skew for skew in ramp]], len(ramp)
+
+
+def reset_deck(sources, vctl, offsets, stem="reset"):
     """The PFD with its loads as in the loop (pump, filter, window and its ref4 divider), ref through
-    50 ohm and fb through the divider's 200 ohm, with fb on, ahead of and behind ref by RESET_OFFSETS."""
+    50 ohm and fb through the divider's 200 ohm, fb later than ref by offsets in successive cycles.
+    The pump's output reaches vctl through a 0 V source that reads its current."""
     vdd, vddd = liftick.supplies()
     first = 1.0e-9
-    references = [first + cycle * loop.REF_PERIOD for cycle in range(len(RESET_OFFSETS))]
-    feedbacks = [edge + offset for edge, offset in zip(references, RESET_OFFSETS)]
+    references = [first + cycle * loop.REF_PERIOD for cycle in range(len(offsets))]
+    feedbacks = [edge + offset for edge, offset in zip(references, offsets)]
     stop = references[-1] + loop.REF_PERIOD
-    probes = ["v(ref)", "v(fb)", "v(up)", "v(dn)"]
+    probes = ["v(ref)", "v(fb)", "v(up)", "v(dn)", "i(vsense)", "v(ref4)", "v(wide)"]
     lines = ["* liftick pfd reset pulse", sources,
              "vdda vdda 0 {vdd}", "vddd vddd 0 {vddd}", "ven ensource 0 {vddd}", "ren ensource en 1k", "",
              f"vref refsource 0 pwl({pwl(references, vdd, 50e-12)})", "rref refsource ref 50",
@@ -338,7 +368,8 @@ def reset_deck(sources, vctl):
              "vdis dissource 0 0", "rdis dissource dis 1k", "",
              *bias("r", ["ib_cp", "ib_win"]),
              "xpfd ref fb up upb dn dnb vdda 0 pfd",
-             "xcp up upb dn dnb dis vctl r_ib_cp vddd vdda 0 pump",
+             "xcp up upb dn dnb dis pump_out r_ib_cp vddd vdda 0 pump",
+             "vsense pump_out vctl 0",
              "xlpf vctl r_vmid preset vddd vdda 0 lpf",
              "xref4 ref ref4 vddd 0 tspc_div4",
              "xwin up dn ref4 wide r_ib_win vddd vdda 0 window", "",
@@ -357,23 +388,107 @@ def reset_deck(sources, vctl):
              ".control",
              "set wr_singlescale",
              "set wr_vecnames",
+             "* the window's flip-flops take steps of femtoseconds, which ten digits do not tell apart",
+             "set numdgt=15",
              "run",
-             "wrdata reset.txt " + " ".join(probes),
+             f"wrdata {stem}.txt " + " ".join(probes),
              ".endc", ".end"]
     return "\n".join(lines) + "\n", references
 
 
 def reset_pulse(folder, sources, vctl):
+    """Reset pulses of the later input, and the charge into vctl a cycle per second of skew near lock."""
     vdd, _ = liftick.supplies()
-    text, references = reset_deck(sources, vctl)
+    text, references = reset_deck(sources, vctl, reset_offsets())
     log = liftick.ngspice(text, folder, "reset")
     check_temperature(log, [temperature()], "reset run")
+    wave = folder / "reset.txt"
     # the first cycle leaves both sides in a known state and is not counted
-    pulses = liftick.measure("overlap", folder / "reset.txt", "--first", "v(up)", "--second", "v(dn)",
-                             "--level", vdd / 2, "--from", references[1] - loop.REF_PERIOD / 2, "--name", "reset")
-    if pulses["reset_count"] != len(references) - 1:
-        raise liftick.BenchError(f"{pulses['reset_count']:g} reset pulses, {len(references) - 1} expected")
+    counted = len(RESET_OFFSETS) - 1
+    pulses = liftick.measure("overlap", wave, "--first", "v(up)", "--second", "v(dn)", "--level", vdd / 2,
+                             "--from", references[1] - loop.REF_PERIOD / 2,
+                             "--to", references[counted] + loop.REF_PERIOD / 2, "--name", "reset")
+    if pulses["reset_count"] != counted:
+        raise liftick.BenchError(f"{pulses['reset_count']:g} reset pulses, {counted} expected")
+
+    charges = []
+    for group in (1, 2):
+        last = len(RESET_OFFSETS) + group * GAIN_CYCLES - 1
+        start = references[last - GAIN_JUDGED + 1] - loop.REF_PERIOD / 4
+        stop = start + GAIN_JUDGED * loop.REF_PERIOD
+        # the sensing source's current is counted into its positive node, the pump's side
+        current = liftick.measure("average", wave, "--pos", "i(vsense)", "--from", start, "--to", stop,
+                                  "--name", "i")["i"]
+        charges.append(current * loop.REF_PERIOD)
+    gain = (charges[0] - charges[1]) / (2 * GAIN_SKEW)
+    if not gain > PUMP_FLOOR:
+        raise liftick.BenchError(f"the charge a cycle falls as fb lags ({gain * 1e6:.4g} uA a second of skew): "
+                                 f"the PFD or pump is reversed or dead")
+    pulses["gain"] = gain
     return pulses
+
+
+def differences(wave, references, vdd):
+    """up's width less dn's in the cycle of each reference edge."""
+    widths = {}
+    for column in ("v(up)", "v(dn)"):
+        start = references[0] - loop.REF_PERIOD / 4
+        rises = liftick.edges(wave, column, vdd / 2, start, references[-1] + loop.REF_PERIOD / 2, "rise")
+        falls = liftick.edges(wave, column, vdd / 2, start, references[-1] + loop.REF_PERIOD, "fall")
+        pulses = [(rise, next((fall for fall in falls if fall > rise), None)) for rise in rises]
+        for reference in references:
+            found = [(rise, fall) for rise, fall in pulses
+                     if abs(rise - reference) < loop.REF_PERIOD / 2 and fall is not None]
+            if len(found) != 1:
+                raise liftick.BenchError(f"{len(found)} {column} pulses in the cycle at {reference * 1e9:.2f} ns, "
+                                         f"1 expected")
+            widths.setdefault(column, []).append(found[0][1] - found[0][0])
+    return [up - dn for up, dn in zip(widths["v(up)"], widths["v(dn)"])]
+
+
+def window_threshold(folder, sources, vctl):
+    """The up-down difference that sets wide, for each order. Where wide first reads high on ref4's
+    falling edge, the threshold lies above every cycle read low half a period before the edge before
+    it, and at or under the largest cycle before that edge; the middle of the two is taken."""
+    vdd, vddd = liftick.supplies()
+    offsets, ramp = window_offsets()
+    text, references = reset_deck(sources, vctl, offsets, "window")
+    log = liftick.ngspice(text, folder, "window", minutes=30)
+    check_temperature(log, [temperature()], "window run")
+    return read_window(folder / "window.txt", references, offsets, ramp)
+
+
+def read_window(wave, references, offsets, ramp):
+    vdd, vddd = liftick.supplies()
+    difference = differences(wave, references, vdd)
+    falls = liftick.edges(wave, "v(ref4)", vddd / 2, references[0], references[-1], "fall")
+    sampled = [value for _, value in liftick.measure_lines(
+        "sample", wave, "--column", "v(wide)", *[word for fall in falls for word in ("--at", fall + loop.REF_PERIOD)],
+        "--name", "wide")]
+    if len(sampled) != len(falls):
+        raise liftick.BenchError(f"{len(sampled)} samples of wide, {len(falls)} expected")
+
+    found = {}
+    ramps = {"up": range(WINDOW_SETTLE, WINDOW_SETTLE + ramp),
+             "dn": range(WINDOW_SETTLE + ramp + WINDOW_CLEAR, len(offsets))}
+    for order, cycles in ramps.items():
+        start, stop = references[cycles[0]], references[cycles[-1]] + loop.REF_PERIOD
+        before = [wide for fall, wide in zip(falls, sampled) if fall < start]
+        if not before or before[-1] > vddd / 2:
+            raise liftick.BenchError(f"wide is high before the {order} ramp: the window does not clear")
+        edges = [(index, fall) for index, (fall, wide) in enumerate(zip(falls, sampled))
+                 if start < fall <= stop and wide > vddd / 2]
+        if not edges or edges[0][0] == 0:
+            raise liftick.BenchError(f"wide never set over the {order} ramp to {WINDOW_RAMP[1] * 1e12:g} ps")
+        index, fall = edges[0]
+        sign = 1 if order == "up" else -1
+        quiet = [sign * difference[cycle] for cycle in cycles if references[cycle] < falls[index - 1] - loop.REF_PERIOD / 2]
+        flagged = [sign * difference[cycle] for cycle in cycles if references[cycle] < fall]
+        if not quiet:
+            raise liftick.BenchError(f"wide set in the first ref4 period of the {order} ramp, at "
+                                     f"{flagged[0] * 1e12:.4g} ps: the window flags small differences")
+        found[order] = (max(quiet), max(flagged))
+    return found
 
 
 def latency(folder, sources, band, vctl, frequency):
@@ -420,8 +535,7 @@ class Clock:
 
 
 def measure(folder, sources, clock=None, keep_going=False):
-    """Every parameter but the noise rows, as a dictionary of values and row lists. The window
-    threshold is included where benches/window.py provides threshold(folder, sources). The noise
+    """Every parameter but the noise rows, as a dictionary of values and row lists. The noise
     rows (osc_noise, pump_noise, divider_noise) are merged into the dictionary as lists of
     (offset, value) pairs before write. With keep_going a part after the lock point that fails is
     left out and its error kept under "failed", for development runs."""
@@ -477,30 +591,35 @@ def measure(folder, sources, clock=None, keep_going=False):
         figures["c2"] = sum(figures["c2_parts"].values())
         figures["fit_error"] = (fit["filter_error"], pump["pump_error"])
         figures["pump_conductance"] = pump["pump_g"]
+        figures["pump_lagging"] = (pump["pump_c_lagging"], pump["pump_lag"])
 
     def reset():
         pulses = reset_pulse(folder, sources, vctl)
         figures["reset_pulse"] = pulses["reset_mean"]
         figures["reset_spread"] = (pulses["reset_min"], pulses["reset_max"])
+        # the gain near lock against the DC pump current at the lock point
+        icp = oscillator_value([(v, (up + down) / 2) for v, up, down in figures["pump"]], vctl)
+        figures["pfd_gain"] = pulses["gain"] / icp
+        figures["lock_icp"] = icp
 
     def divider():
         figures["latency"] = latency(folder, sources, band, vctl, oscillator_value(sorted(table[band]), vctl))
 
     def threshold():
-        import window
-        figures["window"] = window.threshold(folder, sources)
+        found = window_threshold(folder, sources, vctl)
+        figures["window"] = sum(low + high for low, high in found.values()) / (2 * len(found))
+        figures["window_orders"] = found
 
     part("capacitance", capacitances)
     part("reset", reset)
+    part("window", threshold)
     part("latency", divider)
-    if (liftick.ROOT / "benches" / "window.py").exists():
-        part("window", threshold)
     return figures
 
 
 SCALARS = [("corner", "{}"), ("temperature", "{:g}"), ("vdda", "{:g}"), ("divide", "{:d}"), ("reference", "{:.6g}"),
            ("r1", "{:.6g}"), ("c1", "{:.6g}"), ("c2", "{:.6g}"), ("vmid", "{:.6g}"), ("reset_pulse", "{:.6g}"),
-           ("latency", "{:.6g}"), ("window", "{:.6g}")]
+           ("latency", "{:.6g}"), ("pfd_gain", "{:.4g}"), ("window", "{:.6g}")]
 
 
 def lines(figures, complete=True):
@@ -529,9 +648,17 @@ def lines(figures, complete=True):
         text += [f"# c2 of filter {parts['filter']:.4g}, varactor with its wire {parts['varactor']:.4g}, "
                  f"pump {parts['pump']:.4g} F",
                  f"# fit errors rms: filter {figures['fit_error'][0]:.2g}, pump {figures['fit_error'][1]:.2g}; "
-                 f"pump output conductance {figures['pump_conductance']:.3g} S"]
+                 f"pump output conductance {figures['pump_conductance']:.3g} S, and "
+                 f"{figures['pump_lagging'][0]:.3g} F of its capacitance behind a lag of "
+                 f"{figures['pump_lagging'][1]:.3g} s"]
     if "reset_spread" in figures:
         text.append(f"# reset pulses {figures['reset_spread'][0]:.4g} to {figures['reset_spread'][1]:.4g} s")
+    if "window_orders" in figures:
+        text.append("# window between " + ", ".join(f"{low * 1e12:.4g} and {high * 1e12:.4g} ps with {order} leading"
+                                                  for order, (low, high) in figures["window_orders"].items()))
+    if "lock_icp" in figures:
+        text.append(f"# pfd gain at +-{GAIN_SKEW * 1e12:g} ps against the pump's {figures['lock_icp'] * 1e6:.4g} uA "
+                    f"at the lock point")
     if "thermometer" in figures:
         text.append("# thermometer at -40 C, the corner and 125 C: preset runs %.4f %.4f %.4f V" % figures["thermometer"]
                     + ", oscillator runs %.4f %.4f %.4f V" % figures.get("oscillator_thermometer", (0, 0, 0)))
@@ -563,7 +690,7 @@ def main():
     parser.add_argument("--folder", default="parameters")
     parser.add_argument("--replace", action="append", default=[], metavar="BLOCK=FILE",
                         help="take a block from another file (development runs only)")
-    parser.add_argument("--part", choices=["static", "admittance", "reset", "latency"],
+    parser.add_argument("--part", choices=["static", "admittance", "reset", "window", "latency"],
                         help="run one part alone and print its values, at --band and --vctl")
     parser.add_argument("--band", type=int, default=7)
     parser.add_argument("--vctl", type=float, default=0.75)
@@ -583,6 +710,8 @@ def main():
                 values = static(folder, sources)
             elif options.part == "admittance":
                 values = dict(zip(("filter", "pump"), admittance(folder, sources, options.vctl)))
+            elif options.part == "window":
+                values = window_threshold(folder, sources, options.vctl)
             elif options.part == "latency":
                 values = {"latency": latency(folder, sources, options.band, options.vctl, options.frequency)}
             else:

@@ -84,6 +84,8 @@ def main():
     print(f"c2_pf = {figures['c2'] * 1e12:.4g}")
     print(f"varactor_pf = {figures['c2_parts']['varactor'] * 1e12:.4g}")
     print(f"reset_pulse_ps = {figures['reset_pulse'] * 1e12:.4g}")
+    print(f"pfd_gain = {figures['pfd_gain']:.4g}")
+    print(f"window_ps = {figures['window'] * 1e12:.4g}")
     print(f"latency_ns = {figures['latency'] * 1e9:.4g}")
     for name in SUMMARY:
         print(f"{name} = {summary[name]:.5g}")
