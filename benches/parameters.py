@@ -52,7 +52,7 @@ GAIN_CYCLES = 8
 GAIN_JUDGED = 3
 # the window's threshold: fb late by a skew that grows every cycle, cycles at zero skew that clear
 # wide, then fb early the same way; wide is read on ref4's falling edges
-WINDOW_RAMP = (60e-12, 200e-12, 4e-12)
+WINDOW_RAMP = (70e-12, 270e-12, 5e-12)
 WINDOW_SETTLE = 8
 WINDOW_CLEAR = 8
 RESET_STEP = "5p"
@@ -429,20 +429,22 @@ def reset_pulse(folder, sources, vctl):
 
 
 def differences(wave, references, vdd):
-    """up's width less dn's in the cycle of each reference edge."""
+    """up's width less dn's in the cycle of each reference edge, from the second on: the PFD's state
+    before the first edge is left to the operating point."""
     widths = {}
     for column in ("v(up)", "v(dn)"):
-        start = references[0] - loop.REF_PERIOD / 4
+        start = references[1] - loop.REF_PERIOD / 4
         rises = liftick.edges(wave, column, vdd / 2, start, references[-1] + loop.REF_PERIOD / 2, "rise")
         falls = liftick.edges(wave, column, vdd / 2, start, references[-1] + loop.REF_PERIOD, "fall")
         pulses = [(rise, next((fall for fall in falls if fall > rise), None)) for rise in rises]
-        for reference in references:
+        widths[column] = [0.0]
+        for reference in references[1:]:
             found = [(rise, fall) for rise, fall in pulses
                      if abs(rise - reference) < loop.REF_PERIOD / 2 and fall is not None]
             if len(found) != 1:
                 raise liftick.BenchError(f"{len(found)} {column} pulses in the cycle at {reference * 1e9:.2f} ns, "
                                          f"1 expected")
-            widths.setdefault(column, []).append(found[0][1] - found[0][0])
+            widths[column].append(found[0][1] - found[0][0])
     return [up - dn for up, dn in zip(widths["v(up)"], widths["v(dn)"])]
 
 

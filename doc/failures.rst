@@ -278,3 +278,44 @@ Reset pulse over the corners
    at -40 C with VDDA 1.425 V (the crossing cold) 2 VBE exceeds VDDA, the current stops and the
    reset pulse reaches 290 to 720 ps. The PFD keeps its inverter delay, with the floor at fast
    (101 ps), so that no dead zone opens, and the pulse exceeds 150 ps at slow.
+
+Loop bench
+----------
+
+Pump output fit with a mean conductance
+   The loop bench stopped at slow with the pump's output fit missing by 0.42 rms over 100 kHz to
+   10 MHz, and after the pump was resized it missed by 0.32 at tt and 0.25 at fast as well. With up
+   and dn off, the conductance falls as the square of frequency from about 100 kHz and turns
+   negative near 1 MHz (-0.33 uS against a susceptance of 3.3 uS at 10 MHz at slow), because part of
+   the output capacitance goes to nodes that follow vctl through the dump buffer with a lag. A mean
+   conductance can't follow that. The fit now takes a capacitance c with a part cb behind a lag tau,
+   y = g + j w c + j w cb j w tau / (1 + j w tau), and refuses a negative cb, which is a filter's
+   series network. It holds within 1.3e-4 rms at slow (cb 25 fF of 52 fF, tau 3.5 ns), 3.1e-5 at tt
+   and 3.1e-6 at fast.
+
+ngspice bus error in the cold tuning run
+   At tt ngspice stopped with a bus error in the tuning run at -40 C. The tuning tables are now run
+   in parts of six codes (18 points) each.
+
+Pump gain from single cycles
+   The first gain measurement took the charge of one cycle each at +15 and -15 ps and read 358 uA
+   at tt. The pump's current after a pulse has a tail of 4 to 6 uA that lasts some nanoseconds, so
+   a cycle's charge depends on the cycles before it. Eight cycles are now run at each skew and the
+   last three are judged, which reads 488 uA.
+
+Window threshold not measured
+   The model's lock detection needs the window's threshold, and the parameter bench expected it
+   from the window bench, which has no such entry, so the model stopped at tt. The parameter bench
+   now measures it with the PFD, pump, filter and window as in the loop, under a skew that grows
+   every cycle. The window's first read after start-up is high, so eight cycles at zero skew come
+   first, and at slow the PFD gave no up pulse in the first cycle, which is not counted. Its kit
+   flip-flops take femtosecond steps that wrote equal times at ten digits, so the run writes
+   fifteen. A ramp to 200 ps never set wide with up leading at slow (up to 207 ps of difference),
+   so it now runs from 70 to 270 ps in steps of 5 ps.
+
+Latency run shorter than two fb periods at slow
+   At slow the first fb edge comes 4.4 ns after the restart (3.1 ns at tt), so the second edge, if
+   the chain counted 32, would fall at 11.2 ns, after the run's end at 11.1 ns. The run now lasts
+   three reference periods after the restart. At slow the chain still gives no second edge within
+   10.8 ns, which agrees with the 63 to 65 oscillator cycles an fb period that the lock bench's
+   transistor check counts there.
