@@ -27,8 +27,9 @@ REFERENCE = 312.5e6
 TARGET = DIVIDE * REFERENCE
 CODES = range(16)
 BAND_POINTS = (0.3, 0.75, 1.2)
-# ngspice 45 stopped with a bus error in a 48-point tuning run at -40 C: runs of 18 points each
-BAND_CODES_A_RUN = 6
+# ngspice 45 stopped with a bus error in tuning runs of 48 points (at -40 C) and of 18 points (at
+# 27 C, tenth point): runs of 9 points each
+BAND_CODES_A_RUN = 3
 DRIFT_TEMPERATURES = (-40, 125)
 # codes within this of the reference range over the control window get drift tables: the search's
 # residual at one temperature extreme and the drift to the other stay under 1.2 % together

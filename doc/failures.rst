@@ -294,8 +294,9 @@ Pump output fit with a mean conductance
    and 3.1e-6 at fast.
 
 ngspice bus error in the cold tuning run
-   At tt ngspice stopped with a bus error in the tuning run at -40 C. The tuning tables are now run
-   in parts of six codes (18 points) each.
+   At tt ngspice stopped with a bus error in the tuning run at -40 C (48 points), and once more in
+   a run of 18 points at 27 C, at its tenth point, while the same run had passed twice before. The
+   tuning tables are now run in parts of three codes (9 points) each.
 
 Pump gain from single cycles
    The first gain measurement took the charge of one cycle each at +15 and -15 ps and read 358 uA
@@ -317,5 +318,5 @@ Latency run shorter than two fb periods at slow
    At slow the first fb edge comes 4.4 ns after the restart (3.1 ns at tt), so the second edge, if
    the chain counted 32, would fall at 11.2 ns, after the run's end at 11.1 ns. The run now lasts
    three reference periods after the restart. At slow the chain still gives no second edge within
-   10.8 ns, which agrees with the 63 to 65 oscillator cycles an fb period that the lock bench's
-   transistor check counts there.
+   10.8 ns (lock point band 2 at 0.612 V, first edge 5.65 ns after the restart), which agrees with
+   the 63 to 65 oscillator cycles an fb period that the lock bench's transistor check counts there.
