@@ -72,14 +72,21 @@ int code_of(const std::string& word, const std::string& place)
     return static_cast<int>(value);
 }
 
-void check_bands(const Bands& bands, const std::string& name, Contents contents = Contents::whole)
+void check_bands(const Bands& bands, const std::string& name, Contents contents, bool every)
 {
+    std::size_t least = contents == Contents::step ? 2 : 3;
+    int given = 0;
     for (int code = 0; code < band_count; ++code) {
         std::size_t rows = bands[code].size();
-        if (contents == Contents::step ? rows == 1 : rows < 3)
+        if (rows == 0 && (!every || contents == Contents::step))
+            continue;
+        ++given;
+        if (rows < least)
             throw Error(name + ": band " + std::to_string(code) + " has " + std::to_string(rows) + " rows, at least "
-                        + (contents == Contents::step ? "2" : "3") + " needed");
+                        + std::to_string(least) + " needed");
     }
+    if (given == 0)
+        throw Error(name + ": no band has rows");
 }
 
 }
@@ -94,7 +101,7 @@ Parameters parse_parameters(const std::string& text, const std::string& name, Co
     int number_of_line = 0;
 
     const std::set<std::string> scalars = {"temperature", "vdda", "divide", "reference", "r1", "c1", "c2",
-                                           "vmid", "reset_pulse", "latency", "window"};
+                                           "vmid", "reset_pulse", "latency", "pfd_gain", "window"};
     while (std::getline(input, line)) {
         ++number_of_line;
         std::string place = name + ":" + std::to_string(number_of_line) + ": ";
@@ -148,6 +155,8 @@ Parameters parse_parameters(const std::string& text, const std::string& name, Co
                     p.reset_pulse = v;
                 else if (key == "latency")
                     p.latency = v;
+                else if (key == "pfd_gain")
+                    p.pfd_gain = v;
                 else {
                     p.window = v;
                     p.has_window = true;
@@ -202,16 +211,16 @@ Parameters parse_parameters(const std::string& text, const std::string& name, Co
                              Rows{"divider_noise", p.divider_noise, false}})
         if ((rows.required || rows.table.size() > 0) && rows.table.size() < 2)
             throw Error(name + ": " + rows.key + " needs at least 2 rows, has " + std::to_string(rows.table.size()));
-    check_bands(p.band, name, contents);
+    check_bands(p.band, name, contents, true);
     for (const auto& [celsius, bands] : p.band_at)
-        check_bands(bands, name + " at " + std::to_string(celsius) + " C", contents);
+        check_bands(bands, name + " at " + std::to_string(celsius) + " C", contents, false);
     for (const auto& [celsius, bands] : p.band_at)
         if (!p.vmid_at.count(celsius))
             throw Error(name + ": band_at " + std::to_string(celsius) + " C has no vmid_at");
 
     for (const auto& [key, v] : {std::pair<const char*, double>{"r1", p.r1}, {"c1", p.c1}, {"c2", p.c2},
                                  {"reference", p.reference}, {"vdda", p.vdda}, {"reset_pulse", p.reset_pulse},
-                                 {"latency", p.latency}})
+                                 {"latency", p.latency}, {"pfd_gain", p.pfd_gain}})
         if (!(v > 0) && (whole || seen.count(key)))
             throw Error(name + ": " + key + " must be positive");
     if (p.has_window && !(p.window > 0))
@@ -245,6 +254,16 @@ Parameters Parameters::at_temperature(double celsius) const
         throw Error("no band_at rows at " + std::to_string(celsius) + " C");
     Parameters moved = *this;
     moved.band = bands->second;
+    for (int code = 0; code < band_count; ++code) {
+        if (moved.band[code].size() > 0)
+            continue;
+        int nearest = -1;
+        for (int other = 0; other < band_count; ++other)
+            if (bands->second[other].size() > 0 && (nearest < 0 || std::abs(other - code) < std::abs(nearest - code)))
+                nearest = other;
+        for (const auto& row : band[code].points())
+            moved.band[code].add(row[0], row[1] * bands->second[nearest](row[0]) / band[nearest](row[0]));
+    }
     moved.vmid = vmid_at.at(celsius);
     moved.temperature = celsius;
     return moved;
