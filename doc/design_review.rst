@@ -48,15 +48,17 @@ only by luck of the bench, and *low* where a budget is misstated.
      - high
      - Both fb4 edges counted, a 512-cycle last window, the comparison offset by half a step,
        the pump disabled through the search, lock point held within 0.35 to 1.15 V.
-     - Loop bench lock-point figure over 304.7 to 320.3 MHz, logic bench boundary case. Comes with
-       the model and the logic.
+     - Loop bench rows lock_point_min and max over 304.7 to 320.3 MHz with targets on band
+       boundaries (0.519 to 1.188 V at tt before vmid moved to the window's centre; max still
+       pending), and the logic bench's cold_start case over the same references.
    * - R5
      - With the zero at fc/4 and the third pole at 4 fc, peaking reaches 2.36 dB at the fast RC
        corner, and Icp x R1 does not track a bias set by a VBE.
      - high
      - Crossover 2.0 MHz, zero at fc/6, third pole at 5 fc, bias current a fixed fraction of VDDA
        over rppd.
-     - Loop bench rows bandwidth and peaking at every corner. Comes with the model.
+     - Loop bench rows bandwidth and peaking: 2.63 MHz and 1.07 dB at tt, 2.05 MHz and 1.51 dB at
+       fast. Slow is pending until the loop bench runs there end to end.
    * - R6
      - VDDD controls enter VDDA blocks with no level shifter, so an NMOS preset leaves vctl
        floating at slow and a PMOS gate sits near threshold at VDDA 1.575 V.
@@ -85,7 +87,8 @@ only by luck of the bench, and *low* where a budget is misstated.
      - medium
      - Threshold centred on 125 ps +- 12 % from a bias current into cap_cmim, matched flops
        sampling both orders.
-     - Window bench threshold at every corner and the crossings run. Comes with the window bench.
+     - Window bench row lock_window in both orders: 123.6 ps at tt, 142.8 ps at slow, 96.3 ps at
+       fast (pending, see L4). The crossings are not run yet.
    * - R10
      - The top band must reach 10.80 GHz at tt for range_high at slow, which puts it past 11.5 GHz
        at fast, beyond the divider's proven range.
@@ -105,7 +108,9 @@ only by luck of the bench, and *low* where a budget is misstated.
      - The oscillator's budget of -100 dBc/Hz at 6 mW is a figure of merit of 172 dB, not 180 dB.
      - low
      - Budget set at -105 dBc/Hz (177 dB).
-     - Phase noise by source from the loop bench. Comes with the model.
+     - Noise bench: L(1 MHz) of -99.1, -94.9 and -103.7 dBc/Hz at tt, slow and fast, over the
+       budget, in ``signoff/pending`` as ``oscillator_noise``. The phase-noise plot by source is
+       not made yet.
    * - R13
      - Sampling ref4 with fb4 aliases at lock, so a missing reference is not seen.
      - high
@@ -133,13 +138,15 @@ A second reading of the plan found two more cases. They are kept here in the sam
        vctl by about 0.5 V with the code held, so a loop that locks at 1.0 V cold needs about
        1.5 V hot, past the pump's window, and nothing searches again.
      - high
-     - Not fixed yet. The tank's drift must be compensated, or the search repeated, so that drift
-       and search error fit the control window.
+     - Partly fixed. The varactor's base bias falls with temperature and a quarter of its
+       junctions sit on a collector bias that rises with it, which brings the drift at vctl 0.75 V
+       to -0.35, -0.50 and -0.31 % at tt, slow and fast. About 0.35 % over the whole window is
+       needed, so a slow centring path is still to come.
      - Oscillator run at band 6, tt devices, vctl 0.3, 0.75 and 1.2 V at -40, 27 and 125 C: at
        0.75 V the frequency falls from 10.106 to 10.008 GHz (-0.97 %), with a gain of 150 to
-       220 MHz/V, so the lock point moves by 0.45 to 0.65 V. The case holds. A row that searches at
-       each temperature extreme and measures the lock point at the other, with codes held, comes
-       with the model and the logic; the item stands in ``signoff/pending``.
+       220 MHz/V, so the lock point moves by 0.45 to 0.65 V. The case holds. Rows
+       lock_point_drift_min and max (loop bench, the search at one extreme and the lock point at
+       the other with codes held) and ``temperature_drift`` stand in ``signoff/pending``.
    * - S2
      - The frequency monitor's window is not tied to lock, so a window that spans a 2 us reference
        loss or a cold start ends near 2,200 counts and flags an error while the loop is locked.
@@ -176,23 +183,30 @@ answers were reviewed once more before they were built (P1 to P5).
      - At slow the tank swings about 0.10 V a side, ce_buf's tail sits in triode, and the chain
        drops edges (fb near divide-by-64). The divider bench drives 2.5 times the tank's swing.
      - high
-     - Not fixed yet. The chain must be sized for the tank's smallest swing and the bench must
-       drive at the tank's own swing.
-     - The lock bench's transistor check counts oscillator cycles in every reference cycle at each
-       corner (row correction_sign). ``divider_drive`` stands in ``signoff/pending``.
+     - ce_buf's base reference raised so that its tail keeps 0.35 V at slow, two emitters a side,
+       and 306 ohm loads in div2_cml. The divider bench finds the tank's smallest swing over the
+       bands in its own oscillator run (140.7, 83.2 and 195.1 mV a side at tt, slow and fast) and
+       drives ce_buf with it.
+     - Row divide_ratio at 8.0 and 12.0 GHz at every corner (32), and the lock bench's transistor
+       check, which counts oscillator cycles in every reference cycle (row correction_sign). A
+       copy with the first divider's bias removed gives no fb edge at slow.
    * - L3
      - At 125 C with VDDA 1.575 V and vctl at VDDA the varactor's collector-emitter voltage reaches
        1.63 V, a pairing the three corners do not make.
      - high
-     - Not fixed yet.
-     - ``vce_hot_high_supply`` stands in ``signoff/pending``.
+     - The varactor's base bias falls with temperature to 0.22 V hot.
+     - Row vce_hot (vco bench, every band at 125 C, VDDA 1.575 V and vctl at VDDA in each
+       corner's process): 1.532, 1.489 and 1.581 V at tt, slow and fast. The earlier bias reads
+       1.694 V at fast, which the row fails.
    * - L4, P2
      - The window's threshold moves with rppd and cap_cmim and with the kit gates around the ramp
        (96 to 183 ps).
      - high
-     - Not fixed yet. The threshold becomes the difference of two matched paths with a
-       switched-capacitor ramp current.
-     - Row lock_window, pending.
+     - The threshold is the difference of a long and a short ramp into NAND latches, with the ramp
+       current trimmed by a replica ramp over one ref4 period.
+     - Row lock_window (window bench): 123.6 and 142.8 ps at tt and slow, 96.3 ps at fast, still
+       pending, since the kit inverter's response to the long ramp's slope moves with the corner.
+       Row window_recovery: 128, 282 and 51 ns after a 2 us loss.
    * - L5, P3
      - The varactor's capacitance on vctl puts the third pole at 2.1 to 2.9 fc, and a series
        resistor to the varactor cannot serve.
@@ -222,18 +236,21 @@ answers were reviewed once more before they were built (P1 to P5).
      - The tank drifts -0.97 % over temperature with codes held, and the curve's compression puts
        a preset at VDDA/2 off the window's frequency centre.
      - high
-     - Not fixed yet.
-     - Rows lock_point_min and lock_point_max pending, ``temperature_drift`` in
-       ``signoff/pending``.
+     - vmid at 0.4225 of VDDA, the window's frequency centre (0.633 V against a centre of
+       0.634 V at tt), and the drift partly compensated (see S1).
+     - Rows lock_point_min, max and lock_point_drift_min, max from the loop bench, pending with
+       ``temperature_drift``.
    * - L9
      - The Kvco worst pick had no test with the extreme at the first band, ``make lock`` lost the
        bench's failure through a pipe, a compiled Python file was committed, and the development
        decks were one file a corner.
      - low
      - The Kvco worst pick is tested with each extreme at the first and at the last band,
-       ``make lock`` runs under pipefail, and no compiled Python is committed. The development
-       decks are not changed yet.
-     - Measurement tests and a clean tree. ``review_l9`` stands in ``signoff/pending``.
+       ``make lock`` runs under pipefail, and no compiled Python is committed. The pump, PFD,
+       filter, bias, oscillator, divider chain and window have one development script with the
+       corner on the command line.
+     - Measurement tests and a clean tree. The single-block CML and TSPC decks are still fixed at
+       tt, so ``review_l9`` stands in ``signoff/pending``.
    * - L10
      - CI took 2,975 s of wall time on 8 cores, set by three whole transistor loops.
      - medium
