@@ -330,53 +330,6 @@ Reset pulse over the corners
    reset pulse reaches 290 to 720 ps. The PFD keeps its inverter delay, with the floor at fast
    (101 ps), so that no dead zone opens, and the pulse exceeds 150 ps at slow.
 
-Inverter reset delay replaced by a ramp
-   The inverter delay of the entry above was replaced by a ramp. A PTAT current (delta VBE of one
-   and eight emitters over rppd) charges a node up to one VBE, where an npn fires the reset. Both
-   the current and the threshold shorten the ramp when hot, which offsets the gates, because the
-   corners pair hot with slow devices. In the nominal runs of ``signoff sim signoff/liftick.toml
-   pump --corner X -j 1 --samples 2`` the pulse reads 131.7 to 132.3, 126.3 to 127.8 and 124.5 ps
-   at tt, slow and fast, and 117.3 to 137.5 ps in the mismatch samples. The development deck
-   (``python3 benches/blocks/pfd.py X``) gives 202 ps at the crossing cold, 81 to 82 at hot_low,
-   99 to 100 at hot_high, 142 to 143 at slow_devices and 121 at fast_devices, with the later
-   output peaking at 92 % of VDDA or more. The ramp is temperature-driven, so the crossings that
-   unpair temperature and process spread it. A copy with the ramp source's gate tied to ground
-   gave no later output pulse at tt, and the pump bench failed reset_pulse. The PFD draws
-   0.37 mA from VDDA at tt with the pump as its load, against 0.11 mA with the inverter delay,
-   because the ramp source runs whenever a stage is idle.
-
-Reset ramp from a constant-gm reference
-   A starved stage fed from a constant-gm (beta multiplier) reference drew a current that moved
-   only from 1.00 at fast to 1.08 at slow, because the ss thresholds take back most of what the
-   heat gives. The ramp could not offset the gates' 1.8 to 1, which is why the reference is now
-   PTAT and the threshold a VBE.
-
-Switched ramp source
-   With the ramp source switched by the NOR's PMOS stack, the node between stack and source sank
-   to about 0.9 V while idle, so the ramp started about 50 ps after the later stage switched. That
-   delay moves like a gate's, and the pulse stayed near 230 to 260 ps at every corner. The source
-   now runs into the two pull-downs whenever a stage is idle.
-
-Ramp reference of unequal lengths
-   A 1 um long mirror diode in the PTAT reference, tried against mismatch, fed a 0.13 um ramp
-   source whose current then rose much faster with temperature than the reference's. The pulse
-   fell to 68 ps at slow, and at the crossing hot_low the later output no longer reached VDDA/2.
-   The diode and the ramp source keep the same length.
-
-Reset pulse under mismatch
-   The first ramp version took its PTAT mirror from 0.5 um devices, and at slow its output chain
-   needed about 160 ps to raise the later output, so the output turned back before reaching VDDA
-   and every shift of the internal reset showed two to three times larger. Its mismatch samples
-   read 80.5 to 100.7 ps at slow against 107 ps nominal. The mirror devices, the output chain and
-   the reset pull-downs were doubled in width, and the samples now read 120.2 to 133.3 ps at
-   slow.
-
-No operating point at the detector npn
-   ubar and dbar float while ref and fb are low, and the bench's nodeset is only a hint, so one
-   fast mismatch sample found no operating point (time step too small at the detector npn). A
-   keeper of 10 um length on each node now holds it at VDDA at the operating point. It sources
-   well under 1 uA, against about 100 uA of the stage's pull-down.
-
 Window
 ------
 

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
-"""PFD development run at a named corner: the reset pulse, the output delay and the later output's
-peak, with fb late and early by the pump bench's skew, loaded by the pump at both ends of the
-control window. A peak well short of VDDA warns of a dead zone.
+"""PFD development run at a named corner: the reset pulse and the output delay, with fb late and
+early by the pump bench's skew, loaded by the pump at both ends of the control window.
 
     python3 benches/blocks/pfd.py CORNER"""
 
@@ -36,19 +35,15 @@ def main():
             upb = liftick.edges(wave, "v(up)", vdd / 2, start, stop, "fall")
             if len(ref) != 1 or len(up) != 1 or len(upb) != 1:
                 raise liftick.BenchError(f"{wave.name}: no single ref and up edge in the last cycle")
-            later = "v(dn)" if index % 2 == 0 else "v(up)"
-            peak = liftick.measure("swing", wave, "--pos", later, "--from", start, "--to", stop,
-                                   "--name", "later")["later_max"]
-            delays.append((up[0] - ref[0], upb[0] - up[0], peak / vdd))
+            delays.append((up[0] - ref[0], upb[0] - up[0]))
     except liftick.BenchError as error:
         liftick.fail(str(error))
 
-    print("vctl_v order reset_ps ref_to_up_ps up_width_ps later_peak_pct")
+    print("vctl_v order reset_ps ref_to_up_ps up_width_ps")
     for end, (vctl, _, pulses) in enumerate(phases):
         for offset, (sign, order) in enumerate(((1, "fb late"), (-1, "fb early"))):
-            delay, width, peak = delays[2 * end + offset]
-            print(f"{vctl:g} '{order}' {max(pulses[sign]) * 1e12:.1f} {delay * 1e12:.1f} {width * 1e12:.1f} "
-                  f"{peak * 100:.0f}")
+            delay, width = delays[2 * end + offset]
+            print(f"{vctl:g} '{order}' {max(pulses[sign]) * 1e12:.1f} {delay * 1e12:.1f} {width * 1e12:.1f}")
 
 
 if __name__ == "__main__":
