@@ -330,6 +330,14 @@ Reset pulse over the corners
    reset pulse reaches 290 to 720 ps. The PFD keeps its inverter delay, with the floor at fast
    (101 ps), so that no dead zone opens, and the pulse exceeds 150 ps at slow.
 
+Reset ramp that stopped other benches
+   A third reset delay let a PTAT current (delta VBE of one and eight npn13G2 over rppd) charge a
+   node up to one VBE, where an npn fired the reset. Its pulse held 124 to 132 ps at tt, slow and
+   fast in the pump bench (``--samples 2``), 202 ps at the crossing cold and 81 to 100 ps at
+   hot_low and hot_high, for 0.37 mA from VDDA against 0.11 mA. In the sign-off run the firing
+   npn stopped the lock bench's settling run at slow and the window bench's recovery run at tt and
+   slow ("timestep too small" at that npn), so the inverter delay was put back.
+
 Window
 ------
 
