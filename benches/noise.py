@@ -116,10 +116,9 @@ def controls(band, vctl, vddd):
     return [f"alter vb{bit} dc = {vddd * ((band >> bit) & 1):g}" for bit in range(4)] + [f"alter vctlsource dc = {vctl:g}"]
 
 
-def frequencies(folder, sources, points, stem):
-    """Frequencies of (band, vctl) points in one run of the oscillator deck."""
-    liftick.ngspice(oscillator.deck(sources, points, stem, SHUNT), folder, stem)
-    return [oscillator.frequency(folder, stem, index) for index in range(len(points))]
+def frequencies(folder, points, stem):
+    """Frequencies of (band, vctl) points, each in its own run of the oscillator deck."""
+    return oscillator.run(folder, points, stem, options=SHUNT)
 
 
 def lock_point(folder, sources, vdd):
@@ -128,15 +127,15 @@ def lock_point(folder, sources, vdd):
     found = {}
     for bit in (3, 2, 1, 0):
         trial = code | (1 << bit)
-        found[trial] = frequencies(folder, sources, [(trial, vdd / 2)], f"search{bit}")[0]
+        found[trial] = frequencies(folder, [(trial, vdd / 2)], f"search{bit}")[0]
         if found[trial] > TARGET:
             code = trial
     missing = [band for band in (code, min(code + 1, 15)) if band not in found]
     if missing:
-        found.update(zip(missing, frequencies(folder, sources, [(band, vdd / 2) for band in missing], "chosen")))
+        found.update(zip(missing, frequencies(folder, [(band, vdd / 2) for band in missing], "chosen")))
     band = min((code, min(code + 1, 15)), key=lambda candidate: abs(found[candidate] - TARGET))
     middle = found[band]
-    low, high = frequencies(folder, sources, [(band, vctl) for vctl in CURVE], "curve")
+    low, high = frequencies(folder, [(band, vctl) for vctl in CURVE], "curve")
     curve = [(CURVE[0], low), (vdd / 2, middle), (CURVE[1], high)]
     for (v0, f0), (v1, f1) in zip(curve, curve[1:]):
         if min(f0, f1) <= TARGET <= max(f0, f1) and f1 != f0:

@@ -6,9 +6,9 @@ import liftick
 
 SETTLE = 1.5e-9
 STOP = 3.0e-9
-# ngspice corrupts its heap after 10 to 14 runs in one process (a bus error, or an abort on a
-# corrupted list that moves with the deck's path length), so runs take at most this many points
-PART = 6
+# ngspice corrupts its heap after a few runs in one process (a bus error or an abort, as early as
+# the sixth point), so each point has a process of its own
+PART = 1
 
 
 def npn_nodes(block):

@@ -27,9 +27,6 @@ REFERENCE = 312.5e6
 TARGET = DIVIDE * REFERENCE
 CODES = range(16)
 BAND_POINTS = (0.3, 0.75, 1.2)
-# ngspice 45 stopped with a bus error in tuning runs of 48 points (at -40 C) and of 18 points (at
-# 27 C, tenth point): runs of 9 points each
-BAND_CODES_A_RUN = 3
 DRIFT_TEMPERATURES = (-40, 125)
 # codes within this of the reference range over the control window get drift tables: the search's
 # residual at one temperature extreme and the drift to the other stay under 1.2 % together
@@ -231,14 +228,15 @@ def band_table(folder, sources, celsius=None, codes=CODES):
     codes = list(codes)
     table = {}
     reading = None
-    for first in range(0, len(codes), BAND_CODES_A_RUN):
-        points = [(code, vctl) for code in codes[first:first + BAND_CODES_A_RUN] for vctl in BAND_POINTS]
-        name = f"{stem}_part{first // BAND_CODES_A_RUN}"
-        text = oscillator.deck(sources, points, name, loop.SHUNT + "\n" + "\n".join(thermometer("therm")),
+    points = [(code, vctl) for code in codes for vctl in BAND_POINTS]
+    for first in range(0, len(points), oscillator.PART):
+        part = points[first:first + oscillator.PART]
+        name = f"{stem}_part{first // oscillator.PART}"
+        text = oscillator.deck(sources, part, name, loop.SHUNT + "\n" + "\n".join(thermometer("therm")),
                                extra_probes=["v(therm)"])
         log = liftick.ngspice(at_temperature(text, celsius), folder, name, minutes=30)
-        check_temperature(log, [temperature() if celsius is None else celsius] * len(points), name)
-        for index, (code, vctl) in enumerate(points):
+        check_temperature(log, [temperature() if celsius is None else celsius] * len(part), name)
+        for index, (code, vctl) in enumerate(part):
             table.setdefault(code, []).append((vctl, oscillator.frequency(folder, name, index)))
         if reading is None:
             reading = liftick.measure("swing", folder / f"{name}_0.txt", "--pos", "v(therm)",

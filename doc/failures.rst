@@ -397,9 +397,10 @@ ngspice heap corruption in long runs
    at tt on "corrupted double-linked list" during its 15th point at 12 GHz, while the same deck
    in the 8 GHz folder completed; the only difference was the length of the include paths. The
    same abort came back on every rerun, so it is not a random crash. ngspice 45 with the kit's
-   OSDI models corrupts its heap after 10 to 14 runs in one process (a -40 C tuning run had
-   stopped with a bus error at its 11th point). Oscillator runs now take at most six points a
-   process.
+   OSDI models corrupts its heap after some runs in one process: a -40 C tuning run stopped with a
+   bus error at its 11th point, and in the sign-off run a -40 C tuning run of nine points at slow
+   stopped at its sixth. Every oscillator point now runs in an ngspice process of its own (start-up
+   takes well under a second against tens of seconds a point).
 
 Loop bench
 ----------
