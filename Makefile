@@ -8,7 +8,7 @@ BENCH ?= vco
 SIGNOFF ?= signoff
 CONFIG := signoff/liftick.toml
 
-.PHONY: all setup measure model model-test test tables tables-built bench lock loop params crossings whole behavioural swap plots check clean rtl logic
+.PHONY: all setup measure model model-test test tables tables-built bench lock loop params phase-noise crossings whole behavioural swap plots check clean rtl logic
 
 all: measure
 
@@ -56,13 +56,20 @@ lock: setup measure
 	set -o pipefail; LIFTICK_CORNER=tt $(PYTHON) benches/lock.py | tee $(BUILD)/lock.txt
 	$(PYTHON) benches/plot.py lock $(BUILD)/benches/lock doc/lock_transient.png
 
-# the loop bench on its own at typical, and the phase noise plot from its parameters at slow
+# the loop bench on its own at typical
 loop: measure model
 	set -o pipefail; LIFTICK_CORNER=tt $(PYTHON) benches/pll.py loop | tee $(BUILD)/loop.txt
 
 # the typical corner's measured parameters, which the logic bench runs on
 params: measure model
 	LIFTICK_CORNER=tt $(PYTHON) benches/pll.py params --out tests/cases/logic/tt.params
+
+# the closed loop's phase noise by source at slow, from that corner's block measurements
+phase-noise: setup measure model
+	mkdir -p $(BUILD)/noise
+	LIFTICK_CORNER=slow $(PYTHON) benches/pll.py params --out $(BUILD)/noise/slow.params
+	$(BUILD)/bin/liftick-model noise $(BUILD)/noise/slow.params --out $(BUILD)/noise/slow.csv
+	$(PYTHON) benches/plot.py noise $(BUILD)/noise/slow.csv doc/phase_noise.png slow
 
 # each block's shortest bench at the crossings that the corners do not pair, outside CI; every
 # result goes to build/crossings, failures too
