@@ -43,67 +43,79 @@ The loop is sized from the measured oscillator gain at lock (about 205 MHz/V at 
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), made by the bench named beside it
-under `signoff run signoff/liftick.toml` at each corner; `make bench BENCH=NAME CORNER=CORNER` runs
-one of them alone. Corners: tt (27 C, VDDA 1.5 V, VDDD 1.2 V), slow (ss, 125 C, 1.425 V, 1.14 V,
-passives and HBTs at their worst case), fast (ff, -40 C, 1.575 V, 1.26 V, best case).
+Every figure below is from the schematic (no block is drawn yet). Each names its bench, and comes
+from `signoff sim signoff/liftick.toml BENCH --corner CORNER` or the sign-off run
+(`signoff run signoff/liftick.toml`, the same benches at every corner); `make bench BENCH=NAME
+CORNER=CORNER` runs one of them alone. Figures of the loop bench are model estimates from block
+measurements of the same run; the lock bench's are transistor runs, with the model alongside.
+Corners: tt (27 C, VDDA 1.5 V, VDDD 1.2 V), slow (ss, 125 C, 1.425 V, 1.14 V, passives and HBTs at
+their worst case), fast (ff, -40 C, 1.575 V, 1.26 V, best case).
 
 | row | bench | tt | slow | fast | limit |
 |---|---|---|---|---|---|
-| range_low | vco | 9.091 GHz | 8.613 GHz | 9.600 GHz | at most 9.75 GHz |
-| range_high | vco | 10.922 GHz | 10.414 GHz | 11.448 GHz | at least 10.25 GHz |
-| band_overlap | vco | 50.2 % | 78.6 % | 38.8 % | at least 20 % |
-| reach_low | vco | 8.994 GHz | 8.483 GHz | 9.511 GHz | at least 8.0 GHz |
-| reach_high | vco | 10.970 GHz | 10.454 GHz | 11.504 GHz | at most 12.0 GHz |
-| vce_peak | vco | 1.525 V | 1.478 V | 1.577 V | at most 1.6 V |
-| clock_swing | vco | 784 mV | 529 mV | 968 mV | at least 400 mV |
-| divide_ratio | divider, 8.0 and 12.0 GHz | 32 | 32 | 32 | exactly 32 |
-| lock_typical | lock, settling run | 905 clean cycles | | | at least 32 at tt |
-| lock_corners | lock, settling run | 905 | 913 | 903 | at least 32 |
-| settled | lock, settling run | 1.16 ps | 1.61 ps | 0.14 ps | at most 10 ps |
-| correction_sign | lock, transistor check | 1 | 0 (pending) | 1 | 1 |
-| power | lock, transistor check | 24.96 mW | | | at most 40 mW at tt |
+| range_low | vco | 9.014 GHz | 8.543 GHz | 9.527 GHz | at most 9.75 GHz |
+| range_high | vco | 10.771 GHz | 10.281 GHz | 11.297 GHz | at least 10.25 GHz |
+| band_overlap | vco | 38.6 % | 71.1 % | 21.2 % | at least 20 % |
+| reach_low | vco | 8.898 GHz | 8.356 GHz | 9.437 GHz | at least 8.0 GHz |
+| reach_high | vco | 10.810 GHz | 10.314 GHz | 11.340 GHz | at most 12.0 GHz |
+| vce_peak | vco | 1.336 V | 1.291 V | 1.465 V | at most 1.6 V |
+| vce_hot | vco, 125 C, VDDA 1.575 V, vctl at VDDA | 1.531 V | 1.486 V | 1.580 V | at most 1.6 V |
+| clock_swing | vco | 820 mV | 591 mV | 1,003 mV | at least 400 mV |
+| divide_ratio | divider, 8.0 and 12.0 GHz, tank's smallest swing | 32 | 32 | 32 | exactly 32 |
+| static_phase_error | pump, 30 mismatch samples | -20.0 to 24.5 ps | -31.4 to 26.0 ps | -15.4 to 22.3 ps | within 100 ps |
+| reset_pulse | pump | 135 ps | 186 to 190 ps (pending) | 100.7 ps | 100 to 150 ps |
+| reference_spur | spur | -72.2 dBc | -65.2 dBc | -77.3 dBc | at most -40 dBc |
+| lock_window | window, worse order | 123.6 ps | 142.8 ps | 96.3 ps (pending) | 100 to 150 ps |
+| window_recovery | window | 128 ns | 282 ns | 51 ns | at most 400 ns |
+| bandwidth | loop (model) | 4.67 MHz (pending) | 7.34 MHz (pending) | 3.40 MHz | 1.5 to 4.5 MHz |
+| peaking | loop (model) | 0.68 dB | 0.45 dB | 0.99 dB | at most 2 dB |
+| jitter | loop (model) | 0.43 ps | 0.54 ps | 0.36 ps | at most 1.5 ps at slow |
+| cold_start | loop (model and logic) | 15.29 us | 16.45 us | 15.19 us | at most 20 us |
+| relock | loop (model and logic) | 1.60 us (pending) | 0.70 us | 1.09 us | at most 1.5 us |
+| lock_point_min, max | loop (model), 304.7 to 320.3 MHz | 0.405 to 1.043 V | 0.416 to 1.029 V | 0.361 to 1.121 V | 0.35 to 1.15 V |
+| lock_point_drift_min, max | loop (model), codes held across -40 to 125 C | 0.173 to 1.263 V (pending) | 0.083 to 1.085 V (pending) | 0.240 to 1.309 V (pending) | 0.3 to 1.2 V |
+| lock_typical, lock_corners | lock, settling run | 912 clean cycles | 920 | 909 | at least 32 |
+| settled | lock, settling run | 1.0 ps | 1.5 ps | 0.46 ps | at most 10 ps |
+| model_agreement | lock, model against the settling run | 13.0 % | 9.2 % | 11.7 % | at most 20 % |
+| correction_sign | lock, transistor check | 1 (33.6 ps against 36.0 ps) | 1 (73.0 against 68.6 ps) | 1 (28.3 against 29.9 ps) | 1 |
+| power | lock, transistor check | 25.9 mW | | | at most 40 mW at tt |
+| logic_bench | logic, on tt's measured parameters | 0 failures | | | 0 |
 
-A whole transistor loop that settles would take far over 30 minutes a corner (34 to 43 minutes of
-CPU for only 260 ns), so the lock bench uses the split that the specification allows, and each lock
-figure above names its run:
+The loop bench's figures at every corner, the lock bench's at slow and the window's at tt come from
+this revision's blocks. The vco figures come from the sign-off run of the same oscillator, and the
+divider's from its bench at each corner after the chain was resized. The pump, spur and window
+figures at slow and fast, and the lock bench's at tt and fast, were made on the same PFD, pump and
+filter before the oscillator's drift compensation and the divider's resizing.
 
-- The **settling run** has the PFD, pump, filter and bias on transistors around a behavioural
-  oscillator and divider chain fitted at the corner: f(vctl) of the chosen band from five short
-  oscillator runs, and the varactor's capacitance on vctl (2.72 pF at tt) from the charge that a
-  50 mV step of vctl draws with the tank running. It starts at the vctl that puts the band at
-  10 GHz, with the reference 300 ps ahead of fb, and runs 3 us. The window is left out of it,
-  with an estimated 9 fF of its input gates on up and dn, because nothing in the run reads wide
-  and its kit flip-flops took two thirds of the CPU time (a run at tt with the window agreed
-  within 4.8 ps). Clean cycles need one fb edge, both up and dn pulses and a difference under
-  150 ps; settled is the spread of the difference over the last 1.2 us.
-- The **transistor check** runs the whole transistor loop twice for ten reference cycles from the
-  same start in lock, with phase steps of +100 and -100 ps, after a first run that measures the
-  divider's restart latency at the corner (3.15 ns at tt). Every fb period must hold 32 oscillator
-  cycles, and the difference of the two error records must shrink by at least half of what the
-  settling loop predicts over the same ten cycles, since the model that should predict it is not
-  built yet. At tt it shrinks from 220.4 to 204.1 ps (16.3 ps against 21.6 ps predicted), at fast
-  by 14.7 ps against 18.0 ps. Power is the mean of both supplies over the last five cycles.
+The lock bench splits the loop as the specification allows. The **settling run** has the PFD, pump,
+filter and bias on transistors around a behavioural oscillator and divider chain fitted at the
+corner (f(vctl) of the chosen band from five short oscillator runs, and the varactor's capacitance on
+vctl), starts with the reference 300 ps ahead of fb, and runs 3 us; settled is the spread of the
+up-down difference over the last 1.2 us. The model runs the same start from a parameter file that
+the bench measures (pump currents, the filter's admittance fit, reset pulse, latency), and
+model_agreement is the largest gap between the two corrections as a share of the step. The
+**transistor check** runs the whole transistor loop twice for ten reference cycles from lock, with
+steps of +100 and -100 ps, and judges the difference of the two error records against the model's
+prediction: every fb period must hold 32 oscillator cycles, and the difference must shrink by at
+least half of the predicted correction.
 
-At slow the settling run locks, but its dividers are behavioural. On transistors the divider chain
-drops edges behind the tank's own swing at slow (63 to 65 oscillator cycles in each fb period, the
-first fb edge 7.9 ns after the restart), so the whole transistor loop does not lock at slow and
-correction_sign stands in `signoff/pending`. The divider bench still counts 32 there because it
-drives ce_buf harder than the tank does.
-
-The lock bench took 1,241 s of CPU at tt, 1,102 s at slow and 1,381 s at fast (`signoff sim
-signoff/liftick.toml lock --corner CORNER`, one core each). `.ci/run` on a clean clone with an
-empty HOME (`make check`, every bench at every corner and the band-bit fault) took 1,698 s of wall
-time on 8 cores and ended SIGNOFF OPEN. The whole transistor loop stays a make
-target (`make whole`), last recorded at 49 clean cycles after 260 ns at tt in 2,048 s of CPU.
-
-The oscillator's gain over the control window runs from 157 MHz/V (band 15) to 258 MHz/V (band 0)
-at tt. Every other row of the specification is not built yet and stands in `signoff/pending` with
-its reason.
+The loop bench measures every block at its corner (tuning tables at the corner and at -40 and 125 C
+for the codes near the target, pump currents and leakage, the PFD and pump gain near lock, the
+filter, the reset pulse, the window threshold, the dividers' latency and the noise) and runs the
+model on them. Its CPU time is 912 to 1,173 s a corner. The lock bench took 1,042 s of CPU at slow.
+The phase noise by source at slow, a model estimate from the loop bench's slow parameters
+(`make phase-noise`), is below.
 
 ![tuning curves](doc/tuning_curves.png)
 
 ![lock transient](doc/lock_transient.png)
+
+![phase noise at slow](doc/phase_noise.png)
+
+The whole transistor loop stays a make target (`make whole`), last recorded at 49 clean cycles after
+260 ns at tt in 2,048 s of CPU, on the first version of the pump and filter; it has not been run on
+this revision. Every row that is not met, and every part not built, stands in `signoff/pending`
+with its reason.
 
 ## Commands
 
@@ -111,17 +123,20 @@ Both commands set up what they need on a fresh machine with the tools below.
 
 | command | what it does |
 |---|---|
-| `make lock` | the main job: the lock bench at typical (the settling run and the whole transistor loop's ten-cycle check), its figures, and `doc/lock_transient.png`. It runs the bench's own command, so it fails only when the bench does; `make bench BENCH=lock` runs it under `signoff sim` with its rows judged, where model_agreement is still not measured |
+| `make lock` | the main job: the lock bench at typical (the settling run and the whole transistor loop's ten-cycle check), its figures, and `doc/lock_transient.png`. It runs the bench's own command, so it fails only when the bench does; `make bench BENCH=lock` runs it under `signoff sim` with its rows judged |
 | `make check` | the tests: builds the measurement program and its tests, regenerates the sizing tables, runs `signoff run signoff/liftick.toml`, and prints `signoff/pending` |
 
 Other targets: `make tables` (rewrites the committed sizing tables), `make bench BENCH=vco CORNER=slow`
-(one bench at one corner), `make plots` (the tuning curves), `make whole` (the whole transistor loop for
-260 ns at typical, about 35 minutes of CPU), `make behavioural` (the loop with every block behavioural,
-for development only).
+(one bench at one corner), `make loop` (the loop bench at typical), `make params` (the typical
+corner's measured parameters for the logic bench), `make phase-noise` (the phase-noise plot at slow),
+`make rtl` (lint and the reset test), `make logic` (the logic bench), `make model-test`, `make
+crossings` (the shortest benches at the crossings the corners do not pair, outside CI), `make plots`
+(the tuning curves), `make whole` (the whole transistor loop for 260 ns at typical) and `make
+behavioural` (the loop with every block behavioural, for development only).
 
 ## Tools
 
-The project needs ngspice, g++, make, python3 (standard library only), gnuplot (installed by
+The project needs ngspice, g++, make, Verilator, Icarus Verilog, python3 (standard library only), gnuplot (installed by
 `scripts/setup` where missing), the IHP SG13G2 PDK under `PDK_ROOT`, and `signoff`, the sign-off
 command, which judges every row of the specification against the project's benches. Only a run
 whose last line is SIGNOFF PASS is signed off. Until then `signoff/pending` lists every row and part
@@ -134,7 +149,9 @@ that is not met or not built, with its reason.
 | `blocks/` | one hand-written SPICE subcircuit a leaf block |
 | `models/` | the coil's pi model |
 | `top/` | `pll_top`, the leaves wired with estimated wire loads |
-| `benches/` | the bench commands (`vco`, `divider`, `lock`), the behavioural blocks and the plots |
+| `benches/` | the bench commands (`vco`, `divider`, `pump`, `spur`, `window`, `loop`, `lock`, `logic`), the behavioural blocks and the plots |
+| `rtl/` | `liftick_ctrl`, the control logic, in SystemVerilog, with its reset test in `tests/rtl/` |
+| `model/` | the loop model around the Verilated logic, with its tests in `tests/model/` |
 | `benches/blocks/` | development decks of single blocks |
 | `tables/` | gm/ID, npn13G2 and delay tables, and their generator |
 | `tools/measure/` | `liftick-measure`, the measurement program, with its tests in `tests/measure/` |
