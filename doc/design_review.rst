@@ -49,16 +49,16 @@ only by luck of the bench, and *low* where a budget is misstated.
      - Both fb4 edges counted, a 512-cycle last window, the comparison offset by half a step,
        the pump disabled through the search, lock point held within 0.35 to 1.15 V.
      - Loop bench rows lock_point_min and max over 304.7 to 320.3 MHz with targets on band
-       boundaries (0.519 to 1.188 V at tt before vmid moved to the window's centre; max still
-       pending), and the logic bench's cold_start case over the same references.
+       boundaries: 0.405 to 1.043, 0.416 to 1.029 and 0.361 to 1.121 V at tt, slow and fast, and
+       the logic bench's cold_start case over the same references.
    * - R5
      - With the zero at fc/4 and the third pole at 4 fc, peaking reaches 2.36 dB at the fast RC
        corner, and Icp x R1 does not track a bias set by a VBE.
      - high
      - Crossover 2.0 MHz, zero at fc/6, third pole at 5 fc, bias current a fixed fraction of VDDA
        over rppd.
-     - Loop bench rows bandwidth and peaking: 2.63 MHz and 1.07 dB at tt, 2.05 MHz and 1.51 dB at
-       fast. Slow is pending until the loop bench runs there end to end.
+     - Loop bench rows bandwidth and peaking: 4.67, 7.34 and 3.40 MHz and 0.68, 0.45 and 0.99 dB
+       at tt, slow and fast. Bandwidth is pending at tt and slow (see L5).
    * - R6
      - VDDD controls enter VDDA blocks with no level shifter, so an NMOS preset leaves vctl
        floating at slow and a PMOS gate sits near threshold at VDDA 1.575 V.
@@ -109,8 +109,9 @@ only by luck of the bench, and *low* where a budget is misstated.
      - low
      - Budget set at -105 dBc/Hz (177 dB).
      - Noise bench: L(1 MHz) of -99.1, -94.9 and -103.7 dBc/Hz at tt, slow and fast, over the
-       budget, in ``signoff/pending`` as ``oscillator_noise``. The phase-noise plot by source is
-       not made yet.
+       budget, in ``signoff/pending`` as ``oscillator_noise``. The loop's phase noise by source
+       at slow (``make phase-noise``, a model estimate) is in ``doc/phase_noise.png``; the model
+       integrates 0.54 ps rms there against the 1.5 ps row.
    * - R13
      - Sampling ref4 with fb4 aliases at lock, so a missing reference is not seen.
      - high
@@ -188,8 +189,10 @@ answers were reviewed once more before they were built (P1 to P5).
        bands in its own oscillator run (140.7, 83.2 and 195.1 mV a side at tt, slow and fast) and
        drives ce_buf with it.
      - Row divide_ratio at 8.0 and 12.0 GHz at every corner (32), and the lock bench's transistor
-       check, which counts oscillator cycles in every reference cycle (row correction_sign). A
-       copy with the first divider's bias removed gives no fb edge at slow.
+       check, which counts oscillator cycles in every reference cycle (row correction_sign): 32 in
+       every fb period at slow, where it counted 64 to 68 before, and a correction of 73.0 ps
+       against 68.6 ps predicted (lock bench at slow). A copy with the first divider's bias
+       removed gives no fb edge at slow.
    * - L3
      - At 125 C with VDDA 1.575 V and vctl at VDDA the varactor's collector-emitter voltage reaches
        1.63 V, a pairing the three corners do not make.
@@ -215,8 +218,9 @@ answers were reviewed once more before they were built (P1 to P5).
        pump's current and switch devices doubled. The lock bench's admittance fit reads R1 5.09,
        5.70 and 4.54 kohm, C1 93.9, 103.4 and 84.6 pF, C2 with the varactor 2.89, 3.35 and
        2.58 pF at tt, slow and fast.
-     - Rows bandwidth and peaking from the loop bench, which has not yet run end to end at every
-       corner (pending).
+     - Rows bandwidth and peaking from the loop bench. Peaking is met at every corner (0.68,
+       0.45 and 0.99 dB at tt, slow and fast), but bandwidth reads 4.67 and 7.34 MHz at tt and
+       slow, since the PFD and pump deliver 1.38 and 1.55 times Icp near lock (pending).
    * - L6
      - The pending item loop_gain blamed the PFD and pump for the slow first correction, which the
        filter's own arithmetic explains.
