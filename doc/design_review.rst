@@ -25,7 +25,8 @@ only by luck of the bench, and *low* where a budget is misstated.
      - Loss detected in the fb4 domain, return handled in the ref4 domain (realign for 2 ref4
        cycles, pump enabled on the first fb4 edge), every flop with an asynchronous reset.
      - Logic bench cases relock and relock_after_wide (2 us loss, codes held, relock within the
-       relock row) pass at tt. The relock row's figure from the loop bench is still pending.
+       relock row) pass at tt. The loop bench's relock row is met at slow and fast (0.70 and
+       1.09 us) but reads 1.60 us at tt, at the reference 304.7 MHz (pending).
    * - R2
      - ref4 stops with the reference, so lock stays high through a loss, and loss of lock fires on
        the return and starts a search that overwrites the held codes.
@@ -242,8 +243,9 @@ answers were reviewed once more before they were built (P1 to P5).
      - high
      - vmid at 0.4225 of VDDA, the window's frequency centre (0.633 V against a centre of
        0.634 V at tt), and the drift partly compensated (see S1).
-     - Rows lock_point_min, max and lock_point_drift_min, max from the loop bench, pending with
-       ``temperature_drift``.
+     - Rows lock_point_min and max from the loop bench, met at every corner (0.361 to 1.121 V at
+       worst). Rows lock_point_drift_min and max (0.083 to 1.309 V over the corners) stand in
+       ``signoff/pending`` with ``temperature_drift``.
    * - L9
      - The Kvco worst pick had no test with the extreme at the first band, ``make lock`` lost the
        bench's failure through a pipe, a compiled Python file was committed, and the development
