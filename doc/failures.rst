@@ -443,3 +443,15 @@ Latency run shorter than two fb periods at slow
    three reference periods after the restart. At slow the chain still gives no second edge within
    10.8 ns (lock point band 2 at 0.612 V, first edge 5.65 ns after the restart), which agrees with
    the 63 to 65 oscillator cycles an fb period that the lock bench's transistor check counts there.
+
+Bandwidth over its row at tt and slow
+   Once the model took the PFD and pump's gain near lock (1.377 times Icp at tt and 1.546 at
+   slow, from the parameter bench's +-15 ps skews), the loop bench read a bandwidth of 4.67 MHz at
+   tt and 7.34 MHz at slow against 4.5 MHz. The filter was sized for Icp alone. At slow the lock
+   point of the searched band sits low (band 1, vctl 0.54 V), where the oscillator's gain is
+   highest, which adds to it. Not yet fixed. The pump current or R1 must come down by the PFD's
+   gain with the phase margin kept, or the PFD's output pulses made to follow the input skew.
+
+Relock over its row at one reference
+   With the present blocks at tt the model relocks in 0.47 to 1.04 us at every reference but
+   304.7 MHz, where it takes 1.60 us against 1.5 us (loop bench at tt). Not yet analysed.
