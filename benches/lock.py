@@ -92,11 +92,8 @@ def settling_run(folder, sources, curve, cvar, vctl, vdd):
 
 
 def filter_and_pump(folder, sources, vctl):
-    """The filter's R1, C1 and C2 by the parameter bench's fit, and the pump's output capacitance.
-
-    The pump is read from its susceptance at PUMP_AT, not by the parameter bench's shunt fit. That
-    fit takes the mean conductance over 0.1 to 10 MHz, which the pump's -0.2 uS at 10 MHz pulls
-    negative, and then misses the 36 nS susceptance at 100 kHz by 25 % rms."""
+    """The filter's R1, C1 and C2 by the parameter bench's fit, and the pump's output capacitance
+    from its susceptance at PUMP_AT, near the loop's bandwidth."""
     log = liftick.ngspice(parameters.admittance_deck(sources, vctl), folder, "admittance")
     parameters.check_temperature(log, [parameters.temperature()], "admittance run")
     wave = folder / "admittance.txt"
