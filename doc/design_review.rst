@@ -261,7 +261,9 @@ answers were reviewed once more before they were built (P1 to P5).
      - CI took 2,975 s of wall time on 8 cores, set by three whole transistor loops.
      - medium
      - The split at every corner.
-     - CI wall time, recorded in the README.
+     - CI wall time, recorded in the README: 3,142 s on 8 cores with the window and loop benches
+       added, set by the lock bench's 1,169 to 1,355 s of CPU a corner and the pump bench's 30
+       samples.
    * - P4
      - Ten transistor cycles from one start cannot tell a correct loop from a reversed one, since
        the start's frequency error drifts as much as the correction.

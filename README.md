@@ -63,8 +63,8 @@ their worst case), fast (ff, -40 C, 1.575 V, 1.26 V, best case).
 | clock_swing | vco | 820 mV | 591 mV | 1,003 mV | at least 400 mV |
 | divide_ratio | divider, 8.0 and 12.0 GHz, tank's smallest swing | 32 | 32 | 32 | exactly 32 |
 | static_phase_error | pump, 30 mismatch samples | -20.0 to 24.5 ps | -31.4 to 26.0 ps | -15.4 to 22.3 ps | within 100 ps |
-| reset_pulse | pump | 135 ps | 186 to 190 ps (pending) | 100.7 ps | 100 to 150 ps |
-| reference_spur | spur | -72.2 dBc | -65.2 dBc | -77.3 dBc | at most -40 dBc |
+| reset_pulse | pump | 134.8 to 136.4 ps | 187.1 to 189.6 ps (pending) | 101.2 to 102.6 ps | 100 to 150 ps |
+| reference_spur | spur | -72.9 dBc | -60.1 dBc | -76.5 dBc | at most -40 dBc |
 | lock_window | window, worse order | 123.6 ps | 142.8 ps | 96.3 ps (pending) | 100 to 150 ps |
 | window_recovery | window | 128 ns | 282 ns | 51 ns | at most 400 ns |
 | bandwidth | loop (model) | 4.67 MHz (pending) | 7.34 MHz (pending) | 3.40 MHz | 1.5 to 4.5 MHz |
@@ -74,18 +74,17 @@ their worst case), fast (ff, -40 C, 1.575 V, 1.26 V, best case).
 | relock | loop (model and logic) | 1.60 us (pending) | 0.70 us | 1.09 us | at most 1.5 us |
 | lock_point_min, max | loop (model), 304.7 to 320.3 MHz | 0.405 to 1.043 V | 0.416 to 1.029 V | 0.361 to 1.121 V | 0.35 to 1.15 V |
 | lock_point_drift_min, max | loop (model), codes held across -40 to 125 C | 0.173 to 1.263 V (pending) | 0.083 to 1.085 V (pending) | 0.240 to 1.309 V (pending) | 0.3 to 1.2 V |
-| lock_typical, lock_corners | lock, settling run | 912 clean cycles | 920 | 909 | at least 32 |
-| settled | lock, settling run | 1.0 ps | 1.5 ps | 0.46 ps | at most 10 ps |
-| model_agreement | lock, model against the settling run | 13.0 % | 9.2 % | 11.7 % | at most 20 % |
-| correction_sign | lock, transistor check | 1 (33.6 ps against 36.0 ps) | 1 (73.0 against 68.6 ps) | 1 (28.3 against 29.9 ps) | 1 |
-| power | lock, transistor check | 25.9 mW | | | at most 40 mW at tt |
+| lock_typical, lock_corners | lock, settling run | 908 clean cycles | 920 | 905 | at least 32 |
+| settled | lock, settling run | 1.24 ps | 1.51 ps | 0.26 ps | at most 10 ps |
+| model_agreement | lock, model against the settling run | 13.6 % | 9.2 % | 11.1 % | at most 20 % |
+| correction_sign | lock, transistor check | 1 (26.9 ps against 30.2 ps) | 1 (73.0 against 68.6 ps) | 1 (22.4 against 27.6 ps) | 1 |
+| power | lock, transistor check | 26.4 mW | | | at most 40 mW at tt |
 | logic_bench | logic, on tt's measured parameters | 0 failures | | | 0 |
 
-The loop bench's figures at every corner, the lock bench's at slow and the window's at tt come from
-this revision's blocks. The vco figures come from the sign-off run of the same oscillator, and the
-divider's from its bench at each corner after the chain was resized. The pump, spur and window
-figures at slow and fast, and the lock bench's at tt and fast, were made on the same PFD, pump and
-filter before the oscillator's drift compensation and the divider's resizing.
+The loop, window, spur, divider, reset-pulse and lock figures come from the sign-off run of this
+revision (`.ci/run` on a clean clone with an empty HOME: 3,142 s of wall time on 8 cores, SIGNOFF
+OPEN, the two faults caught). The vco figures come from an earlier sign-off run of the same
+oscillator, and the static phase error from the pump bench's 30 samples on the same PFD and pump.
 
 The lock bench splits the loop as the specification allows. The **settling run** has the PFD, pump,
 filter and bias on transistors around a behavioural oscillator and divider chain fitted at the
@@ -102,7 +101,8 @@ least half of the predicted correction.
 The loop bench measures every block at its corner (tuning tables at the corner and at -40 and 125 C
 for the codes near the target, pump currents and leakage, the PFD and pump gain near lock, the
 filter, the reset pulse, the window threshold, the dividers' latency and the noise) and runs the
-model on them. Its CPU time is 912 to 1,173 s a corner. The lock bench took 1,042 s of CPU at slow.
+model on them. Its CPU time is 943 to 1,161 s a corner, the lock bench's 1,169 to 1,355 s and the window bench's
+992 to 1,032 s.
 The phase noise by source at slow, a model estimate from the loop bench's slow parameters
 (`make phase-noise`), is below.
 
