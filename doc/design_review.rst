@@ -254,9 +254,10 @@ answers were reviewed once more before they were built (P1 to P5).
      - The Kvco worst pick is tested with each extreme at the first and at the last band,
        ``make lock`` runs under pipefail, and no compiled Python is committed. The pump, PFD,
        filter, bias, oscillator, divider chain and window have one development script with the
-       corner on the command line.
-     - Measurement tests and a clean tree. The single-block CML and TSPC decks are still fixed at
-       tt, so ``review_l9`` stands in ``signoff/pending``.
+       corner on the command line, and the single-block CML and TSPC decks and the junction's C-V
+       deck take theirs from ``benches/blocks/deck.py CORNER DECK``.
+     - Measurement tests and a clean tree; each single-block deck run once at tt through
+       ``deck.py`` (and cml_div2 at slow).
    * - L10
      - CI took 2,975 s of wall time on 8 cores, set by three whole transistor loops.
      - medium

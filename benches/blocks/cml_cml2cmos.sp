@@ -1,24 +1,19 @@
-cml2cmos driven by the second div2_cml into tspc_div8, tt
-.lib cornerMOSlv.lib mos_tt
-.lib cornerHBT.lib hbt_typ
-.lib cornerRES.lib res_typ
-.lib cornerCAP.lib cap_typ
+cml2cmos driven by the second div2_cml into tspc_div8
 .include ../../blocks/lshift.spice
 .include ../../blocks/bias.spice
 .include ../../blocks/div2_cml.spice
 .include ../../blocks/cml2cmos.spice
 .include ../../blocks/tspc_div8.spice
-.temp 27
-.param vdd=1.5 vdl=1.2 fout=2.5g vdiff=0.6 tedge=25p
+.param fout=2.5g vdiff=0.6 tedge=25p
 .param per={1/(2*fout)}
 
 vdda vdda 0 {vdd}
-vddd vddd 0 {vdl}
+vddd vddd 0 {vddd}
 vam_c2c vdda vdda_c2c 0
 
 * first divider output, 200 ohm a side like its loads
-vin_p src_p 0 pulse({1.2-vdiff/4} {1.2+vdiff/4} 0 {tedge} {tedge} {per/2-tedge} {per})
-vin_n src_n 0 pulse({1.2+vdiff/4} {1.2-vdiff/4} 0 {tedge} {tedge} {per/2-tedge} {per})
+vin_p src_p 0 pulse({vdd-0.3-vdiff/4} {vdd-0.3+vdiff/4} 0 {tedge} {tedge} {per/2-tedge} {per})
+vin_n src_n 0 pulse({vdd-0.3+vdiff/4} {vdd-0.3-vdiff/4} 0 {tedge} {tedge} {per/2-tedge} {per})
 rs_p src_p in_p 200
 rs_n src_n in_n 200
 xwin_p in_p 0 cparasitic c=15f

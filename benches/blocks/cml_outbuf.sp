@@ -1,24 +1,19 @@
-cml_outbuf into the serializer clock load, tt
-.lib cornerMOSlv.lib mos_tt
-.lib cornerHBT.lib hbt_typ
-.lib cornerRES.lib res_typ
-.lib cornerCAP.lib cap_typ
+cml_outbuf into the serializer clock load
 .include ../../blocks/lshift.spice
 .include ../../blocks/bias.spice
 .include ../../blocks/div2_cml.spice
 .include ../../blocks/cml_outbuf.spice
-.temp 27
-.param vdd=1.5 vdl=1.2 fin=10g vdiff=0.5 tedge=25p
+.param fin=10g vdiff=0.5 tedge=25p
 .param per={1/fin}
 
 vdda vdda 0 {vdd}
-vddd vddd 0 {vdl}
+vddd vddd 0 {vddd}
 vam_out vdda vdda_out 0
 vam_div vdda vdda_div 0
 
 * clock source, 50 ohm a side
-vin_p src_p 0 pulse({1.2-vdiff/4} {1.2+vdiff/4} 0 {tedge} {tedge} {per/2-tedge} {per})
-vin_n src_n 0 pulse({1.2+vdiff/4} {1.2-vdiff/4} 0 {tedge} {tedge} {per/2-tedge} {per})
+vin_p src_p 0 pulse({vdd-0.3-vdiff/4} {vdd-0.3+vdiff/4} 0 {tedge} {tedge} {per/2-tedge} {per})
+vin_n src_n 0 pulse({vdd-0.3+vdiff/4} {vdd-0.3-vdiff/4} 0 {tedge} {tedge} {per/2-tedge} {per})
 rs_p src_p in_p 50
 rs_n src_n in_n 50
 xwin_p in_p 0 cparasitic c=10f

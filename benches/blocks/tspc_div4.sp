@@ -1,25 +1,19 @@
 tspc_div4 ratio, input charge, supply current and a 2 us clock stop
 
-.lib cornerMOSlv.lib mos_tt
-.lib cornerRES.lib res_typ
-.lib cornerCAP.lib cap_typ
-.include sg13g2_stdcell.spice
 .include ../../blocks/tspc_div4.spice
 
-.temp 27
-.param supply_a=1.5 supply_d=1.2
 .param stop_at=66.5n stuck_high=0
 .option method=trap
 
-vddd vddd 0 {supply_d}
-vload_d load_d 0 {supply_d}
+vddd vddd 0 {vddd}
+vload_d load_d 0 {vddd}
 rhalf1 load_d half 10k
 rhalf2 half 0 10k
 
 * 312.5 mhz at vdda levels, stopped for 2 us low or high as a lost reference
-vosc osc 0 pulse(0 {supply_a} 0.5n 40p 40p 1.56n 3.2n)
+vosc osc 0 pulse(0 {vdd} 0.5n 40p 40p 1.56n 3.2n)
 vgate gate 0 pwl(0 1 {stop_at} 1 {stop_at+40p} 0 {stop_at+2u} 0 {stop_at+2u+40p} 1)
-bsource source 0 v = v(osc)*v(gate) + {stuck_high*supply_a}*(1-v(gate))
+bsource source 0 v = v(osc)*v(gate) + {stuck_high*vdd}*(1-v(gate))
 rsource source sense 50
 vsense sense clk 0
 

@@ -1,32 +1,26 @@
 tspc_div8 divide ratio, supply current and realign restart
 
-.lib cornerMOSlv.lib mos_tt
-.lib cornerRES.lib res_typ
-.lib cornerCAP.lib cap_typ
-.include sg13g2_stdcell.spice
 .include ../../blocks/lshift.spice
 .include ../../blocks/tspc_div4.spice
 .include ../../blocks/tspc_div8.spice
 
-.temp 27
-.param supply_a=1.5 supply_d=1.2
 .param fclk=2.5e9 phase=0
 .option method=trap
 
 * supplies, the loads on their own rails
-vdda vdda 0 {supply_a}
-vddd vddd 0 {supply_d}
-vload_a load_a 0 {supply_a}
-vload_d load_d 0 {supply_d}
+vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
+vload_a load_a 0 {vdd}
+vload_d load_d 0 {vddd}
 rhalf1 load_a half 10k
 rhalf2 half 0 10k
 
 * clock from cml2cmos, reference and realign
-vclk clk_source 0 pulse(0 {supply_a} {phase} 40p 40p {0.5/fclk-40p} {1/fclk})
+vclk clk_source 0 pulse(0 {vdd} {phase} 40p 40p {0.5/fclk-40p} {1/fclk})
 rclk clk_source clk 50
-vref ref_source 0 pulse(0 {supply_a} 1n 40p 40p 1.56n 3.2n)
+vref ref_source 0 pulse(0 {vdd} 1n 40p 40p 1.56n 3.2n)
 rref ref_source ref 50
-vrealign realign_source 0 pwl(0 0 25n 0 25.04n {supply_d} 50.6n {supply_d} 50.64n 0)
+vrealign realign_source 0 pwl(0 0 25n 0 25.04n {vddd} 50.6n {vddd} 50.64n 0)
 rrealign realign_source realign 1k
 
 xdut clk ref realign fb vddd vdda 0 tspc_div8

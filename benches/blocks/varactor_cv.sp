@@ -1,6 +1,5 @@
 npn13G2 base-collector junction c-v, emitter tied to base
 
-.lib cornerHBT.lib hbt_typ
 
 * junction under test, reverse bias on the collector
 vrev col 0 dc 0

@@ -152,7 +152,7 @@ that is not met or not built, with its reason.
 | `benches/` | the bench commands (`vco`, `divider`, `pump`, `spur`, `window`, `loop`, `lock`, `logic`), the behavioural blocks and the plots |
 | `rtl/` | `liftick_ctrl`, the control logic, in SystemVerilog, with its reset test in `tests/rtl/` |
 | `model/` | the loop model around the Verilated logic, with its tests in `tests/model/` |
-| `benches/blocks/` | development decks of single blocks |
+| `benches/blocks/` | development scripts and decks of single blocks, each with the corner on the command line (`deck.py CORNER DECK` for the plain decks) |
 | `tables/` | gm/ID, npn13G2 and delay tables, and their generator |
 | `tools/measure/` | `liftick-measure`, the measurement program, with its tests in `tests/measure/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
