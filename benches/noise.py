@@ -19,11 +19,11 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import liftick  # noqa: E402
+import lock  # noqa: E402
 import oscillator  # noqa: E402
+import parameters  # noqa: E402
 
-TARGET = 10.0e9
 SHUNT = ".options rshunt=1e8"
-CURVE = (0.3, 1.2)
 
 # kicks: 20 over the cycle, 18 cycles apart so that amplitude and phase settle between them
 KICKS = 20
@@ -114,35 +114,6 @@ def split_core_supply(text):
 
 def controls(band, vctl, vddd):
     return [f"alter vb{bit} dc = {vddd * ((band >> bit) & 1):g}" for bit in range(4)] + [f"alter vctlsource dc = {vctl:g}"]
-
-
-def frequencies(folder, points, stem):
-    """Frequencies of (band, vctl) points, each in its own run of the oscillator deck."""
-    return oscillator.run(folder, points, stem, options=SHUNT)
-
-
-def lock_point(folder, sources, vdd):
-    """The band that the search would pick at mid-rail, and the vctl that puts it at the target."""
-    code = 0
-    found = {}
-    for bit in (3, 2, 1, 0):
-        trial = code | (1 << bit)
-        found[trial] = frequencies(folder, [(trial, vdd / 2)], f"search{bit}")[0]
-        if found[trial] > TARGET:
-            code = trial
-    missing = [band for band in (code, min(code + 1, 15)) if band not in found]
-    if missing:
-        found.update(zip(missing, frequencies(folder, [(band, vdd / 2) for band in missing], "chosen")))
-    band = min((code, min(code + 1, 15)), key=lambda candidate: abs(found[candidate] - TARGET))
-    middle = found[band]
-    low, high = frequencies(folder, [(band, vctl) for vctl in CURVE], "curve")
-    curve = [(CURVE[0], low), (vdd / 2, middle), (CURVE[1], high)]
-    for (v0, f0), (v1, f1) in zip(curve, curve[1:]):
-        if min(f0, f1) <= TARGET <= max(f0, f1) and f1 != f0:
-            vctl = v0 + (TARGET - f0) * (v1 - v0) / (f1 - f0)
-            return band, vctl, curve
-    vctl = curve[0][0] if abs(curve[0][1] - TARGET) < abs(curve[-1][1] - TARGET) else curve[-1][0]
-    return band, vctl, curve
 
 
 def kick_times(period):
@@ -260,17 +231,14 @@ def bias_rows(path):
     return [dict(zip(names, map(float, line.split(",")))) for line in lines[1:] if line.strip()]
 
 
-def oscillator_noise(folder, sources):
-    """The oscillator's phase noise table and its figures, and the CPU of each step."""
-    vdd, _ = liftick.supplies()
+def oscillator_noise(folder, sources, band, curve):
+    """The oscillator's phase noise table and its figures at the lock point of the band's curve
+    [(vctl, f)], and the CPU of each step."""
     spent = {}
-    start = cpu()
-    band, vctl, curve = lock_point(folder, sources, vdd)
-    spent["lock_point"] = cpu() - start
-
+    vctl = lock.lock_voltage(curve)
     start = cpu()
     # the kicks' spacing needs the period only roughly; the kicks' phases are measured
-    period = 1 / frequency_at(curve, vctl)
+    period = 1 / parameters.oscillator_value(curve, vctl)
     nodes = internal_nodes(sources, "vco_core")
     text = kick_deck(sources, band, vctl, period, nodes, KICK_CHARGE)
     liftick.ngspice(text, folder, "kick")
@@ -319,11 +287,6 @@ def oscillator_noise(folder, sources):
     figures = dict(band=band, vctl=vctl, curve=curve, f0=carrier, amplitude=amplitude, power=power, isf=isf,
                    shares=shares, kvco=kvco_at(curve, vctl), pushing=push)
     return table, figures, spent
-
-
-def frequency_at(curve, vctl):
-    (v0, f0), (v1, f1) = (curve[0], curve[1]) if vctl < curve[1][0] else (curve[1], curve[2])
-    return f0 + (f1 - f0) * (vctl - v0) / (v1 - v0)
 
 
 def kvco_at(curve, vctl):
@@ -403,8 +366,9 @@ def measure(folder, sources):
     return lines
 
 
-def run(folder, sources):
-    table, figures, spent = oscillator_noise(folder, sources)
+def run(folder, sources, band, curve):
+    """Noise rows for the parameter file, at the lock point of the band's curve [(vctl, f)]."""
+    table, figures, spent = oscillator_noise(folder, sources, band, curve)
     rows, mismatch, spent["pump"] = pump_noise(folder, sources, figures["vctl"])
     figures["pump"] = rows
     figures["pump_mismatch"] = mismatch
@@ -467,13 +431,16 @@ def nearest(rows, frequency):
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--out", required=True, help="file for the parameter lines")
+    parser.add_argument("--vmid", type=float, required=True,
+                        help="the bias's vmid at this corner, where the band search runs (the parameter bench prints it)")
     arguments = parser.parse_args()
     folder = liftick.run_folder("noise")
     corner = os.environ.get("SIGNOFF_CORNER") or os.environ.get("LIFTICK_CORNER", "tt")
     temperature = float(os.environ.get("SIGNOFF_TEMP") or liftick.CORNERS.get(corner, liftick.CORNERS["tt"])["temp"])
     vdd, _ = liftick.supplies()
     try:
-        lines, figures = run(folder, liftick.sources_text())
+        band, curve = lock.band_and_curve(folder, arguments.vmid)
+        lines, figures = run(folder, liftick.sources_text(), band, curve)
     except liftick.BenchError as error:
         liftick.fail(str(error))
     pathlib.Path(arguments.out).write_text("".join(line + "\n" for line in lines))

@@ -39,7 +39,8 @@ def model(*arguments):
 def measure_blocks(folder, sources):
     """Block measurements of this corner, the noise rows merged in, written as the parameter file."""
     figures = parameters.measure(folder, sources)
-    noise_lines, noise_figures = noise.run(folder, sources)
+    band = figures["lock_band"]
+    noise_lines, noise_figures = noise.run(folder, sources, band, sorted(figures["band"][band]))
     figures["osc_noise"] = noise_figures["osc"]
     figures["pump_noise"] = noise_figures["pump"]
     path = folder / "liftick.params"

@@ -455,3 +455,10 @@ Bandwidth over its row at tt and slow
 Relock over its row at one reference
    With the present blocks at tt the model relocks in 0.47 to 1.04 us at every reference but
    304.7 MHz, where it takes 1.60 us against 1.5 us (loop bench at tt). Not yet analysed.
+
+Noise estimated in a band of its own
+   The noise bench searched its band at VDDA/2 (0.75 V at tt) on a three-point curve, while the
+   preset and the parameter bench's search use vmid (0.4225 of VDDA), so the oscillator's noise
+   could come from the neighbouring band at another vctl. The loop bench now hands the noise bench
+   the parameter bench's lock band and that band's measured curve; run alone, the noise bench
+   takes vmid on its command line.

@@ -12,8 +12,10 @@ Oscillator
 ----------
 
 The oscillator runs as in the loop (vco_core, coil, ce_buf, cml_outbuf, both div2_cml and bias,
-with their wire loads), in the band that a search at VDDA/2 picks, at the vctl that puts it at
-10 GHz on a three-point curve over 0.3 V, VDDA/2 and 1.2 V. vco_core and the coil's centre tap run
+with their wire loads), in the band that the search leaves at vmid and at the vctl that puts it at
+10 GHz on that band's tuning curve, both from the parameter bench's band table (run alone,
+``benches/noise.py --vmid V`` searches at the given vmid and fits five points from 0.3 to 1.2 V).
+vco_core and the coil's centre tap run
 from a supply of their own, whose mean power over the 2 ns before the first kick is the
 oscillator's power.
 
