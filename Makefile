@@ -71,20 +71,51 @@ phase-noise: setup measure model
 	$(BUILD)/bin/liftick-model noise $(BUILD)/noise/slow.params --out $(BUILD)/noise/slow.csv
 	$(PYTHON) benches/plot.py noise $(BUILD)/noise/slow.csv doc/phase_noise.png slow
 
-# each block's shortest bench at the crossings that the corners do not pair, outside CI; every
-# result goes to build/crossings, failures too
+# each block's shortest bench at the crossings that the corners do not pair, outside CI. One run
+# is one target, so make -j2 crossings runs two at a time. Every run keeps its folder and its
+# printout (build/crossings/BENCH.CROSSING.txt, ending in its exit status and CPU time), failures
+# too; failed.txt lists the runs that exited non-zero. The divider runs at both ends of the reach.
 CROSSINGS := cold hot_low hot_high slow_devices fast_devices
-CROSSING_BENCHES := vco divider pump window
-crossings: measure
-	mkdir -p $(BUILD)/crossings
-	for crossing in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
-	    LIFTICK_CORNER=$$crossing $(PYTHON) benches/$$bench.py > $(BUILD)/crossings/$$bench.$$crossing.txt 2>&1 \
-	        || echo "$$bench at $$crossing failed" | tee -a $(BUILD)/crossings/failed.txt; \
-	done; done
+CROSSING_BENCHES := pump divider vco window
+CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(foreach crossing,$(CROSSINGS),$(BUILD)/crossings/$(bench).$(crossing).txt))
+DIVIDER_GHZ := 8.0 12.0
 
-# the whole transistor loop for 260 ns from band 7 and vctl 0.987 V at typical, about 35 minutes of CPU
-whole: measure
-	$(PYTHON) benches/loop.py --folder whole --band 7 --vctl 0.987 --fb-delay 3.16e-9 --tstop 260e-9
+crossings: $(CROSSING_RUNS)
+	@cat $(BUILD)/crossings/failed.txt 2>/dev/null || echo "every crossing run exited 0"
+
+$(CROSSING_RUNS): $(BUILD)/crossings/%.txt: | measure
+	rm -f $@.part
+	bench=$(word 1,$(subst ., ,$*)); crossing=$(word 2,$(subst ., ,$*)); \
+	arguments=$$([ $$bench = divider ] && echo "$(DIVIDER_GHZ)" || echo "-"); \
+	for argument in $$arguments; do \
+	    folder=$(BUILD)/crossings/$*/$$([ $$argument = - ] || echo $$argument); mkdir -p $$folder; \
+	    SIGNOFF_DIR=$$folder LIFTICK_CORNER=$$crossing /usr/bin/time -f "cpu_s = %U user %S system" \
+	        $(PYTHON) benches/$$bench.py $$([ $$argument = - ] || echo $$argument) >> $@.part 2>&1; \
+	    status=$$?; echo "exit = $$status $$argument" >> $@.part; \
+	    [ $$status = 0 ] || echo "$$bench at $$crossing ($$argument) exited $$status" >> $(BUILD)/crossings/failed.txt; \
+	done; mv $@.part $@
+
+# the whole transistor loop for 260 ns at typical, about 40 minutes of CPU, then the model from the
+# same start on the corner's parameter file (about 17 minutes more) and the two compared cycle by
+# cycle. Band 6 and vctl 1.0357 V are the lock bench's band search at typical, 3.348 ns is the
+# divider's latency from its latency run. The pump is enabled 0.25 ns after the first fb edge
+# (7.098 ns), the model's first fb edge falls at 1.6 ns, so its cycles are moved by 5.27 ns.
+WHOLE := $(BUILD)/benches/whole
+WHOLE_BAND := 6
+WHOLE_VCTL := 1.0357
+WHOLE_CYCLES := 80
+whole: measure model
+	set -o pipefail; /usr/bin/time -f "cpu_s = %U user %S system" $(PYTHON) benches/loop.py --folder whole \
+	    --band $(WHOLE_BAND) --vctl $(WHOLE_VCTL) --fb-delay 3.348e-9 --tstop 260e-9 2>&1 | tee $(BUILD)/whole.txt
+	set -o pipefail; LIFTICK_CORNER=tt /usr/bin/time -f "cpu_s = %U user %S system" $(PYTHON) benches/pll.py params \
+	    --out $(BUILD)/tt.params 2>&1 | tee -a $(BUILD)/whole.txt
+	set -o pipefail; $(BUILD)/bin/liftick-measure clean $(WHOLE)/loop.txt --ref "v(ref)" --fb "v(xtop.fb)" \
+	    --up "v(xtop.up)" --dn "v(xtop.dn)" --level 0.75 --limit 150e-12 --from 7.098e-9 \
+	    --table $(WHOLE)/phase_enabled.csv --name clean | tee -a $(BUILD)/whole.txt
+	$(BUILD)/bin/liftick-model step $(BUILD)/tt.params --band $(WHOLE_BAND) --vctl $(WHOLE_VCTL) --phase 3e-10 \
+	    --cycles $(WHOLE_CYCLES) --out $(WHOLE)/model_step.csv
+	set -o pipefail; $(BUILD)/bin/liftick-measure agreement $(WHOLE)/phase_enabled.csv $(WHOLE)/model_step.csv \
+	    --step 3e-10 --offset 5.27e-9 --name model | tee -a $(BUILD)/whole.txt
 
 # the loop with every block behavioural, for development only
 behavioural: measure
