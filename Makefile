@@ -74,7 +74,7 @@ phase-noise: setup measure model
 # each block's shortest bench at the crossings that the corners do not pair, outside CI. One run
 # is one target, so make -j2 crossings runs two at a time. Every run keeps its folder and its
 # printout (build/crossings/BENCH.CROSSING.txt, ending in its exit status and CPU time), failures
-# too; failed.txt lists the runs that exited non-zero. The divider runs at both ends of the reach.
+# too, and failed.txt lists the runs that exited non-zero. The divider runs at both ends of the reach.
 CROSSINGS := cold hot_low hot_high slow_devices fast_devices
 CROSSING_BENCHES := pump divider vco window
 CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(foreach crossing,$(CROSSINGS),$(BUILD)/crossings/$(bench).$(crossing).txt))
@@ -95,7 +95,7 @@ $(CROSSING_RUNS): $(BUILD)/crossings/%.txt: | measure
 	    [ $$status = 0 ] || echo "$$bench at $$crossing ($$argument) exited $$status" >> $(BUILD)/crossings/failed.txt; \
 	done; mv $@.part $@
 
-# the whole transistor loop for 260 ns at typical, about 40 minutes of CPU, then the model from the
+# the whole transistor loop for 260 ns at typical, about 27 minutes of CPU, then the model from the
 # same start on the corner's parameter file (about 17 minutes more) and the two compared cycle by
 # cycle. Band 6 and vctl 1.0357 V are the lock bench's band search at typical, 3.348 ns is the
 # divider's latency from its latency run. The pump is enabled 0.25 ns after the first fb edge
@@ -112,8 +112,8 @@ whole: measure model
 	set -o pipefail; $(BUILD)/bin/liftick-measure clean $(WHOLE)/loop.txt --ref "v(ref)" --fb "v(xtop.fb)" \
 	    --up "v(xtop.up)" --dn "v(xtop.dn)" --level 0.75 --limit 150e-12 --from 7.098e-9 \
 	    --table $(WHOLE)/phase_enabled.csv --name clean | tee -a $(BUILD)/whole.txt
-	$(BUILD)/bin/liftick-model step $(BUILD)/tt.params --band $(WHOLE_BAND) --vctl $(WHOLE_VCTL) --phase 3e-10 \
-	    --cycles $(WHOLE_CYCLES) --out $(WHOLE)/model_step.csv
+	set -o pipefail; $(BUILD)/bin/liftick-model step $(BUILD)/tt.params --band $(WHOLE_BAND) --vctl $(WHOLE_VCTL) \
+	    --phase 3e-10 --cycles $(WHOLE_CYCLES) --out $(WHOLE)/model_step.csv | tee -a $(BUILD)/whole.txt
 	set -o pipefail; $(BUILD)/bin/liftick-measure agreement $(WHOLE)/phase_enabled.csv $(WHOLE)/model_step.csv \
 	    --step 3e-10 --offset 5.27e-9 --name model | tee -a $(BUILD)/whole.txt
 

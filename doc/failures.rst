@@ -455,3 +455,34 @@ Bandwidth over its row at tt and slow
 Relock over its row at one reference
    With the present blocks at tt the model relocks in 0.47 to 1.04 us at every reference but
    304.7 MHz, where it takes 1.60 us against 1.5 us (loop bench at tt). Not yet analysed.
+
+Crossings
+---------
+
+Reset pulse over its row with slow devices
+   The pump bench gives a reset pulse of 162.9 to 165.7 ps at the cold crossing (ss, -40 C, VDDA
+   1.425 V) and 161.6 to 164.3 ps with slow devices and best-case passives at 27 C and 1.5 V,
+   against 100 to 150 ps. With fast devices and worst-case passives at the same temperature and
+   supply it gives 111.9 to 113.8 ps. The reset delay is two kit inverters and a gate load, so it
+   follows the MOS corner and not the passives. The cold die shortens it only to 165 ps, from 187 to
+   190 ps at slow. Not yet fixed (the same cause as the miss at slow).
+
+Window threshold under its row at the hot, fast crossing
+   At the hot_low crossing (ff, 125 C, VDDA 1.425 V) the window bench gives 92.2 ps with up leading
+   and 91.2 ps with dn leading, against 100 to 150 ps. The replica's settled end voltage is
+   0.514 V, where the trim loop should hold it at VDDA/2 (0.713 V), so the ramp current is above
+   its trimmed value. At hot_high the replica also ends low (0.621 V against 0.788 V), with the
+   threshold still in its row (110.7 ps). Not yet fixed.
+
+Window bisection without an operating point at the cold crossing
+   At the cold crossing the window bench's start run converged and settled (replica end voltage
+   0.753 V, trim 0.7125 V, wide low for 32 ref4 periods at zero skew), but its first bisection
+   run, the same deck started from the settled trim by .ic, found no operating point
+   ("timestep too small", at xbias.xshift.inb, the bias's enable level shifter). lock_window and
+   window_recovery have no figure at cold. Not yet fixed.
+
+Whole loop started from an older oscillator
+   make whole started from band 7 at 0.987 V with a divider latency of 3.16 ns, set on the first
+   oscillator. On the present oscillator band 7 stays below 10 GHz over the control window (9.916
+   GHz at 1.2 V at tt). The target now starts from the lock bench's band search and latency run at
+   tt (band 6, 1.0357 V, 3.348 ns).
