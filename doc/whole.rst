@@ -71,9 +71,10 @@ The largest gap is 56.8 ps, at the last cycle, which is 18.9 % of the step over 
 under the 20 % of model_agreement, although that row is judged on the lock bench's settling run and
 not on this one. Two differences show in the record:
 
-* The transistor loop starts 23 ps further from lock than the model. The reference's run is placed
-  by its source, and the PFD's outputs add the skew between its ref and fb paths, which the model
-  does not hold.
+* The transistor loop starts 23 ps further from lock than the model. The reference's edges are
+  placed 300 ps ahead of the latency run's fb edge at the PFD's inputs, so the extra 23 ps is most
+  likely the PFD's own skew between its ref and fb paths, which the model does not hold. This run
+  does not separate it.
 * The transistor loop pulls in faster and overshoots, where the model approaches zero from above.
   Part of this is the parameter file's band table, which has three points a band (0.3, 0.75 and
   1.2 V): at 1.0357 V it gives 9.9975 GHz and 138 MHz/V, where the five-point curve gives 10.000 GHz
