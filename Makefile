@@ -80,8 +80,10 @@ CROSSING_BENCHES := pump divider vco window
 CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(foreach crossing,$(CROSSINGS),$(BUILD)/crossings/$(bench).$(crossing).txt))
 DIVIDER_GHZ := 8.0 12.0
 
+# every run is made before the target fails on any failed one
 crossings: $(CROSSING_RUNS)
-	@cat $(BUILD)/crossings/failed.txt 2>/dev/null || echo "every crossing run exited 0"
+	@if [ -s $(BUILD)/crossings/failed.txt ]; then cat $(BUILD)/crossings/failed.txt; exit 1; fi
+	@echo "every crossing run exited 0"
 
 $(CROSSING_RUNS): $(BUILD)/crossings/%.txt: | measure
 	rm -f $@.part

@@ -131,7 +131,7 @@ Runs
 Each run is one make target, ``build/crossings/BENCH.CROSSING.txt``, which holds the bench's
 printout, its exit status and its CPU time, beside a folder with its decks, logs and waves;
 ``build/crossings/failed.txt`` lists the runs that exited non-zero. ``make -j2 crossings`` runs two
-at a time. For the figures above the 20 targets were run two at a time, by make on lists of the
+at a time, and fails once every run is made if any run failed, as it does on this revision. For the figures above the 20 targets were run two at a time, by make on lists of the
 same targets, while one of the two places also ran the whole transistor loop (``make whole``).
 
 ===========  =======  =======  ========  ============  ============  =======
