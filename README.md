@@ -31,7 +31,7 @@ A frequency monitor, read by firmware to confirm lock, follows with the control 
 | cml2cmos | NMOS pair into a self-biased inverter and two inverters, duty cycle 50 to 52 % |
 | tspc_div8 | three TSPC divide-by-2 stages on VDDA; realign holds them statically in state 7 and restarts them on the first ref edge after it falls, fb rising on the 8th clock edge |
 | tspc_div4 | TSPC divide-by-4 on VDDD with a two-inverter input, for ref4 and fb4 |
-| pfd | two TSPC stages; the reset fires when a PTAT current (delta VBE of one and eight emitters over rppd) charges a node up to one VBE, so that the reset pulse holds 124 to 132 ps over the corners |
+| pfd | two TSPC stages; the reset is the NOR of both stages through two kit inverters and a gate load, a pulse of 102, 135 and 188 ps at fast, tt and slow (pump bench) |
 | pump | 400 uA current steering with doubled current and switch devices, a replica and a matching amplifier that set the down current equal to the up current, a rail-to-rail buffer holding the dump node at vctl, dis through lshift |
 | lpf | R1 5.1 kohm rppd, C1 93.9 pF and C2 0.1 pF cap_cmim (the varactor adds about 2.7 pF on vctl), preset transmission gates on vctl and on the C1 node, driven at VDDA |
 | bias | VDDA/2 forced across a 37.5 kohm rppd by an amplifier, mirrored by PMOS to 100 uA outputs (60 uA for the second divider); vmid at 0.4225 of VDDA from its own rppd divider (0.63 V at tt, the control window's frequency centre) through a buffer; start-up pull-down |
@@ -112,9 +112,9 @@ The phase noise by source at slow, a model estimate from the loop bench's slow p
 
 ![phase noise at slow](doc/phase_noise.png)
 
-The whole transistor loop stays a make target (`make whole`), last recorded at 49 clean cycles after
-260 ns at tt in 2,048 s of CPU, on the first version of the pump and filter; it has not been run on
-this revision. Every row that is not met, and every part not built, stands in `signoff/pending`
+The whole transistor loop stays a make target (`make whole`): at tt on revision e27f379 it counted 43
+clean cycles in 260 ns from a 300 ps step without settling, in 1,601 s of CPU, and the model from
+the same start stayed within 18.9 % of the step (`doc/whole.rst`). Every row that is not met, and every part not built, stands in `signoff/pending`
 with its reason.
 
 ## Commands
