@@ -12,12 +12,15 @@ xsumdio sum sum vdda vdda sg13_lv_pmos w=2u l=0.26u
 xsumout nramp sum vdda vdda sg13_lv_pmos w=2u l=0.26u
 * each ramp sinks five times the diode's current, the replica half of it
 xrampdio nramp nramp vss vss sg13_lv_nmos w=1u l=0.26u m=2
+* the sinks' drains swing 0.9 v at each pulse and kicked nramp up 60 mv through their gates,
+* which ran the ramps 1.5 times faster than the replica; 2 pf holds that to 5 to 7 mv
+xrampcap nramp vss cap_cmim w=36.5u l=36.5u
 
 * up, long ramp
 xulpre ulramp up vdda vdda sg13_lv_pmos w=1u l=0.13u
 xulsw ulramp up ulfoot vss sg13_lv_nmos w=2u l=0.13u
 xulsink ulfoot nramp vss vss sg13_lv_nmos w=1u l=0.26u m=10
-xulcap ulramp vss cap_cmim w=4.2u l=4.2u
+xulcap ulramp vss cap_cmim w=3.8u l=3.8u
 xuldet ultrip ulramp vdda vss sg13g2_inv_1
 
 * up, short ramp
@@ -30,7 +33,7 @@ xusdet ustrip usramp vdda vss sg13g2_inv_1
 xdlpre dlramp dn vdda vdda sg13_lv_pmos w=1u l=0.13u
 xdlsw dlramp dn dlfoot vss sg13_lv_nmos w=2u l=0.13u
 xdlsink dlfoot nramp vss vss sg13_lv_nmos w=1u l=0.26u m=10
-xdlcap dlramp vss cap_cmim w=4.2u l=4.2u
+xdlcap dlramp vss cap_cmim w=3.8u l=3.8u
 xdldet dltrip dlramp vdda vss sg13g2_inv_1
 
 * dn, short ramp
@@ -89,10 +92,14 @@ xupdate update ref8b ref8d vdda vss sg13g2_and2_1
 * update transconductor into the hold capacitor
 * the switching kicks are a fixed charge an update, so a high gain over a large hold capacitor
 * keeps the offset they leave small
-xotail otail ibias vss vss sg13_lv_nmos w=1u l=0.26u m=8
+xotail otail ibias vss vss sg13_lv_nmos w=1u l=0.26u m=16
 xoen ocommon update otail vss sg13_lv_nmos w=4u l=0.13u
-xoinp omirror rramp ocommon vss sg13_lv_nmos w=2u l=0.5u
-xoinn vtrim target ocommon vss sg13_lv_nmos w=2u l=0.5u
+* wide pair, so that it still sinks the tail with vtrim high and the target at 0.71 v (slow)
+xoinp omirror rramp ocommon vss sg13_lv_nmos w=4u l=0.5u
+xoinn oleft target ocommon vss sg13_lv_nmos w=4u l=0.5u
+* the pair is cut from vtrim between pulses, since ocommon follows rramp up in the precharge
+* and leaked into vtrim through xoinn
+xosw vtrim update oleft vss sg13_lv_nmos w=1u l=0.13u
 * small mirror, held off between pulses so that it stops with the pair
 xomirror omirror omirror vdda vdda sg13_lv_pmos w=1u l=0.26u
 xoout vtrim omirror vdda vdda sg13_lv_pmos w=1u l=0.26u
