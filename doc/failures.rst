@@ -384,7 +384,8 @@ Threshold under 100 ps at fast
 
 Ramps faster than the replica
    The threshold above was split at a 130 ps skew into the ramps' times to VDDA/2 and the detectors'
-   response (development runs of the window bench's deck, with the ramp and detector nodes saved).
+   response (development runs of the window bench's deck, read as the development script's --trips
+   option now prints them).
    The ramps gave 97, 111 and 79 ps and the detectors 23, 26 and 18 ps at tt, slow and fast, so both
    parts moved together and the detectors were not the cause. nramp rose by 60 to 75 mV during every
    pulse, because each sink's drain swings from 0 to 0.9 V and couples into its gate, so the ramps
@@ -398,8 +399,9 @@ Replica offset through the transconductor's pair
    replica's end 58 mV under its target. At slow the 47 mV under the target was no offset: vtrim was
    still slewing down from its operating point at 54 mV an update when the start run ended, because
    the pair could not sink the tail with its gate at the 0.71 V target. Fixed with a switch between
-   the pair and vtrim that opens between updates, a 4 um pair and a 160 uA tail. The loop now settles
-   within about 12 updates at every corner, 34 mV under the target at fast.
+   the pair and vtrim that opens between updates, a 4 um pair and a 160 uA tail. The loop now
+   settles within about 12 updates at every corner, 34 mV under the target at fast. With both fixes
+   the window bench under signoff sim gives 123.5, 134.8 and 114.4 ps at tt, slow and fast.
 
 Sinks switched in their sources
    With the switch moved under each sink, so that no node between them swings, the sinks' sources
@@ -408,10 +410,10 @@ Sinks switched in their sources
    kept.
 
 Short ramps with their own capacitor
-   14 fF of cap_cmim on both short ramps, so that the charge drawn by the node under the switch could
-   no longer trip them alone, left the threshold at fast 0.80 of that at tt (72 and 90 ps at a 180 ps
-   skew, development runs), and the short ramp then tripped 98 ps after its input at tt, close to the
-   end of the reset pulse. Not kept.
+   14 fF of cap_cmim on both short ramps, so that the charge drawn by the node under the switch
+   could no longer trip them alone, left the threshold at fast 0.80 of that at tt (72 and 90 ps at a
+   180 ps skew, development runs), and the short ramp then tripped 98 ps after its input at tt,
+   close to the end of the reset pulse. Not kept.
 
 Benches
 -------

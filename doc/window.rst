@@ -8,19 +8,19 @@ a ref4 period.
 Threshold
 ---------
 
-Each of up and dn drives two current-starved ramps that differ only in their capacitor: a long
-ramp with 27 fF of cap_cmim and a short one with its parasitics alone. A ramp is precharged to
-VDDA while its input is low and discharged by a sink of the common ramp current while it is high,
-and a kit inverter senses it near VDDA/2. Two NAND latches arbitrate between the edges: one between
-up's long ramp and dn's short ramp, the other between dn's long ramp and up's short ramp. The
-leading input's long ramp wins only when it leads by more than the difference of the two ramp
-delays, ΔC x (VDDA - Vtrip) / I. The inverters, the switches and the latch inputs are the same in
-both paths, so their delays cancel. A latch is used rather than a flip-flop, because a flip-flop's
-setup time would add an offset that does not cancel.
+Each of up and dn drives two current-starved ramps that differ only in their capacitor: a long ramp
+with 22.3 fF of cap_cmim (3.8 by 3.8 um) and a short one with its parasitics alone. A ramp is
+precharged to VDDA while its input is low and discharged by a sink of the common ramp current while
+it is high, and a kit inverter senses it near VDDA/2. Two NAND latches arbitrate between the edges:
+one between up's long ramp and dn's short ramp, the other between dn's long ramp and up's short
+ramp. The leading input's long ramp wins only when it leads by more than the difference of the two
+ramp delays, ΔC x (VDDA - Vtrip) / I. The inverters, the switches and the latch inputs are the same
+in both paths, so their delays cancel. A latch is used rather than a flip-flop, because a
+flip-flop's setup time would add an offset that does not cancel.
 
 Both ramps of the later input must trip before the PFD's reset ends the pulses, so the short ramp
-is kept to its parasitics (about 20 ps to trip at about 150 uA) against a reset pulse of at least
-100 ps.
+is kept to its parasitics (its detector trips 42 to 62 ps after the input) against a reset pulse
+of at least 100 ps.
 
 Ramp current
 ------------
@@ -36,9 +36,26 @@ the end of the period, so that
 
    I = 10 x Ct x VDDA / (2 x Tref4)
 
-and the threshold is ΔC / (10 Ct) x Tref4 (136 ps), a capacitor ratio times a share of the reference
-period. The inverters' trip point and the transconductor's offset enter through the ratio of the two
-swings, and the inverters' slower response to the long ramp's slope adds to the difference.
+and the difference of the two ramps' times to VDDA/2 is ΔC / (10 Ct) x Tref4 (112 ps), a capacitor
+ratio times a share of the reference period. The measured difference is 92 to 103 ps, less than
+this, since the node between each switch and its sink draws charge from the ramp as the switch
+turns on. The kit inverter trips within 0.5 % of VDDA/2 at every
+corner (0.746, 0.708 and 0.788 V at tt, slow and fast with its input tied to its output), so its
+static trip point tracks the target. Its slower response to the long ramp's slope adds 18 to 26 ps
+over the short ramp's, and this part moves with the gate delays. The transconductor's offset enters
+through the ratio of the two swings.
+
+Each sink mirrors the ramps' NMOS diode (nramp), and its drain rises from 0 to about 0.9 V at every
+pulse. Through the sinks' gate-drain capacitance this kicked nramp up by 60 to 75 mV during each
+pulse, so that the ramps ran about 1.5 times faster than the replica, which sees only the mean of
+nramp. nramp therefore carries 2 pF of cap_cmim, which holds its ripple to 5 to 7 mV.
+
+The transconductor's pair is cut from vtrim between update pulses by a switch in series with the
+drain of its target side. Without it, the common source followed the replica ramp up during the
+precharge and charged vtrim through that device (about 0.6 nA at fast). The tail carries 160 uA and
+the pair is 4 um wide, so that it can still sink the tail with vtrim high at slow, where the target
+sits at 0.71 V. From vtrim's operating point the loop then settles within about 12 updates at every
+corner.
 
 The loop moves only in the update pulses, which need a ref4 edge, so vtrim holds while the
 reference is lost. On the return the first replica ramp may have run for the whole loss, and the
@@ -92,21 +109,40 @@ signoff/liftick.toml window --corner CORNER -j 1``.
 ==================  ========  ========  ========  ============
 figure              tt        slow      fast      limit
 ==================  ========  ========  ========  ============
-threshold_ps        123.6     142.8     96.3      100 to 150
-threshold_up_ps     124.6     142.8     98.4
-threshold_dn_ps     123.6     142.8     96.3
-recovery_ns         128.2     281.9     51.4      at most 400
-trim_droop_mv       2.7       0.8       1.6
-replica_end_v       0.779     0.666     0.730
-window_power_uw     214.6     235.4     231.6
-pfd_power_uw        151.6     139.0     166.4
+threshold_ps        123.5     134.8     114.4     100 to 150
+threshold_up_ps     124.6     134.8     115.3
+threshold_dn_ps     123.5     133.8     114.4
+recovery_ns         102.7     153.9     77.0      at most 400
+trim_droop_mv       0.02      0.52      0.005
+return_error_pct    97.9      102.2     92.0
+replica_end_v       0.740     0.720     0.753
+window_power_uw     212.2     212.8     216.3
+pfd_power_uw        151.0     138.6     164.9
 ==================  ========  ========  ========  ============
 
-lock_window is not met at fast. The difference of the two ramp delays spreads about 1.5 to 1 from
-slow to fast while the replica holds the current within 7 %, so the spread lies in the ramps and
-their detectors (see the design failures). The window's power excludes ibias (100 uA from VDDA, counted in bias); the
-pump's power was not measured in this bench. The first update after the return carries an error of
-87 to 110 % of the current, because the replica ran through the whole loss.
+The threshold spreads 1.18 to 1 from slow to fast. The development script splits it into the
+ramps' and the detectors' parts (``python3 benches/blocks/window.py CORNER --up 150 --dn 150
+--trips``, delays after each input's rising edge, both orders within 0.3 ps):
 
-A copy with both long-ramp capacitors shorted to vss failed the bench at tt (wide never set at a
-skew of 256 ps, exit 1), so lock_window is unmet on it.
+=================================  ========  ========  ========
+delay (ps)                         tt        slow      fast
+=================================  ========  ========  ========
+leading long ramp to VDDA/2        121.6     133.6     113.4
+its detector                       169.2     191.0     151.7
+other short ramp to VDDA/2         24.9      31.1      21.0
+its detector                       50.2      62.1      41.5
+difference of the ramps            96.7      102.5     92.4
+difference of the detectors        119.0     129.0     110.1
+=================================  ========  ========  ========
+
+The detectors' part follows the gate delays. The ramps' part moves by 11 %, of which the replica's
+end voltage (34 mV under the target at fast, so that the ramp current there is about 4 % high)
+explains about half. The difference of the detectors lies 4 to 6 ps under the bench's threshold,
+which also includes the latch's resolution. The window's power excludes ibias (100 uA from VDDA,
+counted in bias), and the pump's power was not measured in this bench. return_error_pct is the first
+update's error after the return, as a share of the current, because the replica ran through the
+whole loss. The crossings were not run.
+
+A copy of this revision with both long ramps shorted to vss, run through the bench's start and top
+runs at tt as a development run, failed with wide never set at a skew of 256 ps in the up order, so
+lock_window is unmet on it.
