@@ -415,6 +415,14 @@ Short ramps with their own capacitor
    180 ps skew, development runs), and the short ramp then tripped 98 ps after its input at tt,
    close to the end of the reset pulse. Not kept.
 
+No operating point at the cold crossing
+   The window bench's runs from the settled trim, whose decks set vtrim by an initial condition,
+   found no operating point at the cold crossing (ss, -40 C, VDDA 1.425 V): time step too small at
+   the bias's level shifter (xbias.xshift.inb) after gmin and source stepping (python3
+   benches/blocks/window.py cold --bisect). The start run, without the initial condition, settles
+   there. The previous revision of the window fails the same way, and a nodeset on the level
+   shifter's nodes did not help. Not yet fixed.
+
 Benches
 -------
 

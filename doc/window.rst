@@ -138,10 +138,19 @@ difference of the detectors        119.0     129.0     110.1
 The detectors' part follows the gate delays. The ramps' part moves by 11 %, of which the replica's
 end voltage (34 mV under the target at fast, so that the ramp current there is about 4 % high)
 explains about half. The difference of the detectors lies 4 to 6 ps under the bench's threshold,
-which also includes the latch's resolution. The window's power excludes ibias (100 uA from VDDA,
-counted in bias), and the pump's power was not measured in this bench. return_error_pct is the first
-update's error after the return, as a share of the current, because the replica ran through the
-whole loss. The crossings were not run.
+which also includes the latch's resolution.
+
+The window's power excludes ibias (100 uA from VDDA, counted in bias), and the pump's power was not
+measured in this bench. return_error_pct is the first update's error after the return, as a share
+of the current, because the replica ran through the whole loss.
+
+At the hot_low crossing the development bisection gave 112.1 ps up and 111.1 ps dn, with the
+replica's end 60 mV under the target:
+
+   python3 benches/blocks/window.py hot_low --bisect
+
+At the cold crossing the bisection's first run found no operating point (see the design failures).
+The other crossings were not run.
 
 A copy of this revision with both long ramps shorted to vss, run through the bench's start and top
 runs at tt as a development run, failed with wide never set at a skew of 256 ps in the up order, so
