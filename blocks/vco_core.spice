@@ -36,24 +36,28 @@ xrbb_bot vbb vss vss rppd w=1u l=100u
 xcbb vbb vss cap_cmim w=20u l=20u
 
 * varactor base bias
-* vvar falls from about 0.40 V cold to 0.22 V hot, so the junctions' reverse bias grows with
-* temperature and takes up part of the tank's drift. Both ends sit at a limit: cold, the swing
-* must not forward-bias the junctions at vctl = 0 (a 0.69 V peak draws 70 ua at -40 c), and
-* hot at vdda 1.575 V the collectors must stay under 1.6 V at vctl = vdda.
+* vvar falls from about 0.55 V cold to 0.23 V hot. At a fixed reverse bias the junction's
+* capacitance rises with temperature, most near zero bias, and this swing holds it near its
+* cold value over the whole control window. Hot at vdda 1.575 V the collectors
+* must stay under 1.6 V at vctl = vdda. Cold, the swing forward-biases the junctions only
+* below the control window (about 8 ua at vctl = 0, -40 c).
 * vbe multiplier of 1.5 at about 10 ua over eight emitters
 xrmul vdda vmul vss rppd w=0.5u l=27u
 xqmul vmul bmul vss vss npn13G2 Nx=8
 xrmul_top vmul bmul vss rppd w=0.5u l=129u
 xrmul_bot bmul vss vss rppd w=0.5u l=258u
-* level shift of about 0.65 V, a 20 ua unit through rppd, so it holds as a ratio of rppd
-xrshift vmul vvar vss rppd w=0.5u l=74u
+* level shift of about 0.6 V, a 20 ua unit through rppd and rsil. rsil's +3100 ppm/k makes the
+* shift rise 0.06 V from -40 to 125 c, where rppd alone let it fall 0.08 V as the sink's
+* headroom shrank.
+xrshift vmul vshift vss rppd w=0.5u l=22u
+xrshiftsil vshift vvar vss rsil w=0.5u l=1508u
 xmvsink vvar ibias vss vss sg13_lv_nmos w=0.8u l=0.26u
 xcvvar vvar vss cap_cmim w=20u l=20u
 
 * compensation collector bias
-* vtc = vdda less two vbe rises from about 0.07 V cold to 0.56 V hot. A quarter of the varactor
-* has its collectors here, off vctl, so it is free of the vctl limits and loses capacitance
-* when hot over a wider reverse-bias swing than vvar can give.
+* vtc = vdda less two vbe rises from about 0.07 V cold to 0.56 V hot. A share of the varactor
+* has its collectors here, off vctl, and cancels the part of the drift that vvar leaves at
+* every vctl.
 * 128 emitters at about 15 ua, a low density for the steeper vbe
 xqtc vdda btc vtc vss npn13G2 Nx=8 m=16
 xrtc_top vdda btc vss rppd w=0.5u l=280u
@@ -63,16 +67,16 @@ xctc vtc vss cap_cmim w=20u l=20u
 
 * varactor, base-collector junctions with emitter tied to base
 * bases ac-coupled to the tank. 624 emitters a side give about 1.07 pF at 1 V reverse, and the
-* 4.2 pF coupling cap passes 0.8 of the tank swing to them. 464 have their collectors on vctl
-* and 160 on vtc.
+* 4.2 pF coupling cap passes 0.8 of the tank swing to them. 504 have their collectors on vctl
+* and 120 on vtc.
 xccv_p tank_p var_p cap_cmim w=53.2u l=53.2u
 xccv_n tank_n var_n cap_cmim w=53.2u l=53.2u
 xrv_p var_p vvar vss rppd w=0.5u l=3.6u
 xrv_n var_n vvar vss rppd w=0.5u l=3.6u
-xqv_p vctl var_p var_p vss npn13G2 Nx=8 m=58
-xqv_n vctl var_n var_n vss npn13G2 Nx=8 m=58
-xqt_p vtc var_p var_p vss npn13G2 Nx=8 m=20
-xqt_n vtc var_n var_n vss npn13G2 Nx=8 m=20
+xqv_p vctl var_p var_p vss npn13G2 Nx=8 m=63
+xqv_n vctl var_n var_n vss npn13G2 Nx=8 m=63
+xqt_p vtc var_p var_p vss npn13G2 Nx=8 m=15
+xqt_n vtc var_n var_n vss npn13G2 Nx=8 m=15
 
 * band bank, bit 0
 * two minimum caps in series per side give the least step. Switch widths scale with the
