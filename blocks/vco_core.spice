@@ -38,9 +38,9 @@ xcbb vbb vss cap_cmim w=20u l=20u
 * varactor base bias
 * vvar falls from about 0.55 V cold to 0.23 V hot. At a fixed reverse bias the junction's
 * capacitance rises with temperature, most near zero bias, and this swing holds it near its
-* cold value over the whole control window. Hot at vdda 1.575 V the collectors
-* must stay under 1.6 V at vctl = vdda. Cold, the swing forward-biases the junctions only
-* below the control window (about 8 ua at vctl = 0, -40 c).
+* cold value over the whole control window. Hot at vdda 1.575 V the collectors must stay
+* under 1.6 V at vctl = vdda. Cold, the swing forward-biases the junctions only below the
+* control window (6 ua out of vctl at vctl = 0, fast, -40 c).
 * vbe multiplier of 1.5 at about 10 ua over eight emitters
 xrmul vdda vmul vss rppd w=0.5u l=27u
 xqmul vmul bmul vss vss npn13G2 Nx=8

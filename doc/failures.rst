@@ -455,3 +455,24 @@ Bandwidth over its row at tt and slow
 Relock over its row at one reference
    With the present blocks at tt the model relocks in 0.47 to 1.04 us at every reference but
    304.7 MHz, where it takes 1.60 us against 1.5 us (loop bench at tt). Not yet analysed.
+
+Oscillator temperature drift
+----------------------------
+
+Collector bias share left the drift's slope
+   With vvar falling from 0.40 to 0.22 V and 160 junctions a side on vtc, the tank still drifted
+   -0.68 % at vctl 0.3 V against -0.25 % at 1.2 V (tt, band 6, codes held from -40 to 125 C). At
+   a fixed reverse bias the junction's capacitance rises with temperature, most near zero bias, so
+   a small fall of vvar leaves a drift that is largest at low vctl. The junctions on vtc add a
+   correction that is nearly the same at every vctl and can't take out that slope. Fixed with
+   two thirds of vvar's level shift in rsil, whose temperature coefficient makes vvar fall from
+   0.55 to 0.23 V, and with 120 junctions on vtc instead of 160. The drift is now -0.05 to +0.08 %
+   at tt, -0.25 to -0.03 % at slow and -0.04 to +0.06 % at fast over the window.
+
+Oscillator start from forced tank voltages
+   After the ce_buf resize, the operating point of an oscillator run with tank_p and tank_n set
+   50 mV either side of VDDA by .ic failed at tt, 125 C, band 6, vctl 0.3 V ("timestep too small"
+   at the core's npn13G2, after the model's temperature limit received NaN). The same run passed
+   with 20, 30 and 80 mV. The oscillator decks now start from the free operating point and a
+   10 fC current kick across the tank, which gives the same frequency as the 50 mV start within
+   10 ppm at -40 C.

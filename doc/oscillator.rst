@@ -3,25 +3,35 @@ Oscillator
 
 The tank is a 0.4 nH coil with a Q of 10, tuned by a 4-bit cap_cmim bank and by a varactor of
 624 npn13G2 base-collector junctions a side. The junctions' bases are AC-coupled to the tank and
-held at vvar. 464 of them have their collectors on vctl and tune the loop. The other 160 have
-their collectors on vtc, a bias that rises with temperature, and serve only to cancel the tank's
-drift. The preset voltage vmid is set at the control window's frequency centre.
+held at vvar, a bias that falls with temperature. 504 of them have their collectors on vctl and
+tune the loop. The other 120 have their collectors on vtc, a bias that rises with temperature,
+and serve only to cancel the drift that vvar leaves. The preset voltage vmid is set at the
+control window's frequency centre.
 
 Bias voltages
 -------------
 
-vvar is a VBE multiplier of 1.5 less a 20 uA bias unit through rppd. It falls with temperature,
-so the reverse bias of every junction grows when hot. Its range is fixed by two limits. Cold, the
-swing at vctl 0 must not forward-bias the junctions (a 0.69 V peak draws 70 uA at -40 C), and hot,
-at VDDA 1.575 V and vctl at VDDA, no collector-emitter voltage may exceed 1.6 V. Between those
-limits vvar alone leaves a drift of -0.88 %, because the junction's own capacitance rises with
-temperature.
+vvar is a VBE multiplier of 1.5 less a level shift, a 20 uA bias unit through rppd and rsil in
+series. About two thirds of the shift's resistance is rsil, whose temperature coefficient of
++3100 ppm/K makes the shift rise with temperature, so vvar falls by 0.32 V from -40 to 125 C.
 
-vtc is VDDA less two VBE of a low-density npn13G2. The junctions on it are not bound by the
-range of vctl, so their reverse bias swings 0.67 V over temperature against the 0.18 V of vvar.
+At a fixed reverse bias the junction's capacitance rises with temperature, and most near zero
+bias. A vvar that falls too little therefore leaves a drift that is largest at low vctl, and a
+collector bias on a share of the junctions can only add a correction that is nearly the same at
+every vctl. The fall of vvar sets the drift's slope over the window and the vtc share sets its
+level.
 
-vmid is 0.4225 of VDDA from an rppd divider of its own, buffered as before. The reference current
-still takes VDDA/2.
+vvar is bound at both ends. Hot, at VDDA 1.575 V and vctl at VDDA, no collector-emitter voltage
+may exceed 1.6 V (row vce_hot), so the hot end is kept where it was. Cold, the tank swing
+forward-biases the junctions near its peaks below the control window: at fast, -40 C, band 11,
+the varactor draws 5.8 uA out of vctl at vctl 0 and 0.3 uA at vctl 0.3 V, and the tank still
+swings 0.84 V peak to peak at vctl 0.
+
+vtc is VDDA less two VBE of a low-density npn13G2. Its junctions are not bound by the range of
+vctl, so their reverse bias swings 0.49 V over temperature.
+
+vmid is 0.4225 of VDDA from an rppd divider of its own, buffered. The reference current still
+takes VDDA/2.
 
 .. list-table:: Bias voltages at tt (``python3 benches/blocks/vco.py tt --part centre drift``)
    :header-rows: 1
@@ -31,11 +41,11 @@ still takes VDDA/2.
      - 27 C
      - 125 C
    * - vvar
-     - 0.401 V
-     - 0.328 V
-     - 0.223 V
+     - 0.549 V
+     - 0.410 V
+     - 0.228 V
    * - vtc
-     - 0.066 V
+     - 0.065 V
      - 0.241 V
      - 0.558 V
    * - vmid
@@ -47,8 +57,8 @@ Control window centre
 ---------------------
 
 The tuning curve compresses towards high vctl, so the frequency halfway between f(0.3 V) and
-f(1.2 V) lies below the window's middle voltage. The table gives the band that the search leaves
-near 10 GHz at each corner, at the corner's own temperature and supply
+f(1.2 V) lies below the window's middle voltage. The table gives two bands near 10 GHz at each
+corner, at the corner's own temperature and supply
 (``python3 benches/blocks/vco.py CORNER --part centre --band N``).
 
 .. list-table::
@@ -62,30 +72,50 @@ near 10 GHz at each corner, at the corner's own temperature and supply
      - centre at
      - vmid
    * - tt, 27 C
+     - 5
+     - 9.930 GHz
+     - 10.138 GHz
+     - 209 MHz
+     - 0.624 V
+     - 0.633 V
+   * - tt, 27 C
      - 6
-     - 9.878 GHz
-     - 10.045 GHz
-     - 168 MHz
-     - 0.634 V
+     - 9.816 GHz
+     - 10.018 GHz
+     - 202 MHz
+     - 0.624 V
      - 0.633 V
    * - slow, 125 C
+     - 1
+     - 9.909 GHz
+     - 10.169 GHz
+     - 260 MHz
+     - 0.616 V
+     - 0.601 V
+   * - slow, 125 C
      - 2
-     - 9.820 GHz
-     - 10.050 GHz
-     - 230 MHz
-     - 0.618 V
+     - 9.783 GHz
+     - 10.033 GHz
+     - 250 MHz
+     - 0.619 V
      - 0.601 V
    * - fast, -40 C
+     - 10
+     - 9.907 GHz
+     - 10.082 GHz
+     - 175 MHz
+     - 0.623 V
+     - 0.665 V
+   * - fast, -40 C
      - 11
-     - 9.905 GHz
-     - 10.034 GHz
-     - 128 MHz
-     - 0.644 V
+     - 9.819 GHz
+     - 9.990 GHz
+     - 171 MHz
+     - 0.622 V
      - 0.665 V
 
-The fast corner's window, at -40 C, is narrower than the 166 MHz of the lock point budget (the
-previous varactor bias gave 150 MHz there), and it only just holds the search's residual of
-+-64 MHz.
+The centre lies at 0.616 to 0.624 V at every corner, while vmid follows VDDA, so vmid sits 43 mV
+above the centre at fast.
 
 Drift with codes held
 ---------------------
@@ -102,93 +132,115 @@ set by ``option temp`` in each run).
      - f at -40 C
      - f at 125 C
      - drift
+   * - tt, 5
+     - 0.3 / 0.75 / 1.2 V
+     - 9.9175 / 10.0487 / 10.1233 GHz
+     - 9.9122 / 10.0534 / 10.1318 GHz
+     - -0.054 / +0.047 / +0.084 %
    * - tt, 6
-     - 0.3 V
-     - 9.8986 GHz
-     - 9.8331 GHz
-     - -0.662 %
-   * - tt, 6
-     - 0.75 V
-     - 9.9933 GHz
-     - 9.9587 GHz
-     - -0.346 %
-   * - tt, 6
-     - 1.2 V
-     - 10.0521 GHz
-     - 10.0283 GHz
-     - -0.236 %
+     - 0.3 / 0.75 / 1.2 V
+     - 9.8048 / 9.9314 / 10.0035 GHz
+     - 9.7999 / 9.9362 / 10.0120 GHz
+     - -0.049 / +0.048 / +0.084 %
+   * - slow, 1
+     - 0.3 / 0.75 / 1.2 V
+     - 9.9346 / 10.0855 / 10.1720 GHz
+     - 9.9090 / 10.0768 / 10.1690 GHz
+     - -0.258 / -0.087 / -0.029 %
    * - slow, 2
-     - 0.3 V
-     - 9.9076 GHz
-     - 9.8197 GHz
-     - -0.888 %
-   * - slow, 2
-     - 0.75 V
-     - 10.0181 GHz
-     - 9.9678 GHz
-     - -0.503 %
-   * - slow, 2
-     - 1.2 V
-     - 10.0869 GHz
-     - 10.0497 GHz
-     - -0.369 %
+     - 0.3 / 0.75 / 1.2 V
+     - 9.8075 / 9.9526 / 10.0357 GHz
+     - 9.7830 / 9.9434 / 10.0330 GHz
+     - -0.250 / -0.092 / -0.027 %
+   * - fast, 10
+     - 0.3 / 0.75 / 1.2 V
+     - 9.9068 / 10.0189 / 10.0822 GHz
+     - 9.9022 / 10.0216 / 10.0878 GHz
+     - -0.047 / +0.027 / +0.055 %
    * - fast, 11
-     - 0.3 V
-     - 9.9052 GHz
-     - 9.8478 GHz
-     - -0.579 %
-   * - fast, 11
-     - 0.75 V
-     - 9.9843 GHz
-     - 9.9536 GHz
-     - -0.307 %
-   * - fast, 11
-     - 1.2 V
-     - 10.0336 GHz
-     - 10.0123 GHz
-     - -0.212 %
+     - 0.3 / 0.75 / 1.2 V
+     - 9.8189 / 9.9279 / 9.9895 GHz
+     - 9.8149 / 9.9312 / 9.9955 GHz
+     - -0.041 / +0.033 / +0.060 %
 
 The lock vctl at one extreme for codes found at the other follows from the same runs. The search
-leaves the loop at vmid, or up to 64 MHz either side of it. Points outside 0.3 to 1.2 V are
-extrapolated from the curve's end segment.
+leaves the loop at vmid, or up to 64 MHz either side of it (half a band step and one count), and
+the table gives the vctl at the other extreme for those three frequencies, interpolated on the
+held codes' curve.
 
 .. list-table::
    :header-rows: 1
 
-   * - process
+   * - process, band
      - found at -40 C
      - held to 125 C
      - found at 125 C
      - held to -40 C
-   * - tt
-     - 0.330 / 0.633 / 1.052 V
-     - 0.557 / 0.815 / 1.229 V
-     - 0.404 / 0.633 / 0.953 V
-     - 0.127 / 0.431 / 0.735 V
-   * - slow
-     - 0.341 / 0.602 / 0.930 V
-     - 0.598 / 0.826 / 1.178 V
-     - 0.407 / 0.601 / 0.833 V
-     - 0.085 / 0.346 / 0.606 V
-   * - fast
-     - 0.301 / 0.665 / 1.199 V
-     - 0.545 / 0.871 / 1.362 V
-     - 0.393 / 0.665 / 1.088 V
-     - 0.098 / 0.462 / 0.872 V
+   * - tt, 5
+     - 0.414 / 0.633 / 0.931 V
+     - 0.423 / 0.627 / 0.895 V
+     - 0.429 / 0.633 / 0.907 V
+     - 0.421 / 0.641 / 0.944 V
+   * - tt, 6
+     - 0.406 / 0.633 / 0.945 V
+     - 0.414 / 0.626 / 0.907 V
+     - 0.422 / 0.633 / 0.920 V
+     - 0.414 / 0.641 / 0.958 V
+   * - slow, 1
+     - 0.411 / 0.602 / 0.824 V
+     - 0.468 / 0.640 / 0.862 V
+     - 0.430 / 0.601 / 0.792 V
+     - 0.368 / 0.558 / 0.749 V
+   * - slow, 2
+     - 0.403 / 0.602 / 0.837 V
+     - 0.462 / 0.641 / 0.877 V
+     - 0.422 / 0.601 / 0.805 V
+     - 0.359 / 0.557 / 0.760 V
+   * - fast, 10
+     - 0.408 / 0.665 / 1.055 V
+     - 0.419 / 0.660 / 1.023 V
+     - 0.424 / 0.665 / 1.033 V
+     - 0.414 / 0.671 / 1.065 V
+   * - fast, 11
+     - 0.401 / 0.665 / 1.068 V
+     - 0.410 / 0.658 / 1.031 V
+     - 0.418 / 0.665 / 1.045 V
+     - 0.409 / 0.673 / 1.081 V
 
-From vmid the lock point moves by 0.18 to 0.26 V. With the largest residual it leaves the
-0.3 to 1.2 V window at every process corner (at slow only from 125 to -40 C), so the drift row
-is not met yet. The drift must come down to about 0.35 % over the whole window (it is 0.58 to
-0.89 % at vctl 0.3 V), or a slow centring path must take up the rest.
+From any of these points the lock vctl moves by at most 0.063 V, and every point held to the
+other extreme stays within 0.359 to 1.081 V. These are estimates from the tuning curves of two
+bands a corner; the rows lock_point_drift_min and lock_point_drift_max are judged by the loop
+bench, which was not run on this revision.
 
-With the 160 compensating junctions moved back onto vctl (a dead copy of the compensation) the
-drift at tt, band 6, vctl 0.75 V reads -0.858 % instead of -0.346 %.
+The compensation is checked against a copy with the rsil leg replaced by rppd (0.481 V cold and
+0.281 V hot at tt): there the drift at tt, band 6, reads -0.760 / -0.388 / -0.269 % at vctl 0.3 /
+0.75 / 1.2 V.
 
-Collector-emitter limit when hot
---------------------------------
+.. list-table:: Drift at tt, band 6, with codes held, before and after
+   :header-rows: 1
 
-The vco bench runs every band at 125 C, VDDA 1.575 V and vctl at VDDA in each corner's process
-(figure ``vce_hot_v``, row vce_hot). The varactor's collectors on vctl set the peak.
+   * - design
+     - vctl 0.3 V
+     - vctl 0.75 V
+     - vctl 1.2 V
+   * - vvar 0.40 to 0.22 V, 160 junctions on vtc
+     - -0.678 %
+     - -0.365 %
+     - -0.253 %
+   * - vvar 0.55 to 0.23 V, 120 junctions on vtc
+     - -0.049 %
+     - +0.048 %
+     - +0.084 %
+
+The first row was run with the earlier vco_core on the same benches. The first design, vvar
+alone with every junction on vctl, drifted -0.88 % at vctl 0.75 V.
+
+Oscillator rows
+---------------
+
+The vco bench runs every band at vctl 0, 0.3, 0.75, 1.2 V and VDDA at each corner, and every
+band at 125 C, VDDA 1.575 V and vctl at VDDA in each corner's process (figure ``vce_hot_v``, row
+vce_hot). The varactor's collectors on vctl set the hot peak.
 
 .. list-table:: ``signoff sim signoff/liftick.toml vco --corner CORNER -j 1``
    :header-rows: 1
@@ -199,46 +251,47 @@ The vco bench runs every band at 125 C, VDDA 1.575 V and vctl at VDDA in each co
      - fast
      - limit
    * - vce_hot
-     - 1.532 V
-     - 1.489 V
-     - 1.581 V
+     - 1.492 V
+     - 1.454 V
+     - 1.533 V
      - at most 1.6 V
    * - vce_peak
-     - 1.337 V
-     - 1.293 V
-     - 1.465 V
+     - 1.262 V
+     - 1.262 V
+     - 1.464 V
      - at most 1.6 V
    * - range_low
-     - 9.032 GHz
-     - 8.563 GHz
-     - 9.545 GHz
+     - 8.985 GHz
+     - 8.536 GHz
+     - 9.467 GHz
      - at most 9.75 GHz
    * - range_high
-     - 10.802 GHz
-     - 10.314 GHz
-     - 11.326 GHz
+     - 10.768 GHz
+     - 10.296 GHz
+     - 11.263 GHz
      - at least 10.25 GHz
    * - band_overlap
-     - 38.4 %
-     - 71.5 %
-     - 21.0 %
+     - 68.4 %
+     - 85.2 %
+     - 63.8 %
      - at least 20 %
    * - reach_low
-     - 8.916 GHz
-     - 8.375 GHz
-     - 9.454 GHz
+     - 8.819 GHz
+     - 8.342 GHz
+     - 9.312 GHz
      - at least 8.0 GHz
    * - reach_high
-     - 10.840 GHz
-     - 10.347 GHz
-     - 11.370 GHz
+     - 10.812 GHz
+     - 10.332 GHz
+     - 11.316 GHz
      - at most 12.0 GHz
    * - clock_swing
-     - 784 mV
-     - 521 mV
-     - 969 mV
+     - 822 mV
+     - 581 mV
+     - 1008 mV
      - at least 400 mV
 
-The previous varactor bias, 0.09 V at that crossing, read 1.694 V at fast
-(``python3 benches/blocks/vco.py fast --part hot``), so the row fails on it. The oscillator gain
-over the window now spans 127 to 278 MHz/V over the bands and corners.
+The oscillator gain over the window spans 170 to 299 MHz/V over the bands and corners (kvco
+figures of the same runs), against 127 to 278 MHz/V with the earlier varactor bias, since more
+junctions are on vctl and they sit nearer zero bias when cold. range_high at slow keeps 46 MHz
+of margin.
