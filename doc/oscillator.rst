@@ -209,8 +209,51 @@ held codes' curve.
 
 From any of these points the lock vctl moves by at most 0.063 V, and every point held to the
 other extreme stays within 0.359 to 1.081 V. These are estimates from the tuning curves of two
-bands a corner; the rows lock_point_drift_min and lock_point_drift_max are judged by the loop
-bench, which was not run on this revision.
+bands a corner. The rows themselves are judged by the loop bench over every reference and the
+codes that its search leaves.
+
+.. list-table:: ``signoff sim signoff/liftick.toml loop --corner CORNER -j 1``
+   :header-rows: 1
+
+   * - row
+     - tt
+     - slow
+     - fast
+     - limit
+   * - lock_point_drift_min
+     - 0.448 V
+     - 0.356 V
+     - 0.453 V
+     - at least 0.3 V
+   * - lock_point_drift_max
+     - 0.963 V
+     - 0.985 V
+     - 0.999 V
+     - at most 1.2 V
+   * - lock_point_min
+     - 0.447 V
+     - 0.428 V
+     - 0.445 V
+     - at least 0.35 V
+   * - lock_point_max
+     - 0.960 V
+     - 0.985 V
+     - 0.999 V
+     - at most 1.15 V
+   * - bandwidth
+     - 6.18 MHz
+     - 7.90 MHz
+     - 5.35 MHz
+     - 1.5 to 4.5 MHz
+
+The same runs meet peaking, jitter, jitter_stretch, cold_start and relock at every corner.
+Bandwidth moves up with the oscillator's gain near the lock point, which rose from 211 to
+255 MHz/V at tt (band 5) and from 160 to 214 MHz/V at fast (band 10) over vctl 0.5 to 0.7 V
+(``python3 benches/blocks/vco.py CORNER --part centre --band N`` on this and the earlier
+vco_core), because the higher vvar holds the junctions nearer zero bias. At fast the row was met
+before (3.40 MHz) and is missed now. The spread over the corners narrowed from 4.67 / 7.34 /
+3.40 MHz to 6.18 / 7.90 / 5.35 MHz, so a loop gain lowered by 1.76 would put the three corners
+near 3.0 to 4.5 MHz if the bandwidth scales with it, which has not been run.
 
 The compensation is checked against a copy with the rsil leg replaced by rppd (0.481 V cold and
 0.281 V hot at tt): there the drift at tt, band 6, reads -0.760 / -0.388 / -0.269 % at vctl 0.3 /
