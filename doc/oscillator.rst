@@ -24,8 +24,8 @@ level.
 vvar is bound at both ends. Hot, at VDDA 1.575 V and vctl at VDDA, no collector-emitter voltage
 may exceed 1.6 V (row vce_hot), so the hot end is kept where it was. Cold, the tank swing
 forward-biases the junctions near its peaks below the control window: at fast, -40 C, band 11,
-the varactor draws 5.8 uA out of vctl at vctl 0 and 0.3 uA at vctl 0.3 V, and the tank still
-swings 0.84 V peak to peak at vctl 0.
+the varactor draws 5.8 uA out of vctl at vctl 0 and 0.3 uA at vctl 0.3 V, and the tank swings
+0.84 V peak to peak at vctl 0, against 0.87 V with the earlier bias.
 
 vtc is VDDA less two VBE of a low-density npn13G2. Its junctions are not bound by the range of
 vctl, so their reverse bias swings 0.49 V over temperature.
