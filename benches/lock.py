@@ -225,11 +225,11 @@ def main():
     vdd, vddd = liftick.supplies()
     corner = os.environ.get("LIFTICK_CORNER", "tt")
     try:
-        band, curve = band_and_curve(folder, vdd / 2)
+        blocks = liftick.sources_text(corner)
+        band, curve = band_and_curve(folder, parameters.vmid(folder, blocks))
         vctl = lock_voltage(curve)
         cvar = oscillator.varactor_capacitance(folder, band, vctl, corner=corner, options=loop.SHUNT)
 
-        blocks = liftick.sources_text(corner)
         sources = parameters.sources_with(options.replace) if options.replace else blocks
         coil = None if liftick.signoff_sources() else liftick.ROOT / "models" / "coil.spice"
         if coil:

@@ -183,6 +183,17 @@ def samples(wave, column, points):
     return values
 
 
+def vmid(folder, sources):
+    """The bias's vmid at the run's corner, where the band search presets vctl."""
+    vdd, _ = liftick.supplies()
+    log = liftick.ngspice(static_deck(sources, "preset"), folder, "vmid")
+    check_temperature(log, [temperature()], "vmid")
+    value = echoed(log, "vmid", "vmid")
+    if not 0.1 < value < vdd - 0.1:
+        raise liftick.BenchError(f"vmid is {value:.4g} V, outside the supply")
+    return value
+
+
 def static(folder, sources):
     vdd, _ = liftick.supplies()
     figures = {"vmid_at": []}

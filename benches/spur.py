@@ -18,6 +18,7 @@ import liftick  # noqa: E402
 import lock  # noqa: E402
 import loop  # noqa: E402
 import oscillator  # noqa: E402
+import parameters  # noqa: E402
 import pump  # noqa: E402
 
 SETTLE_CYCLES = 5
@@ -108,7 +109,7 @@ def main():
     vdd, vddd = liftick.supplies()
     sources = liftick.sources_text()
     try:
-        band, curve = lock.band_and_curve(folder, vdd / 2)
+        band, curve = lock.band_and_curve(folder, parameters.vmid(folder, sources))
         vlock = lock.lock_voltage(curve)
         gain_lock = slope(curve, vlock)
 

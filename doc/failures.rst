@@ -555,3 +555,9 @@ Oscillator start from forced tank voltages
    with 20, 30 and 80 mV. The oscillator decks now start from the free operating point and a
    10 fC current kick across the tank, which gives the same frequency as the 50 mV start within
    10 ppm at -40 C.
+
+Band searched at VDDA/2 in the lock and spur benches
+   The lock and spur benches searched their band at VDDA/2, while the logic's search runs with
+   vctl preset at vmid (0.4225 of VDDA, 0.633 V at tt), so a bench could start from the band next to
+   the one the loop would pick. Both now read vmid from the bias at the corner (the parameter bench's
+   preset run) and search there.
