@@ -309,6 +309,16 @@ std::vector<double> lock_references(const Parameters& parameters, double low, do
                 references.push_back(reference);
         }
     }
+
+    // The realigned divider's first edge comes latency after a reference edge. Where the PFD's
+    // reset ends a few ps before the next reference edge, that edge is taken and paired with the
+    // first fb edge, so the loop sees almost a whole period of error and slips a cycle.
+    constexpr double pairing_step = 0.25e-12;
+    for (int step = -4; step <= 12; ++step) {
+        double reference = 1 / (parameters.latency + parameters.reset_pulse + step * pairing_step);
+        if (reference >= low && reference <= high)
+            references.push_back(reference);
+    }
     std::sort(references.begin(), references.end());
     return references;
 }

@@ -253,9 +253,10 @@ int nearest_band(const Parameters& parameters, double target);
 // vctl that puts a band at the target oscillator frequency, on the table and its extension
 double tuning_voltage(const Parameters& parameters, int band, double target);
 
-// references over the usable range: a grid, and those whose targets sit on a boundary between
-// neighbouring bands at vmid and one and a half counts either side of it; the search's own flip
-// points come from flip_references in summary.hpp
+// references over the usable range: a grid, those whose targets sit on a boundary between
+// neighbouring bands at vmid and one and a half counts either side of it, and those whose period
+// lies from 1 ps under to 3 ps over latency plus reset_pulse; the search's own flip points come
+// from flip_references in summary.hpp
 std::vector<double> lock_references(const Parameters& parameters, double low, double high);
 
 // smallest and largest of values, in any order

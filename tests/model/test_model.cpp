@@ -496,6 +496,20 @@ void references()
         expect(found, "boundary between bands " + std::to_string(code) + " and " + std::to_string(code + 1));
     }
     expect(boundaries >= 4, "the usable range spans several band boundaries");
+
+    // the realign's pairing point, 1 / (latency + reset_pulse) = 303.95 MHz, only where it is in range
+    double pairing = 1 / (p.latency + p.reset_pulse);
+    auto count_near = [](const std::vector<double>& found, double period, double span) {
+        int count = 0;
+        for (double r : found)
+            count += std::fabs(1 / r - period) <= span + 1e-16;
+        return count;
+    };
+    auto wide = lock_references(p, 300e6, 320.3e6);
+    expect(count_near(wide, 1 / pairing, 0) == 1, "a reference on the pairing point");
+    expect(count_near(wide, 1 / pairing - 0.5e-12, 0.55e-12) == 5, "the pairing point and 0.25 ps steps under it");
+    expect(count_near(wide, 1 / pairing + 2e-12, 1.05e-12) == 9, "0.25 ps steps up to 3 ps over it");
+    expect(count_near(list, 1 / pairing, 4e-12) == 0, "none outside the range asked for");
 }
 
 // the logic's own search lands on the band nearest the target, and the loop on the table's vctl

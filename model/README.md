@@ -65,7 +65,11 @@ the format, or a run that does not lock where it must, ends the program with a n
 
 `summary` runs references over 304.7 to 320.3 MHz: a grid of 13, and every boundary between
 neighbouring bands at vmid inside that range, on the boundary and 1.5 counts of the search's last
-window either side of it. Where the search's residual is largest, on the point where its choice
+window either side of it. The divider restarts after a realign with its first edge `latency` after
+a reference edge, so where the PFD's reset ends just before the next reference edge the PFD pairs
+that edge with the first fb edge and the loop must slip almost a whole cycle. References whose
+period lies from 1 ps under to 3 ps over `latency` plus `reset_pulse`, in steps of 0.25 ps, are run
+where they fall inside the range. Where the search's residual is largest, on the point where its choice
 flips between neighbours, two more references are run, one either side of it. That point is found
 by bisection with the logic's own search, from 3 counts either side of the tables' boundary down to
 1e-5 of a count. Each reference is a cold start
