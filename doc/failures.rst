@@ -455,3 +455,45 @@ Bandwidth over its row at tt and slow
 Relock over its row at one reference
    With the present blocks at tt the model relocks in 0.47 to 1.04 us at every reference but
    304.7 MHz, where it takes 1.60 us against 1.5 us (loop bench at tt). Not yet analysed.
+
+Filter resized for the PFD and pump gain
+   The fix to the bandwidth entry above keeps Icp at 400 uA and brings R1 down from 5.1 to
+   3.0 kohm, with C1 raised from 93.9 to 234.8 pF. The loop bench reads 2.39 MHz at tt, 3.74 MHz at
+   slow and 1.83 MHz at fast, with at most 1.05 dB of peaking and the third pole at 6 fc or more.
+   The bandwidth row holds at the nominal reference only. Over the references' lock points it
+   spreads 1.09 to 3.89 MHz at the three corners, because the tuning curve's slope falls about
+   twofold from the bottom to the top of the control window.
+
+Relock at fast with the bandwidth scaled down
+   The first resizings lowered Icp x R1 by about half and raised C1 by 1.5 to 2 for the zero. The
+   bandwidth fell within its row at every corner, but relock at fast rose from 1.09 us to between
+   1.55 and 1.67 us in the model. When the reference stops, dn stays high from the last fb edge until the
+   loss is detected, about 45 ns later, and vctl droops by Icp x 45 ns / (C1 + C2). The oscillator
+   then runs slow, and the phase excursion after the return (about 200 ps) outlasts the window's
+   112 ps at fast. The peak excursion goes with the loop's natural frequency, which falls with
+   Icp / C1. Fixed by keeping Icp and raising C1 by 2.5, which gives 1.44 us at fast.
+
+Relock over its row at the realign's pairing point
+   The relock miss at 304.7 MHz (tt) is a cycle slip. After a realign the divider's first edge comes
+   its latency (3.144 ns at tt) after a reference edge. The PFD's reset ends 133.7 ps later, 3.278 ns
+   after that reference edge. A reference period just above this lets the PFD take the next
+   reference edge and pair it with the first fb edge. The loop then sees the reference 3.14 ns
+   ahead instead of fb 0.14 ns ahead, drives vctl to the rail and slips almost a whole cycle. A
+   reference period just under it puts the edge inside the reset, so the edge is lost and the
+   pairing is right. The reference grid caught this only by chance, and the droop's few ps of
+   frequency error decide the outcome. The model now runs the references around the pairing
+   point (305.1 MHz at tt). There relock reads 2.19 us at tt with the present filter. Six other
+   filters of 2.1 to 3.8 MHz at tt gave 1.85 to 2.40 us. Only a pump current 1.5 times higher gave
+   0.95 us, at 3.6 MHz, which would put slow near 5.6 MHz. No filter within the bandwidth row
+   fixes it. The fix belongs to the realign. The PFD must start
+   pairing at the divider's first edge, for example with its reset held until that edge, or the
+   divider must restart with its first edge half a period from a reference edge. Not yet fixed.
+   At slow and fast the pairing points lie under 302 MHz, outside the usable range.
+
+Preset settling with the larger C1
+   The filter's development run at tt (blocks/lpf.py) presets vctl and the C1 node from 1.2 V.
+   After 400 ns vmid still reads 1.035 V, against 0.83 V with the earlier 93.9 pF, and vctl has
+   not settled within 1 mV from either end. The vmid buffer sinks a fixed bias current, which
+   moves C1's 134 pC slowly. The band search's first window can then count a vctl that has not
+   settled, when a search follows a loss of lock. Not yet fixed. The buffer needs a sink that
+   follows the load, as its source does.
