@@ -95,15 +95,18 @@ transistor loop.
 
 | corner | largest gap | at | predicted correction | transistor loop |
 |---|---|---|---|---|
-| tt | 38.9 ps (13.0 %) | 187 ns | 36.0 ps | 33.6 ps |
-| slow | 38.6 ps (12.9 %) | 117 ns | 51.5 ps | not judged, 64 to 68 oscillator cycles an fb period |
-| fast | 35.1 ps (11.7 %) | 216 ns | 29.9 ps | 28.3 ps |
+| tt | 37.3 ps (12.4 %) | 366 ns | 21.2 ps | 19.7 ps |
+| slow | 22.0 ps (7.3 %) | 14 ns | 52.0 ps | 55.6 ps |
+| fast | 30.8 ps (10.3 %) | 408 ns | 19.1 ps | 15.8 ps |
 
-Figures from `signoff sim signoff/liftick.toml lock --corner CORNER`. The transistor loop reaches
-zero about 40 ns before the model and undershoots to -51 ps against -41 ps at tt, which the PFD's
-gain near lock (1.8 times Icp per unit of phase in the pump bench) accounts for.
+Figures from `signoff sim signoff/liftick.toml lock --corner CORNER` with R1 3.0 kohm and C1
+234.8 pF. The transistor loop reaches zero 86 ns before the model and undershoots to -58 ps
+against -46 ps at tt, and -71 against -59 ps at fast. This is the direction of the PFD's gain near
+lock (1.34 times Icp at tt in the parameter bench), which the step runs leave out, since the
+event-driven loop does not read `pfd_gain`. At slow the transistor loop undershoots less than the
+model (-15 against -24 ps).
 
-A development run of the lock bench at tt with up and dn swapped at the pump's ports in the
+A development run of the lock bench at tt, with the earlier filter (5.1 kohm, 93.9 pF) and up and dn swapped at the pump's ports in the
 settling and transistor runs, the step file staying on the unmodified blocks, failed both rows.
 The settling record ran 2,947 ps from the model's (982 %), and the transistor loop's difference
 grew from 225.6 to 260.8 ps, a correction of -35.2 ps against 36.0 ps predicted.
