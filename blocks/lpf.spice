@@ -1,7 +1,7 @@
 .subckt lpf vctl vmid preset vddd vdda vss
 
 * loop filter values, from the measured oscillator gain and the pfd and pump gain near lock,
-* 1.28 to 1.55 times icp from fast to slow, which the first sizing left out
+* 1.24 to 1.51 times icp from fast to slow, which the first sizing left out
 * icp 400 ua, n 32: closed-loop bandwidth 2.4 mhz at tt, 1.8 at fast and 3.7 at slow, where the
 * searched band locks low on the tuning curve (344 mhz/v)
 * fz = 1/(2 pi r1 c1) = 226 khz, from fc/5.3 at fast to fc/16 at slow
