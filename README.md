@@ -24,7 +24,7 @@ A frequency monitor, read by firmware to confirm lock, follows with the control 
 
 | block | design |
 |---|---|
-| vco_core | cross-coupled npn13G2 pair (four emitters each) on a 0.4 nH coil with a Q of 10, NMOS mirror tail of 1.9 mA at code 0 rising to 3.1 mA at code 15 through legs switched by the band bits. Varactor of 624 npn13G2 base-collector junctions a side, bases AC-coupled to the tank through 4.2 pF and biased at 0.40 V cold falling to 0.22 V hot; 464 have their collectors on vctl and 160 on a bias of VDDA less two VBE that rises with temperature, which takes up part of the tank's drift. Band bank of binary cap_cmim steps with series sg13_lv_nmos switches |
+| vco_core | cross-coupled npn13G2 pair (four emitters each) on a 0.4 nH coil with a Q of 10, NMOS mirror tail of 1.9 mA at code 0 rising to 3.1 mA at code 15 through legs switched by the band bits. Varactor of 624 npn13G2 base-collector junctions a side, bases AC-coupled to the tank through 4.2 pF and biased at 0.55 V cold falling to 0.23 V hot (a level shift mostly in rsil, whose resistance rises with temperature), which cancels the tank's drift to within 0.25 % from -40 to 125 C; 504 have their collectors on vctl and 120 on a bias of VDDA less two VBE that rises with temperature. Band bank of binary cap_cmim steps with series sg13_lv_nmos switches |
 | ce_buf | AC-coupled common-emitter npn13G2 pair of two emitters a side, 2 mA tail at 0.5 um length, base reference one VBE plus 0.45 V so that the tail stays out of triode behind the tank's smallest swing (87 mV a side at slow) |
 | cml_outbuf | npn13G2 pair of four emitters each, 76 ohm rppd loads, about 4.9 mA |
 | div2_cml | master-slave latch of npn13G2 pairs over sg13_lv_nmos clock switches, 306 ohm rppd loads; 2.6 mA at 10 GHz, 1.6 mA at 5 GHz |
@@ -33,13 +33,14 @@ A frequency monitor, read by firmware to confirm lock, follows with the control 
 | tspc_div4 | TSPC divide-by-4 on VDDD with a two-inverter input, for ref4 and fb4 |
 | pfd | two TSPC stages; the reset is the NOR of both stages through two kit inverters and a gate load, a pulse of 102, 135 and 188 ps at fast, tt and slow (pump bench) |
 | pump | 400 uA current steering with doubled current and switch devices, a replica and a matching amplifier that set the down current equal to the up current, a rail-to-rail buffer holding the dump node at vctl, dis through lshift |
-| lpf | R1 5.1 kohm rppd, C1 93.9 pF and C2 0.1 pF cap_cmim (the varactor adds about 2.7 pF on vctl), preset transmission gates on vctl and on the C1 node, driven at VDDA |
+| lpf | R1 3.0 kohm rppd, C1 234.8 pF and C2 0.1 pF cap_cmim (the varactor adds 2.0 to 2.5 pF on vctl), preset transmission gates on vctl and on the C1 node, driven at VDDA |
 | bias | VDDA/2 forced across a 37.5 kohm rppd by an amplifier, mirrored by PMOS to 100 uA outputs (60 uA for the second divider); vmid at 0.4225 of VDDA from its own rppd divider (0.63 V at tt, the control window's frequency centre) through a buffer; start-up pull-down |
-| window | up and dn each drive a long ramp (27 fF cap_cmim) and a short one; NAND latches compare the leading input's long ramp with the other input's short ramp, so that the gate delays cancel. The ramp current is trimmed by a replica ramp over one ref4 period (I = Ct x VDDA x fref) and holds through a reference loss. wide is sticky over a ref4 period and read on its falling edge |
+| window | up and dn each drive a long ramp (22.3 fF cap_cmim) and a short one, their current sinks' gates held by 2 pF against the pulses' kick; NAND latches compare the leading input's long ramp with the other input's short ramp, so that the gate delays cancel. The ramp current is trimmed by a replica ramp over one ref4 period (I = Ct x VDDA x fref) and holds through a reference loss. wide is sticky over a ref4 period and read on its falling edge |
 | lshift | VDDD to VDDA cross-coupled level shifter |
 
-The loop is sized from the measured oscillator gain at lock (about 205 MHz/V at tt): crossover near
-2 MHz, zero at a sixth of it, third pole at 5.7 times the crossover with the varactor on vctl.
+The loop is sized from the measured oscillator gain at lock and the PFD and pump gain near lock
+(1.28 to 1.55 times Icp from fast to slow): zero at 226 kHz, from a fifth to a sixteenth of the
+crossover over the corners, third pole at 6 times the crossover or more with the varactor on vctl.
 
 ## Results
 
