@@ -24,7 +24,7 @@ A frequency monitor, read by firmware to confirm lock, follows with the control 
 
 | block | design |
 |---|---|
-| vco_core | cross-coupled npn13G2 pair (four emitters each) on a 0.4 nH coil with a Q of 10, NMOS mirror tail of 1.9 mA at code 0 rising to 3.1 mA at code 15 through legs switched by the band bits. Varactor of 624 npn13G2 base-collector junctions a side, bases AC-coupled to the tank through 4.2 pF and biased at 0.55 V cold falling to 0.23 V hot (a level shift mostly in rsil, whose resistance rises with temperature), which cancels the tank's drift to within 0.25 % from -40 to 125 C; 504 have their collectors on vctl and 120 on a bias of VDDA less two VBE that rises with temperature. Band bank of binary cap_cmim steps with series sg13_lv_nmos switches |
+| vco_core | cross-coupled npn13G2 pair (four emitters each) on a 0.4 nH coil with a Q of 10, NMOS mirror tail of 1.9 mA at code 0 rising to 3.1 mA at code 15 through legs switched by the band bits. Varactor of 624 npn13G2 base-collector junctions a side, bases AC-coupled to the tank through 4.2 pF and biased at 0.55 V cold falling to 0.23 V hot (a level shift mostly in rsil, whose resistance rises with temperature), which cancels the tank's drift to within 0.26 % from -40 to 125 C (benches/blocks/vco.py); 504 have their collectors on vctl and 120 on a bias of VDDA less two VBE that rises with temperature. Band bank of binary cap_cmim steps with series sg13_lv_nmos switches |
 | ce_buf | AC-coupled common-emitter npn13G2 pair of two emitters a side, 2 mA tail at 0.5 um length, base reference one VBE plus 0.45 V so that the tail stays out of triode behind the tank's smallest swing (87 mV a side at slow) |
 | cml_outbuf | npn13G2 pair of four emitters each, 76 ohm rppd loads, about 4.9 mA |
 | div2_cml | master-slave latch of npn13G2 pairs over sg13_lv_nmos clock switches, 306 ohm rppd loads; 2.6 mA at 10 GHz, 1.6 mA at 5 GHz |
