@@ -21,6 +21,7 @@ import liftick  # noqa: E402
 import lock  # noqa: E402
 import loop  # noqa: E402
 import oscillator  # noqa: E402
+import window  # noqa: E402
 
 DIVIDE = 32
 REFERENCE = 312.5e6
@@ -51,7 +52,8 @@ GAIN_JUDGED = 3
 # the window's threshold: fb late by a skew that grows every cycle, cycles at zero skew that clear
 # wide, then fb early the same way; wide is read on ref4's falling edges
 WINDOW_RAMP = (70e-12, 270e-12, 5e-12)
-WINDOW_SETTLE = 8
+# four ref4 periods from the settled trim, as the window bench warms up
+WINDOW_SETTLE = 16
 WINDOW_CLEAR = 8
 RESET_STEP = "5p"
 # three fb periods after the restart and some margin: the second edge shows whether the chain counts
@@ -360,10 +362,11 @@ def window_offsets():
     return [*[0.0] * WINDOW_SETTLE, *ramp, *[0.0] * WINDOW_CLEAR, *[-skew for skew in ramp]], len(ramp)
 
 
-def reset_deck(sources, vctl, offsets, stem="reset"):
+def reset_deck(sources, vctl, offsets, stem="reset", trim=None):
     """The PFD with its loads as in the loop (pump, filter, window and its ref4 divider), ref through
     50 ohm and fb through the divider's 200 ohm, fb later than ref by offsets in successive cycles.
-    The pump's output reaches vctl through a 0 V source that reads its current."""
+    The pump's output reaches vctl through a 0 V source that reads its current; trim starts the
+    window's ramp current at its settled value."""
     vdd, vddd = liftick.supplies()
     first = 1.0e-9
     references = [first + cycle * loop.REF_PERIOD for cycle in range(len(offsets))]
@@ -389,7 +392,7 @@ def reset_deck(sources, vctl, offsets, stem="reset"):
                                  ("dnb", "10f"), ("vctl", "20f"), ("vmid", "10f"), ("ref4", "20f"),
                                  ("wide", "20f")]),
              "",
-             f".ic v(vctl)={vctl:.5f}",
+             f".ic v(vctl)={vctl:.5f}" + (f" v(xwin.vtrim)={trim:.5f}" if trim is not None else ""),
              "* 100 mohm from every node to ground, as in the loop decks, for the operating point",
              loop.SHUNT,
              ".save " + " ".join(probes),
@@ -461,10 +464,12 @@ def differences(wave, references, vdd):
 def window_threshold(folder, sources, vctl):
     """The up-down difference that sets wide, for each order. Where wide first reads high on ref4's
     falling edge, the threshold lies above every cycle read low half a period before the edge before
-    it, and at or under the largest cycle before that edge; the middle of the two is taken."""
+    it, and at or under the largest cycle before that edge; the middle of the two is taken. The
+    window's ramp current starts trimmed, from the window bench's start run."""
     vdd, vddd = liftick.supplies()
+    trim = window.start(sources, vdd, vddd, folder)[2][-1]
     offsets, ramp = window_offsets()
-    text, references = reset_deck(sources, vctl, offsets, "window")
+    text, references = reset_deck(sources, vctl, offsets, "window", trim)
     log = liftick.ngspice(text, folder, "window", minutes=30)
     check_temperature(log, [temperature()], "window run")
     return read_window(folder / "window.txt", references, offsets, ramp)

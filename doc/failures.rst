@@ -603,3 +603,12 @@ Preset settling with the larger C1
    moves C1's 134 pC slowly. The band search's first window can then count a vctl that has not
    settled, when a search follows a loss of lock. Not yet fixed. The buffer needs a sink that
    follows the load, as its source does.
+
+Window threshold read before the trim settled
+   With the 2 pF on the window's sink gates the parameter bench, whose window run started from the
+   operating point with two ref4 periods at zero skew, read the threshold at 177.3 ps at tt and 152.7
+   ps at fast (loop bench), against 123.5 and 114.4 ps from the window bench, and at slow wide never
+   set up to 270 ps, so the loop bench stopped. The run now starts from the trim that the window
+   bench's start run settles, and warms up for four ref4 periods. Its bracket is one ref4 period of
+   the 5 ps-a-cycle ramp wide, so it reads 12 to 29 ps above the window bench (138, 164 and 134 ps
+   at tt, slow and fast, `benches/parameters.py --part window --vctl 0.6`).
