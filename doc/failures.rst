@@ -490,12 +490,12 @@ Bandwidth over its row at tt and slow
    slow, from the parameter bench's +-15 ps skews), the loop bench read a bandwidth of 4.67 MHz at
    tt and 7.34 MHz at slow against 4.5 MHz. The filter was sized for Icp alone. At slow the lock
    point of the searched band sits low (band 1, vctl 0.54 V), where the oscillator's gain is
-   highest, which adds to it. Not yet fixed. The pump current or R1 must come down by the PFD's
-   gain with the phase margin kept, or the PFD's output pulses made to follow the input skew.
+   highest, which adds to it. Fixed by the filter's resizing (below).
 
 Relock over its row at one reference
    With the present blocks at tt the model relocks in 0.47 to 1.04 us at every reference but
-   304.7 MHz, where it takes 1.60 us against 1.5 us (loop bench at tt). Not yet analysed.
+   304.7 MHz, where it takes 1.60 us against 1.5 us (loop bench at tt). The cause is the
+   realign's pairing point (below).
 
 Noise estimated in a band of its own
    The noise bench searched its band at VDDA/2 (0.75 V at tt) on a three-point curve, while the
@@ -568,7 +568,10 @@ Filter resized for the PFD and pump gain
    slow and 1.83 MHz at fast, with at most 1.05 dB of peaking and the third pole at 6 fc or more.
    The bandwidth row holds at the nominal reference only. Over the references' lock points it
    spreads 1.09 to 3.89 MHz at the three corners, because the tuning curve's slope falls about
-   twofold from the bottom to the top of the control window.
+   twofold from the bottom to the top of the control window. With the third drift compensation's
+   oscillator (more junctions on vctl, a gain near lock 20 to 30 % higher) the loop bench reads
+   2.99, 4.04 and 2.57 MHz at tt, slow and fast (`signoff sim signoff/liftick.toml loop --corner
+   X`), peaking 0.59, 0.40 and 0.79 dB.
 
 Relock at fast with the bandwidth scaled down
    The first resizings lowered Icp x R1 by about half and raised C1 by 1.5 to 2 for the zero. The
@@ -594,7 +597,12 @@ Relock over its row at the realign's pairing point
    fixes it. The fix belongs to the realign. The PFD must start
    pairing at the divider's first edge, for example with its reset held until that edge, or the
    divider must restart with its first edge half a period from a reference edge. Not yet fixed.
-   At slow and fast the pairing points lie under 302 MHz, outside the usable range.
+   At slow and fast the pairing points lie under 302 MHz, outside the usable range. With the third
+   drift compensation's oscillator the loop bench measures a latency of 3.341, 3.526 and 3.211 ns
+   and a reset pulse of 134.1, 187.8 and 100.2 ps at tt, slow and fast, which puts the pairing
+   point at 287.8, 269.3 and 302.0 MHz. Relock then reads 1.12, 0.81 and 1.26 us, within its row at
+   every corner, but the point sits only 2.7 MHz under the usable range at fast. The realign's fix
+   is still due.
 
 Preset settling with the larger C1
    The filter's development run at tt (blocks/lpf.py) presets vctl and the C1 node from 1.2 V.
