@@ -25,8 +25,10 @@ only by luck of the bench, and *low* where a budget is misstated.
      - Loss detected in the fb4 domain, return handled in the ref4 domain (realign for 2 ref4
        cycles, pump enabled on the first fb4 edge), every flop with an asynchronous reset.
      - Logic bench cases relock and relock_after_wide (2 us loss, codes held, relock within the
-       relock row) pass at tt. The loop bench's relock row is met at slow and fast (0.70 and
-       1.09 us) but reads 1.60 us at tt, at the reference 304.7 MHz (pending).
+       relock row) pass at tt. The loop bench's relock row: 1.12, 0.81 and 1.26 us at tt, slow and
+       fast. The realign's PFD pairing point, where the loop slips a cycle on the return, lies at
+       287.8, 269.3 and 302.0 MHz, under the usable range (2.7 MHz under it at fast; see the
+       design failures).
    * - R2
      - ref4 stops with the reference, so lock stays high through a loss, and loss of lock fires on
        the return and starts a search that overwrites the held codes.
@@ -50,7 +52,7 @@ only by luck of the bench, and *low* where a budget is misstated.
      - Both fb4 edges counted, a 512-cycle last window, the comparison offset by half a step,
        the pump disabled through the search, lock point held within 0.35 to 1.15 V.
      - Loop bench rows lock_point_min and max over 304.7 to 320.3 MHz with targets on band
-       boundaries: 0.405 to 1.043, 0.416 to 1.029 and 0.361 to 1.121 V at tt, slow and fast, and
+       boundaries: 0.447 to 0.960, 0.428 to 0.985 and 0.445 to 0.999 V at tt, slow and fast, and
        the logic bench's cold_start case over the same references.
    * - R5
      - With the zero at fc/4 and the third pole at 4 fc, peaking reaches 2.36 dB at the fast RC
@@ -58,8 +60,8 @@ only by luck of the bench, and *low* where a budget is misstated.
      - high
      - Crossover 2.0 MHz, zero at fc/6, third pole at 5 fc, bias current a fixed fraction of VDDA
        over rppd.
-     - Loop bench rows bandwidth and peaking: 4.67, 7.34 and 3.40 MHz and 0.68, 0.45 and 0.99 dB
-       at tt, slow and fast. Bandwidth is pending at tt and slow (see L5).
+     - Loop bench rows bandwidth and peaking: 2.99, 4.04 and 2.57 MHz and 0.59, 0.40 and 0.79 dB
+       at tt, slow and fast, phase margin 76 to 78 degrees (see L5).
    * - R6
      - VDDD controls enter VDDA blocks with no level shifter, so an NMOS preset leaves vctl
        floating at slow and a PMOS gate sits near threshold at VDDA 1.575 V.
@@ -88,8 +90,10 @@ only by luck of the bench, and *low* where a budget is misstated.
      - medium
      - Threshold centred on 125 ps +- 12 % from a bias current into cap_cmim, matched flops
        sampling both orders.
-     - Window bench row lock_window in both orders: 123.6 ps at tt, 142.8 ps at slow, 96.3 ps at
-       fast (pending, see L4). The crossings are not run yet.
+     - Window bench row lock_window in both orders: 123.5 ps at tt, 134.8 ps at slow, 114.4 ps at
+       fast (worse order, see L4). At the crossings (``make crossings``) the earlier window read
+       92.2 ps at hot_low, the present one 112.1 ps (development bisection); at cold the bench
+       finds no operating point (``crossings`` in ``signoff/pending``).
    * - R10
      - The top band must reach 10.80 GHz at tt for range_high at slow, which puts it past 11.5 GHz
        at fast, beyond the divider's proven range.
@@ -109,10 +113,12 @@ only by luck of the bench, and *low* where a budget is misstated.
      - The oscillator's budget of -100 dBc/Hz at 6 mW is a figure of merit of 172 dB, not 180 dB.
      - low
      - Budget set at -105 dBc/Hz (177 dB).
-     - Noise bench: L(1 MHz) of -99.1, -94.9 and -103.7 dBc/Hz at tt, slow and fast, over the
-       budget, in ``signoff/pending`` as ``oscillator_noise``. The loop's phase noise by source
-       at slow (``make phase-noise``, a model estimate) is in ``doc/phase_noise.png``; the model
-       integrates 0.54 ps rms there against the 1.5 ps row.
+     - Noise bench: L(1 MHz) of -99.1, -94.9 and -103.7 dBc/Hz at tt, slow and fast on the
+       oscillator before its third drift compensation, over the budget, in ``signoff/pending`` as
+       ``oscillator_noise``. The loop's phase noise by source at slow (``make phase-noise``, a
+       model estimate) is in ``doc/phase_noise.png`` from that oscillator; the loop bench on the
+       present one integrates 0.65, 0.70 and 0.52 ps rms at tt, slow and fast against the 1.5 ps
+       row.
    * - R13
      - Sampling ref4 with fb4 aliases at lock, so a missing reference is not seen.
      - high
@@ -140,15 +146,18 @@ A second reading of the plan found two more cases. They are kept here in the sam
        vctl by about 0.5 V with the code held, so a loop that locks at 1.0 V cold needs about
        1.5 V hot, past the pump's window, and nothing searches again.
      - high
-     - Partly fixed. The varactor's base bias falls with temperature and a quarter of its
-       junctions sit on a collector bias that rises with it, which brings the drift at vctl 0.75 V
-       to -0.35, -0.50 and -0.31 % at tt, slow and fast. About 0.35 % over the whole window is
-       needed, so a slow centring path is still to come.
+     - The varactor's base bias falls from 0.55 V cold to 0.23 V hot through a level shift
+       mostly in rsil, and 120 of its 624 junctions a side sit on a collector bias that rises with
+       temperature. With codes held from -40 to 125 C the tank drifts -0.05 to +0.08 % at tt,
+       -0.26 to -0.03 % at slow and -0.05 to +0.06 % at fast over vctl 0.3 to 1.2 V
+       (``benches/blocks/vco.py``), the third design tried (see the design failures).
      - Oscillator run at band 6, tt devices, vctl 0.3, 0.75 and 1.2 V at -40, 27 and 125 C: at
        0.75 V the frequency falls from 10.106 to 10.008 GHz (-0.97 %), with a gain of 150 to
-       220 MHz/V, so the lock point moves by 0.45 to 0.65 V. The case holds. Rows
+       220 MHz/V, so the lock point moves by 0.45 to 0.65 V. The case held. Rows
        lock_point_drift_min and max (loop bench, the search at one extreme and the lock point at
-       the other with codes held) and ``temperature_drift`` stand in ``signoff/pending``.
+       the other with codes held) are now met: 0.448 to 0.963, 0.356 to 0.985 and 0.453 to
+       0.999 V at tt, slow and fast. A copy with the rsil leg replaced by rppd drifts -0.76 % at
+       tt, vctl 0.3 V.
    * - S2
      - The frequency monitor's window is not tied to lock, so a window that spans a 2 us reference
        loss or a cold start ends near 2,200 counts and flags an error while the loop is locked.
@@ -208,20 +217,22 @@ answers were reviewed once more before they were built (P1 to P5).
      - high
      - The threshold is the difference of a long and a short ramp into NAND latches, with the ramp
        current trimmed by a replica ramp over one ref4 period.
-     - Row lock_window (window bench): 123.6 and 142.8 ps at tt and slow, 96.3 ps at fast, still
-       pending, since the kit inverter's response to the long ramp's slope moves with the corner.
-       Row window_recovery: 128, 282 and 51 ns after a 2 us loss.
+     - Row lock_window (window bench, worse order): 123.5, 134.8 and 114.4 ps at tt, slow and
+       fast, after 2 pF on the sinks' gates stopped the pulses kicking the ramps 1.5 times faster
+       than the replica. Row window_recovery: 102.7, 153.9 and 77.0 ns after a 2 us loss. A copy
+       with both long ramps shorted fails the bench.
    * - L5, P3
      - The varactor's capacitance on vctl puts the third pole at 2.1 to 2.9 fc, and a series
        resistor to the varactor cannot serve.
      - high
-     - Filter of lower impedance with Icp x R1 kept: 400 uA, 5.1 kohm, 94 pF and 0.1 pF, the
-       pump's current and switch devices doubled. The lock bench's admittance fit reads R1 5.09,
-       5.70 and 4.54 kohm, C1 93.9, 103.4 and 84.6 pF, C2 with the varactor 2.89, 3.35 and
-       2.58 pF at tt, slow and fast.
-     - Rows bandwidth and peaking from the loop bench. Peaking is met at every corner (0.68,
-       0.45 and 0.99 dB at tt, slow and fast), but bandwidth reads 4.67 and 7.34 MHz at tt and
-       slow, since the PFD and pump deliver 1.38 and 1.55 times Icp near lock (pending).
+     - Filter of lower impedance: 400 uA with the pump's current and switch devices doubled,
+       then R1 3.0 kohm, C1 234.8 pF and C2 0.1 pF once the PFD and pump's gain near lock (1.28 to
+       1.48 times Icp) was measured. The loop bench's admittance fit reads R1 3.02, 3.38 and
+       2.70 kohm, C1 234.8, 258.4 and 211.3 pF, C2 with the varactor 2.56, 2.87 and 2.26 pF at
+       tt, slow and fast.
+     - Rows bandwidth and peaking from the loop bench: 2.99, 4.04 and 2.57 MHz, 0.59, 0.40 and
+       0.79 dB at tt, slow and fast, third pole at 6 fc or more. The fault pump_mirror_half
+       (reference mirror at half width, Icp 172 uA) gives 1.40 MHz at tt and fails the row.
    * - L6
      - The pending item loop_gain blamed the PFD and pump for the slow first correction, which the
        filter's own arithmetic explains.
@@ -242,10 +253,9 @@ answers were reviewed once more before they were built (P1 to P5).
        a preset at VDDA/2 off the window's frequency centre.
      - high
      - vmid at 0.4225 of VDDA, the window's frequency centre (0.633 V against a centre of
-       0.634 V at tt), and the drift partly compensated (see S1).
-     - Rows lock_point_min and max from the loop bench, met at every corner (0.361 to 1.121 V at
-       worst). Rows lock_point_drift_min and max (0.083 to 1.309 V over the corners) stand in
-       ``signoff/pending`` with ``temperature_drift``.
+       0.634 V at tt), and the drift compensated (see S1).
+     - Rows lock_point_min and max and lock_point_drift_min and max from the loop bench, met at
+       every corner (0.428 to 0.999 V and 0.356 to 0.999 V at worst).
    * - L9
      - The Kvco worst pick had no test with the extreme at the first band, ``make lock`` lost the
        bench's failure through a pipe, a compiled Python file was committed, and the development
