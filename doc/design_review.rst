@@ -318,7 +318,8 @@ dis high through lshift), the slow figure from the pump bench under ``signoff si
      - 0.175 nA
 
 The preset holds vctl through at most 609 ohm. Hot, the doubled pump devices leak up to 9.76 nA,
-which moves the filter (C1 94 pF) by 0.21 V in a 2 us reference loss, about 42 MHz at 200 MHz/V.
+which moved the filter's first C1 (94 pF) by 0.21 V in a 2 us reference loss, about 42 MHz at
+200 MHz/V; the present C1 of 234.8 pF moves 0.08 V.
 The relock must take that back, and the model carries the leakage rows that the parameter bench
 measures.
 
