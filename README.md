@@ -54,38 +54,37 @@ their worst case), fast (ff, -40 C, 1.575 V, 1.26 V, best case).
 
 | row | bench | tt | slow | fast | limit |
 |---|---|---|---|---|---|
-| range_low | vco | 9.014 GHz | 8.543 GHz | 9.527 GHz | at most 9.75 GHz |
-| range_high | vco | 10.771 GHz | 10.281 GHz | 11.297 GHz | at least 10.25 GHz |
-| band_overlap | vco | 38.6 % | 71.1 % | 21.2 % | at least 20 % |
-| reach_low | vco | 8.898 GHz | 8.356 GHz | 9.437 GHz | at least 8.0 GHz |
-| reach_high | vco | 10.810 GHz | 10.314 GHz | 11.340 GHz | at most 12.0 GHz |
-| vce_peak | vco | 1.336 V | 1.291 V | 1.465 V | at most 1.6 V |
-| vce_hot | vco, 125 C, VDDA 1.575 V, vctl at VDDA | 1.531 V | 1.486 V | 1.580 V | at most 1.6 V |
-| clock_swing | vco | 820 mV | 591 mV | 1,003 mV | at least 400 mV |
+| range_low | vco | 8.985 GHz | 8.536 GHz | 9.467 GHz | at most 9.75 GHz |
+| range_high | vco | 10.768 GHz | 10.296 GHz | 11.263 GHz | at least 10.25 GHz |
+| band_overlap | vco | 68.4 % | 85.2 % | 63.8 % | at least 20 % |
+| reach_low | vco | 8.819 GHz | 8.342 GHz | 9.312 GHz | at least 8.0 GHz |
+| reach_high | vco | 10.812 GHz | 10.332 GHz | 11.316 GHz | at most 12.0 GHz |
+| vce_peak | vco | 1.262 V | 1.262 V | 1.464 V | at most 1.6 V |
+| vce_hot | vco, 125 C, VDDA 1.575 V, vctl at VDDA | 1.492 V | 1.454 V | 1.533 V | at most 1.6 V |
+| clock_swing | vco | 822 mV | 581 mV | 1,008 mV | at least 400 mV |
 | divide_ratio | divider, 8.0 and 12.0 GHz, tank's smallest swing | 32 | 32 | 32 | exactly 32 |
-| static_phase_error | pump, 30 mismatch samples | -20.0 to 24.5 ps | -31.4 to 26.0 ps | -15.4 to 22.3 ps | within 100 ps |
-| reset_pulse | pump | 134.8 to 136.4 ps | 187.1 to 189.6 ps (pending) | 101.2 to 102.6 ps | 100 to 150 ps |
-| reference_spur | spur | -72.9 dBc | -60.1 dBc | -76.5 dBc | at most -40 dBc |
-| lock_window | window, worse order | 123.6 ps | 142.8 ps | 96.3 ps (pending) | 100 to 150 ps |
-| window_recovery | window | 128 ns | 282 ns | 51 ns | at most 400 ns |
-| bandwidth | loop (model) | 4.67 MHz (pending) | 7.34 MHz (pending) | 3.40 MHz | 1.5 to 4.5 MHz |
-| peaking | loop (model) | 0.68 dB | 0.45 dB | 0.99 dB | at most 2 dB |
-| jitter | loop (model) | 0.43 ps | 0.54 ps | 0.36 ps | at most 1.5 ps at slow |
-| cold_start | loop (model and logic) | 15.29 us | 16.45 us | 15.19 us | at most 20 us |
-| relock | loop (model and logic) | 1.60 us (pending) | 0.70 us | 1.09 us | at most 1.5 us |
-| lock_point_min, max | loop (model), 304.7 to 320.3 MHz | 0.405 to 1.043 V | 0.416 to 1.029 V | 0.361 to 1.121 V | 0.35 to 1.15 V |
-| lock_point_drift_min, max | loop (model), codes held across -40 to 125 C | 0.173 to 1.263 V (pending) | 0.083 to 1.085 V (pending) | 0.240 to 1.309 V (pending) | 0.3 to 1.2 V |
-| lock_typical, lock_corners | lock, settling run | 908 clean cycles | 920 | 905 | at least 32 |
-| settled | lock, settling run | 1.24 ps | 1.51 ps | 0.26 ps | at most 10 ps |
-| model_agreement | lock, model against the settling run | 13.6 % | 9.2 % | 11.1 % | at most 20 % |
-| correction_sign | lock, transistor check | 1 (26.9 ps against 30.2 ps) | 1 (73.0 against 68.6 ps) | 1 (22.4 against 27.6 ps) | 1 |
-| power | lock, transistor check | 26.4 mW | | | at most 40 mW at tt |
+| static_phase_error | pump, 30 mismatch samples | -18.7 to 21.0 ps | -28.3 to 23.7 ps | -14.0 to 18.1 ps | within 100 ps |
+| reset_pulse | pump | 134.1 to 136.4 ps | 186.3 to 189.6 ps (pending) | 100.7 to 102.6 ps | 100 to 150 ps |
+| reference_spur | spur | -64.4 dBc | -63.4 dBc | -71.0 dBc | at most -40 dBc |
+| lock_window | window, worse order | 123.5 ps | 134.8 ps | 114.4 ps | 100 to 150 ps |
+| window_recovery | window | 103 ns | 154 ns | 77 ns | at most 400 ns |
+| bandwidth | loop (model) | 2.99 MHz | 4.04 MHz | 2.57 MHz | 1.5 to 4.5 MHz |
+| peaking | loop (model) | 0.59 dB | 0.40 dB | 0.79 dB | at most 2 dB |
+| jitter | loop (model) | 0.65 ps | 0.70 ps | 0.52 ps | at most 1.5 ps at slow |
+| cold_start | loop (model and logic) | 15.80 us | 17.22 us | 15.60 us | at most 20 us |
+| relock | loop (model and logic) | 1.12 us | 0.81 us | 1.26 us | at most 1.5 us |
+| lock_point_min, max | loop (model), 304.7 to 320.3 MHz | 0.447 to 0.960 V | 0.428 to 0.985 V | 0.445 to 0.999 V | 0.35 to 1.15 V |
+| lock_point_drift_min, max | loop (model), codes held across -40 to 125 C | 0.448 to 0.963 V | 0.356 to 0.985 V | 0.453 to 0.999 V | 0.3 to 1.2 V |
+| lock_typical, lock_corners | lock, settling run | 912 clean cycles | 914 | 910 | at least 32 |
+| settled | lock, settling run | 2.77 ps | 3.08 ps | 2.13 ps | at most 10 ps |
+| model_agreement | lock, model against the settling run | 6.0 % | 7.3 % | 5.5 % | at most 20 % |
+| correction_sign | lock, transistor check | 1 (48.6 ps against 49.8 ps) | 1 (57.3 against 53.5 ps) | 1 (33.2 against 39.7 ps) | 1 |
+| power | lock, transistor check | 26.1 mW | | | at most 40 mW at tt |
 | logic_bench | logic, on tt's measured parameters | 0 failures | | | 0 |
 
-The loop, window, spur, divider, reset-pulse and lock figures come from the sign-off run of this
-revision (`.ci/run` on a clean clone with an empty HOME: 3,142 s of wall time on 8 cores, SIGNOFF
-OPEN, the two faults caught). The vco figures come from an earlier sign-off run of the same
-oscillator, and the static phase error from the pump bench's 30 samples on the same PFD and pump.
+Every figure in the table comes from the sign-off run of this revision (`.ci/run` on a clean clone
+with an empty HOME; wall time below). The reference spur is the worse of the two pump ends (vctl
+0.3 and 1.2 V); the stretch rows read 0.70 ps of jitter and -63.4 dBc at slow.
 
 The lock bench splits the loop as the specification allows. The **settling run** has the PFD, pump,
 filter and bias on transistors around a behavioural oscillator and divider chain fitted at the
@@ -102,8 +101,8 @@ least half of the predicted correction.
 The loop bench measures every block at its corner (tuning tables at the corner and at -40 and 125 C
 for the codes near the target, pump currents and leakage, the PFD and pump gain near lock, the
 filter, the reset pulse, the window threshold, the dividers' latency and the noise) and runs the
-model on them. Its CPU time is 943 to 1,161 s a corner, the lock bench's 1,169 to 1,355 s and the window bench's
-992 to 1,032 s.
+model on them. Its CPU time is 1,335 to 1,534 s a corner in the sign-off run, the lock bench's
+1,112 to 1,302 s and the window bench's 913 to 943 s.
 The phase noise by source at slow, a model estimate from the loop bench's slow parameters
 (`make phase-noise`), is below.
 
