@@ -239,8 +239,8 @@ answers were reviewed once more before they were built (P1 to P5).
      - medium
      - loop_gain removed. The settling run, with a behavioural oscillator around the transistor
        PFD and pump, corrects as slowly as the whole transistor loop did.
-     - Settling run of the lock bench, and row model_agreement: the model is within 13.0, 12.9
-       and 11.7 % of the settling run at tt, slow and fast (lock bench).
+     - Settling run of the lock bench, and row model_agreement: the model is within 6.0, 7.3 and
+       5.5 % of the settling run at tt, slow and fast (lock bench, sign-off run).
    * - L7
      - Every corner started with tt's divider latency, and the run stopped at 260 ns while still
        moving.
