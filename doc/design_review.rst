@@ -115,10 +115,9 @@ only by luck of the bench, and *low* where a budget is misstated.
      - Budget set at -105 dBc/Hz (177 dB).
      - Noise bench: L(1 MHz) of -99.1, -94.9 and -103.7 dBc/Hz at tt, slow and fast on the
        oscillator before its third drift compensation, over the budget, in ``signoff/pending`` as
-       ``oscillator_noise``. The loop's phase noise by source at slow (``make phase-noise``, a
-       model estimate) is in ``doc/phase_noise.png`` from that oscillator; the loop bench on the
-       present one integrates 0.65, 0.70 and 0.52 ps rms at tt, slow and fast against the 1.5 ps
-       row.
+       ``oscillator_noise``. The loop's phase noise by source at slow on the present oscillator
+       (``make phase-noise``, a model estimate) is in ``doc/phase_noise.png``; the loop bench
+       integrates 0.65, 0.70 and 0.52 ps rms at tt, slow and fast against the 1.5 ps row.
    * - R13
      - Sampling ref4 with fb4 aliases at lock, so a missing reference is not seen.
      - high
