@@ -620,3 +620,12 @@ Window threshold read before the trim settled
    bench's start run settles, and warms up for four ref4 periods. Its bracket is one ref4 period of
    the 5 ps-a-cycle ramp wide, so it reads 12 to 29 ps above the window bench (138, 164 and 134 ps
    at tt, slow and fast, `benches/parameters.py --part window --vctl 0.6`).
+
+Circuit fault not counted caught
+   The fault pump_mirror_half (the pump's reference mirror at half width, Icp 172 uA at tt) takes
+   the loop bench's bandwidth to 1.40 MHz at tt, under the row. At fast the model's summary stops
+   with an error at the reference 304.7 MHz (band 13, relock 1.76 us), so the sign-off run's fault
+   stage read the row as not measured there and failed with "no item of spec:bandwidth went from
+   pass to fail" (`.ci/run`, 5,377 s of wall time, of which the fault stage took 2,422 s). The
+   [[fault]] entry is out of the configuration until the model reports that case as a figure.
+   Not yet fixed.
