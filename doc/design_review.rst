@@ -274,8 +274,9 @@ answers were reviewed once more before they were built (P1 to P5).
      - medium
      - The split at every corner.
      - CI wall time, recorded in the README: 3,142 s on 8 cores with the window and loop benches
-       added, set by the lock bench's 1,169 to 1,355 s of CPU a corner and the pump bench's 30
-       samples.
+       added; 5,377 s in the last run, of which 2,422 s went to the fault stage's three loop-bench
+       runs of a circuit fault since taken out (the spec stage took 2,872 s, set by the lock bench's
+       1,112 to 1,302 s of CPU a corner and the loop bench's 1,335 to 1,534 s).
    * - P4
      - Ten transistor cycles from one start cannot tell a correct loop from a reversed one, since
        the start's frequency error drifts as much as the correction.

@@ -82,8 +82,11 @@ their worst case), fast (ff, -40 C, 1.575 V, 1.26 V, best case).
 | power | lock, transistor check | 26.1 mW | | | at most 40 mW at tt |
 | logic_bench | logic, on tt's measured parameters | 0 failures | | | 0 |
 
-Every figure in the table comes from the sign-off run of this revision (`.ci/run` on a clean clone
-with an empty HOME; wall time below). The reference spur is the worse of the two pump ends (vctl
+Every figure in the table comes from the sign-off run of this revision's blocks (`.ci/run` on a
+clean clone with an empty HOME): 5,377 s of wall time on 8 cores, its spec stage OPEN after 2,872 s
+with 29 of 37 items passed and the rest pending. Its fault stage failed on the circuit fault
+pump_mirror_half, which the configuration no longer lists (`fault_model` in `signoff/pending`);
+the other two faults were caught. The reference spur is the worse of the two pump ends (vctl
 0.3 and 1.2 V); the stretch rows read 0.70 ps of jitter and -63.4 dBc at slow.
 
 The lock bench splits the loop as the specification allows. The **settling run** has the PFD, pump,
