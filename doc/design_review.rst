@@ -230,7 +230,8 @@ answers were reviewed once more before they were built (P1 to P5).
        2.70 kohm, C1 234.8, 258.4 and 211.3 pF, C2 with the varactor 2.56, 2.87 and 2.26 pF at
        tt, slow and fast.
      - Rows bandwidth and peaking from the loop bench: 2.99, 4.04 and 2.57 MHz, 0.59, 0.40 and
-       0.79 dB at tt, slow and fast, third pole at 6 fc or more. The patch tests/faults/pump_mirror_half.patch
+       0.79 dB at tt, slow and fast, phase margin 76 to 78 degrees. The third pole
+       (R1 with the fitted C2) sits at 7.0, 4.1 and 10 fc: at slow under the 5 fc of the budget. The patch tests/faults/pump_mirror_half.patch
        (reference mirror at half width, Icp 172 uA) gives 1.40 MHz at tt, but at fast the model's
        summary stops with an error, so the sign-off run does not count it caught and the fault
        stands in ``signoff/pending`` as ``fault_model``.
