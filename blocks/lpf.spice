@@ -4,7 +4,7 @@
 * 1.28 to 1.48 times icp from fast to slow, which the first sizing left out
 * icp 400 ua, n 32: closed-loop bandwidth 3.0 mhz at tt, 2.6 at fast and 4.0 at slow, where the
 * searched band locks low on the tuning curve
-* fz = 1/(2 pi r1 c1) = 226 khz, from fc/11 at fast to fc/18 at slow
+* fz = 1/(2 pi r1 c1) = 226 khz, with the fitted r1 and c1 fc/9 at fast to fc/22 at slow
 * c2 on vctl is 0.1 pf here, the varactor's 2.1 to 2.7 pf and about 50 ff of pump and preset drains:
 * p3 = 1/(2 pi r1 c1 c2/(c1 + c2)) = 7.0 fc at tt, 10 at fast and 4.1 at slow, phase margin 76 degrees
 * the larger c1 keeps icp/c1 low: the pump's droop over a reference loss, and the phase error it

@@ -39,8 +39,8 @@ A frequency monitor, read by firmware to confirm lock, follows with the control 
 | lshift | VDDD to VDDA cross-coupled level shifter |
 
 The loop is sized from the measured oscillator gain at lock and the PFD and pump gain near lock
-(1.28 to 1.48 times Icp from fast to slow): zero at 226 kHz, an eleventh to an eighteenth of the
-crossover over the corners, third pole at 7.0, 4.1 and 10 times the crossover at tt, slow and fast
+(1.28 to 1.48 times Icp from fast to slow): zero at 226 kHz (with the fitted R1 and C1, a ninth to
+a twenty-second of the crossover over the corners), third pole at 7.0, 4.1 and 10 times the crossover at tt, slow and fast
 with the varactor on vctl (under the budget's 5 at slow, phase margin 76 degrees there).
 
 ## Results
