@@ -629,3 +629,10 @@ Circuit fault not counted caught
    pass to fail" (`.ci/run`, 5,377 s of wall time, of which the fault stage took 2,422 s). The
    [[fault]] entry is out of the configuration until the model reports that case as a figure.
    Not yet fixed.
+
+Third pole under 5 fc at slow
+   The filter was sized on the earlier oscillator (bandwidth 3.7 MHz at slow). With the third drift
+   compensation's oscillator, whose gain near lock is 20 to 30 % higher, the loop bench reads
+   4.04 MHz at slow, and the third pole (R1 with the fitted C2, 3.38 kohm and 2.87 pF) sits at
+   16.6 MHz, 4.1 fc, against the 5 fc of the loop budget; phase margin 76 degrees and peaking
+   0.40 dB there. Not yet fixed: a smaller R1 with the zero kept, or less of the varactor on vctl.
