@@ -6,6 +6,7 @@
 #include <ctime>
 #include <functional>
 #include <iostream>
+#include <set>
 #include <sstream>
 #include <string>
 #include <vector>
@@ -171,8 +172,14 @@ Parameters with_reference(double reference)
 
 // a chip from reset with en raised at time zero
 struct Start {
-    explicit Start(double reference) : chip(with_reference(reference)), recorder(chip)
+    // the oscillator starts at the loop's next drawn phase, so each start and stop before en
+    // (skipped) moves its phase at en to another draw
+    explicit Start(double reference, int skipped = 0) : chip(with_reference(reference)), recorder(chip)
     {
+        for (int i = 0; i < skipped; ++i) {
+            chip.loop().set_oscillator(true);
+            chip.loop().set_oscillator(false);
+        }
         // the loop counts closed PFD cycles, which lag its reference edges whenever the pump is
         // off, so the reference edge of the last closed cycle is kept for injections
         chip.loop().on_cycle([this](const PfdCycle& cycle) { last_edge = cycle.index; });
@@ -232,6 +239,7 @@ std::vector<double> cold_start_references()
 struct ColdStart {
     bool locked = false;
     double lock_time = 0;
+    double acquisition = 0;  // release to lock
     int band = -1;
 };
 
@@ -271,6 +279,7 @@ ColdStart check_cold_start(Case& test, Start& start, double reference, bool full
                     + text(pump * 1e6) + " us");
     test.expect(!recorder.any(start.enabled, release, [](const Sample& s) { return !s.disabled; }),
                 where + "pump enabled while the filter was preset");
+    result.acquisition = chip.time() - release;
     double ref4_period = 4 / reference;
     test.expect(std::fabs(aligned - align - 2 * ref4_period) < 0.3 * ref4_period,
                 where + "realign lasted " + text((aligned - align) * 1e9) + " ns");
@@ -312,13 +321,15 @@ ColdStart check_cold_start(Case& test, Start& start, double reference, bool full
     return result;
 }
 
-void cold_start(Case& test, std::vector<double>& lock_times)
+void cold_start(Case& test, std::vector<double>& lock_times, std::vector<double>& acquisitions)
 {
     for (double reference : cold_start_references()) {
         Start start(reference);
         ColdStart result = check_cold_start(test, start, reference, true);
-        if (result.locked)
+        if (result.locked) {
             lock_times.push_back(result.lock_time);
+            acquisitions.push_back(result.acquisition);
+        }
         std::cerr << "cold start at " << text(reference * 1e-6, 7) << " MHz: band " << result.band << ", lock after "
                   << text(result.lock_time * 1e6, 4) << " us\n";
     }
@@ -359,7 +370,7 @@ bool lock_at(Case& test, Start& start)
 // a 2 us reference loss while locked: lock low, pump off, codes held, no new search, relock
 // With wide_before, four ref4 periods before the loss are wide, the last of them taken by the lock
 // detector only on the return: the loss of lock that it makes must give way to the loss of reference.
-void relock(Case& test, double& relock_time, bool wide_before)
+void relock(Case& test, double& relock_time, double& detection_time, bool wide_before)
 {
     Start start(parameters.reference);
     if (!lock_at(test, start))
@@ -396,6 +407,7 @@ void relock(Case& test, double& relock_time, bool wide_before)
     double aligned = recorder.first(back, [](const Sample& s) { return s.realign; });
     double locked = aligned < 0 ? -1 : recorder.first(aligned, [](const Sample& s) { return s.lock; });
     relock_time = locked < 0 ? 0 : locked - back;
+    detection_time = std::max(unlocked, disabled) < 0 ? 0 : std::max(unlocked, disabled) - stop;
     // the missing ref4 edge, three quiet fb4 cycles, two synchroniser stages and the flag's own flop
     double detection = 7 * 4 / parameters.reference;
     test.expect(unlocked >= 0 && unlocked - stop < detection,
@@ -434,6 +446,81 @@ void relock(Case& test, double& relock_time, bool wide_before)
     chip.apb_write(status_register, status_reference_loss);
     status = chip.apb_read(status_register);
     test.expect(!(status & status_reference_loss), "loss of reference not cleared by writing 1");
+}
+
+// runs until ref4 next changes (to level, unless either); true when it did before timeout
+bool run_to_ref4(Start& start, bool level, bool either, double timeout)
+{
+    bool was = start.chip.loop().ref4();
+    return start.recorder.run(timeout, [&](const Chip& c) {
+        bool now = c.loop().ref4();
+        bool edge = now != was && (either || now == level);
+        was = now;
+        return edge;
+    });
+}
+
+// A reference that stutters while locked. It stops just after a falling ref4 edge, lets through
+// the two reference edges that make one rising ref4 edge a delay after the stop, and stops again
+// for 2 us. Delays of 40 to 90 ns put that edge before, inside and after the loss's detection. The
+// loop must relock within 1.5 us of the return with the codes held, and lock may never stand
+// with the pump off.
+void stutter(Case& test, bool hold, double& worst)
+{
+    double period = 1 / parameters.reference;
+    auto when = [](double time) { return time < 0 ? std::string("never") : text(time * 1e9) + " ns"; };
+    for (int delay_ns = 40; delay_ns <= 90; delay_ns += 5) {
+        double delay = delay_ns * 1e-9;
+        std::string where = std::string(hold ? "hold, " : "") + "ref4 edge " + std::to_string(delay_ns)
+                            + " ns after the stop: ";
+        Start start(parameters.reference);
+        if (!lock_at(test, start))
+            return;
+        Chip& chip = start.chip;
+        Recorder& recorder = start.recorder;
+        if (hold)
+            chip.apb_write(control_register, control_hold);
+        int band = chip.band();
+
+        bool fell = run_to_ref4(start, false, false, chip.time() + 1e-6);
+        double stop = chip.time();
+        chip.stop_reference();
+        chip.loop().start_reference(stop + delay - period);
+        bool rose = run_to_ref4(start, true, false, stop + delay + 0.5 * period);
+        chip.stop_reference();
+        double lone = chip.time();
+        test.expect(fell && rose && std::fabs(lone - stop - delay) < 1e-12,
+                    where + "the lone ref4 edge came " + when(rose ? lone - stop : -1) + " after the stop");
+        recorder.run(lone + 2e-6);
+        double back = chip.time();
+        chip.start_reference();
+        recorder.run(back + 3e-6);
+
+        double unlocked = recorder.first(stop, [](const Sample& s) { return !s.lock; });
+        double aligned = recorder.first(back, [](const Sample& s) { return s.realign; });
+        double realigned = aligned < 0 ? -1 : recorder.first(aligned, [](const Sample& s) { return !s.realign; });
+        double relocked = realigned < 0 ? -1 : recorder.first(realigned, [](const Sample& s) { return s.lock; });
+        double relock_time = relocked < 0 ? -1 : relocked - back;
+        test.expect(unlocked >= 0 && unlocked < back, where + "lock held through the loss");
+        test.expect(!recorder.any(stop, chip.time(), [](const Sample& s) { return s.lock && s.disabled; }),
+                    where + "lock high with the pump off");
+        test.expect(unlocked < 0 || realigned < 0 || !recorder.any(unlocked, realigned, [](const Sample& s) { return s.lock; }),
+                    where + "lock rose before the realign");
+        test.expect(relocked >= 0 && relock_time <= 1.5e-6, where + "relock " + when(relock_time) + " after the return");
+        test.expect(relocked < 0 || !recorder.any(relocked, chip.time(), [](const Sample& s) { return !s.lock; }),
+                    where + "lock fell again after the relock");
+        test.expect(!recorder.any(stop, chip.time(), [&](const Sample& s) { return s.band != band || s.preset; }),
+                    where + "codes or preset changed");
+        recorder.run(chip.time() + register_latency);
+        std::uint8_t status = chip.apb_read(status_register);
+        test.expect((status & status_reference_loss) && !(status & status_lock_loss) && (status & status_lock),
+                    where + "status " + std::to_string(status) + " after the relock");
+        if (relock_time > worst)
+            worst = relock_time;
+        std::cerr << "stutter" << (hold ? " with hold" : "") << ": ref4 edge " << delay_ns << " ns after the stop, lock fell "
+                  << when(unlocked < 0 ? -1 : unlocked - stop) << " after the stop, realign " << when(aligned < 0 ? -1 : aligned - back)
+                  << " and lock " << when(relock_time) << " after the return\n";
+    }
 }
 
 // a reference loss in a search window of each length: the window is repeated and the search ends
@@ -496,6 +583,178 @@ void loss_at_window_end(Case& test)
                         where + "band " + std::to_string(disturbed.band) + ", undisturbed "
                             + std::to_string(undisturbed.band));
         }
+}
+
+// Gaps of 10, 25 and 40 ns in the reference, each in the middle of one search window, at three
+// references: the search must end on a band that an unbroken search finds, either at once or
+// after the lock time-out has made it search again. A target within a count of a boundary
+// between bands ends on either side of it, as the phase of fb4 against the windows falls, so the
+// unbroken searches start from 8 phases of the oscillator. A gap delays every later
+// reference edge by its length. Gaps of 25 and 40 ns stretch a ref4 cycle by over two fb4 edges,
+// so their window must be counted again.
+void search_gaps(Case& test)
+{
+    for (double reference : {308.2e6, parameters.reference, usable_low + 0.75 * (usable_high - usable_low)}) {
+        double period = 1 / reference;
+        double period4 = 4 * period;
+        std::string at = "reference " + text(reference * 1e-6, 5) + " MHz: ";
+        std::set<int> bands;
+        for (int phase = 1; phase < 8; ++phase) {
+            Start shifted(reference, phase);
+            ColdStart result = check_cold_start(test, shifted, reference, false);
+            bands.insert(result.band);
+        }
+        Start clean(reference);
+        ColdStart unbroken = check_cold_start(test, clean, reference, false);
+        bands.insert(unbroken.band);
+        std::string found;
+        for (int band : bands)
+            found += (found.empty() ? "" : " or ") + std::to_string(band);
+        double release = clean.recorder.first(clean.enabled, [](const Sample& s) { return !s.preset; });
+        std::vector<double> changes;
+        const auto& samples = clean.recorder.samples();
+        for (std::size_t i = 1; i < samples.size(); ++i)
+            if (samples[i].time > clean.enabled && samples[i].time < release && samples[i].band != samples[i - 1].band)
+                changes.push_back(samples[i].time);
+        test.expect(unbroken.locked && changes.size() >= 3, at + "unbroken search with " + std::to_string(changes.size())
+                                                                + " code changes");
+        if (!unbroken.locked || changes.size() < 3)
+            continue;
+
+        // a step's code is on the pins one ref4 cycle after the step starts; its window opens 16
+        // cycles after that and lasts 128 cycles, or 512 in step 4, and a step takes 148 cycles
+        std::vector<double> middles = {changes[0] - (148 - 1 - 16 - 64) * period4,
+                                       changes[0] + (16 - 1 + 64) * period4, changes[1] + (16 - 1 + 64) * period4,
+                                       changes[2] + (16 - 1 + 256) * period4};
+        for (std::size_t step = 0; step < middles.size(); ++step)
+            for (double gap : {10e-9, 25e-9, 40e-9}) {
+                std::string where = at + text(gap * 1e9) + " ns gap in step " + std::to_string(step + 1) + ": ";
+                Start start(reference);
+                start.recorder.run(middles[step]);
+                bool edge = run_to_ref4(start, false, true, middles[step] + period4);
+                double last = start.chip.time();
+                start.chip.stop_reference();
+                start.chip.loop().start_reference(last + period + gap);
+                test.expect(edge, where + "no ref4 edge to start the gap from");
+
+                bool locked = start.recorder.run(start.enabled + 2 * coldstart_limit + 10e-6,
+                                                 [](const Chip& c) { return c.lock(); });
+                double disturbed = start.recorder.first(start.enabled, [](const Sample& s) { return !s.preset; });
+                bool again = disturbed >= 0 && start.recorder.any(disturbed, start.chip.time(), [](const Sample& s) { return s.preset; });
+                double delay = disturbed < 0 ? -1 : disturbed - release;
+                double window = (step == 3 ? 512 : 128) * period4;
+                bool repeated = delay > 0.5 * window;
+                test.expect(locked && bands.count(start.chip.band()),
+                            where + (locked ? "lock on band " + std::to_string(start.chip.band()) : std::string("no lock"))
+                                + ", unbroken " + found);
+                if (gap > 20e-9)
+                    test.expect(repeated, where + "window not counted again (release " + text(delay * 1e6, 4)
+                                              + " us after the unbroken search's)");
+                std::cerr << "search gap: " << where << "band " << start.chip.band() << " (unbroken " << found << ")"
+                          << (again ? " after a second search" : "")
+                          << ", window " << (repeated ? "counted again" : "kept") << ", release "
+                          << text(delay * 1e6, 4) << " us after the unbroken search's\n";
+            }
+    }
+}
+
+// en low in a search and while the loop is locked: every output back to its reset value, band 8
+// included, and STATUS clear of the search; en high: a new search to the same band
+void enable_mid_search(Case& test)
+{
+    double reference = parameters.reference;
+    Start clean(reference);
+    ColdStart unbroken = check_cold_start(test, clean, reference, false);
+    for (double into : {3e-6, 7e-6, 12e-6}) {
+        std::string where = "en low " + text(into * 1e6) + " us after en: ";
+        Start start(reference);
+        Chip& chip = start.chip;
+        start.recorder.run(start.enabled + into);
+        test.expect(chip.preset() && chip.bias_enabled(), where + "not searching");
+        double off = chip.time();
+        chip.set_enable(false);
+        start.recorder.run(off + 100e-9);
+        test.expect(!chip.lock() && !chip.bias_enabled() && chip.preset() && chip.disabled() && !chip.realign()
+                        && chip.band() == 8,
+                    where + "outputs 100 ns later: lock " + std::to_string(chip.lock()) + ", bias_en "
+                        + std::to_string(chip.bias_enabled()) + ", preset " + std::to_string(chip.preset()) + ", dis "
+                        + std::to_string(chip.disabled()) + ", band " + std::to_string(chip.band()));
+        start.recorder.run(chip.time() + register_latency);
+        std::uint8_t status = chip.apb_read(status_register);
+        test.expect(!(status & (status_lock | status_done | status_failed | status_searching)),
+                    where + "status " + std::to_string(status) + " with en low");
+        start.recorder.run(off + 2e-6);
+        double on = chip.time();
+        chip.set_enable(true);
+        bool locked = start.recorder.run(on + coldstart_limit, [](const Chip& c) { return c.lock(); });
+        test.expect(locked && chip.band() == unbroken.band,
+                    where + "after en rose again: lock " + std::to_string(locked) + " after "
+                        + text((chip.time() - on) * 1e6, 4) + " us, band " + std::to_string(chip.band())
+                        + ", unbroken " + std::to_string(unbroken.band));
+    }
+}
+
+// wide in one ref4 period of every 20 from the first release, for longer than two searches and
+// their waits: no lock, so the search runs again one time-out after its release, and after the
+// second miss the sequence stops with STATUS.failed, preset on and the pump off. en low clears the
+// failed status, and en high on a clean loop locks again.
+void lock_timeout(Case& test)
+{
+    Start start(parameters.reference);
+    Chip& chip = start.chip;
+    Recorder& recorder = start.recorder;
+    double period4 = 4 / parameters.reference;
+    bool released = recorder.run(start.enabled + 2 * coldstart_limit, [](const Chip& c) { return !c.preset(); });
+    test.expect(released, "no release after the first search");
+    if (!released)
+        return;
+    double first_release = chip.time();
+    // the pulses last about 30.7 us, through both waits and the search between them
+    constexpr int pulses = 120;
+    long first = start.ahead(0);
+    for (int i = 0; i < pulses; ++i)
+        chip.inject_wide(first + 80 * i);
+
+    // 625 ref4 cycles of the time-out from the release, a few cycles more for the preset's path
+    auto near_timeout = [&](double span) { return span > 623 * period4 && span < 632 * period4; };
+    bool again = recorder.run(first_release + 12e-6, [](const Chip& c) { return c.preset(); });
+    double second_search = chip.time();
+    test.expect(again && near_timeout(second_search - first_release),
+                "second search " + (again ? text((second_search - first_release) * 1e6, 5) + " us" : std::string("never"))
+                    + " after the first release");
+    test.expect(!recorder.any(first_release, second_search, [](const Sample& s) { return s.lock; }),
+                "lock with a wide period in every 20");
+    released = recorder.run(second_search + 2 * coldstart_limit, [](const Chip& c) { return !c.preset(); });
+    double second_release = chip.time();
+    test.expect(released, "no release after the second search");
+    bool stopped = recorder.run(second_release + 12e-6, [](const Chip& c) { return c.preset(); });
+    double failed_at = chip.time();
+    test.expect(stopped && near_timeout(failed_at - second_release),
+                "failure " + (stopped ? text((failed_at - second_release) * 1e6, 5) + " us" : std::string("never"))
+                    + " after the second release");
+    // the pump's enable follows the state one ref4 cycle later
+    recorder.run(failed_at + 5e-6);
+    test.expect(!recorder.any(failed_at + 2 * period4, chip.time(),
+                              [](const Sample& s) { return s.lock || !s.preset || !s.disabled; }),
+                "lock, release or pump after the second miss");
+    std::uint8_t status = chip.apb_read(status_register);
+    test.expect((status & status_failed) && !(status & (status_done | status_searching | status_lock)) && chip.bias_enabled(),
+                "status " + std::to_string(status) + " after the second miss");
+    std::cerr << "lock time-out: second search " << text((second_search - first_release) * 1e6, 5)
+              << " us after the first release, failure " << text((failed_at - second_release) * 1e6, 5)
+              << " us after the second\n";
+
+    double off = chip.time();
+    chip.set_enable(false);
+    recorder.run(off + 100e-9 + register_latency);
+    status = chip.apb_read(status_register);
+    test.expect(!(status & (status_failed | status_done)) && chip.band() == 8,
+                "status " + std::to_string(status) + " and band " + std::to_string(chip.band()) + " with en low");
+    recorder.run(off + 2e-6);
+    double on = chip.time();
+    chip.set_enable(true);
+    bool locked = recorder.run(on + coldstart_limit, [](const Chip& c) { return c.lock(); });
+    test.expect(locked, "no lock after en rose on a clean loop");
 }
 
 // a phase step that the lock detector must see: a new search and lock again on the same band;
@@ -583,10 +842,11 @@ void enable(Case& test)
     double off = chip.time();
     chip.set_enable(false);
     start.recorder.run(off + 100e-9);
-    test.expect(!chip.lock() && !chip.bias_enabled() && chip.preset() && chip.disabled() && !chip.realign(),
+    test.expect(!chip.lock() && !chip.bias_enabled() && chip.preset() && chip.disabled() && !chip.realign()
+                    && chip.band() == 8,
                 "outputs 100 ns after en fell: lock " + std::to_string(chip.lock()) + ", bias_en "
                     + std::to_string(chip.bias_enabled()) + ", preset " + std::to_string(chip.preset()) + ", dis "
-                    + std::to_string(chip.disabled()));
+                    + std::to_string(chip.disabled()) + ", band " + std::to_string(chip.band()));
     start.recorder.run(off + 2e-6);
     double on = chip.time();
     chip.set_enable(true);
@@ -694,7 +954,8 @@ void register_read(Case& test)
 }
 
 // wide in one ref4 period of every 20 from the pump's enable on: no lock while they last, since lock
-// needs 32 clean periods in a row, and lock 32 periods after the last
+// needs 32 clean periods in a row, and lock 32 periods after the last. The pulses end within the
+// lock time-out.
 void lock_count(Case& test)
 {
     Start start(parameters.reference);
@@ -705,7 +966,7 @@ void lock_count(Case& test)
     test.expect(armed, "no realign after the search");
     if (!armed)
         return;
-    constexpr int pulses = 40;
+    constexpr int pulses = 24;
     constexpr int spacing = 4 * 20;
     long first = start.ahead(0);
     for (int i = 0; i < pulses; ++i)
@@ -758,7 +1019,10 @@ int main(int argc, char** argv)
     std::clock_t begin = std::clock();
     std::vector<Case> cases;
     std::vector<double> lock_times;
+    std::vector<double> acquisitions;
     double relock_time = 0;
+    double detections[2] = {0, 0};
+    double stutter_relock = 0;
     try {
         parameters = load_parameters(argv[1]);
         if (!parameters.has_window)
@@ -774,18 +1038,23 @@ int main(int argc, char** argv)
             test.expect(test.checks() > 0, "no checks ran");
             cases.push_back(test);
         };
-        run("cold_start", [&](Case& test) { cold_start(test, lock_times); });
+        run("cold_start", [&](Case& test) { cold_start(test, lock_times, acquisitions); });
         run("search_failed", search_failed);
-        run("relock", [&](Case& test) { relock(test, relock_time, false); });
+        run("relock", [&](Case& test) { relock(test, relock_time, detections[0], false); });
         run("relock_after_wide", [&](Case& test) {
             double ignored = 0;
-            relock(test, ignored, true);
+            relock(test, ignored, detections[1], true);
         });
+        run("stutter", [&](Case& test) { stutter(test, false, stutter_relock); });
+        run("stutter_hold", [&](Case& test) { stutter(test, true, stutter_relock); });
         run("loss_mid_search", loss_mid_search);
         run("loss_at_window_end", loss_at_window_end);
         run("loss_of_lock", loss_of_lock);
         run("fb4_stopped", fb4_stopped);
         run("enable", enable);
+        run("enable_mid_search", enable_mid_search);
+        run("search_gaps", search_gaps);
+        run("lock_timeout", lock_timeout);
         run("register_read", register_read);
         run("lock_count", lock_count);
         for (int position = 0; position < 4; ++position)
@@ -803,7 +1072,12 @@ int main(int argc, char** argv)
         std::printf("case_%s_failed = %d\n", test.name().c_str(), test.failed());
     if (!lock_times.empty())
         std::printf("coldstart_max_us = %.4g\n", *std::max_element(lock_times.begin(), lock_times.end()) * 1e6);
+    if (!acquisitions.empty())
+        std::printf("acquisition_max_us = %.4g\n", *std::max_element(acquisitions.begin(), acquisitions.end()) * 1e6);
     std::printf("relock_us = %.4g\n", relock_time * 1e6);
+    std::printf("loss_detection_min_ns = %.4g\n", std::min(detections[0], detections[1]) * 1e9);
+    std::printf("loss_detection_max_ns = %.4g\n", std::max(detections[0], detections[1]) * 1e9);
+    std::printf("stutter_relock_us = %.4g\n", stutter_relock * 1e6);
     std::printf("cpu_s = %.3g\n", double(std::clock() - begin) / CLOCKS_PER_SEC);
     return 0;
 }

@@ -4,7 +4,9 @@
 // They can then end one band low near the boundary that they decide, but never high and never two
 // bands off. The last window keeps its bit above the target less half a step, and moves the code
 // one band up where its count shows the target past the next boundary, half a step above. The
-// search so ends on the nearest band, within one count of the last window.
+// search so ends on the nearest band, within one count of the last window. A window that spans a
+// reference loss (discard) or a ref4 cycle stretched by missing reference edges (skipped) is
+// counted again from its settling wait.
 module band_search #(
   parameter int SETTLE = 16,
   parameter int SHORT = 128,
@@ -19,8 +21,10 @@ module band_search #(
   input  logic        ref4,
   input  logic        reset_n,
   input  logic        start,
+  input  logic        clear,
   input  logic        abort,
   input  logic        discard,
+  input  logic        skipped,
   input  logic [11:0] edges,
   output logic [3:0]  code,
   output logic        busy,
@@ -58,6 +62,17 @@ module band_search #(
       busy <= 1'b0;
       done <= 1'b0;
       failed <= 1'b0;
+    end else if (clear) begin
+      state <= IDLE;
+      timer <= '0;
+      bit_index <= 2'd3;
+      checking <= 1'b0;
+      first <= '0;
+      count <= '0;
+      code <= 4'b1000;
+      busy <= 1'b0;
+      done <= 1'b0;
+      failed <= 1'b0;
     end else if (abort) begin
       state <= IDLE;
       busy <= 1'b0;
@@ -70,7 +85,7 @@ module band_search #(
       busy <= 1'b1;
       done <= 1'b0;
       failed <= 1'b0;
-    end else if (discard && state != IDLE) begin
+    end else if ((discard && state != IDLE) || (skipped && state == COUNTING)) begin
       state <= SETTLING;
       timer <= 10'(SETTLE - 1);
     end else begin

@@ -56,11 +56,13 @@ module liftick_ctrl (
   logic [3:0]  still;
   logic        stalled;
   logic        stall;
+  logic        skipped;
+  logic        timed_out;
   logic        lock_lost;
 
+  // each binary bit is the parity of the Gray bits from it up
   function automatic logic [11:0] from_gray(input logic [11:0] gray);
-    for (int i = 10; i >= 0; i--) gray[i] = gray[i] ^ gray[i + 1];
-    return gray;
+    for (int i = 0; i < 12; i++) from_gray[i] = ^(gray >> i);
   endfunction
 
   // resets: asserted at once, released on the domain's own clock
@@ -120,6 +122,13 @@ module liftick_ctrl (
   assign stalled = still == STALL;
   assign stall = still == STALL - 1'b1 && edges == edges_last;
 
+  // A ref4 cycle holds 2 fb4 edges at the target and at most 3 within the search's reach, where
+  // fb4 runs at under 1.5 times ref4. Four or more mean a ref4 cycle stretched by missing
+  // reference edges, which would inflate a search window's count.
+  localparam logic [11:0] SKIPPED = 12'd4;
+
+  assign skipped = edges - edges_last >= SKIPPED;
+
   // register settings
   word_synchroniser #(.WIDTH(7), .RESET(7'b000_1000)) control_stages (
     .clock(ref4), .reset_n(ref4_reset_n), .d(regs_control), .q(control_word)
@@ -134,15 +143,15 @@ module liftick_ctrl (
   seq sequencer (
     .ref4(ref4), .reset_n(ref4_reset_n), .enable(enable), .manual(control_word[6]),
     .hold(control_word[5]), .manual_code(control_word[3:0]), .restart(restart), .loss(loss),
-    .search_code(search_code), .search_busy(search_busy), .search_done(search_done),
+    .locked(lock_held), .search_code(search_code), .search_busy(search_busy), .search_done(search_done),
     .search_failed(search_failed), .lost_lock(lock_lost), .bias_en(bias_en), .preset(preset),
     .band(band), .search_start(search_start), .search_abort(search_abort),
-    .relock_start(relock_start), .relock_stop(relock_stop), .tracking(tracking)
+    .relock_start(relock_start), .relock_stop(relock_stop), .tracking(tracking), .timed_out(timed_out)
   );
 
   band_search search (
-    .ref4(ref4), .reset_n(ref4_reset_n), .start(search_start), .abort(search_abort),
-    .discard(loss), .edges(edges), .code(search_code), .busy(search_busy), .done(search_done),
+    .ref4(ref4), .reset_n(ref4_reset_n), .clear(!enable), .start(search_start), .abort(search_abort),
+    .discard(loss), .skipped(skipped), .edges(edges), .code(search_code), .busy(search_busy), .done(search_done),
     .failed(search_failed)
   );
 
@@ -165,7 +174,7 @@ module liftick_ctrl (
   regs registers (
     .pclk(pclk), .rst_n(rst_n), .reset_n(pclk_reset_n), .psel(psel), .penable(penable), .pwrite(pwrite),
     .paddr(paddr), .pwdata(pwdata), .prdata(prdata),
-    .core({lock_held, search_failed, search_done, search_busy, lock_loss_toggle, band}),
+    .core({lock_held, search_failed || timed_out, search_done && !timed_out, search_busy, lock_loss_toggle, band}),
     .reference({lost, loss_toggle}), .control(regs_control)
   );
 

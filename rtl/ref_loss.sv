@@ -28,6 +28,12 @@ module ref_loss #(
   logic       missing_next;
   logic       primed;
   logic       acknowledged;
+  logic       pending;
+  logic       queued;
+  logic       detected;
+  logic       send;
+  logic       toggle_next;
+  logic       queued_next;
   logic       pump_reset_n;
   logic       blocked;
 
@@ -64,21 +70,31 @@ module ref_loss #(
   assign quiet_next = changed || !primed ? 2'd0 : (quiet == 2'(QUIET) ? quiet : quiet + 1'b1);
   assign missing_next = quiet_next == 2'(QUIET);
 
-  // lost holds until the ref4 domain has taken this loss, so that lock stays low until it has
+  // A detection is sent as a toggle only once ref4 has acknowledged the last one. One made before
+  // that is queued and sent with the acknowledge, because a second toggle in flight would cancel
+  // the first when a lone ref4 edge splits a loss in two.
+  assign pending = acknowledged != loss_toggle;
+  assign detected = missing_next && !missing;
+  assign send = (detected || queued) && !pending;
+  assign toggle_next = send ? !loss_toggle : loss_toggle;
+  assign queued_next = detected && pending || queued && !send;
+
+  // lost holds until ref4 has taken every loss, so that lock stays low until it has
   always_ff @(posedge fb4 or negedge reset_n)
     if (!reset_n) begin
       primed <= 1'b0;
       quiet <= '0;
       missing <= 1'b0;
+      queued <= 1'b0;
       lost <= 1'b0;
       loss_toggle <= 1'b0;
     end else begin
       if (changed) primed <= 1'b1;
       quiet <= quiet_next;
       missing <= missing_next;
-      if (missing_next && !missing) loss_toggle <= !loss_toggle;
-      if (missing_next) lost <= 1'b1;
-      else if (acknowledged == loss_toggle) lost <= 1'b0;
+      queued <= queued_next;
+      loss_toggle <= toggle_next;
+      lost <= missing_next || queued_next || toggle_next != acknowledged;
     end
 
   // arm rises only as realign falls, while the divider still holds fb4, so these flops leave

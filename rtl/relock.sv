@@ -22,6 +22,7 @@ module relock #(
       arm <= 1'b0;
     end else if (stop) begin
       state <= IDLE;
+      timer <= '0;
       realign <= 1'b0;
       arm <= 1'b0;
     end else if (start) begin
