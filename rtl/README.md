@@ -6,11 +6,11 @@ to 50 MHz). Every flop has an asynchronous reset, which each domain releases on 
 
 | module | clock | function |
 |---|---|---|
-| seq | ref4 | start-up sequence, search, release, tracking, the answer to a loss of lock |
+| seq | ref4 | start-up sequence, search, release, tracking, the lock time-out, the answer to a loss of lock |
 | band_search | ref4 | 4-bit binary search of the band with the filter preset and the pump disabled |
 | gray_count | fb4 | free-running Gray counts of fb4's rising and falling edges |
 | lock_det | ref4 | lock after 32 clean ref4 cycles, loss of lock after 4 wide cycles in 32 |
-| ref_loss | fb4 | reference loss, and the pump's enable on the first fb4 edge |
+| ref_loss | fb4 | reference loss and its handshake to ref4, and the pump's enable on the first fb4 edge |
 | relock | ref4 | realign for 2 ref4 cycles, then arm the pump |
 | regs | pclk | CTRL, BAND, STATUS and the monitor's reserved addresses |
 | synchroniser, word_synchroniser | any | two-flop synchroniser, and a word passed on after two equal samples |
@@ -31,7 +31,7 @@ BAND follow the logic through synchronisers, four pclk cycles behind it.
 | | | 1 lock loss | r, w1c | 0 | a loss of lock or an fb4 stall since the last clear |
 | | | 2 reference loss | r, w1c | 0 | a reference loss since the last clear |
 | | | 3 done | r | 0 | the last search ended on a band |
-| | | 4 failed | r | 0 | the last search found no band within reach |
+| | | 4 failed | r | 0 | the last search found no band within reach, or two searches in a row led to no lock |
 | | | 5 absent | r | 0 | the reference is lost now |
 | | | 6 searching | r | 0 | a search is running |
 | 3 | MON low | 7:0 | r | 0 | reserved for the frequency monitor, reads 0 |
@@ -52,8 +52,19 @@ band 8 and lock low. The sequence then runs as follows.
    reset as realign falls, while the divider still holds fb4.
 5. lock rises after 32 consecutive ref4 cycles with wide low.
 
+A search that ends on a band arms a lock time-out of 625 ref4 cycles (8.0 us at 312.5 MHz) from its
+release. If lock has not risen when it runs out, preset rises and the search runs again. A second
+miss in a row ends the sequence as a failed search does. The time-out is more than twice the slowest
+good acquisition (about 3.6 us from release to lock at slow, 1.84 us at most at tt in the logic
+bench), so it serves only a search that a disturbed reference has misled. A reference loss restarts
+the time-out on its return, and lock disarms it. It does not apply to a manual code.
+
 A search that fails leaves bias_en high, preset high and dis high, with STATUS.failed set, until en
 falls or CTRL.restart is written.
+
+en low returns every state, the band and the search's results to their reset values, three ref4
+cycles after it falls (two synchroniser stages and the sequencer's flop). STATUS then reads done,
+failed and searching low.
 
 ## Band search
 
@@ -72,7 +83,12 @@ code one band up when its count exceeds 1029 (half a band step above the target)
 the band whose frequency at the preset voltage is nearest the target, within one count of the last
 window (0.1 %). It takes 976 ref4 cycles (12.5 us), or 1,124 (14.4 us) when it ends at code 0.
 
-A window that spans a reference loss is discarded and the step is repeated. A search fails when it
+A window that spans a reference loss is discarded and the step is repeated from its settling wait,
+and so is a window in which one ref4 cycle holds 4 or more fb4 edges. Within the search's reach fb4
+runs at under 1.5 times ref4, so a clean cycle holds at most 3, and a cycle stretched by missing
+reference edges (a gap in the reference too short to be a loss) is seen when it lasts two fb4 periods
+or more. A gap of 17 ns or more is therefore always seen. A shorter gap can pass, and moves the
+window's count by less than 2.3 (a 10 ns gap by about 1.6). A search fails when it
 ends on code 15 with a last count above 1036, or on code 0 with a count below 253 in an extra
 128-cycle window at code 0. Either means that the target lies more than about one band step past
 the outer band. A stopped fb4 counts nothing and fails at code 0.
@@ -82,13 +98,24 @@ the outer band. A stopped fb4 counts nothing and fails at code 0.
 A flop toggled by every ref4 rising edge is sampled on both edges of fb4. When three fb4 cycles pass
 with no change, the reference is lost. Quiet cycles are counted only after the first change has come
 through the synchronisers since reset. At once, from the fb4 domain, lock falls and dis rises. With
-the two synchroniser stages this comes at most seven fb4 cycles after the last ref4 edge (71 to 76 ns
-in the logic bench). The codes stay as they are, because ref4 stops with the reference.
+the two synchroniser stages this comes at most seven fb4 cycles after the last ref4 edge (77.8 to
+82.8 ns after the stop in the logic bench). The codes stay as they are, because ref4 stops with the
+reference.
+
+The loss crosses to ref4 as a toggle, which ref4 acknowledges by returning the toggle it has taken.
+A detection made while the last toggle is unacknowledged is queued and sent with the acknowledge,
+never toggled at once. A reference that stutters (one ref4 edge between two detections) therefore
+sends two losses, one after the other, and never two toggles that cancel. lock stays low until every
+loss has been acknowledged.
 
 On the return, the loss reaches the ref4 domain two ref4 edges later. The lock detector is cleared,
 realign rises on the fourth ref4 edge for 2 ref4 cycles, dis falls on the first rising fb4 edge after
-it, and lock rises again after 32 clean cycles. A reference loss never starts a new search. During a
-search the window in progress is discarded instead.
+it, and lock rises again after 32 clean cycles. A queued loss repeats the realign when it arrives.
+In the logic bench a 2 us loss relocks 0.60 to 0.61 us after the return, and a stuttering one 0.65
+to 0.68 us after it where its lone edge comes during or after the detection. Where the lone edge
+comes before the detection it reaches the PFD while the pump still runs, and the relock takes 0.82
+to 0.90 us. A reference loss never starts a new search. During a search the window in progress is
+discarded instead.
 
 ## Loss of lock
 
@@ -106,7 +133,7 @@ for as long as it stays stopped. The new search then fails, because it counts no
 | from | to | signals | scheme |
 |---|---|---|---|
 | fb4 | ref4 | rising and falling Gray counts | two flops on each bit; one bit changes per edge |
-| fb4 | ref4 | reference loss toggle | two flops; ref4 acknowledges with the toggle it has taken |
+| fb4 | ref4 | reference loss toggle | two flops; ref4 acknowledges with the toggle it has taken, and a detection waits for that acknowledge |
 | ref4 | fb4 | the watched toggle, the acknowledgement | two flops on each edge of fb4, two flops |
 | ref4 | fb4 | arm | held-value: it changes only while realign holds fb4 stopped |
 | ref4, fb4 | pclk | status word, reference flags | two flops on each bit, and a word passed on after two equal samples |
@@ -121,5 +148,21 @@ is stopped.
 `make rtl` runs `verilator --lint-only -Wall` on rtl/ and the Icarus reset test in
 `tests/rtl/reset_test.sv`, which fails on any unknown or floating output from the release of reset
 on, with the clocks running, en toggled and bus accesses. `benches/logic.py` builds the Verilated
-logic with the loop model and runs `model/logic_bench.cpp`. It prints `failures` and one
-`case_NAME_failed` count for each case.
+logic with the loop model and runs `model/logic_bench.cpp` on the typical corner's parameters. It
+prints `failures`, one `case_NAME_failed` count for each case, and the cold start, acquisition,
+relock and loss detection times that the cases measure.
+
+| case | stimulus | passes when |
+|---|---|---|
+| cold_start | a grid over 304.7 to 320.3 MHz and references around every band boundary | lock within 20 us on the nearest band, in sequence |
+| search_failed | targets two band steps past either outer band | STATUS.failed, no lock, pump off |
+| relock, relock_after_wide | a 2 us reference loss while locked, also with a loss of lock pending | lock and pump off within 89.6 ns, codes held, relock |
+| stutter, stutter_hold | the reference stops, one ref4 edge passes 40 to 90 ns after the stop in 5 ns steps, then a 2 us loss; without and with CTRL.hold | relock within 1.5 us of the return, codes held, lock never high with the pump off |
+| loss_mid_search, loss_at_window_end | reference losses inside and at the end of search windows | the search ends on the undisturbed band |
+| loss_of_lock | a 1.2 ns phase step, and a reference that moves by five bands | a new search (or none, with hold) and lock |
+| fb4_stopped | fb4 stops while locked | lock falls, the search fails (or none, with hold) |
+| enable, enable_mid_search | en low while locked, and 3, 7 and 12 us into a search | outputs and band at reset values, STATUS clear, then a new search to the same band |
+| search_gaps | gaps of 10, 25 and 40 ns in the middle of each search window at 308.2, 312.5 and 316.4 MHz | lock on a band that unbroken searches from 8 oscillator phases find, and the window counted again for 25 and 40 ns |
+| lock_timeout | wide in one ref4 period of every 20 after the release | a second search one time-out after the release, then FAILED after the second, cleared by en |
+| register_read | BAND and STATUS read through a search, writes | every value read was held, in order |
+| lock_count, wide_position_N | wide periods at every position of the reference cycle | lock and loss of lock counted as specified |
