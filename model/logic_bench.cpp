@@ -406,8 +406,9 @@ void relock(Case& test, double& relock_time, double& detection_time, bool wide_b
     double disabled = recorder.first(stop, [](const Sample& s) { return s.disabled; });
     double aligned = recorder.first(back, [](const Sample& s) { return s.realign; });
     double locked = aligned < 0 ? -1 : recorder.first(aligned, [](const Sample& s) { return s.lock; });
-    relock_time = locked < 0 ? 0 : locked - back;
-    detection_time = std::max(unlocked, disabled) < 0 ? 0 : std::max(unlocked, disabled) - stop;
+    relock_time = locked < 0 ? chip.time() - back : locked - back;
+    // a flag that never comes counts as the whole span watched
+    detection_time = unlocked < 0 || disabled < 0 ? chip.time() - stop : std::max(unlocked, disabled) - stop;
     // the missing ref4 edge, three quiet fb4 cycles, two synchroniser stages and the flag's own flop
     double detection = 7 * 4 / parameters.reference;
     test.expect(unlocked >= 0 && unlocked - stop < detection,
@@ -511,12 +512,12 @@ void stutter(Case& test, bool hold, double& worst)
                     where + "lock fell again after the relock");
         test.expect(!recorder.any(stop, chip.time(), [&](const Sample& s) { return s.band != band || s.preset; }),
                     where + "codes or preset changed");
+        // a relock that never comes counts as the whole span watched
+        worst = std::max(worst, relocked < 0 ? chip.time() - back : relock_time);
         recorder.run(chip.time() + register_latency);
         std::uint8_t status = chip.apb_read(status_register);
         test.expect((status & status_reference_loss) && !(status & status_lock_loss) && (status & status_lock),
                     where + "status " + std::to_string(status) + " after the relock");
-        if (relock_time > worst)
-            worst = relock_time;
         std::cerr << "stutter" << (hold ? " with hold" : "") << ": ref4 edge " << delay_ns << " ns after the stop, lock fell "
                   << when(unlocked < 0 ? -1 : unlocked - stop) << " after the stop, realign " << when(aligned < 0 ? -1 : aligned - back)
                   << " and lock " << when(relock_time) << " after the return\n";
@@ -590,7 +591,7 @@ void loss_at_window_end(Case& test)
 // after the lock time-out has made it search again. A target within a count of a boundary
 // between bands ends on either side of it, as the phase of fb4 against the windows falls, so the
 // unbroken searches start from 8 phases of the oscillator. A gap delays every later
-// reference edge by its length. Gaps of 25 and 40 ns stretch a ref4 cycle by over two fb4 edges,
+// reference edge by its length. Gaps of 25 and 40 ns leave a ref4 cycle with 4 or more fb4 edges,
 // so their window must be counted again.
 void search_gaps(Case& test)
 {
@@ -623,7 +624,7 @@ void search_gaps(Case& test)
 
         // a step's code is on the pins one ref4 cycle after the step starts; its window opens 16
         // cycles after that and lasts 128 cycles, or 512 in step 4, and a step takes 148 cycles
-        std::vector<double> middles = {changes[0] - (148 - 1 - 16 - 64) * period4,
+        std::vector<double> middles = {changes[0] - (148 + 1 - 16 - 64) * period4,
                                        changes[0] + (16 - 1 + 64) * period4, changes[1] + (16 - 1 + 64) * period4,
                                        changes[2] + (16 - 1 + 256) * period4};
         for (std::size_t step = 0; step < middles.size(); ++step)

@@ -23,6 +23,7 @@ module reset_test;
 
   logic       released = 1'b0;
   logic       fb4_running = 1'b0;
+  logic       ref4_running = 1'b1;
   int         errors = 0;
   int         checks = 0;
   int unsigned seed = 7;
@@ -30,7 +31,7 @@ module reset_test;
   liftick_ctrl dut (.*);
 
   // ref4 at 78.1 MHz; fb4 a little faster and held while realign is high, as the divider does
-  always #6.4 ref4 = !ref4;
+  always #6.4 if (ref4_running) ref4 = !ref4;
   always #6.3 if (fb4_running && !realign) fb4 = !fb4;
   always #10 pclk = !pclk;
 
@@ -89,6 +90,13 @@ module reset_test;
     #200 en = 1'b1;
     apb_write(4'd0, 8'h04);
     #20000;
+    for (int address = 0; address < 5; address++) apb_read(4'(address));
+
+    // a stuttering reference: a stop, one rising ref4 edge 70 ns later, and a 2 us stop
+    @(negedge ref4) ref4_running = 1'b0;
+    #70 ref4 = 1'b1;
+    #2000 ref4_running = 1'b1;
+    #5000;
     for (int address = 0; address < 5; address++) apb_read(4'(address));
 
     if (checks < 1000) begin
