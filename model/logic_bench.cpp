@@ -697,8 +697,8 @@ void enable_mid_search(Case& test)
 
 // wide in one ref4 period of every 20 from the first release, for longer than two searches and
 // their waits: no lock, so the search runs again one time-out after its release, and after the
-// second miss the sequence stops with STATUS.failed, preset on and the pump off. en low clears the
-// failed status, and en high on a clean loop locks again.
+// second miss the sequence stops with STATUS.failed, preset on and the pump off. CTRL.restart on a
+// clean loop then locks, en low clears the status, and en high locks again.
 void lock_timeout(Case& test)
 {
     Start start(parameters.reference);
@@ -744,6 +744,15 @@ void lock_timeout(Case& test)
     std::cerr << "lock time-out: second search " << text((second_search - first_release) * 1e6, 5)
               << " us after the first release, failure " << text((failed_at - second_release) * 1e6, 5)
               << " us after the second\n";
+
+    // the pulses have passed: CTRL.restart searches once more and locks
+    double restarted = chip.time();
+    chip.apb_write(control_register, control_restart);
+    bool relocked = recorder.run(restarted + coldstart_limit, [](const Chip& c) { return c.lock(); });
+    recorder.run(chip.time() + register_latency);
+    status = chip.apb_read(status_register);
+    test.expect(relocked && (status & status_done) && !(status & status_failed),
+                "after CTRL.restart: lock " + std::to_string(relocked) + ", status " + std::to_string(status));
 
     double off = chip.time();
     chip.set_enable(false);

@@ -54,7 +54,8 @@ band 8 and lock low. The sequence then runs as follows.
 
 A search that ends on a band arms a lock time-out of 625 ref4 cycles (8.0 us at 312.5 MHz) from its
 release. If lock has not risen when it runs out, preset rises and the search runs again. A second
-miss in a row ends the sequence as a failed search does. The time-out is more than twice the slowest
+miss in a row ends the sequence as a failed search does, with STATUS.failed set and STATUS.done
+clear. The time-out is more than twice the slowest
 good acquisition (about 3.6 us from release to lock at slow, 1.84 us at most at tt in the logic
 bench), so it serves only a search that a disturbed reference has misled. A reference loss restarts
 the time-out on its return, and lock disarms it. It does not apply to a manual code.
@@ -163,6 +164,6 @@ relock and loss detection times that the cases measure.
 | fb4_stopped | fb4 stops while locked | lock falls, the search fails (or none, with hold) |
 | enable, enable_mid_search | en low while locked, and 3, 7 and 12 us into a search | outputs and band at reset values, STATUS clear, then a new search to the same band |
 | search_gaps | gaps of 10, 25 and 40 ns in the middle of each search window at 308.2, 312.5 and 316.4 MHz | lock on a band that unbroken searches from 8 oscillator phases find, and the window counted again for 25 and 40 ns |
-| lock_timeout | wide in one ref4 period of every 20 after the release | a second search one time-out after the release, then FAILED after the second, cleared by en |
+| lock_timeout | wide in one ref4 period of every 20 after the release | a second search one time-out after the release, FAILED one time-out after the second, then lock after CTRL.restart and STATUS clear with en low |
 | register_read | BAND and STATUS read through a search, writes | every value read was held, in order |
 | lock_count, wide_position_N | wide periods at every position of the reference cycle | lock and loss of lock counted as specified |
