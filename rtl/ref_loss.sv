@@ -77,7 +77,7 @@ module ref_loss #(
   assign detected = missing_next && !missing;
   assign send = (detected || queued) && !pending;
   assign toggle_next = send ? !loss_toggle : loss_toggle;
-  assign queued_next = detected && pending || queued && !send;
+  assign queued_next = (detected && pending) || (queued && !send);
 
   // lost holds until ref4 has taken every loss, so that lock stays low until it has
   always_ff @(posedge fb4 or negedge reset_n)
