@@ -264,6 +264,31 @@ Lock point short of the largest residual
    on the typical case, so the references either side of the flip, which leave the largest
    residual, were not run. The summary now finds each flip by bisection with the logic's own
    search and runs a reference on either side of it.
+
+Loss toggle cancelled by a stuttering reference
+   The loss crossed to ref4 as a toggle. A reference that stopped, let one ref4 edge through 58 to
+   83 ns later and stopped again for 2 us toggled the loss twice before ref4 saw it, so the two
+   detections cancelled: lock stayed high with the pump disabled, and with CTRL.hold set the pump
+   stayed disabled for the whole run (model, tt). A detection made before the last one is
+   acknowledged is now queued and sent after the acknowledge, so lock stays low until every loss
+   is acknowledged (logic bench cases stutter and stutter_hold, 40 to 90 ns in 5 ns steps).
+
+Short reference gap inflating a search count
+   A gap shorter than the quiet count (about two ref4 edges) was never flagged, and a 25 ns gap
+   2.10 us after en at 308.2 MHz ended the search on band 8 for band 6, with vctl at the rail and
+   no lock. A window in which one ref4 cycle holds four or more fb4 edges is now discarded and
+   counted again, and a search with no lock within 625 ref4 cycles (8.0 us) runs once more and then
+   ends in the failed status (logic bench cases search_gaps and lock_timeout). Gaps under about
+   17 ns can still pass and move a count by less than 2.3, under half a band step.
+
+Band left set by en low
+   en low returned the sequencer to reset but left the band and the search results as they were.
+   It now returns every state, band 8 and the done and failed flags to their reset values
+   (logic bench cases enable and enable_mid_search).
+
+Gray decoder rejected by a SystemVerilog reader
+   ``from_gray`` assigned to its argument, which yosys's own SystemVerilog reader rejects. It now
+   works on a local copy, and both yosys readers take the logic.
 Reset pulse run without an operating point
    The parameter bench's reset pulse run (PFD, pump, filter, bias, window and its ref4 divider)
    failed at its operating point with a time step too small at node en, after gmin and source
