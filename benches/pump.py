@@ -1,11 +1,10 @@
 #!/usr/bin/env python3
-"""Pump bench: PFD, pump and filter with vctl held at the ends of the control window.
+"""Pump bench: the static phase error of the PFD, pump and filter with vctl held at the ends of the
+control window, under the sample's mismatch.
 
-The static phase error is the fb delay at which a reference cycle puts no net charge on vctl,
-taken from two runs with fb late and early by SKEW. The same runs give the PFD's reset pulse and
-the pump's gain. The up-down match and the leakage with the pump disabled come from a DC sweep of
-vctl with the pump's inputs held. Under signoff each sample draws its own mismatch; the sweep is a
-second deck, so it draws apart from the runs.
+One transient at each end runs fb late by SKEW for a group of cycles and then early by SKEW for as
+many. The zero-charge delay comes from the net charge of the settled cycles of the two groups, by
+linear interpolation, since the charge is linear in the delay while both pulses overlap.
 """
 
 import pathlib
@@ -18,10 +17,15 @@ import liftick  # noqa: E402
 REF_PERIOD = 3.2e-9
 EDGE = 50e-12
 SKEW = 30e-12
-CYCLES = 8
-JUDGED = 4
+START = 0.3e-9
+# Each group's first cycle carries the step from the start or from the change of skew (up to 0.6 fC
+# at tt) and is left out. At 1.2 V the dump buffer then settles with about three cycles' time constant,
+# so the judged cycle reads 0.4 fC from its final charge at tt and 0.6 fC at slow, and the offset reads
+# 0.24 ps and 0.53 ps low (benches/blocks/pump.py CORNER --record 8). The tail would need about eight
+# cycles a group, four times the runs' length.
+SETTLE = 1
+JUDGED = 1
 ENDS = (0.3, 1.2)
-SWEEP_STEP = 0.05
 ICP = 400e-6
 PROBES = ["v(ref)", "v(fb)", "v(up)", "v(dn)", "i(vhold)"]
 
@@ -51,26 +55,52 @@ def fixture(sources, vdd, vddd, clocks=True):
                                 ("dnb", "10f"), ("vctl", "20f"), ("vmid", "10f"), ("ib_cp", "20f")])]
 
 
-def phase_deck(sources, vdd, vddd, wave_stem="phase"):
-    """PFD and pump at lock: fb late by +SKEW and by -SKEW, at each end of the window."""
-    start = 1e-9
-    stop = CYCLES * REF_PERIOD + start
+def group(settle=SETTLE, judged=JUDGED):
+    return settle + judged
+
+
+def skews(settle=SETTLE, judged=JUDGED):
+    """fb's delay behind ref in each cycle: late by SKEW for one group, then early for another."""
+    return [SKEW] * group(settle, judged) + [-SKEW] * group(settle, judged)
+
+
+def fb_source(vdd, settle=SETTLE, judged=JUDGED):
+    points = [(0.0, 0.0)]
+    for cycle, skew in enumerate(skews(settle, judged)):
+        rise = START + cycle * REF_PERIOD + skew
+        points += [(rise, 0.0), (rise + EDGE, vdd), (rise + REF_PERIOD / 2, vdd), (rise + REF_PERIOD / 2 + EDGE, 0.0)]
+    return "vfb fbsource 0 pwl(" + " ".join(f"{time:.5e} {level:g}" for time, level in points) + ")"
+
+
+def windows(settle=SETTLE, judged=JUDGED):
+    """The span of the judged cycles of each group, keyed by the sign of fb's delay. A cycle runs from
+    half a period before its ref edge to half a period after it."""
+    spans = {}
+    for index, sign in enumerate((1, -1)):
+        first = index * group(settle, judged) + settle
+        start = START + first * REF_PERIOD - REF_PERIOD / 2
+        spans[sign] = (start, start + judged * REF_PERIOD)
+    return spans
+
+
+def phase_deck(sources, vdd, vddd, settle=SETTLE, judged=JUDGED, wave_stem="phase"):
+    """PFD and pump with fb late and then early by SKEW, one run at each end of the window."""
+    stop = START + (2 * group(settle, judged) - 0.5) * REF_PERIOD
     lines = ["* liftick pump static phase error", *fixture(sources, vdd, vddd),
              "",
              "* reference and fb at vdda cmos through 50 ohm",
-             f"vref refsource 0 pulse(0 {vdd:g} {start:.4e} {EDGE:g} {EDGE:g} {REF_PERIOD / 2 - EDGE:.4e} "
+             f"vref refsource 0 pulse(0 {vdd:g} {START:.4e} {EDGE:g} {EDGE:g} {REF_PERIOD / 2 - EDGE:.4e} "
              f"{REF_PERIOD:.4e})",
              "rref refsource ref 50",
-             f"vfb fbsource 0 pulse(0 {vdd:g} {{{start:.4e} + skew}} {EDGE:g} {EDGE:g} {REF_PERIOD / 2 - EDGE:.4e} "
-             f"{REF_PERIOD:.4e})",
+             fb_source(vdd, settle, judged),
              "rfb fbsource fb 50",
-             f".param skew={SKEW:g}",
              "vdis dissource 0 0", "rdis dissource dis 1k",
              "",
              "xpfd ref fb up upb dn dnb vdda 0 pfd",
              "xcp up upb dn dnb dis vctl ib_cp vddd vdda 0 pump",
-             "* both tspc stages start cleared, since the dynamic nodes leave the operating point open",
-             f".nodeset v(xpfd.nu)={vdd:g} v(xpfd.nd)={vdd:g} v(xpfd.ubar)={vdd:g} v(xpfd.dbar)={vdd:g} v(xpfd.rst)=0",
+             "* both tspc stages start cleared. The dynamic nodes float at dc, and a nodeset there let one",
+             "* mismatch sample start with dn high, so they are held while the operating point is found.",
+             f".ic v(xpfd.nu)={vdd:g} v(xpfd.nd)={vdd:g} v(xpfd.ubar)={vdd:g} v(xpfd.dbar)={vdd:g} v(xpfd.rst)=0",
              "",
              ".options method=trap",
              ".save " + " ".join(PROBES),
@@ -78,138 +108,64 @@ def phase_deck(sources, vdd, vddd, wave_stem="phase"):
              "set wr_singlescale",
              "set wr_vecnames",
              "set numdgt=12"]
-    index = 0
-    for vctl in ENDS:
-        for sign in (1, -1):
-            lines += [f"alterparam skew = {sign * SKEW:g}",
-                      "reset",
-                      f"alter vhold dc = {vctl:g}",
-                      f"tran 5p {stop:.4e} 0 5p",
-                      f"wrdata {wave_stem}_{index}.txt " + " ".join(PROBES),
-                      "destroy all"]
-            index += 1
-    lines += [".endc", ".end"]
-    return "\n".join(lines) + "\n"
-
-
-def sweep_deck(sources, vdd, vddd):
-    """DC sweeps of vctl over the window: up alone, down alone, and the pump disabled."""
-    high, low = vdd, 0.0
-    cases = {"up": (high, low, low, high, 0), "down": (low, high, high, low, 0), "off": (low, high, low, high, vddd)}
-    lines = ["* liftick pump currents over the window", *fixture(sources, vdd, vddd, clocks=False),
-             "",
-             "* pfd outputs held at vdda cmos levels through 1 kohm",
-             *(f"v{pin} {pin}source 0 0\nr{pin} {pin}source {pin} 1k" for pin in ("up", "upb", "dn", "dnb", "dis")),
-             "xcp up upb dn dnb dis vctl ib_cp vddd vdda 0 pump",
-             "",
-             ".control",
-             "set wr_singlescale",
-             "set wr_vecnames",
-             "set numdgt=12"]
-    for name, (up, upb, dn, dnb, dis) in cases.items():
-        lines += [f"alter vup dc = {up:g}", f"alter vupb dc = {upb:g}", f"alter vdn dc = {dn:g}",
-                  f"alter vdnb dc = {dnb:g}", f"alter vdis dc = {dis:g}",
-                  f"dc vhold {ENDS[0]:g} {ENDS[1] + 1e-6:g} {SWEEP_STEP:g}",
-                  f"wrdata sweep_{name}.txt i(vhold)",
+    for index, vctl in enumerate(ENDS):
+        lines += ["reset",
+                  f"alter vhold dc = {vctl:g}",
+                  f"tran 5p {stop:.4e} 0 5p",
+                  f"wrdata {wave_stem}_{index}.txt " + " ".join(PROBES),
                   "destroy all"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def read_sweep(path):
-    """(vctl, current into vctl) pairs of a DC sweep written by wrdata."""
-    rows = []
-    lines = path.read_text().split("\n")
-    if not lines or "i(vhold)" not in lines[0]:
-        raise liftick.BenchError(f"{path.name} has no i(vhold) column")
-    for line in lines[1:]:
-        if not line.strip():
-            continue
-        fields = line.split()
-        if len(fields) != 2:
-            raise liftick.BenchError(f"{path.name}: unexpected line {line!r}")
-        # the source's current is counted into its positive node, so it is the current into vctl
-        rows.append((float(fields[0]), float(fields[1])))
-    expected = round((ENDS[1] - ENDS[0]) / SWEEP_STEP) + 1
-    if len(rows) != expected:
-        raise liftick.BenchError(f"{path.name} has {len(rows)} points, {expected} expected")
-    return rows
+def charges(wave, settle=SETTLE, judged=JUDGED):
+    """Net charge into vctl over each group's judged cycles, keyed by the sign of fb's delay."""
+    result = {}
+    for sign, (start, stop) in windows(settle, judged).items():
+        # the holding source's current is counted into its positive node, so into vctl
+        current = liftick.measure("average", wave, "--pos", "i(vhold)", "--from", start, "--to", stop,
+                                  "--name", "i")["i"]
+        result[sign] = current * (stop - start)
+    return result
 
 
-def phase_figures(folder, vdd):
-    """Static phase error, pump gain and reset pulses at each end of the window."""
-    start = 1e-9 + (CYCLES - JUDGED) * REF_PERIOD - REF_PERIOD / 2
-    stop = start + JUDGED * REF_PERIOD
-    results = []
-    for end, vctl in enumerate(ENDS):
-        charges, pulses = {}, {}
-        for offset, sign in enumerate((1, -1)):
-            wave = folder / f"phase_{2 * end + offset}.txt"
-            # the holding source's current is counted into its positive node, so into vctl
-            current = liftick.measure("average", wave, "--pos", "i(vhold)", "--from", start, "--to", stop,
-                                       "--name", "i")["i"]
-            charges[sign] = current * (stop - start)
-            # the later input's output pulse is the reset pulse: dn with fb late, up with fb early
-            later = "v(dn)" if sign > 0 else "v(up)"
-            pulses[sign] = pulse_widths(wave, later, vdd, start, stop)
-        results.append((vctl, charges, pulses))
-    return results
-
-
-def offset(charges):
-    """The fb delay of zero charge and the charge a cycle per second of delay. The charge is linear in
-    the delay while both pulses overlap."""
-    gain = (charges[1] - charges[-1]) / (2 * SKEW * JUDGED)
-    zero = SKEW - charges[1] / JUDGED / gain if gain > 0 else None
+def offset(charge, judged=JUDGED):
+    """The fb delay of zero charge, and the charge a cycle per second of delay."""
+    gain = (charge[1] - charge[-1]) / (2 * SKEW * judged)
+    zero = SKEW - charge[1] / judged / gain if gain > 0 else None
     return zero, gain
 
 
-def pulse_widths(wave, column, vdd, start, stop):
-    rises = liftick.edges(wave, column, vdd / 2, start, stop, "rise")
-    falls = liftick.edges(wave, column, vdd / 2, start, stop, "fall")
-    widths = [fall - rise for rise in rises for fall in falls if 0 < fall - rise < REF_PERIOD / 2]
-    if len(widths) != JUDGED:
-        raise liftick.BenchError(f"{wave.name}: {len(widths)} {column} pulses, {JUDGED} expected")
-    return widths
+def working(gain):
+    """A pump that moves less than a quarter of its current per unit of delay is reversed or dead."""
+    return gain > ICP / 4
+
+
+def zero_charge_delays(folder, sources, vdd, vddd, minutes=10):
+    """{vctl: (zero-charge delay, gain)} at each end of the window from one phase deck; raises if the
+    pump is reversed or dead at either end."""
+    liftick.ngspice(phase_deck(sources, vdd, vddd), folder, "phase", minutes=minutes)
+    results = {}
+    for index, vctl in enumerate(ENDS):
+        zero, gain = offset(charges(folder / f"phase_{index}.txt"))
+        if not working(gain):
+            raise liftick.BenchError(f"the pump's gain is {gain * 1e6:.3g} uA at vctl {vctl:g} V, under a quarter of "
+                                     "Icp: the pump is reversed or dead")
+        results[vctl] = (zero, gain)
+    return results
 
 
 def main():
     folder = liftick.run_folder("pump")
     vdd, vddd = liftick.supplies()
-    sources = liftick.sources_text()
     try:
-        liftick.ngspice(phase_deck(sources, vdd, vddd), folder, "phase", minutes=20)
-        phases = phase_figures(folder, vdd)
-        liftick.ngspice(sweep_deck(sources, vdd, vddd), folder, "sweep", minutes=10)
-        sweeps = {name: read_sweep(folder / f"sweep_{name}.txt") for name in ("up", "down", "off")}
+        delays = zero_charge_delays(folder, liftick.sources_text(), vdd, vddd)
     except liftick.BenchError as error:
         liftick.fail(str(error))
-
-    reversed_or_dead = False
-    for vctl, charges, pulses in phases:
-        zero, gain = offset(charges)
-        if gain <= 0:
-            reversed_or_dead = True
-            print(f"pump: charge falls as fb lags at vctl {vctl:g} V, the pump is reversed or dead", file=sys.stderr)
-        else:
-            print(f"spe_ps = {zero * 1e12:.4g}")
-        print(f"gain_ua = {gain * 1e6:.4g}")
-        for width in (*pulses[1], *pulses[-1]):
-            print(f"reset_ps = {width * 1e12:.4g}")
-
-    up = [current for _, current in sweeps["up"]]
-    down = [-current for _, current in sweeps["down"]]
-    mismatch = [200 * abs(u - d) / (u + d) for u, d in zip(up, down)]
-    print(f"up_ua_min = {min(up) * 1e6:.5g}")
-    print(f"down_ua_min = {min(down) * 1e6:.5g}")
-    print(f"up_ua_max = {max(up) * 1e6:.5g}")
-    print(f"down_ua_max = {max(down) * 1e6:.5g}")
-    print(f"match_pct = {max(mismatch):.4g}")
-    print(f"leak_pa = {max(abs(current) for _, current in sweeps['off']) * 1e12:.4g}")
+    for vctl in ENDS:
+        print(f"spe_ps = {delays[vctl][0] * 1e12:.4g}")
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {cpu.ru_utime + cpu.ru_stime:.1f}")
-    if reversed_or_dead:
-        sys.exit(1)
 
 
 if __name__ == "__main__":

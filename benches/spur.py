@@ -21,8 +21,12 @@ import oscillator  # noqa: E402
 import parameters  # noqa: E402
 import pump  # noqa: E402
 
-SETTLE_CYCLES = 5
-JUDGED_CYCLES = 5
+# The ripple is read from the second reference edge on, since the oscillator starts within about
+# 2 ns and the pump's charge settles after its first cycle. At 0.3 V it alternates by about 8 % from
+# one period to the next, so an even number of periods is read: at tt four periods from the second
+# edge give the fundamental of eight within 0.11 dB at both ends. The run ends with the last one.
+SETTLE_CYCLES = 2
+JUDGED_CYCLES = 4
 START = 1e-9
 PROBES = ["v(vctl)", "v(ref)", "v(fb)", "v(up)", "v(dn)"]
 
@@ -37,10 +41,22 @@ def slope(curve, vctl):
     return abs(f1 - f0) / (v1 - v0)
 
 
+def judged_span():
+    """The judged periods, each from half a period before its reference edge."""
+    start = START + (SETTLE_CYCLES - 0.5) * pump.REF_PERIOD
+    return start, start + JUDGED_CYCLES * pump.REF_PERIOD
+
+
+def tuning(folder, sources):
+    """The band as the search finds it, its tuning curve and the lock point on it."""
+    band, curve = lock.band_and_curve(folder, parameters.vmid(folder, sources))
+    return band, curve, lock.lock_voltage(curve)
+
+
 def ripple_deck(sources, band, vctl, delay, vdd, vddd, wave):
     """The oscillator on vctl with the PFD, pump and filter at lock, fb late by delay."""
     period = pump.REF_PERIOD
-    stop = START + (SETTLE_CYCLES + JUDGED_CYCLES + 0.5) * period
+    _, stop = judged_span()
     lines = ["* liftick reference spur", sources,
              "vdda vdda 0 {vdd}",
              "vddd vddd 0 {vddd}",
@@ -109,21 +125,13 @@ def main():
     vdd, vddd = liftick.supplies()
     sources = liftick.sources_text()
     try:
-        band, curve = lock.band_and_curve(folder, parameters.vmid(folder, sources))
-        vlock = lock.lock_voltage(curve)
+        band, curve, vlock = tuning(folder, sources)
         gain_lock = slope(curve, vlock)
 
-        liftick.ngspice(pump.phase_deck(sources, vdd, vddd), folder, "phase", minutes=20)
-        delays = {}
-        for vctl, charges, _ in pump.phase_figures(folder, vdd):
-            zero, gain = pump.offset(charges)
-            if zero is None:
-                raise liftick.BenchError(f"charge falls as fb lags at vctl {vctl:g} V, the pump is reversed or dead")
-            delays[vctl] = zero
+        delays = {vctl: zero for vctl, (zero, _) in pump.zero_charge_delays(folder, sources, vdd, vddd).items()}
 
         ripples = {}
-        start = START + SETTLE_CYCLES * pump.REF_PERIOD - pump.REF_PERIOD / 2
-        stop = start + JUDGED_CYCLES * pump.REF_PERIOD
+        start, stop = judged_span()
         for index, vctl in enumerate(pump.ENDS):
             wave = f"ripple_{index}.txt"
             liftick.ngspice(ripple_deck(sources, band, vctl, delays[vctl], vdd, vddd, wave), folder,

@@ -1,11 +1,12 @@
 #!/usr/bin/env python3
-"""Pump development runs at a named corner: the pump bench's figures, and the dump buffer and
-matching loop after a vctl step and a long up pulse.
+"""Pump development runs at a named corner: the pump and pump match benches' figures, and the dump
+buffer and matching loop after a vctl step and a long up pulse.
 
-    python3 benches/blocks/pump.py CORNER [--seed N]
+    python3 benches/blocks/pump.py CORNER [--seed N] [--record N]
 
 CORNER is one of benches/liftick.py's CORNERS, the crossings included. --seed draws the kit's
-mismatch with that seed, as a signoff sample does."""
+mismatch with that seed, as a signoff sample does. --record runs the phase deck with groups of N
+cycles and prints the net charge of every cycle, from which the benches' settling cycles are set."""
 
 import argparse
 import os
@@ -16,6 +17,7 @@ BENCHES = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(BENCHES))
 import liftick  # noqa: E402
 import pump  # noqa: E402
+import pump_match  # noqa: E402
 
 
 def sources(corner, seed=None):
@@ -73,10 +75,28 @@ def step_deck(text, vdd, vddd):
     return "\n".join(lines) + "\n"
 
 
+def record(folder, text, vdd, vddd, cycles):
+    """Net charge into vctl of every cycle of a phase run with groups of the given length, in fC."""
+    liftick.ngspice(pump.phase_deck(text, vdd, vddd, settle=0, judged=cycles, wave_stem="record"), folder, "record")
+    rows = []
+    for index, vctl in enumerate(pump.ENDS):
+        charges = []
+        for cycle in range(2 * cycles):
+            centre = pump.START + cycle * pump.REF_PERIOD
+            # the first cycle's span begins with the run
+            start, stop = max(0.0, centre - pump.REF_PERIOD / 2), centre + pump.REF_PERIOD / 2
+            current = liftick.measure("average", folder / f"record_{index}.txt", "--pos", "i(vhold)", "--from", start,
+                                      "--to", stop, "--name", "i")["i"]
+            charges.append(current * (stop - start))
+        rows.append((vctl, charges))
+    return rows
+
+
 def main():
     parser = argparse.ArgumentParser(description="pump development runs")
     parser.add_argument("corner", choices=sorted(liftick.CORNERS))
     parser.add_argument("--seed", type=int)
+    parser.add_argument("--record", type=int, metavar="N")
     options = parser.parse_args()
     os.environ["LIFTICK_CORNER"] = options.corner
 
@@ -84,18 +104,33 @@ def main():
     folder = liftick.run_folder(f"blocks/pump_{options.corner}{suffix}")
     vdd, vddd = liftick.supplies()
     text = sources(options.corner, options.seed)
+    if options.record:
+        try:
+            rows = record(folder, text, vdd, vddd, options.record)
+        except liftick.BenchError as error:
+            liftick.fail(str(error))
+        print(f"net charge a cycle in fC, fb late by {pump.SKEW * 1e12:g} ps for {options.record} cycles, "
+              "then early")
+        for vctl, charges in rows:
+            print(f"{vctl:g} V: " + " ".join(f"{charge * 1e15:.3f}" for charge in charges))
+        return
+
     try:
         liftick.ngspice(pump.phase_deck(text, vdd, vddd), folder, "phase")
-        phases = pump.phase_figures(folder, vdd)
-        liftick.ngspice(pump.sweep_deck(text, vdd, vddd), folder, "sweep")
-        sweeps = {name: pump.read_sweep(folder / f"sweep_{name}.txt") for name in ("up", "down", "off")}
+        offsets = [pump.offset(pump.charges(folder / f"phase_{index}.txt")) for index in range(len(pump.ENDS))]
+        liftick.ngspice(pump.phase_deck(text, vdd, vddd, pump_match.SETTLE, pump_match.JUDGED, "match"), folder,
+                        "match")
+        liftick.ngspice(pump_match.sweep_deck(text, vdd, vddd), folder, "sweep")
+        sweeps = {name: pump_match.read_sweep(folder / f"sweep_{name}.txt") for name in ("up", "down", "off")}
         log = liftick.ngspice(step_deck(text, vdd, vddd), folder, "step")
     except liftick.BenchError as error:
         liftick.fail(str(error))
 
-    for vctl, charges, _ in phases:
-        zero, gain = pump.offset(charges)
+    for index, (vctl, (zero, gain)) in enumerate(zip(pump.ENDS, offsets)):
+        settled = pump.offset(pump.charges(folder / f"match_{index}.txt", pump_match.SETTLE, pump_match.JUDGED),
+                              pump_match.JUDGED)[0]
         print(f"vctl {vctl:g} V: offset {zero * 1e12 if zero is not None else float('nan'):.3g} ps, "
+              f"{settled * 1e12 if settled is not None else float('nan'):.3g} ps over the match bench's cycles, "
               f"gain {gain * 1e6:.4g} uA")
     print("vctl_v up_ua down_ua disabled_pa")
     for (vctl, up), (_, down), (_, off) in zip(sweeps["up"], sweeps["down"], sweeps["off"]):

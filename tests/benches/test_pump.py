@@ -1,0 +1,150 @@
+#!/usr/bin/env python3
+"""Known-answer tests of the pump and pump match benches' readings, on written waveforms.
+
+    python3 tests/benches/test_pump.py      (needs make measure)
+"""
+
+import pathlib
+import sys
+import tempfile
+import unittest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[2] / "benches"))
+import liftick  # noqa: E402
+import pump  # noqa: E402
+import pump_match  # noqa: E402
+
+VDD = 1.5
+STEP = 1e-12
+WIDTH = 100e-12
+DELAY = 50e-12
+
+
+def phase_wave(path, gain, zero, reset=(140e-12, 120e-12), settle=pump.SETTLE, judged=pump.JUDGED):
+    """A phase run's record on a 1 ps grid: each cycle puts gain x (delay - zero) onto vctl in a
+    100 ps pulse after its ref edge, and the later output's pulse lasts reset[0] with fb late and
+    reset[1] with fb early."""
+    skews = pump.skews(settle, judged)
+    stop = pump.START + (len(skews) - 0.5) * pump.REF_PERIOD
+    cycles = []
+    for cycle, skew in enumerate(skews):
+        edge = pump.START + cycle * pump.REF_PERIOD
+        later = reset[0] if skew > 0 else reset[1]
+        up = edge + DELAY + max(0.0, -skew)
+        down = edge + DELAY + max(0.0, skew)
+        end = max(up, down) + later
+        cycles.append((edge, gain * (skew - zero) / WIDTH, (up, end), (down, end)))
+
+    lines = ["time " + " ".join(pump.PROBES)]
+    for index in range(round(stop / STEP) + 1):
+        time = index * STEP
+        row = [0.0, 0.0, 0.0, 0.0, 0.0]
+        for edge, current, up, down in cycles:
+            # a small offset keeps each rise and fall inside one grid step
+            if edge < time - STEP / 2 <= edge + WIDTH:
+                row[4] = current
+            if up[0] < time - STEP / 2 <= up[1]:
+                row[2] = VDD
+            if down[0] < time - STEP / 2 <= down[1]:
+                row[3] = VDD
+        lines.append(f"{time:.12e} " + " ".join(f"{value:.12e}" for value in row))
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+class Offset(unittest.TestCase):
+    def setUp(self):
+        self.folder = pathlib.Path(tempfile.mkdtemp(prefix="test_pump_"))
+
+    def reading(self, gain, zero):
+        return pump.offset(pump.charges(phase_wave(self.folder / "phase.txt", gain, zero)))
+
+    def test_known_delay_and_gain(self):
+        for zero in (-17e-12, 8e-12):
+            found, gain = self.reading(650e-6, zero)
+            self.assertAlmostEqual(found * 1e12, zero * 1e12, delta=0.05)
+            self.assertAlmostEqual(gain * 1e6, 650, delta=0.5)
+            self.assertTrue(pump.working(gain))
+
+    def test_reversed_and_dead(self):
+        found, gain = self.reading(-650e-6, 5e-12)
+        self.assertIsNone(found)
+        self.assertFalse(pump.working(gain))
+        _, gain = self.reading(20e-6, 5e-12)
+        self.assertFalse(pump.working(gain))
+
+    def test_windows_follow_the_groups(self):
+        spans = pump.windows()
+        self.assertLess(spans[1][1], spans[-1][0] + 1e-15)
+        self.assertAlmostEqual(spans[1][1] - spans[1][0], pump.JUDGED * pump.REF_PERIOD, delta=1e-15)
+        self.assertEqual(pump.skews().count(pump.SKEW), pump.SETTLE + pump.JUDGED)
+
+    def test_missing_and_garbled(self):
+        with self.assertRaises(liftick.BenchError):
+            pump.charges(self.folder / "absent.txt")
+        wave = phase_wave(self.folder / "garbled.txt", 650e-6, 5e-12)
+        lines = wave.read_text().split("\n")
+        lines[len(lines) // 2] = lines[len(lines) // 2].replace("e", "x", 1)
+        wave.write_text("\n".join(lines))
+        with self.assertRaises(liftick.BenchError):
+            pump.charges(wave)
+
+
+class Pulses(unittest.TestCase):
+    def setUp(self):
+        self.folder = pathlib.Path(tempfile.mkdtemp(prefix="test_pump_match_"))
+
+    def test_reset_pulse_of_the_later_input(self):
+        for reset in ((140e-12, 120e-12), (120e-12, 140e-12)):
+            wave = phase_wave(self.folder / "phase.txt", 650e-6, 5e-12, reset)
+            spans = pump.windows()
+            late = pump_match.pulse_widths(wave, "v(dn)", VDD, *spans[1], pump.JUDGED)
+            early = pump_match.pulse_widths(wave, "v(up)", VDD, *spans[-1], pump.JUDGED)
+            self.assertAlmostEqual(max(late) * 1e12, reset[0] * 1e12, delta=1.5)
+            self.assertAlmostEqual(max(early) * 1e12, reset[1] * 1e12, delta=1.5)
+
+    def test_bench_reading(self):
+        for index, (gain, zero) in enumerate([(650e-6, 5e-12), (560e-6, -20e-12)]):
+            phase_wave(self.folder / f"phase_{index}.txt", gain, zero, (150e-12 - index * 40e-12, 110e-12),
+                       pump_match.SETTLE, pump_match.JUDGED)
+        (low, low_gain, low_pulses), (high, high_gain, high_pulses) = pump_match.phase_figures(self.folder, VDD)
+        self.assertEqual((low, high), pump.ENDS)
+        self.assertAlmostEqual(low_gain * 1e6, 650, delta=0.5)
+        self.assertAlmostEqual(high_gain * 1e6, 560, delta=0.5)
+        self.assertEqual(len(low_pulses), 2 * pump_match.JUDGED)
+        self.assertEqual([round(width * 1e12) for width in low_pulses], [150] * pump_match.JUDGED + [110] * pump_match.JUDGED)
+        self.assertEqual([round(width * 1e12) for width in high_pulses], [110] * (2 * pump_match.JUDGED))
+
+    def test_wrong_count_fails(self):
+        wave = phase_wave(self.folder / "phase.txt", 650e-6, 5e-12)
+        with self.assertRaises(liftick.BenchError):
+            pump_match.pulse_widths(wave, "v(dn)", VDD, *pump.windows()[1], pump.JUDGED + 1)
+
+
+class Sweep(unittest.TestCase):
+    def setUp(self):
+        self.folder = pathlib.Path(tempfile.mkdtemp(prefix="test_pump_sweep_"))
+
+    def sweep(self, rows, header="v(v-sweep) i(vhold)"):
+        path = self.folder / "sweep.txt"
+        path.write_text("\n".join([header, *rows]) + "\n")
+        return path
+
+    def test_points(self):
+        count = round((pump.ENDS[1] - pump.ENDS[0]) / pump_match.SWEEP_STEP) + 1
+        rows = [f"{pump.ENDS[0] + index * pump_match.SWEEP_STEP:.4f} {4e-4 + index * 1e-6:.6e}" for index in range(count)]
+        read = pump_match.read_sweep(self.sweep(rows))
+        self.assertEqual(len(read), count)
+        self.assertAlmostEqual(read[-1][1], 4e-4 + (count - 1) * 1e-6)
+        with self.assertRaises(liftick.BenchError):
+            pump_match.read_sweep(self.sweep(rows[:-1]))
+        with self.assertRaises(liftick.BenchError):
+            pump_match.read_sweep(self.sweep([*rows[:3], "0.45 4.0e-4 7", *rows[4:]]))
+        with self.assertRaises(liftick.BenchError):
+            pump_match.read_sweep(self.sweep([*rows[:3], "0.45 4.O0e-4", *rows[4:]]))
+        with self.assertRaises(liftick.BenchError):
+            pump_match.read_sweep(self.sweep(rows, header="v(v-sweep) i(vother)"))
+
+
+if __name__ == "__main__":
+    unittest.main()
