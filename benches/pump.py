@@ -18,11 +18,11 @@ REF_PERIOD = 3.2e-9
 EDGE = 50e-12
 SKEW = 30e-12
 START = 0.3e-9
-# Each group's first cycle carries the step from the start or from the change of skew (up to 0.6 fC
-# at tt) and is left out. At 1.2 V the dump buffer then settles with about three cycles' time constant,
-# so the judged cycle reads 0.4 fC from its final charge at tt and 0.6 fC at slow, and the offset reads
-# 0.24 ps and 0.53 ps low (benches/blocks/pump.py CORNER --record 8). The tail would need about eight
-# cycles a group, four times the runs' length.
+# The first cycle of each group is left out. In the record of benches/blocks/pump.py CORNER --record 8
+# the cycle judged then lies within 0.17 fC of the group's eighth at 0.3 V. At 1.2 V the dump buffer
+# settles with about three cycles' time constant, so it lies 0.36 fC off at tt and 0.52 fC at slow,
+# still moving there, and the offset reads about 0.24 ps and 0.53 ps low. Settling that tail would take
+# about eight cycles a group, four times the runs' length.
 SETTLE = 1
 JUDGED = 1
 ENDS = (0.3, 1.2)
@@ -137,8 +137,9 @@ def offset(charge, judged=JUDGED):
 
 
 def working(gain):
-    """A pump that moves less than a quarter of its current per unit of delay is reversed or dead."""
-    return gain > ICP / 4
+    """A pump whose charge moves by less than half its current per unit of delay is reversed or dead.
+    A copy with both current sources off reads up to 74 uA, from the switches' charge alone."""
+    return gain > ICP / 2
 
 
 def zero_charge_delays(folder, sources, vdd, vddd, minutes=10):
@@ -149,8 +150,8 @@ def zero_charge_delays(folder, sources, vdd, vddd, minutes=10):
     for index, vctl in enumerate(ENDS):
         zero, gain = offset(charges(folder / f"phase_{index}.txt"))
         if not working(gain):
-            raise liftick.BenchError(f"the pump's gain is {gain * 1e6:.3g} uA at vctl {vctl:g} V, under a quarter of "
-                                     "Icp: the pump is reversed or dead")
+            raise liftick.BenchError(f"the pump's gain is {gain * 1e6:.3g} uA at vctl {vctl:g} V, under half of Icp: "
+                                     "the pump is reversed or dead")
         results[vctl] = (zero, gain)
     return results
 

@@ -110,7 +110,7 @@ def main():
         for width in pulses:
             print(f"reset_ps = {width * 1e12:.4g}")
         if not pump.working(gain):
-            broken.append(f"the pump's gain is {gain * 1e6:.3g} uA at vctl {vctl:g} V, under a quarter of Icp")
+            broken.append(f"the pump's gain is {gain * 1e6:.3g} uA at vctl {vctl:g} V, under half of Icp")
 
     up = [current for _, current in sweeps["up"]]
     down = [-current for _, current in sweeps["down"]]

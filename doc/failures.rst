@@ -320,6 +320,15 @@ Pump bench sweep without a reference
    its operating point was singular and the sweep stopped. The sweep deck now carries only the
    nets that it drives.
 
+Pump bench start with dn high
+   The phase deck first set the PFD's dynamic nodes by a nodeset. Those nodes float at DC, so the
+   nodeset does not hold them. In mismatch sample 13 at tt the operating point left dbar at 0.77 V
+   with dn high, the run began with 228 fC drawn from vctl, the matching loop took several cycles
+   to recover, and with one cycle left out the offsets read 24.5 and 29.7 ps against 9.8 and 2.4 ps
+   from a cleared start. Samples 6 and 28 moved by 4 to 16 ps with the fix. The nodes are now held
+   by .ic while the operating point is found, which also lets gmin stepping converge in about 600
+   iterations, where at tt it failed and source stepping took about 3,400.
+
 Reset pulse over the corners
    The reset pulse is set by gate delays alone, which move from 1 at fast to 1.8 at slow, against
    the 1.5 to 1 that 100 to 150 ps allows. Two compensated delays were tried in a copy and not

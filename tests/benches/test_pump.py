@@ -5,6 +5,7 @@
 """
 
 import pathlib
+import shutil
 import sys
 import tempfile
 import unittest
@@ -55,6 +56,7 @@ def phase_wave(path, gain, zero, reset=(140e-12, 120e-12), settle=pump.SETTLE, j
 class Offset(unittest.TestCase):
     def setUp(self):
         self.folder = pathlib.Path(tempfile.mkdtemp(prefix="test_pump_"))
+        self.addCleanup(shutil.rmtree, self.folder)
 
     def reading(self, gain, zero):
         return pump.offset(pump.charges(phase_wave(self.folder / "phase.txt", gain, zero)))
@@ -70,8 +72,9 @@ class Offset(unittest.TestCase):
         found, gain = self.reading(-650e-6, 5e-12)
         self.assertIsNone(found)
         self.assertFalse(pump.working(gain))
-        _, gain = self.reading(20e-6, 5e-12)
-        self.assertFalse(pump.working(gain))
+        for weak in (20e-6, 150e-6):
+            _, gain = self.reading(weak, 5e-12)
+            self.assertFalse(pump.working(gain))
 
     def test_windows_follow_the_groups(self):
         spans = pump.windows()
@@ -93,6 +96,7 @@ class Offset(unittest.TestCase):
 class Pulses(unittest.TestCase):
     def setUp(self):
         self.folder = pathlib.Path(tempfile.mkdtemp(prefix="test_pump_match_"))
+        self.addCleanup(shutil.rmtree, self.folder)
 
     def test_reset_pulse_of_the_later_input(self):
         for reset in ((140e-12, 120e-12), (120e-12, 140e-12)):
@@ -124,6 +128,7 @@ class Pulses(unittest.TestCase):
 class Sweep(unittest.TestCase):
     def setUp(self):
         self.folder = pathlib.Path(tempfile.mkdtemp(prefix="test_pump_sweep_"))
+        self.addCleanup(shutil.rmtree, self.folder)
 
     def sweep(self, rows, header="v(v-sweep) i(vhold)"):
         path = self.folder / "sweep.txt"
