@@ -254,6 +254,21 @@ def bisect(sources, vdd, vddd, folder, trim):
     return found, brackets, wave
 
 
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def thresholds(folder, sources):
+    """The up-dn difference that sets wide in each order, in seconds, by the bench's own start and
+    bisection in the given folder, and the CPU-s of its runs."""
+    before = children_cpu()
+    vdd, vddd = liftick.supplies()
+    trim = start(sources, vdd, vddd, folder)[2][-1]
+    found, _, _ = bisect(sources, vdd, vddd, folder, trim)
+    return found, children_cpu() - before
+
+
 def worse(values):
     """The value further from the band."""
     low, high = LIMITS
@@ -288,8 +303,7 @@ def main():
     print(f"trim_v = {trims[-1]:.4g}")
     print(f"window_power_uw = {window_uw:.4g}")
     print(f"pfd_power_uw = {pfd_uw:.4g}")
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_s = {cpu.ru_utime + cpu.ru_stime:.1f}")
+    print(f"cpu_s = {children_cpu():.1f}")
 
 
 if __name__ == "__main__":
