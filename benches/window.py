@@ -1,12 +1,12 @@
 #!/usr/bin/env python3
 """Window bench: the up-down difference at the PFD's outputs that sets wide, in both orders.
 
-Each run drives ref and fb through the PFD into the window, with ref4 from a pulse source. The run
-starts with zero skew while the window's replica bias settles, then holds fb late by one skew
-(up leads) and early by another (dn leads), each for a few ref4 periods, and reads wide after each
-ref4 falling edge. The two orders are bisected side by side over a fixed count of runs. The figure
-is the difference of the up and dn rising edges measured at the window's inputs, at the smallest
-skew that set wide.
+Each run drives ref and fb through the PFD into the window, with ref4 from a pulse source. The start
+run settles the window's replica bias at zero skew. Every later run starts from the state that the
+start run reached, holds fb late by one skew (up leads) for one ref4 period and early by another
+(dn leads) for the next, and reads wide after each ref4 falling edge. The two orders are bisected
+side by side over a fixed count of runs. The figure is the difference of the up and dn rising edges
+measured at the window's inputs, at the smallest skew that set wide.
 """
 
 import pathlib
@@ -22,16 +22,36 @@ EDGE = 50e-12
 START = 1e-9
 # ref4 rises this long after ref's rising edge, as it leaves the divider
 REF4_DELAY = 0.8e-9
-START_PERIODS = 32
-WARM_PERIODS = 4
-TEST_PERIODS = 3
 READ_AFTER = 2e-9
+ORDERS = ("up", "dn")
+
+# start run
+# vtrim starts midway between its settled values at slow and fast (0.69 and 0.47 V), because from
+# the operating point, where leakage leaves it at 0.96 to 1.42 V, it slews for nine updates at slow
+TRIM_START = 0.70
+START_PERIODS = 14
+# the last two updates must each move vtrim less than this; 1 mV moves the threshold about 0.3 ps
+TRIM_SETTLED = 1e-3
+# nodes that hold charge between updates, carried from the start run into every later run; at an
+# even count of ref4 periods from the start the timing matches a run's own start (ref8 low and the
+# replica precharged)
+STATE = ["vtrim", "oleft", "ocommon", "nramp", "rramp"]
+# a later run's first update must leave vtrim this close to the carried value (about 0.6 ps)
+RESTART_TRIM = 2e-3
+
+# bisection
+SKEW_LOW = 96e-12
+SKEW_HIGH = 160e-12
+STEPS = 4
+LIMITS = (100.0, 150.0)
+
+# recovery run
+RECOVERY_BEFORE = 4
+RECOVERY_AFTER = 32
 LOSS = 2e-6
 RECOVERY_BAND = 0.02
-SKEW_TOP = 256e-12
-STEPS = 8
-LIMITS = (100.0, 150.0)
-PROBES = ["v(up)", "v(dn)", "v(ref4)", "v(wide)", "v(xwin.rramp)", "v(xwin.vtrim)", "v(xwin.update)",
+
+PROBES = ["v(up)", "v(dn)", "v(ref4)", "v(wide)", "v(xwin.update)", *(f"v(xwin.{node})" for node in STATE),
           "i(vwina)", "i(vwind)", "i(vpfd)"]
 
 
@@ -67,16 +87,19 @@ def layout(segments):
     return skews, spans
 
 
-def deck(sources, vdd, vddd, segments, stem, trim=None, loss=None, max_step="10p"):
-    """The bench deck. A loss (ref4 falling edge, duration) stops ref, fb and ref4 after that edge."""
+def deck(sources, vdd, vddd, segments, stem, state=None, loss=None, max_step="10p", stop=None):
+    """The bench deck, from the given node voltages of the window if any. A loss (ref4 falling
+    edge, duration) stops ref, fb and ref4 after that edge. The run ends after the last reading
+    of wide unless a stop is given."""
     skews, spans = layout(segments)
     after, gap = loss or (len(skews), 0.0)
-    stop = ref4_fall(spans[-1][1]) + READ_AFTER + 1e-9 + gap
+    stop = stop or ref4_fall(spans[-1][1]) + READ_AFTER + 0.5e-9 + gap
     ref_rises = [START + index * REF_PERIOD + (gap if index >= first_cycle(after) else 0.0)
                  for index in range(len(skews))]
     fb_rises = [rise + skew for rise, skew in zip(ref_rises, skews)]
     ref4_rises = [START + REF4_DELAY + index * REF4_PERIOD + (gap if index > after else 0.0)
                   for index in range(spans[-1][1] + 1)]
+    initial = " ".join(f"v(xwin.{node})={value:.6f}" for node, value in (state or {}).items())
     lines = ["* liftick window threshold", sources,
              "vdda vdda 0 {vdd}",
              "vddd vddd 0 {vddd}",
@@ -118,7 +141,7 @@ def deck(sources, vdd, vddd, segments, stem, trim=None, loss=None, max_step="10p
              "xwin up dn ref4 wide ib_win wind wina 0 window",
              "* the logic's input and wire",
              "xwwide wide 0 cparasitic c=20f",
-             *([f".ic v(xwin.vtrim)={trim:.5f}"] if trim is not None else []),
+             *([f".ic {initial}"] if initial else []),
              "",
              ".options method=trap",
              ".save " + " ".join(PROBES),
@@ -132,72 +155,160 @@ def deck(sources, vdd, vddd, segments, stem, trim=None, loss=None, max_step="10p
     return "\n".join(lines) + "\n", spans
 
 
+def sample(wave, column, times):
+    values = [value for _, value in liftick.measure_lines(
+        "sample", wave, "--column", column, "--name", "v", *(argument for time in times for argument in ("--at", time)))]
+    if len(values) != len(times):
+        raise liftick.BenchError(f"{wave.name}: {len(values)} samples of {column}, {len(times)} expected")
+    return values
+
+
+def wide_after(wave, falls, vddd):
+    """Whether wide reads high after each of the given ref4 falling edges."""
+    return [value > vddd / 2 for value in sample(wave, "v(wide)", [ref4_fall(fall) + READ_AFTER for fall in falls])]
+
+
 def read_segment(wave, span, vdd, vddd):
-    """Wide after each ref4 falling edge past the first of the segment, and the mean up-dn difference
-    at the window's inputs (positive when up leads) over the segment's cycles."""
+    """Wide after each ref4 falling edge of the segment, and the mean up-dn difference at the window's
+    inputs (positive when up leads) over the segment's ref4 periods."""
     begin, end = span
-    reads = [value for _, value in liftick.measure_lines(
-        "sample", wave, "--column", "v(wide)", "--name", "wide",
-        *(argument for fall in range(begin + 2, end + 1) for argument in ("--at", ref4_fall(fall) + READ_AFTER)))]
-    sets = [value > vddd / 2 for value in reads]
-    start, stop = ref4_fall(begin + 1), ref4_fall(end)
+    sets = wide_after(wave, range(begin + 1, end + 1), vddd)
+    start, stop = ref4_fall(begin), ref4_fall(end)
     ups = liftick.edges(wave, "v(up)", vdd / 2, start, stop, "rise")
     dns = liftick.edges(wave, "v(dn)", vdd / 2, start, stop, "rise")
     pairs = [(up, dn) for up in ups for dn in dns if abs(dn - up) < REF_PERIOD / 4]
-    if len(pairs) != len(ups) or len(pairs) != len(dns) or len(pairs) < 4:
+    if len(pairs) != len(ups) or len(pairs) != len(dns) or len(pairs) != 4 * (end - begin):
         raise liftick.BenchError(f"{wave.name}: up and dn rises do not pair in ref4 periods {begin} to {end}")
     difference = sum(dn - up for up, dn in pairs) / len(pairs)
     return sets, difference
 
 
-def start(sources, vdd, vddd, folder):
-    """The window from its operating point at zero skew: wide must stay low from the second ref4
-    period on. Returns the settled trim voltage, the replica's end voltages and the record."""
-    text, spans = deck(sources, vdd, vddd, [(0.0, START_PERIODS)], "start")
-    liftick.ngspice(text, folder, "start", minutes=30)
-    wave = folder / "start.txt"
-    reads = liftick.measure_lines("sample", wave, "--column", "v(wide)", "--name", "wide",
-                                  *(argument for fall in range(1, START_PERIODS + 1)
-                                    for argument in ("--at", ref4_fall(fall) + READ_AFTER)))
-    stuck = [fall for fall, (_, value) in enumerate(reads, 1) if fall > 1 and value > vddd / 2]
-    if stuck:
-        raise liftick.BenchError(f"start: wide set with no skew after ref4 falls {stuck}")
-    updates, ends, trims = replica(wave, vdd, 0, ref4_fall(START_PERIODS))
-    if len(updates) < START_PERIODS // 2 - 1:
-        raise liftick.BenchError(f"start: {len(updates)} replica updates in {START_PERIODS} ref4 periods")
-    return updates, ends, trims, wave
-
-
 def replica(wave, vdd, start, stop):
-    """Update times, the replica's end voltage at each, and vtrim after each."""
+    """Update times, the replica's end voltage at each, and vtrim after each. A run's first update
+    must follow the first whole ramp, since ref8 starts low."""
     updates = liftick.edges(wave, "v(xwin.update)", vdd / 2, start, stop, "rise")
     if not updates:
         raise liftick.BenchError(f"{wave.name}: no replica update")
-    ends = [value for _, value in liftick.measure_lines(
-        "sample", wave, "--column", "v(xwin.rramp)", "--name", "v",
-        *(argument for time in updates for argument in ("--at", time + 50e-12)))]
-    trims = [value for _, value in liftick.measure_lines(
-        "sample", wave, "--column", "v(xwin.vtrim)", "--name", "v",
-        *(argument for time in updates for argument in ("--at", time + 1.5e-9)))]
+    ramp_end = START + REF4_DELAY + REF4_PERIOD
+    if start == 0 and not ramp_end < updates[0] < ramp_end + 1e-9:
+        raise liftick.BenchError(f"{wave.name}: the first replica update at {updates[0] * 1e9:.3g} ns, "
+                                 f"not after the ramp that ends at {ramp_end * 1e9:.3g} ns")
+    ends = sample(wave, "v(xwin.rramp)", [time + 50e-12 for time in updates])
+    trims = sample(wave, "v(xwin.vtrim)", [time + 1.5e-9 for time in updates])
     return updates, ends, trims
 
 
-def recovery(sources, vdd, vddd, folder, trim):
-    """From the settled trim: 12 ref4 periods, a loss of LOSS, then 32 periods. Returns the time from
-    the return until every later update is within RECOVERY_BAND of the settled current, the trim's
-    change over the loss and the first update's error, as a share of the current."""
-    before, after = 12, 32
-    text, spans = deck(sources, vdd, vddd, [(0.0, before), (0.0, after)], "recovery", trim,
+def start(sources, vdd, vddd, folder):
+    """The window at zero skew from TRIM_START: wide must stay low from the second ref4 period on,
+    and the trim must settle. Returns the updates, the replica's end voltage and vtrim after each,
+    the state at the end and the record."""
+    settled_at = START_PERIODS * REF4_PERIOD
+    text, spans = deck(sources, vdd, vddd, [(0.0, START_PERIODS)], "start", {"vtrim": TRIM_START},
+                       stop=settled_at + 0.1e-9)
+    liftick.ngspice(text, folder, "start", minutes=30)
+    wave = folder / "start.txt"
+    falls = range(2, START_PERIODS)
+    stuck = [fall for fall, sets in zip(falls, wide_after(wave, falls, vddd)) if sets]
+    if stuck:
+        raise liftick.BenchError(f"start: wide set with no skew after ref4 falls {stuck}")
+    updates, ends, trims = replica(wave, vdd, 0, settled_at)
+    if len(updates) != START_PERIODS // 2:
+        raise liftick.BenchError(f"start: {len(updates)} replica updates in {START_PERIODS} ref4 periods")
+    moves = [abs(later - earlier) for earlier, later in zip(trims[-3:], trims[-2:])]
+    if max(moves) > TRIM_SETTLED:
+        raise liftick.BenchError(f"start: vtrim still moves {max(moves) * 1e3:.3g} mV an update after "
+                                 f"{START_PERIODS} ref4 periods")
+    state = {node: value for node, value in zip(STATE, (sample(wave, f"v(xwin.{node})", [settled_at])[0]
+                                                        for node in STATE))}
+    return updates, ends, trims, state, wave
+
+
+def restarted(name, trim, state):
+    """The move of vtrim at a run's first update from the carried value, which must be small."""
+    move = trim - state["vtrim"]
+    if abs(move) > RESTART_TRIM:
+        raise liftick.BenchError(f"{name}: the first update moved vtrim {move * 1e3:.3g} mV from the start "
+                                 f"run's value, so the carried state does not hold")
+    return move
+
+
+def run(sources, vdd, vddd, folder, name, skews, state):
+    """One run from the settled state, one ref4 period with each order's skew in turn (up leading by
+    skews["up"], dn by skews["dn"]). Returns whether each order set wide, the difference measured
+    and vtrim after the run's first update."""
+    orders = [order for order in ORDERS if order in skews]
+    signs = {"up": 1, "dn": -1}
+    text, spans = deck(sources, vdd, vddd, [(signs[order] * skews[order], 1) for order in orders], name, state)
+    liftick.ngspice(text, folder, name, minutes=30)
+    wave = folder / f"{name}.txt"
+    results = {}
+    for order, span in zip(orders, spans):
+        sets, difference = read_segment(wave, span, vdd, vddd)
+        results[order] = (all(sets), signs[order] * difference)
+    _, _, trims = replica(wave, vdd, 0, ref4_fall(spans[-1][1]))
+    return results, trims[0]
+
+
+def mean_current(wave, column, start, stop):
+    return liftick.measure("average", wave, "--pos", column, "--from", start, "--to", stop, "--name", "i")["i"]
+
+
+def bisect(sources, vdd, vddd, folder, state):
+    """Both orders side by side: STEPS halvings of each bracket, then either bracket end that no
+    halving moved. Returns the difference at the smallest skew that set wide, the bracket, and the
+    largest move of vtrim at a run's first update, for each order."""
+    brackets = {order: [SKEW_LOW, SKEW_HIGH] for order in ORDERS}
+    found, moves = {}, []
+    for step in range(STEPS):
+        middle = {order: sum(bracket) / 2 for order, bracket in brackets.items()}
+        results, trim = run(sources, vdd, vddd, folder, f"step{step}", middle, state)
+        moves.append(restarted(f"step{step}", trim, state))
+        for order, (sets, difference) in results.items():
+            brackets[order][int(sets)] = middle[order]
+            if sets:
+                found[order] = difference
+            print(f"# step {step} order {order} skew {middle[order] * 1e12:.1f} ps difference "
+                  f"{difference * 1e12:.1f} ps wide {int(sets)}")
+
+    # a bracket end is known only from a halving on either side of the threshold, else it is run
+    ends = {order: bracket[0] if bracket[0] == SKEW_LOW else bracket[1]
+            for order, bracket in brackets.items() if SKEW_LOW in bracket or SKEW_HIGH in bracket}
+    if ends:
+        results, trim = run(sources, vdd, vddd, folder, "ends", ends, state)
+        moves.append(restarted("ends", trim, state))
+        for order, (sets, difference) in results.items():
+            print(f"# end order {order} skew {ends[order] * 1e12:.1f} ps difference "
+                  f"{difference * 1e12:.1f} ps wide {int(sets)}")
+            if ends[order] == SKEW_LOW and sets:
+                raise liftick.BenchError(f"order {order}: wide set at the bracket's low end, "
+                                         f"{SKEW_LOW * 1e12:g} ps")
+            if ends[order] == SKEW_HIGH:
+                if not sets:
+                    raise liftick.BenchError(f"order {order}: wide not set at the bracket's high end, "
+                                             f"{SKEW_HIGH * 1e12:g} ps")
+                found[order] = difference
+    return found, brackets, max(moves, key=abs)
+
+
+def recovery(sources, vdd, vddd, folder, state):
+    """From the settled state: RECOVERY_BEFORE ref4 periods, a loss of LOSS with the replica ramp
+    running, then RECOVERY_AFTER periods. Returns the time from the return until every later update
+    is within RECOVERY_BAND of the settled current, the trim's change over the loss and the first
+    update's error, as a share of the current."""
+    before, after = RECOVERY_BEFORE, RECOVERY_AFTER
+    text, spans = deck(sources, vdd, vddd, [(0.0, before), (0.0, after)], "recovery", state,
                        loss=(before, LOSS), max_step="40p")
     liftick.ngspice(text, folder, "recovery", minutes=30)
     wave = folder / "recovery.txt"
     lost = ref4_fall(before)
     back = lost + LOSS + REF4_PERIOD / 2
-    updates, ends, trims = replica(wave, vdd, ref4_fall(2), lost)
-    settled = sum(ends[-3:]) / 3
+    updates, ends, trims = replica(wave, vdd, 0, lost)
+    restarted("recovery", trims[0], state)
+    if len(updates) != before // 2:
+        raise liftick.BenchError(f"recovery: {len(updates)} replica updates before the loss, {before // 2} expected")
+    settled = sum(ends) / len(ends)
     swing = vdd - settled
-    droop = liftick.measure_lines("sample", wave, "--column", "v(xwin.vtrim)", "--name", "v",
-                                  "--at", lost + 1e-9, "--at", back - 1e-9)
+    droop = sample(wave, "v(xwin.vtrim)", [lost + 1e-9, back - 1e-9])
     updates, ends, trims = replica(wave, vdd, back, back + (after - 1) * REF4_PERIOD)
     outside = [time for time, end in zip(updates, ends) if abs(end - settled) > RECOVERY_BAND * swing]
     if outside and outside[-1] == updates[-1]:
@@ -205,53 +316,7 @@ def recovery(sources, vdd, vddd, folder, trim):
                                  f"{(updates[-1] - back) * 1e9:.0f} ns after the return")
     settled_at = updates[updates.index(outside[-1]) + 1] if outside else updates[0]
     first_error = max((abs(end - settled) for end in ends[:2]), default=0.0) / swing
-    return settled_at - back, droop[1][1] - droop[0][1], first_error
-
-
-def run(sources, vdd, vddd, folder, name, up_skew, dn_skew, trim):
-    """One run from the settled trim: a short zero-skew start, up leading by up_skew, dn leading by
-    dn_skew. Returns whether each order set wide and the differences measured."""
-    text, spans = deck(sources, vdd, vddd, [(0.0, WARM_PERIODS), (up_skew, TEST_PERIODS),
-                                            (-dn_skew, TEST_PERIODS)], name, trim)
-    liftick.ngspice(text, folder, name, minutes=30)
-    wave = folder / f"{name}.txt"
-    quiet, _ = read_segment(wave, spans[0], vdd, vddd)
-    if any(quiet):
-        raise liftick.BenchError(f"{name}: wide set with no skew")
-    results = {}
-    for order, span in (("up", spans[1]), ("dn", spans[2])):
-        sets, difference = read_segment(wave, span, vdd, vddd)
-        if any(sets) and not all(sets):
-            print(f"window: {name} order {order} set wide in {sum(sets)} of {len(sets)} periods", file=sys.stderr)
-        results[order] = (any(sets), abs(difference))
-    return results, wave
-
-
-def mean_current(wave, column, start, stop):
-    return liftick.measure("average", wave, "--pos", column, "--from", start, "--to", stop, "--name", "i")["i"]
-
-
-def bisect(sources, vdd, vddd, folder, trim):
-    """Both orders side by side: the ends first, then STEPS halvings of each bracket. Returns the
-    difference at the smallest skew that set wide and the bracket, for each order."""
-    ends, wave = run(sources, vdd, vddd, folder, "top", SKEW_TOP, SKEW_TOP, trim)
-    for order, (sets, _) in ends.items():
-        if not sets:
-            raise liftick.BenchError(f"order {order}: wide not set at a skew of {SKEW_TOP * 1e12:g} ps")
-    brackets = {order: [0.0, SKEW_TOP] for order in ends}
-    found = {order: ends[order][1] for order in ends}
-    for step in range(STEPS):
-        middle = {order: sum(bracket) / 2 for order, bracket in brackets.items()}
-        results, _ = run(sources, vdd, vddd, folder, f"step{step}", middle["up"], middle["dn"], trim)
-        for order, (sets, difference) in results.items():
-            if sets:
-                brackets[order][1] = middle[order]
-                found[order] = difference
-            else:
-                brackets[order][0] = middle[order]
-            print(f"# step {step} order {order} skew {middle[order] * 1e12:.1f} ps difference "
-                  f"{difference * 1e12:.1f} ps wide {int(sets)}")
-    return found, brackets, wave
+    return settled_at - back, droop[1] - droop[0], first_error
 
 
 def children_cpu():
@@ -264,8 +329,8 @@ def thresholds(folder, sources):
     bisection in the given folder, and the CPU-s of its runs."""
     before = children_cpu()
     vdd, vddd = liftick.supplies()
-    trim = start(sources, vdd, vddd, folder)[2][-1]
-    found, _, _ = bisect(sources, vdd, vddd, folder, trim)
+    state = start(sources, vdd, vddd, folder)[3]
+    found, _, _ = bisect(sources, vdd, vddd, folder, state)
     return found, children_cpu() - before
 
 
@@ -280,13 +345,13 @@ def main():
     vdd, vddd = liftick.supplies()
     sources = liftick.sources_text()
     try:
-        _, ends, trims, wave = start(sources, vdd, vddd, folder)
-        begin, end = ref4_fall(START_PERIODS - 8), ref4_fall(START_PERIODS)
+        _, ends, trims, state, wave = start(sources, vdd, vddd, folder)
+        begin, end = ref4_fall(START_PERIODS - 9), ref4_fall(START_PERIODS - 1)
         window_uw = -1e6 * (mean_current(wave, "i(vwina)", begin, end) * vdd
                             + mean_current(wave, "i(vwind)", begin, end) * vddd)
         pfd_uw = -1e6 * mean_current(wave, "i(vpfd)", begin, end) * vdd
-        found, brackets, _ = bisect(sources, vdd, vddd, folder, trims[-1])
-        recovered, droop, first_error = recovery(sources, vdd, vddd, folder, trims[-1])
+        found, brackets, move = bisect(sources, vdd, vddd, folder, state)
+        recovered, droop, first_error = recovery(sources, vdd, vddd, folder, state)
     except liftick.BenchError as error:
         liftick.fail(str(error))
 
@@ -300,7 +365,8 @@ def main():
     print(f"trim_droop_mv = {droop * 1e3:.4g}")
     print(f"return_error_pct = {first_error * 100:.4g}")
     print(f"replica_end_v = {ends[-1]:.4g}")
-    print(f"trim_v = {trims[-1]:.4g}")
+    print(f"trim_v = {state['vtrim']:.4g}")
+    print(f"restart_trim_mv = {move * 1e3:.3g}")
     print(f"window_power_uw = {window_uw:.4g}")
     print(f"pfd_power_uw = {pfd_uw:.4g}")
     print(f"cpu_s = {children_cpu():.1f}")

@@ -34,8 +34,8 @@ def delays(wave, vdd, start, stop, input_name, node, sense):
 
 
 def trips(wave, spans, vdd):
-    for order, span in (("up", spans[1]), ("dn", spans[2])):
-        start, stop = window.ref4_fall(span[0] + 1), window.ref4_fall(span[1])
+    for order, span in zip(window.ORDERS, spans):
+        start, stop = window.ref4_fall(span[0]), window.ref4_fall(span[1])
         figures = []
         for input_name, ramp, detector in RACES[order]:
             figures += [delays(wave, vdd, start, stop, input_name, ramp, "fall"),
@@ -63,27 +63,28 @@ def main():
     vdd, vddd = liftick.supplies()
     sources = liftick.sources_text(options.corner)
     try:
-        updates, ends, trims, _ = window.start(sources, vdd, vddd, folder)
+        updates, ends, trims, state, _ = window.start(sources, vdd, vddd, folder)
         print("update_ns replica_end_v vtrim_v")
         for time, end, trim in zip(updates, ends, trims):
             print(f"{time * 1e9:.1f} {end:.4f} {trim:.4f}")
+        print("state " + " ".join(f"{node} {value:.4f}" for node, value in state.items()))
         if options.bisect:
-            found, brackets, _ = window.bisect(sources, vdd, vddd, folder, trims[-1])
+            found, brackets, move = window.bisect(sources, vdd, vddd, folder, state)
             for order in found:
                 print(f"order {order} threshold {found[order] * 1e12:.1f} ps skew {brackets[order][1] * 1e12:.1f} ps")
+            print(f"largest vtrim move at a run's first update {move * 1e3:.2f} mV")
         if options.recovery:
-            recovered, droop, first_error = window.recovery(sources, vdd, vddd, folder, trims[-1])
+            recovered, droop, first_error = window.recovery(sources, vdd, vddd, folder, state)
             print(f"recovery {recovered * 1e9:.1f} ns, trim droop {droop * 1e3:.2f} mV, "
                   f"first error {first_error * 100:.2f} %")
         if options.up or options.dn:
-            results, wave = window.run(sources, vdd, vddd, folder, "single", options.up * 1e-12,
-                                       options.dn * 1e-12, trims[-1])
+            skews = {"up": options.up * 1e-12, "dn": options.dn * 1e-12}
+            results, _ = window.run(sources, vdd, vddd, folder, "single", skews, state)
             for order, (sets, difference) in results.items():
                 print(f"order {order} wide {int(sets)} difference {difference * 1e12:.1f} ps")
             if options.trips:
-                _, spans = window.layout([(0.0, window.WARM_PERIODS), (options.up * 1e-12, window.TEST_PERIODS),
-                                          (-options.dn * 1e-12, window.TEST_PERIODS)])
-                trips(wave, spans, vdd)
+                _, spans = window.layout([(skews["up"], 1), (-skews["dn"], 1)])
+                trips(folder / "single.txt", spans, vdd)
     except liftick.BenchError as error:
         liftick.fail(str(error))
 
