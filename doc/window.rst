@@ -55,7 +55,7 @@ drain of its target side. Without it, the common source followed the replica ram
 precharge and charged vtrim through that device (about 0.6 nA at fast). The tail carries 160 uA and
 the pair is 4 um wide, so that it can still sink the tail with vtrim high at slow, where the target
 sits at 0.71 V. From vtrim's operating point the loop then settles within about 12 updates at every
-corner.
+corner, and from 0.70 V within five.
 
 The loop moves only in the update pulses, which need a ref4 edge, so vtrim holds while the
 reference is lost. On the return the first replica ramp may have run for the whole loss, and the
@@ -90,15 +90,34 @@ through 50 ohm with 50 ps edges into the PFD, whose outputs also carry the pump'
 wire, and ref4 at VDDD from a PWL source through 50 ohm. The window and the PFD have supplies of
 their own for their power.
 
-The start run goes from the operating point at zero skew for 32 ref4 periods. wide must read low
-after every ref4 falling edge from the second on, and the trim voltage after the last update
-starts every later run. Each bisection run has four ref4 periods at zero skew (wide must stay low),
-three with fb late by the up-order skew and three with fb early by the dn-order skew, and wide is
-read 2 ns after the second and third ref4 falling edges of each. A top run at 256 ps must set wide
-in both orders, and eight halvings of each bracket follow, so the skew is known to 1 ps. The figure
-is the mean difference of the up and dn rising edges at the window's inputs over the segment at
-the smallest skew that set wide, and threshold_ps is the order further from the band. The
-recovery run stops ref, fb and ref4 for 2 us after 12 ref4 periods and runs 32 more.
+The start run holds zero skew for 14 ref4 periods with vtrim starting at 0.70 V. From the operating
+point, where leakage leaves vtrim at 0.96 to 1.42 V, the trim slews for nine updates at slow before
+it settles. From 0.70 V, just above the settled value at slow, the loop settles within five
+updates at every corner, and it settles faster from above than from below. wide must read low after
+the second to the 13th ref4 falling edges, and the last two updates must each move vtrim by less
+than 1 mV (about 0.3 ps of threshold).
+
+The start run ends with its 14th period (179.2 ns), where the timing is that of a run's own start
+(ref8 low, the replica precharging, ref and ref4 low). The voltages of vtrim, oleft, ocommon, nramp and rramp there
+are the initial conditions of every later run, so that the later runs need no warm-up. These nodes
+hold charge between updates. A run's first update must follow its first whole replica ramp, which
+shows that ref8 starts low, and must move vtrim by less than 2 mV (restart_trim_mv gives the largest
+move). With vtrim alone carried, a run at tt failed this with a move of 3.7 mV.
+
+Each bisection run holds fb late by the up-order skew for one ref4 period and early by the dn-order
+skew for the next, and reads wide 2 ns after each of those two ref4 falling edges. One period gives
+one reading of four cycles, because wide is the OR over one ref4 period and the sticky flip-flop is
+cleared after every falling edge. Four halvings of the bracket from 96 to 160 ps of skew give the
+threshold to 4 ps. A bracket end that no halving moved is run afterwards, in both orders side by
+side, and wide must stay low at 96 ps and set at 160 ps. Otherwise a skew that set wide and one that
+did not already bound the threshold. The figure is the mean difference of the up and dn rising edges
+at the window's inputs over the period at the smallest skew that set wide, and threshold_ps is the
+order further from the band.
+
+The recovery run starts from the same state and runs four ref4 periods, whose two updates give the
+settled end voltage. It then stops ref, fb and ref4 for 2 us after the fourth falling edge, with
+ref8 high so that the replica ramp runs through the loss, and runs 32 periods (410 ns) after the
+return. Its maximum step is 40 ps, and that of the other runs 10 ps.
 
 Results
 -------
@@ -109,19 +128,33 @@ signoff/liftick.toml window --corner CORNER -j 1``.
 ==================  ========  ========  ========  ============
 figure              tt        slow      fast      limit
 ==================  ========  ========  ========  ============
-threshold_ps        123.5     134.8     114.4     100 to 150
-threshold_up_ps     124.6     134.8     115.3
-threshold_dn_ps     123.5     133.8     114.4
+threshold_ps        125.6     137.8     117.3     100 to 150
+threshold_up_ps     125.6     137.8     117.3
+threshold_dn_ps     125.6     133.8     117.4
+skew_up_ps          124       136       116
+skew_dn_ps          124       132       116
 recovery_ns         102.7     153.9     77.0      at most 400
 trim_droop_mv       0.02      0.52      0.005
-return_error_pct    97.9      102.2     92.0
+return_error_pct    97.9      102.5     92.1
 replica_end_v       0.740     0.720     0.753
-window_power_uw     212.2     212.8     216.3
-pfd_power_uw        151.0     138.6     164.9
+trim_v              0.580     0.686     0.474
+restart_trim_mv     0.43      0.40      0.32
+window_power_uw     211.9     213.0     216.3
+pfd_power_uw        151.0     138.6     164.8
+cpu_s               373       422       401
 ==================  ========  ========  ========  ============
 
-The threshold spreads 1.18 to 1 from slow to fast. The development script splits it into the
-ramps' and the detectors' parts (``python3 benches/blocks/window.py CORNER --up 150 --dn 150
+Each figure is the difference at the smallest skew that set wide, so the threshold lies up to 4 ps
+under it. The earlier bench, with a warm-up in every run and eight halvings from 0 to 256 ps, gave
+123.5, 134.8 and 114.4 ps (up order 124.6, 134.8 and 115.3 ps, dn order 123.5, 133.8 and 114.4 ps)
+from the same circuit, each within the 4 ps step under the present figure. Of each corner's CPU time
+the start run takes 70 to 100 s, each bisection run 16 to 26 s and the recovery run 225 to 245 s.
+The 2 us loss alone is 50,000 steps of 40 ps. The bench's own start and bisection, without the
+recovery run, are ``thresholds(folder, sources)`` in the bench's script, which returns the
+threshold of each order and the CPU time of its runs.
+
+The threshold spreads 1.17 to 1 from slow to fast. The development script of the earlier bench
+split it into the ramps' and the detectors' parts (``python3 benches/blocks/window.py CORNER --up 150 --dn 150
 --trips``, delays after each input's rising edge, both orders within 0.3 ps):
 
 =================================  ========  ========  ========
@@ -137,21 +170,21 @@ difference of the detectors        119.0     129.0     110.1
 
 The detectors' part follows the gate delays. The ramps' part moves by 11 %, of which the replica's
 end voltage (34 mV under the target at fast, so that the ramp current there is about 4 % high)
-explains about half. The difference of the detectors lies 4 to 6 ps under the bench's threshold,
-which also includes the latch's resolution.
+explains about half. The difference of the detectors lies 4 to 6 ps under the earlier bench's
+threshold, which also includes the latch's resolution.
 
 The window's power excludes ibias (100 uA from VDDA, counted in bias), and the pump's power was not
 measured in this bench. return_error_pct is the first update's error after the return, as a share
 of the current, because the replica ran through the whole loss.
 
-At the hot_low crossing the development bisection gave 112.1 ps up and 111.1 ps dn, with the
-replica's end 60 mV under the target:
+At the hot_low crossing the development bisection of the earlier bench gave 112.1 ps up and
+111.1 ps dn, with the replica's end 60 mV under the target:
 
    python3 benches/blocks/window.py hot_low --bisect
 
 At the cold crossing the bisection's first run found no operating point (see the design failures).
 The other crossings were not run.
 
-A copy of this revision with both long ramps shorted to vss, run through the bench's start and top
-runs at tt as a development run, failed with wide never set at a skew of 256 ps in the up order, so
-lock_window is unmet on it.
+A copy of this revision with both long ramps' detectors tied to vss (their ramps, switches and
+capacitors too), run through the whole bench at tt under ``signoff sim``, failed in the end run
+with wide not set at a skew of 160 ps in the up order, so both rows had no value.
