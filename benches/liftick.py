@@ -2,6 +2,7 @@
 
 import os
 import pathlib
+import re
 import subprocess
 import sys
 
@@ -26,6 +27,8 @@ CROSSINGS = {
 CORNERS.update(CROSSINGS)
 
 MAX_STEP = "2p"
+# die temperatures of the drift rows
+DRIFT_TEMPERATURES = (-40, 125)
 
 
 class BenchError(Exception):
@@ -53,9 +56,37 @@ def supplies():
     return corner["vdd"], corner["vddd"]
 
 
-def dev_header(corner_name):
+def corner_name():
+    return os.environ.get("SIGNOFF_CORNER") or os.environ.get("LIFTICK_CORNER", "tt")
+
+
+def temperature():
+    """The run's die temperature in C."""
+    if os.environ.get("SIGNOFF_TEMP"):
+        return float(os.environ["SIGNOFF_TEMP"])
+    return float(CORNERS[os.environ.get("LIFTICK_CORNER", "tt")]["temp"])
+
+
+def at_temperature(text, celsius):
+    """A deck run at another die temperature. The option is set in the control block, so that it
+    overrides the header's .temp whichever way the header sets it."""
+    if celsius is None:
+        return text
+    if text.count(".control\n") != 1:
+        raise BenchError("deck without one control block")
+    return text.replace(".control\n", f".control\noption temp={celsius:g}\n")
+
+
+def check_temperature(log, expected, name):
+    """ngspice states the temperature of every analysis: each must be the one asked for."""
+    found = [float(value) for value in re.findall(r"Doing analysis at TEMP = (\S+)", log)]
+    if len(found) != len(expected) or any(abs(value - wanted) > 1e-6 for value, wanted in zip(found, expected)):
+        raise BenchError(f"{name}: analyses at {found} C, {expected} expected")
+
+
+def dev_header(name):
     """Model lines of a corner for development decks, as signoff's header has them."""
-    corner = CORNERS[corner_name]
+    corner = CORNERS[name]
     folder = "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models"
     lines = [f".lib {folder}/cornerMOSlv.lib mos_{corner['mos']}",
              f".lib {folder}/cornerMOShv.lib mos_{corner['mos']}",
@@ -126,6 +157,35 @@ def measure(*arguments):
     return dict(measure_lines(*arguments))
 
 
+def echoed(log, name, run):
+    """The one value that a run's echo printed as NAME = VALUE."""
+    found = re.findall(rf"^{re.escape(name)} = (\S*)$", log, re.MULTILINE)
+    if len(found) != 1:
+        raise BenchError(f"{run} run printed {len(found)} values of {name}, 1 expected")
+    try:
+        return float(found[0])
+    except ValueError:
+        raise BenchError(f"{run} run printed {name} = {found[0]}") from None
+
+
+def samples(wave, column, points):
+    values = [value for _, value in measure_lines("sample", wave, "--column", column,
+                                                  *[word for point in points for word in ("--at", point)],
+                                                  "--name", "value")]
+    if len(values) != len(points):
+        raise BenchError(f"{len(values)} samples of {wave.name}, {len(points)} expected")
+    return values
+
+
+def interpolate(curve, x):
+    """A piecewise-linear curve of sorted (x, y) pairs at x, carried on linearly past its ends."""
+    for (x0, y0), (x1, y1) in zip(curve, curve[1:]):
+        if x0 <= x <= x1:
+            return y0 + (x - x0) * (y1 - y0) / (x1 - x0)
+    (x0, y0), (x1, y1) = curve[:2] if x < curve[0][0] else curve[-2:]
+    return y0 + (x - x0) * (y1 - y0) / (x1 - x0)
+
+
 def edges(wave, column, level, start, stop, sense="rise"):
     """Crossing times of one column, in order."""
     return [value for _, value in measure_lines("edges", wave, "--pos", column, "--level", level, "--edge", sense,
@@ -139,7 +199,7 @@ def run_folder(default):
     return folder
 
 
-def sources_text(corner_name=None, cells=None):
+def sources_text(name=None, cells=None):
     """The model header and the cells, from signoff or from the named files. Outside signoff the
     corner defaults to LIFTICK_CORNER, as the supplies do."""
     given = signoff_sources()
@@ -147,4 +207,4 @@ def sources_text(corner_name=None, cells=None):
         header, netlist = given
         return f".include {header}\n.include {netlist}\n"
     files = cells or [*sorted((ROOT / "blocks").glob("*.spice")), ROOT / "models" / "coil.spice"]
-    return dev_header(corner_name or os.environ.get("LIFTICK_CORNER", "tt")) + "".join(f".include {path}\n" for path in files)
+    return dev_header(name or os.environ.get("LIFTICK_CORNER", "tt")) + "".join(f".include {path}\n" for path in files)

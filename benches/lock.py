@@ -26,14 +26,16 @@ import subprocess
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import admittance  # noqa: E402
+import dc  # noqa: E402
 import liftick  # noqa: E402
 import loop  # noqa: E402
 import oscillator  # noqa: E402
 import parameters  # noqa: E402
+import reset  # noqa: E402
 import settling  # noqa: E402
+from tuning import band_and_curve, lock_voltage  # noqa: E402
 
-TARGET = 10.0e9
-CURVE_POINTS = (0.3, 0.5, 0.75, 1.0, 1.2)
 SETTLING_STOP = 3.0e-6
 SETTLED_SPAN = 1.2e-6
 PHASE_ERROR = 300e-12
@@ -46,33 +48,6 @@ LATENCY_STOP = 16.0e-9
 # about the loop's bandwidth
 PUMP_AT = 3e6
 MODEL = liftick.ROOT / "build" / "bin" / "liftick-model"
-
-
-def find_band(folder, vmid):
-    """Binary search at mid-rail, assuming the frequency falls as the code rises, then the nearer neighbour."""
-    code = 0
-    for bit in (3, 2, 1, 0):
-        trial = code | (1 << bit)
-        if oscillator.run(folder, [(trial, vmid)], stem=f"search{bit}", options=loop.SHUNT)[0] > TARGET:
-            code = trial
-    neighbour = min(code + 1, 15)
-    here, there = oscillator.run(folder, [(code, vmid), (neighbour, vmid)], stem="chosen", options=loop.SHUNT)
-    return neighbour if abs(there - TARGET) < abs(here - TARGET) else code
-
-
-def band_and_curve(folder, vmid):
-    """The band as the search would find it, and its f(vctl) over CURVE_POINTS."""
-    band = find_band(folder, vmid)
-    frequencies = oscillator.run(folder, [(band, vctl) for vctl in CURVE_POINTS], stem="curve", options=loop.SHUNT)
-    return band, list(zip(CURVE_POINTS, frequencies))
-
-
-def lock_voltage(curve):
-    """vctl at the target on the piecewise-linear curve, or the curve's nearer end."""
-    for (v0, f0), (v1, f1) in zip(curve, curve[1:]):
-        if min(f0, f1) <= TARGET <= max(f0, f1) and f1 != f0:
-            return v0 + (TARGET - f0) * (v1 - v0) / (f1 - f0)
-    return curve[0][0] if abs(curve[0][1] - TARGET) < abs(curve[-1][1] - TARGET) else curve[-1][0]
 
 
 def clean(folder, wave, ref, fb, up, dn, level, start, table):
@@ -94,16 +69,16 @@ def settling_run(folder, sources, curve, cvar, vctl, vdd):
 def filter_and_pump(folder, sources, vctl):
     """The filter's R1, C1 and C2 by the parameter bench's fit, and the pump's output capacitance
     from its susceptance at PUMP_AT, near the loop's bandwidth."""
-    log = liftick.ngspice(parameters.admittance_deck(sources, vctl), folder, "admittance")
-    parameters.check_temperature(log, [parameters.temperature()], "admittance run")
+    log = liftick.ngspice(admittance.admittance_deck(sources, vctl), folder, "admittance")
+    liftick.check_temperature(log, [liftick.temperature()], "admittance run")
     wave = folder / "admittance.txt"
     fit = liftick.measure("filter", wave, "--real", "filter_real", "--imag", "filter_imag",
-                          "--from", parameters.FILTER_SPAN[0], "--to", parameters.FILTER_SPAN[1],
-                          "--tolerance", parameters.FIT_TOLERANCE, "--name", "filter")
+                          "--from", admittance.FILTER_SPAN[0], "--to", admittance.FILTER_SPAN[1],
+                          "--tolerance", admittance.FIT_TOLERANCE, "--name", "filter")
     if fit["filter_c1"] <= fit["filter_c2"]:
         raise liftick.BenchError(f"filter fit gives c1 {fit['filter_c1'] * 1e12:.4g} pF under c2 "
                                  f"{fit['filter_c2'] * 1e12:.4g} pF")
-    susceptance, = parameters.samples(wave, "pump_imag", [PUMP_AT])
+    susceptance, = liftick.samples(wave, "pump_imag", [PUMP_AT])
     if not susceptance > 0:
         raise liftick.BenchError(f"pump susceptance {susceptance:.3g} S at {PUMP_AT:g} Hz")
     return fit, susceptance / (2 * math.pi * PUMP_AT)
@@ -113,16 +88,16 @@ def model_parameters(folder, sources, band, curve, cvar, vctl, latency):
     """The step runs' parameter file of this corner. The varactor, pump and filter make up c2 as in
     the parameter bench."""
     vdd, _ = liftick.supplies()
-    figures = {"corner": parameters.corner_name(), "temperature": parameters.temperature(), "vdda": vdd,
+    figures = {"corner": liftick.corner_name(), "temperature": liftick.temperature(), "vdda": vdd,
                "divide": settling.DIVIDE, "reference": 1 / settling.REF_PERIOD}
-    figures.update(parameters.static(folder, sources))
+    figures.update(dc.static(folder, sources))
     del figures["thermometer"]
 
     fit, pump = filter_and_pump(folder, sources, vctl)
     figures["r1"], figures["c1"] = fit["filter_r1"], fit["filter_c1"]
     figures["c2"] = fit["filter_c2"] + cvar + pump
 
-    figures["reset_pulse"] = parameters.reset_pulse(folder, sources, vctl)["reset_mean"]
+    figures["reset_pulse"] = reset.reset_pulse(folder, sources, vctl)["reset_mean"]
     figures["band"] = {band: curve}
     figures["lock_band"], figures["lock_vctl"] = band, vctl
     if latency is not None:
@@ -226,7 +201,7 @@ def main():
     corner = os.environ.get("LIFTICK_CORNER", "tt")
     try:
         blocks = liftick.sources_text(corner)
-        band, curve = band_and_curve(folder, parameters.vmid(folder, blocks))
+        band, curve = band_and_curve(folder, dc.vmid(folder, blocks))
         vctl = lock_voltage(curve)
         cvar = oscillator.varactor_capacitance(folder, band, vctl, corner=corner, options=loop.SHUNT)
 
@@ -255,8 +230,8 @@ def main():
     print(f"settled_mean_ps = {settled['settled_mean_ps']:.4g}")
     ups = [(point, up) for point, up, _ in values["pump"]]
     downs = [(point, down) for point, _, down in values["pump"]]
-    print(f"pump_up_ua = {parameters.oscillator_value(ups, vctl) * 1e6:.4g}")
-    print(f"pump_down_ua = {parameters.oscillator_value(downs, vctl) * 1e6:.4g}")
+    print(f"pump_up_ua = {liftick.interpolate(ups, vctl) * 1e6:.4g}")
+    print(f"pump_down_ua = {liftick.interpolate(downs, vctl) * 1e6:.4g}")
     print(f"r1_kohm = {values['r1'] * 1e-3:.4g}")
     print(f"c1_pf = {values['c1'] * 1e12:.4g}")
     print(f"c2_pf = {values['c2'] * 1e12:.4g}")

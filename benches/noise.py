@@ -19,9 +19,8 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import liftick  # noqa: E402
-import lock  # noqa: E402
 import oscillator  # noqa: E402
-import parameters  # noqa: E402
+import tuning  # noqa: E402
 
 SHUNT = ".options rshunt=1e8"
 
@@ -235,10 +234,10 @@ def oscillator_noise(folder, sources, band, curve):
     """The oscillator's phase noise table and its figures at the lock point of the band's curve
     [(vctl, f)], and the CPU of each step."""
     spent = {}
-    vctl = lock.lock_voltage(curve)
+    vctl = tuning.lock_voltage(curve)
     start = cpu()
     # the kicks' spacing needs the period only roughly; the kicks' phases are measured
-    period = 1 / parameters.oscillator_value(curve, vctl)
+    period = 1 / liftick.interpolate(curve, vctl)
     nodes = internal_nodes(sources, "vco_core")
     text = kick_deck(sources, band, vctl, period, nodes, KICK_CHARGE)
     liftick.ngspice(text, folder, "kick")
@@ -439,7 +438,7 @@ def main():
     temperature = float(os.environ.get("SIGNOFF_TEMP") or liftick.CORNERS.get(corner, liftick.CORNERS["tt"])["temp"])
     vdd, _ = liftick.supplies()
     try:
-        band, curve = lock.band_and_curve(folder, arguments.vmid)
+        band, curve = tuning.band_and_curve(folder, arguments.vmid)
         lines, figures = run(folder, liftick.sources_text(), band, curve)
     except liftick.BenchError as error:
         liftick.fail(str(error))

@@ -118,17 +118,15 @@ def frequency(folder, stem, index):
 def run(folder, points, stem="point", corner=None, options="", celsius=None, supply=None, extra_probes=()):
     """Frequencies of the points, in Hz, in runs of at most PART points. celsius sets the die
     temperature in each run's control block, and supply replaces the corner's supplies."""
-    import parameters
-
     sources = liftick.sources_text(corner)
     for first in range(0, len(points), PART):
         part = points[first:first + PART]
         name = f"{stem}_part{first // PART}"
-        text = parameters.at_temperature(deck(sources, part, stem, options, first=first, supply=supply,
+        text = liftick.at_temperature(deck(sources, part, stem, options, first=first, supply=supply,
                                                    extra_probes=extra_probes), celsius)
         log = liftick.ngspice(text, folder, name)
         if celsius is not None:
-            parameters.check_temperature(log, [celsius] * len(part), name)
+            liftick.check_temperature(log, [celsius] * len(part), name)
     return [frequency(folder, stem, index) for index in range(len(points))]
 
 

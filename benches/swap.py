@@ -11,7 +11,7 @@ import sys
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import liftick  # noqa: E402
 import loop  # noqa: E402
-import lock  # noqa: E402
+import tuning  # noqa: E402
 
 # each step puts these blocks on transistors, on top of the steps before it
 STEPS = [[], ["lpf"], ["pump"], ["pfd"], ["tspc_div4"], ["window"], ["tspc_div8"], ["cml2cmos"],
@@ -40,8 +40,8 @@ def run_step(index):
     sources = liftick.dev_header("tt") + "".join(f".include {path}\n" for path in files)
     band, vctl = BEHAVIOURAL_START
     if "vco_core" in real:
-        band, curve = lock.band_and_curve(folder, 0.75)
-        vctl = lock.lock_voltage(curve)
+        band, curve = tuning.band_and_curve(folder, 0.75)
+        vctl = tuning.lock_voltage(curve)
     liftick.ngspice(loop.deck(sources, band, vctl, STOP, FB_DELAY, phase_error=PHASE_ERROR, coil=coil), folder, "loop")
     figures = liftick.measure("clean", folder / "loop.txt", "--ref", "v(ref)", "--fb", "v(xtop.fb)",
                               "--up", "v(xtop.up)", "--dn", "v(xtop.dn)", "--level", 0.75, "--limit", 150e-12,

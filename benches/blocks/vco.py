@@ -16,7 +16,6 @@ BENCHES = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(BENCHES))
 import liftick  # noqa: E402
 import oscillator  # noqa: E402
-import parameters  # noqa: E402
 import vco  # noqa: E402
 
 WINDOW = (0.3, 0.75, 1.2)
@@ -81,7 +80,7 @@ def drift(folder, corner, bands):
                   f"drift {(f_hot / f_cold - 1) * 100:+.3f} %")
         # the search leaves vctl at vmid, or the residual either side of it; the other extreme then holds
         for start, end in ((cold, hot), (hot, cold)):
-            middle = parameters.oscillator_value(curves[start], vmids[start])
+            middle = liftick.interpolate(curves[start], vmids[start])
             for offset in (-RESIDUAL, 0.0, RESIDUAL):
                 here = crossing(curves[start], middle + offset)
                 there = crossing(curves[end], middle + offset)
