@@ -96,6 +96,7 @@ def vmid(folder, sources):
 
 
 def static(folder, sources):
+    """vmid and the thermometer at the corner and the drift temperatures, then the currents."""
     vdd, _ = liftick.supplies()
     figures = {"vmid_at": []}
     readings = {}
@@ -117,7 +118,13 @@ def static(folder, sources):
         raise liftick.BenchError(f"the thermometer moved {(cold - hot) * 1e3:.1f} mV from -40 to 125 C: "
                                  f"the temperature option did not take")
     figures["thermometer"] = (cold, readings[None], hot)
+    figures.update(currents(folder, sources))
+    return figures
 
+
+def currents(folder, sources):
+    """The pump's up and down currents into vctl and the leakage on vctl, over PUMP_POINTS."""
+    figures = {}
     for part, runs in (("pump", 2), ("leak", 1)):
         log = liftick.ngspice(static_deck(sources, part), folder, part)
         liftick.check_temperature(log, [liftick.temperature()] * runs, part)

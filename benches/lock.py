@@ -33,6 +33,7 @@ import loop  # noqa: E402
 import oscillator  # noqa: E402
 import parameters  # noqa: E402
 import reset  # noqa: E402
+import restart  # noqa: E402
 import settling  # noqa: E402
 from tuning import band_and_curve, lock_voltage  # noqa: E402
 
@@ -42,9 +43,6 @@ PHASE_ERROR = 300e-12
 STEP = 100e-12
 CHECK_CYCLES = 10
 LIMIT = 150e-12
-# the divider's first edge after the restart comes about 3.2 ns later, or twice that where the
-# chain drops every other edge
-LATENCY_STOP = 16.0e-9
 # about the loop's bandwidth
 PUMP_AT = 3e6
 MODEL = liftick.ROOT / "build" / "bin" / "liftick-model"
@@ -84,14 +82,13 @@ def filter_and_pump(folder, sources, vctl):
     return fit, susceptance / (2 * math.pi * PUMP_AT)
 
 
-def model_parameters(folder, sources, band, curve, cvar, vctl, latency):
+def model_parameters(folder, sources, band, curve, cvar, vctl, latency, vmid):
     """The step runs' parameter file of this corner. The varactor, pump and filter make up c2 as in
     the parameter bench."""
     vdd, _ = liftick.supplies()
     figures = {"corner": liftick.corner_name(), "temperature": liftick.temperature(), "vdda": vdd,
                "divide": settling.DIVIDE, "reference": 1 / settling.REF_PERIOD}
-    figures.update(dc.static(folder, sources))
-    del figures["thermometer"]
+    figures.update(dc.currents(folder, sources))
 
     fit, pump = filter_and_pump(folder, sources, vctl)
     figures["r1"], figures["c1"] = fit["filter_r1"], fit["filter_c1"]
@@ -100,6 +97,7 @@ def model_parameters(folder, sources, band, curve, cvar, vctl, latency):
     figures["reset_pulse"] = reset.reset_pulse(folder, sources, vctl)["reset_mean"]
     figures["band"] = {band: curve}
     figures["lock_band"], figures["lock_vctl"] = band, vctl
+    figures["vmid"] = vmid
     if latency is not None:
         figures["latency"] = latency
     else:
@@ -143,19 +141,10 @@ def model_runs(folder, path, band, curve, vctl):
 
 def transistor_check(folder, sources, band, vctl, vdd, coil):
     """The whole transistor loop: the divider's latency, then the two ten-cycle runs."""
-    probes = ["v(ref)", "v(xtop.fb)"]
-    text = loop.deck(sources, band, vctl, LATENCY_STOP, 3.2e-9, phase_error=0, wave="latency.txt", coil=coil,
-                     pump=False, probes=probes)
-    liftick.ngspice(text, folder, "latency", minutes=20)
-    restart = loop.RELEASE + 0.5e-9
-    wave = folder / "latency.txt"
-    ref_edges = liftick.edges(wave, "v(ref)", vdd / 2, restart - 0.1e-9, restart + 0.5e-9)
-    fb_edges = liftick.edges(wave, "v(xtop.fb)", vdd / 2, restart, LATENCY_STOP)
-    if len(ref_edges) != 1:
-        raise liftick.BenchError(f"{len(ref_edges)} restart edges in the latency run, 1 expected")
-    if not fb_edges:
+    reference, feedbacks = restart.edges(folder, sources, band, vctl, coil)
+    if not feedbacks:
         return {"latency": None}
-    latency = fb_edges[0] - ref_edges[0]
+    latency = feedbacks[0] - reference
 
     enable = loop.pump_enable(loop.RELEASE, latency)
     probes = loop.PROBES + ["v(xtop.tank_p)", "v(xtop.tank_n)"]
@@ -201,7 +190,8 @@ def main():
     corner = os.environ.get("LIFTICK_CORNER", "tt")
     try:
         blocks = liftick.sources_text(corner)
-        band, curve = band_and_curve(folder, dc.vmid(folder, blocks))
+        vmid = dc.vmid(folder, blocks)
+        band, curve = band_and_curve(folder, vmid)
         vctl = lock_voltage(curve)
         cvar = oscillator.varactor_capacitance(folder, band, vctl, corner=corner, options=loop.SHUNT)
 
@@ -210,7 +200,7 @@ def main():
         if coil:
             sources = sources.replace(f".include {coil}\n", "")
         check = transistor_check(folder, sources, band, vctl, vdd, coil)
-        path, values = model_parameters(folder, blocks, band, curve, cvar, vctl, check["latency"])
+        path, values = model_parameters(folder, blocks, band, curve, cvar, vctl, check["latency"], vmid)
         run, settled = settling_run(folder, sources, curve, cvar, vctl, vdd)
         agreement, predicted = model_runs(folder, path, band, curve, vctl)
     except liftick.BenchError as error:
@@ -244,7 +234,7 @@ def main():
 
     if check["latency"] is None:
         # a measured failure of the transistor divider chain, not a run that could not be made
-        print(f"lock: no fb edge within {(LATENCY_STOP - loop.RELEASE) * 1e9:.1f} ns of the divider's restart",
+        print(f"lock: no fb edge within {(restart.STOP - restart.RESTART) * 1e9:.1f} ns of the divider's restart",
               file=sys.stderr)
         print("correction_ok = 0")
     else:

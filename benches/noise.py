@@ -288,6 +288,13 @@ def oscillator_noise(folder, sources, band, curve):
     return table, figures, spent
 
 
+def oscillator_figures(figures):
+    """L(1 MHz) in dBc/Hz and the figure of merit in dB, from the core's own power."""
+    at_1m = level_at(figures["osc"], 1e6)
+    merit = -at_1m + 20 * math.log10(figures["f0"] / 1e6) - 10 * math.log10(figures["power"] / 1e-3)
+    return {"l_1m": at_1m, "fom": merit}
+
+
 def kvco_at(curve, vctl):
     for (v0, f0), (v1, f1) in zip(curve, curve[1:]):
         if v0 <= vctl <= v1:
@@ -357,12 +364,6 @@ def pump_noise(folder, sources, vctl):
         raise liftick.BenchError("the pump deck printed no output current")
     rows = read_density(folder / "pump_noise.txt")
     return rows, float(found[1]), cpu() - start
-
-
-def measure(folder, sources):
-    """Parameter lines osc_noise and pump_noise for the loop model."""
-    lines, _ = run(folder, sources)
-    return lines
 
 
 def run(folder, sources, band, curve):
@@ -445,10 +446,10 @@ def main():
     pathlib.Path(arguments.out).write_text("".join(line + "\n" for line in lines))
 
     osc = figures["osc"]
-    at_1m = level_at(osc, 1e6)
     f0 = figures["f0"]
     power = figures["power"]
-    merit = -at_1m + 20 * math.log10(f0 / 1e6) - 10 * math.log10(power / 1e-3)
+    merits = oscillator_figures(figures)
+    at_1m, merit = merits["l_1m"], merits["fom"]
     tank = leeson(1e6, f0, figures["amplitude"], power, vdd, temperature)
     pump = figures["pump"]
     jitter, bandwidth, rows = closed_loop(figures, temperature)

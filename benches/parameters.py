@@ -67,11 +67,7 @@ def measure(folder, sources, clock=None, keep_going=False):
     figures["band"] = table
     clock.lap("band")
 
-    figures["band_at"] = {}
-    readings = {}
-    codes = tuning.drift_codes(table)
-    for celsius in liftick.DRIFT_TEMPERATURES:
-        figures["band_at"][celsius], readings[celsius] = tuning.band_table(folder, sources, celsius, codes)
+    figures["band_at"], readings = tuning.drift_tables(folder, sources, table, figures["vmid"], dict(figures["vmid_at"]))
     cold, hot = (readings[celsius] for celsius in liftick.DRIFT_TEMPERATURES)
     if cold - hot < dc.THERMOMETER_SHIFT:
         raise liftick.BenchError(f"the oscillator runs' thermometer moved {(cold - hot) * 1e3:.1f} mV from -40 to "

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
-"""Loop bench: the blocks of one corner measured into the model's parameter file, and the model
-run on it. The lock bench's split runs are still benches/lock.py, which does not run the model yet."""
+"""Loop and noise benches: the blocks of one corner measured into the model's parameter file, and
+the model's summary on it. The noise bench adds the oscillator's and the pump's noise rows and
+reads the jitter; the loop bench leaves them out."""
 
 import argparse
 import os
@@ -15,9 +16,9 @@ import noise  # noqa: E402
 import parameters  # noqa: E402
 
 MODEL = liftick.ROOT / "build" / "bin" / "liftick-model"
-SUMMARY = ["bw_mhz", "peaking_db", "phase_margin_deg", "rj_ps", "rj_osc_ps", "rj_pump_ps", "rj_r1_ps",
-           "coldstart_us", "relock_us", "vctl_lock_min_v", "vctl_lock_max_v", "vctl_drift_min_v",
-           "vctl_drift_max_v"]
+SUMMARY = ["bw_mhz", "peaking_db", "phase_margin_deg", "coldstart_us", "relock_us", "vctl_lock_min_v",
+           "vctl_lock_max_v", "vctl_drift_min_v", "vctl_drift_max_v"]
+JITTER = ["rj_ps", "rj_osc_ps", "rj_pump_ps", "rj_r1_ps"]
 
 
 def model(*arguments):
@@ -36,21 +37,24 @@ def model(*arguments):
     return figures
 
 
-def measure_blocks(folder, sources):
-    """Block measurements of this corner, the noise rows merged in, written as the parameter file."""
+def measure_blocks(folder, sources, with_noise):
+    """Block measurements of this corner, with the noise rows merged in if asked, written as the
+    parameter file."""
     figures = parameters.measure(folder, sources)
-    band = figures["lock_band"]
-    noise_lines, noise_figures = noise.run(folder, sources, band, sorted(figures["band"][band]))
-    figures["osc_noise"] = noise_figures["osc"]
-    figures["pump_noise"] = noise_figures["pump"]
+    if with_noise:
+        band = figures["lock_band"]
+        _, found = noise.run(folder, sources, band, sorted(figures["band"][band]))
+        figures["osc_noise"] = found["osc"]
+        figures["pump_noise"] = found["pump"]
+        figures["noise"] = found
     path = folder / "liftick.params"
     parameters.write(path, figures)
     return figures, path
 
 
-def loop_figures(path):
+def summary_figures(path, names):
     summary = model("summary", path)
-    missing = [name for name in SUMMARY if name not in summary]
+    missing = [name for name in names if name not in summary]
     if missing:
         raise liftick.BenchError(f"the model's summary has no {', '.join(missing)}")
     return summary
@@ -58,7 +62,7 @@ def loop_figures(path):
 
 def main():
     parser = argparse.ArgumentParser(description="the loop and lock benches")
-    parser.add_argument("bench", choices=["loop", "params"])
+    parser.add_argument("bench", choices=["loop", "noise", "params"])
     parser.add_argument("--out", help="with params: where to write the parameter file")
     options = parser.parse_args()
     if options.bench == "params" and not options.out:
@@ -67,7 +71,7 @@ def main():
     folder = liftick.run_folder(options.bench)
     sources = liftick.sources_text()
     try:
-        figures, path = measure_blocks(folder, sources)
+        figures, path = measure_blocks(folder, sources, options.bench != "loop")
         if options.bench == "params":
             pathlib.Path(options.out).parent.mkdir(parents=True, exist_ok=True)
             pathlib.Path(options.out).write_text(
@@ -75,9 +79,23 @@ def main():
                 "measurements; do not edit\n"
                 + path.read_text())
             return
-        summary = loop_figures(path)
+        summary = summary_figures(path, JITTER if options.bench == "noise" else SUMMARY)
     except liftick.BenchError as error:
         liftick.fail(str(error))
+
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    if options.bench == "noise":
+        oscillator = noise.oscillator_figures(figures["noise"])
+        print(f"band = {figures['lock_band']}")
+        print(f"vctl_v = {figures['noise']['vctl']:.4f}")
+        print(f"f0_ghz = {figures['noise']['f0'] / 1e9:.5f}")
+        print(f"core_power_mw = {figures['noise']['power'] * 1e3:.4g}")
+        print(f"l_1m_dbc_hz = {oscillator['l_1m']:.2f}")
+        print(f"fom_db = {oscillator['fom']:.2f}")
+        for name in JITTER:
+            print(f"{name} = {summary[name]:.5g}")
+        print(f"cpu_s = {cpu.ru_utime + cpu.ru_stime:.1f}")
+        return
 
     print(f"band = {figures['lock_band']}")
     print(f"vctl_start_v = {figures['lock_vctl']:.4f}")
@@ -93,8 +111,6 @@ def main():
     print(f"latency_ns = {figures['latency'] * 1e9:.4g}")
     for name in SUMMARY:
         print(f"{name} = {summary[name]:.5g}")
-
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {cpu.ru_utime + cpu.ru_stime:.1f}")
 
 

@@ -12,28 +12,28 @@ TARGET = DIVIDE * REFERENCE
 CODES = range(16)
 BAND_POINTS = (0.3, 0.75, 1.2)
 CURVE_POINTS = (0.3, 0.5, 0.75, 1.0, 1.2)
-# codes within this of the reference range over the control window get drift tables: the search's
-# residual at one temperature extreme and the drift to the other stay under 1.2 % together
-DRIFT_MARGIN = 0.02
 REFERENCE_RANGE = (304.7e6, 320.3e6)
+# the search's last window counts 1,024 at lock, and its flip lies within a count of the tables'
+# boundary; three counts either way are taken
+SEARCH_COUNT = 1024
+SEARCH_COUNTS = 3
 
 
-def band_table(folder, sources, celsius=None, codes=CODES):
-    """f(vctl) of the codes, at the corner's temperature or at celsius."""
+def band_table(folder, sources, celsius=None, codes=CODES, first=0):
+    """f(vctl) of the codes, at the corner's temperature or at celsius, and the thermometer's reading
+    in the first run. Runs are numbered from first."""
     stem = "band" if celsius is None else f"band_{celsius:g}".replace("-", "m")
     codes = list(codes)
     table = {}
     reading = None
     points = [(code, vctl) for code in codes for vctl in BAND_POINTS]
-    for first in range(0, len(points), oscillator.PART):
-        part = points[first:first + oscillator.PART]
-        name = f"{stem}_part{first // oscillator.PART}"
-        text = oscillator.deck(sources, part, name, loop.SHUNT + "\n" + "\n".join(dc.thermometer("therm")),
+    for index, (code, vctl) in enumerate(points, first):
+        name = f"{stem}_part{index}"
+        text = oscillator.deck(sources, [(code, vctl)], name, loop.SHUNT + "\n" + "\n".join(dc.thermometer("therm")),
                                extra_probes=["v(therm)"])
         log = liftick.ngspice(liftick.at_temperature(text, celsius), folder, name, minutes=30)
-        liftick.check_temperature(log, [liftick.temperature() if celsius is None else celsius] * len(part), name)
-        for index, (code, vctl) in enumerate(part):
-            table.setdefault(code, []).append((vctl, oscillator.frequency(folder, name, index)))
+        liftick.check_temperature(log, [liftick.temperature() if celsius is None else celsius], name)
+        table.setdefault(code, []).append((vctl, oscillator.frequency(folder, name, 0)))
         if reading is None:
             reading = liftick.measure("swing", folder / f"{name}_0.txt", "--pos", "v(therm)",
                                       "--name", "therm")["therm_max"]
@@ -57,11 +57,55 @@ def check_bands(table, codes, name):
             raise liftick.BenchError(f"{name}: the codes do not fall in frequency at vctl {vctl:g} V")
 
 
-def drift_codes(table):
-    """The codes that the search can leave for some reference at either temperature extreme."""
-    low = DIVIDE * REFERENCE_RANGE[0] * (1 - DRIFT_MARGIN)
-    high = DIVIDE * REFERENCE_RANGE[1] * (1 + DRIFT_MARGIN)
-    return [code for code in CODES if max(f for _, f in table[code]) >= low and min(f for _, f in table[code]) <= high]
+def carried(table, rows):
+    """Every code's f(vctl) at another temperature: the rows measured there, and for a code without
+    rows its own table times the ratio of the nearest code that has them, as the model carries them."""
+    moved = {}
+    for code in CODES:
+        if code in rows:
+            moved[code] = sorted(rows[code])
+            continue
+        nearest = min(rows, key=lambda measured: (abs(measured - code), measured))
+        moved[code] = [(vctl, f * liftick.interpolate(sorted(rows[nearest]), vctl)
+                        / liftick.interpolate(sorted(table[nearest]), vctl)) for vctl, f in sorted(table[code])]
+    return moved
+
+
+def search_codes(table, vmid):
+    """The codes nearest the divided reference at vmid for some reference in REFERENCE_RANGE, widened by
+    SEARCH_COUNTS of the search's last count either way."""
+    centres = {code: liftick.interpolate(sorted(table[code]), vmid) for code in CODES}
+    low = DIVIDE * REFERENCE_RANGE[0] * (1 - SEARCH_COUNTS / SEARCH_COUNT)
+    high = DIVIDE * REFERENCE_RANGE[1] * (1 + SEARCH_COUNTS / SEARCH_COUNT)
+    order = sorted(CODES, key=lambda code: centres[code])
+    found = []
+    for index, code in enumerate(order):
+        below = (centres[order[index - 1]] + centres[code]) / 2 if index else -float("inf")
+        above = (centres[code] + centres[order[index + 1]]) / 2 if index + 1 < len(order) else float("inf")
+        if above >= low and below <= high:
+            found.append(code)
+    return sorted(found)
+
+
+def drift_tables(folder, sources, table, vmid, vmid_at):
+    """Tables at the drift temperatures of the codes that the search leaves at either of them, and
+    the thermometer's reading at each. The search's codes come first from the corner's table, then
+    from the rows measured at each temperature, until no code is missing."""
+    rows = {celsius: {} for celsius in liftick.DRIFT_TEMPERATURES}
+    readings = {}
+    wanted = search_codes(table, vmid)
+    while True:
+        missing = [code for code in wanted if code not in rows[liftick.DRIFT_TEMPERATURES[0]]]
+        if not missing:
+            for celsius in liftick.DRIFT_TEMPERATURES:
+                check_bands(rows[celsius], sorted(rows[celsius]), f"band_at {celsius:g}")
+            return rows, readings
+        for celsius in liftick.DRIFT_TEMPERATURES:
+            found, reading = band_table(folder, sources, celsius, missing, len(rows[celsius]) * len(BAND_POINTS))
+            rows[celsius].update(found)
+            readings.setdefault(celsius, reading)
+        wanted = sorted({code for celsius in liftick.DRIFT_TEMPERATURES
+                         for code in search_codes(carried(table, rows[celsius]), vmid_at[celsius])} | set(wanted))
 
 
 def lock_point(table, vmid):
@@ -74,15 +118,21 @@ def lock_point(table, vmid):
 
 
 def find_band(folder, vmid):
-    """Binary search at mid-rail, assuming the frequency falls as the code rises, then the nearer neighbour."""
+    """Binary search at vmid, assuming the frequency falls as the code rises, then the nearer of the
+    code found and the next. Both were trials of the search unless the code is 0: code + 1 sets the
+    lowest bit that the search left clear, with the bits under it cleared, which is the trial made
+    at that bit."""
     code = 0
+    found = {}
     for bit in (3, 2, 1, 0):
         trial = code | (1 << bit)
-        if oscillator.run(folder, [(trial, vmid)], stem=f"search{bit}", options=loop.SHUNT)[0] > TARGET:
+        found[trial] = oscillator.run(folder, [(trial, vmid)], stem=f"search{bit}", options=loop.SHUNT)[0]
+        if found[trial] > TARGET:
             code = trial
+    if code not in found:
+        found[code] = oscillator.run(folder, [(code, vmid)], stem="chosen", options=loop.SHUNT)[0]
     neighbour = min(code + 1, 15)
-    here, there = oscillator.run(folder, [(code, vmid), (neighbour, vmid)], stem="chosen", options=loop.SHUNT)
-    return neighbour if abs(there - TARGET) < abs(here - TARGET) else code
+    return neighbour if abs(found[neighbour] - TARGET) < abs(found[code] - TARGET) else code
 
 
 def band_and_curve(folder, vmid):
