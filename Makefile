@@ -8,7 +8,7 @@ BENCH ?= vco
 SIGNOFF ?= signoff
 CONFIG := signoff/liftick.toml
 
-.PHONY: all setup measure model model-test test tables tables-built bench lock loop params phase-noise crossings whole behavioural swap plots check clean rtl logic
+.PHONY: all setup measure model model-test test tables tables-built bench lock loop noise params phase-noise crossings whole behavioural swap plots check clean rtl logic
 
 all: measure
 
@@ -59,6 +59,11 @@ lock: setup measure
 # the loop bench on its own at typical
 loop: measure model
 	set -o pipefail; LIFTICK_CORNER=tt $(PYTHON) benches/pll.py loop | tee $(BUILD)/loop.txt
+
+# the noise bench on its own at slow: the loop bench's block measurements with the noise rows, and
+# the jitter from the model's summary
+noise: measure model
+	set -o pipefail; LIFTICK_CORNER=slow $(PYTHON) benches/pll.py noise | tee $(BUILD)/noise.txt
 
 # the typical corner's measured parameters, which the logic bench runs on
 params: measure model

@@ -1,8 +1,20 @@
-"""Short oscillator runs: vco_core with its coil and buffers, loaded as in the loop."""
+#!/usr/bin/env python3
+"""Short oscillator runs: vco_core with its coil and buffers, loaded as in the loop.
 
+Run alone, for development at the corner of LIFTICK_CORNER:
+
+    python3 benches/oscillator.py step --band N     vctl stepped in one transient against point runs
+    python3 benches/oscillator.py fine --band N     point runs every 0.05 V from 0.25 to 1.25 V
+"""
+
+import argparse
+import pathlib
 import re
+import sys
 
-import liftick
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import liftick  # noqa: E402
+import loop  # noqa: E402
 
 SETTLE = 1.5e-9
 STOP = 3.0e-9
@@ -144,3 +156,59 @@ def varactor_capacitance(folder, band, vctl, step=0.05, corner=None, options="")
                              "--name", "q")["q"]
     # the source's current is counted into its positive node, so a rising vctl draws a negative charge
     return -charge / step
+
+
+def stepped_deck(sources, band, levels, hold, options=""):
+    """One transient from the operating point at the first level, vctl stepped to each next level
+    through its 1 kohm every hold, with 50 ps edges."""
+    points = [f"0 {levels[0]:.4f}"]
+    for index, level in enumerate(levels[1:], 1):
+        points += [f"{index * hold:.4e} {levels[index - 1]:.4f}", f"{index * hold + 50e-12:.4e} {level:.4f}"]
+    control = [f"vctlsource vctlin 0 pwl({' '.join(points)})", "rctl vctlin vctl 1k"]
+    return deck(sources, [(band, levels[0])], "step", options, control, len(levels) * hold,
+                ["v(vctl)", "v(xvco.vvar)"])
+
+
+def step(folder, band, levels, hold, reads):
+    """Each level's frequency over the last nanosecond before each read time after its step, and
+    vvar at the level's end, against a point run at the level."""
+    sources = liftick.sources_text()
+    liftick.ngspice(stepped_deck(sources, band, levels, hold, loop.SHUNT), folder, "step", minutes=60)
+    wave = folder / "step_0.txt"
+    points = run(folder, [(band, level) for level in levels], "fine", options=loop.SHUNT)
+    for index, (level, point) in enumerate(zip(levels, points)):
+        start = index * hold
+        found = [liftick.measure("freq", wave, "--pos", "v(tank_p)", "--neg", "v(tank_n)", "--from",
+                                 start + read - 1e-9, "--to", start + read, "--name", "f")["f"] for read in reads]
+        vvar = liftick.measure("average", wave, "--pos", "v(xvco.vvar)", "--from", start + hold - 1e-9,
+                               "--to", start + hold, "--name", "v")["v"]
+        print(f"vctl {level:.2f} V: point {point / 1e9:.5f} GHz, stepped " + ", ".join(
+            f"{(f - point) / 1e6:+.2f}" for f in found) + f" MHz at {', '.join(f'{read * 1e9:g}' for read in reads)} "
+            f"ns, vvar {vvar:.4f} V")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("part", choices=["step", "fine"])
+    parser.add_argument("--band", type=int, default=6)
+    parser.add_argument("--hold", type=float, default=25e-9, help="time at each level of the stepped run")
+    arguments = parser.parse_args()
+    folder = liftick.run_folder(f"oscillator_{arguments.part}_{arguments.band}")
+    try:
+        if arguments.part == "step":
+            levels = [round(0.3 + 0.1 * index, 2) for index in range(10)]
+            step(folder, arguments.band, levels, arguments.hold, [3e-9, 10e-9, arguments.hold])
+        else:
+            levels = [round(0.25 + 0.05 * index, 2) for index in range(21)]
+            frequencies = run(folder, [(arguments.band, level) for level in levels], "fine", options=loop.SHUNT)
+            for index, (level, frequency) in enumerate(zip(levels, frequencies)):
+                slope = ""
+                if 0 < index < len(levels) - 1:
+                    slope = f", slope {(frequencies[index + 1] - frequencies[index - 1]) / 0.1e6:.1f} MHz/V"
+                print(f"vctl {level:.2f} V: {frequency / 1e9:.6f} GHz{slope}")
+    except liftick.BenchError as error:
+        liftick.fail(str(error))
+
+
+if __name__ == "__main__":
+    main()

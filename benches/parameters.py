@@ -4,9 +4,9 @@
 Every value is measured on the blocks through real sources and loads, one ngspice run after
 another: the pump's currents and leakage and the preset voltage from DC runs, the oscillator's
 tuning tables at the corner's temperature and at -40 and 125 C, the filter and the pump's output
-from AC runs, the varactor with the tank running, the PFD's reset pulse and gain near lock, the
-window's threshold and the divider's restart latency from short transients. The noise rows come
-from their own module and are merged before writing.
+from AC runs, the varactor with the tank running, the PFD's reset pulse and gain near lock and the
+divider's restart latency from short transients, and the window's threshold by the window bench's
+bisection. The noise rows come from their own module and are merged before writing.
 """
 
 import argparse
@@ -24,6 +24,7 @@ import oscillator  # noqa: E402
 import reset  # noqa: E402
 import restart  # noqa: E402
 import tuning  # noqa: E402
+import window  # noqa: E402
 
 # the spur bench reads vmid from here
 vmid = dc.vmid
@@ -63,7 +64,7 @@ def measure(folder, sources, clock=None, keep_going=False):
     figures.update(dc.static(folder, sources))
     clock.lap("static")
 
-    table, reading = tuning.band_table(folder, sources)
+    table, reading = tuning.corner_table(folder, sources, figures["vmid"])
     figures["band"] = table
     clock.lap("band")
 
@@ -118,8 +119,8 @@ def measure(folder, sources, clock=None, keep_going=False):
         figures["latency"] = restart.latency(folder, sources, band, vctl, liftick.interpolate(sorted(table[band]), vctl))
 
     def threshold():
-        found = reset.window_threshold(folder, sources, vctl)
-        figures["window"] = sum(low + high for low, high in found.values()) / (2 * len(found))
+        found, _ = window.thresholds(folder, sources)
+        figures["window"] = sum(found.values()) / len(found)
         figures["window_orders"] = found
 
     part("capacitance", capacitances)
@@ -166,8 +167,8 @@ def lines(figures, complete=True):
     if "reset_spread" in figures:
         text.append(f"# reset pulses {figures['reset_spread'][0]:.4g} to {figures['reset_spread'][1]:.4g} s")
     if "window_orders" in figures:
-        text.append("# window between " + ", ".join(f"{low * 1e12:.4g} and {high * 1e12:.4g} ps with {order} leading"
-                                                  for order, (low, high) in figures["window_orders"].items()))
+        text.append("# window threshold by the window bench's bisection: " + ", ".join(
+            f"{value * 1e12:.4g} ps with {order} leading" for order, value in figures["window_orders"].items()))
     if "lock_icp" in figures:
         text.append(f"# pfd gain at +-{reset.GAIN_SKEW * 1e12:g} ps against the pump's {figures['lock_icp'] * 1e6:.4g} uA "
                     f"at the lock point")
@@ -223,7 +224,7 @@ def main():
             elif options.part == "admittance":
                 values = dict(zip(("filter", "pump"), admittance.admittance(folder, sources, options.vctl)))
             elif options.part == "window":
-                values = reset.window_threshold(folder, sources, options.vctl)
+                values = window.thresholds(folder, sources)[0]
             elif options.part == "latency":
                 values = {"latency": restart.latency(folder, sources, options.band, options.vctl, options.frequency)}
             else:

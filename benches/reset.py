@@ -1,10 +1,8 @@
-"""The PFD's reset pulse and its gain near lock, with its loads as in the loop, and the window's
-threshold from a ramp of skews on the same deck."""
+"""The PFD's reset pulse and its gain near lock, with its loads as in the loop."""
 
 import dc
 import liftick
 import loop
-import window
 
 RESET_OFFSETS = (0.0, 0.0, 50e-12, -50e-12)
 # then fb late and early by a skew near lock, GAIN_CYCLES each, for the PFD and pump's gain; the pump's
@@ -12,12 +10,6 @@ RESET_OFFSETS = (0.0, 0.0, 50e-12, -50e-12)
 GAIN_SKEW = 15e-12
 GAIN_CYCLES = 8
 GAIN_JUDGED = 3
-# the window's threshold: fb late by a skew that grows every cycle, cycles at zero skew that clear
-# wide, then fb early the same way; wide is read on ref4's falling edges
-WINDOW_RAMP = (70e-12, 270e-12, 5e-12)
-# four ref4 periods from the settled trim, as the window bench warms up
-WINDOW_SETTLE = 16
-WINDOW_CLEAR = 8
 RESET_STEP = "5p"
 
 
@@ -34,17 +26,10 @@ def reset_offsets():
     return [*RESET_OFFSETS, *[GAIN_SKEW] * GAIN_CYCLES, *[-GAIN_SKEW] * GAIN_CYCLES]
 
 
-def window_offsets():
-    low, high, step = WINDOW_RAMP
-    ramp = [low + step * index for index in range(round((high - low) / step) + 1)]
-    return [*[0.0] * WINDOW_SETTLE, *ramp, *[0.0] * WINDOW_CLEAR, *[-skew for skew in ramp]], len(ramp)
-
-
-def reset_deck(sources, vctl, offsets, stem="reset", trim=None):
+def reset_deck(sources, vctl, offsets, stem="reset"):
     """The PFD with its loads as in the loop (pump, filter, window and its ref4 divider), ref through
     50 ohm and fb through the divider's 200 ohm, fb later than ref by offsets in successive cycles.
-    The pump's output reaches vctl through a 0 V source that reads its current; trim starts the
-    window's ramp current at its settled value."""
+    The pump's output reaches vctl through a 0 V source that reads its current."""
     vdd, vddd = liftick.supplies()
     first = 1.0e-9
     references = [first + cycle * loop.REF_PERIOD for cycle in range(len(offsets))]
@@ -70,7 +55,7 @@ def reset_deck(sources, vctl, offsets, stem="reset", trim=None):
                                  ("dnb", "10f"), ("vctl", "20f"), ("vmid", "10f"), ("ref4", "20f"),
                                  ("wide", "20f")]),
              "",
-             f".ic v(vctl)={vctl:.5f}" + (f" v(xwin.vtrim)={trim:.5f}" if trim is not None else ""),
+             f".ic v(vctl)={vctl:.5f}",
              "* 100 mohm from every node to ground, as in the loop decks, for the operating point",
              loop.SHUNT,
              ".save " + " ".join(probes),
@@ -117,71 +102,3 @@ def reset_pulse(folder, sources, vctl):
                                  f"the PFD or pump is reversed or dead")
     pulses["gain"] = gain
     return pulses
-
-
-def differences(wave, references, vdd):
-    """up's width less dn's in the cycle of each reference edge, from the second on: the PFD's state
-    before the first edge is left to the operating point."""
-    widths = {}
-    for column in ("v(up)", "v(dn)"):
-        start = references[1] - loop.REF_PERIOD / 4
-        rises = liftick.edges(wave, column, vdd / 2, start, references[-1] + loop.REF_PERIOD / 2, "rise")
-        falls = liftick.edges(wave, column, vdd / 2, start, references[-1] + loop.REF_PERIOD, "fall")
-        pulses = [(rise, next((fall for fall in falls if fall > rise), None)) for rise in rises]
-        widths[column] = [0.0]
-        for reference in references[1:]:
-            found = [(rise, fall) for rise, fall in pulses
-                     if abs(rise - reference) < loop.REF_PERIOD / 2 and fall is not None]
-            if len(found) != 1:
-                raise liftick.BenchError(f"{len(found)} {column} pulses in the cycle at {reference * 1e9:.2f} ns, "
-                                         f"1 expected")
-            widths[column].append(found[0][1] - found[0][0])
-    return [up - dn for up, dn in zip(widths["v(up)"], widths["v(dn)"])]
-
-
-def window_threshold(folder, sources, vctl):
-    """The up-down difference that sets wide, for each order. Where wide first reads high on ref4's
-    falling edge, the threshold lies above every cycle read low half a period before the edge before
-    it, and at or under the largest cycle before that edge; the middle of the two is taken. The
-    window's ramp current starts trimmed, from the window bench's start run."""
-    vdd, vddd = liftick.supplies()
-    trim = window.start(sources, vdd, vddd, folder)[2][-1]
-    offsets, ramp = window_offsets()
-    text, references = reset_deck(sources, vctl, offsets, "window", trim)
-    log = liftick.ngspice(text, folder, "window", minutes=30)
-    liftick.check_temperature(log, [liftick.temperature()], "window run")
-    return read_window(folder / "window.txt", references, offsets, ramp)
-
-
-def read_window(wave, references, offsets, ramp):
-    vdd, vddd = liftick.supplies()
-    difference = differences(wave, references, vdd)
-    falls = liftick.edges(wave, "v(ref4)", vddd / 2, references[0], references[-1], "fall")
-    sampled = [value for _, value in liftick.measure_lines(
-        "sample", wave, "--column", "v(wide)", *[word for fall in falls for word in ("--at", fall + loop.REF_PERIOD)],
-        "--name", "wide")]
-    if len(sampled) != len(falls):
-        raise liftick.BenchError(f"{len(sampled)} samples of wide, {len(falls)} expected")
-
-    found = {}
-    ramps = {"up": range(WINDOW_SETTLE, WINDOW_SETTLE + ramp),
-             "dn": range(WINDOW_SETTLE + ramp + WINDOW_CLEAR, len(offsets))}
-    for order, cycles in ramps.items():
-        start, stop = references[cycles[0]], references[cycles[-1]] + loop.REF_PERIOD
-        before = [wide for fall, wide in zip(falls, sampled) if fall < start]
-        if not before or before[-1] > vddd / 2:
-            raise liftick.BenchError(f"wide is high before the {order} ramp: the window does not clear")
-        edges = [(index, fall) for index, (fall, wide) in enumerate(zip(falls, sampled))
-                 if start < fall <= stop and wide > vddd / 2]
-        if not edges or edges[0][0] == 0:
-            raise liftick.BenchError(f"wide never set over the {order} ramp to {WINDOW_RAMP[1] * 1e12:g} ps")
-        index, fall = edges[0]
-        sign = 1 if order == "up" else -1
-        quiet = [sign * difference[cycle] for cycle in cycles if references[cycle] < falls[index - 1] - loop.REF_PERIOD / 2]
-        flagged = [sign * difference[cycle] for cycle in cycles if references[cycle] < fall]
-        if not quiet:
-            raise liftick.BenchError(f"wide set in the first ref4 period of the {order} ramp, at "
-                                     f"{flagged[0] * 1e12:.4g} ps: the window flags small differences")
-        found[order] = (max(quiet), max(flagged))
-    return found
-

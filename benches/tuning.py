@@ -10,6 +10,9 @@ DIVIDE = 32
 REFERENCE = 312.5e6
 TARGET = DIVIDE * REFERENCE
 CODES = range(16)
+# every code and the drift tables at BAND_POINTS (the model takes at least three a code), and the
+# codes that the search can leave at CURVE_POINTS too, where a monotone cubic through them follows
+# the curve's slope within 3 % (band 6 at tt against point runs every 0.05 V)
 BAND_POINTS = (0.3, 0.75, 1.2)
 CURVE_POINTS = (0.3, 0.5, 0.75, 1.0, 1.2)
 REFERENCE_RANGE = (304.7e6, 320.3e6)
@@ -17,16 +20,18 @@ REFERENCE_RANGE = (304.7e6, 320.3e6)
 # boundary; three counts either way are taken
 SEARCH_COUNT = 1024
 SEARCH_COUNTS = 3
+# the table at BAND_POINTS lies up to 0.12 % under the curve near vmid (band 6 at tt)
+TABLE_ERROR = 0.002
 
 
-def band_table(folder, sources, celsius=None, codes=CODES, first=0):
-    """f(vctl) of the codes, at the corner's temperature or at celsius, and the thermometer's reading
-    in the first run. Runs are numbered from first."""
+def band_table(folder, sources, celsius=None, codes=CODES, first=0, levels=BAND_POINTS):
+    """f(vctl) of the codes at the levels, at the corner's temperature or at celsius, and the
+    thermometer's reading in the first run. Runs are numbered from first."""
     stem = "band" if celsius is None else f"band_{celsius:g}".replace("-", "m")
     codes = list(codes)
     table = {}
     reading = None
-    points = [(code, vctl) for code in codes for vctl in BAND_POINTS]
+    points = [(code, vctl) for code in codes for vctl in levels]
     for index, (code, vctl) in enumerate(points, first):
         name = f"{stem}_part{index}"
         text = oscillator.deck(sources, [(code, vctl)], name, loop.SHUNT + "\n" + "\n".join(dc.thermometer("therm")),
@@ -38,23 +43,43 @@ def band_table(folder, sources, celsius=None, codes=CODES, first=0):
             reading = liftick.measure("swing", folder / f"{name}_0.txt", "--pos", "v(therm)",
                                       "--name", "therm")["therm_max"]
 
-    check_bands(table, codes, stem)
+    check_bands(table, codes, stem, levels)
     return table, reading
 
 
-def check_bands(table, codes, name):
-    """Every code asked for, each rising with vctl, and the codes falling in frequency at every point."""
-    missing = [code for code in codes if len(table.get(code, [])) != len(BAND_POINTS)]
+def check_bands(table, codes, name, levels):
+    """Every code asked for with at least the levels, each rising with vctl, and the codes falling in
+    frequency at every level that they share."""
+    missing = [code for code in codes if not set(levels) <= {vctl for vctl, _ in table.get(code, [])}]
     if missing or sorted(table) != sorted(codes):
         raise liftick.BenchError(f"{name}: codes {missing} are missing points")
     for code in codes:
         curve = sorted(table[code])
         if any(f1 <= f0 for (_, f0), (_, f1) in zip(curve, curve[1:])):
             raise liftick.BenchError(f"{name}: code {code} does not rise with vctl: {curve}")
-    for index, vctl in enumerate(BAND_POINTS):
-        column = [sorted(table[code])[index][1] for code in sorted(codes)]
+    shared = sorted({vctl for code in codes for vctl, _ in table[code]})
+    for vctl in shared:
+        column = [dict(table[code])[vctl] for code in sorted(codes) if vctl in dict(table[code])]
         if any(f1 >= f0 for f0, f1 in zip(column, column[1:])):
             raise liftick.BenchError(f"{name}: the codes do not fall in frequency at vctl {vctl:g} V")
+
+
+def corner_table(folder, sources, vmid):
+    """Every code at BAND_POINTS, and the codes that the search can leave at CURVE_POINTS: first as
+    the three points show them at vmid, then as the finer curves do, until none is missing."""
+    table, reading = band_table(folder, sources)
+    runs = len(CODES) * len(BAND_POINTS)
+    while True:
+        wanted = search_codes(table, vmid, TABLE_ERROR)
+        missing = [code for code in wanted if len(table[code]) < len(CURVE_POINTS)]
+        if not missing:
+            check_bands(table, list(CODES), "band", BAND_POINTS)
+            return table, reading
+        levels = [vctl for vctl in CURVE_POINTS if vctl not in BAND_POINTS]
+        found, _ = band_table(folder, sources, codes=missing, first=runs, levels=levels)
+        runs += len(missing) * len(levels)
+        for code in missing:
+            table[code] = sorted(table[code] + found[code])
 
 
 def carried(table, rows):
@@ -71,12 +96,12 @@ def carried(table, rows):
     return moved
 
 
-def search_codes(table, vmid):
+def search_codes(table, vmid, widen=0.0):
     """The codes nearest the divided reference at vmid for some reference in REFERENCE_RANGE, widened by
-    SEARCH_COUNTS of the search's last count either way."""
+    SEARCH_COUNTS of the search's last count and by widen either way."""
     centres = {code: liftick.interpolate(sorted(table[code]), vmid) for code in CODES}
-    low = DIVIDE * REFERENCE_RANGE[0] * (1 - SEARCH_COUNTS / SEARCH_COUNT)
-    high = DIVIDE * REFERENCE_RANGE[1] * (1 + SEARCH_COUNTS / SEARCH_COUNT)
+    low = DIVIDE * REFERENCE_RANGE[0] * (1 - SEARCH_COUNTS / SEARCH_COUNT - widen)
+    high = DIVIDE * REFERENCE_RANGE[1] * (1 + SEARCH_COUNTS / SEARCH_COUNT + widen)
     order = sorted(CODES, key=lambda code: centres[code])
     found = []
     for index, code in enumerate(order):
@@ -98,7 +123,7 @@ def drift_tables(folder, sources, table, vmid, vmid_at):
         missing = [code for code in wanted if code not in rows[liftick.DRIFT_TEMPERATURES[0]]]
         if not missing:
             for celsius in liftick.DRIFT_TEMPERATURES:
-                check_bands(rows[celsius], sorted(rows[celsius]), f"band_at {celsius:g}")
+                check_bands(rows[celsius], sorted(rows[celsius]), f"band_at {celsius:g}", BAND_POINTS)
             return rows, readings
         for celsius in liftick.DRIFT_TEMPERATURES:
             found, reading = band_table(folder, sources, celsius, missing, len(rows[celsius]) * len(BAND_POINTS))

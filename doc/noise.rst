@@ -1,10 +1,15 @@
 Noise estimates
 ===============
 
-The noise bench (``benches/noise.py``) measures the loop model's noise inputs: the free-running
-oscillator's phase noise (``osc_noise`` rows) and the pump's output current noise with up and dn
-both on (``pump_noise`` rows). ngspice has no periodic noise analysis and its devices are silent
-in transient, so both are estimates from simulated sensitivities and device noise. Every figure
+The noise bench (``python3 benches/pll.py noise``, run at slow, where the specification sets
+random jitter) makes the loop bench's block measurements, adds the loop model's noise inputs from
+``benches/noise.py``, runs the model's summary on the parameter file and prints the jitter
+(``rj_ps`` and its shares ``rj_osc_ps``, ``rj_pump_ps`` and ``rj_r1_ps``), the oscillator's
+L(1 MHz) (``l_1m_dbc_hz``) and its figure of merit (``fom_db``). The noise inputs are the
+free-running oscillator's phase noise (``osc_noise`` rows) and the pump's output current noise
+with up and dn both on (``pump_noise`` rows). The loop bench leaves them out and prints no
+jitter. ngspice has no periodic noise analysis and its devices are silent in transient, so both
+are estimates from simulated sensitivities and device noise. Every figure
 below is from the schematic with estimated wire loads. The bench reads no value out of a netlist;
 it takes only the names of vco_core's internal nodes from its subcircuit.
 
@@ -14,7 +19,7 @@ Oscillator
 The oscillator runs as in the loop (vco_core, coil, ce_buf, cml_outbuf, both div2_cml and bias,
 with their wire loads), in the band that the search leaves at vmid and at the vctl that puts it at
 10 GHz on that band's tuning curve, both from the parameter bench's band table (run alone,
-``benches/noise.py --vmid V`` searches at the given vmid and fits five points from 0.3 to 1.2 V).
+``benches/noise.py --vmid V`` searches at the given vmid and runs five points from 0.3 to 1.2 V).
 vco_core and the coil's centre tap run
 from a supply of their own, whose mean power over the 2 ns before the first kick is the
 oscillator's power.

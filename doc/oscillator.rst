@@ -338,3 +338,61 @@ The oscillator gain over the window spans 170 to 299 MHz/V over the bands and co
 figures of the same runs), against 127 to 278 MHz/V with the earlier varactor bias, since more
 junctions are on vctl and they sit nearer zero bias when cold. range_high at slow keeps 46 MHz
 of margin.
+
+Tuning tables
+-------------
+
+The loop bench's tables of f(vctl) come from point runs: each (code, vctl) point is one ngspice
+process that starts from the operating point at that vctl, runs 3 ns with a 2 ps maximum step and
+reads the frequency over the whole cycles from 1.5 to 3 ns. Every code is run at 0.3, 0.75 and
+1.2 V. The codes that the search can leave at vmid, for a reference from 304.7 to 320.3 MHz
+widened by three counts of the last window and by 0.2 % for the three-point table's error, are
+also run at 0.5 and 1.0 V. The drift tables at -40 and 125 C hold the codes that the search leaves
+at either temperature, at 0.3, 0.75 and 1.2 V.
+
+The curve bends over the window, so the table's spacing sets the gain that the model reads. Point
+runs every 0.05 V on band 6 at tt (``python3 benches/oscillator.py fine --band 6``) give a local
+slope of 376 MHz/V at 0.35 V, 284 at 0.5 V, 202 at 0.75 V, 156 at 1.0 V and 137 at 1.15 V.
+
+.. list-table:: Band 6 at tt, vctl 0.35 to 1.15 V, against the 0.05 V runs
+   :header-rows: 1
+
+   * - table points
+     - secant gain / slope
+     - monotone cubic gain / slope
+     - piecewise-linear f
+     - lock vctl
+   * - 0.3, 0.75, 1.2 V
+     - 0.76 to 1.33
+     - 0.86 to 1.08
+     - up to 11.6 MHz low
+     - up to 42 mV high
+   * - 0.3, 0.5, 0.75, 1.0, 1.2 V
+     - 0.84 to 1.11
+     - 0.98 to 1.03
+     - up to 3.3 MHz low
+     - up to 10.5 mV high
+   * - every 0.1 V
+     - 0.91 to 1.00
+     - 0.996 to 1.002
+     - up to 1.0 MHz low
+     - up to 2.6 mV high
+
+The monotone cubic is the Fritsch-Carlson interpolant through the table's points.
+
+One transient a band with vctl stepped can't give the table. The junctions' capacitance couples
+vctl into the varactor's bases, whose common mode is held only by vvar's bias network: an AC run
+at the operating point (band 7, 0.75 V) moves the bases by 15.7 % of vctl from 1 to 20 MHz, with
+the corner near 0.5 MHz, so a step relaxes over about 300 ns. With 0.1 V steps held 25 ns each
+(``python3 benches/oscillator.py step --band 7``) vvar rises from 0.409 to 0.503 V over the
+sequence, and the frequency 25 ns after each step lies 7 to 28 MHz under the point run at that
+level, while the first level agrees within 0.1 MHz. A run on band 13 stepping down from 1.2 V
+read 14 to 37 MHz over the point runs. Settling to a tenth of a step's frequency change would take
+about a microsecond a level. The same coupling means that the gain at the loop's bandwidth, above
+the 0.5 MHz corner, is lower than the DC slope that the tables give, by roughly the share that
+the bases follow.
+
+Stepping the code at a fixed vctl (runs at tt, 0.3 and 0.75 V, 8 ns a code) settles within 1 to
+2 ns where a bit turns on, but a bit that turns off leaves its switch nodes floating on 20 kohm,
+and the frequency is still up to 6 MHz off 8 ns later. Sequences with bits turning on only would
+save about a quarter of the point runs' CPU by estimate, so the vco bench keeps its point runs too.
