@@ -81,6 +81,13 @@ Checks
    factor of 1, is the floor that the estimate must stay above. The figure of merit is
    -L(1 MHz) + 20 log(f0 / 1 MHz) - 10 log(P / 1 mW).
 
+   These checks do not catch kicks that carry no charge. A copy with the kicks at zero
+   (``tests/faults/noise_kicks_dead.patch``, ``benches/noise.py --vmid 0.6333`` at tt) ran
+   through: the ISF's peak fell from 2.75e-3 to 6.1e-5 rad/fC, but ``liftick-measure kicks``
+   took the record, since the shifts that it found without any charge (about 6e-4 rad) are far
+   above the crossings' scatter, and L(1 MHz) moved only from -88.34 to -88.46 dBc/Hz, because
+   the slow path, which uses the pushing and not the ISF, makes 97 % of it.
+
 Not covered
    The noise of the varactor's base bias and of vctl's own source reaches the frequency through
    the varactor's capacitance, not as a current into the tank, and is left out. The buffers'
@@ -95,3 +102,25 @@ at ground through 1 kohm, dis low, and vctl held at the oscillator's lock point 
 current is the pump's output. .noise of that current from 10 kHz to 100 MHz, four points a decade,
 gives the ``pump_noise`` rows in A^2/Hz. They hold while both currents flow, which in lock is the
 PFD's reset pulse of each reference cycle.
+
+Results at slow
+---------------
+
+.. list-table:: ``LIFTICK_CORNER=slow python3 benches/pll.py noise``
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - band, vctl, f0
+     - 1, 0.500 V, 10.003 GHz
+   * - core power
+     - 2.458 mW
+   * - L(1 MHz)
+     - -86.48 dBc/Hz, 95 % of it from the slow path through the pushing
+   * - figure of merit
+     - 162.57 dB
+   * - rj from 10 kHz to 100 MHz
+     - 0.826 ps (oscillator 0.783, pump 0.262, R1 0.033 ps)
+
+The oscillator's share sets most of rj. The same bench's L(1 MHz) was -94.9 dBc/Hz at slow on the
+oscillator before its third drift compensation.
