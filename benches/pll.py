@@ -61,7 +61,7 @@ def summary_figures(path, names):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="the loop and lock benches")
+    parser = argparse.ArgumentParser(description="the loop and noise benches")
     parser.add_argument("bench", choices=["loop", "noise", "params"])
     parser.add_argument("--out", help="with params: where to write the parameter file")
     options = parser.parse_args()
