@@ -26,53 +26,26 @@ import subprocess
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import admittance  # noqa: E402
+import dc  # noqa: E402
 import liftick  # noqa: E402
 import loop  # noqa: E402
 import oscillator  # noqa: E402
 import parameters  # noqa: E402
+import reset  # noqa: E402
+import restart  # noqa: E402
 import settling  # noqa: E402
+from tuning import band_and_curve, lock_voltage  # noqa: E402
 
-TARGET = 10.0e9
-CURVE_POINTS = (0.3, 0.5, 0.75, 1.0, 1.2)
 SETTLING_STOP = 3.0e-6
 SETTLED_SPAN = 1.2e-6
 PHASE_ERROR = 300e-12
 STEP = 100e-12
 CHECK_CYCLES = 10
 LIMIT = 150e-12
-# the divider's first edge after the restart comes about 3.2 ns later, or twice that where the
-# chain drops every other edge
-LATENCY_STOP = 16.0e-9
 # about the loop's bandwidth
 PUMP_AT = 3e6
 MODEL = liftick.ROOT / "build" / "bin" / "liftick-model"
-
-
-def find_band(folder, vmid):
-    """Binary search at mid-rail, assuming the frequency falls as the code rises, then the nearer neighbour."""
-    code = 0
-    for bit in (3, 2, 1, 0):
-        trial = code | (1 << bit)
-        if oscillator.run(folder, [(trial, vmid)], stem=f"search{bit}", options=loop.SHUNT)[0] > TARGET:
-            code = trial
-    neighbour = min(code + 1, 15)
-    here, there = oscillator.run(folder, [(code, vmid), (neighbour, vmid)], stem="chosen", options=loop.SHUNT)
-    return neighbour if abs(there - TARGET) < abs(here - TARGET) else code
-
-
-def band_and_curve(folder, vmid):
-    """The band as the search would find it, and its f(vctl) over CURVE_POINTS."""
-    band = find_band(folder, vmid)
-    frequencies = oscillator.run(folder, [(band, vctl) for vctl in CURVE_POINTS], stem="curve", options=loop.SHUNT)
-    return band, list(zip(CURVE_POINTS, frequencies))
-
-
-def lock_voltage(curve):
-    """vctl at the target on the piecewise-linear curve, or the curve's nearer end."""
-    for (v0, f0), (v1, f1) in zip(curve, curve[1:]):
-        if min(f0, f1) <= TARGET <= max(f0, f1) and f1 != f0:
-            return v0 + (TARGET - f0) * (v1 - v0) / (f1 - f0)
-    return curve[0][0] if abs(curve[0][1] - TARGET) < abs(curve[-1][1] - TARGET) else curve[-1][0]
 
 
 def clean(folder, wave, ref, fb, up, dn, level, start, table):
@@ -94,37 +67,37 @@ def settling_run(folder, sources, curve, cvar, vctl, vdd):
 def filter_and_pump(folder, sources, vctl):
     """The filter's R1, C1 and C2 by the parameter bench's fit, and the pump's output capacitance
     from its susceptance at PUMP_AT, near the loop's bandwidth."""
-    log = liftick.ngspice(parameters.admittance_deck(sources, vctl), folder, "admittance")
-    parameters.check_temperature(log, [parameters.temperature()], "admittance run")
+    log = liftick.ngspice(admittance.admittance_deck(sources, vctl), folder, "admittance")
+    liftick.check_temperature(log, [liftick.temperature()], "admittance run")
     wave = folder / "admittance.txt"
     fit = liftick.measure("filter", wave, "--real", "filter_real", "--imag", "filter_imag",
-                          "--from", parameters.FILTER_SPAN[0], "--to", parameters.FILTER_SPAN[1],
-                          "--tolerance", parameters.FIT_TOLERANCE, "--name", "filter")
+                          "--from", admittance.FILTER_SPAN[0], "--to", admittance.FILTER_SPAN[1],
+                          "--tolerance", admittance.FIT_TOLERANCE, "--name", "filter")
     if fit["filter_c1"] <= fit["filter_c2"]:
         raise liftick.BenchError(f"filter fit gives c1 {fit['filter_c1'] * 1e12:.4g} pF under c2 "
                                  f"{fit['filter_c2'] * 1e12:.4g} pF")
-    susceptance, = parameters.samples(wave, "pump_imag", [PUMP_AT])
+    susceptance, = liftick.samples(wave, "pump_imag", [PUMP_AT])
     if not susceptance > 0:
         raise liftick.BenchError(f"pump susceptance {susceptance:.3g} S at {PUMP_AT:g} Hz")
     return fit, susceptance / (2 * math.pi * PUMP_AT)
 
 
-def model_parameters(folder, sources, band, curve, cvar, vctl, latency):
+def model_parameters(folder, sources, band, curve, cvar, vctl, latency, vmid):
     """The step runs' parameter file of this corner. The varactor, pump and filter make up c2 as in
     the parameter bench."""
     vdd, _ = liftick.supplies()
-    figures = {"corner": parameters.corner_name(), "temperature": parameters.temperature(), "vdda": vdd,
+    figures = {"corner": liftick.corner_name(), "temperature": liftick.temperature(), "vdda": vdd,
                "divide": settling.DIVIDE, "reference": 1 / settling.REF_PERIOD}
-    figures.update(parameters.static(folder, sources))
-    del figures["thermometer"]
+    figures.update(dc.currents(folder, sources))
 
     fit, pump = filter_and_pump(folder, sources, vctl)
     figures["r1"], figures["c1"] = fit["filter_r1"], fit["filter_c1"]
     figures["c2"] = fit["filter_c2"] + cvar + pump
 
-    figures["reset_pulse"] = parameters.reset_pulse(folder, sources, vctl)["reset_mean"]
+    figures["reset_pulse"] = reset.reset_pulse(folder, sources, vctl)["reset_mean"]
     figures["band"] = {band: curve}
     figures["lock_band"], figures["lock_vctl"] = band, vctl
+    figures["vmid"] = vmid
     if latency is not None:
         figures["latency"] = latency
     else:
@@ -168,19 +141,10 @@ def model_runs(folder, path, band, curve, vctl):
 
 def transistor_check(folder, sources, band, vctl, vdd, coil):
     """The whole transistor loop: the divider's latency, then the two ten-cycle runs."""
-    probes = ["v(ref)", "v(xtop.fb)"]
-    text = loop.deck(sources, band, vctl, LATENCY_STOP, 3.2e-9, phase_error=0, wave="latency.txt", coil=coil,
-                     pump=False, probes=probes)
-    liftick.ngspice(text, folder, "latency", minutes=20)
-    restart = loop.RELEASE + 0.5e-9
-    wave = folder / "latency.txt"
-    ref_edges = liftick.edges(wave, "v(ref)", vdd / 2, restart - 0.1e-9, restart + 0.5e-9)
-    fb_edges = liftick.edges(wave, "v(xtop.fb)", vdd / 2, restart, LATENCY_STOP)
-    if len(ref_edges) != 1:
-        raise liftick.BenchError(f"{len(ref_edges)} restart edges in the latency run, 1 expected")
-    if not fb_edges:
+    reference, feedbacks = restart.edges(folder, sources, band, vctl, coil)
+    if not feedbacks:
         return {"latency": None}
-    latency = fb_edges[0] - ref_edges[0]
+    latency = feedbacks[0] - reference
 
     enable = loop.pump_enable(loop.RELEASE, latency)
     probes = loop.PROBES + ["v(xtop.tank_p)", "v(xtop.tank_n)"]
@@ -226,7 +190,8 @@ def main():
     corner = os.environ.get("LIFTICK_CORNER", "tt")
     try:
         blocks = liftick.sources_text(corner)
-        band, curve = band_and_curve(folder, parameters.vmid(folder, blocks))
+        vmid = dc.vmid(folder, blocks)
+        band, curve = band_and_curve(folder, vmid)
         vctl = lock_voltage(curve)
         cvar = oscillator.varactor_capacitance(folder, band, vctl, corner=corner, options=loop.SHUNT)
 
@@ -235,7 +200,7 @@ def main():
         if coil:
             sources = sources.replace(f".include {coil}\n", "")
         check = transistor_check(folder, sources, band, vctl, vdd, coil)
-        path, values = model_parameters(folder, blocks, band, curve, cvar, vctl, check["latency"])
+        path, values = model_parameters(folder, blocks, band, curve, cvar, vctl, check["latency"], vmid)
         run, settled = settling_run(folder, sources, curve, cvar, vctl, vdd)
         agreement, predicted = model_runs(folder, path, band, curve, vctl)
     except liftick.BenchError as error:
@@ -255,8 +220,8 @@ def main():
     print(f"settled_mean_ps = {settled['settled_mean_ps']:.4g}")
     ups = [(point, up) for point, up, _ in values["pump"]]
     downs = [(point, down) for point, _, down in values["pump"]]
-    print(f"pump_up_ua = {parameters.oscillator_value(ups, vctl) * 1e6:.4g}")
-    print(f"pump_down_ua = {parameters.oscillator_value(downs, vctl) * 1e6:.4g}")
+    print(f"pump_up_ua = {liftick.interpolate(ups, vctl) * 1e6:.4g}")
+    print(f"pump_down_ua = {liftick.interpolate(downs, vctl) * 1e6:.4g}")
     print(f"r1_kohm = {values['r1'] * 1e-3:.4g}")
     print(f"c1_pf = {values['c1'] * 1e12:.4g}")
     print(f"c2_pf = {values['c2'] * 1e12:.4g}")
@@ -269,7 +234,7 @@ def main():
 
     if check["latency"] is None:
         # a measured failure of the transistor divider chain, not a run that could not be made
-        print(f"lock: no fb edge within {(LATENCY_STOP - loop.RELEASE) * 1e9:.1f} ns of the divider's restart",
+        print(f"lock: no fb edge within {(restart.STOP - restart.RESTART) * 1e9:.1f} ns of the divider's restart",
               file=sys.stderr)
         print("correction_ok = 0")
     else:

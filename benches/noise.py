@@ -19,9 +19,8 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import liftick  # noqa: E402
-import lock  # noqa: E402
 import oscillator  # noqa: E402
-import parameters  # noqa: E402
+import tuning  # noqa: E402
 
 SHUNT = ".options rshunt=1e8"
 
@@ -235,10 +234,10 @@ def oscillator_noise(folder, sources, band, curve):
     """The oscillator's phase noise table and its figures at the lock point of the band's curve
     [(vctl, f)], and the CPU of each step."""
     spent = {}
-    vctl = lock.lock_voltage(curve)
+    vctl = tuning.lock_voltage(curve)
     start = cpu()
     # the kicks' spacing needs the period only roughly; the kicks' phases are measured
-    period = 1 / parameters.oscillator_value(curve, vctl)
+    period = 1 / liftick.interpolate(curve, vctl)
     nodes = internal_nodes(sources, "vco_core")
     text = kick_deck(sources, band, vctl, period, nodes, KICK_CHARGE)
     liftick.ngspice(text, folder, "kick")
@@ -287,6 +286,13 @@ def oscillator_noise(folder, sources, band, curve):
     figures = dict(band=band, vctl=vctl, curve=curve, f0=carrier, amplitude=amplitude, power=power, isf=isf,
                    shares=shares, kvco=kvco_at(curve, vctl), pushing=push)
     return table, figures, spent
+
+
+def oscillator_figures(figures):
+    """L(1 MHz) in dBc/Hz and the figure of merit in dB, from the core's own power."""
+    at_1m = level_at(figures["osc"], 1e6)
+    merit = -at_1m + 20 * math.log10(figures["f0"] / 1e6) - 10 * math.log10(figures["power"] / 1e-3)
+    return {"l_1m": at_1m, "fom": merit}
 
 
 def kvco_at(curve, vctl):
@@ -358,12 +364,6 @@ def pump_noise(folder, sources, vctl):
         raise liftick.BenchError("the pump deck printed no output current")
     rows = read_density(folder / "pump_noise.txt")
     return rows, float(found[1]), cpu() - start
-
-
-def measure(folder, sources):
-    """Parameter lines osc_noise and pump_noise for the loop model."""
-    lines, _ = run(folder, sources)
-    return lines
 
 
 def run(folder, sources, band, curve):
@@ -439,17 +439,17 @@ def main():
     temperature = float(os.environ.get("SIGNOFF_TEMP") or liftick.CORNERS.get(corner, liftick.CORNERS["tt"])["temp"])
     vdd, _ = liftick.supplies()
     try:
-        band, curve = lock.band_and_curve(folder, arguments.vmid)
+        band, curve = tuning.band_and_curve(folder, arguments.vmid)
         lines, figures = run(folder, liftick.sources_text(), band, curve)
     except liftick.BenchError as error:
         liftick.fail(str(error))
     pathlib.Path(arguments.out).write_text("".join(line + "\n" for line in lines))
 
     osc = figures["osc"]
-    at_1m = level_at(osc, 1e6)
     f0 = figures["f0"]
     power = figures["power"]
-    merit = -at_1m + 20 * math.log10(f0 / 1e6) - 10 * math.log10(power / 1e-3)
+    merits = oscillator_figures(figures)
+    at_1m, merit = merits["l_1m"], merits["fom"]
     tank = leeson(1e6, f0, figures["amplitude"], power, vdd, temperature)
     pump = figures["pump"]
     jitter, bandwidth, rows = closed_loop(figures, temperature)

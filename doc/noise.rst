@@ -1,10 +1,15 @@
 Noise estimates
 ===============
 
-The noise bench (``benches/noise.py``) measures the loop model's noise inputs: the free-running
-oscillator's phase noise (``osc_noise`` rows) and the pump's output current noise with up and dn
-both on (``pump_noise`` rows). ngspice has no periodic noise analysis and its devices are silent
-in transient, so both are estimates from simulated sensitivities and device noise. Every figure
+The noise bench (``python3 benches/pll.py noise``, run at slow, where the specification sets
+random jitter) makes the loop bench's block measurements, adds the loop model's noise inputs from
+``benches/noise.py``, runs the model's summary on the parameter file and prints the jitter
+(``rj_ps`` and its shares ``rj_osc_ps``, ``rj_pump_ps`` and ``rj_r1_ps``), the oscillator's
+L(1 MHz) (``l_1m_dbc_hz``) and its figure of merit (``fom_db``). The noise inputs are the
+free-running oscillator's phase noise (``osc_noise`` rows) and the pump's output current noise
+with up and dn both on (``pump_noise`` rows). The loop bench leaves them out and prints no
+jitter. ngspice has no periodic noise analysis and its devices are silent in transient, so both
+are estimates from simulated sensitivities and device noise. Every figure
 below is from the schematic with estimated wire loads. The bench reads no value out of a netlist;
 it takes only the names of vco_core's internal nodes from its subcircuit.
 
@@ -14,7 +19,7 @@ Oscillator
 The oscillator runs as in the loop (vco_core, coil, ce_buf, cml_outbuf, both div2_cml and bias,
 with their wire loads), in the band that the search leaves at vmid and at the vctl that puts it at
 10 GHz on that band's tuning curve, both from the parameter bench's band table (run alone,
-``benches/noise.py --vmid V`` searches at the given vmid and fits five points from 0.3 to 1.2 V).
+``benches/noise.py --vmid V`` searches at the given vmid and runs five points from 0.3 to 1.2 V).
 vco_core and the coil's centre tap run
 from a supply of their own, whose mean power over the 2 ns before the first kick is the
 oscillator's power.
@@ -76,6 +81,13 @@ Checks
    factor of 1, is the floor that the estimate must stay above. The figure of merit is
    -L(1 MHz) + 20 log(f0 / 1 MHz) - 10 log(P / 1 mW).
 
+   These checks do not catch kicks that carry no charge. A copy with the kicks at zero
+   (``tests/faults/noise_kicks_dead.patch``, ``benches/noise.py --vmid 0.6333`` at tt) ran
+   through: the ISF's peak fell from 2.75e-3 to 6.1e-5 rad/fC, but ``liftick-measure kicks``
+   took the record, since the shifts that it found without any charge (about 6e-4 rad) are far
+   above the crossings' scatter, and L(1 MHz) moved only from -88.34 to -88.46 dBc/Hz, because
+   the slow path, which uses the pushing and not the ISF, makes 97 % of it.
+
 Not covered
    The noise of the varactor's base bias and of vctl's own source reaches the frequency through
    the varactor's capacitance, not as a current into the tank, and is left out. The buffers'
@@ -90,3 +102,25 @@ at ground through 1 kohm, dis low, and vctl held at the oscillator's lock point 
 current is the pump's output. .noise of that current from 10 kHz to 100 MHz, four points a decade,
 gives the ``pump_noise`` rows in A^2/Hz. They hold while both currents flow, which in lock is the
 PFD's reset pulse of each reference cycle.
+
+Results at slow
+---------------
+
+.. list-table:: ``LIFTICK_CORNER=slow python3 benches/pll.py noise``
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - band, vctl, f0
+     - 1, 0.500 V, 10.003 GHz
+   * - core power
+     - 2.458 mW
+   * - L(1 MHz)
+     - -86.48 dBc/Hz, 95 % of it from the slow path through the pushing
+   * - figure of merit
+     - 162.57 dB
+   * - rj from 10 kHz to 100 MHz
+     - 0.826 ps (oscillator 0.783, pump 0.262, R1 0.033 ps)
+
+The oscillator's share sets most of rj. The same bench's L(1 MHz) was -94.9 dBc/Hz at slow on the
+oscillator before its third drift compensation.
