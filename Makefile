@@ -20,6 +20,7 @@ measure:
 
 test: measure rtl model-test
 	$(MAKE) -C tools/measure BUILD=$(BUILD) test
+	$(PYTHON) tests/benches/test_pump.py
 
 # the loop model around the Verilated logic, build/bin/liftick-model, and its tests
 model:
@@ -81,7 +82,7 @@ phase-noise: setup measure model
 # printout (build/crossings/BENCH.CROSSING.txt, ending in its exit status and CPU time), failures
 # too, and failed.txt lists the runs that exited non-zero. The divider runs at both ends of the reach.
 CROSSINGS := cold hot_low hot_high slow_devices fast_devices
-CROSSING_BENCHES := pump divider vco window
+CROSSING_BENCHES := pump pump_match divider vco window
 CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(foreach crossing,$(CROSSINGS),$(BUILD)/crossings/$(bench).$(crossing).txt))
 DIVIDER_GHZ := 8.0 12.0
 

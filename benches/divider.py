@@ -4,6 +4,7 @@
 import os
 import pathlib
 import re
+import resource
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
@@ -106,6 +107,8 @@ def main():
         liftick.fail(str(error))
     print(f"tank_amplitude_mv = {amplitude * 1e3:.4g}")
     print(f"ratio = {figures['ratio']:.6g}")
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {cpu.ru_utime + cpu.ru_stime:.1f}")
 
 
 if __name__ == "__main__":

@@ -3,6 +3,7 @@
 self-checking cases, at the typical corner's parameters."""
 
 import os
+import resource
 import shlex
 import subprocess
 import sys
@@ -66,6 +67,9 @@ def main():
     if not any(line.startswith("failures = ") for line in result.stdout.splitlines()):
         print("logic: the bench printed no failures line", file=sys.stderr)
         return 1
+    # the build and the bench together
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_total_s = {cpu.ru_utime + cpu.ru_stime:.1f}")
     return 0
 
 

@@ -26,9 +26,6 @@ import restart  # noqa: E402
 import tuning  # noqa: E402
 import window  # noqa: E402
 
-# the spur bench reads vmid from here
-vmid = dc.vmid
-
 REQUIRED = ["corner", "temperature", "vdda", "divide", "reference", "r1", "c1", "c2", "vmid", "reset_pulse", "pfd_gain",
             "window", "latency", "pump", "leak", "band", "band_at", "vmid_at"]
 

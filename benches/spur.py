@@ -14,12 +14,12 @@ import resource
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import dc  # noqa: E402
 import liftick  # noqa: E402
-import lock  # noqa: E402
 import loop  # noqa: E402
 import oscillator  # noqa: E402
-import parameters  # noqa: E402
 import pump  # noqa: E402
+import tuning  # noqa: E402
 
 # The ripple is read from the second reference edge on, since the oscillator starts within about
 # 2 ns and the pump's charge settles after its first cycle. At 0.3 V it alternates by about 8 % from
@@ -47,10 +47,10 @@ def judged_span():
     return start, start + JUDGED_CYCLES * pump.REF_PERIOD
 
 
-def tuning(folder, sources):
+def band_and_lock(folder, sources):
     """The band as the search finds it, its tuning curve and the lock point on it."""
-    band, curve = lock.band_and_curve(folder, parameters.vmid(folder, sources))
-    return band, curve, lock.lock_voltage(curve)
+    band, curve = tuning.band_and_curve(folder, dc.vmid(folder, sources))
+    return band, curve, tuning.lock_voltage(curve)
 
 
 def ripple_deck(sources, band, vctl, delay, vdd, vddd, wave):
@@ -125,7 +125,7 @@ def main():
     vdd, vddd = liftick.supplies()
     sources = liftick.sources_text()
     try:
-        band, curve, vlock = tuning(folder, sources)
+        band, curve, vlock = band_and_lock(folder, sources)
         gain_lock = slope(curve, vlock)
 
         delays = {vctl: zero for vctl, (zero, _) in pump.zero_charge_delays(folder, sources, vdd, vddd).items()}

@@ -3,6 +3,7 @@
 every band at 125 C with VDDA 1.575 V and vctl at VDDA."""
 
 import pathlib
+import resource
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
@@ -64,6 +65,8 @@ def main():
         print(f"vce_peak_v = {peak:.5g}")
     for peak in hot_peaks:
         print(f"vce_hot_v = {peak:.5g}")
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {cpu.ru_utime + cpu.ru_stime:.1f}")
 
 
 if __name__ == "__main__":
