@@ -232,6 +232,8 @@ double integrate_dbc(const std::function<double(double)>& dbc, double low, doubl
 
 std::vector<NoiseRow> phase_noise(const Parameters& parameters, const LinearLoop& loop, int points_per_decade)
 {
+    if (parameters.osc_noise.size() == 0 || parameters.pump_noise.size() == 0)
+        throw Error("the phase noise needs osc_noise and pump_noise rows");
     std::vector<NoiseRow> rows;
     Sources sources(parameters);
     int count = 4 * points_per_decade;
@@ -247,6 +249,8 @@ std::vector<NoiseRow> phase_noise(const Parameters& parameters, const LinearLoop
 
 Jitter jitter(const Parameters& parameters, const LinearLoop& loop)
 {
+    if (parameters.osc_noise.size() == 0 || parameters.pump_noise.size() == 0)
+        throw Error("the jitter needs osc_noise and pump_noise rows");
     Sources sources(parameters);
     auto rms = [&](double Shares::*source) {
         double area = integrate([&](double f) { return shares(sources, loop, f).*source; }, jitter_low,

@@ -92,6 +92,8 @@ LinearLoop nominal_loop(const Parameters& parameters, int& band, double& vctl)
 
 int noise(const Parameters& parameters, const std::map<std::string, std::string>& option)
 {
+    if (parameters.osc_noise.size() == 0)
+        throw Error("noise needs osc_noise rows in the parameter file");
     int band = 0;
     double vctl = 0;
     LinearLoop loop = nominal_loop(parameters, band, vctl);
@@ -121,21 +123,24 @@ int summarise(const Parameters& parameters)
     std::cerr << "corner " << parameters.corner << ", " << s.references << " references, nominal band " << s.band
               << " at vctl " << s.vctl << " V, Icp " << s.linear.icp * 1e6 << " uA, Kvco " << s.linear.kvco * 1e-6
               << " MHz/V, crossover " << s.figures.crossover * 1e-6 << " MHz\n";
-    if (s.jitter.divider > 0)
+    if (s.has_noise && s.jitter.divider > 0)
         std::cerr << "divider share of rj " << s.jitter.divider * 1e12 << " ps\n";
     print("bw_mhz", s.figures.bandwidth * 1e-6);
     print("peaking_db", s.figures.peaking);
     print("phase_margin_deg", s.figures.phase_margin);
-    print("rj_ps", s.jitter.total * 1e12);
-    print("rj_osc_ps", s.jitter.oscillator * 1e12);
-    print("rj_pump_ps", s.jitter.pump * 1e12);
-    print("rj_r1_ps", s.jitter.r1 * 1e12);
+    if (s.has_noise) {
+        print("rj_ps", s.jitter.total * 1e12);
+        print("rj_osc_ps", s.jitter.oscillator * 1e12);
+        print("rj_pump_ps", s.jitter.pump * 1e12);
+        print("rj_r1_ps", s.jitter.r1 * 1e12);
+    }
     print("coldstart_us", s.coldstart * 1e6);
     print("relock_us", s.relock * 1e6);
     print("vctl_lock_min_v", s.lock[0]);
     print("vctl_lock_max_v", s.lock[1]);
     print("vctl_drift_min_v", s.drift[0]);
     print("vctl_drift_max_v", s.drift[1]);
+    print("failed_references", static_cast<double>(s.failed.size()));
     std::cerr << "cpu " << static_cast<double>(std::clock() - start) / CLOCKS_PER_SEC << " s\n";
     return 0;
 }

@@ -207,10 +207,14 @@ Parameters parse_parameters(const std::string& text, const std::string& name, Co
         bool required;
     };
     for (const Rows& rows : {Rows{"pump", p.i_up, true}, Rows{"leak", p.leak, true},
-                             Rows{"osc_noise", p.osc_noise, whole}, Rows{"pump_noise", p.pump_noise, whole},
+                             Rows{"osc_noise", p.osc_noise, false}, Rows{"pump_noise", p.pump_noise, false},
                              Rows{"divider_noise", p.divider_noise, false}})
         if ((rows.required || rows.table.size() > 0) && rows.table.size() < 2)
             throw Error(name + ": " + rows.key + " needs at least 2 rows, has " + std::to_string(rows.table.size()));
+    // the noise rows come together, or not at all where the noise is measured on its own
+    bool noise = p.osc_noise.size() > 0;
+    if (noise != (p.pump_noise.size() > 0) || (!noise && p.divider_noise.size() > 0))
+        throw Error(name + ": osc_noise and pump_noise rows come together, and divider_noise only with them");
     check_bands(p.band, name, contents, true);
     for (const auto& [celsius, bands] : p.band_at)
         check_bands(bands, name + " at " + std::to_string(celsius) + " C", contents, false);

@@ -3,6 +3,7 @@
 #include <algorithm>
 #include <cmath>
 #include <iostream>
+#include <sstream>
 
 namespace liftick {
 
@@ -12,15 +13,22 @@ constexpr double usable_low = 304.7e6;
 constexpr double usable_high = 320.3e6;
 constexpr double reset_time = 100e-9;
 constexpr double enable_time = 200e-9;
-constexpr double lock_timeout = 60e-6;
-constexpr double settle_time = 4e-6;
 constexpr double average_time = 1e-6;
 constexpr double loss_time = 2e-6;
-constexpr double relock_timeout = 20e-6;
 constexpr double drift_time = 20e-6;
 constexpr int drift_steps = 200;
 
 bool locked(const Chip& chip) { return chip.lock(); }
+
+std::string shown(double value)
+{
+    std::ostringstream text;
+    text.precision(9);
+    text << value;
+    return text.str();
+}
+
+std::string megahertz(double reference) { return "reference " + shown(reference * 1e-6) + " MHz"; }
 
 // vctl averaged over the last microsecond of a settling span; held goes false, and the run stops,
 // where lock drops
@@ -39,7 +47,34 @@ double settle(Chip& chip, double span, bool& held)
     return held ? sum / samples : chip.vctl();
 }
 
-void cold_start(Chip& chip, double reference, const std::string& what)
+struct Hold {
+    bool held = false;
+    double time = 0;  // the lock flag's rise
+    double vctl = 0;
+    int band = 0;
+    int drops = 0;
+};
+
+// the first lock flag before the deadline that holds through the settling span. A flag that drops
+// is counted and the run goes on to the next one
+Hold hold_lock(Chip& chip, double deadline, const std::function<bool(const Chip&)>& abandon = nullptr)
+{
+    Hold hold;
+    auto done = [&abandon](const Chip& c) { return c.lock() || (abandon && abandon(c)); };
+    while (chip.run_until(done, deadline) && chip.lock() && !(abandon && abandon(chip))) {
+        hold.time = chip.time();
+        hold.band = chip.band();
+        hold.vctl = settle(chip, settle_time, hold.held);
+        if (hold.held)
+            return hold;
+        ++hold.drops;
+    }
+    hold.vctl = chip.vctl();
+    hold.band = chip.band();
+    return hold;
+}
+
+void power_up(Chip& chip, double reference)
 {
     chip.set_reference(reference);
     chip.set_reset(true);
@@ -47,8 +82,19 @@ void cold_start(Chip& chip, double reference, const std::string& what)
     chip.set_reset(false);
     chip.run_until(enable_time);
     chip.set_enable(true);
-    if (!chip.run_until(locked, enable_time + lock_timeout))
-        throw Error(what + ": no lock within " + std::to_string(lock_timeout * 1e6) + " us of en");
+}
+
+// the held band's vctl at the end temperature. Where the band's table and its extension do not
+// reach the target, the end of the bracket towards it, which no drift row takes
+double needed_voltage(const Parameters& end, int band, double target)
+{
+    try {
+        return tuning_voltage(end, band, target);
+    } catch (const Error&) {
+        const Table& table = end.band.at(band);
+        bool rising = table(2 * end.vdda) > table(-end.vdda);
+        return (table(end.vdda) < target) == rising ? 2 * end.vdda : -end.vdda;
+    }
 }
 
 // band tables part way from one temperature to another, on the points of both
@@ -78,48 +124,50 @@ ReferenceRun lock_run(const Parameters& parameters, double reference)
 {
     ReferenceRun run;
     run.reference = reference;
-    std::string what = "reference " + std::to_string(reference * 1e-6) + " MHz";
     Chip chip(parameters);
-    cold_start(chip, reference, what);
-    run.coldstart = chip.time() - enable_time;
-    run.band = chip.band();
-
-    bool held = false;
-    run.vctl = settle(chip, settle_time, held);
-    if (!held)
-        throw Error(what + ": lock dropped while settling");
+    power_up(chip, reference);
+    Hold start = hold_lock(chip, enable_time + lock_timeout);
+    run.held = start.held;
+    run.band = start.band;
+    run.vctl = start.vctl;
+    run.drops = start.drops;
+    run.coldstart = start.held ? start.time - enable_time : lock_timeout;
+    run.relock = relock_timeout;
+    if (!start.held) {
+        run.failure = "no lock held through " + shown(settle_time * 1e6) + " us within " + shown(lock_timeout * 1e6)
+                      + " us of en (" + std::to_string(start.drops) + " dropped), so no relock";
+        return run;
+    }
 
     chip.stop_reference();
     chip.run_until(chip.time() + loss_time);
     int band = chip.band();
     chip.start_reference();
     double back = chip.time();
-    bool searched = false;
-    auto relocked = [&searched](const Chip& c) {
-        searched = searched || c.preset();
-        return c.lock();
-    };
-    if (!chip.run_until(relocked, back + relock_timeout))
-        throw Error(what + ": no relock within " + std::to_string(relock_timeout * 1e6) + " us");
-    run.relock = chip.time() - back;
-    if (searched)
-        throw Error(what + ": the logic searched again through the relock");
-    if (chip.band() != band)
-        throw Error(what + ": the band moved from " + std::to_string(band) + " to " + std::to_string(chip.band())
-                    + " through the relock");
+    auto searched = [band](const Chip& c) { return c.preset() || c.band() != band; };
+    Hold again = hold_lock(chip, back + relock_timeout, searched);
+    run.drops += again.drops;
+    if (again.held) {
+        run.relocked = true;
+        run.relock = again.time - back;
+    } else if (chip.preset())
+        run.failure = "the logic searched again through the relock";
+    else if (chip.band() != band)
+        run.failure = "the band moved from " + std::to_string(band) + " to " + std::to_string(chip.band())
+                      + " through the relock";
+    else
+        run.failure = "no relock held within " + shown(relock_timeout * 1e6) + " us";
     return run;
 }
 
-double drift_run(const Parameters& parameters, double reference, double from, double to)
+double drift_run(const Parameters& parameters, double reference, double from, double to, bool& held)
 {
-    std::string what = "reference " + std::to_string(reference * 1e-6) + " MHz from " + std::to_string(from)
-                       + " to " + std::to_string(to) + " C";
+    std::string what = megahertz(reference) + " from " + shown(from) + " to " + shown(to) + " C";
     Parameters start = parameters.at_temperature(from);
     Parameters end = parameters.at_temperature(to);
     Chip chip(start);
-    cold_start(chip, reference, what);
-    bool held = false;
-    settle(chip, settle_time, held);
+    power_up(chip, reference);
+    held = hold_lock(chip, enable_time + lock_timeout).held;
     int band = chip.band();
     auto lost = [band](const Chip& c) { return !c.lock() || c.band() != band; };
 
@@ -137,17 +185,24 @@ double drift_run(const Parameters& parameters, double reference, double from, do
         return vctl;
 
     // out of the loop's reach: the voltage that the held band needs, from the tables
-    double needed = tuning_voltage(end, band, reference * parameters.divide);
-    std::cerr << what << ": lock lost at " << chip.time() * 1e6 << " us with vctl " << chip.vctl()
-              << " V; band " << band << " needs " << needed << " V, taken as the drift figure\n";
+    double needed = needed_voltage(end, band, reference * parameters.divide);
+    std::cerr << what << ": " << (held ? "lock lost" : "no lock held from the start") << " at "
+              << chip.time() * 1e6 << " us with vctl " << chip.vctl() << " V; band " << band << " needs " << needed
+              << " V, taken as the drift figure\n";
     return needed;
+}
+
+double drift_run(const Parameters& parameters, double reference, double from, double to)
+{
+    bool held = false;
+    return drift_run(parameters, reference, from, to, held);
 }
 
 int search_band(const Parameters& parameters, double reference)
 {
     Chip chip(parameters);
-    cold_start(chip, reference, "reference " + std::to_string(reference * 1e-6) + " MHz");
-    return chip.band();
+    power_up(chip, reference);
+    return chip.run_until(locked, enable_time + lock_timeout) ? chip.band() : -1;
 }
 
 std::vector<double> flip_references(const Parameters& parameters, double low, double high)
@@ -167,16 +222,29 @@ std::vector<double> flip_references(const Parameters& parameters, double low, do
         if (above < low || below > high)
             continue;
         int band_below = search_band(parameters, below);
-        if (search_band(parameters, above) == band_below) {
+        int band_above = search_band(parameters, above);
+        if (band_below < 0 || band_above < 0) {
+            for (auto [reference, band] : {std::pair{below, band_below}, std::pair{above, band_above}})
+                if (band < 0 && reference >= low && reference <= high)
+                    references.push_back(reference);
+            std::cerr << "the search does not end within 3 counts of " << boundary * 1e-6 << " MHz\n";
+            continue;
+        }
+        if (band_above == band_below) {
             std::cerr << "no flip of the search within 3 counts of " << boundary * 1e-6 << " MHz\n";
             continue;
         }
-        for (int step = 0; step < 16; ++step) {
+        bool ended = true;
+        for (int step = 0; step < 16 && ended; ++step) {
             double middle = 0.5 * (below + above);
-            (search_band(parameters, middle) == band_below ? below : above) = middle;
+            int band = search_band(parameters, middle);
+            ended = band >= 0;
+            if (!ended && middle >= low && middle <= high)
+                references.push_back(middle);
+            (band == band_below ? below : above) = middle;
         }
         for (double reference : {below, above})
-            if (reference >= low && reference <= high)
+            if (ended && reference >= low && reference <= high)
                 references.push_back(reference);
     }
     return references;
@@ -197,36 +265,65 @@ Summary summary(const Parameters& parameters)
     std::vector<double> coldstarts;
     std::vector<double> relocks;
     std::vector<double> locks;
+    std::vector<double> last;
     std::vector<double> drifts;
     std::vector<double> bandwidths;
     std::vector<double> peakings;
     for (double reference : references) {
         ReferenceRun run = lock_run(parameters, reference);
-        LoopFigures figures = loop_figures(linear_loop(parameters, run.band, run.vctl));
-        bandwidths.push_back(figures.bandwidth);
-        peakings.push_back(figures.peaking);
         coldstarts.push_back(run.coldstart);
         relocks.push_back(run.relock);
-        locks.push_back(run.vctl);
-        drifts.push_back(drift_run(parameters, reference, cold, hot));
-        drifts.push_back(drift_run(parameters, reference, hot, cold));
-        std::cerr << "reference " << reference * 1e-6 << " MHz: band " << run.band << ", vctl " << run.vctl
-                  << " V, cold start " << run.coldstart * 1e6 << " us, relock " << run.relock * 1e6
-                  << " us, drift " << drifts[drifts.size() - 2] << " and " << drifts.back() << " V\n";
+        last.push_back(run.vctl);
+        if (run.held) {
+            LoopFigures figures = loop_figures(linear_loop(parameters, run.band, run.vctl));
+            bandwidths.push_back(figures.bandwidth);
+            peakings.push_back(figures.peaking);
+            locks.push_back(run.vctl);
+        }
+        for (auto [from, to] : {std::pair{cold, hot}, std::pair{hot, cold}}) {
+            bool held = false;
+            drifts.push_back(drift_run(parameters, reference, from, to, held));
+            if (!held)
+                result.failed.insert(reference);
+        }
+        if (!run.failure.empty()) {
+            result.failed.insert(reference);
+            std::cerr << megahertz(reference) << " fails: " << run.failure << "\n";
+        }
+        std::cerr << megahertz(reference) << ": band " << run.band << ", vctl " << run.vctl << " V, cold start "
+                  << run.coldstart * 1e6 << " us, relock " << run.relock * 1e6 << " us, drift "
+                  << drifts[drifts.size() - 2] << " and " << drifts.back() << " V";
+        if (run.drops > 0)
+            std::cerr << ", " << run.drops << " lock flags dropped within the settling span";
+        std::cerr << "\n";
     }
     result.references = references.size();
     result.coldstart = extremes(coldstarts)[1];
     result.relock = extremes(relocks)[1];
-    result.lock = extremes(locks);
+    // where no reference holds lock, its last vctl, the failures counted
+    result.lock = extremes(locks.empty() ? last : locks);
     result.drift = extremes(drifts);
-    auto spread = extremes(bandwidths);
-    std::cerr << "over the references' lock points: bandwidth " << spread[0] * 1e-6 << " to " << spread[1] * 1e-6
-              << " MHz, peaking up to " << extremes(peakings)[1] << " dB\n";
+    if (!bandwidths.empty()) {
+        auto spread = extremes(bandwidths);
+        std::cerr << "over the references' lock points: bandwidth " << spread[0] * 1e-6 << " to "
+                  << spread[1] * 1e-6 << " MHz, peaking up to " << extremes(peakings)[1] << " dB\n";
+    }
 
+    // where the nominal reference fails, the loop at its last band and vctl
     ReferenceRun nominal = lock_run(parameters, parameters.reference);
+    if (!nominal.failure.empty()) {
+        auto near = result.failed.lower_bound(parameters.reference - 1);
+        if (near == result.failed.end() || *near > parameters.reference + 1)
+            result.failed.insert(parameters.reference);
+        std::cerr << "nominal " << megahertz(parameters.reference) << " fails: " << nominal.failure
+                  << "; bandwidth and peaking at band " << nominal.band << ", vctl " << nominal.vctl << " V\n";
+    }
+    result.nominal_held = nominal.held;
     result.linear = linear_loop(parameters, nominal.band, nominal.vctl);
     result.figures = loop_figures(result.linear);
-    result.jitter = jitter(parameters, result.linear);
+    result.has_noise = parameters.osc_noise.size() > 0;
+    if (result.has_noise)
+        result.jitter = jitter(parameters, result.linear);
     result.band = nominal.band;
     result.vctl = nominal.vctl;
     return result;

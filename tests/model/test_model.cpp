@@ -56,6 +56,89 @@ int run(const std::string& arguments)
     return WIFEXITED(status) ? WEXITSTATUS(status) : -1;
 }
 
+// stdout of the program, with its exit status
+std::string capture(const std::string& arguments, int& status)
+{
+    std::string command = program + " " + arguments + " 2>/dev/null";
+    FILE* pipe = popen(command.c_str(), "r");
+    std::string text;
+    if (!pipe) {
+        status = -1;
+        return text;
+    }
+    char buffer[256];
+    while (std::fgets(buffer, sizeof buffer, pipe))
+        text += buffer;
+    int raw = pclose(pipe);
+    status = WIFEXITED(raw) ? WEXITSTATUS(raw) : -1;
+    return text;
+}
+
+// the figures of a summary in the order printed; a line of another form is kept under its own text
+std::vector<std::pair<std::string, double>> figures_of(const std::string& text)
+{
+    std::vector<std::pair<std::string, double>> figures;
+    std::istringstream lines(text);
+    for (std::string line; std::getline(lines, line);) {
+        auto equals = line.find(" = ");
+        double value = std::nan("");
+        if (equals != std::string::npos) {
+            try {
+                value = std::stod(line.substr(equals + 3));
+            } catch (const std::exception&) {
+            }
+        }
+        figures.emplace_back(line.substr(0, equals), value);
+    }
+    return figures;
+}
+
+double figure(const std::vector<std::pair<std::string, double>>& figures, const std::string& name)
+{
+    for (const auto& [key, value] : figures)
+        if (key == name)
+            return value;
+    return std::nan("");
+}
+
+std::string file_text(const std::string& path)
+{
+    std::ifstream input(path);
+    std::stringstream text;
+    text << input.rdbuf();
+    return text.str();
+}
+
+// the file's lines, less those whose key is listed, with each pump current times scale
+std::string edited(const std::string& text, const std::vector<std::string>& dropped, double pump_scale = 1)
+{
+    std::istringstream lines(text);
+    std::string result;
+    for (std::string line; std::getline(lines, line);) {
+        std::istringstream words(line);
+        std::string key;
+        words >> key;
+        if (std::find(dropped.begin(), dropped.end(), key) != dropped.end())
+            continue;
+        if (key == "pump" && pump_scale != 1) {
+            double vctl = 0, up = 0, down = 0;
+            words >> vctl >> up >> down;
+            char row[96];
+            std::snprintf(row, sizeof row, "pump %g %.6g %.6g", vctl, up * pump_scale, down * pump_scale);
+            line = row;
+        }
+        result += line + "\n";
+    }
+    return result;
+}
+
+std::string temporary(const std::string& name, const std::string& text)
+{
+    std::string path = (std::filesystem::temp_directory_path() / name).string();
+    std::ofstream(path) << text;
+    return path;
+}
+
 Parameters typical() { return load_parameters(cases + "/tt.params"); }
 
 // second-order loop: C2 a ten-thousandth of C1 puts the third pole four decades up
@@ -538,7 +621,14 @@ void chip_runs()
         v = p.vmid;
     expect_near(drift_run(flat, 312.5e6, -40, 125), run.vctl, 0.01, "drift with unchanged tables");
 
-    expect_throws([&] { lock_run(p, 270e6); }, "a reference that no band reaches");
+    expect(run.held && run.relocked && run.failure.empty() && run.drops == 0, "a good reference holds and relocks");
+
+    // no band reaches 270 MHz: the search never ends in a held lock, and both times read their time-outs
+    ReferenceRun out = lock_run(p, 270e6);
+    expect(!out.held && !out.relocked && !out.failure.empty(), "a reference that no band reaches fails");
+    expect_near(out.coldstart, lock_timeout, 0, "cold start of an unreachable reference");
+    expect_near(out.relock, relock_timeout, 0, "relock of an unreachable reference");
+    expect(search_band(p, 270e6) == -1, "the search at an unreachable reference gives no band");
 
     // the search's flip between bands 7 and 8, from the boundary of the tables near 311.52 MHz
     auto flips = flip_references(p, 311.3e6, 311.8e6);
@@ -550,6 +640,88 @@ void chip_runs()
         expect(below == 8 && above == 7, "bands " + std::to_string(below) + " and " + std::to_string(above)
                                              + " either side of the flip, 8 and 7 expected");
     }
+}
+
+// tt.params's figures before the failing cases were reported, in the order printed
+void good_case_unchanged()
+{
+    const std::vector<std::pair<std::string, double>> before = {
+        {"bw_mhz", 3.23663}, {"peaking_db", 1.26725}, {"phase_margin_deg", 57.6449}, {"rj_ps", 0.198848},
+        {"rj_osc_ps", 0.170504}, {"rj_pump_ps", 0.0943672}, {"rj_r1_ps", 0.0395456}, {"coldstart_us", 15.2526},
+        {"relock_us", 1.11327}, {"vctl_lock_min_v", 0.508644}, {"vctl_lock_max_v", 1.09313},
+        {"vctl_drift_min_v", 0.202378}, {"vctl_drift_max_v", 1.64531}, {"failed_references", 0}};
+    int status = 0;
+    auto figures = figures_of(capture("summary " + cases + "/tt.params", status));
+    expect(status == 0, "summary on tt.params exits 0");
+    expect(figures.size() == before.size(), "summary on tt.params prints " + std::to_string(figures.size())
+                                                + " lines, " + std::to_string(before.size()) + " expected");
+    for (std::size_t i = 0; i < std::min(figures.size(), before.size()); ++i) {
+        expect(figures[i].first == before[i].first, "line " + std::to_string(i + 1) + " is " + figures[i].first
+                                                        + ", " + before[i].first + " expected");
+        expect_near(figures[i].second, before[i].second, 1e-5 * std::fabs(before[i].second) + 1e-9,
+                    "tt.params " + before[i].first);
+    }
+}
+
+// a dead pump: no reference holds lock, every one is counted, and every case still gives a figure
+void dead_pump()
+{
+    Parameters dead = parse_parameters(edited(file_text(cases + "/tt.params"), {}, 1e-4), "dead pump");
+    Summary s = summary(dead);
+    expect(s.references > 30, "the dead pump's summary runs every reference");
+    expect(s.failed.size() == s.references, std::to_string(s.failed.size()) + " of " + std::to_string(s.references)
+                                                + " references counted failed with a dead pump");
+    expect_near(s.coldstart, lock_timeout, 0, "dead pump's cold start");
+    expect_near(s.relock, relock_timeout, 0, "dead pump's relock");
+    expect(!s.nominal_held, "the dead pump's nominal reference does not hold");
+    expect(std::fabs(s.vctl - dead.vmid) < 0.05, "the dead pump's last vctl stays near vmid");
+
+    std::string path = temporary("liftick-model-test-dead.params", edited(file_text(cases + "/tt.params"), {}, 1e-4));
+    int status = 0;
+    auto figures = figures_of(capture("summary " + path, status));
+    expect(status == 0, "summary on a dead pump exits 0");
+    expect_near(figure(figures, "failed_references"), static_cast<double>(s.failed.size()), 0,
+                "failed_references printed for the dead pump");
+    expect_near(figure(figures, "coldstart_us"), lock_timeout * 1e6, 1e-6, "coldstart_us printed for the dead pump");
+    expect_near(figure(figures, "relock_us"), relock_timeout * 1e6, 1e-6, "relock_us printed for the dead pump");
+    expect(figure(figures, "bw_mhz") < 0.1, "the dead pump's bandwidth from its last vctl");
+    std::remove(path.c_str());
+}
+
+// without noise rows the summary prints no jitter line at all; the noise rows come together
+void without_noise()
+{
+    std::string whole = file_text(cases + "/tt.params");
+    std::string quiet = edited(whole, {"osc_noise", "pump_noise"});
+    Parameters p = parse_parameters(quiet, "no noise");
+    expect(p.osc_noise.size() == 0 && p.pump_noise.size() == 0, "a file without noise rows reads");
+    expect_throws([&] { jitter(p, linear_loop(p, 7, 0.6)); }, "jitter without noise rows");
+    expect_throws([&] { parse_parameters(edited(whole, {"osc_noise"}), "pump only"); }, "pump_noise without osc_noise");
+    expect_throws([&] { parse_parameters(edited(whole, {"pump_noise"}), "osc only"); }, "osc_noise without pump_noise");
+    expect_throws([&] { parse_parameters(quiet + "divider_noise 1e4 -150\ndivider_noise 1e8 -150\n", "divider only"); },
+                  "divider_noise without the others");
+    expect_throws([&] { parse_parameters(quiet + "osc_noise 1e6 -100\npump_noise 1e6 1e-22\n", "one row each"); },
+                  "noise rows of one row each");
+
+    std::string path = temporary("liftick-model-test-quiet.params", quiet);
+    int status = 0;
+    auto figures = figures_of(capture("summary " + path, status));
+    expect(status == 0, "summary without noise rows exits 0");
+    const std::vector<std::string> names = {"bw_mhz", "peaking_db", "phase_margin_deg", "coldstart_us", "relock_us",
+                                            "vctl_lock_min_v", "vctl_lock_max_v", "vctl_drift_min_v",
+                                            "vctl_drift_max_v", "failed_references"};
+    expect(figures.size() == names.size(), "summary without noise rows prints " + std::to_string(figures.size())
+                                               + " lines, " + std::to_string(names.size()) + " expected");
+    for (std::size_t i = 0; i < std::min(figures.size(), names.size()); ++i)
+        expect(figures[i].first == names[i], "line " + std::to_string(i + 1) + " without noise rows is "
+                                                 + figures[i].first + ", " + names[i] + " expected");
+    for (const auto& [name, value] : figures)
+        expect(name.rfind("rj", 0) != 0, "a jitter line without noise rows: " + name);
+    auto with = figures_of(capture("summary " + cases + "/tt.params", status));
+    for (const auto& name : names)
+        expect_near(figure(figures, name), figure(with, name), 0, name + " without noise rows against with them");
+    expect(run("noise " + path + " --out /dev/null") != 0, "noise without noise rows fails");
+    std::remove(path.c_str());
 }
 
 void program_step()
@@ -600,6 +772,9 @@ int main(int argc, char** argv)
         references();
         chip_runs();
         program_step();
+        good_case_unchanged();
+        dead_pump();
+        without_noise();
     } catch (const std::exception& error) {
         problems.push_back(std::string("exception: ") + error.what());
     }
