@@ -56,12 +56,16 @@ noiseless.
 
 | command | result |
 |---|---|
-| `liftick-model summary PARAMS` | bw_mhz, peaking_db, phase_margin_deg, rj_ps, rj_osc_ps, rj_pump_ps, rj_r1_ps, coldstart_us, relock_us, vctl_lock_min_v, vctl_lock_max_v, vctl_drift_min_v, vctl_drift_max_v |
+| `liftick-model summary PARAMS` | bw_mhz, peaking_db, phase_margin_deg, rj_ps, rj_osc_ps, rj_pump_ps, rj_r1_ps, coldstart_us, relock_us, vctl_lock_min_v, vctl_lock_max_v, vctl_drift_min_v, vctl_drift_max_v, failed_references. The four rj lines are printed only where the file has noise rows |
 | `liftick-model step PARAMS --band B --vctl V --phase S --cycles K --out CSV` | the loop alone from vctl V with the filter at rest, fb's first edge half a divided period in (later by whole reference periods where S exceeds that), the reference's first edge S ahead of it and the pump enabled 0.25 ns after it. The CSV holds `time_ns,difference_ps` for the K cycles whose reference edge comes at or after the enable. PARAMS may be a step file, which needs only the scalars but `latency`, `vmid` and `window`, the `pump` and `leak` rows, and band B |
-| `liftick-model noise PARAMS --out CSV` | `offset_hz,total,osc,pump,r1` in dBc/Hz, closed loop, at the band nearest 32 times the reference at vmid and the table's vctl there |
+| `liftick-model noise PARAMS --out CSV` | `offset_hz,total,osc,pump,r1` in dBc/Hz, closed loop, at the band nearest 32 times the reference at vmid and the table's vctl there. The file must have noise rows |
 
-Figures go to stdout as `name = value` and everything else to stderr. A parameter file that breaks
-the format, or a run that does not lock where it must, ends the program with a non-zero status.
+Figures go to stdout as `name = value` and everything else to stderr. A parameter file that is
+missing or breaks the format ends the program with a non-zero status. A run that does not lock is a
+case, not an error, and gives a failing figure.
+
+The noise rows (`osc_noise` and `pump_noise`, with `divider_noise` optional) come together or not at
+all. Without them `summary` prints no jitter figure, and `noise` fails.
 
 `summary` runs references over 304.7 to 320.3 MHz: a grid of 13, and every boundary between
 neighbouring bands at vmid inside that range, on the boundary and 1.5 counts of the search's last
@@ -72,15 +76,29 @@ period lies from 1 ps under to 3 ps over `latency` plus `reset_pulse`, in steps 
 where they fall inside the range. Where the search's residual is largest, on the point where its choice
 flips between neighbours, two more references are run, one either side of it. That point is found
 by bisection with the logic's own search, from 3 counts either side of the tables' boundary down to
-1e-5 of a count. Each reference is a cold start
+1e-5 of a count. The bisection reads the band at the search's first lock flag. A reference where no
+lock flag comes within 60 us is run as a case of its own, and the bisection stops there. Each reference is a cold start
 through the logic's own band search (en to the lock flag), 4 us of settling (vctl averaged over its
 last microsecond), and a 2 us loss of the reference with codes held (the reference's return to the
-lock flag). The drift runs search with the tables and vmid of the coldest `band_at` temperature,
+lock flag). A lock flag counts only where it holds through the 4 us that follow it. One that drops
+is counted on stderr, and the run waits for the next.
+
+| case | cold start | relock |
+|---|---|---|
+| no lock flag that holds within 60 us of en | 60 us | 20 us |
+| no lock flag that holds within 20 us of the reference's return | as measured | 20 us |
+| the logic searches again, or the band moves, through the relock | as measured | 20 us |
+
+Every such reference is counted in `failed_references`, and so is one whose drift run finds no lock
+that holds at its start temperature. The lock voltages are taken over the references that hold lock,
+and over every reference's last vctl where none holds. Bandwidth, peaking and phase margin come from
+the nominal reference's lock point, or from its band and last vctl where it does not hold. The drift runs search with the tables and vmid of the coldest `band_at` temperature,
 move the tables to the hottest one in 200 steps over 20 us, and settle, and the same the other way
 round. The `band_at` tables need only the codes that the search can leave near the target. A code
 without rows at a temperature is taken as its table in `band` times the ratio of the nearest code
 that has them, at each vctl of its rows. Where the loop cannot follow (lock drops, or the band changes), the drift figure is the vctl
-that the held band needs at the end temperature on its table. Cold start and relock are the worst
+that the held band needs at the end temperature on its table, or the end of the search's bracket
+(-VDDA or 2 VDDA) where the table and its extension do not reach the target. Cold start and relock are the worst
 over the references, and the lock and drift voltages their extremes.
 
 ## Against the transistors
