@@ -157,6 +157,11 @@ ReferenceRun lock_run(const Parameters& parameters, double reference)
                       + " through the relock";
     else
         run.failure = "no relock held within " + shown(relock_timeout * 1e6) + " us";
+
+    // a lock flag that dropped fails the reference, though a later one held
+    if (run.drops > 0 && run.failure.empty())
+        run.failure = std::to_string(run.drops) + " lock flags dropped within the settling span (cold start "
+                      + std::to_string(start.drops) + ", relock " + std::to_string(again.drops) + ")";
     return run;
 }
 

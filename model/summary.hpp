@@ -7,7 +7,9 @@
 namespace liftick {
 
 // every figure of a reference, failures too: a cold start that never holds lock reads the lock
-// time-out, a relock that never holds, searches again or moves the band reads the relock time-out
+// time-out, a relock that never holds, searches again or moves the band reads the relock time-out.
+// A lock flag that drops within the settling span fails the reference too, with the time to the
+// first one that holds
 struct ReferenceRun {
     double reference = 0;
     int band = 0;
@@ -17,7 +19,7 @@ struct ReferenceRun {
     bool held = false;     // the cold start's lock held through the settling span
     bool relocked = false;
     int drops = 0;         // lock flags that dropped within the settling span
-    std::string failure;   // empty where the reference passed both runs
+    std::string failure;   // empty where both runs held their first lock flag
 };
 
 struct Summary {

@@ -724,6 +724,35 @@ void without_noise()
     std::remove(path.c_str());
 }
 
+// the loop bench's parameters at fast with the pump's mirror at half width: below the search's flip
+// near 305.318 MHz the first search takes band 13 on an overshoot and its lock flag drops 0.35 us
+// later, twice, before a third search holds on band 12
+void lock_that_drops()
+{
+    Parameters p = load_parameters(cases + "/pump_half_fast.params");
+    auto flips = flip_references(p, 305.2e6, 305.4e6);
+    expect(flips.size() == 2, "one flip near 305.318 MHz in the fault's fast file");
+    if (flips.size() != 2)
+        return;
+    ReferenceRun below = lock_run(p, flips[0]);
+    expect(below.held && below.band == 12 && below.drops == 2 && !below.failure.empty(),
+           "below the flip: two lock flags dropped, then band 12 held, counted as failed (band "
+               + std::to_string(below.band) + ", " + std::to_string(below.drops) + " dropped)");
+    expect_near(below.coldstart * 1e6, 46.561, 0.01, "cold start to the lock that holds, us");
+    ReferenceRun above = lock_run(p, flips[1]);
+    expect(above.held && above.band == 12 && above.drops == 0 && above.failure.empty(),
+           "above the flip: band 12 at the first lock flag");
+    expect(above.coldstart < 20e-6, "above the flip the cold start is a normal one");
+
+    const std::vector<std::pair<std::string, double>> wanted = {
+        {"bw_mhz", 1.30489}, {"coldstart_us", 46.561}, {"relock_us", 1.87145}, {"failed_references", 1}};
+    int status = 0;
+    auto figures = figures_of(capture("summary " + cases + "/pump_half_fast.params", status));
+    expect(status == 0, "summary on the fault's fast file exits 0");
+    for (const auto& [name, value] : wanted)
+        expect_near(figure(figures, name), value, 1e-5 * value, "the fault's fast file: " + name);
+}
+
 void program_step()
 {
     std::string out = (std::filesystem::temp_directory_path() / "liftick-model-test-step.csv").string();
@@ -775,6 +804,7 @@ int main(int argc, char** argv)
         good_case_unchanged();
         dead_pump();
         without_noise();
+        lock_that_drops();
     } catch (const std::exception& error) {
         problems.push_back(std::string("exception: ") + error.what());
     }

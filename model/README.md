@@ -89,8 +89,9 @@ is counted on stderr, and the run waits for the next.
 | no lock flag that holds within 20 us of the reference's return | as measured | 20 us |
 | the logic searches again, or the band moves, through the relock | as measured | 20 us |
 
-Every such reference is counted in `failed_references`, and so is one whose drift run finds no lock
-that holds at its start temperature. The lock voltages are taken over the references that hold lock,
+Every such reference is counted in `failed_references`, and so is one where a lock flag dropped
+within its settling span though a later one held (its time is to the one that held), and one whose
+drift run finds no lock that holds at its start temperature. The lock voltages are taken over the references that hold lock,
 and over every reference's last vctl where none holds. Bandwidth, peaking and phase margin come from
 the nominal reference's lock point, or from its band and last vctl where it does not hold. The drift runs search with the tables and vmid of the coldest `band_at` temperature,
 move the tables to the hottest one in 200 steps over 20 us, and settle, and the same the other way
