@@ -623,12 +623,30 @@ Window threshold read before the trim settled
 
 Circuit fault not counted caught
    The fault pump_mirror_half (the pump's reference mirror at half width, Icp 172 uA at tt) takes
-   the loop bench's bandwidth to 1.40 MHz at tt, under the row. At fast the model's summary stops
-   with an error at the reference 304.7 MHz (band 13, relock 1.76 us), so the sign-off run's fault
-   stage read the row as not measured there and failed with "no item of spec:bandwidth went from
-   pass to fail" (`.ci/run`, 5,377 s of wall time, of which the fault stage took 2,422 s). The
-   [[fault]] entry is out of the configuration until the model reports that case as a figure.
-   Not yet fixed.
+   the loop bench's bandwidth to 1.40 MHz at tt, under the row. At fast the model's summary stopped
+   with an error at the reference 305.318 MHz ("lock dropped while settling"). There the first
+   search takes band 13 during an overshoot and the lock flag drops 0.35 us later, so the sign-off
+   run's fault stage read the row as not measured at fast and failed with "no item of
+   spec:bandwidth went from pass to fail" (`.ci/run`, 5,377 s of wall time, of which the fault
+   stage took 2,422 s). The summary now reports every case. A lock flag counts only where it holds
+   through the 4 us settling span, a run that never holds reads its time-out (60 us for the cold
+   start, 20 us for the relock), and failed_references counts the references where a lock flag
+   dropped or none held. On the patched copy's parameters at fast the search drops band 13 twice
+   and holds band 12 at 46.56 us, so the cold start reads 46.56 us and failed_references 1.
+   With the fault the model rows read as follows (model summary on the patched copy's parameter
+   file at each corner).
+
+   ====== ========= ========== ========== =========
+   corner bandwidth cold start relock     fails
+   ====== ========= ========== ========== =========
+   tt     1.40 MHz  16.37 us   1.69 us    bandwidth, relock
+   slow   1.82 MHz  17.74 us   1.22 us    none
+   fast   1.30 MHz  46.56 us   1.87 us    bandwidth, cold start, relock
+   ====== ========= ========== ========== =========
+
+   At slow the oscillator's gain and the PFD's gain near lock are highest (372 MHz/V and 1.59 times
+   Icp at the nominal lock point with the fault), and the half-width mirror leaves every model row
+   inside its limits, so no model row catches this fault there.
 
 Third pole under 5 fc at slow
    The filter was sized on the earlier oscillator (bandwidth 3.7 MHz at slow). With the third drift
