@@ -675,6 +675,7 @@ void dead_pump()
     expect_near(s.relock, relock_timeout, 0, "dead pump's relock");
     expect(!s.nominal_held, "the dead pump's nominal reference does not hold");
     expect(std::fabs(s.vctl - dead.vmid) < 0.05, "the dead pump's last vctl stays near vmid");
+    expect_near(s.drift[1], 2 * dead.vdda, 1e-12, "a drift band that cannot reach the target reads the bracket's end");
 
     std::string path = temporary("liftick-model-test-dead.params", edited(file_text(cases + "/tt.params"), {}, 1e-4));
     int status = 0;
@@ -753,6 +754,45 @@ void lock_that_drops()
         expect_near(figure(figures, name), value, 1e-5 * value, "the fault's fast file: " + name);
 }
 
+// tt.params with the pump scaled and a flat leak: a weak pump whose lock flag drops every time, and
+// a leak that pulls vctl so far through the reference loss that the logic searches again
+void failing_runs()
+{
+    auto weakened = [](double scale, double leak) {
+        Parameters p = typical();
+        Table up;
+        Table down;
+        for (const auto& row : p.i_up.points())
+            up.add(row[0], scale * row[1]);
+        for (const auto& row : p.i_down.points())
+            down.add(row[0], scale * row[1]);
+        p.i_up = up;
+        p.i_down = down;
+        Table flat;
+        flat.add(0, leak);
+        flat.add(1.5, leak);
+        p.leak = flat;
+        return p;
+    };
+
+    ReferenceRun weak = lock_run(weakened(0.15, 3e-6), 312.5e6);
+    expect(!weak.held && !weak.relocked && weak.drops == 3, "a weak pump's lock flag drops three times and never holds ("
+                                                               + std::to_string(weak.drops) + " dropped)");
+    expect_near(weak.coldstart, lock_timeout, 0, "cold start of a lock that never holds");
+    expect_near(weak.relock, relock_timeout, 0, "relock of a lock that never holds");
+
+    ReferenceRun pulled = lock_run(weakened(0.3, 100e-6), 312.5e6);
+    expect(pulled.held && !pulled.relocked && pulled.failure.find("searched again") != std::string::npos,
+           "a leak that forces a new search fails the relock: " + pulled.failure);
+    expect(pulled.coldstart > 12.3e-6 && pulled.coldstart < 20e-6, "its cold start is a normal one");
+    expect_near(pulled.relock, relock_timeout, 0, "relock where the logic searched again");
+
+    ReferenceRun slow = lock_run(weakened(0.3, 30e-6), 312.5e6);
+    expect(slow.held && slow.relocked && slow.failure.empty(), "a slow relock without a search holds");
+    expect(slow.relock > 1.5e-6 && slow.relock < 3e-6, "a slow relock reads its own time ("
+                                                             + std::to_string(slow.relock * 1e6) + " us)");
+}
+
 void program_step()
 {
     std::string out = (std::filesystem::temp_directory_path() / "liftick-model-test-step.csv").string();
@@ -805,6 +845,7 @@ int main(int argc, char** argv)
         dead_pump();
         without_noise();
         lock_that_drops();
+        failing_runs();
     } catch (const std::exception& error) {
         problems.push_back(std::string("exception: ") + error.what());
     }
