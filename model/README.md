@@ -69,19 +69,19 @@ all. Without them `summary` prints no jitter figure, and `noise` fails.
 
 `summary` runs references over 304.7 to 320.3 MHz: a grid of 13, and every boundary between
 neighbouring bands at vmid inside that range, on the boundary and 1.5 counts of the search's last
-window either side of it. The divider restarts after a realign with its first edge `latency` after
-a reference edge, so where the PFD's reset ends just before the next reference edge the PFD pairs
-that edge with the first fb edge and the loop must slip almost a whole cycle. References whose
-period lies from 1 ps under to 3 ps over `latency` plus `reset_pulse`, in steps of 0.25 ps, are run
-where they fall inside the range. Where the search's residual is largest, on the point where its choice
-flips between neighbours, two more references are run, one either side of it. That point is found
-by bisection with the logic's own search, from 3 counts either side of the tables' boundary down to
+window either side of it. The divider restarts after a realign with its first edge `latency` after a
+reference edge, so where the PFD's reset ends just before the next reference edge the PFD pairs that
+edge with the first fb edge and the loop must slip almost a whole cycle. References whose period
+lies from 1 ps under to 3 ps over `latency` plus `reset_pulse`, in steps of 0.25 ps, are run where
+they fall inside the range. Where the search's residual is largest, on the point where its choice
+flips between neighbours, two more references are run, one either side of it. That point is found by
+bisection with the logic's own search, from 3 counts either side of the tables' boundary down to
 1e-5 of a count. The bisection reads the band at the search's first lock flag. A reference where no
-lock flag comes within 60 us is run as a case of its own, and the bisection stops there. Each reference is a cold start
-through the logic's own band search (en to the lock flag), 4 us of settling (vctl averaged over its
-last microsecond), and a 2 us loss of the reference with codes held (the reference's return to the
-lock flag). A lock flag counts only where it holds through the 4 us that follow it. One that drops
-is counted on stderr, and the run waits for the next.
+lock flag comes within 60 us is run as a case of its own, and the bisection stops there. Each
+reference is a cold start through the logic's own band search (en to the lock flag), 4 us of
+settling (vctl averaged over its last microsecond), and a 2 us loss of the reference with codes held
+(the reference's return to the lock flag). A lock flag counts only where it holds through the 4 us
+that follow it. One that drops is counted on stderr, and the run waits for the next.
 
 | case | cold start | relock |
 |---|---|---|
@@ -91,16 +91,19 @@ is counted on stderr, and the run waits for the next.
 
 Every such reference is counted in `failed_references`, and so is one where a lock flag dropped
 within its settling span though a later one held (its time is to the one that held), and one whose
-drift run finds no lock that holds at its start temperature. The lock voltages are taken over the references that hold lock,
-and over every reference's last vctl where none holds. Bandwidth, peaking and phase margin come from
-the nominal reference's lock point, or from its band and last vctl where it does not hold. The drift runs search with the tables and vmid of the coldest `band_at` temperature,
-move the tables to the hottest one in 200 steps over 20 us, and settle, and the same the other way
-round. The `band_at` tables need only the codes that the search can leave near the target. A code
-without rows at a temperature is taken as its table in `band` times the ratio of the nearest code
-that has them, at each vctl of its rows. Where the loop cannot follow (lock drops, or the band changes), the drift figure is the vctl
-that the held band needs at the end temperature on its table, or the end of the search's bracket
-(-VDDA or 2 VDDA) where the table and its extension do not reach the target. Cold start and relock are the worst
-over the references, and the lock and drift voltages their extremes.
+drift run finds no lock that holds at its start temperature. The lock voltages are taken over the
+references that hold lock, and over every reference's last vctl where none holds. Bandwidth, peaking
+and phase margin come from the nominal reference's lock point, or from its band and last vctl where
+it does not hold.
+
+The drift runs search with the tables and vmid of the coldest `band_at` temperature, move the tables
+to the hottest one in 200 steps over 20 us, and settle, and the same the other way round. The
+`band_at` tables need only the codes that the search can leave near the target. A code without rows
+at a temperature is taken as its table in `band` times the ratio of the nearest code that has them,
+at each vctl of its rows. Where the loop cannot follow (lock drops, or the band changes), the drift
+figure is the vctl that the held band needs at the end temperature on its table, or the end of the
+search's bracket (-VDDA or 2 VDDA) where the table and its extension do not reach the target. Cold
+start and relock are the worst over the references, and the lock and drift voltages their extremes.
 
 ## Against the transistors
 
