@@ -851,6 +851,6 @@ int main(int argc, char** argv)
     }
     for (const auto& problem : problems)
         std::cerr << "FAIL " << problem << "\n";
-    std::cout << checks << " checks, " << problems.size() << " failed\n";
+    std::cout << checks - static_cast<int>(problems.size()) << " passed, " << problems.size() << " failed\n";
     return problems.empty() ? 0 : 1;
 }
