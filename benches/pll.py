@@ -17,7 +17,7 @@ import parameters  # noqa: E402
 
 MODEL = liftick.ROOT / "build" / "bin" / "liftick-model"
 SUMMARY = ["bw_mhz", "peaking_db", "phase_margin_deg", "coldstart_us", "relock_us", "vctl_lock_min_v",
-           "vctl_lock_max_v", "vctl_drift_min_v", "vctl_drift_max_v"]
+           "vctl_lock_max_v", "vctl_drift_min_v", "vctl_drift_max_v", "failed_references"]
 JITTER = ["rj_ps", "rj_osc_ps", "rj_pump_ps", "rj_r1_ps"]
 
 

@@ -477,6 +477,15 @@ ngspice heap corruption in long runs
    stopped at its sixth. Every oscillator point now runs in an ngspice process of its own (start-up
    takes well under a second against tens of seconds a point).
 
+Tuning table from one stepped transient
+   A tuning table from one transient a band, with vctl stepped by 0.1 V every 25 ns, read 7 to
+   28 MHz low on band 7 after each upward step and 14 to 37 MHz high on band 13 stepping down,
+   against point runs at tt. The junctions' capacitance couples each step of vctl into the
+   varactor's bases, whose common mode only vvar's bias network holds (an AC run moves the bases by
+   15.7 % of vctl above about 0.5 MHz), so a step settles over about 300 ns. Point runs, one ngspice
+   process each, are kept. The codes that the search can leave get 0.5 and 1.0 V as well as 0.3,
+   0.75 and 1.2 V.
+
 Loop bench
 ----------
 
