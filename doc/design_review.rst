@@ -122,9 +122,10 @@ only by luck of the bench, and *low* where a budget is misstated.
      - Sampling ref4 with fb4 aliases at lock, so a missing reference is not seen.
      - high
      - A flop toggled by each ref4 edge is watched from fb4.
-     - Logic bench case relock (reference lost while locked). The loss is flagged 71 to 76 ns
-       after the reference stops, over the 60 ns that the relock budget assumes, which stands
-       in ``signoff/pending`` as ``reference_loss_detection``.
+     - Logic bench case relock (reference lost while locked). The loss is flagged 77.85 to
+       82.75 ns after the reference stops (loss_detection_min_ns and loss_detection_max_ns), over
+       the 60 ns that the relock budget assumes, which stands in ``signoff/pending`` as
+       ``reference_loss_detection``.
 
 Second review
 -------------
@@ -292,14 +293,117 @@ answers were reviewed once more before they were built (P1 to P5).
      - The spread is judged over the last 1.2 us of a 3 us run.
      - Row settled at every corner.
 
+Review of the calibrated loop
+-----------------------------
+
+The landed loop with its logic, model and split lock run was reviewed again (T1 to T9), and the
+plan's answers to it once more before they were built (U1 to U5).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 25 33
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - T1, U1
+     - The IP holds 178,008 um2 of cap_cmim, C1 alone 156,250 um2, over the kit's recommended total
+       for a whole chip.
+     - high
+     - Not built. The filter is to be resized near 70 uA, 13 kohm and 98 pF, with the third-pole
+       rule replaced by a phase margin of at least 55 degrees at every lock point.
+     - Open (``mim_area`` in ``signoff/pending``).
+   * - T2
+     - The bandwidth row is judged at the nominal reference alone, while the tuning slope falls
+       about twofold within a band.
+     - high
+     - Not built: bandwidth and peaking at every reference's lock point, and the gain's spread
+       within a band narrowed by a sectioned varactor.
+     - Open (``bandwidth_every_reference``). The model's spread over the references is 1.52 to
+       3.22, 1.96 to 4.19 and 1.38 to 2.73 MHz at tt, slow and fast (summary on parameter files
+       from the previous bench revision).
+   * - T3, U5
+     - Relock uses one restart latency, while the restart crosses into the clk25 domain with up to
+       400 ps of phase-dependent latency.
+     - high
+     - Not built: the latency drawn from the clk25 phase, relock at the worst of at least 8 phases.
+     - Open (``relock_worst_phase``).
+   * - T4
+     - A reference that stutters (one ref4 edge 58 to 83 ns after the stop, then a 2 us loss)
+       cancels the loss toggle, so lock stays high with the pump disabled.
+     - high
+     - A request-acknowledge handshake in which a detection made before the last acknowledge is
+       queued and sent after it.
+     - Logic bench cases stutter and stutter_hold (one ref4 edge every 5 ns from 40 to 90 ns after
+       the stop, without and with CTRL.hold): all 22 relock with codes held, in 0.65 to 0.90 us.
+       With the previous ``ref_loss`` both cases fail (20 and 15 failed checks).
+   * - T5, U4
+     - A reference gap shorter than the quiet count inflates a search count, and a search that
+       ends on a wrong band waits in tracking for ever.
+     - high
+     - A search window with a ref4 cycle of four or more fb4 edges is discarded and counted again.
+       A search with no lock within 625 ref4 cycles (8.0 us) runs again, then ends in the failed
+       status; the slowest good acquisition is 3.6 us at slow.
+     - Logic bench cases search_gaps (gaps of 10, 25 and 40 ns in each step at 308.2, 312.5 and
+       316.4 MHz, all 36 ending on a band that an unbroken search finds) and lock_timeout. Cold
+       start unchanged at every corner (loop bench).
+   * - T6
+     - The model stops instead of reporting: the pump fault at fast searches for ever and the
+       summary exits with no figure, so the fault can't be counted caught.
+     - high
+     - Every case reports a figure. A lock counts only where it holds through the 4 us settling
+       span, a case that never holds reads its time-out, and failed_references counts the
+       references that failed.
+     - Model tests (a dead and a weak pump, a relock that searches again, the pump fault's own
+       parameter file at fast). The fault filter_r1_decade (R1 a decade long) fails bandwidth at
+       every corner in the sign-off's fault stage. The pump mirror at half width fails bandwidth
+       at tt and fast but no model row at slow, so it is not a [[fault]] entry (design failures).
+   * - T7
+     - The jitter leaves out the varactor's bias networks (vvar, vtc), which may add 0.2 to
+       0.7 ps at slow.
+     - medium
+     - Not built: .noise of vvar and vtc with their frequency sensitivity.
+     - Open (``jitter_every_source``). The noise bench now runs at slow alone.
+   * - T8
+     - The vmid buffer sinks 60 uA into 235 pF, so a preset from 1.2 V still reads 1.035 V after
+       400 ns.
+     - high
+     - Not built: a class-AB preset driver and the design row preset_settled.
+     - Open (``preset_settled``).
+   * - T9, U2
+     - The sign-off costs about 25,000 CPU-s (90 minutes on 8 cores), and on a slower machine the
+       loop bench passed its time-out at every corner.
+     - high
+     - Each bench measures only what its rows need: static phase error alone under mismatch from
+       one transient at each window end, the match, leakage and reset pulse in pump_match, the
+       noise at slow alone, drift tables only for the codes the search can leave, the window bench
+       from a settled trim with four halvings, and time-outs at three times the measured wall time.
+     - The README's CPU table from the sign-off run.
+   * - U3
+     - The model's oscillator gain is the secant of a three-point table, 0.80 to 1.43 times the
+       local slope.
+     - medium
+     - The codes that the search can leave get 0.5 and 1.0 V too. One stepped transient a band
+       can't give the table, because the varactor's bases settle over about 300 ns after a step.
+     - Open (``tuning_points``): the five-point secant reads 0.84 to 1.11 of the local slope on
+       band 6 at tt.
+
+Of the lesser points, the model's window threshold now comes from the window bench's own start and
+bisection, the loss detection time is the logic bench's (77.85 to 82.75 ns), en low returns the
+band to its preset, and both yosys readers take ``from_gray``. The search's thresholds from tt's
+band step, the drift runs bisected on the corner's tables, the starved VBE multiplier of the
+varactor's bias at -40 C and the third pole at 4.1 fc at slow are not mended.
+
 Runs
 ----
 
 Crossings run for R6, on the schematic, with the present filter and pump (400 uA, 5.1 kohm,
 94 pF). The on-resistance is that of the vctl gate alone at vctl 0.75 V, from
 ``python3 benches/blocks/lpf.py CORNER``. The leakage is the disabled pump's current onto vctl over
-vctl 0.3 to 1.2 V, from ``python3 benches/blocks/pump.py CORNER`` (the pump bench's DC sweep with
-dis high through lshift), the slow figure from the pump bench under ``signoff sim``.
+vctl 0.3 to 1.2 V, from ``python3 benches/blocks/pump.py CORNER`` (the pump_match bench's DC sweep with
+dis high through lshift), the slow figure from the pump bench of that revision under ``signoff sim``.
 
 .. list-table::
    :header-rows: 1
@@ -342,8 +446,8 @@ present 400 uA pump and filter and the model in the bench, the same swap
 (``LIFTICK_CORNER=tt python3 benches/lock.py --replace pump=COPY``, the model's parameters taken from
 the unmodified blocks) gives a model error of 982 % (a largest gap of 2,947 ps) and a correction of
 -35.2 ps against 36.0 ps predicted, so model_agreement and correction_sign fail. The unmodified
-design at tt gives 912 clean cycles, a spread of 1.0 ps, a model error of 13.0 % and a correction
-of 33.6 ps against 36.0 ps predicted by the model.
+design's figures are the sign-off run's (at tt 912 clean cycles, a model error of 6.0 % and a
+correction of 48.6 ps against 49.8 ps predicted).
 
 The settling run leaves the window out (see the design failures). One settling run at tt with the
 window on transistors, made before it was dropped, gave the same clean cycles (905) and a spread

@@ -31,7 +31,7 @@ A frequency monitor, read by firmware to confirm lock, follows with the control 
 | cml2cmos | NMOS pair into a self-biased inverter and two inverters, duty cycle 50 to 52 % |
 | tspc_div8 | three TSPC divide-by-2 stages on VDDA; realign holds them statically in state 7 and restarts them on the first ref edge after it falls, fb rising on the 8th clock edge |
 | tspc_div4 | TSPC divide-by-4 on VDDD with a two-inverter input, for ref4 and fb4 |
-| pfd | two TSPC stages; the reset is the NOR of both stages through two kit inverters and a gate load, a pulse of 102, 135 and 188 ps at fast, tt and slow (pump bench) |
+| pfd | two TSPC stages; the reset is the NOR of both stages through two kit inverters and a gate load, a pulse of 102, 135 and 188 ps at fast, tt and slow (pump_match bench) |
 | pump | 400 uA current steering with doubled current and switch devices, a replica and a matching amplifier that set the down current equal to the up current, a rail-to-rail buffer holding the dump node at vctl, dis through lshift |
 | lpf | R1 3.0 kohm rppd, C1 234.8 pF and C2 0.1 pF cap_cmim (the varactor adds 2.0 to 2.5 pF on vctl), preset transmission gates on vctl and on the C1 node, driven at VDDA |
 | bias | VDDA/2 forced across a 37.5 kohm rppd by an amplifier, mirrored by PMOS to 100 uA outputs (60 uA for the second divider); vmid at 0.4225 of VDDA from its own rppd divider (0.63 V at tt, the control window's frequency centre) through a buffer; start-up pull-down |
@@ -131,7 +131,8 @@ Both commands set up what they need on a fresh machine with the tools below.
 | `make check` | the tests: builds the measurement program and its tests, regenerates the sizing tables, runs `signoff run signoff/liftick.toml`, and prints `signoff/pending` |
 
 Other targets: `make tables` (rewrites the committed sizing tables), `make bench BENCH=vco CORNER=slow`
-(one bench at one corner), `make loop` (the loop bench at typical), `make params` (the typical
+(one bench at one corner), `make loop` (the loop bench at typical), `make noise` (the noise bench at
+slow), `make params` (the typical
 corner's measured parameters for the logic bench), `make phase-noise` (the phase-noise plot at slow),
 `make rtl` (lint and the reset test), `make logic` (the logic bench), `make model-test`, `make
 crossings` (the shortest benches at the crossings the corners do not pair, outside CI), `make plots`
@@ -153,7 +154,7 @@ that is not met or not built, with its reason.
 | `blocks/` | one hand-written SPICE subcircuit a leaf block |
 | `models/` | the coil's pi model |
 | `top/` | `pll_top`, the leaves wired with estimated wire loads |
-| `benches/` | the bench commands (`vco`, `divider`, `pump`, `spur`, `window`, `loop`, `lock`, `logic`), the behavioural blocks and the plots |
+| `benches/` | the bench commands (`vco`, `divider`, `pump`, `pump_match`, `spur`, `window`, `loop` and `noise` in `pll.py`, `lock`, `logic`), the block measurements they share (`tuning`, `dc`, `admittance`, `reset`, `restart`, assembled by `parameters`), the behavioural blocks and the plots |
 | `rtl/` | `liftick_ctrl`, the control logic, in SystemVerilog, with its reset test in `tests/rtl/` |
 | `model/` | the loop model around the Verilated logic, with its tests in `tests/model/` |
 | `benches/blocks/` | development scripts and decks of single blocks, each with the corner on the command line (`deck.py CORNER DECK` for the plain decks) |

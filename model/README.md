@@ -117,16 +117,13 @@ transistor loop.
 
 | corner | largest gap | at | predicted correction | transistor loop |
 |---|---|---|---|---|
-| tt | 37.3 ps (12.4 %) | 366 ns | 21.2 ps | 19.7 ps |
-| slow | 22.0 ps (7.3 %) | 14 ns | 52.0 ps | 55.6 ps |
-| fast | 30.8 ps (10.3 %) | 408 ns | 19.1 ps | 15.8 ps |
+| tt | 18.1 ps (6.0 %) | 510 ns | 49.8 ps | 48.6 ps |
+| slow | 21.8 ps (7.3 %) | 14 ns | 53.5 ps | 57.3 ps |
+| fast | 16.4 ps (5.5 %) | 689 ns | 39.7 ps | 33.2 ps |
 
-Figures from `signoff sim signoff/liftick.toml lock --corner CORNER` with R1 3.0 kohm and C1
-234.8 pF. The transistor loop reaches zero 86 ns before the model and undershoots to -58 ps
-against -46 ps at tt, and -71 against -59 ps at fast. This is the direction of the PFD's gain near
-lock (1.34 times Icp at tt in the parameter bench), which the step runs leave out, since the
-event-driven loop does not read `pfd_gain`. At slow the transistor loop undershoots less than the
-model (-15 against -24 ps).
+Figures from the lock bench in the sign-off run (`.ci/run`, `signoff run signoff/liftick.toml`), with
+R1 3.0 kohm and C1 234.8 pF. The step runs leave out the PFD's gain near lock (1.33 times Icp at tt
+in the loop bench), since the event-driven loop does not read `pfd_gain`.
 
 A development run of the lock bench at tt, with the earlier filter (5.1 kohm, 93.9 pF) and up and dn swapped at the pump's ports in the
 settling and transistor runs, the step file staying on the unmodified blocks, failed both rows.
