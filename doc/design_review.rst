@@ -348,7 +348,8 @@ plan's answers to it once more before they were built (U1 to U5).
        status; the slowest good acquisition is 3.6 us at slow.
      - Logic bench cases search_gaps (gaps of 10, 25 and 40 ns in each step at 308.2, 312.5 and
        316.4 MHz, all 36 ending on a band that an unbroken search finds) and lock_timeout. Cold
-       start unchanged at every corner (loop bench).
+       start 15.86, 17.31 and 15.63 us at tt, slow and fast (loop bench), within 0.1 us of the
+       previous revision, so the time-out fires in no good start.
    * - T6
      - The model stops instead of reporting: the pump fault at fast searches for ever and the
        summary exits with no figure, so the fault can't be counted caught.
@@ -380,7 +381,9 @@ plan's answers to it once more before they were built (U1 to U5).
        one transient at each window end, the match, leakage and reset pulse in pump_match, the
        noise at slow alone, drift tables only for the codes the search can leave, the window bench
        from a settled trim with four halvings, and time-outs at three times the measured wall time.
-     - The README's CPU table from the sign-off run.
+     - The README's CPU table from the sign-off run: 13,148 CPU-s and 3,135 s of wall time on
+       8 cores, against about 25,000 CPU-s before. Open over the 12,000 (``cpu_budget``), and no
+       run pinned to two cores is made yet (``two_core_run``).
    * - U3
      - The model's oscillator gain is the secant of a three-point table, 0.80 to 1.43 times the
        local slope.

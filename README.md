@@ -39,16 +39,16 @@ A frequency monitor, read by firmware to confirm lock, follows with the control 
 | lshift | VDDD to VDDA cross-coupled level shifter |
 
 The loop is sized from the measured oscillator gain at lock and the PFD and pump gain near lock
-(1.28 to 1.48 times Icp from fast to slow): zero at 226 kHz (with the fitted R1 and C1, a ninth to
-a twenty-second of the crossover over the corners), third pole at 7.0, 4.1 and 10 times the crossover at tt, slow and fast
-with the varactor on vctl (under the budget's 5 at slow, phase margin 76 degrees there).
+(1.28, 1.33 and 1.45 times Icp at fast, tt and slow in the loop bench), with the zero at 226 kHz
+and the varactor's capacitance on vctl counted into C2. The phase margin at the nominal lock point is
+77.6, 77.2 and 77.2 degrees at tt, slow and fast.
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet). Each names its bench, and comes
-from `signoff sim signoff/liftick.toml BENCH --corner CORNER` or the sign-off run
-(`signoff run signoff/liftick.toml`, the same benches at every corner); `make bench BENCH=NAME
-CORNER=CORNER` runs one of them alone. Figures of the loop bench are model estimates from block
+Every figure below is from the schematic (no block is drawn yet) and from the sign-off run of this
+revision (`.ci/run` on a clean clone with an empty HOME, `signoff run signoff/liftick.toml`, every
+bench at every corner where its rows apply); `make bench BENCH=NAME CORNER=CORNER` runs one bench
+alone under `signoff sim`. Figures of the loop and noise benches are model estimates from block
 measurements of the same run; the lock bench's are transistor runs, with the model alongside.
 Corners: tt (27 C, VDDA 1.5 V, VDDD 1.2 V), slow (ss, 125 C, 1.425 V, 1.14 V, passives and HBTs at
 their worst case), fast (ff, -40 C, 1.575 V, 1.26 V, best case).
@@ -64,18 +64,18 @@ their worst case), fast (ff, -40 C, 1.575 V, 1.26 V, best case).
 | vce_hot | vco, 125 C, VDDA 1.575 V, vctl at VDDA | 1.492 V | 1.454 V | 1.533 V | at most 1.6 V |
 | clock_swing | vco | 822 mV | 581 mV | 1,008 mV | at least 400 mV |
 | divide_ratio | divider, 8.0 and 12.0 GHz, tank's smallest swing | 32 | 32 | 32 | exactly 32 |
-| static_phase_error | pump, 30 mismatch samples | -18.7 to 21.0 ps | -28.3 to 23.7 ps | -14.0 to 18.1 ps | within 100 ps |
-| reset_pulse | pump | 134.1 to 136.4 ps | 186.3 to 189.6 ps (pending) | 100.7 to 102.6 ps | 100 to 150 ps |
-| reference_spur | spur | -64.4 dBc | -63.4 dBc | -71.0 dBc | at most -40 dBc |
-| lock_window | window, worse order | 123.5 ps | 134.8 ps | 114.4 ps | 100 to 150 ps |
-| window_recovery | window | 103 ns | 154 ns | 77 ns | at most 400 ns |
-| bandwidth | loop (model) | 2.99 MHz | 4.04 MHz | 2.57 MHz | 1.5 to 4.5 MHz |
-| peaking | loop (model) | 0.59 dB | 0.40 dB | 0.79 dB | at most 2 dB |
-| jitter | loop (model) | 0.65 ps | 0.70 ps | 0.52 ps | at most 1.5 ps at slow |
-| cold_start | loop (model and logic) | 15.80 us | 17.22 us | 15.60 us | at most 20 us |
-| relock | loop (model and logic) | 1.12 us | 0.81 us | 1.26 us | at most 1.5 us |
-| lock_point_min, max | loop (model), 304.7 to 320.3 MHz | 0.447 to 0.960 V | 0.428 to 0.985 V | 0.445 to 0.999 V | 0.35 to 1.15 V |
-| lock_point_drift_min, max | loop (model), codes held across -40 to 125 C | 0.448 to 0.963 V | 0.356 to 0.985 V | 0.453 to 0.999 V | 0.3 to 1.2 V |
+| static_phase_error | pump, 30 mismatch samples | -18.96 to 21.04 ps | -28.78 to 23.87 ps | -14.15 to 18.08 ps | within 100 ps |
+| reset_pulse | pump_match | 134.1 to 136.5 ps | 186.3 to 189.6 ps (pending) | 100.7 to 102.6 ps | 100 to 150 ps |
+| reference_spur | spur | -64.26 dBc | -63.40 dBc | -70.77 dBc | at most -40 dBc |
+| lock_window | window, worse order | 125.6 ps | 137.8 ps | 117.3 ps | 100 to 150 ps |
+| window_recovery | window | 102.7 ns | 153.9 ns | 77.0 ns | at most 400 ns |
+| bandwidth | loop (model), nominal reference | 3.59 MHz | 3.18 MHz | 2.16 MHz | 1.5 to 4.5 MHz |
+| peaking | loop (model), nominal reference | 0.51 dB | 0.48 dB | 0.91 dB | at most 2 dB |
+| jitter | noise (model) | | 0.83 ps | | at most 1.5 ps at slow |
+| cold_start | loop (model and logic) | 15.86 us | 17.31 us | 15.63 us | at most 20 us |
+| relock | loop (model and logic) | 1.19 us | 0.97 us | 1.29 us | at most 1.5 us |
+| lock_point_min, max | loop (model), 304.7 to 320.3 MHz | 0.438 to 0.969 V | 0.421 to 0.965 V | 0.431 to 1.000 V | 0.35 to 1.15 V |
+| lock_point_drift_min, max | loop (model), codes held across -40 to 125 C | 0.448 to 0.941 V | 0.359 to 0.985 V | 0.459 to 1.004 V | 0.3 to 1.2 V |
 | lock_typical, lock_corners | lock, settling run | 912 clean cycles | 914 | 910 | at least 32 |
 | settled | lock, settling run | 2.77 ps | 3.08 ps | 2.13 ps | at most 10 ps |
 | model_agreement | lock, model against the settling run | 6.0 % | 7.3 % | 5.5 % | at most 20 % |
@@ -83,12 +83,15 @@ their worst case), fast (ff, -40 C, 1.575 V, 1.26 V, best case).
 | power | lock, transistor check | 26.1 mW | | | at most 40 mW at tt |
 | logic_bench | logic, on tt's measured parameters | 0 failures | | | 0 |
 
-Every figure in the table comes from the sign-off run of this revision's blocks (`.ci/run` on a
-clean clone with an empty HOME): 5,377 s of wall time on 8 cores, its spec stage OPEN after 2,872 s
-with 29 of 37 items passed and the rest pending. Its fault stage failed on the circuit fault
-pump_mirror_half, which the configuration no longer lists (`fault_model` in `signoff/pending`);
-the other two faults were caught. The reference spur is the worse of the two pump ends (vctl
-0.3 and 1.2 V); the stretch rows read 0.70 ps of jitter and -63.4 dBc at slow.
+The spec stage ended OPEN after 1,780 s with 29 of 37 items passed; the 8 others are pending (the
+monitor's and the flow's rows, and reset_pulse at slow). The fault stage caught all three faults in 1,268 s: band_bits_swapped on band_overlap, filter_r1_decade on bandwidth (11.56, 9.16 and 11.57 MHz at tt, slow and fast) and lock_through_reference_loss on logic_bench (4 failures). The reference spur is the
+worse of the two pump ends (vctl 0.3 and 1.2 V); the stretch rows read 0.83 ps of jitter and
+-63.40 dBc at slow. The noise bench gives 0.78 ps of the jitter from the oscillator, 0.26 ps from
+the pump and 0.03 ps from R1, and the oscillator's L(1 MHz) as -86.5 dBc/Hz at slow, a figure of
+merit of 162.6 dB (pending `oscillator_noise`). The loop bench's failed_references is 0 at every
+corner. The static phase error's judged cycle at the 1.2 V end has not fully settled, which reads
+about 0.24, 0.53 and 0.07 ps low at tt, slow and fast (a record of eight cycles a group, `python3
+benches/blocks/pump.py CORNER --record 8`).
 
 The lock bench splits the loop as the specification allows. The **settling run** has the PFD, pump,
 filter and bias on transistors around a behavioural oscillator and divider chain fitted at the
@@ -102,13 +105,46 @@ steps of +100 and -100 ps, and judges the difference of the two error records ag
 prediction: every fb period must hold 32 oscillator cycles, and the difference must shrink by at
 least half of the predicted correction.
 
-The loop bench measures every block at its corner (tuning tables at the corner and at -40 and 125 C
-for the codes near the target, pump currents and leakage, the PFD and pump gain near lock, the
-filter, the reset pulse, the window threshold, the dividers' latency and the noise) and runs the
-model on them. Its CPU time is 1,335 to 1,534 s a corner in the sign-off run, the lock bench's
-1,112 to 1,302 s and the window bench's 913 to 943 s.
-The phase noise by source at slow, a model estimate from the loop bench's slow parameters
-(`make phase-noise`), is below.
+The loop bench measures every block at its corner (tuning tables at the corner for every code and
+at -40 and 125 C for the codes that the search can leave, pump currents and leakage, the PFD and
+pump gain near lock, the filter, the reset pulse, the window threshold by the window bench's own
+start and bisection, and the dividers' latency) and runs the model on them. The noise bench, at
+slow alone, makes the same measurements with the oscillator's and the pump's noise, and gives the
+jitter.
+
+### Cost of the sign-off
+
+CPU seconds (user and system) of each bench's runs in the sign-off run, as each bench prints them
+(`cpu_s`, for the logic bench `cpu_total_s` with its Verilator build). The pump bench's figure is
+the sum over its 30 samples. The fault stage reruns a bench at every corner of its row.
+
+| bench | tt | slow | fast | all corners |
+|---|---|---|---|---|
+| vco | 347 | 336 | 410 | 1,093 |
+| divider (8.0 and 12.0 GHz) | 201 | 191 | 245 | 637 |
+| pump (30 samples) | 347 | 354 | 349 | 1,050 |
+| pump_match | 28 | 29 | 28 | 84 |
+| spur | 115 | 120 | 155 | 391 |
+| window | 335 | 333 | 333 | 1,001 |
+| loop | 636 | 582 | 741 | 1,959 |
+| noise | | 674 | | 674 |
+| lock | 1,022 | 984 | 1,152 | 3,158 |
+| logic | 19 | | | 19 |
+| spec stage | | | | 10,066 |
+| fault band_bits_swapped (vco) | 341 | 331 | 389 | 1,061 |
+| fault filter_r1_decade (loop) | 609 | 569 | 697 | 1,875 |
+| fault lock_through_reference_loss (logic) | 18 | | | 18 |
+| fault stage | | | | 2,954 |
+| builds, tests, tables and the rest | | | | 128 |
+| whole run | | | | 13,148 |
+
+The whole `.ci/run` took 13,148 CPU-s (user and system of the whole run, `/usr/bin/time`) and
+3,135 s of wall time on 8 cores, over the budget of 12,000 CPU-s (pending `cpu_budget`). Every
+bench's `minutes` is at least three times its wall time in this run. No run pinned to two cores
+was made; at this total such a run would need about 110 minutes (13,148 CPU-s on two cores), near CI's limit of 120 (pending `two_core_run`).
+
+The phase noise by source at slow, a model estimate from the slow corner's parameters
+(`make phase-noise`, on an earlier revision of the oscillator's bias), is below.
 
 ![tuning curves](doc/tuning_curves.png)
 
