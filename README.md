@@ -46,8 +46,8 @@ and the varactor's capacitance on vctl counted into C2. The phase margin at the 
 ## Results
 
 Every figure below is from the schematic (no block is drawn yet) and from the sign-off run of this
-revision (`.ci/run` on a clean clone with an empty HOME, `signoff run signoff/liftick.toml`, every
-bench at every corner where its rows apply); `make bench BENCH=NAME CORNER=CORNER` runs one bench
+revision (`.ci/run` on a clean clone of d243205 with an empty HOME, whose later commits change only
+documents; `signoff run signoff/liftick.toml`, every bench at every corner where its rows apply); `make bench BENCH=NAME CORNER=CORNER` runs one bench
 alone under `signoff sim`. Figures of the loop and noise benches are model estimates from block
 measurements of the same run; the lock bench's are transistor runs, with the model alongside.
 Corners: tt (27 C, VDDA 1.5 V, VDDD 1.2 V), slow (ss, 125 C, 1.425 V, 1.14 V, passives and HBTs at
@@ -141,7 +141,8 @@ the sum over its 30 samples. The fault stage reruns a bench at every corner of i
 The whole `.ci/run` took 13,148 CPU-s (user and system of the whole run, `/usr/bin/time`) and
 3,135 s of wall time on 8 cores, over the budget of 12,000 CPU-s (pending `cpu_budget`). Every
 bench's `minutes` is at least three times its wall time in this run. No run pinned to two cores
-was made; at this total such a run would need about 110 minutes (13,148 CPU-s on two cores), near CI's limit of 120 (pending `two_core_run`).
+was made; at this total such a run would need about 110 minutes, near CI's limit of 120 (pending
+`two_core_run`).
 
 The phase noise by source at slow, a model estimate from the slow corner's parameters
 (`make phase-noise` on this revision, 0.83 ps rms from 10 kHz to 100 MHz), is below.
