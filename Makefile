@@ -61,8 +61,8 @@ lock: setup measure
 loop: measure model
 	set -o pipefail; LIFTICK_CORNER=tt $(PYTHON) benches/pll.py loop | tee $(BUILD)/loop.txt
 
-# the noise bench on its own at slow: the loop bench's block measurements with the noise rows, and
-# the jitter from the model's summary
+# the noise bench on its own at slow: the lock band's measurements with the noise rows, and the
+# jitter from the model's noise run
 noise: measure model
 	set -o pipefail; LIFTICK_CORNER=slow $(PYTHON) benches/pll.py noise | tee $(BUILD)/noise.txt
 
@@ -70,21 +70,18 @@ noise: measure model
 params: measure model
 	LIFTICK_CORNER=tt $(PYTHON) benches/pll.py params --out tests/cases/logic/tt.params
 
-# the closed loop's phase noise by source at slow, from that corner's block measurements
+# the closed loop's phase noise by source at slow, from the noise bench's run there
 phase-noise: setup measure model
-	mkdir -p $(BUILD)/noise
-	LIFTICK_CORNER=slow $(PYTHON) benches/pll.py params --out $(BUILD)/noise/slow.params
-	$(BUILD)/bin/liftick-model noise $(BUILD)/noise/slow.params --out $(BUILD)/noise/slow.csv
-	$(PYTHON) benches/plot.py noise $(BUILD)/noise/slow.csv doc/phase_noise.png slow
+	set -o pipefail; LIFTICK_CORNER=slow $(PYTHON) benches/pll.py noise | tee $(BUILD)/noise.txt
+	$(PYTHON) benches/plot.py noise $(BUILD)/benches/noise/phase_noise.csv doc/phase_noise.png slow
 
 # each block's shortest bench at the crossings that the corners do not pair, outside CI. One run
 # is one target, so make -j2 crossings runs two at a time. Every run keeps its folder and its
 # printout (build/crossings/BENCH.CROSSING.txt, ending in its exit status and CPU time), failures
-# too, and failed.txt lists the runs that exited non-zero. The divider runs at both ends of the reach.
+# too, and failed.txt lists the runs that exited non-zero.
 CROSSINGS := cold hot_low hot_high slow_devices fast_devices
 CROSSING_BENCHES := pump pump_match divider vco window
 CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(foreach crossing,$(CROSSINGS),$(BUILD)/crossings/$(bench).$(crossing).txt))
-DIVIDER_GHZ := 8.0 12.0
 
 # every run is made before the target fails on any failed one
 crossings: $(CROSSING_RUNS)
@@ -94,14 +91,12 @@ crossings: $(CROSSING_RUNS)
 $(CROSSING_RUNS): $(BUILD)/crossings/%.txt: | measure
 	rm -f $@.part
 	bench=$(word 1,$(subst ., ,$*)); crossing=$(word 2,$(subst ., ,$*)); \
-	arguments=$$([ $$bench = divider ] && echo "$(DIVIDER_GHZ)" || echo "-"); \
-	for argument in $$arguments; do \
-	    folder=$(BUILD)/crossings/$*/$$([ $$argument = - ] || echo $$argument); mkdir -p $$folder; \
-	    SIGNOFF_DIR=$$folder LIFTICK_CORNER=$$crossing /usr/bin/time -f "cpu_s = %U user %S system" \
-	        $(PYTHON) benches/$$bench.py $$([ $$argument = - ] || echo $$argument) >> $@.part 2>&1; \
-	    status=$$?; echo "exit = $$status $$argument" >> $@.part; \
-	    [ $$status = 0 ] || echo "$$bench at $$crossing ($$argument) exited $$status" >> $(BUILD)/crossings/failed.txt; \
-	done; mv $@.part $@
+	folder=$(BUILD)/crossings/$*; mkdir -p $$folder; \
+	SIGNOFF_DIR=$$folder LIFTICK_CORNER=$$crossing /usr/bin/time -f "cpu_s = %U user %S system" \
+	    $(PYTHON) benches/$$bench.py >> $@.part 2>&1; \
+	status=$$?; echo "exit = $$status" >> $@.part; \
+	[ $$status = 0 ] || echo "$$bench at $$crossing exited $$status" >> $(BUILD)/crossings/failed.txt; \
+	mv $@.part $@
 
 # the whole transistor loop for 260 ns at typical, about 27 minutes of CPU, then the model from the
 # same start on the corner's parameter file (about 17 minutes more) and the two compared cycle by

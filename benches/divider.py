@@ -1,5 +1,7 @@
 #!/usr/bin/env python3
-"""Divider bench: the chain from the tank buffer to fb, counting input cycles per fb cycle."""
+"""Divider bench: the chain from the tank buffer to fb, counting input cycles per fb cycle at both
+ends of the oscillator's reach (or at the frequencies in GHz given as arguments), driven with the
+tank's smallest swing at the corner. One run serves both frequencies, so the swing is found once."""
 
 import os
 import pathlib
@@ -13,6 +15,8 @@ import oscillator  # noqa: E402
 
 SETTLE = 5e-9
 CYCLES = 6
+# the ends of the reach that the chain must count through
+FIN_GHZ = (8.0, 12.0)
 
 
 def tank_amplitude(folder):
@@ -31,7 +35,7 @@ def tank_amplitude(folder):
     return min(amplitudes)
 
 
-def deck(sources, frequency, amplitude, stop, probes=()):
+def deck(sources, frequency, amplitude, stop, probes=(), wave="divider.txt"):
     vdd, vddd = liftick.supplies()
     period = 1 / frequency
     ref_period = 32 * period
@@ -87,26 +91,35 @@ def deck(sources, frequency, amplitude, stop, probes=()):
              "set wr_singlescale",
              "set wr_vecnames",
              "run",
-             "wrdata divider.txt " + " ".join(dict.fromkeys(["v(tank_p)", "v(tank_n)", "v(fb)", *probes])),
+             f"wrdata {wave} " + " ".join(dict.fromkeys(["v(tank_p)", "v(tank_n)", "v(fb)", *probes])),
              ".endc",
              ".end"]
     return "\n".join(lines) + "\n"
 
 
 def main():
-    frequency = float(os.environ.get("SIGNOFF_FIN_GHZ") or (sys.argv[1] if len(sys.argv) > 1 else "10")) * 1e9
+    try:
+        frequencies = [float(value) * 1e9 for value in sys.argv[1:] or FIN_GHZ]
+    except ValueError:
+        liftick.fail("usage: divider.py [GHZ ...]")
     vdd, _ = liftick.supplies()
-    stop = SETTLE + (CYCLES + 0.5) * 32 / frequency
     folder = liftick.run_folder("divider")
+    ratios = []
     try:
         amplitude = tank_amplitude(folder)
-        liftick.ngspice(deck(liftick.sources_text(), frequency, amplitude, stop), folder, "divider")
-        figures = liftick.measure("ratio", folder / "divider.txt", "--in", "v(tank_p)", "--in-neg", "v(tank_n)",
-                                  "--out", "v(fb)", "--out-level", vdd / 2, "--from", SETTLE, "--name", "ratio")
+        for frequency in frequencies:
+            name = f"divider_{frequency / 1e9:g}g"
+            stop = SETTLE + (CYCLES + 0.5) * 32 / frequency
+            liftick.ngspice(deck(liftick.sources_text(), frequency, amplitude, stop, wave=f"{name}.txt"), folder, name)
+            ratios.append(liftick.measure("ratio", folder / f"{name}.txt", "--in", "v(tank_p)", "--in-neg", "v(tank_n)",
+                                          "--out", "v(fb)", "--out-level", vdd / 2, "--from", SETTLE,
+                                          "--name", "ratio")["ratio"])
     except liftick.BenchError as error:
         liftick.fail(str(error))
     print(f"tank_amplitude_mv = {amplitude * 1e3:.4g}")
-    print(f"ratio = {figures['ratio']:.6g}")
+    for frequency, ratio in zip(frequencies, ratios):
+        print(f"fin_ghz = {frequency / 1e9:g}")
+        print(f"ratio = {ratio:.6g}")
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {cpu.ru_utime + cpu.ru_stime:.1f}")
 

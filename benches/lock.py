@@ -94,7 +94,7 @@ def model_parameters(folder, sources, band, curve, cvar, vctl, latency, vmid):
     figures["r1"], figures["c1"] = fit["filter_r1"], fit["filter_c1"]
     figures["c2"] = fit["filter_c2"] + cvar + pump
 
-    figures["reset_pulse"] = reset.reset_pulse(folder, sources, vctl)["reset_mean"]
+    figures["reset_pulse"] = reset.reset_pulse(folder, sources, vctl, gain=False)["reset_mean"]
     figures["band"] = {band: curve}
     figures["lock_band"], figures["lock_vctl"] = band, vctl
     figures["vmid"] = vmid

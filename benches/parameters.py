@@ -86,32 +86,6 @@ def measure(folder, sources, clock=None, keep_going=False):
             figures["failed"].append((name, str(error)))
         clock.lap(name)
 
-    def capacitances():
-        fit, pump = admittance.admittance(folder, sources, vctl)
-        varactor = oscillator.varactor_capacitance(folder, band, vctl, corner=os.environ.get("LIFTICK_CORNER", "tt"),
-                                                   options=loop.SHUNT)
-        if not 0 < varactor < 100e-12:
-            raise liftick.BenchError(f"varactor capacitance {varactor * 1e12:.4g} pF")
-        # a series capacitor under the shunt one is no loop filter: an open or shorted r1 or c1
-        if fit["filter_c1"] <= fit["filter_c2"]:
-            raise liftick.BenchError(f"filter fit gives c1 {fit['filter_c1'] * 1e12:.4g} pF under c2 "
-                                     f"{fit['filter_c2'] * 1e12:.4g} pF")
-        figures["r1"], figures["c1"] = fit["filter_r1"], fit["filter_c1"]
-        figures["c2_parts"] = {"filter": fit["filter_c2"], "varactor": varactor, "pump": pump["pump_c"]}
-        figures["c2"] = sum(figures["c2_parts"].values())
-        figures["fit_error"] = (fit["filter_error"], pump["pump_error"])
-        figures["pump_conductance"] = pump["pump_g"]
-        figures["pump_lagging"] = (pump["pump_c_lagging"], pump["pump_lag"])
-
-    def pulse():
-        found = reset.reset_pulse(folder, sources, vctl)
-        figures["reset_pulse"] = found["reset_mean"]
-        figures["reset_spread"] = (found["reset_min"], found["reset_max"])
-        # the gain near lock against the DC pump current at the lock point
-        icp = liftick.interpolate([(v, (up + down) / 2) for v, up, down in figures["pump"]], vctl)
-        figures["pfd_gain"] = found["gain"] / icp
-        figures["lock_icp"] = icp
-
     def divider():
         figures["latency"] = restart.latency(folder, sources, band, vctl, liftick.interpolate(sorted(table[band]), vctl))
 
@@ -120,10 +94,56 @@ def measure(folder, sources, clock=None, keep_going=False):
         figures["window"] = sum(found.values()) / len(found)
         figures["window_orders"] = found
 
-    part("capacitance", capacitances)
-    part("reset", pulse)
+    part("capacitance", lambda: capacitances(folder, sources, figures, band, vctl))
+    part("reset", lambda: pulse(folder, sources, figures, vctl))
     part("window", threshold)
     part("latency", divider)
+    return figures
+
+
+def capacitances(folder, sources, figures, band, vctl):
+    """The filter's R1, C1 and C2 with the varactor's and the pump's capacitance at the lock point."""
+    fit, pump = admittance.admittance(folder, sources, vctl)
+    varactor = oscillator.varactor_capacitance(folder, band, vctl, corner=os.environ.get("LIFTICK_CORNER", "tt"),
+                                               options=loop.SHUNT)
+    if not 0 < varactor < 100e-12:
+        raise liftick.BenchError(f"varactor capacitance {varactor * 1e12:.4g} pF")
+    # a series capacitor under the shunt one is no loop filter: an open or shorted r1 or c1
+    if fit["filter_c1"] <= fit["filter_c2"]:
+        raise liftick.BenchError(f"filter fit gives c1 {fit['filter_c1'] * 1e12:.4g} pF under c2 "
+                                 f"{fit['filter_c2'] * 1e12:.4g} pF")
+    figures["r1"], figures["c1"] = fit["filter_r1"], fit["filter_c1"]
+    figures["c2_parts"] = {"filter": fit["filter_c2"], "varactor": varactor, "pump": pump["pump_c"]}
+    figures["c2"] = sum(figures["c2_parts"].values())
+    figures["fit_error"] = (fit["filter_error"], pump["pump_error"])
+    figures["pump_conductance"] = pump["pump_g"]
+    figures["pump_lagging"] = (pump["pump_c_lagging"], pump["pump_lag"])
+
+
+def pulse(folder, sources, figures, vctl):
+    """The reset pulse, and the gain near lock against the DC pump current at the lock point."""
+    found = reset.reset_pulse(folder, sources, vctl)
+    figures["reset_pulse"] = found["reset_mean"]
+    figures["reset_spread"] = (found["reset_min"], found["reset_max"])
+    icp = liftick.interpolate([(v, (up + down) / 2) for v, up, down in figures["pump"]], vctl)
+    figures["pfd_gain"] = found["gain"] / icp
+    figures["lock_icp"] = icp
+
+
+def lock_band(folder, sources):
+    """What the noise run reads: the static values, the band that the search finds on transistors
+    with its curve, and the filter, capacitances, reset pulse and gain at the lock point. Only the
+    lock band's rows are measured."""
+    vdd, _ = liftick.supplies()
+    figures = {"corner": liftick.corner_name(), "temperature": liftick.temperature(), "vdda": vdd, "divide": tuning.DIVIDE,
+               "reference": tuning.REFERENCE}
+    figures.update(dc.static(folder, sources))
+    band, curve = tuning.band_and_curve(folder, figures["vmid"])
+    vctl = tuning.lock_voltage(curve)
+    figures["band"] = {band: curve}
+    figures["lock_band"], figures["lock_vctl"] = band, vctl
+    capacitances(folder, sources, figures, band, vctl)
+    pulse(folder, sources, figures, vctl)
     return figures
 
 

@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 """Loop and noise benches: the blocks of one corner measured into the model's parameter file, and
-the model's summary on it. The noise bench adds the oscillator's and the pump's noise rows and
-reads the jitter; the loop bench leaves them out."""
+the model on it. The loop bench measures every band, the drift tables, the window and the divider's
+latency for the model's summary. The noise bench measures the lock band alone, with the
+oscillator's and the pump's noise rows, and reads the model's jitter at the lock point."""
 
 import argparse
 import os
@@ -37,18 +38,24 @@ def model(*arguments):
     return figures
 
 
-def measure_blocks(folder, sources, with_noise):
-    """Block measurements of this corner, with the noise rows merged in if asked, written as the
-    parameter file."""
+def measure_blocks(folder, sources):
+    """Block measurements of this corner, written as the parameter file."""
     figures = parameters.measure(folder, sources)
-    if with_noise:
-        band = figures["lock_band"]
-        _, found = noise.run(folder, sources, band, sorted(figures["band"][band]))
-        figures["osc_noise"] = found["osc"]
-        figures["pump_noise"] = found["pump"]
-        figures["noise"] = found
     path = folder / "liftick.params"
     parameters.write(path, figures)
+    return figures, path
+
+
+def measure_noise(folder, sources):
+    """The lock band's measurements with the noise rows, written as the noise run's parameter file."""
+    figures = parameters.lock_band(folder, sources)
+    band = figures["lock_band"]
+    _, found = noise.run(folder, sources, band, sorted(figures["band"][band]))
+    figures["osc_noise"] = found["osc"]
+    figures["pump_noise"] = found["pump"]
+    figures["noise"] = found
+    path = folder / "noise.params"
+    parameters.write(path, figures, complete=False)
     return figures, path
 
 
@@ -71,7 +78,14 @@ def main():
     folder = liftick.run_folder(options.bench)
     sources = liftick.sources_text()
     try:
-        figures, path = measure_blocks(folder, sources, options.bench != "loop")
+        if options.bench == "noise":
+            figures, path = measure_noise(folder, sources)
+            jitter = model("noise", path, "--out", folder / "phase_noise.csv")
+            missing = [name for name in JITTER if name not in jitter]
+            if missing:
+                raise liftick.BenchError(f"the model's noise run has no {', '.join(missing)}")
+        else:
+            figures, path = measure_blocks(folder, sources)
         if options.bench == "params":
             pathlib.Path(options.out).parent.mkdir(parents=True, exist_ok=True)
             pathlib.Path(options.out).write_text(
@@ -79,7 +93,8 @@ def main():
                 "measurements; do not edit\n"
                 + path.read_text())
             return
-        summary = summary_figures(path, JITTER if options.bench == "noise" else SUMMARY)
+        if options.bench == "loop":
+            summary = summary_figures(path, SUMMARY)
     except liftick.BenchError as error:
         liftick.fail(str(error))
 
@@ -93,7 +108,7 @@ def main():
         print(f"l_1m_dbc_hz = {oscillator['l_1m']:.2f}")
         print(f"fom_db = {oscillator['fom']:.2f}")
         for name in JITTER:
-            print(f"{name} = {summary[name]:.5g}")
+            print(f"{name} = {jitter[name]:.5g}")
         print(f"cpu_s = {cpu.ru_utime + cpu.ru_stime:.1f}")
         return
 

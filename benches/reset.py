@@ -27,33 +27,38 @@ def reset_offsets():
 
 
 def reset_deck(sources, vctl, offsets, stem="reset"):
-    """The PFD with its loads as in the loop (pump, filter, window and its ref4 divider), ref through
+    """The PFD with its loads as in the loop (pump, filter and the window's input gates), ref through
     50 ohm and fb through the divider's 200 ohm, fb later than ref by offsets in successive cycles.
-    The pump's output reaches vctl through a 0 V source that reads its current."""
+    The pump's output reaches vctl through a 0 V source that reads its current.
+
+    The window is left out, with its input gates as a load on up and dn, because nothing here
+    reads wide and its kit flip-flops set the run's time step."""
     vdd, vddd = liftick.supplies()
     first = 1.0e-9
     references = [first + cycle * loop.REF_PERIOD for cycle in range(len(offsets))]
     feedbacks = [edge + offset for edge, offset in zip(references, offsets)]
     stop = references[-1] + loop.REF_PERIOD
-    probes = ["v(ref)", "v(fb)", "v(up)", "v(dn)", "i(vsense)", "v(ref4)", "v(wide)"]
+    probes = ["v(ref)", "v(fb)", "v(up)", "v(dn)", "i(vsense)"]
     lines = ["* liftick pfd reset pulse", sources,
              "vdda vdda 0 {vdd}", "vddd vddd 0 {vddd}", "ven ensource 0 {vddd}", "ren ensource en 1k", "",
              f"vref refsource 0 pwl({pwl(references, vdd, 50e-12)})", "rref refsource ref 50",
              f"vfb fbsource 0 pwl({pwl(feedbacks, vdd, 30e-12)})", "rfb fbsource fb 200",
              "vpreset presetsource 0 0", "rpreset presetsource preset 1k",
              "vdis dissource 0 0", "rdis dissource dis 1k", "",
-             *dc.bias("r", ["ib_cp", "ib_win"]),
+             *dc.bias("r", ["ib_cp"]),
              "xpfd ref fb up upb dn dnb vdda 0 pfd",
              "xcp up upb dn dnb dis pump_out r_ib_cp vddd vdda 0 pump",
              "vsense pump_out vctl 0",
              "xlpf vctl r_vmid preset vddd vdda 0 lpf",
-             "xref4 ref ref4 vddd 0 tspc_div4",
-             "xwin up dn ref4 wide r_ib_win vddd vdda 0 window", "",
-             "* wire loads as in pll_top, the logic's input on wide and ref4",
+             "",
+             "* the window's input gates, about 9 fF on each of up and dn",
+             "xwinup up 0 cparasitic c=9f",
+             "xwindn dn 0 cparasitic c=9f",
+             "",
+             "* wire loads as in pll_top",
              *(f"xw{net} {net} 0 cparasitic c={load}"
                for net, load in [("fb", "20f"), ("ref", "20f"), ("up", "10f"), ("upb", "10f"), ("dn", "10f"),
-                                 ("dnb", "10f"), ("vctl", "20f"), ("vmid", "10f"), ("ref4", "20f"),
-                                 ("wide", "20f")]),
+                                 ("dnb", "10f"), ("vctl", "20f"), ("vmid", "10f")]),
              "",
              f".ic v(vctl)={vctl:.5f}",
              "* 100 mohm from every node to ground, as in the loop decks, for the operating point",
@@ -64,7 +69,6 @@ def reset_deck(sources, vctl, offsets, stem="reset"):
              ".control",
              "set wr_singlescale",
              "set wr_vecnames",
-             "* the window's flip-flops take steps of femtoseconds, which ten digits do not tell apart",
              "set numdgt=15",
              "run",
              f"wrdata {stem}.txt " + " ".join(probes),
@@ -72,10 +76,11 @@ def reset_deck(sources, vctl, offsets, stem="reset"):
     return "\n".join(lines) + "\n", references
 
 
-def reset_pulse(folder, sources, vctl):
-    """Reset pulses of the later input, and the charge into vctl a cycle per second of skew near lock."""
+def reset_pulse(folder, sources, vctl, gain=True):
+    """Reset pulses of the later input, and unless gain is false the charge into vctl a cycle per
+    second of skew near lock."""
     vdd, _ = liftick.supplies()
-    text, references = reset_deck(sources, vctl, reset_offsets())
+    text, references = reset_deck(sources, vctl, reset_offsets() if gain else list(RESET_OFFSETS))
     log = liftick.ngspice(text, folder, "reset")
     liftick.check_temperature(log, [liftick.temperature()], "reset run")
     wave = folder / "reset.txt"
@@ -86,6 +91,8 @@ def reset_pulse(folder, sources, vctl):
                              "--to", references[counted] + loop.REF_PERIOD / 2, "--name", "reset")
     if pulses["reset_count"] != counted:
         raise liftick.BenchError(f"{pulses['reset_count']:g} reset pulses, {counted} expected")
+    if not gain:
+        return pulses
 
     charges = []
     for group in (1, 2):

@@ -1,6 +1,8 @@
 #!/usr/bin/env python3
-"""Oscillator bench: every band at vctl 0, 0.3, 0.75, 1.2 V and VDDA, loaded as in the loop, and
-every band at 125 C with VDDA 1.575 V and vctl at VDDA."""
+"""Oscillator bench: every band at vctl 0, 0.3, 0.75, 1.2 V and VDDA, loaded as in the loop. With
+the argument hot, the vco_hot bench: every band at 125 C with VDDA 1.575 V and vctl at VDDA.
+
+The hot crossing is a bench of its own, so that a fault aimed at the tuning rows does not rerun it."""
 
 import pathlib
 import resource
@@ -26,7 +28,30 @@ def collector_peaks(wave):
     return peaks
 
 
+def hot(folder):
+    hot_points = [(band, HOT_SUPPLY[0]) for band in range(16)]
+    oscillator.run(folder, hot_points, "hot", celsius=HOT, supply=HOT_SUPPLY)
+    peaks = []
+    for index in range(len(hot_points)):
+        peaks += collector_peaks(folder / f"hot_{index}.txt")
+    return peaks
+
+
 def main():
+    if sys.argv[1:] not in ([], ["hot"]):
+        liftick.fail("usage: vco.py [hot]")
+    if sys.argv[1:] == ["hot"]:
+        folder = liftick.run_folder("vco_hot")
+        try:
+            peaks = hot(folder)
+        except liftick.BenchError as error:
+            liftick.fail(str(error))
+        for peak in peaks:
+            print(f"vce_v = {peak:.5g}")
+        cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+        print(f"cpu_s = {cpu.ru_utime + cpu.ru_stime:.1f}")
+        return
+
     folder = liftick.run_folder("vco")
     vdd, _ = liftick.supplies()
     controls = [0.0, *WINDOW, vdd]
@@ -45,12 +70,6 @@ def main():
                                     "--from", oscillator.SETTLE, "--name", "clk")
             swings.append(swing["clk_pp"])
             peaks += collector_peaks(wave)
-
-        hot_points = [(band, HOT_SUPPLY[0]) for band in range(16)]
-        oscillator.run(folder, hot_points, "hot", celsius=HOT, supply=HOT_SUPPLY)
-        hot_peaks = []
-        for index in range(len(hot_points)):
-            hot_peaks += collector_peaks(folder / f"hot_{index}.txt")
     except liftick.BenchError as error:
         liftick.fail(str(error))
 
@@ -63,8 +82,6 @@ def main():
         print(f"clk_swing_mv = {swing * 1e3:.5g}")
     for peak in peaks:
         print(f"vce_peak_v = {peak:.5g}")
-    for peak in hot_peaks:
-        print(f"vce_hot_v = {peak:.5g}")
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {cpu.ru_utime + cpu.ru_stime:.1f}")
 

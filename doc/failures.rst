@@ -543,9 +543,9 @@ Relock over its row at one reference
 Noise estimated in a band of its own
    The noise bench searched its band at VDDA/2 (0.75 V at tt) on a three-point curve, while the
    preset and the parameter bench's search use vmid (0.4225 of VDDA), so the oscillator's noise
-   could come from the neighbouring band at another vctl. The loop bench now hands the noise bench
-   the parameter bench's lock band and that band's measured curve; run alone, the noise bench
-   takes vmid on its command line.
+   could come from the neighbouring band at another vctl. The noise bench now finds its band by the
+   search at vmid on transistors, as the lock and spur benches do, with that band's curve at five
+   levels.
 
 Crossings
 ---------

@@ -2,10 +2,15 @@ Noise estimates
 ===============
 
 The noise bench (``python3 benches/pll.py noise``, run at slow, where the specification sets
-random jitter) makes the loop bench's block measurements, adds the loop model's noise inputs from
-``benches/noise.py``, runs the model's summary on the parameter file and prints the jitter
-(``rj_ps`` and its shares ``rj_osc_ps``, ``rj_pump_ps`` and ``rj_r1_ps``), the oscillator's
-L(1 MHz) (``l_1m_dbc_hz``) and its figure of merit (``fom_db``). The noise inputs are the
+random jitter) measures what the loop's gain and noise at the lock point need: the pump's currents
+and vmid from DC runs, the band that the search finds at vmid on transistors with its curve at
+0.3, 0.5, 0.75, 1.0 and 1.2 V (as the lock and spur benches find it), the filter, the varactor and
+the pump's capacitance, and the PFD and pump's gain near lock. It adds the loop model's noise inputs
+from ``benches/noise.py``, runs the model's noise run (``liftick-model noise``) on that lock band's
+parameter file and prints the jitter (``rj_ps`` and its shares ``rj_osc_ps``, ``rj_pump_ps`` and
+``rj_r1_ps``), the oscillator's L(1 MHz) (``l_1m_dbc_hz``) and its figure of merit (``fom_db``).
+The tuning tables of every band, the drift tables, the window and the divider's latency, which
+only the loop bench's rows need, are not measured here. The noise inputs are the
 free-running oscillator's phase noise (``osc_noise`` rows) and the pump's output current noise
 with up and dn both on (``pump_noise`` rows). The loop bench leaves them out and prints no
 jitter. ngspice has no periodic noise analysis and its devices are silent in transient, so both

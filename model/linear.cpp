@@ -269,11 +269,15 @@ Jitter jitter(const Parameters& parameters, const LinearLoop& loop)
 
 int nearest_band(const Parameters& parameters, double target)
 {
-    int best = 0;
-    for (int code = 1; code < band_count; ++code)
-        if (std::fabs(parameters.frequency(code, parameters.vmid) - target)
-            < std::fabs(parameters.frequency(best, parameters.vmid) - target))
+    // a noise file holds the lock band alone
+    int best = -1;
+    for (int code = 0; code < band_count; ++code)
+        if (parameters.band[code].size() > 0
+            && (best < 0 || std::fabs(parameters.frequency(code, parameters.vmid) - target)
+                                < std::fabs(parameters.frequency(best, parameters.vmid) - target)))
             best = code;
+    if (best < 0)
+        throw Error("no band has rows");
     return best;
 }
 

@@ -113,6 +113,9 @@ int noise(const Parameters& parameters, const std::map<std::string, std::string>
     std::cerr << "noise at band " << band << ", vctl " << vctl << " V\n";
     Jitter j = jitter(parameters, loop);
     print("rj_ps", j.total * 1e12);
+    print("rj_osc_ps", j.oscillator * 1e12);
+    print("rj_pump_ps", j.pump * 1e12);
+    print("rj_r1_ps", j.r1 * 1e12);
     return 0;
 }
 
@@ -164,7 +167,9 @@ int main(int argc, char** argv)
             option = options(argc, argv, 3, {"out"});
         else
             option = options(argc, argv, 3, {});
-        Parameters parameters = load_parameters(argv[2], command == "step" ? Contents::step : Contents::whole);
+        Parameters parameters = load_parameters(argv[2], command == "step"    ? Contents::step
+                                                         : command == "noise" ? Contents::noise
+                                                                              : Contents::whole);
         if (command == "step")
             return step(parameters, option);
         if (command == "noise")

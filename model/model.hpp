@@ -72,9 +72,10 @@ struct Parameters {
     Parameters at_temperature(double celsius) const;
 };
 
-// what a file must hold: everything, or only what a step run reads (scalars but latency and vmid,
-// pump and leak rows, and at least 2 rows for each band given)
-enum class Contents { whole, step };
+// what a file must hold: everything, only what a step run reads (scalars but latency and vmid,
+// pump and leak rows, and at least 2 rows for each band given), or what the noise run reads (the
+// step's contents and vmid)
+enum class Contents { whole, step, noise };
 
 // throws Error with the file name and line on anything the contract calls an error
 Parameters load_parameters(const std::string& path, Contents contents = Contents::whole);

@@ -74,11 +74,11 @@ int code_of(const std::string& word, const std::string& place)
 
 void check_bands(const Bands& bands, const std::string& name, Contents contents, bool every)
 {
-    std::size_t least = contents == Contents::step ? 2 : 3;
+    std::size_t least = contents == Contents::whole ? 3 : 2;
     int given = 0;
     for (int code = 0; code < band_count; ++code) {
         std::size_t rows = bands[code].size();
-        if (rows == 0 && (!every || contents == Contents::step))
+        if (rows == 0 && (!every || contents != Contents::whole))
             continue;
         ++given;
         if (rows < least)
@@ -199,7 +199,8 @@ Parameters parse_parameters(const std::string& text, const std::string& name, Co
     bool whole = contents == Contents::whole;
     for (const char* key : {"corner", "temperature", "vdda", "divide", "reference", "r1", "c1", "c2", "vmid",
                             "reset_pulse", "latency"})
-        if (!seen.count(key) && (whole || (key != std::string("vmid") && key != std::string("latency"))))
+        if (!seen.count(key) && (whole || (key != std::string("latency")
+                                           && (key != std::string("vmid") || contents == Contents::noise))))
             throw Error(name + ": missing " + key);
     struct Rows {
         const char* key;

@@ -511,6 +511,29 @@ void step_file()
     std::remove(out.c_str());
 }
 
+void noise_file()
+{
+    std::string text = step_text({"latency", "window", "band_at", "vmid_at"});
+    expect_throws([&] { parse_parameters(text, "noise file"); }, "a noise file read as a whole file");
+    Parameters whole = load_parameters(cases + "/settling_tt.params");
+    Parameters part = parse_parameters(text, "noise file", Contents::noise);
+    expect(nearest_band(part, 10e9) == 7, "the noise file's one band is the nearest");
+    Jitter full = jitter(whole, linear_loop(whole, 7, 0.9706));
+    Jitter reduced = jitter(part, linear_loop(part, 7, 0.9706));
+    expect_near(reduced.total, full.total, 1e-18, "jitter of a noise file against the whole file, s");
+    expect(reduced.oscillator > 0 && reduced.pump > 0 && reduced.r1 > 0, "every share of a noise file's jitter");
+    expect_throws([&] { parse_parameters(step_text({"latency", "vmid"}), "noise file", Contents::noise); },
+                  "a noise file without vmid");
+
+    std::string path = (std::filesystem::temp_directory_path() / "liftick-model-test-noise.params").string();
+    std::ofstream(path) << text;
+    std::string out = (std::filesystem::temp_directory_path() / "liftick-model-test-noise.csv").string();
+    expect(run("noise " + path + " --out " + out) == 0, "noise on a noise file runs");
+    expect(run("summary " + path) != 0, "summary on a noise file fails");
+    std::remove(path.c_str());
+    std::remove(out.c_str());
+}
+
 void bad_files()
 {
     for (const char* name : {"missing_key", "garbled", "missing_band", "short_table", "unknown_key"}) {
@@ -836,6 +859,7 @@ int main(int argc, char** argv)
         step_correction();
         settling_record();
         step_file();
+        noise_file();
         bad_files();
         worst_pick();
         references();

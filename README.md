@@ -109,8 +109,9 @@ The loop bench measures every block at its corner (tuning tables at the corner f
 at -40 and 125 C for the codes that the search can leave, pump currents and leakage, the PFD and
 pump gain near lock, the filter, the reset pulse, the window threshold by the window bench's own
 start and bisection, and the dividers' latency) and runs the model on them. The noise bench, at
-slow alone, makes the same measurements with the oscillator's and the pump's noise, and gives the
-jitter.
+slow alone, measures the lock band that the search finds at vmid with the pump, the filter and the
+PFD's gain near lock, adds the oscillator's and the pump's noise, and gives the jitter from the
+model's noise run.
 
 ### Cost of the sign-off
 
