@@ -35,7 +35,9 @@ def tank_amplitude(folder):
     return min(amplitudes)
 
 
-def deck(sources, frequency, amplitude, stop, probes=(), wave="divider.txt"):
+def deck(sources, frequency, amplitude, stop, probes=(), wave="divider.txt", reference=None, realign=None):
+    """The chain driven at the tank's nodes. reference and realign, PWL point lists, replace the
+    square reference and the realign held low."""
     vdd, vddd = liftick.supplies()
     period = 1 / frequency
     ref_period = 32 * period
@@ -51,9 +53,10 @@ def deck(sources, frequency, amplitude, stop, probes=(), wave="divider.txt"):
              "xwtp tank_p 0 cparasitic c=10f", "xwtn tank_n 0 cparasitic c=10f",
              "",
              "* reference and controls",
+             f"vref ref_source 0 pwl({reference})" if reference else
              f"vref ref_source 0 pulse(0 {{vdd}} 1n 50p 50p {ref_period / 2 - 50e-12:.5e} {ref_period:.5e})",
              "rref ref_source ref 50",
-             "vrealign realign_source 0 0",
+             f"vrealign realign_source 0 pwl({realign})" if realign else "vrealign realign_source 0 0",
              "rrealign realign_source realign 1k",
              "ven en_source 0 {vddd}",
              "ren en_source en 1k",

@@ -65,7 +65,8 @@ def measure(folder, sources, clock=None, keep_going=False):
     figures["band"] = table
     clock.lap("band")
 
-    figures["band_at"], readings = tuning.drift_tables(folder, sources, table, figures["vmid"], dict(figures["vmid_at"]))
+    figures["band_at"], readings = tuning.drift_tables(folder, sources, table, figures["vmid"], dict(figures["vmid_at"]),
+                                                       reading)
     cold, hot = (readings[celsius] for celsius in liftick.DRIFT_TEMPERATURES)
     if cold - hot < dc.THERMOMETER_SHIFT:
         raise liftick.BenchError(f"the oscillator runs' thermometer moved {(cold - hot) * 1e3:.1f} mV from -40 to "
@@ -87,7 +88,14 @@ def measure(folder, sources, clock=None, keep_going=False):
         clock.lap(name)
 
     def divider():
-        figures["latency"] = restart.latency(folder, sources, band, vctl, liftick.interpolate(sorted(table[band]), vctl))
+        # the tank's swing from the band's run nearest the lock point
+        nearest = min(range(len(tuning.BAND_POINTS)), key=lambda index: abs(tuning.BAND_POINTS[index] - vctl))
+        wave = folder / f"band_part{band * len(tuning.BAND_POINTS) + nearest}_0.txt"
+        swing = liftick.measure("swing", wave, "--pos", "v(tank_p)", "--neg", "v(tank_n)", "--from", oscillator.SETTLE,
+                                "--name", "tank")
+        figures["tank_amplitude"] = swing["tank_pp"] / 4
+        figures["latency"] = restart.chain_latency(folder, sources, liftick.interpolate(sorted(table[band]), vctl),
+                                                   figures["tank_amplitude"])
 
     def threshold():
         found, _ = window.thresholds(folder, sources)

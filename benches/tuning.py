@@ -112,10 +112,12 @@ def search_codes(table, vmid, widen=0.0):
     return sorted(found)
 
 
-def drift_tables(folder, sources, table, vmid, vmid_at):
+def drift_tables(folder, sources, table, vmid, vmid_at, reading):
     """Tables at the drift temperatures of the codes that the search leaves at either of them, and
     the thermometer's reading at each. The search's codes come first from the corner's table, then
-    from the rows measured at each temperature, until no code is missing."""
+    from the rows measured at each temperature, until no code is missing. At a drift temperature
+    that is the corner's own (125 C at slow, -40 C at fast) the corner's table and its reading serve,
+    since the same runs would repeat them."""
     rows = {celsius: {} for celsius in liftick.DRIFT_TEMPERATURES}
     readings = {}
     wanted = search_codes(table, vmid)
@@ -126,9 +128,14 @@ def drift_tables(folder, sources, table, vmid, vmid_at):
                 check_bands(rows[celsius], sorted(rows[celsius]), f"band_at {celsius:g}", BAND_POINTS)
             return rows, readings
         for celsius in liftick.DRIFT_TEMPERATURES:
-            found, reading = band_table(folder, sources, celsius, missing, len(rows[celsius]) * len(BAND_POINTS))
+            if celsius == liftick.temperature():
+                found = {code: sorted(point for point in table[code] if point[0] in BAND_POINTS) for code in missing}
+                found_reading = reading
+            else:
+                found, found_reading = band_table(folder, sources, celsius, missing,
+                                                  len(rows[celsius]) * len(BAND_POINTS))
             rows[celsius].update(found)
-            readings.setdefault(celsius, reading)
+            readings.setdefault(celsius, found_reading)
         wanted = sorted({code for celsius in liftick.DRIFT_TEMPERATURES
                          for code in search_codes(carried(table, rows[celsius]), vmid_at[celsius])} | set(wanted))
 
