@@ -307,6 +307,31 @@ Parameter run over its CPU budget
    tuning tables of all 16 codes at -40 and 125 C took 397 s. The drift tables now hold only the
    codes that come within 2 % of the reference range times 32 at the corner's temperature (2 to
    11 at tt), which covers the codes that the search leaves at either extreme (4 to 9 at tt).
+
+Sign-off still over its CPU budget
+   With the pump's two transients a sample, the noise bench at slow alone and the window's settled
+   start, ``.ci/run`` on a clean clone took 13,148 CPU-s (d243205) against 12,000. The noise bench
+   repeated the loop bench's tuning tables of every band, its drift tables, the window's bisection
+   and the divider's latency, none of which its rows read (674 CPU-s); the PFD's reset pulse run
+   carried the window, whose kit flip-flops set its time step (71 s of a corner's loop bench); the
+   lock bench ran the reset pulse's gain cycles, which it does not read; the band fault reran the
+   hot crossing; the divider bench searched the tank's swing over 16 bands once for each input
+   frequency; at slow and fast one drift table repeated the corner's own tuning table. The noise
+   bench now measures the lock band alone, the reset pulse run leaves the window out with its
+   input gates as load (reset pulse 136.4 against 134.1 ps, PFD and pump gain 1.344 against 1.327
+   times Icp at tt), the hot crossing is bench vco_hot, the divider bench drives both frequencies
+   from one search, and the drift table at the corner's own temperature is the corner's table.
+   The same run on 14f00f6 took 12,310 CPU-s and 3,068 s of wall time on 8 cores. The loop
+   bench's restart latency now comes from the divider chain alone (below), 50 s a corner less.
+
+Restart latency of the divider chain released early
+   The divider chain alone, driven at the tank's nodes, first released realign 1.5 ns after the
+   start and read a latency of 0.80 ns at tt, against 3.35 ns in the whole loop: the stop request
+   takes effect only in the divider's state 7, which it had not reached, so the restart edge did
+   not restart it. Realign now falls 3.0 ns after the start, as in the whole loop (3.31 ns with a
+   140 mV swing at 10 GHz; 3.21, 3.50 and 3.27 ns at tt, slow and fast at the loop bench's lock
+   points). The latency depends on the restart edge's phase against the 2.5 GHz clock (3.51 ns with
+   realign at 4.0 ns), which the relock at every phase is to cover.
 Noise
 -----
 

@@ -39,9 +39,9 @@ A frequency monitor, read by firmware to confirm lock, follows with the control 
 | lshift | VDDD to VDDA cross-coupled level shifter |
 
 The loop is sized from the measured oscillator gain at lock and the PFD and pump gain near lock
-(1.28, 1.33 and 1.45 times Icp at fast, tt and slow in the loop bench), with the zero at 226 kHz
+(1.27, 1.34 and 1.49 times Icp at fast, tt and slow in the loop bench), with the zero at 226 kHz
 and the varactor's capacitance on vctl counted into C2. The phase margin at the nominal lock point is
-77.6, 77.2 and 77.2 degrees at tt, slow and fast.
+77.6, 77.0 and 77.2 degrees at tt, slow and fast.
 
 ## Results
 
@@ -61,7 +61,7 @@ their worst case), fast (ff, -40 C, 1.575 V, 1.26 V, best case).
 | reach_low | vco | 8.819 GHz | 8.342 GHz | 9.312 GHz | at least 8.0 GHz |
 | reach_high | vco | 10.812 GHz | 10.332 GHz | 11.316 GHz | at most 12.0 GHz |
 | vce_peak | vco | 1.262 V | 1.262 V | 1.464 V | at most 1.6 V |
-| vce_hot | vco, 125 C, VDDA 1.575 V, vctl at VDDA | 1.492 V | 1.454 V | 1.533 V | at most 1.6 V |
+| vce_hot | vco_hot, 125 C, VDDA 1.575 V, vctl at VDDA | 1.492 V | 1.454 V | 1.533 V | at most 1.6 V |
 | clock_swing | vco | 822 mV | 581 mV | 1,008 mV | at least 400 mV |
 | divide_ratio | divider, 8.0 and 12.0 GHz, tank's smallest swing | 32 | 32 | 32 | exactly 32 |
 | static_phase_error | pump, 30 mismatch samples | -18.96 to 21.04 ps | -28.78 to 23.87 ps | -14.15 to 18.08 ps | within 100 ps |
@@ -69,11 +69,11 @@ their worst case), fast (ff, -40 C, 1.575 V, 1.26 V, best case).
 | reference_spur | spur | -64.26 dBc | -63.40 dBc | -70.77 dBc | at most -40 dBc |
 | lock_window | window, worse order | 125.6 ps | 137.8 ps | 117.3 ps | 100 to 150 ps |
 | window_recovery | window | 102.7 ns | 153.9 ns | 77.0 ns | at most 400 ns |
-| bandwidth | loop (model), nominal reference | 3.59 MHz | 3.18 MHz | 2.16 MHz | 1.5 to 4.5 MHz |
-| peaking | loop (model), nominal reference | 0.51 dB | 0.48 dB | 0.91 dB | at most 2 dB |
-| jitter | noise (model) | | 0.83 ps | | at most 1.5 ps at slow |
-| cold_start | loop (model and logic) | 15.86 us | 17.31 us | 15.63 us | at most 20 us |
-| relock | loop (model and logic) | 1.19 us | 0.97 us | 1.29 us | at most 1.5 us |
+| bandwidth | loop (model), nominal reference | 3.64 MHz | 3.27 MHz | 2.15 MHz | 1.5 to 4.5 MHz |
+| peaking | loop (model), nominal reference | 0.51 dB | 0.47 dB | 0.92 dB | at most 2 dB |
+| jitter | noise (model) | | 0.81 ps | | at most 1.5 ps at slow |
+| cold_start | loop (model and logic) | 15.89 us | 17.31 us | 15.61 us | at most 20 us |
+| relock | loop (model and logic) | 1.27 us | 0.99 us | 1.25 us | at most 1.5 us |
 | lock_point_min, max | loop (model), 304.7 to 320.3 MHz | 0.438 to 0.969 V | 0.421 to 0.965 V | 0.431 to 1.000 V | 0.35 to 1.15 V |
 | lock_point_drift_min, max | loop (model), codes held across -40 to 125 C | 0.448 to 0.941 V | 0.359 to 0.985 V | 0.459 to 1.004 V | 0.3 to 1.2 V |
 | lock_typical, lock_corners | lock, settling run | 912 clean cycles | 914 | 910 | at least 32 |
@@ -85,8 +85,8 @@ their worst case), fast (ff, -40 C, 1.575 V, 1.26 V, best case).
 
 The spec stage ended OPEN after 1,780 s with 29 of 37 items passed; the 8 others are pending (the
 monitor's and the flow's rows, and reset_pulse at slow). The fault stage caught all three faults in 1,268 s: band_bits_swapped on band_overlap, filter_r1_decade on bandwidth (11.56, 9.16 and 11.57 MHz at tt, slow and fast) and lock_through_reference_loss on logic_bench (4 failures). The reference spur is the
-worse of the two pump ends (vctl 0.3 and 1.2 V); the stretch rows read 0.83 ps of jitter and
--63.40 dBc at slow. The noise bench gives 0.78 ps of the jitter from the oscillator, 0.26 ps from
+worse of the two pump ends (vctl 0.3 and 1.2 V); the stretch rows read 0.81 ps of jitter and
+-63.40 dBc at slow. The noise bench gives 0.77 ps of the jitter from the oscillator, 0.26 ps from
 the pump and 0.03 ps from R1, and the oscillator's L(1 MHz) as -86.5 dBc/Hz at slow, a figure of
 merit of 162.6 dB (pending `oscillator_noise`). The loop bench's failed_references is 0 at every
 corner. The static phase error's judged cycle at the 1.2 V end has not fully settled, which reads
@@ -108,7 +108,9 @@ least half of the predicted correction.
 The loop bench measures every block at its corner (tuning tables at the corner for every code and
 at -40 and 125 C for the codes that the search can leave, pump currents and leakage, the PFD and
 pump gain near lock, the filter, the reset pulse, the window threshold by the window bench's own
-start and bisection, and the dividers' latency) and runs the model on them. The noise bench, at
+start and bisection, and the divider chain's restart latency, driven at the lock point's frequency
+and tank swing) and runs the model on them. At slow and fast, whose temperatures are drift
+extremes, the corner's own table serves as that extreme's. The noise bench, at
 slow alone, measures the lock band that the search finds at vmid with the pump, the filter and the
 PFD's gain near lock, adds the oscillator's and the pump's noise, and gives the jitter from the
 model's noise run.
@@ -146,7 +148,7 @@ was made; at this total such a run would need about 110 minutes, near CI's limit
 `two_core_run`).
 
 The phase noise by source at slow, a model estimate from the slow corner's parameters
-(`make phase-noise` on this revision, 0.83 ps rms from 10 kHz to 100 MHz), is below.
+(`make phase-noise` on this revision, 0.81 ps rms from 10 kHz to 100 MHz), is below.
 
 ![tuning curves](doc/tuning_curves.png)
 
