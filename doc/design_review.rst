@@ -381,9 +381,10 @@ plan's answers to it once more before they were built (U1 to U5).
        one transient at each window end, the match, leakage and reset pulse in pump_match, the
        noise at slow alone, drift tables only for the codes the search can leave, the window bench
        from a settled trim with four halvings, and time-outs at three times the measured wall time.
-     - The README's CPU table from the sign-off run: 13,148 CPU-s and 3,135 s of wall time on
-       8 cores, against about 25,000 CPU-s before. Open over the 12,000 (``cpu_budget``), and no
-       run pinned to two cores is made yet (``two_core_run``).
+     - The README's CPU table from the sign-off run pinned to two cores: 12,349 CPU-s and 6,566 s
+       of wall time (65eca65), and 12,310 CPU-s and 3,068 s on 8 cores (14f00f6), against about
+       25,000 CPU-s before. Open over the 12,000 (``cpu_budget``) and over about 30 minutes on
+       8 cores (``ci_wall_time``).
    * - U3
      - The model's oscillator gain is the secant of a three-point table, 0.80 to 1.43 times the
        local slope.

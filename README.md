@@ -117,35 +117,41 @@ model's noise run.
 
 ### Cost of the sign-off
 
-CPU seconds (user and system) of each bench's runs in the sign-off run, as each bench prints them
-(`cpu_s`, for the logic bench `cpu_total_s` with its Verilator build). The pump bench's figure is
+CPU seconds (user and system) of each bench's runs in the sign-off run of revision 65eca65 pinned to
+two cores (`taskset -c 0,1 bash .ci/run` on a clean clone with an empty HOME), as each bench prints
+them (`cpu_s`, for the logic bench `cpu_total_s` with its Verilator build). The pump bench's figure is
 the sum over its 30 samples. The fault stage reruns a bench at every corner of its row.
 
 | bench | tt | slow | fast | all corners |
 |---|---|---|---|---|
-| vco | 347 | 336 | 410 | 1,093 |
-| divider (8.0 and 12.0 GHz) | 201 | 191 | 245 | 637 |
-| pump (30 samples) | 347 | 354 | 349 | 1,050 |
-| pump_match | 28 | 29 | 28 | 84 |
-| spur | 115 | 120 | 155 | 391 |
-| window | 335 | 333 | 333 | 1,001 |
-| loop | 636 | 582 | 741 | 1,959 |
-| noise | | 674 | | 674 |
-| lock | 1,022 | 984 | 1,152 | 3,158 |
-| logic | 19 | | | 19 |
-| spec stage | | | | 10,066 |
-| fault band_bits_swapped (vco) | 341 | 331 | 389 | 1,061 |
-| fault filter_r1_decade (loop) | 609 | 569 | 697 | 1,875 |
-| fault lock_through_reference_loss (logic) | 18 | | | 18 |
-| fault stage | | | | 2,954 |
-| builds, tests, tables and the rest | | | | 128 |
-| whole run | | | | 13,148 |
+| vco | 299 | 291 | 338 | 928 |
+| vco_hot | 65 | 68 | 82 | 216 |
+| divider | 166 | 165 | 222 | 553 |
+| pump | 354 | 356 | 359 | 1,070 |
+| pump_match | 31 | 37 | 32 | 100 |
+| spur | 126 | 118 | 145 | 388 |
+| window | 398 | 398 | 394 | 1,190 |
+| loop | 533 | 437 | 536 | 1,507 |
+| noise |  | 148 |  | 148 |
+| lock | 1,093 | 1,024 | 1,337 | 3,454 |
+| logic | 20 |  |  | 20 |
+| spec stage | | | | 9,573 |
+| fault band_bits_swapped (vco) | 307 | 324 | 360 | 991 |
+| fault filter_r1_decade (loop) | 571 | 489 | 569 | 1,629 |
+| fault lock_through_reference_loss (logic) | 25 |  |  | 25 |
+| fault stage | | | | 2,645 |
+| builds, tests, tables and the rest | | | | 131 |
+| whole run | | | | 12,349 |
 
-The whole `.ci/run` took 13,148 CPU-s (user and system of the whole run, `/usr/bin/time`) and
-3,135 s of wall time on 8 cores, over the budget of 12,000 CPU-s (pending `cpu_budget`). Every
-bench's `minutes` is at least three times its wall time in this run. No run pinned to two cores
-was made; at this total such a run would need about 110 minutes, near CI's limit of 120 (pending
-`two_core_run`).
+That run took 12,349 CPU-s and 6,566 s (109 minutes) of wall time on two cores, exit 0, SIGNOFF
+OPEN. It is over the budget of 12,000 CPU-s (pending `cpu_budget`). The whole `.ci/run` on 8 cores
+was last measured on 14f00f6, before the loop bench's chain latency and its drift tables at the
+corner's own temperature: 12,310 CPU-s and 3,068 s of wall time, of which the loop bench took 1,805
+CPU-s in the spec stage and 1,911 in the fault stage. On two cores the same benches took 3 to 11 %
+more CPU time than on 8 (lock 3,454 against 3,175, window 1,190 against 1,072). The 8-core wall time
+is over the aim of about 30 minutes, because the lock bench at fast runs about 20 minutes alone and
+the fault stage starts only after the spec stage (pending `ci_wall_time`). Every bench's `minutes` is
+at least three times its wall time on 8 cores.
 
 The phase noise by source at slow, a model estimate from the slow corner's parameters
 (`make phase-noise` on this revision, 0.81 ps rms from 10 kHz to 100 MHz), is below.
