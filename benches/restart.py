@@ -34,8 +34,14 @@ def latency(folder, sources, band, vctl, frequency):
     """The reference's restart edge to the divider's first edge. The next fb edge must follow 32
     oscillator cycles later, so that a chain that drops edges fails here."""
     reference, feedbacks = edges(folder, sources, band, vctl)
+    return counted(reference, feedbacks, STOP - RESTART, frequency)
+
+
+def counted(reference, feedbacks, span, frequency):
+    """The first fb edge after the restart edge, once the next one has followed 32 oscillator cycles
+    later."""
     if len(feedbacks) < 2:
-        raise liftick.BenchError(f"{len(feedbacks)} fb edges within {(STOP - RESTART) * 1e9:.1f} ns of the "
+        raise liftick.BenchError(f"{len(feedbacks)} fb edges within {span * 1e9:.1f} ns of the "
                                  f"restart, 2 expected: the divider chain is dead, drops edges or starts late")
     period, expected = feedbacks[1] - feedbacks[0], DIVIDE / frequency
     if abs(period / expected - 1) > PERIOD_TOLERANCE:
@@ -47,8 +53,8 @@ def latency(folder, sources, band, vctl, frequency):
 def chain_latency(folder, sources, frequency, amplitude):
     """The same restart on the divider chain alone, driven at the tank's nodes at the lock point's
     frequency and swing through 50 ohm a side, as the divider bench drives it: the reference's
-    restart edge to the divider's first edge, with the next edge checked as in latency. The chain
-    runs from the start, so the release waits only for its bias."""
+    restart edge to the divider's first edge, with the next edge checked as in latency. Realign
+    falls as late as in the whole loop, so that the divider has reached its stop state."""
     vdd, vddd = liftick.supplies()
     release = CHAIN_RELEASE
     first_edge = release + 0.5e-9
@@ -64,11 +70,4 @@ def chain_latency(folder, sources, frequency, amplitude):
     if len(references) != 1:
         raise liftick.BenchError(f"{len(references)} restart edges in the chain latency run, 1 expected")
     feedbacks = liftick.edges(wave, "v(fb)", vdd / 2, first_edge, stop)
-    if len(feedbacks) < 2:
-        raise liftick.BenchError(f"{len(feedbacks)} fb edges within {(stop - first_edge) * 1e9:.1f} ns of the "
-                                 f"restart, 2 expected: the divider chain is dead, drops edges or starts late")
-    period, expected = feedbacks[1] - feedbacks[0], DIVIDE / frequency
-    if abs(period / expected - 1) > PERIOD_TOLERANCE:
-        raise liftick.BenchError(f"fb period {period * 1e9:.3f} ns after the restart, {expected * 1e9:.3f} ns "
-                                 f"expected: the divider chain does not count {DIVIDE}")
-    return feedbacks[0] - references[0]
+    return counted(references[0], feedbacks, stop - first_edge, frequency)
