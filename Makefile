@@ -8,7 +8,7 @@ BENCH ?= vco
 SIGNOFF ?= signoff
 CONFIG := signoff/liftick.toml
 
-.PHONY: all setup measure model model-test test tables tables-built bench lock loop noise params phase-noise crossings whole behavioural swap plots check clean rtl logic
+.PHONY: all setup measure model model-test test tables tables-built bench lock loop window noise params phase-noise crossings whole behavioural swap plots check clean rtl logic
 
 all: measure
 
@@ -21,6 +21,7 @@ measure:
 test: measure rtl model-test
 	$(MAKE) -C tools/measure BUILD=$(BUILD) test
 	$(PYTHON) tests/benches/test_pump.py
+	$(PYTHON) tests/benches/test_vco.py
 
 # the loop model around the Verilated logic, build/bin/liftick-model, and its tests
 model:
@@ -60,6 +61,11 @@ lock: setup measure
 # the loop bench on its own at typical
 loop: measure model
 	set -o pipefail; LIFTICK_CORNER=tt $(PYTHON) benches/pll.py loop | tee $(BUILD)/loop.txt
+
+# the window bench on its own, for example make window CORNER=slow; in sign-off the loop bench makes
+# the same runs and prints their figures as window_*
+window: measure
+	set -o pipefail; LIFTICK_CORNER=$(CORNER) $(PYTHON) benches/window.py | tee $(BUILD)/window.txt
 
 # the noise bench on its own at slow: the lock band's measurements with the noise rows, and the
 # jitter from the model's noise run

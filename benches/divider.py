@@ -110,13 +110,15 @@ def main():
     ratios = []
     try:
         amplitude = tank_amplitude(folder)
-        for frequency in frequencies:
+
+        def ratio(frequency):
             name = f"divider_{frequency / 1e9:g}g"
             stop = SETTLE + (CYCLES + 0.5) * 32 / frequency
             liftick.ngspice(deck(liftick.sources_text(), frequency, amplitude, stop, wave=f"{name}.txt"), folder, name)
-            ratios.append(liftick.measure("ratio", folder / f"{name}.txt", "--in", "v(tank_p)", "--in-neg", "v(tank_n)",
-                                          "--out", "v(fb)", "--out-level", vdd / 2, "--from", SETTLE,
-                                          "--name", "ratio")["ratio"])
+            return liftick.measure("ratio", folder / f"{name}.txt", "--in", "v(tank_p)", "--in-neg", "v(tank_n)",
+                                   "--out", "v(fb)", "--out-level", vdd / 2, "--from", SETTLE, "--name", "ratio")["ratio"]
+
+        ratios = liftick.together([lambda frequency=frequency: ratio(frequency) for frequency in frequencies])
     except liftick.BenchError as error:
         liftick.fail(str(error))
     print(f"tank_amplitude_mv = {amplitude * 1e3:.4g}")

@@ -1,5 +1,6 @@
 """Shared pieces of the liftick benches: decks, ngspice runs and the measurement program."""
 
+import concurrent.futures
 import os
 import pathlib
 import re
@@ -27,6 +28,9 @@ CROSSINGS = {
 CORNERS.update(CROSSINGS)
 
 MAX_STEP = "2p"
+# runs that a bench keeps going at once, each ngspice process single-threaded; signoff runs as many
+# benches at once as there are cores, so a bench adds only a few, for its own independent runs
+WORKERS = 4
 # die temperatures of the drift rows
 DRIFT_TEMPERATURES = (-40, 125)
 
@@ -132,6 +136,23 @@ def ngspice(deck, folder, name, minutes=60):
     if done.returncode != 0 or bad:
         raise BenchError(f"ngspice run {name} failed: {(bad or ['exit code %d' % done.returncode])[0]}")
     return log
+
+
+def workers():
+    """Runs at once: WORKERS, or fewer where the process may use fewer cores."""
+    return max(1, min(WORKERS, len(os.sched_getaffinity(0))))
+
+
+def together(calls):
+    """Call each of calls, functions without arguments that start their own runs, at once in up to
+    workers() threads, and return their results in order. Every call ends before the first error,
+    in the order of calls, is raised, so no run is left going."""
+    if len(calls) < 2:
+        return [call() for call in calls]
+    with concurrent.futures.ThreadPoolExecutor(max_workers=min(workers(), len(calls))) as pool:
+        futures = [pool.submit(call) for call in calls]
+        concurrent.futures.wait(futures)
+    return [future.result() for future in futures]
 
 
 def measure_lines(*arguments):

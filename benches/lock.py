@@ -82,9 +82,9 @@ def filter_and_pump(folder, sources, vctl):
     return fit, susceptance / (2 * math.pi * PUMP_AT)
 
 
-def model_parameters(folder, sources, band, curve, cvar, vctl, latency, vmid):
-    """The step runs' parameter file of this corner. The varactor, pump and filter make up c2 as in
-    the parameter bench."""
+def model_parameters(folder, sources, band, curve, vctl, vmid):
+    """The step runs' parameters of this corner from the block runs, without the varactor and the
+    divider's latency, which come from the runs that share them (write_parameters)."""
     vdd, _ = liftick.supplies()
     figures = {"corner": liftick.corner_name(), "temperature": liftick.temperature(), "vdda": vdd,
                "divide": settling.DIVIDE, "reference": 1 / settling.REF_PERIOD}
@@ -92,22 +92,30 @@ def model_parameters(folder, sources, band, curve, cvar, vctl, latency, vmid):
 
     fit, pump = filter_and_pump(folder, sources, vctl)
     figures["r1"], figures["c1"] = fit["filter_r1"], fit["filter_c1"]
-    figures["c2"] = fit["filter_c2"] + cvar + pump
+    figures["c2_parts"] = (fit["filter_c2"], pump, fit["filter_error"])
 
     figures["reset_pulse"] = reset.reset_pulse(folder, sources, vctl, gain=False)["reset_mean"]
     figures["band"] = {band: curve}
     figures["lock_band"], figures["lock_vctl"] = band, vctl
     figures["vmid"] = vmid
+    return figures
+
+
+def write_parameters(folder, figures, cvar, latency):
+    """The step runs' parameter file. The varactor, pump and filter make up c2 as in the parameter
+    bench."""
+    capacitor, pump, error = figures.pop("c2_parts")
+    figures["c2"] = capacitor + cvar + pump
     if latency is not None:
         figures["latency"] = latency
     else:
         figures["failed"] = [("latency", "no fb edge in the transistor loop's latency run")]
     text = parameters.lines(figures, complete=False)
-    text += [f"# c2 of filter {fit['filter_c2']:.4g}, varactor with its wire {cvar:.4g}, pump {pump:.4g} F; "
-             f"filter fit error {fit['filter_error']:.2g} rms"]
+    text += [f"# c2 of filter {capacitor:.4g}, varactor with its wire {cvar:.4g}, pump {pump:.4g} F; "
+             f"filter fit error {error:.2g} rms"]
     path = folder / "step.params"
     path.write_text("\n".join(text) + "\n")
-    return path, figures
+    return path
 
 
 def model_step(folder, path, band, vctl, phase, cycles, name):
@@ -149,7 +157,8 @@ def transistor_check(folder, sources, band, vctl, vdd, coil):
     enable = loop.pump_enable(loop.RELEASE, latency)
     probes = loop.PROBES + ["v(xtop.tank_p)", "v(xtop.tank_n)"]
     figures = {}
-    for sign, name in ((1, "plus"), (-1, "minus")):
+
+    def step_run(sign, name):
         stop = loop.run_start(loop.RELEASE, latency, sign * STEP) + (CHECK_CYCLES + 0.6) * loop.REF_PERIOD
         text = loop.deck(sources, band, vctl, stop, latency, phase_error=sign * STEP, wave=f"check_{name}.txt",
                          coil=coil, probes=probes)
@@ -157,14 +166,16 @@ def transistor_check(folder, sources, band, vctl, vdd, coil):
         wave = folder / f"check_{name}.txt"
         clean(folder, wave.name, "v(ref)", "v(xtop.fb)", "v(xtop.up)", "v(xtop.dn)", vdd / 2, enable,
               f"check_{name}.csv")
-        counts = liftick.measure("counts", wave, "--in", "v(xtop.tank_p)", "--in-neg", "v(xtop.tank_n)",
-                                 "--out", "v(xtop.fb)", "--out-level", vdd / 2, "--from", enable - 0.5e-9,
-                                 "--name", "cycles")
-        figures[name] = counts
+        figures[name] = liftick.measure("counts", wave, "--in", "v(xtop.tank_p)", "--in-neg", "v(xtop.tank_n)",
+                                        "--out", "v(xtop.fb)", "--out-level", vdd / 2, "--from", enable - 0.5e-9,
+                                        "--name", "cycles")
         if name == "plus":
             figures["power"] = liftick.measure("power", wave, "--supply", "v(vdda):i(vdda)",
                                                "--supply", "v(vddd):i(vddd)", "--from", stop - 5 * loop.REF_PERIOD,
                                                "--name", "power")["power"]
+
+    # the two steps start from the same state and do not wait for each other
+    liftick.together([lambda sign=sign, name=name: step_run(sign, name) for sign, name in ((1, "plus"), (-1, "minus"))])
     figures["latency"] = latency
     # with a cycle that does not count 32 the two records are not a phase step pair, so the
     # correction is not judged and the check fails on the count
@@ -193,15 +204,22 @@ def main():
         vmid = dc.vmid(folder, blocks)
         band, curve = band_and_curve(folder, vmid)
         vctl = lock_voltage(curve)
-        cvar = oscillator.varactor_capacitance(folder, band, vctl, corner=corner, options=loop.SHUNT)
 
         sources = parameters.sources_with(options.replace) if options.replace else blocks
         coil = None if liftick.signoff_sources() else liftick.ROOT / "models" / "coil.spice"
         if coil:
             sources = sources.replace(f".include {coil}\n", "")
-        check = transistor_check(folder, sources, band, vctl, vdd, coil)
-        path, values = model_parameters(folder, blocks, band, curve, cvar, vctl, check["latency"], vmid)
-        run, settled = settling_run(folder, sources, curve, cvar, vctl, vdd)
+
+        def settle():
+            cvar = oscillator.varactor_capacitance(folder, band, vctl, corner=corner, options=loop.SHUNT)
+            return cvar, settling_run(folder, sources, curve, cvar, vctl, vdd)
+
+        # the transistor check, the settling run and the model's block runs share only the lock point
+        check, (cvar, (run, settled)), values = liftick.together([
+            lambda: transistor_check(folder, sources, band, vctl, vdd, coil),
+            settle,
+            lambda: model_parameters(folder, blocks, band, curve, vctl, vmid)])
+        path = write_parameters(folder, values, cvar, check["latency"])
         agreement, predicted = model_runs(folder, path, band, curve, vctl)
     except liftick.BenchError as error:
         liftick.fail(str(error))

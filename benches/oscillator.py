@@ -128,18 +128,22 @@ def frequency(folder, stem, index):
 
 
 def run(folder, points, stem="point", corner=None, options="", celsius=None, supply=None, extra_probes=()):
-    """Frequencies of the points, in Hz, in runs of at most PART points. celsius sets the die
-    temperature in each run's control block, and supply replaces the corner's supplies."""
+    """Frequencies of the points, in Hz, in runs of at most PART points, several at once. celsius
+    sets the die temperature in each run's control block, and supply replaces the corner's supplies."""
     sources = liftick.sources_text(corner)
-    for first in range(0, len(points), PART):
+
+    def part_run(first):
         part = points[first:first + PART]
         name = f"{stem}_part{first // PART}"
         text = liftick.at_temperature(deck(sources, part, stem, options, first=first, supply=supply,
-                                                   extra_probes=extra_probes), celsius)
+                                           extra_probes=extra_probes), celsius)
         log = liftick.ngspice(text, folder, name)
         if celsius is not None:
             liftick.check_temperature(log, [celsius] * len(part), name)
-    return [frequency(folder, stem, index) for index in range(len(points))]
+        return [frequency(folder, stem, index) for index in range(first, first + len(part))]
+
+    parts = liftick.together([lambda first=first: part_run(first) for first in range(0, len(points), PART)])
+    return [value for part in parts for value in part]
 
 
 def varactor_capacitance(folder, band, vctl, step=0.05, corner=None, options=""):

@@ -1,12 +1,13 @@
 #!/usr/bin/env python3
 """Block measurements of one corner for the model's parameter file.
 
-Every value is measured on the blocks through real sources and loads, one ngspice run after
-another: the pump's currents and leakage and the preset voltage from DC runs, the oscillator's
-tuning tables at the corner's temperature and at -40 and 125 C, the filter and the pump's output
-from AC runs, the varactor with the tank running, the PFD's reset pulse and gain near lock and the
-divider's restart latency from short transients, and the window's threshold by the window bench's
-bisection. The noise rows come from their own module and are merged before writing.
+Every value is measured on the blocks through real sources and loads, in ngspice runs of their
+own, several at once where none waits for another: the pump's currents and leakage and the preset
+voltage from DC runs, the oscillator's tuning tables at the corner's temperature and at -40 and
+125 C, the filter and the pump's output from AC runs, the varactor with the tank running, the PFD's
+reset pulse and gain near lock and the divider's restart latency from short transients, and the
+window's threshold by the window bench's bisection. The noise rows come from their own module and
+are merged before writing.
 """
 
 import argparse
@@ -85,7 +86,6 @@ def measure(folder, sources, clock=None, keep_going=False):
             if not keep_going:
                 raise
             figures["failed"].append((name, str(error)))
-        clock.lap(name)
 
     def divider():
         # the tank's swing from the band's run nearest the lock point
@@ -98,14 +98,17 @@ def measure(folder, sources, clock=None, keep_going=False):
                                                    figures["tank_amplitude"])
 
     def threshold():
-        found, _ = window.thresholds(folder, sources)
+        # the window bench's whole measurement, whose figures the loop bench prints for the rows
+        found, figures["window_figures"] = window.measure(folder, sources)
         figures["window"] = sum(found.values()) / len(found)
         figures["window_orders"] = found
 
-    part("capacitance", lambda: capacitances(folder, sources, figures, band, vctl))
-    part("reset", lambda: pulse(folder, sources, figures, vctl))
-    part("window", threshold)
-    part("latency", divider)
+    # the parts at the lock point run at once, so their CPU time is one lap
+    liftick.together([lambda: part("capacitance", lambda: capacitances(folder, sources, figures, band, vctl)),
+                      lambda: part("reset", lambda: pulse(folder, sources, figures, vctl)),
+                      lambda: part("window", threshold),
+                      lambda: part("latency", divider)])
+    clock.lap("lock_point")
     return figures
 
 

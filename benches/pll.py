@@ -1,8 +1,10 @@
 #!/usr/bin/env python3
-"""Loop and noise benches: the blocks of one corner measured into the model's parameter file, and
-the model on it. The loop bench measures every band, the drift tables, the window and the divider's
-latency for the model's summary. The noise bench measures the lock band alone, with the
-oscillator's and the pump's noise rows, and reads the model's jitter at the lock point."""
+"""Loop, gain and noise benches: the blocks of one corner measured into the model's parameter file,
+and the model on it. The loop bench measures every band, the drift tables, the window and the
+divider's latency for the model's summary. The gain bench measures the lock band alone, with the
+filter, the capacitances on vctl and the pump's gain at the lock point, and reads the model's
+linear loop there. The noise bench measures the same with the oscillator's and the pump's noise
+rows, and reads the model's jitter at the lock point."""
 
 import argparse
 import os
@@ -20,6 +22,7 @@ MODEL = liftick.ROOT / "build" / "bin" / "liftick-model"
 SUMMARY = ["bw_mhz", "peaking_db", "phase_margin_deg", "coldstart_us", "relock_us", "vctl_lock_min_v",
            "vctl_lock_max_v", "vctl_drift_min_v", "vctl_drift_max_v", "failed_references"]
 JITTER = ["rj_ps", "rj_osc_ps", "rj_pump_ps", "rj_r1_ps"]
+GAIN = ["bw_mhz", "peaking_db", "phase_margin_deg"]
 
 
 def model(*arguments):
@@ -59,6 +62,14 @@ def measure_noise(folder, sources):
     return figures, path
 
 
+def measure_gain(folder, sources):
+    """The lock band's measurements without the noise rows, written as the gain run's parameter file."""
+    figures = parameters.lock_band(folder, sources)
+    path = folder / "gain.params"
+    parameters.write(path, figures, complete=False)
+    return figures, path
+
+
 def summary_figures(path, names):
     summary = model("summary", path)
     missing = [name for name in names if name not in summary]
@@ -67,9 +78,17 @@ def summary_figures(path, names):
     return summary
 
 
+def print_model(names, found):
+    """The model's figures in order, then the CPU time of every run the bench made."""
+    for name in names:
+        print(f"{name} = {found[name]:.5g}")
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {cpu.ru_utime + cpu.ru_stime:.1f}")
+
+
 def main():
-    parser = argparse.ArgumentParser(description="the loop and noise benches")
-    parser.add_argument("bench", choices=["loop", "noise", "params"])
+    parser = argparse.ArgumentParser(description="the loop, gain and noise benches")
+    parser.add_argument("bench", choices=["loop", "gain", "noise", "params"])
     parser.add_argument("--out", help="with params: where to write the parameter file")
     options = parser.parse_args()
     if options.bench == "params" and not options.out:
@@ -84,6 +103,12 @@ def main():
             missing = [name for name in JITTER if name not in jitter]
             if missing:
                 raise liftick.BenchError(f"the model's noise run has no {', '.join(missing)}")
+        elif options.bench == "gain":
+            figures, path = measure_gain(folder, sources)
+            gain = model("gain", path)
+            missing = [name for name in GAIN if name not in gain]
+            if missing:
+                raise liftick.BenchError(f"the model's gain run has no {', '.join(missing)}")
         else:
             figures, path = measure_blocks(folder, sources)
         if options.bench == "params":
@@ -98,7 +123,6 @@ def main():
     except liftick.BenchError as error:
         liftick.fail(str(error))
 
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     if options.bench == "noise":
         oscillator = noise.oscillator_figures(figures["noise"])
         print(f"band = {figures['lock_band']}")
@@ -107,9 +131,16 @@ def main():
         print(f"core_power_mw = {figures['noise']['power'] * 1e3:.4g}")
         print(f"l_1m_dbc_hz = {oscillator['l_1m']:.2f}")
         print(f"fom_db = {oscillator['fom']:.2f}")
-        for name in JITTER:
-            print(f"{name} = {jitter[name]:.5g}")
-        print(f"cpu_s = {cpu.ru_utime + cpu.ru_stime:.1f}")
+        print_model(JITTER, jitter)
+        return
+
+    if options.bench == "gain":
+        print(f"band = {figures['lock_band']}")
+        print(f"vctl_v = {figures['lock_vctl']:.4f}")
+        print(f"r1_kohm = {figures['r1'] / 1e3:.4g}")
+        print(f"c2_pf = {figures['c2'] * 1e12:.4g}")
+        print(f"pfd_gain = {figures['pfd_gain']:.4g}")
+        print_model(GAIN, gain)
         return
 
     print(f"band = {figures['lock_band']}")
@@ -124,9 +155,10 @@ def main():
     print(f"pfd_gain = {figures['pfd_gain']:.4g}")
     print(f"window_ps = {figures['window'] * 1e12:.4g}")
     print(f"latency_ns = {figures['latency'] * 1e9:.4g}")
-    for name in SUMMARY:
-        print(f"{name} = {summary[name]:.5g}")
-    print(f"cpu_s = {cpu.ru_utime + cpu.ru_stime:.1f}")
+    # the window bench's figures, under its name
+    for name, value in figures["window_figures"].items():
+        print(f"{name if name.startswith('window_') else 'window_' + name} = {value}")
+    print_model(SUMMARY, summary)
 
 
 if __name__ == "__main__":

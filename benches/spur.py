@@ -125,24 +125,27 @@ def main():
     vdd, vddd = liftick.supplies()
     sources = liftick.sources_text()
     try:
-        band, curve, vlock = band_and_lock(folder, sources)
+        # the band search and the pump's zero-charge runs share nothing
+        (band, curve, vlock), zeros = liftick.together([lambda: band_and_lock(folder, sources),
+                                                        lambda: pump.zero_charge_delays(folder, sources, vdd, vddd)])
         gain_lock = slope(curve, vlock)
+        delays = {vctl: zero for vctl, (zero, _) in zeros.items()}
 
-        delays = {vctl: zero for vctl, (zero, _) in pump.zero_charge_delays(folder, sources, vdd, vddd).items()}
-
-        ripples = {}
-        start, stop = judged_span()
-        for index, vctl in enumerate(pump.ENDS):
+        def ripple(index, vctl):
             wave = f"ripple_{index}.txt"
             liftick.ngspice(ripple_deck(sources, band, vctl, delays[vctl], vdd, vddd, wave), folder,
                             f"ripple_{index}", minutes=30)
-            ripples[vctl] = (
-                liftick.measure("fundamental", folder / wave, "--pos", "v(vctl)", "--frequency",
-                                1 / pump.REF_PERIOD, "--from", start, "--to", stop, "--name", "v1")["v1"],
-                liftick.measure("average", folder / wave, "--pos", "v(vctl)", "--from", start, "--to", stop,
-                                "--name", "v")["v"])
-            if not ripples[vctl][0] > 0:
+            found = (liftick.measure("fundamental", folder / wave, "--pos", "v(vctl)", "--frequency",
+                                     1 / pump.REF_PERIOD, "--from", start, "--to", stop, "--name", "v1")["v1"],
+                     liftick.measure("average", folder / wave, "--pos", "v(vctl)", "--from", start, "--to", stop,
+                                     "--name", "v")["v"])
+            if not found[0] > 0:
                 raise liftick.BenchError(f"no ripple on vctl at {vctl:g} V")
+            return found
+
+        start, stop = judged_span()
+        ripples = dict(zip(pump.ENDS, liftick.together(
+            [lambda index=index, vctl=vctl: ripple(index, vctl) for index, vctl in enumerate(pump.ENDS)])))
     except liftick.BenchError as error:
         liftick.fail(str(error))
 

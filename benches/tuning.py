@@ -29,19 +29,23 @@ def band_table(folder, sources, celsius=None, codes=CODES, first=0, levels=BAND_
     thermometer's reading in the first run. Runs are numbered from first."""
     stem = "band" if celsius is None else f"band_{celsius:g}".replace("-", "m")
     codes = list(codes)
-    table = {}
-    reading = None
     points = [(code, vctl) for code in codes for vctl in levels]
-    for index, (code, vctl) in enumerate(points, first):
+
+    def point_run(index, code, vctl):
         name = f"{stem}_part{index}"
         text = oscillator.deck(sources, [(code, vctl)], name, loop.SHUNT + "\n" + "\n".join(dc.thermometer("therm")),
                                extra_probes=["v(therm)"])
         log = liftick.ngspice(liftick.at_temperature(text, celsius), folder, name, minutes=30)
         liftick.check_temperature(log, [liftick.temperature() if celsius is None else celsius], name)
-        table.setdefault(code, []).append((vctl, oscillator.frequency(folder, name, 0)))
-        if reading is None:
-            reading = liftick.measure("swing", folder / f"{name}_0.txt", "--pos", "v(therm)",
-                                      "--name", "therm")["therm_max"]
+        return oscillator.frequency(folder, name, 0)
+
+    found = liftick.together([lambda index=index, code=code, vctl=vctl: point_run(index, code, vctl)
+                              for index, (code, vctl) in enumerate(points, first)])
+    table = {}
+    for (code, vctl), value in zip(points, found):
+        table.setdefault(code, []).append((vctl, value))
+    reading = liftick.measure("swing", folder / f"{stem}_part{first}_0.txt", "--pos", "v(therm)",
+                              "--name", "therm")["therm_max"] if points else None
 
     check_bands(table, codes, stem, levels)
     return table, reading
@@ -127,13 +131,14 @@ def drift_tables(folder, sources, table, vmid, vmid_at, reading):
             for celsius in liftick.DRIFT_TEMPERATURES:
                 check_bands(rows[celsius], sorted(rows[celsius]), f"band_at {celsius:g}", BAND_POINTS)
             return rows, readings
-        for celsius in liftick.DRIFT_TEMPERATURES:
+        def at(celsius):
             if celsius == liftick.temperature():
-                found = {code: sorted(point for point in table[code] if point[0] in BAND_POINTS) for code in missing}
-                found_reading = reading
-            else:
-                found, found_reading = band_table(folder, sources, celsius, missing,
-                                                  len(rows[celsius]) * len(BAND_POINTS))
+                return {code: sorted(point for point in table[code] if point[0] in BAND_POINTS) for code in missing}, \
+                    reading
+            return band_table(folder, sources, celsius, missing, len(rows[celsius]) * len(BAND_POINTS))
+
+        measured = liftick.together([lambda celsius=celsius: at(celsius) for celsius in liftick.DRIFT_TEMPERATURES])
+        for celsius, (found, found_reading) in zip(liftick.DRIFT_TEMPERATURES, measured):
             rows[celsius].update(found)
             readings.setdefault(celsius, found_reading)
         wanted = sorted({code for celsius in liftick.DRIFT_TEMPERATURES

@@ -1,9 +1,11 @@
 #!/usr/bin/env python3
 """Oscillator bench: every band at vctl 0, 0.3, 0.75, 1.2 V and VDDA, loaded as in the loop. With
-the argument hot, the vco_hot bench: every band at 125 C with VDDA 1.575 V and vctl at VDDA.
+the argument hot, the vco_hot bench: every band at 125 C with VDDA 1.575 V and vctl at VDDA, with
+the count of codes whose frequency does not fall below the next lower code's.
 
 The hot crossing is a bench of its own, so that a fault aimed at the tuning rows does not rerun it."""
 
+import math
 import pathlib
 import resource
 import sys
@@ -28,13 +30,22 @@ def collector_peaks(wave):
     return peaks
 
 
+def order_errors(frequencies):
+    """Codes, from the second on, whose frequency is not below the previous code's: the band
+    search's halving takes each code to tune lower than the one before it."""
+    if len(frequencies) < 2 or not all(math.isfinite(f) and f > 0 for f in frequencies):
+        raise liftick.BenchError(f"band order needs two or more positive frequencies, not {frequencies}")
+    return sum(1 for lower, higher in zip(frequencies, frequencies[1:]) if higher >= lower)
+
+
 def hot(folder):
+    """Every band at the hot crossing: the collector peaks and the count of codes out of order."""
     hot_points = [(band, HOT_SUPPLY[0]) for band in range(16)]
-    oscillator.run(folder, hot_points, "hot", celsius=HOT, supply=HOT_SUPPLY)
+    frequencies = oscillator.run(folder, hot_points, "hot", celsius=HOT, supply=HOT_SUPPLY)
     peaks = []
     for index in range(len(hot_points)):
         peaks += collector_peaks(folder / f"hot_{index}.txt")
-    return peaks
+    return peaks, frequencies
 
 
 def main():
@@ -43,11 +54,15 @@ def main():
     if sys.argv[1:] == ["hot"]:
         folder = liftick.run_folder("vco_hot")
         try:
-            peaks = hot(folder)
+            peaks, frequencies = hot(folder)
+            errors = order_errors(frequencies)
         except liftick.BenchError as error:
             liftick.fail(str(error))
         for peak in peaks:
             print(f"vce_v = {peak:.5g}")
+        for band, frequency in enumerate(frequencies):
+            print(f"# band {band}: {frequency / 1e9:.5f} GHz")
+        print(f"order_errors = {errors:d}")
         cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
         print(f"cpu_s = {cpu.ru_utime + cpu.ru_stime:.1f}")
         return

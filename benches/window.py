@@ -6,7 +6,12 @@ run settles the window's replica bias at zero skew. Every later run starts from 
 start run reached, holds fb late by one skew (up leads) for one ref4 period and early by another
 (dn leads) for the next, and reads wide after each ref4 falling edge. The two orders are bisected
 side by side over a fixed count of runs. The figure is the difference of the up and dn rising edges
-measured at the window's inputs, at the smallest skew that set wide.
+measured at the window's inputs, at the smallest skew that set wide. The recovery run starts from
+the same settled state beside the bisection.
+
+Run alone, `python3 benches/window.py` prints the figures below. In sign-off the loop bench makes
+the same runs for the model's threshold and prints these figures with the prefix window_, so that
+the lock_window and window_recovery rows and the model read one measurement.
 """
 
 import pathlib
@@ -340,35 +345,45 @@ def worse(values):
     return max(values, key=lambda value: max(low - value, value - high))
 
 
-def main():
-    folder = liftick.run_folder("window")
+def measure(folder, sources):
+    """The start run, then the bisection and the recovery side by side from its settled state.
+    Returns the thresholds of both orders, in seconds, and the bench's figures by name, in the
+    order that they are printed."""
     vdd, vddd = liftick.supplies()
-    sources = liftick.sources_text()
-    try:
-        _, ends, trims, state, wave = start(sources, vdd, vddd, folder)
-        begin, end = ref4_fall(START_PERIODS - 9), ref4_fall(START_PERIODS - 1)
-        window_uw = -1e6 * (mean_current(wave, "i(vwina)", begin, end) * vdd
-                            + mean_current(wave, "i(vwind)", begin, end) * vddd)
-        pfd_uw = -1e6 * mean_current(wave, "i(vpfd)", begin, end) * vdd
-        found, brackets, move = bisect(sources, vdd, vddd, folder, state)
-        recovered, droop, first_error = recovery(sources, vdd, vddd, folder, state)
-    except liftick.BenchError as error:
-        liftick.fail(str(error))
+    _, ends, trims, state, wave = start(sources, vdd, vddd, folder)
+    begin, end = ref4_fall(START_PERIODS - 9), ref4_fall(START_PERIODS - 1)
+    window_uw = -1e6 * (mean_current(wave, "i(vwina)", begin, end) * vdd
+                        + mean_current(wave, "i(vwind)", begin, end) * vddd)
+    pfd_uw = -1e6 * mean_current(wave, "i(vpfd)", begin, end) * vdd
+    # the recovery starts from the same settled state as the bisection and runs beside it
+    (found, brackets, move), (recovered, droop, first_error) = liftick.together([
+        lambda: bisect(sources, vdd, vddd, folder, state), lambda: recovery(sources, vdd, vddd, folder, state)])
 
     up, dn = found["up"] * 1e12, found["dn"] * 1e12
-    print(f"threshold_ps = {worse([up, dn]):.4g}")
-    print(f"threshold_up_ps = {up:.4g}")
-    print(f"threshold_dn_ps = {dn:.4g}")
-    print(f"skew_up_ps = {brackets['up'][1] * 1e12:.4g}")
-    print(f"skew_dn_ps = {brackets['dn'][1] * 1e12:.4g}")
-    print(f"recovery_ns = {recovered * 1e9:.4g}")
-    print(f"trim_droop_mv = {droop * 1e3:.4g}")
-    print(f"return_error_pct = {first_error * 100:.4g}")
-    print(f"replica_end_v = {ends[-1]:.4g}")
-    print(f"trim_v = {state['vtrim']:.4g}")
-    print(f"restart_trim_mv = {move * 1e3:.3g}")
-    print(f"window_power_uw = {window_uw:.4g}")
-    print(f"pfd_power_uw = {pfd_uw:.4g}")
+    figures = {"threshold_ps": f"{worse([up, dn]):.4g}",
+               "threshold_up_ps": f"{up:.4g}",
+               "threshold_dn_ps": f"{dn:.4g}",
+               "skew_up_ps": f"{brackets['up'][1] * 1e12:.4g}",
+               "skew_dn_ps": f"{brackets['dn'][1] * 1e12:.4g}",
+               "recovery_ns": f"{recovered * 1e9:.4g}",
+               "trim_droop_mv": f"{droop * 1e3:.4g}",
+               "return_error_pct": f"{first_error * 100:.4g}",
+               "replica_end_v": f"{ends[-1]:.4g}",
+               "trim_v": f"{state['vtrim']:.4g}",
+               "restart_trim_mv": f"{move * 1e3:.3g}",
+               "window_power_uw": f"{window_uw:.4g}",
+               "pfd_power_uw": f"{pfd_uw:.4g}"}
+    return found, figures
+
+
+def main():
+    folder = liftick.run_folder("window")
+    try:
+        _, figures = measure(folder, liftick.sources_text())
+    except liftick.BenchError as error:
+        liftick.fail(str(error))
+    for name, value in figures.items():
+        print(f"{name} = {value}")
     print(f"cpu_s = {children_cpu():.1f}")
 
 

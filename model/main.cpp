@@ -15,7 +15,8 @@ namespace {
 const char* usage =
     "usage: liftick-model summary PARAMS\n"
     "       liftick-model step PARAMS --band B --vctl V --phase S --cycles K --out CSV\n"
-    "       liftick-model noise PARAMS --out CSV\n";
+    "       liftick-model noise PARAMS --out CSV\n"
+    "       liftick-model gain PARAMS\n";
 
 std::map<std::string, std::string> options(int argc, char** argv, int first, const std::vector<std::string>& allowed)
 {
@@ -119,6 +120,22 @@ int noise(const Parameters& parameters, const std::map<std::string, std::string>
     return 0;
 }
 
+// the linear loop's figures at the nominal reference's lock point, on a file that may hold the
+// lock band alone
+int gain(const Parameters& parameters)
+{
+    int band = 0;
+    double vctl = 0;
+    LinearLoop loop = nominal_loop(parameters, band, vctl);
+    LoopFigures figures = loop_figures(loop);
+    std::cerr << "gain at band " << band << ", vctl " << vctl << " V, Icp " << loop.icp * 1e6 << " uA, Kvco "
+              << loop.kvco * 1e-6 << " MHz/V, crossover " << figures.crossover * 1e-6 << " MHz\n";
+    print("bw_mhz", figures.bandwidth * 1e-6);
+    print("peaking_db", figures.peaking);
+    print("phase_margin_deg", figures.phase_margin);
+    return 0;
+}
+
 int summarise(const Parameters& parameters)
 {
     std::clock_t start = std::clock();
@@ -158,7 +175,7 @@ int main(int argc, char** argv)
             return 2;
         }
         std::string command = argv[1];
-        if (command != "summary" && command != "step" && command != "noise")
+        if (command != "summary" && command != "step" && command != "noise" && command != "gain")
             throw Error("unknown command " + command);
         std::map<std::string, std::string> option;
         if (command == "step")
@@ -167,13 +184,15 @@ int main(int argc, char** argv)
             option = options(argc, argv, 3, {"out"});
         else
             option = options(argc, argv, 3, {});
-        Parameters parameters = load_parameters(argv[2], command == "step"    ? Contents::step
-                                                         : command == "noise" ? Contents::noise
-                                                                              : Contents::whole);
+        Parameters parameters = load_parameters(argv[2], command == "step"                         ? Contents::step
+                                                         : command == "noise" || command == "gain" ? Contents::noise
+                                                                                                   : Contents::whole);
         if (command == "step")
             return step(parameters, option);
         if (command == "noise")
             return noise(parameters, option);
+        if (command == "gain")
+            return gain(parameters);
         return summarise(parameters);
     } catch (const std::exception& error) {
         std::cerr << "liftick-model: " << error.what() << "\n";

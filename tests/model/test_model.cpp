@@ -530,6 +530,28 @@ void noise_file()
     std::string out = (std::filesystem::temp_directory_path() / "liftick-model-test-noise.csv").string();
     expect(run("noise " + path + " --out " + out) == 0, "noise on a noise file runs");
     expect(run("summary " + path) != 0, "summary on a noise file fails");
+
+    // the gain command on the lock band alone gives the whole file's linear figures at band 7
+    int status = 0;
+    auto gain = figures_of(capture("gain " + path, status));
+    LoopFigures expected = loop_figures(linear_loop(whole, 7, tuning_voltage(whole, 7, whole.reference * whole.divide)));
+    expect(status == 0 && gain.size() == 3, "gain on a noise file prints three figures");
+    if (gain.size() == 3) {
+        expect(gain[0].first == "bw_mhz" && gain[1].first == "peaking_db" && gain[2].first == "phase_margin_deg",
+               "gain's figures in order");
+        expect_near(gain[0].second, expected.bandwidth * 1e-6, 1e-4 * gain[0].second, "gain's bandwidth, MHz");
+        expect_near(gain[1].second, expected.peaking, 1e-3, "gain's peaking, dB");
+        expect_near(gain[2].second, expected.phase_margin, 1e-3, "gain's phase margin, degrees");
+    }
+    expect(run("gain no/such/file.params") != 0, "gain on a missing file fails");
+
+    // the gain bench's file: the lock band without the noise rows gives the same figures
+    std::string bare = (std::filesystem::temp_directory_path() / "liftick-model-test-gain.params").string();
+    std::ofstream(bare) << step_text({"latency", "window", "band_at", "vmid_at", "osc_noise", "pump_noise",
+                                      "divider_noise"});
+    auto plain = figures_of(capture("gain " + bare, status));
+    expect(status == 0 && plain == gain, "gain on the lock band without noise rows gives the same figures");
+    std::remove(bare.c_str());
     std::remove(path.c_str());
     std::remove(out.c_str());
 }
@@ -542,6 +564,9 @@ void bad_files()
         expect(run("summary " + path) != 0, std::string("summary on ") + name + " exits non-zero");
         expect(run("step " + path + " --band 9 --vctl 0.6 --phase 1e-10 --cycles 10 --out /dev/null") != 0,
                std::string("step on ") + name + " exits non-zero");
+        // a file of some bands alone is what gain reads, so missing_band is not a bad file there
+        if (std::string(name) != "missing_band")
+            expect(run("gain " + path) != 0, std::string("gain on ") + name + " exits non-zero");
     }
     expect_throws([] { load_parameters("no/such/file.params"); }, "a missing file");
     expect(run("summary no/such/file.params") != 0, "summary on a missing file exits non-zero");
