@@ -358,9 +358,11 @@ plan's answers to it once more before they were built (U1 to U5).
        span, a case that never holds reads its time-out, and failed_references counts the
        references that failed.
      - Model tests (a dead and a weak pump, a relock that searches again, the pump fault's own
-       parameter file at fast). The fault filter_r1_decade (R1 a decade long) fails bandwidth at
-       every corner in the sign-off's fault stage. The pump mirror at half width fails bandwidth
-       at tt and fast but no model row at slow, so it is not a [[fault]] entry (design failures).
+       parameter file at fast). The fault filter_r1_decade (R1 a decade long) fails phase_margin
+       at every corner in the sign-off's fault stage (15.3, 15.2 and 19.4 degrees at tt, slow and
+       fast, gain bench, 63d963b); in the run of 607f99f it failed bandwidth at every corner
+       (11.6, 9.3 and 11.7 MHz, loop bench). The pump mirror at half width fails bandwidth at tt
+       and fast but no model row at slow, so it is not a [[fault]] entry (design failures).
    * - T7
      - The jitter leaves out the varactor's bias networks (vvar, vtc), which may add 0.2 to
        0.7 ps at slow.
@@ -380,11 +382,13 @@ plan's answers to it once more before they were built (U1 to U5).
      - Each bench measures only what its rows need: static phase error alone under mismatch from
        one transient at each window end, the match, leakage and reset pulse in pump_match, the
        noise at slow alone, drift tables only for the codes the search can leave, the window bench
-       from a settled trim with four halvings, and time-outs at three times the measured wall time.
-     - The README's CPU table from the sign-off run pinned to two cores: 12,349 CPU-s and 6,566 s
-       of wall time (65eca65), and 12,310 CPU-s and 3,068 s on 8 cores (14f00f6), against about
-       25,000 CPU-s before. Open over the 12,000 (``cpu_budget``) and over about 30 minutes on
-       8 cores (``ci_wall_time``).
+       from a settled trim with four halvings, its runs made once in the loop bench, the filter and
+       band faults caught by the short gain and vco_hot benches, up to four runs of a bench at once,
+       and time-outs at three times the measured wall time.
+     - The README's CPU table from the sign-off run of 63d963b on 8 cores: 13,269 CPU-s and
+       1,944 s of wall time, against 15,058 CPU-s and 3,716 s on 607f99f and about 25,000 CPU-s
+       before. Open over the 12,000 (``cpu_budget``); the same decks ran slower in that run than in
+       the one before it (the unchanged pump bench 1,470 against 1,217 CPU-s).
    * - U3
      - The model's oscillator gain is the secant of a three-point table, 0.80 to 1.43 times the
        local slope.

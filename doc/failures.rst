@@ -332,6 +332,32 @@ Restart latency of the divider chain released early
    140 mV swing at 10 GHz; 3.21, 3.50 and 3.27 ns at tt, slow and fast at the loop bench's lock
    points). The latency depends on the restart edge's phase against the 2.5 GHz clock (3.51 ns with
    realign at 4.0 ns), which the relock at every phase is to cover.
+
+Faults that reran the largest benches
+   On a clean clone of 607f99f on 8 cores ``.ci/run`` took 15,058 CPU-s and 3,716 s of wall time
+   (exit 0, SIGNOFF OPEN). Its fault stage took 3,545 CPU-s and 1,366 s: filter_r1_decade reran the
+   loop bench at every corner (2,146 CPU-s) to read the bandwidth, and band_bits_swapped reran the
+   vco bench (1,339 CPU-s) to read band_overlap, though one short run shows each fault. The
+   window's start run and bisection also ran twice a corner, in the window bench and in the loop
+   bench's threshold part. The filter fault is now caught by the row phase_margin of the gain
+   bench, which measures the lock band alone (15.3, 15.2 and 19.4 degrees at tt, slow and fast with
+   the fault, 77.0 to 77.6 without), the band fault by the row band_order of vco_hot (4 codes out
+   of order at every corner with the fault, none without), and the loop bench makes the window
+   bench's runs once and prints their figures. A bench runs up to four of its independent ngspice
+   runs at once. On 63d963b the run took 13,269 CPU-s and 1,944 s, with a fault stage of 535 CPU-s
+   and 160 s, still over the budget of 12,000 CPU-s; in that run the unchanged pump bench took
+   1,470 CPU-s against 1,217 before, so the machine ran slower than in the run of 607f99f.
+
+Pump phase deck without gmin stepping
+   ``.options gminsteps=0`` in the pump bench's phase deck, meant to skip gmin stepping at its
+   operating point, left source stepping to fail at fast on sample 1, so the deck found no
+   operating point. It was taken out again; the deck keeps ngspice's own stepping.
+
+Oscillator runs stopped at 2.5 ns
+   The oscillator's point runs were tried with a stop of 2.5 ns for 3.0 ns. At slow the tank's
+   amplitude still grows by about 5 % after 2.5 ns, and the frequency read to 2.5 ns differed from
+   the reading to 3.0 ns by up to 3.6e-4 (3.6 MHz at 10 GHz). A reading taken while the tank still
+   grows is a looser measurement, so the runs stop at 3.0 ns.
 Noise
 -----
 

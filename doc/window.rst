@@ -85,7 +85,10 @@ ibias    in         100 uA from bias
 Bench
 -----
 
-The window bench (cells pfd, window, bias and lshift) drives ref and fb as PWL sources at VDDA
+In sign-off the loop bench makes the window bench's runs, takes the model's threshold from them and
+prints their figures as window_threshold_ps, window_recovery_ns and so on, so that the lock_window
+and window_recovery rows and the model read one measurement; ``make window CORNER=...`` runs the
+bench alone. The bench (cells pfd, window, bias and lshift) drives ref and fb as PWL sources at VDDA
 through 50 ohm with 50 ps edges into the PFD, whose outputs also carry the pump's switch gates and
 wire, and ref4 at VDDD from a PWL source through 50 ohm. The window and the PFD have supplies of
 their own for their power.

@@ -41,15 +41,15 @@ A frequency monitor, read by firmware to confirm lock, follows with the control 
 The loop is sized from the measured oscillator gain at lock and the PFD and pump gain near lock
 (1.27, 1.34 and 1.49 times Icp at fast, tt and slow in the loop bench), with the zero at 226 kHz
 and the varactor's capacitance on vctl counted into C2. The phase margin at the nominal lock point is
-77.6, 77.0 and 77.2 degrees at tt, slow and fast.
+77.6, 77.0 and 77.2 degrees at tt, slow and fast (row phase_margin, gain bench).
 
 ## Results
 
 Every figure below is from the schematic (no block is drawn yet) and from the sign-off run of this
-revision (`.ci/run` on a clean clone of d243205 with an empty HOME, whose later commits change only
-documents; `signoff run signoff/liftick.toml`, every bench at every corner where its rows apply); `make bench BENCH=NAME CORNER=CORNER` runs one bench
-alone under `signoff sim`. Figures of the loop and noise benches are model estimates from block
-measurements of the same run; the lock bench's are transistor runs, with the model alongside.
+revision (`.ci/run` on a clean clone of 63d963b with an empty HOME on 8 cores, whose later commits
+change only documents; `signoff run signoff/liftick.toml`, every bench at every corner where its
+rows apply); `make bench BENCH=NAME CORNER=CORNER` runs one bench alone under `signoff sim`. Figures
+of the loop, gain and noise benches are model estimates from block measurements of the same run; the lock bench's are transistor runs, with the model alongside.
 Corners: tt (27 C, VDDA 1.5 V, VDDD 1.2 V), slow (ss, 125 C, 1.425 V, 1.14 V, passives and HBTs at
 their worst case), fast (ff, -40 C, 1.575 V, 1.26 V, best case).
 
@@ -62,15 +62,17 @@ their worst case), fast (ff, -40 C, 1.575 V, 1.26 V, best case).
 | reach_high | vco | 10.812 GHz | 10.332 GHz | 11.316 GHz | at most 12.0 GHz |
 | vce_peak | vco | 1.262 V | 1.262 V | 1.464 V | at most 1.6 V |
 | vce_hot | vco_hot, 125 C, VDDA 1.575 V, vctl at VDDA | 1.492 V | 1.454 V | 1.533 V | at most 1.6 V |
+| band_order | vco_hot, codes out of order | 0 | 0 | 0 | 0 |
 | clock_swing | vco | 822 mV | 581 mV | 1,008 mV | at least 400 mV |
 | divide_ratio | divider, 8.0 and 12.0 GHz, tank's smallest swing | 32 | 32 | 32 | exactly 32 |
 | static_phase_error | pump, 30 mismatch samples | -18.96 to 21.04 ps | -28.78 to 23.87 ps | -14.15 to 18.08 ps | within 100 ps |
 | reset_pulse | pump_match | 134.1 to 136.5 ps | 186.3 to 189.6 ps (pending) | 100.7 to 102.6 ps | 100 to 150 ps |
 | reference_spur | spur | -64.26 dBc | -63.40 dBc | -70.77 dBc | at most -40 dBc |
-| lock_window | window, worse order | 125.6 ps | 137.8 ps | 117.3 ps | 100 to 150 ps |
-| window_recovery | window | 102.7 ns | 153.9 ns | 77.0 ns | at most 400 ns |
+| lock_window | loop (the window bench's runs), worse order | 125.6 ps | 137.8 ps | 117.3 ps | 100 to 150 ps |
+| window_recovery | loop (the window bench's runs) | 102.7 ns | 153.9 ns | 77.0 ns | at most 400 ns |
 | bandwidth | loop (model), nominal reference | 3.64 MHz | 3.27 MHz | 2.15 MHz | 1.5 to 4.5 MHz |
 | peaking | loop (model), nominal reference | 0.51 dB | 0.47 dB | 0.92 dB | at most 2 dB |
+| phase_margin | gain (model on the lock band), nominal reference | 77.59 deg | 77.05 deg | 77.16 deg | at least 55 deg |
 | jitter | noise (model) | | 0.81 ps | | at most 1.5 ps at slow |
 | cold_start | loop (model and logic) | 15.89 us | 17.31 us | 15.61 us | at most 20 us |
 | relock | loop (model and logic) | 1.27 us | 0.99 us | 1.25 us | at most 1.5 us |
@@ -83,8 +85,14 @@ their worst case), fast (ff, -40 C, 1.575 V, 1.26 V, best case).
 | power | lock, transistor check | 26.1 mW | | | at most 40 mW at tt |
 | logic_bench | logic, on tt's measured parameters | 0 failures | | | 0 |
 
-The spec stage ended OPEN after 1,780 s with 29 of 37 items passed; the 8 others are pending (the
-monitor's and the flow's rows, and reset_pulse at slow). The fault stage caught all three faults in 1,268 s: band_bits_swapped on band_overlap, filter_r1_decade on bandwidth (11.56, 9.16 and 11.57 MHz at tt, slow and fast) and lock_through_reference_loss on logic_bench (4 failures). The reference spur is the
+The spec stage ended OPEN after 1,659 s with 31 of 39 items passed; the 8 others are pending (the
+monitor's and the flow's rows, and reset_pulse at slow). The fault stage caught all three faults in
+160 s: band_bits_swapped on band_order (4 codes out of order at every corner), filter_r1_decade on
+phase_margin (15.31, 15.24 and 19.36 degrees at tt, slow and fast, with a bandwidth of 11.69, 9.32
+and 11.64 MHz and peaking of 11.5, 11.5 and 9.5 dB) and lock_through_reference_loss on logic_bench
+(4 failures). The correction of the transistor check is 48.6, 57.3 and 33.2 ps against 49.8, 53.5
+and 39.7 ps predicted at tt, slow and fast, and the logic bench flags a reference loss 77.85 to
+82.75 ns after the reference stops. The reference spur is the
 worse of the two pump ends (vctl 0.3 and 1.2 V); the stretch rows read 0.81 ps of jitter and
 -63.40 dBc at slow. The noise bench gives 0.77 ps of the jitter from the oscillator, 0.26 ps from
 the pump and 0.03 ps from R1, and the oscillator's L(1 MHz) as -86.5 dBc/Hz at slow, a figure of
@@ -107,51 +115,58 @@ least half of the predicted correction.
 
 The loop bench measures every block at its corner (tuning tables at the corner for every code and
 at -40 and 125 C for the codes that the search can leave, pump currents and leakage, the PFD and
-pump gain near lock, the filter, the reset pulse, the window threshold by the window bench's own
-start and bisection, and the divider chain's restart latency, driven at the lock point's frequency
-and tank swing) and runs the model on them. At slow and fast, whose temperatures are drift
-extremes, the corner's own table serves as that extreme's. The noise bench, at
+pump gain near lock, the filter, the reset pulse, the window bench's runs, and the divider chain's
+restart latency, driven at the lock point's frequency and tank swing) and runs the model on them.
+The window bench's runs (its start, its bisection and its recovery after a 2 us loss) give the
+model's threshold, and the loop bench prints their figures for the rows lock_window and
+window_recovery, so that the rows and the model read one measurement. At slow and fast, whose
+temperatures are drift extremes, the corner's own table serves as that extreme's. The gain bench
+measures the lock band that the search finds at vmid with the filter, the capacitances on vctl and
+the PFD's gain near lock, and gives the model's linear loop there (`liftick-model gain`). The noise
+bench, at
 slow alone, measures the lock band that the search finds at vmid with the pump, the filter and the
 PFD's gain near lock, adds the oscillator's and the pump's noise, and gives the jitter from the
 model's noise run.
 
 ### Cost of the sign-off
 
-CPU seconds (user and system) of each bench's runs in the sign-off run of revision 65eca65 pinned to
-two cores (`taskset -c 0,1 bash .ci/run` on a clean clone with an empty HOME), as each bench prints
-them (`cpu_s`, for the logic bench `cpu_total_s` with its Verilator build). The pump bench's figure is
-the sum over its 30 samples. The fault stage reruns a bench at every corner of its row.
+CPU seconds (user and system) of each bench's runs in the sign-off run of revision 63d963b on
+8 cores (`.ci/run` on a clean clone with an empty HOME), as each bench prints them (`cpu_s`, for the
+logic bench `cpu_total_s` with its Verilator build). The pump bench's figure is the sum over its
+30 samples. The fault stage reruns the bench of the row that a fault must fail, at every corner of
+that row. A bench runs up to four of its independent ngspice runs at once, each on one thread.
 
 | bench | tt | slow | fast | all corners |
 |---|---|---|---|---|
-| vco | 299 | 291 | 338 | 928 |
-| vco_hot | 65 | 68 | 82 | 216 |
-| divider | 166 | 165 | 222 | 553 |
-| pump | 354 | 356 | 359 | 1,070 |
-| pump_match | 31 | 37 | 32 | 100 |
-| spur | 126 | 118 | 145 | 388 |
-| window | 398 | 398 | 394 | 1,190 |
-| loop | 533 | 437 | 536 | 1,507 |
-| noise |  | 148 |  | 148 |
-| lock | 1,093 | 1,024 | 1,337 | 3,454 |
-| logic | 20 |  |  | 20 |
-| spec stage | | | | 9,573 |
-| fault band_bits_swapped (vco) | 307 | 324 | 360 | 991 |
-| fault filter_r1_decade (loop) | 571 | 489 | 569 | 1,629 |
-| fault lock_through_reference_loss (logic) | 25 |  |  | 25 |
-| fault stage | | | | 2,645 |
-| builds, tests, tables and the rest | | | | 131 |
-| whole run | | | | 12,349 |
+| vco | 405 | 408 | 513 | 1,326 |
+| vco_hot | 84 | 79 | 87 | 249 |
+| divider | 249 | 232 | 290 | 771 |
+| pump | 483 | 468 | 519 | 1,470 |
+| pump_match | 40 | 43 | 42 | 125 |
+| spur | 189 | 173 | 220 | 583 |
+| loop, with the window bench's runs | 1,128 | 974 | 1,118 | 3,220 |
+| gain | 94 | 93 | 107 | 294 |
+| noise |  | 210 |  | 210 |
+| lock | 1,411 | 1,330 | 1,553 | 4,294 |
+| logic | 30 |  |  | 30 |
+| spec stage | | | | 12,571 |
+| fault band_bits_swapped (vco_hot) | 78 | 74 | 87 | 238 |
+| fault filter_r1_decade (gain) | 89 | 89 | 96 | 273 |
+| fault lock_through_reference_loss (logic) | 23 |  |  | 23 |
+| fault stage | | | | 535 |
+| builds, tests, tables and the rest | | | | 163 |
+| whole run | | | | 13,269 |
 
-That run took 12,349 CPU-s and 6,566 s (109 minutes) of wall time on two cores, exit 0, SIGNOFF
-OPEN. It is over the budget of 12,000 CPU-s (pending `cpu_budget`). The whole `.ci/run` on 8 cores
-was last measured on 14f00f6, before the loop bench's chain latency and its drift tables at the
-corner's own temperature: 12,310 CPU-s and 3,068 s of wall time, of which the loop bench took 1,805
-CPU-s in the spec stage and 1,911 in the fault stage. On two cores the same benches took 3 to 11 %
-more CPU time than on 8 (lock 3,454 against 3,175, window 1,190 against 1,072). The 8-core wall time
-is over the aim of about 30 minutes, because the lock bench at fast runs about 20 minutes alone and
-the fault stage starts only after the spec stage (pending `ci_wall_time`). Every bench's `minutes` is
-at least three times its wall time on 8 cores.
+That run took 13,269 CPU-s (13,164 user, 105 system) and 1,944 s (32.4 minutes) of wall time, exit
+0, SIGNOFF OPEN; the spec stage took 1,659 s and the fault stage 160 s. It is over the budget of
+12,000 CPU-s (pending `cpu_budget`). The run of 607f99f before it took 15,058 CPU-s and 3,716 s, of
+which the fault stage took 3,545 CPU-s and 1,366 s, when the filter fault reran the loop bench and
+the band fault the vco bench; both are now caught by short benches (gain and vco_hot). The same
+decks cost more CPU time in this run than in that one: the pump bench, whose runs did not change,
+1,470 against 1,217 CPU-s, and a vco point run 5.1 s against 3.8 s at tt; one such deck run alone
+on the idle machine after the run took 5.0 s, and one of 32 run at once 5.4 s. Every bench's
+`minutes` is at least three times its longest wall time in that run (loop 1,026 s against 60
+minutes, lock 832 s against 90, noise 510 s against 60, vco 429 s against 30).
 
 The phase noise by source at slow, a model estimate from the slow corner's parameters
 (`make phase-noise` on this revision, 0.81 ps rms from 10 kHz to 100 MHz), is below.
@@ -177,8 +192,8 @@ Both commands set up what they need on a fresh machine with the tools below.
 | `make check` | the tests: builds the measurement program and its tests, regenerates the sizing tables, runs `signoff run signoff/liftick.toml`, and prints `signoff/pending` |
 
 Other targets: `make tables` (rewrites the committed sizing tables), `make bench BENCH=vco CORNER=slow`
-(one bench at one corner), `make loop` (the loop bench at typical), `make noise` (the noise bench at
-slow), `make params` (the typical
+(one bench at one corner), `make loop` (the loop bench at typical), `make window CORNER=slow` (the
+window bench alone), `make noise` (the noise bench at slow), `make params` (the typical
 corner's measured parameters for the logic bench), `make phase-noise` (the phase-noise plot at slow),
 `make rtl` (lint and the reset test), `make logic` (the logic bench), `make model-test`, `make
 crossings` (the shortest benches at the crossings the corners do not pair, outside CI), `make plots`
@@ -200,7 +215,7 @@ that is not met or not built, with its reason.
 | `blocks/` | one hand-written SPICE subcircuit a leaf block |
 | `models/` | the coil's pi model |
 | `top/` | `pll_top`, the leaves wired with estimated wire loads |
-| `benches/` | the bench commands (`vco`, `divider`, `pump`, `pump_match`, `spur`, `window`, `loop` and `noise` in `pll.py`, `lock`, `logic`), the block measurements they share (`tuning`, `dc`, `admittance`, `reset`, `restart`, assembled by `parameters`), the behavioural blocks and the plots |
+| `benches/` | the bench commands (`vco` and `vco_hot`, `divider`, `pump`, `pump_match`, `spur`, `loop`, `gain` and `noise` in `pll.py`, `lock`, `logic`, and `window`, whose runs the loop bench makes in sign-off), the block measurements they share (`tuning`, `dc`, `admittance`, `reset`, `restart`, assembled by `parameters`), the behavioural blocks and the plots |
 | `rtl/` | `liftick_ctrl`, the control logic, in SystemVerilog, with its reset test in `tests/rtl/` |
 | `model/` | the loop model around the Verilated logic, with its tests in `tests/model/` |
 | `benches/blocks/` | development scripts and decks of single blocks, each with the corner on the command line (`deck.py CORNER DECK` for the plain decks) |

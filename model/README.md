@@ -59,6 +59,7 @@ noiseless.
 | `liftick-model summary PARAMS` | bw_mhz, peaking_db, phase_margin_deg, rj_ps, rj_osc_ps, rj_pump_ps, rj_r1_ps, coldstart_us, relock_us, vctl_lock_min_v, vctl_lock_max_v, vctl_drift_min_v, vctl_drift_max_v, failed_references. The four rj lines are printed only where the file has noise rows |
 | `liftick-model step PARAMS --band B --vctl V --phase S --cycles K --out CSV` | the loop alone from vctl V with the filter at rest, fb's first edge half a divided period in (later by whole reference periods where S exceeds that), the reference's first edge S ahead of it and the pump enabled 0.25 ns after it. The CSV holds `time_ns,difference_ps` for the K cycles whose reference edge comes at or after the enable. PARAMS may be a step file, which needs only the scalars but `latency`, `vmid` and `window`, the `pump` and `leak` rows, and band B |
 | `liftick-model noise PARAMS --out CSV` | `offset_hz,total,osc,pump,r1` in dBc/Hz, closed loop, at the band nearest 32 times the reference at vmid and the table's vctl there, and rj_ps, rj_osc_ps, rj_pump_ps and rj_r1_ps on standard output. The file must have noise rows, and may hold only the lock band, without latency, window and drift tables (the noise bench's file) |
+| `liftick-model gain PARAMS` | bw_mhz, peaking_db and phase_margin_deg of the linear loop at the band nearest 32 times the reference at vmid and the table's vctl there, as the summary gives them at the nominal reference. The file may hold only the lock band, without latency, window, drift tables and noise rows (the gain bench's file) |
 
 Figures go to stdout as `name = value` and everything else to stderr. A parameter file that is
 missing or breaks the format ends the program with a non-zero status. A run that does not lock is a
