@@ -28,8 +28,8 @@ CROSSINGS = {
 CORNERS.update(CROSSINGS)
 
 MAX_STEP = "2p"
-# runs that a bench keeps going at once, each ngspice process single-threaded; signoff runs as many
-# benches at once as there are cores, so a bench adds only a few, for its own independent runs
+# independent runs that a bench keeps going at once, each ngspice process on one thread; under
+# signoff other benches run beside it, so a bench takes only a few
 WORKERS = 4
 # die temperatures of the drift rows
 DRIFT_TEMPERATURES = (-40, 125)

@@ -6,8 +6,9 @@ own, several at once where none waits for another: the pump's currents and leaka
 voltage from DC runs, the oscillator's tuning tables at the corner's temperature and at -40 and
 125 C, the filter and the pump's output from AC runs, the varactor with the tank running, the PFD's
 reset pulse and gain near lock and the divider's restart latency from short transients, and the
-window's threshold by the window bench's bisection. The noise rows come from their own module and
-are merged before writing.
+window's threshold from the window bench's runs, whose other figures (the recovery among them) are
+kept for the loop bench to print. The noise rows come from their own module and are merged before
+writing.
 """
 
 import argparse

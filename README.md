@@ -47,7 +47,7 @@ and the varactor's capacitance on vctl counted into C2. The phase margin at the 
 
 Every figure below is from the schematic (no block is drawn yet) and from the sign-off run of this
 revision (`.ci/run` on a clean clone of 63d963b with an empty HOME on 8 cores, whose later commits
-change only documents; `signoff run signoff/liftick.toml`, every bench at every corner where its
+change only documents and comments; `signoff run signoff/liftick.toml`, every bench at every corner where its
 rows apply); `make bench BENCH=NAME CORNER=CORNER` runs one bench alone under `signoff sim`. Figures
 of the loop, gain and noise benches are model estimates from block measurements of the same run; the lock bench's are transistor runs, with the model alongside.
 Corners: tt (27 C, VDDA 1.5 V, VDDD 1.2 V), slow (ss, 125 C, 1.425 V, 1.14 V, passives and HBTs at
