@@ -387,8 +387,9 @@ plan's answers to it once more before they were built (U1 to U5).
        and time-outs at three times the measured wall time.
      - The README's CPU table from the sign-off run of 63d963b on 8 cores: 13,269 CPU-s and
        1,944 s of wall time, against 15,058 CPU-s and 3,716 s on 607f99f and about 25,000 CPU-s
-       before. Open over the 12,000 (``cpu_budget``); the same decks ran slower in that run than in
-       the one before it (the unchanged pump bench 1,470 against 1,217 CPU-s).
+       before; pinned to two cores the same revision took 11,613 CPU-s and 5,933 s. Open over the
+       12,000 on 8 cores (``cpu_budget``); the same decks ran slower in that run than in the one
+       before it (the unchanged pump bench 1,470 against 1,217 CPU-s).
    * - U3
      - The model's oscillator gain is the secant of a three-point table, 0.80 to 1.43 times the
        local slope.

@@ -346,7 +346,8 @@ Faults that reran the largest benches
    bench's runs once and prints their figures. A bench runs up to four of its independent ngspice
    runs at once. On 63d963b the run took 13,269 CPU-s and 1,944 s, with a fault stage of 535 CPU-s
    and 160 s, still over the budget of 12,000 CPU-s; in that run the unchanged pump bench took
-   1,470 CPU-s against 1,217 before, so the machine ran slower than in the run of 607f99f.
+   1,470 CPU-s against 1,217 before, so the machine ran slower than in the run of 607f99f. Pinned
+   to two cores the same revision took 11,613 CPU-s and 5,933 s.
 
 Pump phase deck without gmin stepping
    ``.options gminsteps=0`` in the pump bench's phase deck, meant to skip gmin stepping at its

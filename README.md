@@ -47,11 +47,12 @@ and the varactor's capacitance on vctl counted into C2. The phase margin at the 
 
 Every figure below is from the schematic (no block is drawn yet) and from the sign-off run of this
 revision (`.ci/run` on a clean clone of 63d963b with an empty HOME on 8 cores, whose later commits
-change only documents and comments; `signoff run signoff/liftick.toml`, every bench at every corner where its
-rows apply); `make bench BENCH=NAME CORNER=CORNER` runs one bench alone under `signoff sim`. Figures
-of the loop, gain and noise benches are model estimates from block measurements of the same run; the lock bench's are transistor runs, with the model alongside.
-Corners: tt (27 C, VDDA 1.5 V, VDDD 1.2 V), slow (ss, 125 C, 1.425 V, 1.14 V, passives and HBTs at
-their worst case), fast (ff, -40 C, 1.575 V, 1.26 V, best case).
+change only documents and comments; `signoff run signoff/liftick.toml`, every bench at every corner
+where its rows apply); `make bench BENCH=NAME CORNER=CORNER` runs one bench alone under `signoff
+sim`. Figures of the loop, gain and noise benches are model estimates from block measurements of the
+same run; the lock bench's are transistor runs, with the model alongside. Corners: tt (27 C, VDDA
+1.5 V, VDDD 1.2 V), slow (ss, 125 C, 1.425 V, 1.14 V, passives and HBTs at their worst case), fast
+(ff, -40 C, 1.575 V, 1.26 V, best case).
 
 | row | bench | tt | slow | fast | limit |
 |---|---|---|---|---|---|
@@ -164,7 +165,12 @@ which the fault stage took 3,545 CPU-s and 1,366 s, when the filter fault reran 
 the band fault the vco bench; both are now caught by short benches (gain and vco_hot). The same
 decks cost more CPU time in this run than in that one: the pump bench, whose runs did not change,
 1,470 against 1,217 CPU-s, and a vco point run 5.1 s against 3.8 s at tt; one such deck run alone
-on the idle machine after the run took 5.0 s, and one of 32 run at once 5.4 s. Every bench's
+on the idle machine after the run took 5.0 s, and one of 32 run at once 5.4 s. The same revision
+pinned to two cores (`taskset -c 0,1 bash .ci/run` on a clean clone with an empty HOME), the estimate
+for a smaller machine, took 11,613 CPU-s (11,527 user, 86 system) and 5,933 s (98.9 minutes) of wall
+time, exit 0, SIGNOFF OPEN, with the same figures on every row: spec stage 11,010 CPU-s in 5,535 s
+(lock 3,964, loop 2,790, vco 1,240, pump 1,233, divider 633, spur 453, gain 229, vco_hot 210,
+noise 149, pump_match 88, logic 21) and fault stage 455 CPU-s in 284 s. Every bench's
 `minutes` is at least three times its longest wall time in that run (loop 1,026 s against 60
 minutes, lock 832 s against 90, noise 510 s against 60, vco 429 s against 30).
 
