@@ -7,8 +7,9 @@ CORNER ?= tt
 BENCH ?= vco
 SIGNOFF ?= signoff
 CONFIG := signoff/liftick.toml
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all setup measure model model-test test tables tables-built bench lock loop window noise params phase-noise crossings whole behavioural swap plots check clean rtl logic
+.PHONY: all setup measure model model-test test tables tables-built bench lock loop window noise params phase-noise crossings whole behavioural swap plots check clean rtl logic layout layout-plot
 
 all: measure
 
@@ -22,6 +23,7 @@ test: measure rtl model-test
 	$(MAKE) -C tools/measure BUILD=$(BUILD) test
 	$(PYTHON) tests/benches/test_pump.py
 	$(PYTHON) tests/benches/test_vco.py
+	$(PYTHON) tests/layout/test_reduce.py
 
 # the loop model around the Verilated logic, build/bin/liftick-model, and its tests
 model:
@@ -48,8 +50,25 @@ tables:
 tables-built:
 	$(PYTHON) tables/generate.py --out $(BUILD)/tables
 
+# the drawn divide-by-2: its GDS, Magic's extraction, and the reduced extraction that every bench
+# simulates
+LAYOUT := $(BUILD)/layout
+layout: $(LAYOUT)/div2_cml.spice
+
+$(LAYOUT)/div2_cml.gds: layout/div2_cml.py
+	mkdir -p $(LAYOUT)
+	$(KLAYOUT) -rd gds=$@ -r layout/div2_cml.py
+
+$(LAYOUT)/div2_cml.spice: $(LAYOUT)/div2_cml.gds layout/reduce.py blocks/div2_cml.spice
+	$(SIGNOFF) extract signoff/div2_cml.toml -D extracted= --out $(LAYOUT)/extract --to $(LAYOUT)/magic div2_cml
+	$(PYTHON) layout/reduce.py $(LAYOUT)/magic/div2_cml.spice --out $@
+
+# the layout's picture in doc/
+layout-plot: $(LAYOUT)/div2_cml.gds
+	$(KLAYOUT) -rd gds=$< -rd png=doc/div2_cml_layout.png -r layout/picture.py
+
 # one bench at one corner, for example make bench BENCH=divider CORNER=slow
-bench: measure
+bench: measure layout
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # the lock bench on its own at typical (settling run and transistor check), its figures and the lock
@@ -138,7 +157,8 @@ plots: setup measure
 	$(SIGNOFF) sim $(CONFIG) vco --corner tt
 	$(PYTHON) benches/plot.py tuning $(BUILD)/signoff/liftick.sim.vco/spec/vco/tt doc/tuning_curves.png
 
-check: setup test tables-built
+check: setup test tables-built layout
+	$(SIGNOFF) run signoff/div2_cml.toml
 	$(SIGNOFF) run $(CONFIG)
 	@echo "signoff/pending:"
 	@cat signoff/pending

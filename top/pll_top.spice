@@ -23,7 +23,8 @@ xcp up upb dn dnb dis vctl ib_cp vddd vdda vss pump
 xlpf vctl vmid preset vddd vdda vss lpf
 xwin up dn ref4 wide ib_win vddd vdda vss window
 
-* wire loads
+* wire loads between blocks
+* the dividers' own wiring, their q outputs' included, comes with their extraction
 xwtp tank_p vss cparasitic c=10f
 xwtn tank_n vss cparasitic c=10f
 xwbp buf_p vss cparasitic c=15f
@@ -32,12 +33,8 @@ xwcp clk_p vss cparasitic c=20f
 xwcn clk_n vss cparasitic c=20f
 xwd1p d1_p vss cparasitic c=10f
 xwd1n d1_n vss cparasitic c=10f
-xwq1p d1q_p vss cparasitic c=5f
-xwq1n d1q_n vss cparasitic c=5f
 xwd2p d2_p vss cparasitic c=10f
 xwd2n d2_n vss cparasitic c=10f
-xwq2p d2q_p vss cparasitic c=5f
-xwq2n d2q_n vss cparasitic c=5f
 xwc25 clk25 vss cparasitic c=10f
 xwfb fb vss cparasitic c=20f
 xwref ref vss cparasitic c=20f
