@@ -87,7 +87,7 @@ YS = 12.0
 NPN_DX = 7.65          # npn13G2 rings shared between neighbours
 NPN_DY = 6.21
 LATCH_CENTRES = (XC - 9.4, XC + 9.4)
-Y_HOLD = YS + 7.6
+Y_HOLD = YS + 8.0
 Y_TRACK = Y_HOLD + NPN_DY
 Y_RES = YS - 9.83      # bottom of the tail units' bodies
 Y_LOAD = Y_TRACK + 4.75
@@ -153,10 +153,15 @@ for left, right in ((0, 1), (2, 3)):
 
 # track pairs' bases from the other latch, between the rows
 # (net, column whose line drives it, column whose base it feeds)
-CROSSINGS = [("q_n", 3, 0), ("q_p", 2, 1), ("i_n", 0, 2), ("i_p", 1, 3)]
+# i_p and i_n run side by side in the middle, each with its own q on the outside
+CROSSINGS = [("q_n", 3, 0), ("i_n", 0, 2), ("i_p", 1, 3), ("q_p", 2, 1)]
 for index, (net, source, sink) in enumerate(CROSSINGS):
-    y = Y_HOLD + 4.2 - 0.75 * index
-    wire("metal2", line_x[source], y, stub_x[sink], y, 0.3)
+    y = Y_HOLD + 4.55 - 0.915 * index
+    ends = (line_x[source], stub_x[sink])
+    if net == "q_p":
+        # carried on to the span of q_n's track, so that both quadrature nets load alike
+        ends = (stub_x[0], line_x[3])
+    wire("metal2", min(ends), y, max(ends), y, 0.3)
     wire("metal3", stub_x[sink], Y_TRACK - 1.14, stub_x[sink], y, 0.3)
     cuts("via2", stub_x[sink], y)
     cuts("via2", line_x[source], y)
@@ -189,7 +194,17 @@ switches = [
     ("m4", XC + 1.46, "ck_p", "esh"),
     ("m3", XC + 9.9, "ck_n", "est"),
 ]
-CK_Y = {"ck_n": YS + 2.75, "ck_p": YS + 3.95}
+# the clock buses swap levels at the centre, so that each clock reaches one switch from the lower
+# bus and one from the upper, and both carry the same gate taps and crossings
+CK_LOWER, CK_UPPER = YS + 2.75, YS + 3.95
+CK_Y = {"ck_n": CK_LOWER, "ck_p": CK_UPPER}
+
+
+def clock_level(net, x):
+    """The bus level of a clock at x: the left half as in CK_Y, the right half swapped."""
+    if x < XC:
+        return CK_Y[net]
+    return CK_UPPER if CK_Y[net] == CK_LOWER else CK_LOWER
 SOURCE_Y = YS - 1.25
 DRAIN_Y = YS - 0.6
 
@@ -204,8 +219,8 @@ def fingers(x, count, gate_net):
     if gate_net:
         for finger in range(0, count, 2):
             cx = x + 0.405 + 0.51 * finger
-            box("metal1", cx - 0.155, YS + 2.3, cx + 0.155, CK_Y[gate_net] + 0.2)
-            cuts("via1", cx, CK_Y[gate_net])
+            box("metal1", cx - 0.155, YS + 2.3, cx + 0.155, clock_level(gate_net, x) + 0.2)
+            cuts("via1", cx, clock_level(gate_net, x))
 
 
 for name, x, gate_net, drain_net in switches:
@@ -229,8 +244,21 @@ for (x, y) in EMITTER_DROPS:
 
 # clock buses over the switch row
 CK_X = (15.95, XC + 17.6)
-for net, y in CK_Y.items():
-    box("metal2", CK_X[0], y - 0.2, CK_X[1], y + 0.2)
+TWIST = (XC - 1.2, XC + 0.7, XC + 1.4)
+box("metal2", CK_X[0], CK_LOWER - 0.2, TWIST[0] + 0.2, CK_LOWER + 0.2)
+box("metal2", CK_X[0], CK_UPPER - 0.2, TWIST[1] + 0.2, CK_UPPER + 0.2)
+box("metal2", TWIST[1] - 0.2, CK_LOWER - 0.2, CK_X[1], CK_LOWER + 0.2)
+box("metal2", TWIST[2] - 0.2, CK_UPPER - 0.2, CK_X[1], CK_UPPER + 0.2)
+
+# upper to lower on metal3, lower to upper on metal3 and over on metal4
+wire("metal3", TWIST[1], CK_UPPER, TWIST[1], CK_LOWER, 0.3)
+for y in (CK_UPPER, CK_LOWER):
+    cuts("via2", TWIST[1], y)
+stack(TWIST[0], CK_LOWER, 2, 3)
+wire("metal3", TWIST[0], CK_LOWER, TWIST[0], CK_UPPER, 0.3)
+stack(TWIST[0], CK_UPPER, 3, 4)
+wire("metal4", TWIST[0], CK_UPPER, TWIST[2], CK_UPPER, 0.4)
+stack(TWIST[2], CK_UPPER, 2, 4)
 
 # replica: a diode-connected pair of the switches' fingers over one tail unit
 REP_X = XC - 0.66
