@@ -9,7 +9,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/liftick.toml
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all setup measure model model-test test tables tables-built bench lock loop window noise params phase-noise crossings whole behavioural swap plots check clean rtl logic layout layout-plot
+.PHONY: all setup measure model model-test test tables tables-built bench lock loop window noise params phase-noise crossings whole behavioural swap plots check clean rtl logic layout gds layout-plot
 
 all: measure
 
@@ -54,6 +54,9 @@ tables-built:
 # simulates
 LAYOUT := $(BUILD)/layout
 layout: $(LAYOUT)/div2_cml.spice
+
+# the GDS alone, which the layout fault rebuilds: its extraction would stop on the mismatch
+gds: $(LAYOUT)/div2_cml.gds
 
 $(LAYOUT)/div2_cml.gds: layout/div2_cml.py
 	mkdir -p $(LAYOUT)

@@ -19,14 +19,15 @@ CYCLES = 6
 FIN_GHZ = (8.0, 12.0)
 
 
-def tank_amplitude(folder):
+def tank_amplitude(folder, sources=None):
     """The tank's smallest amplitude a side over every band at vctl 0, where each band swings least,
-    from a short oscillator run loaded as in the loop."""
+    from a short oscillator run loaded as in the loop. sources, model and cell lines, replaces the
+    run's own."""
     given = liftick.signoff_sources()
-    if given and not re.search(r"(?im)^\.subckt\s+vco_core\b", given[1].read_text()):
+    if not sources and given and not re.search(r"(?im)^\.subckt\s+vco_core\b", given[1].read_text()):
         raise liftick.BenchError("the netlist has no vco_core, which the bench needs for the tank's swing")
     points = [(band, 0.0) for band in range(16)]
-    oscillator.run(folder, points, stem="tank")
+    oscillator.run(folder, points, stem="tank", sources=sources)
     amplitudes = []
     for index in range(len(points)):
         swing = liftick.measure("swing", folder / f"tank_{index}.txt", "--pos", "v(tank_p)", "--neg", "v(tank_n)",
@@ -79,9 +80,7 @@ def deck(sources, frequency, amplitude, stop, probes=(), wave="divider.txt", ref
              "xwbp buf_p 0 cparasitic c=15f", "xwbn buf_n 0 cparasitic c=15f",
              "xloadp clk_p 0 cparasitic c=70f", "xloadn clk_n 0 cparasitic c=70f",
              "xwd1p d1_p 0 cparasitic c=10f", "xwd1n d1_n 0 cparasitic c=10f",
-             "xwq1p d1q_p 0 cparasitic c=5f", "xwq1n d1q_n 0 cparasitic c=5f",
              "xwd2p d2_p 0 cparasitic c=10f", "xwd2n d2_n 0 cparasitic c=10f",
-             "xwq2p d2q_p 0 cparasitic c=5f", "xwq2n d2q_n 0 cparasitic c=5f",
              "xwc25 clk25 0 cparasitic c=10f",
              "xwfb fb 0 cparasitic c=25f",
              "xwf4 fb4 0 cparasitic c=10f",

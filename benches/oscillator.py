@@ -127,10 +127,12 @@ def frequency(folder, stem, index):
     return figures["f"]
 
 
-def run(folder, points, stem="point", corner=None, options="", celsius=None, supply=None, extra_probes=()):
+def run(folder, points, stem="point", corner=None, options="", celsius=None, supply=None, extra_probes=(),
+        sources=None):
     """Frequencies of the points, in Hz, in runs of at most PART points, several at once. celsius
-    sets the die temperature in each run's control block, and supply replaces the corner's supplies."""
-    sources = liftick.sources_text(corner)
+    sets the die temperature in each run's control block, supply replaces the corner's supplies, and
+    sources, model and cell lines, replaces the corner's."""
+    sources = sources or liftick.sources_text(corner)
 
     def part_run(first):
         part = points[first:first + PART]

@@ -1,0 +1,151 @@
+#!/usr/bin/env python3
+"""Divide-by-2 bench: the first div2_cml behind the tank buffer and ahead of the second, counting
+input cycles per output cycle at one frequency, driven with the tank's smallest swing at the corner.
+div2_cml comes from signoff's netlist, the other blocks from the project's schematics.
+
+    python3 benches/div2.py [CORNER] [GHZ]
+"""
+
+import os
+import pathlib
+import re
+import resource
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import divider  # noqa: E402
+import liftick  # noqa: E402
+import oscillator  # noqa: E402
+
+SETTLE = 1e-9
+CYCLES = 12
+FIN_GHZ = 12.0
+# an output that swings less is clock feedthrough, whose crossings count no division
+LEAST_SWING = 0.1
+# blocks around the divider, which its configuration does not hold
+BLOCKS = ("bias", "lshift", "vco_core", "ce_buf", "cml_outbuf", "cml2cmos")
+
+
+def sources_text():
+    """Model lines and cells: div2_cml from signoff's netlist, or from its schematic outside signoff."""
+    files = [liftick.ROOT / "blocks" / f"{block}.spice" for block in BLOCKS] + [liftick.ROOT / "models" / "coil.spice"]
+    given = liftick.signoff_sources()
+    if given:
+        header, netlist = given
+        check_ports(netlist)
+        return f".include {header}\n" + "".join(f".include {path}\n" for path in [*files, netlist])
+    return liftick.sources_text(cells=[*files, liftick.ROOT / "blocks" / "div2_cml.spice"])
+
+
+def check_ports(netlist):
+    """The decks connect div2_cml by position, so the netlist's ports must be the schematic's, in order."""
+    text = re.sub(r"\n\+", " ", netlist.read_text())
+    found = re.search(r"(?im)^\.subckt\s+div2_cml\s+(.*)$", text)
+    ports = [word.lower() for word in found[1].split() if "=" not in word] if found else None
+    wanted = [port.lower() for port in oscillator.ports("div2_cml")]
+    if ports != wanted:
+        raise liftick.BenchError(f"div2_cml in {netlist.name} has ports {ports}, {wanted} expected")
+
+
+def deck(sources, frequency, amplitude, stop, wave):
+    """ce_buf driven at the tank's nodes, into the first divider, the second and cml2cmos."""
+    vdd, _ = liftick.supplies()
+    lines = ["* liftick first divide-by-2", sources,
+             "vdda vdda 0 {vdd}",
+             "vddd vddd 0 {vddd}",
+             "",
+             "* the tank's smallest swing about vdda, open-circuit through 50 ohm a side",
+             f"vinp inp_source 0 sin({vdd:g} {amplitude:.5f} {frequency:.6e})",
+             f"vinn inn_source 0 sin({vdd:g} {-amplitude:.5f} {frequency:.6e})",
+             "rinp inp_source tank_p 50",
+             "rinn inn_source tank_n 50",
+             "xwtp tank_p 0 cparasitic c=10f", "xwtn tank_n 0 cparasitic c=10f",
+             "",
+             "ven en_source 0 {vddd}",
+             "ren en_source en 1k",
+             "",
+             "xbias en ib_vco ib_buf ib_out ib_div1 ib_div2 ib_c2c ib_cp ib_win vmid vddd vdda 0 bias",
+             "xbuf tank_p tank_n buf_p buf_n ib_buf vdda 0 ce_buf",
+             "xout buf_p buf_n clk_p clk_n ib_out vdda 0 cml_outbuf",
+             "xdiv1 buf_p buf_n d1_p d1_n d1q_p d1q_n ib_div1 vdda 0 div2_cml",
+             "xdiv2 d1_p d1_n d2_p d2_n d2q_p d2q_n ib_div2 vdda 0 div2_cml",
+             "xc2c d2_p d2_n clk25 ib_c2c vdda 0 cml2cmos",
+             "",
+             "* clk25 into the clock inverter of tspc_div8",
+             "xc25n clock_n clk25 0 0 sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u",
+             "xc25p clock_n clk25 vdda vdda sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u",
+             "",
+             "* unused bias outputs into diode loads",
+             "xsink1 ib_vco ib_vco 0 0 sg13_lv_nmos w=2u l=1u",
+             "xsink2 ib_cp ib_cp 0 0 sg13_lv_nmos w=2u l=1u",
+             "xsink3 ib_win ib_win 0 0 sg13_lv_nmos w=2u l=1u",
+             "",
+             "* wire loads and the serializer's clock load",
+             "xwbp buf_p 0 cparasitic c=15f", "xwbn buf_n 0 cparasitic c=15f",
+             "xloadp clk_p 0 cparasitic c=70f", "xloadn clk_n 0 cparasitic c=70f",
+             "xwd1p d1_p 0 cparasitic c=10f", "xwd1n d1_n 0 cparasitic c=10f",
+             "xwd2p d2_p 0 cparasitic c=10f", "xwd2n d2_n 0 cparasitic c=10f",
+             "xwc25 clk25 0 cparasitic c=10f",
+             "",
+             f".tran 1p {stop:.4e} 0 {liftick.MAX_STEP}",
+             ".options method=trap",
+             "* 100 Mohm from every node to ground lets the chain's operating point converge at slow",
+             ".options rshunt=1e8",
+             ".control",
+             "set wr_singlescale",
+             "set wr_vecnames",
+             "run",
+             "let d1 = v(d1_p) - v(d1_n)",
+             f"wrdata {wave} v(tank_p) v(tank_n) d1",
+             ".endc",
+             ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def arguments():
+    """The corner and the input frequency in Hz, from signoff or from the command line."""
+    if liftick.signoff_sources():
+        if len(sys.argv) > 1 or not os.environ.get("SIGNOFF_FIN_GHZ"):
+            liftick.fail("under signoff the bench takes no arguments and needs SIGNOFF_FIN_GHZ")
+        text = os.environ["SIGNOFF_FIN_GHZ"]
+    else:
+        os.environ["LIFTICK_CORNER"] = sys.argv[1] if len(sys.argv) > 1 else os.environ.get("LIFTICK_CORNER", "tt")
+        if len(sys.argv) > 3 or os.environ["LIFTICK_CORNER"] not in liftick.CORNERS:
+            liftick.fail("usage: div2.py [CORNER] [GHZ]")
+        text = sys.argv[2] if len(sys.argv) > 2 else str(FIN_GHZ)
+    try:
+        frequency = float(text) * 1e9
+    except ValueError:
+        liftick.fail(f"input frequency {text} GHz is not a number")
+    if not frequency > 0:
+        liftick.fail(f"input frequency {text} GHz")
+    return frequency
+
+
+def main():
+    frequency = arguments()
+    folder = liftick.run_folder(f"div2_{liftick.corner_name()}_{frequency / 1e9:g}g")
+    try:
+        sources = sources_text()
+        amplitude = divider.tank_amplitude(folder, sources)
+        stop = SETTLE + (CYCLES + 0.5) * 2 / frequency
+        liftick.ngspice(deck(sources, frequency, amplitude, stop, "div2.txt"), folder, "div2")
+        wave = folder / "div2.txt"
+        swing = liftick.measure("swing", wave, "--pos", "d1", "--from", SETTLE, "--name", "d1")["d1_pp"]
+        if swing < LEAST_SWING:
+            raise liftick.BenchError(f"the divider's output swings {swing * 1e3:.3g} mV peak-to-peak, "
+                                     f"under the {LEAST_SWING * 1e3:g} mV that the count needs")
+        ratio = liftick.measure("ratio", wave, "--in", "v(tank_p)", "--in-neg", "v(tank_n)", "--out", "d1",
+                                "--out-level", 0, "--from", SETTLE, "--name", "ratio")["ratio"]
+    except liftick.BenchError as error:
+        liftick.fail(str(error))
+    print(f"tank_amplitude_mv = {amplitude * 1e3:.4g}")
+    print(f"fin_ghz = {frequency / 1e9:g}")
+    print(f"output_swing_mv = {swing * 1e3:.4g}")
+    print(f"ratio = {ratio:.6g}")
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {cpu.ru_utime + cpu.ru_stime:.1f}")
+
+
+if __name__ == "__main__":
+    main()
