@@ -71,7 +71,7 @@ layout-plot: $(LAYOUT)/div2_cml.gds
 	$(KLAYOUT) -rd gds=$< -rd png=doc/div2_cml_layout.png -r layout/picture.py
 
 # one bench at one corner, for example make bench BENCH=divider CORNER=slow
-bench: measure layout
+bench: measure model layout
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # the lock bench on its own at typical (settling run and transistor check), its figures and the lock

@@ -23,7 +23,7 @@ FIN_GHZ = 12.0
 # an output that swings less is clock feedthrough, whose crossings count no division
 LEAST_SWING = 0.1
 # blocks around the divider, which its configuration does not hold
-BLOCKS = ("bias", "lshift", "vco_core", "ce_buf", "cml_outbuf", "cml2cmos")
+BLOCKS = ("bias", "lshift", "vco_core", "ce_buf", "cml_outbuf", "cml2cmos", "tspc_div8", "tspc_div4")
 
 
 def sources_text():
@@ -45,61 +45,6 @@ def check_ports(netlist):
     wanted = [port.lower() for port in oscillator.ports("div2_cml")]
     if ports != wanted:
         raise liftick.BenchError(f"div2_cml in {netlist.name} has ports {ports}, {wanted} expected")
-
-
-def deck(sources, frequency, amplitude, stop, wave):
-    """ce_buf driven at the tank's nodes, into the first divider, the second and cml2cmos."""
-    vdd, _ = liftick.supplies()
-    lines = ["* liftick first divide-by-2", sources,
-             "vdda vdda 0 {vdd}",
-             "vddd vddd 0 {vddd}",
-             "",
-             "* the tank's smallest swing about vdda, open-circuit through 50 ohm a side",
-             f"vinp inp_source 0 sin({vdd:g} {amplitude:.5f} {frequency:.6e})",
-             f"vinn inn_source 0 sin({vdd:g} {-amplitude:.5f} {frequency:.6e})",
-             "rinp inp_source tank_p 50",
-             "rinn inn_source tank_n 50",
-             "xwtp tank_p 0 cparasitic c=10f", "xwtn tank_n 0 cparasitic c=10f",
-             "",
-             "ven en_source 0 {vddd}",
-             "ren en_source en 1k",
-             "",
-             "xbias en ib_vco ib_buf ib_out ib_div1 ib_div2 ib_c2c ib_cp ib_win vmid vddd vdda 0 bias",
-             "xbuf tank_p tank_n buf_p buf_n ib_buf vdda 0 ce_buf",
-             "xout buf_p buf_n clk_p clk_n ib_out vdda 0 cml_outbuf",
-             "xdiv1 buf_p buf_n d1_p d1_n d1q_p d1q_n ib_div1 vdda 0 div2_cml",
-             "xdiv2 d1_p d1_n d2_p d2_n d2q_p d2q_n ib_div2 vdda 0 div2_cml",
-             "xc2c d2_p d2_n clk25 ib_c2c vdda 0 cml2cmos",
-             "",
-             "* clk25 into the clock inverter of tspc_div8",
-             "xc25n clock_n clk25 0 0 sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u",
-             "xc25p clock_n clk25 vdda vdda sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u",
-             "",
-             "* unused bias outputs into diode loads",
-             "xsink1 ib_vco ib_vco 0 0 sg13_lv_nmos w=2u l=1u",
-             "xsink2 ib_cp ib_cp 0 0 sg13_lv_nmos w=2u l=1u",
-             "xsink3 ib_win ib_win 0 0 sg13_lv_nmos w=2u l=1u",
-             "",
-             "* wire loads and the serializer's clock load",
-             "xwbp buf_p 0 cparasitic c=15f", "xwbn buf_n 0 cparasitic c=15f",
-             "xloadp clk_p 0 cparasitic c=70f", "xloadn clk_n 0 cparasitic c=70f",
-             "xwd1p d1_p 0 cparasitic c=10f", "xwd1n d1_n 0 cparasitic c=10f",
-             "xwd2p d2_p 0 cparasitic c=10f", "xwd2n d2_n 0 cparasitic c=10f",
-             "xwc25 clk25 0 cparasitic c=10f",
-             "",
-             f".tran 1p {stop:.4e} 0 {liftick.MAX_STEP}",
-             ".options method=trap",
-             "* 100 Mohm from every node to ground lets the chain's operating point converge at slow",
-             ".options rshunt=1e8",
-             ".control",
-             "set wr_singlescale",
-             "set wr_vecnames",
-             "run",
-             "let d1 = v(d1_p) - v(d1_n)",
-             f"wrdata {wave} v(tank_p) v(tank_n) d1",
-             ".endc",
-             ".end"]
-    return "\n".join(lines) + "\n"
 
 
 def arguments():
@@ -129,7 +74,9 @@ def main():
         sources = sources_text()
         amplitude = divider.tank_amplitude(folder, sources)
         stop = SETTLE + (CYCLES + 0.5) * 2 / frequency
-        liftick.ngspice(deck(sources, frequency, amplitude, stop, "div2.txt"), folder, "div2")
+        text = divider.deck(sources, frequency, amplitude, stop, probes=["d1"], wave="div2.txt",
+                            derived={"d1": "v(d1_p) - v(d1_n)"})
+        liftick.ngspice(text, folder, "div2")
         wave = folder / "div2.txt"
         swing = liftick.measure("swing", wave, "--pos", "d1", "--from", SETTLE, "--name", "d1")["d1_pp"]
         if swing < LEAST_SWING:

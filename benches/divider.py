@@ -36,9 +36,11 @@ def tank_amplitude(folder, sources=None):
     return min(amplitudes)
 
 
-def deck(sources, frequency, amplitude, stop, probes=(), wave="divider.txt", reference=None, realign=None):
+def deck(sources, frequency, amplitude, stop, probes=(), wave="divider.txt", reference=None, realign=None,
+         derived=None):
     """The chain driven at the tank's nodes. reference and realign, PWL point lists, replace the
-    square reference and the realign held low."""
+    square reference and the realign held low. derived maps vector names that probes may use to
+    their expressions."""
     vdd, vddd = liftick.supplies()
     period = 1 / frequency
     ref_period = 32 * period
@@ -93,6 +95,7 @@ def deck(sources, frequency, amplitude, stop, probes=(), wave="divider.txt", ref
              "set wr_singlescale",
              "set wr_vecnames",
              "run",
+             *(f"let {name} = {expression}" for name, expression in (derived or {}).items()),
              f"wrdata {wave} " + " ".join(dict.fromkeys(["v(tank_p)", "v(tank_n)", "v(fb)", *probes])),
              ".endc",
              ".end"]

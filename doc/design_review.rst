@@ -405,6 +405,73 @@ band to its preset, and both yosys readers take ``from_gray``. The search's thre
 band step, the drift runs bisected on the corner's tables, the starved VBE multiplier of the
 varactor's bias at -40 C and the third pole at 4.1 fc at slow are not mended.
 
+Review of the drawn divide-by-2
+-------------------------------
+
+The first layout of ``div2_cml`` was read as a designer reads a CML divider's layout: the symmetry of
+the clock and data pairs, the tail and load matching, and the wiring at the 10 GHz nodes, from
+Magic's extraction of each revision (``make layout``, the netlist in ``build/layout/magic/``). The
+figures are each net's whole capacitance. What the checks cover is in ``doc/div2_cml.rst``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 25 33
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - L1
+     - The two clock buses ran 45 um side by side 0.3 um apart and coupled by 9.04 fF, which the
+       differential clock sees twice, against about 60 fF of switch gates. ck_p, the upper bus,
+       carried the longer gate taps and held 23.40 fF against ck_n's 21.84 fF.
+     - medium
+     - Buses 0.8 um apart, and swapped between levels over the replica, so each clock reaches one
+       switch from each bus.
+     - Extraction: 4.40 fF of coupling, ck_p 18.06 fF and ck_n 18.18 fF.
+   * - L2
+     - The crossing tracks between the rows were 11.15 to 26.45 um long in the first column order,
+       so i_p and i_n differed by 15 um of track. With i_n next to q_p, i_n took 1.32 fF from q_p
+       and i_p 0.52 fF from q_n.
+     - medium
+     - Column lines and base stubs ordered so that i_p and i_n cross over 18.8 um each, tracks in
+       the order q_n, i_n, i_p, q_p at a 0.915 um pitch, and q_p's track carried on to q_n's span.
+     - Extraction: i_p 10.04 and i_n 10.06 fF, q_p 10.42 and q_n 10.30 fF.
+   * - L3
+     - Magic writes each switch finger as a device. On the raw extraction an oscillator point run
+       took 3.6 times as long as on the schematic, and the vco_hot bench took 222.9 CPU-s at tt
+       (``signoff sim``), where it takes 64.8 on the reduced netlist.
+     - high
+     - The benches simulate the extraction reduced by ``layout/reduce.py`` (fingers and units
+       merged as the schematic draws them, couplings under 0.5 fF grounded on both nets, each
+       net's capacitance kept), named as ``extracted`` in both configurations.
+     - ``tests/layout/test_reduce.py`` (8 tests). The div2 bench at slow swings 330.4, 296.5 and
+       268.1 mV at 12, 14 and 16 GHz on the reduced netlist against 322.6, 297.0 and 266.0 mV on
+       Magic's, for 67 against 196 CPU-s a call.
+   * - L4
+     - The tails copy the replica 14 to 1 through unit resistors, so a gradient across the units
+       shifts both latches' current.
+     - low
+     - One row of equal units at a 1.35 um pitch, the replica's unit in the centre between the two
+       latches' banks, a dummy at each end.
+     - LVS (14 units match ``m=14``). Mismatch is not simulated in the analog configuration.
+   * - L5
+     - A layout that passes DRC and LVS can still divide too slowly once its wiring is in.
+     - high
+     - Every bench of ``signoff/liftick.toml`` that holds the divider simulates the extraction, and
+       the div2 row is judged on it at every corner.
+     - div2 bench: ratio 2 at 8.0 and 12.0 GHz at tt, slow and fast, and at 14 and 16 GHz at slow
+       (above). divide_ratio in the divider bench.
+   * - L6
+     - The substrate under the HBTs, switches and resistors needs ties within the kit's latch-up
+       distance, and two tied grounds would short.
+     - medium
+     - Each npn13G2's own ring contacted all round and tied to vss on Metal3 at the quads' sides,
+       and ptap1 ties under the ground rail. vss is the only net on the substrate.
+     - The kit's DRC deck (rule LU.b among its rules) in ``signoff run signoff/div2_cml.toml``;
+       antenna and density rules are not run.
+
 Runs
 ----
 

@@ -749,3 +749,30 @@ Third pole under 5 fc at slow
    4.04 MHz at slow, and the third pole (R1 with the fitted C2, 3.38 kohm and 2.87 pF) sits at
    16.6 MHz, 4.1 fc, against the 5 fc of the loop budget; phase margin 76 degrees and peaking
    0.40 dB there. Not yet fixed: a smaller R1 with the zero kept, or less of the varactor on vctl.
+
+Drawn divide-by-2
+-----------------
+
+First DRC of the layout
+   The first draw failed the kit's deck on nine rule types. The tail units at a 1.4 um pitch left
+   0.04 um gaps in their implant and EXTBlock heads (pSD.b, EXTB.b), the two bias resistors stood
+   0.3 um apart in salicide block (Sal.b), the load resistors' implant came 0.2 um from the quads'
+   ring (pSD.b), the ring contacts of neighbouring cells met as bars where the shared rings
+   overlapped (Cnt.b, CntB), the gate straps ended short of their end contacts (Cnt.g), a crossing
+   track came 0.195 um from a base landing (M2.b), and the replica's two stacks on one Metal3 line
+   left a notch (M3.b). Fixed with a 1.35 um unit pitch so that the heads merge, the resistors
+   0.5 um apart, the loads 0.15 um higher, ring contacts on a common 0.5 um grid, longer straps, the
+   tracks moved and one stack for ibias.
+
+Clock buses coupled
+   The two clock buses ran 0.3 um apart over the whole switch row and coupled by 9.04 fF, and the
+   upper one held 1.6 fF more. Fixed with 0.8 um between them and a swap of levels at the centre
+   (4.40 fF, 18.06 against 18.18 fF).
+
+Raw extraction too slow for the benches
+   Magic writes each of the 14 fingers of a switch as a device. With the raw extraction in both
+   dividers one oscillator point run took 12.9 s against 3.6 s on the schematic, and the vco_hot
+   bench 222.9 CPU-s against 84 at tt. Fixed with ``layout/reduce.py``, which merges the fingers
+   and units back into the schematic's devices and grounds couplings under 0.5 fF while keeping
+   each net's capacitance (4.5 s a run, and the div2 bench's swing within 2.4 % of the raw
+   extraction's at slow).

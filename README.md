@@ -27,7 +27,7 @@ A frequency monitor, read by firmware to confirm lock, follows with the control 
 | vco_core | cross-coupled npn13G2 pair (four emitters each) on a 0.4 nH coil with a Q of 10, NMOS mirror tail of 1.9 mA at code 0 rising to 3.1 mA at code 15 through legs switched by the band bits. Varactor of 624 npn13G2 base-collector junctions a side, bases AC-coupled to the tank through 4.2 pF and biased at 0.55 V cold falling to 0.23 V hot (a level shift mostly in rsil, whose resistance rises with temperature), which cancels the tank's drift to within 0.26 % from -40 to 125 C (benches/blocks/vco.py); 504 have their collectors on vctl and 120 on a bias of VDDA less two VBE that rises with temperature. Band bank of binary cap_cmim steps with series sg13_lv_nmos switches |
 | ce_buf | AC-coupled common-emitter npn13G2 pair of two emitters a side, 2 mA tail at 0.5 um length, base reference one VBE plus 0.45 V so that the tail stays out of triode behind the tank's smallest swing (87 mV a side at slow) |
 | cml_outbuf | npn13G2 pair of four emitters each, 76 ohm rppd loads, about 4.9 mA |
-| div2_cml | master-slave latch of npn13G2 pairs over sg13_lv_nmos clock switches, 306 ohm rppd loads; 2.6 mA at 10 GHz, 1.6 mA at 5 GHz |
+| div2_cml | master-slave latch of npn13G2 pairs over sg13_lv_nmos clock switches, 306 ohm rppd loads; 2.6 mA at 10 GHz, 1.6 mA at 5 GHz. Drawn (`layout/div2_cml.py`, 64.95 x 34.37 um, `doc/div2_cml.rst`), and simulated from its extraction in every bench |
 | cml2cmos | NMOS pair into a self-biased inverter and two inverters, duty cycle 50 to 52 % |
 | tspc_div8 | three TSPC divide-by-2 stages on VDDA; realign holds them statically in state 7 and restarts them on the first ref edge after it falls, fb rising on the 8th clock edge |
 | tspc_div4 | TSPC divide-by-4 on VDDD with a two-inverter input, for ref4 and fb4 |
@@ -195,9 +195,10 @@ Both commands set up what they need on a fresh machine with the tools below.
 | command | what it does |
 |---|---|
 | `make lock` | the main job: the lock bench at typical (the settling run and the whole transistor loop's ten-cycle check), its figures, and `doc/lock_transient.png`. It runs the bench's own command, so it fails only when the bench does; `make bench BENCH=lock` runs it under `signoff sim` with its rows judged |
-| `make check` | the tests: builds the measurement program and its tests, regenerates the sizing tables, runs `signoff run signoff/liftick.toml`, and prints `signoff/pending` |
+| `make check` | the tests: builds the measurement program and its tests, regenerates the sizing tables, draws and extracts the divide-by-2, runs `signoff run signoff/div2_cml.toml` and `signoff run signoff/liftick.toml`, and prints `signoff/pending` |
 
-Other targets: `make tables` (rewrites the committed sizing tables), `make bench BENCH=vco CORNER=slow`
+Other targets: `make layout` (the divide-by-2's GDS, extraction and reduced netlist in `build/layout/`),
+`make layout-plot` (`doc/div2_cml_layout.png`), `make tables` (rewrites the committed sizing tables), `make bench BENCH=vco CORNER=slow`
 (one bench at one corner), `make loop` (the loop bench at typical), `make window CORNER=slow` (the
 window bench alone), `make noise` (the noise bench at slow), `make params` (the typical
 corner's measured parameters for the logic bench), `make phase-noise` (the phase-noise plot at slow),
@@ -209,8 +210,9 @@ behavioural` (the loop with every block behavioural, for development only).
 ## Tools
 
 The project needs ngspice, g++, make, Verilator, Icarus Verilog, python3 (standard library only), gnuplot (installed by
-`scripts/setup` where missing), the IHP SG13G2 PDK under `PDK_ROOT`, and `signoff`, the sign-off
-command, which judges every row of the specification against the project's benches. Only a run
+`scripts/setup` where missing), KLayout, the IHP SG13G2 PDK under `PDK_ROOT`, and `signoff`, the sign-off
+command, which judges every row of the specification against the project's benches and checks the
+drawn divide-by-2 with the kit's DRC deck, Magic and Netgen. Only a run
 whose last line is SIGNOFF PASS is signed off. Until then `signoff/pending` lists every row and part
 that is not met or not built, with its reason.
 
@@ -220,12 +222,13 @@ that is not met or not built, with its reason.
 |---|---|
 | `blocks/` | one hand-written SPICE subcircuit a leaf block |
 | `models/` | the coil's pi model |
-| `top/` | `pll_top`, the leaves wired with estimated wire loads |
+| `layout/` | the divide-by-2's KLayout script, the reduction of its extraction and the layout picture's script, with the reduction's tests in `tests/layout/` |
+| `top/` | `pll_top`, the leaves wired with estimated wire loads between them |
 | `benches/` | the bench commands (`vco` and `vco_hot`, `divider`, `pump`, `pump_match`, `spur`, `loop`, `gain` and `noise` in `pll.py`, `lock`, `logic`, and `window`, whose runs the loop bench makes in sign-off), the block measurements they share (`tuning`, `dc`, `admittance`, `reset`, `restart`, assembled by `parameters`), the behavioural blocks and the plots |
 | `rtl/` | `liftick_ctrl`, the control logic, in SystemVerilog, with its reset test in `tests/rtl/` |
 | `model/` | the loop model around the Verilated logic, with its tests in `tests/model/` |
 | `benches/blocks/` | development scripts and decks of single blocks, each with the corner on the command line (`deck.py CORNER DECK` for the plain decks) |
 | `tables/` | gm/ID, npn13G2 and delay tables, and their generator |
 | `tools/measure/` | `liftick-measure`, the measurement program, with its tests in `tests/measure/` |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review, design failures, plots |
+| `signoff/` | the sign-off configurations (the loop's, and the drawn divide-by-2's of kind analog), the locked limits and the pending list |
+| `doc/` | design review, design failures, the drawn divide-by-2, plots |
