@@ -156,7 +156,7 @@ behavioural: measure
 swap: measure
 	$(PYTHON) benches/swap.py | tee $(BUILD)/swap.txt
 
-plots: setup measure
+plots: setup measure layout layout-plot
 	$(SIGNOFF) sim $(CONFIG) vco --corner tt
 	$(PYTHON) benches/plot.py tuning $(BUILD)/signoff/liftick.sim.vco/spec/vco/tt doc/tuning_curves.png
 

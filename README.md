@@ -204,7 +204,7 @@ window bench alone), `make noise` (the noise bench at slow), `make params` (the 
 corner's measured parameters for the logic bench), `make phase-noise` (the phase-noise plot at slow),
 `make rtl` (lint and the reset test), `make logic` (the logic bench), `make model-test`, `make
 crossings` (the shortest benches at the crossings the corners do not pair, outside CI), `make plots`
-(the tuning curves), `make whole` (the whole transistor loop for 260 ns at typical) and `make
+(the tuning curves and the layout picture), `make whole` (the whole transistor loop for 260 ns at typical) and `make
 behavioural` (the loop with every block behavioural, for development only).
 
 ## Tools
