@@ -397,7 +397,10 @@ plan's answers to it once more before they were built (U1 to U5).
      - The codes that the search can leave get 0.5 and 1.0 V too. One stepped transient a band
        can't give the table, because the varactor's bases settle over about 300 ns after a step.
      - Open (``tuning_points``): the five-point secant reads 0.84 to 1.11 of the local slope on
-       band 6 at tt.
+       band 6 at tt. The linear loop now takes the slope of the parabolas through the table's
+       nearest rows (model test ``local_slope``, exact on a parabola), which at slow, band 1,
+       0.4955 V, reads 392 MHz/V between the secants of 455 and 306 MHz/V on either side of the
+       0.5 V row.
 
 Of the lesser points, the model's window threshold now comes from the window bench's own start and
 bisection, the loss detection time is the logic bench's (77.85 to 82.75 ns), en low returns the

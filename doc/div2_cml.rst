@@ -127,3 +127,8 @@ ports), the capacitance extraction, the div2 bench at every corner, and the layo
 ``hold_pair_uncrossed``, which draws each hold pair's upper crossing to its own column and fails
 LVS. Wire resistance, substrate coupling and the coil's field are not extracted. The extracted
 netlist is simulated in every bench of ``signoff/liftick.toml`` that holds the divider.
+
+The div2 row was run once against dead copies of the divider at tt and 12 GHz, with the bench's
+deck on a copy of the netlist. With both tails cut the output swung 0.035 mV and the bench stopped
+on its least output swing of 100 mV, so the row has no value and fails. With the clock inputs cut
+the divider ran free at 13.28 GHz and the bench read a ratio of 0.885.

@@ -776,3 +776,11 @@ Raw extraction too slow for the benches
    and units back into the schematic's devices and grounds couplings under 0.5 fF while keeping
    each net's capacitance (4.5 s a run, and the div2 bench's swing within 2.4 % of the raw
    extraction's at slow).
+
+Bandwidth jumped at a table row
+   With the extracted divider in the oscillator runs, the nominal lock point at slow moved from
+   just above the tuning table's 0.5 V row to 0.4955 V. The model's linear loop took the
+   segment's secant, which jumped there from 306 to 455 MHz/V, and the loop bench read 5.12 MHz
+   against the bandwidth row's 4.5 MHz. Fixed in the model: the linear loop takes the slope of
+   the parabolas through the table's nearest rows, blended across each segment, which is
+   continuous at the rows (392 MHz/V there, 4.31 MHz on the same parameter file).

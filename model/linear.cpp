@@ -119,7 +119,7 @@ LinearLoop linear_loop(const Parameters& parameters, int band, double vctl)
     LinearLoop loop;
     loop.icp = 0.5 * (parameters.i_up(vctl) + parameters.i_down(vctl));
     loop.gain = parameters.pfd_gain;
-    loop.kvco = parameters.band.at(band).slope(vctl);
+    loop.kvco = parameters.band.at(band).local_slope(vctl);
     loop.r1 = parameters.r1;
     loop.c1 = parameters.c1;
     loop.c2 = parameters.c2;

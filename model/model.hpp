@@ -25,6 +25,7 @@ public:
     void add(double x, double y);
     double operator()(double x) const;
     double slope(double x) const;
+    double local_slope(double x) const;
     std::size_t size() const { return points_.size(); }
     const std::vector<std::array<double, 2>>& points() const { return points_; }
 
@@ -206,7 +207,7 @@ std::vector<PfdCycle> step_run(const Parameters& parameters, int band, double vc
 struct LinearLoop {
     double icp = 0;      // A, mean of i_up and i_down at the lock vctl
     double gain = 1;     // the PFD and pump's small-signal gain near lock, in units of icp
-    double kvco = 0;     // Hz/V, the table's slope there
+    double kvco = 0;     // Hz/V, the table's local slope there
     double r1 = 0;
     double c1 = 0;
     double c2 = 0;

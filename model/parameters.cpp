@@ -51,6 +51,31 @@ double Table::slope(double x) const
     return (b[1] - a[1]) / (b[0] - a[0]);
 }
 
+// The slopes at x of the parabolas through the three rows on each side of x's segment, blended
+// across the segment. It is continuous at the rows and exact on a parabola, where the segment's
+// secant reads the slope at the segment's middle; a table of two rows gives its secant.
+double Table::local_slope(double x) const
+{
+    std::size_t i = segment(points_, x);
+    if (points_.size() < 3)
+        return slope(x);
+    auto parabola = [&](std::size_t first) {
+        const auto& a = points_[first];
+        const auto& b = points_[first + 1];
+        const auto& c = points_[first + 2];
+        double ab = (b[1] - a[1]) / (b[0] - a[0]);
+        double bc = (c[1] - b[1]) / (c[0] - b[0]);
+        return ab + (bc - ab) / (c[0] - a[0]) * ((x - a[0]) + (x - b[0]));
+    };
+    bool left = i >= 1;
+    bool right = i + 2 < points_.size();
+    if (left && right) {
+        double t = std::clamp((x - points_[i][0]) / (points_[i + 1][0] - points_[i][0]), 0.0, 1.0);
+        return (1 - t) * parabola(i - 1) + t * parabola(i);
+    }
+    return parabola(left ? i - 1 : i);
+}
+
 namespace {
 
 double number(const std::string& word, const std::string& place)

@@ -178,7 +178,7 @@ void closed_form_loop()
     }
 }
 
-// Icp is the mean of up and down at the lock vctl, Kvco the table's slope there
+// Icp is the mean of up and down at the lock vctl, Kvco the table's local slope there
 void loop_from_parameters()
 {
     Parameters p = typical();
@@ -192,9 +192,36 @@ void loop_from_parameters()
     p.i_down = down;
     LinearLoop loop = linear_loop(p, 7, 0.6);
     expect_near(loop.icp, 200e-6, 1e-12, "Icp from 300 and 100 uA");
-    double slope = (p.band[7](0.75) - p.band[7](0.5)) / 0.25;
-    expect_near(loop.kvco / slope, 1, 1e-9, "Kvco as the band's slope at 0.6 V");
+    expect_near(loop.kvco / p.band[7].local_slope(0.6), 1, 1e-9, "Kvco as the band's local slope at 0.6 V");
+    double secant = (p.band[7](0.75) - p.band[7](0.5)) / 0.25;
+    expect(std::abs(loop.kvco / secant - 1) > 0.01, "Kvco at 0.6 V is not the secant of its segment");
     expect_near(loop.f0, p.band[7](0.6), 1, "f0 at 0.6 V");
+}
+
+// the local slope is exact on a parabola at uneven rows, in and past the table, with rows added in
+// any order, continuous at a row of a cubic, and the secant for two rows
+void local_slope()
+{
+    auto curve = [](double v) { return 9.9e9 + 455e6 * v - 150e6 * v * v; };
+    auto slope = [](double v) { return 455e6 - 300e6 * v; };
+    Table table;
+    for (double v : {1.2, 0.3, 0.75, 0.5, 1.0})
+        table.add(v, curve(v));
+    for (double v : {0.3, 0.4955, 0.5, 0.62, 0.75, 1.1, 1.2, 0.2, 1.3})
+        expect_near(table.local_slope(v), slope(v), 1e-3, "local slope of a parabola at " + std::to_string(v) + " V");
+    expect(std::abs(table.slope(0.4955) - slope(0.4955)) > 10e6, "the secant misses the parabola's slope near a row");
+
+    Table cubic;
+    for (double v : {0.3, 0.5, 0.75, 1.0, 1.2})
+        cubic.add(v, 1e9 * v * v * v);
+    expect_near(cubic.local_slope(0.5 - 1e-9) / cubic.local_slope(0.5 + 1e-9), 1, 1e-6, "continuous at a row");
+    expect_near(cubic.local_slope(0.6) / 1.08e9, 1, 0.05, "near a cubic's slope between rows");
+
+    Table line;
+    line.add(0.3, 1e9);
+    line.add(1.2, 1.9e9);
+    expect_near(line.local_slope(0.5), 1e9, 1e-3, "two rows give the secant");
+    expect_near(line.local_slope(2.0), 1e9, 1e-3, "two rows carried past their end");
 }
 
 // the PFD and pump's gain near lock scales the open loop exactly as Icp does, in the linear part and
@@ -413,8 +440,10 @@ void step_correction()
     double vctl = tuning_voltage(p, band, 10e9);
     expect_near(p.frequency(band, vctl), 10e9, 1, "tuning voltage's frequency");
 
-    // the linear loop spreads each pulse's charge over the period after it, half a period late
+    // the linear loop spreads each pulse's charge over the period after it, half a period late. The
+    // event-driven loop runs on the table's segments, so the linear one takes the segment's secant here.
     LinearLoop loop = linear_loop(p, band, vctl);
+    loop.kvco = p.band[band].slope(vctl);
     double predicted = 200e-12 * (1 - step_error(loop, 9.5 / p.reference));
     double measured = correction(p, band, vctl, false);
     expect(predicted > 5e-12, "the linear loop predicts a correction");
@@ -690,12 +719,13 @@ void chip_runs()
     }
 }
 
-// tt.params's figures before the failing cases were reported, in the order printed
+// tt.params's figures before the failing cases were reported, in the order printed, the linear loop's
+// with the oscillator's local slope
 void good_case_unchanged()
 {
     const std::vector<std::pair<std::string, double>> before = {
-        {"bw_mhz", 3.23663}, {"peaking_db", 1.26725}, {"phase_margin_deg", 57.6449}, {"rj_ps", 0.198848},
-        {"rj_osc_ps", 0.170504}, {"rj_pump_ps", 0.0943672}, {"rj_r1_ps", 0.0395456}, {"coldstart_us", 15.2526},
+        {"bw_mhz", 3.18102}, {"peaking_db", 1.27634}, {"phase_margin_deg", 57.8237}, {"rj_ps", 0.199612},
+        {"rj_osc_ps", 0.171635}, {"rj_pump_ps", 0.0940846}, {"rj_r1_ps", 0.0391721}, {"coldstart_us", 15.2526},
         {"relock_us", 1.11327}, {"vctl_lock_min_v", 0.508644}, {"vctl_lock_max_v", 1.09313},
         {"vctl_drift_min_v", 0.202378}, {"vctl_drift_max_v", 1.64531}, {"failed_references", 0}};
     int status = 0;
@@ -794,7 +824,7 @@ void lock_that_drops()
     expect(above.coldstart < 20e-6, "above the flip the cold start is a normal one");
 
     const std::vector<std::pair<std::string, double>> wanted = {
-        {"bw_mhz", 1.30489}, {"coldstart_us", 46.561}, {"relock_us", 1.87145}, {"failed_references", 1}};
+        {"bw_mhz", 1.14779}, {"coldstart_us", 46.561}, {"relock_us", 1.87145}, {"failed_references", 1}};
     int status = 0;
     auto figures = figures_of(capture("summary " + cases + "/pump_half_fast.params", status));
     expect(status == 0, "summary on the fault's fast file exits 0");
@@ -875,6 +905,7 @@ int main(int argc, char** argv)
     try {
         closed_form_loop();
         loop_from_parameters();
+        local_slope();
         pfd_gain();
         partial_drift_tables();
         jitter_integrals();
