@@ -81,7 +81,7 @@ def place(device, parameters, x, y):
 
 
 # floorplan
-# the switch row's active area starts at ys, the tail resistors sit below it, the latch quads above
+# the switch row's active area starts at YS, the tail resistors sit below it, the latch quads above
 XC = 43.5
 YS = 12.0
 NPN_DX = 7.65          # npn13G2 rings shared between neighbours
@@ -95,7 +95,7 @@ Y_LOAD = Y_TRACK + 4.75
 # latch quads
 # each column shares one collector line: i_n, i_p for the master, q_p, q_n for the slave. The
 # columns' lines and base stubs are placed so that i_p and i_n cross to the slave over equal lengths.
-column_x = [LATCH_CENTRES[0] - 4.75, LATCH_CENTRES[0] + 2.9, LATCH_CENTRES[1] - 4.75, LATCH_CENTRES[1] + 2.9]
+column_x = [centre - 4.75 + offset for centre in LATCH_CENTRES for offset in (0, NPN_DX)]
 LINE = [0.325, 1.525, 1.525, 0.325]     # collector line in each column, from the first emitter
 STUB = [1.525, 0.325, 0.325, 1.525]     # base stub
 line_x = [x + offset for x, offset in zip(column_x, LINE)]
