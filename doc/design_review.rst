@@ -432,7 +432,7 @@ figures are each net's whole capacitance. What the checks cover is in ``doc/div2
      - medium
      - Buses 0.8 um apart, and swapped between levels over the replica, so each clock reaches one
        switch from each bus.
-     - Extraction: 4.40 fF of coupling, ck_p 18.06 fF and ck_n 18.18 fF.
+     - Extraction: 4.54 fF of coupling, ck_p 18.06 fF and ck_n 18.18 fF.
    * - L2
      - The crossing tracks between the rows were 11.15 to 26.45 um long in the first column order,
        so i_p and i_n differed by 15 um of track. With i_n next to q_p, i_n took 1.32 fF from q_p

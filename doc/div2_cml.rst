@@ -79,7 +79,7 @@ netlist in ``build/layout/magic/``), each net's whole capacitance to every other
      - 3.25 and 3.01 fF
 
 The switches' emitter nodes hold 10.2 to 10.7 fF each, about half of it the interleaved source and
-drain strips of their own fingers (5.2 fF to the tail node). ck_p and ck_n couple by 4.40 fF. The
+drain strips of their own fingers (5.2 fF to the tail node). ck_p and ck_n couple by 4.54 fF. The
 sum over all capacitors is 161.2 fF (signoff's pex figure with ``-D extracted=``), of which about
 49 fF hang on the resistor bodies, which the extraction names as nets of their own.
 

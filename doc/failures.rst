@@ -767,7 +767,7 @@ First DRC of the layout
 Clock buses coupled
    The two clock buses ran 0.3 um apart over the whole switch row and coupled by 9.04 fF, and the
    upper one held 1.6 fF more. Fixed with 0.8 um between them and a swap of levels at the centre
-   (4.40 fF, 18.06 against 18.18 fF).
+   (4.54 fF, 18.06 against 18.18 fF).
 
 Raw extraction too slow for the benches
    Magic writes each of the 14 fingers of a switch as a device. With the raw extraction in both
