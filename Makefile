@@ -76,30 +76,30 @@ bench: measure model layout
 
 # the lock bench on its own at typical (settling run and transistor check), its figures and the lock
 # transient plot; make bench BENCH=lock runs it under signoff, with its rows judged
-lock: setup measure
+lock: setup measure layout
 	set -o pipefail; LIFTICK_CORNER=tt $(PYTHON) benches/lock.py | tee $(BUILD)/lock.txt
 	$(PYTHON) benches/plot.py lock $(BUILD)/benches/lock doc/lock_transient.png
 
 # the loop bench on its own at typical
-loop: measure model
+loop: measure model layout
 	set -o pipefail; LIFTICK_CORNER=tt $(PYTHON) benches/pll.py loop | tee $(BUILD)/loop.txt
 
 # the window bench on its own, for example make window CORNER=slow; in sign-off the loop bench makes
 # the same runs and prints their figures as window_*
-window: measure
+window: measure layout
 	set -o pipefail; LIFTICK_CORNER=$(CORNER) $(PYTHON) benches/window.py | tee $(BUILD)/window.txt
 
 # the noise bench on its own at slow: the lock band's measurements with the noise rows, and the
 # jitter from the model's noise run
-noise: measure model
+noise: measure model layout
 	set -o pipefail; LIFTICK_CORNER=slow $(PYTHON) benches/pll.py noise | tee $(BUILD)/noise.txt
 
 # the typical corner's measured parameters, which the logic bench runs on
-params: measure model
+params: measure model layout
 	LIFTICK_CORNER=tt $(PYTHON) benches/pll.py params --out tests/cases/logic/tt.params
 
 # the closed loop's phase noise by source at slow, from the noise bench's run there
-phase-noise: setup measure model
+phase-noise: setup measure model layout
 	set -o pipefail; LIFTICK_CORNER=slow $(PYTHON) benches/pll.py noise | tee $(BUILD)/noise.txt
 	$(PYTHON) benches/plot.py noise $(BUILD)/benches/noise/phase_noise.csv doc/phase_noise.png slow
 
@@ -116,7 +116,7 @@ crossings: $(CROSSING_RUNS)
 	@if [ -s $(BUILD)/crossings/failed.txt ]; then cat $(BUILD)/crossings/failed.txt; exit 1; fi
 	@echo "every crossing run exited 0"
 
-$(CROSSING_RUNS): $(BUILD)/crossings/%.txt: | measure
+$(CROSSING_RUNS): $(BUILD)/crossings/%.txt: | measure layout
 	rm -f $@.part
 	bench=$(word 1,$(subst ., ,$*)); crossing=$(word 2,$(subst ., ,$*)); \
 	folder=$(BUILD)/crossings/$*; mkdir -p $$folder; \
@@ -135,7 +135,7 @@ WHOLE := $(BUILD)/benches/whole
 WHOLE_BAND := 6
 WHOLE_VCTL := 1.0357
 WHOLE_CYCLES := 80
-whole: measure model
+whole: measure model layout
 	set -o pipefail; /usr/bin/time -f "cpu_s = %U user %S system" $(PYTHON) benches/loop.py --folder whole \
 	    --band $(WHOLE_BAND) --vctl $(WHOLE_VCTL) --fb-delay 3.348e-9 --tstop 260e-9 2>&1 | tee $(BUILD)/whole.txt
 	set -o pipefail; LIFTICK_CORNER=tt /usr/bin/time -f "cpu_s = %U user %S system" $(PYTHON) benches/pll.py params \
@@ -149,11 +149,11 @@ whole: measure model
 	    --step 3e-10 --offset 5.27e-9 --name model | tee -a $(BUILD)/whole.txt
 
 # the loop with every block behavioural, for development only
-behavioural: measure
+behavioural: measure layout
 	$(PYTHON) benches/loop.py --behavioural all --folder behavioural
 
 # the swap ladder: every block behavioural, then one block after another on transistors
-swap: measure
+swap: measure layout
 	$(PYTHON) benches/swap.py | tee $(BUILD)/swap.txt
 
 plots: setup measure layout layout-plot

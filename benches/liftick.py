@@ -33,6 +33,8 @@ MAX_STEP = "2p"
 WORKERS = 4
 # die temperatures of the drift rows
 DRIFT_TEMPERATURES = (-40, 125)
+# drawn blocks' netlists outside signoff
+DRAWN = {"div2_cml": ROOT / "build" / "layout" / "div2_cml.spice"}
 
 
 class BenchError(Exception):
@@ -220,6 +222,18 @@ def run_folder(default):
     return folder
 
 
+def block_files():
+    """Each leaf block's netlist for runs outside signoff by block name: its schematic, or for a drawn
+    block the reduced extraction that make layout builds, as the sign-off simulates it."""
+    files = {}
+    for path in sorted((ROOT / "blocks").glob("*.spice")):
+        drawn = DRAWN.get(path.stem)
+        if drawn and not drawn.exists():
+            raise BenchError(f"{drawn.relative_to(ROOT)} is not built (make layout)")
+        files[path.stem] = drawn or path
+    return files
+
+
 def sources_text(name=None, cells=None):
     """The model header and the cells, from signoff or from the named files. Outside signoff the
     corner defaults to LIFTICK_CORNER, as the supplies do."""
@@ -227,5 +241,5 @@ def sources_text(name=None, cells=None):
     if given:
         header, netlist = given
         return f".include {header}\n.include {netlist}\n"
-    files = cells or [*sorted((ROOT / "blocks").glob("*.spice")), ROOT / "models" / "coil.spice"]
+    files = cells or [*block_files().values(), ROOT / "models" / "coil.spice"]
     return dev_header(name or os.environ.get("LIFTICK_CORNER", "tt")) + "".join(f".include {path}\n" for path in files)

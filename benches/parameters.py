@@ -217,7 +217,7 @@ def sources_with(replacements):
     """Development sources with some blocks taken from other files, for dead or reversed copies."""
     if not replacements:
         return liftick.sources_text()
-    files = {path.stem: path for path in sorted((liftick.ROOT / "blocks").glob("*.spice"))}
+    files = liftick.block_files()
     for item in replacements:
         block, _, path = item.partition("=")
         if block not in files or not pathlib.Path(path).exists():

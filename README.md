@@ -45,62 +45,77 @@ and the varactor's capacitance on vctl counted into C2. The phase margin at the 
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet) and from the sign-off run of this
-revision (`.ci/run` on a clean clone of 63d963b with an empty HOME on 8 cores, whose later commits
-change only documents and comments; `signoff run signoff/liftick.toml`, every bench at every corner
-where its rows apply); `make bench BENCH=NAME CORNER=CORNER` runs one bench alone under `signoff
-sim`. Figures of the loop, gain and noise benches are model estimates from block measurements of the
-same run; the lock bench's are transistor runs, with the model alongside. Corners: tt (27 C, VDDA
-1.5 V, VDDD 1.2 V), slow (ss, 125 C, 1.425 V, 1.14 V, passives and HBTs at their worst case), fast
-(ff, -40 C, 1.575 V, 1.26 V, best case).
+Every figure below is from the sign-off run of revision de042ec (`.ci/run` on a clean clone with an
+empty HOME on 8 cores; its later commits change documents and comments, and the layout script's
+column placement, which draws the same GDS, and let runs outside signoff take the extraction). Every block is simulated from its schematic except the
+drawn divide-by-2, whose extraction (reduced as `doc/div2_cml.rst` describes) is simulated in every
+bench that holds it: vco, vco_hot, divider, spur, loop, gain, noise and the lock bench's transistor
+check. The PFD, pump and logic benches hold no divider. `make bench BENCH=NAME CORNER=CORNER` runs
+one bench alone under `signoff sim`. Figures of the loop, gain and noise benches are model estimates
+from block measurements of the same run; the lock bench's are transistor runs, with the model
+alongside. Corners: tt (27 C, VDDA 1.5 V, VDDD 1.2 V), slow (ss, 125 C, 1.425 V, 1.14 V, passives
+and HBTs at their worst case), fast (ff, -40 C, 1.575 V, 1.26 V, best case).
 
 | row | bench | tt | slow | fast | limit |
 |---|---|---|---|---|---|
-| range_low | vco | 8.985 GHz | 8.536 GHz | 9.467 GHz | at most 9.75 GHz |
-| range_high | vco | 10.768 GHz | 10.296 GHz | 11.263 GHz | at least 10.25 GHz |
+| range_low | vco | 8.986 GHz | 8.537 GHz | 9.468 GHz | at most 9.75 GHz |
+| range_high | vco | 10.770 GHz | 10.298 GHz | 11.265 GHz | at least 10.25 GHz |
 | band_overlap | vco | 68.4 % | 85.2 % | 63.8 % | at least 20 % |
-| reach_low | vco | 8.819 GHz | 8.342 GHz | 9.312 GHz | at least 8.0 GHz |
-| reach_high | vco | 10.812 GHz | 10.332 GHz | 11.316 GHz | at most 12.0 GHz |
+| reach_low | vco | 8.821 GHz | 8.344 GHz | 9.313 GHz | at least 8.0 GHz |
+| reach_high | vco | 10.814 GHz | 10.334 GHz | 11.318 GHz | at most 12.0 GHz |
 | vce_peak | vco | 1.262 V | 1.262 V | 1.464 V | at most 1.6 V |
-| vce_hot | vco_hot, 125 C, VDDA 1.575 V, vctl at VDDA | 1.492 V | 1.454 V | 1.533 V | at most 1.6 V |
+| vce_hot | vco_hot, 125 C, VDDA 1.575 V, vctl at VDDA | 1.492 V | 1.455 V | 1.533 V | at most 1.6 V |
 | band_order | vco_hot, codes out of order | 0 | 0 | 0 | 0 |
-| clock_swing | vco | 822 mV | 581 mV | 1,008 mV | at least 400 mV |
+| clock_swing | vco | 808 mV | 562 mV | 997 mV | at least 400 mV |
 | divide_ratio | divider, 8.0 and 12.0 GHz, tank's smallest swing | 32 | 32 | 32 | exactly 32 |
+| div2_ratio | div2 (`signoff/div2_cml.toml`), 8.0 and 12.0 GHz, extracted | 2 | 2 | 2 | exactly 2 |
 | static_phase_error | pump, 30 mismatch samples | -18.96 to 21.04 ps | -28.78 to 23.87 ps | -14.15 to 18.08 ps | within 100 ps |
 | reset_pulse | pump_match | 134.1 to 136.5 ps | 186.3 to 189.6 ps (pending) | 100.7 to 102.6 ps | 100 to 150 ps |
-| reference_spur | spur | -64.26 dBc | -63.40 dBc | -70.77 dBc | at most -40 dBc |
+| reference_spur | spur | -64.27 dBc | -59.94 dBc | -70.79 dBc | at most -40 dBc |
 | lock_window | loop (the window bench's runs), worse order | 125.6 ps | 137.8 ps | 117.3 ps | 100 to 150 ps |
 | window_recovery | loop (the window bench's runs) | 102.7 ns | 153.9 ns | 77.0 ns | at most 400 ns |
-| bandwidth | loop (model), nominal reference | 3.64 MHz | 3.27 MHz | 2.15 MHz | 1.5 to 4.5 MHz |
-| peaking | loop (model), nominal reference | 0.51 dB | 0.47 dB | 0.92 dB | at most 2 dB |
-| phase_margin | gain (model on the lock band), nominal reference | 77.59 deg | 77.05 deg | 77.16 deg | at least 55 deg |
-| jitter | noise (model) | | 0.81 ps | | at most 1.5 ps at slow |
-| cold_start | loop (model and logic) | 15.89 us | 17.31 us | 15.61 us | at most 20 us |
-| relock | loop (model and logic) | 1.27 us | 0.99 us | 1.25 us | at most 1.5 us |
-| lock_point_min, max | loop (model), 304.7 to 320.3 MHz | 0.438 to 0.969 V | 0.421 to 0.965 V | 0.431 to 1.000 V | 0.35 to 1.15 V |
-| lock_point_drift_min, max | loop (model), codes held across -40 to 125 C | 0.448 to 0.941 V | 0.359 to 0.985 V | 0.459 to 1.004 V | 0.3 to 1.2 V |
-| lock_typical, lock_corners | lock, settling run | 912 clean cycles | 914 | 910 | at least 32 |
-| settled | lock, settling run | 2.77 ps | 3.08 ps | 2.13 ps | at most 10 ps |
-| model_agreement | lock, model against the settling run | 6.0 % | 7.3 % | 5.5 % | at most 20 % |
-| correction_sign | lock, transistor check | 1 (48.6 ps against 49.8 ps) | 1 (57.3 against 53.5 ps) | 1 (33.2 against 39.7 ps) | 1 |
-| power | lock, transistor check | 26.1 mW | | | at most 40 mW at tt |
+| bandwidth | loop (model), nominal reference | 3.15 MHz | 4.31 MHz | 2.07 MHz | 1.5 to 4.5 MHz |
+| peaking | loop (model), nominal reference | 0.57 dB | 0.38 dB | 0.95 dB | at most 2 dB |
+| phase_margin | gain (model on the lock band), nominal reference | 77.95 deg | 75.55 deg | 76.95 deg | at least 55 deg |
+| jitter | noise (model) | | 0.71 ps | | at most 1.5 ps at slow |
+| cold_start | loop (model and logic) | 15.83 us | 17.32 us | 15.58 us | at most 20 us |
+| relock | loop (model and logic) | 1.06 us | 1.10 us | 1.20 us | at most 1.5 us |
+| lock_point_min, max | loop (model), 304.7 to 320.3 MHz | 0.438 to 0.969 V | 0.421 to 0.955 V | 0.432 to 1.000 V | 0.35 to 1.15 V |
+| lock_point_drift_min, max | loop (model), codes held across -40 to 125 C | 0.456 to 0.966 V | 0.359 to 0.974 V | 0.459 to 1.007 V | 0.3 to 1.2 V |
+| lock_typical, lock_corners | lock, settling run | 912 clean cycles | 915 | 910 | at least 32 |
+| settled | lock, settling run | 2.69 ps | 2.85 ps | 2.03 ps | at most 10 ps |
+| model_agreement | lock, model against the settling run | 6.0 % | 7.4 % | 5.6 % | at most 20 % |
+| correction_sign | lock, transistor check | 1 (48.9 ps against 51.3 ps) | 1 (57.9 against 55.4 ps) | 1 (33.4 against 39.7 ps) | 1 |
+| power | lock, transistor check | 25.8 mW | | | at most 40 mW at tt |
 | logic_bench | logic, on tt's measured parameters | 0 failures | | | 0 |
 
-The spec stage ended OPEN after 1,659 s with 31 of 39 items passed; the 8 others are pending (the
-monitor's and the flow's rows, and reset_pulse at slow). The fault stage caught all three faults in
-160 s: band_bits_swapped on band_order (4 codes out of order at every corner), filter_r1_decade on
-phase_margin (15.31, 15.24 and 19.36 degrees at tt, slow and fast, with a bandwidth of 11.69, 9.32
-and 11.64 MHz and peaking of 11.5, 11.5 and 9.5 dB) and lock_through_reference_loss on logic_bench
-(4 failures). The correction of the transistor check is 48.6, 57.3 and 33.2 ps against 49.8, 53.5
-and 39.7 ps predicted at tt, slow and fast, and the logic bench flags a reference loss 77.85 to
-82.75 ns after the reference stops. The reference spur is the
-worse of the two pump ends (vctl 0.3 and 1.2 V); the stretch rows read 0.81 ps of jitter and
--63.40 dBc at slow. The noise bench gives 0.77 ps of the jitter from the oscillator, 0.26 ps from
-the pump and 0.03 ps from R1, and the oscillator's L(1 MHz) as -86.5 dBc/Hz at slow, a figure of
-merit of 162.6 dB (pending `oscillator_noise`). The loop bench's failed_references is 0 at every
-corner. The static phase error's judged cycle at the 1.2 V end has not fully settled, which reads
-about 0.24, 0.53 and 0.07 ps low at tt, slow and fast (a record of eight cycles a group, `python3
-benches/blocks/pump.py CORNER --record 8`).
+The drawn divide-by-2's own sign-off (`signoff run signoff/div2_cml.toml`) passed: the kit's DRC
+deck with no violation, LVS (24 devices after merging and 9 ports), the capacitance extraction, the
+div2 row at every corner and the layout fault. The block is 64.95 x 34.37 um (2,232.3 um2) with
+121.5 fF of wiring in the netlist that the benches simulate (161.2 fF in Magic's own, of which
+about 49 fF hang on the resistor bodies). The div2 bench's output swings 588 and 420 mV at 8.0 and
+12.0 GHz at tt, 423 and 330 mV at slow and 789 and 563 mV at fast.
+
+The spec stage of `signoff/liftick.toml` ended OPEN after 1,353 s with 31 of 39 items passed; the
+8 others are pending (the monitor's and the flow's rows, and reset_pulse at slow). The fault stage
+caught all three faults in 143 s: band_bits_swapped on band_order (4 codes out of order at every
+corner), filter_r1_decade on phase_margin (16.39, 13.51 and 19.87 degrees at tt, slow and fast,
+with a bandwidth of 10.87, 10.55 and 11.31 MHz and peaking of 10.9, 12.6 and 9.2 dB) and
+lock_through_reference_loss on logic_bench (4 failures). The layout fault hold_pair_uncrossed
+failed LVS. The logic bench flags a reference loss 77.85 to 82.75 ns after the reference stops.
+The reference spur is the worse of the two pump ends (vctl 0.3 and 1.2 V); the stretch rows read
+0.71 ps of jitter and -59.94 dBc at slow. The noise bench gives 0.65 ps of the jitter from the
+oscillator, 0.28 ps from the pump and 0.04 ps from R1, and the oscillator's L(1 MHz) as
+-86.5 dBc/Hz at slow, a figure of merit of 162.6 dB (pending `oscillator_noise`). The loop bench's
+failed_references is 0 at every corner. The static phase error's judged cycle at the 1.2 V end has
+not fully settled, which reads about 0.24, 0.53 and 0.07 ps low at tt, slow and fast (a record of
+eight cycles a group, `python3 benches/blocks/pump.py CORNER --record 8`).
+
+The model's linear loop takes the oscillator's gain as the local slope of the tuning table, from
+the parabolas through its nearest rows. With the extracted divider the nominal lock point at slow
+moved to 0.4955 V, just under the table's 0.5 V row, where the segment's secant that the model
+took before read 455 MHz/V and a bandwidth of 5.12 MHz; the local slope reads 392 MHz/V (see the
+design failures). The bandwidth at slow, 4.31 MHz, is 4 % under its limit.
 
 The lock bench splits the loop as the specification allows. The **settling run** has the PFD, pump,
 filter and bias on transistors around a behavioural oscillator and divider chain fitted at the
@@ -124,14 +139,13 @@ window_recovery, so that the rows and the model read one measurement. At slow an
 temperatures are drift extremes, the corner's own table serves as that extreme's. The gain bench
 measures the lock band that the search finds at vmid with the filter, the capacitances on vctl and
 the PFD's gain near lock, and gives the model's linear loop there (`liftick-model gain`). The noise
-bench, at
-slow alone, measures the lock band that the search finds at vmid with the pump, the filter and the
-PFD's gain near lock, adds the oscillator's and the pump's noise, and gives the jitter from the
-model's noise run.
+bench, at slow alone, measures the lock band that the search finds at vmid with the pump, the filter
+and the PFD's gain near lock, adds the oscillator's and the pump's noise, and gives the jitter from
+the model's noise run.
 
 ### Cost of the sign-off
 
-CPU seconds (user and system) of each bench's runs in the sign-off run of revision 63d963b on
+CPU seconds (user and system) of each bench's runs in the sign-off run of revision de042ec on
 8 cores (`.ci/run` on a clean clone with an empty HOME), as each bench prints them (`cpu_s`, for the
 logic bench `cpu_total_s` with its Verilator build). The pump bench's figure is the sum over its
 30 samples. The fault stage reruns the bench of the row that a fault must fail, at every corner of
@@ -139,49 +153,47 @@ that row. A bench runs up to four of its independent ngspice runs at once, each 
 
 | bench | tt | slow | fast | all corners |
 |---|---|---|---|---|
-| vco | 405 | 408 | 513 | 1,326 |
-| vco_hot | 84 | 79 | 87 | 249 |
-| divider | 249 | 232 | 290 | 771 |
-| pump | 483 | 468 | 519 | 1,470 |
-| pump_match | 40 | 43 | 42 | 125 |
-| spur | 189 | 173 | 220 | 583 |
-| loop, with the window bench's runs | 1,128 | 974 | 1,118 | 3,220 |
-| gain | 94 | 93 | 107 | 294 |
-| noise |  | 210 |  | 210 |
-| lock | 1,411 | 1,330 | 1,553 | 4,294 |
-| logic | 30 |  |  | 30 |
-| spec stage | | | | 12,571 |
-| fault band_bits_swapped (vco_hot) | 78 | 74 | 87 | 238 |
-| fault filter_r1_decade (gain) | 89 | 89 | 96 | 273 |
-| fault lock_through_reference_loss (logic) | 23 |  |  | 23 |
-| fault stage | | | | 535 |
-| builds, tests, tables and the rest | | | | 163 |
-| whole run | | | | 13,269 |
+| div2 (`signoff/div2_cml.toml`) | 147 | 145 | 174 | 466 |
+| vco | 347 | 343 | 417 | 1,107 |
+| vco_hot | 80 | 71 | 74 | 224 |
+| divider | 199 | 183 | 244 | 626 |
+| pump | 361 | 480 | 459 | 1,301 |
+| pump_match | 39 | 37 | 34 | 110 |
+| spur | 156 | 140 | 155 | 451 |
+| loop, with the window bench's runs | 932 | 810 | 909 | 2,651 |
+| gain | 92 | 88 | 97 | 277 |
+| noise |  | 176 |  | 176 |
+| lock | 1,175 | 1,117 | 1,248 | 3,539 |
+| logic | 24 |  |  | 24 |
+| spec stage of `signoff/liftick.toml` | | | | 10,486 |
+| fault band_bits_swapped (vco_hot) | 63 | 61 | 68 | 193 |
+| fault filter_r1_decade (gain) | 72 | 74 | 89 | 236 |
+| fault lock_through_reference_loss (logic) | 19 |  |  | 19 |
+| builds, tests, tables, the layout, its DRC, LVS and layout fault, and the rest | | | | 158 |
+| whole run | | | | 11,559 |
 
-That run took 13,269 CPU-s (13,164 user, 105 system) and 1,944 s (32.4 minutes) of wall time, exit
-0, SIGNOFF OPEN; the spec stage took 1,659 s and the fault stage 160 s. It is over the budget of
-12,000 CPU-s (pending `cpu_budget`). The run of 607f99f before it took 15,058 CPU-s and 3,716 s, of
-which the fault stage took 3,545 CPU-s and 1,366 s, when the filter fault reran the loop bench and
-the band fault the vco bench; both are now caught by short benches (gain and vco_hot). The same
-decks cost more CPU time in this run than in that one: the pump bench, whose runs did not change,
-1,470 against 1,217 CPU-s, and a vco point run 5.1 s against 3.8 s at tt; one such deck run alone
-on the idle machine after the run took 5.0 s, and one of 32 run at once 5.4 s. The same revision
-pinned to two cores (`taskset -c 0,1 bash .ci/run` on a clean clone with an empty HOME), the estimate
-for a smaller machine, took 11,613 CPU-s (11,527 user, 86 system) and 5,933 s (98.9 minutes) of wall
-time, exit 0, SIGNOFF OPEN, with the same figures on every row: spec stage 11,010 CPU-s in 5,535 s
-(lock 3,964, loop 2,790, vco 1,240, pump 1,233, divider 633, spur 453, gain 229, vco_hot 210,
-noise 149, pump_match 88, logic 21) and fault stage 455 CPU-s in 284 s. Every bench's
-`minutes` is at least three times its longest wall time in that run (loop 1,026 s against 60
-minutes, lock 832 s against 90, noise 510 s against 60, vco 429 s against 30).
+That run took 11,559 CPU-s (11,470 user, 88 system) and 1,669 s (27.8 minutes) of wall time, exit
+0, SIGNOFF PASS for the divide-by-2 and SIGNOFF OPEN for the loop. The revision before the drawn
+divider (63d963b) took 13,269 CPU-s and 1,944 s on this kind of machine and 21,039 CPU-s and
+3,009 s on a slower one, so the CPU budget stays pending (`cpu_budget`) until a slower machine's
+run is recorded. The divide-by-2's own configuration costs 466 CPU-s of benches, of which about
+85 % is the tank-swing search over every band that each of its six runs repeats. Every bench's
+`minutes` is at least three times its longest wall time in that run (loop 816 s against 60
+minutes, lock 658 s against 90, noise 427 s against 60, vco 355 s against 30, div2 65 s against
+20).
 
 The phase noise by source at slow, a model estimate from the slow corner's parameters
-(`make phase-noise` on this revision, 0.81 ps rms from 10 kHz to 100 MHz), is below.
+(`make phase-noise` after that run, 0.71 ps rms from 10 kHz to 100 MHz, as in the sign-off), the
+tuning curves at tt (`make plots`) and the lock transient at tt (`make lock`) are below. Runs
+outside signoff take the divide-by-2's reduced extraction too, once `make layout` has built it.
 
 ![tuning curves](doc/tuning_curves.png)
 
 ![lock transient](doc/lock_transient.png)
 
 ![phase noise at slow](doc/phase_noise.png)
+
+![div2_cml layout](doc/div2_cml_layout.png)
 
 The whole transistor loop stays a make target (`make whole`): at tt on revision e27f379 it counted 43
 clean cycles in 260 ns from a 300 ps step without settling, in 1,601 s of CPU, and the model from
