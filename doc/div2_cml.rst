@@ -13,9 +13,9 @@ um2).
 Floorplan
 ---------
 
-The eight npn13G2 (two emitters each) stand in two quads, one a latch. Neighbours share the
-substrate ring of the PCell, which is contacted all round and tied to vss, so the quads are
-7.65 um by 6.21 um on centre. Each quad column carries one collector net on a Metal3 line from its
+The eight npn13G2 (two emitters each) stand in two quads, one for each latch. Neighbours share
+the PCell's substrate ring, which is contacted all round and tied to vss, so the devices of a quad
+stand 7.65 um by 6.21 um on centre. Each quad column carries one collector net on a Metal3 line from its
 306 ohm load down through both devices, with i_n and i_p in the master and q_p and q_n in the
 slave. The upper row holds the track pair, the lower row the hold pair, and each row's emitters are
 joined by a Metal2 bridge between the two columns and dropped on Metal3 to its clock switch.
