@@ -8,7 +8,6 @@ div2_cml comes from signoff's netlist, the other blocks from the project's schem
 
 import os
 import pathlib
-import re
 import resource
 import sys
 
@@ -39,9 +38,7 @@ def sources_text():
 
 def check_ports(netlist):
     """The decks connect div2_cml by position, so the netlist's ports must be the schematic's, in order."""
-    text = re.sub(r"\n\+", " ", netlist.read_text())
-    found = re.search(r"(?im)^\.subckt\s+div2_cml\s+(.*)$", text)
-    ports = [word.lower() for word in found[1].split() if "=" not in word] if found else None
+    ports = [port.lower() for port in oscillator.ports("div2_cml", netlist)]
     wanted = [port.lower() for port in oscillator.ports("div2_cml")]
     if ports != wanted:
         raise liftick.BenchError(f"div2_cml in {netlist.name} has ports {ports}, {wanted} expected")

@@ -119,8 +119,12 @@ def main():
     options = parser.parse_args()
 
     modelled = BLOCKS if options.behavioural == "all" else [name for name in options.behavioural.split(",") if name]
+    try:
+        real = liftick.block_files()
+    except liftick.BenchError as error:
+        liftick.fail(str(error))
     cells = [liftick.ROOT / "benches" / "behavioural" / f"{name}.spice" if name in modelled
-             else liftick.ROOT / ("models" if name == "coil" else "blocks") / f"{name}.spice"
+             else liftick.ROOT / "models" / "coil.spice" if name == "coil" else real[name]
              for name in BLOCKS if name != "lshift" or "lshift" not in modelled]
     folder = liftick.run_folder(options.folder)
     sources = liftick.dev_header(options.corner) + "".join(

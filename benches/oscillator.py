@@ -34,9 +34,13 @@ def npn_nodes(block):
     return found
 
 
-def ports(block):
-    text = (liftick.ROOT / "blocks" / f"{block}.spice").read_text()
-    return re.search(rf"(?im)^\.subckt\s+{block}\s+(.*)$", text)[1].split()
+def ports(block, path=None):
+    """The ports of a block's subcircuit in order, from its schematic or from the netlist at path."""
+    source = pathlib.Path(path or liftick.ROOT / "blocks" / f"{block}.spice")
+    found = re.search(rf"(?im)^\.subckt\s+{block}\s+(.*)$", re.sub(r"\n\+", " ", source.read_text()))
+    if not found:
+        raise liftick.BenchError(f"{source.name} has no subcircuit {block}")
+    return [word for word in found[1].split() if "=" not in word]
 
 
 def node(instance, block, name, connections):

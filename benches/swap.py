@@ -27,12 +27,16 @@ FB_DELAY = 3.16e-9
 
 def run_step(index):
     real = {name for step in STEPS[:index + 1] for name in step}
+    try:
+        real = liftick.block_files()
+    except liftick.BenchError as error:
+        liftick.fail(str(error))
     files = []
     for name in loop.BLOCKS:
         if name == "coil":
             continue
         if name in real or name == "lshift":
-            files.append(liftick.ROOT / "blocks" / f"{name}.spice")
+            files.append(real[name])
         else:
             files.append(BEHAVIOURAL / f"{name}.spice")
     coil = liftick.ROOT / "models" / "coil.spice" if "coil" in real else BEHAVIOURAL / "coil.spice"

@@ -784,3 +784,13 @@ Bandwidth jumped at a table row
    against the bandwidth row's 4.5 MHz. Fixed in the model: the linear loop takes the slope of
    the parabolas through the table's nearest rows, blended across each segment, which is
    continuous at the rows (392 MHz/V there, 4.31 MHz on the same parameter file).
+
+Layout fault stopped in its build
+   The layout fault first rebuilt with ``make layout``, whose extraction runs the match and stops on
+   the fault's mismatch, so the fault's build failed before its LVS could be judged. Fixed with
+   ``make gds``, which rebuilds the GDS alone for the fault.
+
+div2 bench counted feedthrough
+   With both tails of a dead copy cut, the divider's output swung 0.035 mV of clock feedthrough and
+   the bench read a ratio of 1 and exited 0. Fixed with a least output swing of 100 mV, under which
+   the bench stops with no figure.
