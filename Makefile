@@ -9,7 +9,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/liftick.toml
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all setup measure model model-test test tables tables-built bench lock loop window noise params phase-noise crossings whole behavioural swap plots check clean rtl logic layout gds layout-plot
+.PHONY: all setup measure model model-test test tables tables-built bench lock loop window noise params phase-noise crossings whole behavioural swap plots check clean rtl logic monitor layout gds layout-plot
 
 all: measure
 
@@ -43,6 +43,10 @@ rtl:
 logic:
 	$(PYTHON) benches/logic.py
 
+# the frequency monitor's bench around the model, at typical
+monitor:
+	$(PYTHON) benches/monitor.py
+
 # sizing tables: the committed ones, and the fresh ones that signoff compares with them
 tables:
 	$(PYTHON) tables/generate.py --out tables
@@ -75,10 +79,10 @@ bench: measure model layout
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # the lock bench on its own at typical (settling run and transistor check), its figures and the lock
-# transient plot; make bench BENCH=lock runs it under signoff, with its rows judged
+# transient plot in build/; make bench BENCH=lock runs it under signoff, with its rows judged
 lock: setup measure layout
 	set -o pipefail; LIFTICK_CORNER=tt $(PYTHON) benches/lock.py | tee $(BUILD)/lock.txt
-	$(PYTHON) benches/plot.py lock $(BUILD)/benches/lock doc/lock_transient.png
+	$(PYTHON) benches/plot.py lock $(BUILD)/benches/lock $(BUILD)/lock_transient.png
 
 # the loop bench on its own at typical
 loop: measure model layout
@@ -98,10 +102,10 @@ noise: measure model layout
 params: measure model layout
 	LIFTICK_CORNER=tt $(PYTHON) benches/pll.py params --out tests/cases/logic/tt.params
 
-# the closed loop's phase noise by source at slow, from the noise bench's run there
+# the closed loop's phase noise by source at slow, from the noise bench's run there, plotted in build/
 phase-noise: setup measure model layout
 	set -o pipefail; LIFTICK_CORNER=slow $(PYTHON) benches/pll.py noise | tee $(BUILD)/noise.txt
-	$(PYTHON) benches/plot.py noise $(BUILD)/benches/noise/phase_noise.csv doc/phase_noise.png slow
+	$(PYTHON) benches/plot.py noise $(BUILD)/benches/noise/phase_noise.csv $(BUILD)/phase_noise.png slow
 
 # each block's shortest bench at the crossings that the corners do not pair, outside CI. One run
 # is one target, so make -j2 crossings runs two at a time. Every run keeps its folder and its
@@ -156,9 +160,13 @@ behavioural: measure layout
 swap: measure layout
 	$(PYTHON) benches/swap.py | tee $(BUILD)/swap.txt
 
-plots: setup measure layout layout-plot
+# the committed plots: tuning curves at typical, the lock transient, phase noise by source at slow
+# and the layout
+plots: lock phase-noise layout-plot
 	$(SIGNOFF) sim $(CONFIG) vco --corner tt
 	$(PYTHON) benches/plot.py tuning $(BUILD)/signoff/liftick.sim.vco/spec/vco/tt doc/tuning_curves.png
+	cp $(BUILD)/lock_transient.png doc/lock_transient.png
+	cp $(BUILD)/phase_noise.png doc/phase_noise.png
 
 check: setup test tables-built layout
 	$(SIGNOFF) run signoff/div2_cml.toml

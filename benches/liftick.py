@@ -6,6 +6,7 @@ import pathlib
 import re
 import subprocess
 import sys
+import threading
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 MEASURE = ROOT / "build" / "bin" / "liftick-measure"
@@ -107,10 +108,18 @@ def dev_header(name):
 
 
 def spiceinit(folder):
-    """A start-up file for ngspice runs outside signoff."""
+    """A start-up file for ngspice runs outside signoff. Runs that share a folder start side by side,
+    so the file is written whole under another name and renamed into place, and left as it is when it
+    already reads the same: a run never reads it half-written."""
     osdi = sorted(pathlib.Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/ngspice/osdi").glob("*.osdi"))
     lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10", *(f"osdi {path}" for path in osdi)]
-    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+    text = "\n".join(lines) + "\n"
+    path = folder / ".spiceinit"
+    if path.is_file() and path.read_text() == text:
+        return
+    partial = folder / f".spiceinit.{os.getpid()}.{threading.get_ident()}"
+    partial.write_text(text)
+    os.replace(partial, path)
 
 
 def stdcells():

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Logic bench: the Verilated liftick_ctrl from rtl/ closed around the loop model, with its
-self-checking cases, at the typical corner's parameters."""
+self-checking cases, at the typical corner's parameters. The monitor bench builds and runs its own
+program the same way."""
 
 import os
 import resource
@@ -22,7 +23,7 @@ def run(command, cwd, log):
         raise RuntimeError(f"{command[0]} failed with exit status {result.returncode}, see {log.name}")
 
 
-def build(folder):
+def build(folder, bench="logic_bench"):
     verilated = folder / "verilated"
     objects = folder / "objects"
     objects.mkdir(parents=True, exist_ok=True)
@@ -36,36 +37,36 @@ def build(folder):
                               check=True).stdout.strip()
         includes = [f"-I{ROOT / 'model'}", f"-I{verilated}", f"-I{root}/include", f"-I{root}/include/vltstd"]
         linked = []
-        for name in MODEL_SOURCES + ["logic_bench"]:
+        for name in MODEL_SOURCES + [bench]:
             target = objects / f"{name}.o"
             run(["g++", "-std=c++17", "-O2", "-Wall", *includes, "-c", ROOT / "model" / f"{name}.cpp",
                  "-o", target], folder, log)
             linked.append(target)
-        program = folder / "logic_bench"
+        program = folder / bench
         run(["g++", *linked, verilated / "Vliftick_ctrl__ALL.a", verilated / "libverilated.a", "-lpthread",
              "-o", program], folder, log)
     return program
 
 
-def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic")).resolve()
+def main(bench="logic_bench", name="logic"):
+    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / name)).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     parameters = ROOT / os.environ.get("LIFTICK_PARAMETERS", DEFAULT_PARAMETERS)
     if not parameters.is_file():
-        print(f"logic: no parameter file {parameters}", file=sys.stderr)
+        print(f"{name}: no parameter file {parameters}", file=sys.stderr)
         return 1
     try:
-        program = build(folder)
+        program = build(folder, bench)
     except (RuntimeError, subprocess.CalledProcessError, OSError) as error:
-        print(f"logic: build failed: {error}", file=sys.stderr)
+        print(f"{name}: build failed: {error}", file=sys.stderr)
         return 1
     result = subprocess.run([program, parameters], cwd=folder, stdout=subprocess.PIPE, text=True)
     sys.stdout.write(result.stdout)
     if result.returncode != 0:
-        print(f"logic: the bench exited with status {result.returncode}", file=sys.stderr)
+        print(f"{name}: the bench exited with status {result.returncode}", file=sys.stderr)
         return 1
     if not any(line.startswith("failures = ") for line in result.stdout.splitlines()):
-        print("logic: the bench printed no failures line", file=sys.stderr)
+        print(f"{name}: the bench printed no failures line", file=sys.stderr)
         return 1
     # the build and the bench together
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -13,6 +13,7 @@ BIN = $(BUILD)/bin
 
 PROGRAM = $(BIN)/liftick-model
 TEST_PROGRAM = $(BIN)/liftick-model-tests
+MONITOR_TEST = $(BIN)/liftick-monitor-tests
 LIBRARY = $(OBJ)/libliftick-model.a
 LOGIC = $(VERILATED)/Vliftick_ctrl__ALL.a
 VERILATOR_ROOT := $(shell $(VERILATOR) --getenv VERILATOR_ROOT 2>/dev/null)
@@ -21,7 +22,7 @@ ANALOG = parameters loop linear step
 ANALOG_OBJECTS = $(ANALOG:%=$(OBJ)/%.o)
 LOGIC_INCLUDES = -I$(VERILATED) -isystem $(VERILATOR_ROOT)/include -isystem $(VERILATOR_ROOT)/include/vltstd
 
-all: $(PROGRAM) $(TEST_PROGRAM)
+all: $(PROGRAM) $(TEST_PROGRAM) $(MONITOR_TEST)
 
 $(OBJ) $(BIN):
 	mkdir -p $@
@@ -53,8 +54,13 @@ $(OBJ)/test_model.o: $(TESTS)/test_model.cpp model.hpp summary.hpp | $(OBJ)
 $(TEST_PROGRAM): $(OBJ)/test_model.o $(LIBRARY) $(LOGIC) | $(BIN)
 	$(CXX) $(CXXFLAGS) $< $(LIBRARY) $(LOGIC) $(VERILATED)/libverilated.a -lpthread -o $@
 
+# the monitor bench's readings, which need no logic
+$(MONITOR_TEST): $(TESTS)/test_monitor.cpp monitor.hpp model.hpp | $(BIN)
+	$(CXX) $(CXXFLAGS) -I$(CURDIR) $< -o $@
+
 test: all
 	$(TEST_PROGRAM) $(PROGRAM) $(CASES)
+	$(MONITOR_TEST)
 
 clean:
 	rm -rf $(OBJ) $(PROGRAM) $(TEST_PROGRAM)

@@ -96,6 +96,8 @@ void Chip::stop_fb4(bool stopped) { loop_->stop_fb4(stopped); }
 void Chip::inject_phase(long cycle, double seconds) { loop_->inject_phase(cycle, seconds); }
 void Chip::inject_wide(long cycle) { loop_->inject_wide(cycle); }
 void Chip::set_tables(const Parameters& parameters) { loop_->set_tables(parameters); }
+void Chip::open_pump(bool open) { loop_->open_pump(open); }
+void Chip::hold_wide_low(bool held) { loop_->hold_wide_low(held); }
 
 void Chip::step(double stop)
 {

@@ -89,6 +89,8 @@ struct Loop::State {
     bool realign = false;
     bool oscillator = false;
     bool swapped = false;
+    bool pump_open = false;
+    bool wide_held_low = false;
 
     // reference
     bool ref_running = true;
@@ -127,7 +129,7 @@ struct Loop::State {
 
     double current() const
     {
-        if (preset)
+        if (preset || pump_open)
             return 0;
         if (disabled)
             return p.leak(v);
@@ -229,7 +231,7 @@ struct Loop::State {
             ref4 = !ref4;
             if (!ref4) {
                 bool lone = up != dn && p.has_window && t - (up ? up_time : dn_time) > p.window;
-                wide = wide_seen || lone;
+                wide = (wide_seen || lone) && !wide_held_low;
                 wide_seen = false;
             }
         }
@@ -365,6 +367,8 @@ void Loop::start_fb(double first_edge)
 }
 
 void Loop::swap_pump(bool swapped) { state_->swapped = swapped; }
+void Loop::open_pump(bool open) { state_->pump_open = open; }
+void Loop::hold_wide_low(bool held) { state_->wide_held_low = held; }
 
 double Loop::advance(double stop)
 {

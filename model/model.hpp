@@ -119,6 +119,8 @@ public:
     void set_tables(const Parameters& parameters);  // band tables and vmid move, codes held
     void start_fb(double first_edge);               // next fb edge at that time, divider counting from it
     void swap_pump(bool swapped);                   // fault: up sinks and dn sources
+    void open_pump(bool open);                      // fault: no pump current, vctl held where it is
+    void hold_wide_low(bool held);                  // fault: the window never flags wide
 
     // time: advance to the next event no later than stop; returns the time reached
     double advance(double stop);
@@ -161,6 +163,8 @@ public:
     void inject_phase(long cycle, double seconds);
     void inject_wide(long cycle);
     void set_tables(const Parameters& parameters);
+    void open_pump(bool open);
+    void hold_wide_low(bool held);
 
     // register bus: pclk runs at 50 MHz from the start unless stopped; a transfer starts on the
     // next falling edge with APB's setup and access phases, and read data is taken in the access phase

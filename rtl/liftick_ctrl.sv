@@ -59,6 +59,9 @@ module liftick_ctrl (
   logic        skipped;
   logic        timed_out;
   logic        lock_lost;
+  logic [11:0] monitor_count;
+  logic        monitor_error;
+  logic        monitor_valid;
 
   // each binary bit is the parity of the Gray bits from it up
   function automatic logic [11:0] from_gray(input logic [11:0] gray);
@@ -171,11 +174,19 @@ module liftick_ctrl (
 
   assign lock_lost = lost_lock || (tracking && stall);
 
+  // frequency monitor: fb4's rising edges over 2,048 ref4 cycles
+  freq_mon monitor (
+    .ref4(ref4), .reset_n(ref4_reset_n), .rising(from_gray(rising_sample)),
+    .discard(!tracking || !arm || loss || lock_lost), .lock(lock_held), .count(monitor_count),
+    .error(monitor_error), .valid(monitor_valid)
+  );
+
   regs registers (
     .pclk(pclk), .rst_n(rst_n), .reset_n(pclk_reset_n), .psel(psel), .penable(penable), .pwrite(pwrite),
     .paddr(paddr), .pwdata(pwdata), .prdata(prdata),
     .core({lock_held, search_failed || timed_out, search_done && !timed_out, search_busy, lock_loss_toggle, band}),
-    .reference({lost, loss_toggle}), .control(regs_control)
+    .reference({lost, loss_toggle}), .monitor({monitor_valid, monitor_error, monitor_count}),
+    .control(regs_control)
   );
 
   // a reference loss clears lock and stops the pump from fb4, while ref4 is still

@@ -12,7 +12,8 @@ to 50 MHz). Every flop has an asynchronous reset, which each domain releases on 
 | lock_det | ref4 | lock after 32 clean ref4 cycles, loss of lock after 4 wide cycles in 32 |
 | ref_loss | fb4 | reference loss and its handshake to ref4, and the pump's enable on the first fb4 edge |
 | relock | ref4 | realign for 2 ref4 cycles, then arm the pump |
-| regs | pclk | CTRL, BAND, STATUS and the monitor's reserved addresses |
+| freq_mon | ref4 | fb4's rising edges over 2,048 ref4 cycles, its error flag and valid bit |
+| regs | pclk | CTRL, BAND, STATUS and MON |
 | synchroniser, word_synchroniser | any | two-flop synchroniser, and a word passed on after two equal samples |
 
 ## Registers
@@ -34,8 +35,10 @@ BAND follow the logic through synchronisers, four pclk cycles behind it.
 | | | 4 failed | r | 0 | the last search found no band within reach, or two searches in a row led to no lock |
 | | | 5 absent | r | 0 | the reference is lost now |
 | | | 6 searching | r | 0 | a search is running |
-| 3 | MON low | 7:0 | r | 0 | reserved for the frequency monitor, reads 0 |
-| 4 | MON high | 7:0 | r | 0 | reserved for the frequency monitor, reads 0 |
+| 3 | MON low | 7:0 count | r | 0 | the monitor's count, bits 7:0; a read takes a snapshot of the whole word |
+| 4 | MON high | 3:0 count | r | 0 | the count's bits 11:8, from the snapshot |
+| | | 6 error | r | 0 | the count is 6 or more from 2,048, from the snapshot |
+| | | 7 valid | r | 0 | the count comes from a whole window in which nothing discarded it, from the snapshot |
 
 Bits not listed read 0 and ignore writes, and so do the other addresses.
 
@@ -96,12 +99,15 @@ the outer band. A stopped fb4 counts nothing and fails at code 0.
 
 ## Loss of reference
 
-A flop toggled by every ref4 rising edge is sampled on both edges of fb4. When three fb4 cycles pass
-with no change, the reference is lost. Quiet cycles are counted only after the first change has come
-through the synchronisers since reset. At once, from the fb4 domain, lock falls and dis rises. With
-the two synchroniser stages this comes at most seven fb4 cycles after the last ref4 edge (77.8 to
-82.8 ns after the stop in the logic bench). The codes stay as they are, because ref4 stops with the
-reference.
+A flop toggled by every ref4 rising edge is sampled on both edges of fb4, each through two flops and
+a compare flop. The third fb4 cycle in a row with no change is a reference loss. Quiet cycles are
+counted only after the first change has come through the synchronisers since reset. With fb4 and
+ref4 at one frequency, the last ref4 edge's change comes through the falling-edge path on the fourth
+rising fb4 edge after it, which clears the quiet count, so the loss is flagged on the seventh: 84 ns
+after the last ref4 rising edge, about five and a half fb4 cycles after the first missing one. At
+once, from the fb4 domain, lock falls and dis rises. In the logic bench, where the reference stops
+1.6 and 6.4 ns after its last ref4 rising edge, that is 82.75 and 77.85 ns after the stop. The
+codes stay as they are, because ref4 stops with the reference.
 
 The loss crosses to ref4 as a toggle, which ref4 acknowledges by returning the toggle it has taken.
 A detection made while the last toggle is unacknowledged is queued and sent with the acknowledge,
@@ -129,6 +135,29 @@ cycles.
 An fb4 that stops for 8 ref4 cycles while tracking counts as a loss of lock, and lock is held low
 for as long as it stays stopped. The new search then fails, because it counts no edges.
 
+## Frequency monitor
+
+The monitor counts fb4's rising edges over windows of 2,048 ref4 cycles, from the Gray count that
+the search reads. In lock the count is 2,048, and a frequency error of 0.5 % moves it by 10.24; a
+count 6 or more from 2,048 sets error. Windows run back to back from reset, also while unlocked, so
+that a loop that never declares lock still shows its frequency, and a window restarts when lock is
+declared. A window is discarded when any of its ref4 cycles sees a loss of lock or of the reference,
+the sequencer out of tracking (start, search, release, a failed search, en low) or the relock's
+realign. valid falls at once on any of these and on the declaration of lock, and rises at the end
+of the next window that was not discarded, with the new count and error. The count of the last such
+window stays readable with valid low.
+
+A reference loss stops ref4, so the monitor sees it only on the return. Until then MON reads valid
+low because STATUS.absent is high, and the register file holds valid low from absent until the
+monitor's own valid has been seen low, since the return's clear can come through after absent has
+fallen.
+
+Reading MON low takes a snapshot of the whole word in the same access, and MON high returns the
+snapshot, so that a read of the two bytes across an update never mixes two words (2,047 and 2,048
+would read 1,792 or 2,303). Read MON low first. A new word reaches MON about 200 ns after its window
+ends (two synchroniser stages and two equal samples at pclk). Counts over 4,095 wrap; within the
+search's reach fb4 runs at under 1.5 times ref4, at most 3,072 a window.
+
 ## Crossings
 
 | from | to | signals | scheme |
@@ -137,7 +166,7 @@ for as long as it stays stopped. The new search then fails, because it counts no
 | fb4 | ref4 | reference loss toggle | two flops; ref4 acknowledges with the toggle it has taken, and a detection waits for that acknowledge |
 | ref4 | fb4 | the watched toggle, the acknowledgement | two flops on each edge of fb4, two flops |
 | ref4 | fb4 | arm | held-value: it changes only while realign holds fb4 stopped |
-| ref4, fb4 | pclk | status word, reference flags | two flops on each bit, and a word passed on after two equal samples |
+| ref4, fb4 | pclk | status word, reference flags, monitor word | two flops on each bit, and a word passed on after two equal samples |
 | pclk | ref4 | CTRL and the manual code | two flops on each bit, and a word passed on after two equal samples |
 | en | ref4 | enable | two flops |
 
@@ -165,5 +194,23 @@ relock and loss detection times that the cases measure.
 | enable, enable_mid_search | en low while locked, and 3, 7 and 12 us into a search | outputs and band at reset values, STATUS clear, then a new search to the same band |
 | search_gaps | gaps of 10, 25 and 40 ns in the middle of each search window at 308.2, 312.5 and 316.4 MHz | lock on a band that unbroken searches from 8 oscillator phases find, and the window counted again for 25 and 40 ns |
 | lock_timeout | wide in one ref4 period of every 20 after the release | a second search one time-out after the release, FAILED one time-out after the second, then lock after CTRL.restart and STATUS clear with en low |
-| register_read | BAND and STATUS read through a search, writes | every value read was held, in order |
+| register_read | BAND and STATUS read through a search, writes, MON | every value read was held, in order; MON high reads 0 during the search |
 | lock_count, wide_position_N | wide periods at every position of the reference cycle | lock and loss of lock counted as specified |
+
+`benches/monitor.py` builds the same logic and model with `model/monitor_bench.cpp` and runs the
+monitor's cases on the same parameters. MON is read as firmware reads it, low byte first, once a
+microsecond or back to back. A reading counts as a flag when it is valid and its error bit is set or
+its count is 6 or more from 2,048; equal flagged readings in a row count as one. It prints
+`failures`, one `case_NAME_failed` count for each case, `count_locked` (the valid count in lock
+farthest from 2,048, with `count_locked_min` and `count_locked_max`), `flags_missed` (error cases
+not flagged within three windows) and `false_flags` (flagged windows in every case that has no
+error).
+
+| case | stimulus | passes when |
+|---|---|---|
+| locked_low, locked_nominal, locked_high | a cold start at 304.7, 312.5 and 320.3 MHz, then three windows in lock | valid first one window after lock, counts 2,046 to 2,050, no flag |
+| relock, relock_late | a 2 us reference loss 0.4 of the way into a window, and 20 ref4 cycles before its end, where the window ends after the return and before lock; MON read back to back through the relock | valid low through the loss, valid again one window after the relock, no flag |
+| enable | en low while valid, then a cold start | valid low with en low, valid again one window after lock, no flag |
+| error_high, error_low | the pump opened in lock with CTRL.hold and the reference moved so that fb4 runs 0.5 % fast or slow | flagged within three windows, at a count within 1.5 of 2,058.2 or 2,037.8 |
+| error_high_locked, error_low_locked | the same with wide held low, so that lock stays declared | flagged within three windows with lock high |
+| read_across_update | fb4 at 2,047.5/2,048 of ref4 with the pump open and wide held low, so that windows count 2,047 and 2,048 in turn; MON read back to back over eight windows | every reading a valid 2,047 or 2,048, and at least six updates read |
