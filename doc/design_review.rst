@@ -84,7 +84,10 @@ only by luck of the bench, and *low* where a budget is misstated.
      - Free-running Gray counter sampled into ref4, windows that span a loss discarded, a search
        failed status, a snapshot of the monitor count.
      - Logic bench cases fb4_stopped, loss_mid_search, loss_at_window_end, register_read and
-       search_failed pass at tt.
+       search_failed pass at tt. The monitor's read across an update is the monitor bench's case
+       read_across_update (``signoff sim signoff/liftick.toml monitor --corner tt``): windows that
+       count 2,047 and 2,048 in turn, read back to back over eight windows, every reading one of
+       the two. A copy whose MON high reads the live word gave 3 torn readings of 1,748, flagged.
    * - R9
      - A starved delay spreads 1.6 to 1 over corners against the row's 1.5 to 1.
      - medium
@@ -122,8 +125,8 @@ only by luck of the bench, and *low* where a budget is misstated.
      - Sampling ref4 with fb4 aliases at lock, so a missing reference is not seen.
      - high
      - A flop toggled by each ref4 edge is watched from fb4.
-     - Logic bench case relock (reference lost while locked). The loss is flagged 77.85 to
-       82.75 ns after the reference stops (loss_detection_min_ns and loss_detection_max_ns), over
+     - Logic bench case relock (reference lost while locked). The loss is flagged 68.21 to
+       73.12 ns after the reference stops (loss_detection_min_ns and loss_detection_max_ns), over
        the 60 ns that the relock budget assumes, which stands in ``signoff/pending`` as
        ``reference_loss_detection``.
 
@@ -164,8 +167,12 @@ A second reading of the plan found two more cases. They are kept here in the sam
      - medium
      - The window restarts when lock is declared, a window that spans a loss of lock or of the
        reference is discarded, and MON carries a valid bit.
-     - Monitor bench cases of a relock and a cold start. The monitor is not built yet, so the rule
-       stands in the monitor's entry of ``signoff/pending``.
+     - Monitor bench (``signoff sim signoff/liftick.toml monitor --corner tt``): cases
+       locked_low, locked_nominal and locked_high (cold starts), relock and relock_late (2 us
+       losses 0.4 of the way into a window and 20 ref4 cycles before its end) and enable, all with
+       no flag and every count in lock 2,048. A copy whose discard no longer marks the window
+       (``tests/faults/monitor_window_kept.patch``) published 2,201 after relock_late, one false
+       flag, and failed monitor_locked and monitor_false_flags.
 
 Review of the first transistor loop
 -----------------------------------
@@ -403,7 +410,7 @@ plan's answers to it once more before they were built (U1 to U5).
        0.5 V row.
 
 Of the lesser points, the model's window threshold now comes from the window bench's own start and
-bisection, the loss detection time is the logic bench's (77.85 to 82.75 ns), en low returns the
+bisection, the loss detection time is the logic bench's (68.21 to 73.12 ns), en low returns the
 band to its preset, and both yosys readers take ``from_gray``. The search's thresholds from tt's
 band step, the drift runs bisected on the corner's tables, the starved VBE multiplier of the
 varactor's bias at -40 C and the third pole at 4.1 fc at slow are not mended.

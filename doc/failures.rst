@@ -258,6 +258,19 @@ Band search one band off
    at 318.16 MHz two counts off, because tt's bands step 1.1 %. The last window's thresholds are now
    set from 1.1 %.
 
+Monitor relock case blind to a kept window
+   The monitor bench's first relock case started its 2 us reference loss 0.4 of the way into a
+   window. Lock is declared again within a microsecond of the return, and that restarts the window,
+   so a copy whose discard no longer marked the window still passed. Fixed with a second case,
+   relock_late, whose loss starts 20 ref4 cycles before the window's end, so that the window ends
+   after the return and before lock, and with MON read back to back through the relock: the copy
+   then published 2,201 and was flagged.
+
+Monitor bench's relock timed by its reads
+   Reading MON back to back, the bench took no sample of the logic's outputs between reads, so the
+   relock read 2.14 us after the return where the logic locked after 0.71 us, and the first valid
+   count came too early against it. Fixed by taking a sample after every read.
+
 Lock point short of the largest residual
    The first reference list ran the tables' boundary between neighbouring bands and 1.5 counts
    either side of it. The logic's search flips between -0.52 and +0.56 counts from that boundary
@@ -528,6 +541,13 @@ ngspice heap corruption in long runs
    bus error at its 11th point, and in the sign-off run a -40 C tuning run of nine points at slow
    stopped at its sixth. Every oscillator point now runs in an ngspice process of its own (start-up
    takes well under a second against tens of seconds a point).
+
+Start-up file read half-written
+   Outside signoff every ngspice run wrote its folder's ``.spiceinit`` while up to four runs shared
+   the folder, and a run could start on a file cut short. A loop bench run at the cold crossing
+   stopped so, and so did the parameter run at tt (``make params``, its -40 C tuning point
+   band_m40_part0: "Unknown model type psp103va"). The file is now written whole under another name
+   and renamed into place, and left alone when it already reads the same.
 
 Tuning table from one stepped transient
    A tuning table from one transient a band, with vctl stepped by 0.1 V every 25 ns, read 7 to

@@ -59,7 +59,7 @@ A search that ends on a band arms a lock time-out of 625 ref4 cycles (8.0 us at 
 release. If lock has not risen when it runs out, preset rises and the search runs again. A second
 miss in a row ends the sequence as a failed search does, with STATUS.failed set and STATUS.done
 clear. The time-out is more than twice the slowest
-good acquisition (about 3.6 us from release to lock at slow, 1.84 us at most at tt in the logic
+good acquisition (about 3.6 us from release to lock at slow, 1.86 us at most at tt in the logic
 bench), so it serves only a search that a disturbed reference has misled. A reference loss restarts
 the time-out on its return, and lock disarms it. It does not apply to a manual code.
 
@@ -101,13 +101,14 @@ the outer band. A stopped fb4 counts nothing and fails at code 0.
 
 A flop toggled by every ref4 rising edge is sampled on both edges of fb4, each through two flops and
 a compare flop. The third fb4 cycle in a row with no change is a reference loss. Quiet cycles are
-counted only after the first change has come through the synchronisers since reset. With fb4 and
-ref4 at one frequency, the last ref4 edge's change comes through the falling-edge path on the fourth
-rising fb4 edge after it, which clears the quiet count, so the loss is flagged on the seventh: 84 ns
-after the last ref4 rising edge, about five and a half fb4 cycles after the first missing one. At
-once, from the fb4 domain, lock falls and dis rises. In the logic bench, where the reference stops
-1.6 and 6.4 ns after its last ref4 rising edge, that is 82.75 and 77.85 ns after the stop. The
-codes stay as they are, because ref4 stops with the reference.
+counted only after the first change has come through the synchronisers since reset. The last ref4
+edge's change clears the quiet count when it comes through on the rising fb4 edge path, or through
+the falling one, whichever takes it later, and three quiet cycles follow. With fb4 and ref4 at one
+frequency the loss is therefore flagged on the sixth or the seventh rising fb4 edge after the last
+ref4 edge, as fb4's phase falls: 74.6 or 84.3 ns after it, both seen in the logic bench on two
+parameter files of tt. At once, from the fb4 domain, lock falls and dis rises. In the logic bench,
+whose reference stops 1.6 and 6.4 ns after a ref4 rising edge, that is 68.21 to 73.12 ns after the
+stop. The codes stay as they are, because ref4 stops with the reference.
 
 The loss crosses to ref4 as a toggle, which ref4 acknowledges by returning the toggle it has taken.
 A detection made while the last toggle is unacknowledged is queued and sent with the acknowledge,
@@ -118,10 +119,10 @@ loss has been acknowledged.
 On the return, the loss reaches the ref4 domain two ref4 edges later. The lock detector is cleared,
 realign rises on the fourth ref4 edge for 2 ref4 cycles, dis falls on the first rising fb4 edge after
 it, and lock rises again after 32 clean cycles. A queued loss repeats the realign when it arrives.
-In the logic bench a 2 us loss relocks 0.60 to 0.61 us after the return, and a stuttering one 0.65
-to 0.68 us after it where its lone edge comes during or after the detection. Where the lone edge
-comes before the detection it reaches the PFD while the pump still runs, and the relock takes 0.82
-to 0.90 us. A reference loss never starts a new search. During a search the window in progress is
+In the logic bench a 2 us loss relocks 0.66 to 0.68 us after the return, and a stuttering one 0.73
+to 0.74 us after it where its lone edge comes during or after the detection. Where the lone edge
+comes before the detection (40 ns after the stop) it reaches the PFD while the pump still runs, and
+the relock takes 0.78 us. A reference loss never starts a new search. During a search the window in progress is
 discarded instead.
 
 ## Loss of lock
