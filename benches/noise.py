@@ -204,7 +204,10 @@ def noise_deck(kick_text, band, vctl, nodes, bias, carrier, coil):
 
 def check_shares(log, what):
     """Every device's noise share is positive: the kit gives some fully-on switches negative thermal noise."""
-    for name, value in re.findall(r"(?m)^(onoise_[^=\n]*?)\s*=\s*(\S+)", log):
+    shares = re.findall(r"(?m)^(onoise_[^=\n]*?)\s*=\s*(\S+)", log)
+    if not shares:
+        raise liftick.BenchError(f"{what}: the log lists no device's noise share")
+    for name, value in shares:
         number = float(value) if re.fullmatch(r"[-+0-9.eE]+", value) else math.nan
         if not number >= 0:
             raise liftick.BenchError(f"{what}: {name} = {value}, a negative or missing noise density")
@@ -213,14 +216,21 @@ def check_shares(log, what):
 def read_density(path):
     """(frequency, density) rows of a wrdata file of onoise_spectrum in A^2/Hz."""
     rows = []
+    if not path.exists():
+        raise liftick.BenchError(f"{path.name} was not written")
     lines = path.read_text().splitlines()
     if len(lines) < 2:
         raise liftick.BenchError(f"{path.name} holds no noise")
     for line in lines[1:]:
         words = line.split()
-        if len(words) != 2:
-            raise liftick.BenchError(f"{path.name}: unexpected line '{line}'")
-        rows.append((float(words[0]), float(words[1])))
+        try:
+            if len(words) != 2:
+                raise ValueError
+            rows.append((float(words[0]), float(words[1])))
+            if not all(map(math.isfinite, rows[-1])):
+                raise ValueError
+        except ValueError:
+            raise liftick.BenchError(f"{path.name}: unexpected line '{line}'") from None
     return rows
 
 

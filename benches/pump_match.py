@@ -7,6 +7,7 @@ input's output pulse in the pump bench's phase deck, with fb late and then early
 window, and the gain is the charge a cycle per second of fb's delay in the same runs.
 """
 
+import math
 import pathlib
 import resource
 import sys
@@ -60,12 +61,34 @@ def read_sweep(path):
                 raise ValueError
             # the source's current is counted into its positive node, so it is the current into vctl
             rows.append((float(fields[0]), float(fields[1])))
+            if not all(map(math.isfinite, rows[-1])):
+                raise ValueError
         except ValueError:
             raise liftick.BenchError(f"{path.name}: unexpected line {line!r}") from None
     expected = round((pump.ENDS[1] - pump.ENDS[0]) / SWEEP_STEP) + 1
     if len(rows) != expected:
         raise liftick.BenchError(f"{path.name} has {len(rows)} points, {expected} expected")
     return rows
+
+
+def sweep_figures(sweeps):
+    """The up and down currents' least and most into and out of vctl, their largest mismatch over
+    the window as a share of their mean, and the largest leakage either way, in A and %; and the
+    reason that the pump is broken, or None. There is no mismatch figure where either current falls
+    under a quarter of Icp."""
+    up, down, off = (sweeps[name] for name in ("up", "down", "off"))
+    if not up or [vctl for vctl, _ in up] != [vctl for vctl, _ in down] or not off:
+        raise liftick.BenchError("the up and down sweeps do not share their vctl points, or a sweep is empty")
+    up = [current for _, current in up]
+    down = [-current for _, current in down]
+    figures = {"up_min": min(up), "down_min": min(down), "up_max": max(up), "down_max": max(down)}
+    broken = None
+    if min(up) > pump.ICP / 4 and min(down) > pump.ICP / 4:
+        figures["match_pct"] = max(200 * abs(u - d) / (u + d) for u, d in zip(up, down))
+    else:
+        broken = "the up or down current is under a quarter of Icp somewhere in the window"
+    figures["leak"] = max(abs(current) for _, current in off)
+    return figures, broken
 
 
 def pulse_widths(wave, column, vdd, start, stop, count):
@@ -101,6 +124,7 @@ def main():
         phases = phase_figures(folder, vdd)
         liftick.ngspice(sweep_deck(sources, vdd, vddd), folder, "sweep", minutes=5)
         sweeps = {name: read_sweep(folder / f"sweep_{name}.txt") for name in ("up", "down", "off")}
+        currents, weak = sweep_figures(sweeps)
     except liftick.BenchError as error:
         liftick.fail(str(error))
 
@@ -112,17 +136,15 @@ def main():
         if not pump.working(gain):
             broken.append(f"the pump's gain is {gain * 1e6:.3g} uA at vctl {vctl:g} V, under half of Icp")
 
-    up = [current for _, current in sweeps["up"]]
-    down = [-current for _, current in sweeps["down"]]
-    print(f"up_ua_min = {min(up) * 1e6:.5g}")
-    print(f"down_ua_min = {min(down) * 1e6:.5g}")
-    print(f"up_ua_max = {max(up) * 1e6:.5g}")
-    print(f"down_ua_max = {max(down) * 1e6:.5g}")
-    if min(up) > pump.ICP / 4 and min(down) > pump.ICP / 4:
-        print(f"match_pct = {max(200 * abs(u - d) / (u + d) for u, d in zip(up, down)):.4g}")
+    print(f"up_ua_min = {currents['up_min'] * 1e6:.5g}")
+    print(f"down_ua_min = {currents['down_min'] * 1e6:.5g}")
+    print(f"up_ua_max = {currents['up_max'] * 1e6:.5g}")
+    print(f"down_ua_max = {currents['down_max'] * 1e6:.5g}")
+    if weak:
+        broken.append(weak)
     else:
-        broken.append("the up or down current is under a quarter of Icp somewhere in the window")
-    print(f"leak_pa = {max(abs(current) for _, current in sweeps['off']) * 1e12:.4g}")
+        print(f"match_pct = {currents['match_pct']:.4g}")
+    print(f"leak_pa = {currents['leak'] * 1e12:.4g}")
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {cpu.ru_utime + cpu.ru_stime:.1f}")
     for reason in broken:

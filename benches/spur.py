@@ -34,11 +34,23 @@ PROBES = ["v(vctl)", "v(ref)", "v(fb)", "v(up)", "v(dn)"]
 def slope(curve, vctl):
     """df/dvctl of the segment of the curve that holds vctl, in Hz/V."""
     points = sorted(curve)
+    if len(points) < 2 or not all(math.isfinite(value) for point in points for value in point) \
+            or any(v1 <= v0 for (v0, _), (v1, _) in zip(points, points[1:])):
+        raise liftick.BenchError(f"the tuning curve needs two or more points at distinct vctl, not {curve}")
     for (v0, f0), (v1, f1) in zip(points, points[1:]):
         if v0 <= vctl <= v1:
             return abs(f1 - f0) / (v1 - v0)
     (v0, f0), (v1, f1) = (points[0], points[1]) if vctl < points[0][0] else (points[-2], points[-1])
     return abs(f1 - f0) / (v1 - v0)
+
+
+def spur_dbc(gain_lock, gain_end, ripple):
+    """The reference spur in dBc by narrowband FM, from the ripple's fundamental in V and the larger
+    of the oscillator's gains in Hz/V."""
+    gain = max(gain_lock, gain_end)
+    if not (gain > 0 and ripple > 0 and math.isfinite(gain) and math.isfinite(ripple)):
+        raise liftick.BenchError(f"the spur needs a positive gain and ripple, not {gain:g} Hz/V and {ripple:g} V")
+    return 20 * math.log10(gain * ripple * pump.REF_PERIOD / 2)
 
 
 def judged_span():
@@ -146,6 +158,7 @@ def main():
         start, stop = judged_span()
         ripples = dict(zip(pump.ENDS, liftick.together(
             [lambda index=index, vctl=vctl: ripple(index, vctl) for index, vctl in enumerate(pump.ENDS)])))
+        spurs = {vctl: spur_dbc(gain_lock, slope(curve, vctl), ripples[vctl][0]) for vctl in pump.ENDS}
     except liftick.BenchError as error:
         liftick.fail(str(error))
 
@@ -154,13 +167,11 @@ def main():
     print(f"kvco_lock_mhz_v = {gain_lock / 1e6:.4g}")
     for vctl in pump.ENDS:
         ripple, level = ripples[vctl]
-        gain = max(gain_lock, slope(curve, vctl))
-        spur = 20 * math.log10(gain * ripple * pump.REF_PERIOD / 2)
         print(f"kvco_end_mhz_v = {slope(curve, vctl) / 1e6:.4g}")
         print(f"offset_ps = {delays[vctl] * 1e12:.4g}")
         print(f"vctl_mean_v = {level:.4f}")
         print(f"ripple_uv = {ripple * 1e6:.4g}")
-        print(f"spur_dbc = {spur:.4g}")
+        print(f"spur_dbc = {spurs[vctl]:.4g}")
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {cpu.ru_utime + cpu.ru_stime:.1f}")
 

@@ -14,6 +14,7 @@ the same runs for the model's threshold and prints these figures with the prefix
 the lock_window and window_recovery rows and the model read one measurement.
 """
 
+import math
 import pathlib
 import resource
 import sys
@@ -295,6 +296,23 @@ def bisect(sources, vdd, vddd, folder, state):
     return found, brackets, max(moves, key=abs)
 
 
+def recovered(updates, ends, settled, swing, back):
+    """The time from the return at back until the replica's end voltage at every later update is
+    within RECOVERY_BAND of the swing from its settled value, and the larger error of the first two
+    updates as a share of the swing."""
+    if not updates or len(ends) != len(updates) or not swing > 0 \
+            or not all(math.isfinite(value) for value in [*updates, *ends, settled, swing]):
+        raise liftick.BenchError(f"recovery: {len(updates)} updates and {len(ends)} end voltages after the return, "
+                                 f"settled at {settled:.4g} V over a swing of {swing:.4g} V")
+    outside = [time for time, end in zip(updates, ends) if abs(end - settled) > RECOVERY_BAND * swing]
+    if outside and outside[-1] == updates[-1]:
+        raise liftick.BenchError(f"recovery: the bias is still {100 * (ends[-1] - settled) / swing:.1f} % off "
+                                 f"{(updates[-1] - back) * 1e9:.0f} ns after the return")
+    settled_at = updates[updates.index(outside[-1]) + 1] if outside else updates[0]
+    first_error = max(abs(end - settled) for end in ends[:2]) / swing
+    return settled_at - back, first_error
+
+
 def recovery(sources, vdd, vddd, folder, state):
     """From the settled state: RECOVERY_BEFORE ref4 periods, a loss of LOSS with the replica ramp
     running, then RECOVERY_AFTER periods. Returns the time from the return until every later update
@@ -315,13 +333,8 @@ def recovery(sources, vdd, vddd, folder, state):
     swing = vdd - settled
     droop = sample(wave, "v(xwin.vtrim)", [lost + 1e-9, back - 1e-9])
     updates, ends, trims = replica(wave, vdd, back, back + (after - 1) * REF4_PERIOD)
-    outside = [time for time, end in zip(updates, ends) if abs(end - settled) > RECOVERY_BAND * swing]
-    if outside and outside[-1] == updates[-1]:
-        raise liftick.BenchError(f"recovery: the bias is still {100 * (ends[-1] - settled) / swing:.1f} % off "
-                                 f"{(updates[-1] - back) * 1e9:.0f} ns after the return")
-    settled_at = updates[updates.index(outside[-1]) + 1] if outside else updates[0]
-    first_error = max((abs(end - settled) for end in ends[:2]), default=0.0) / swing
-    return settled_at - back, droop[1] - droop[0], first_error
+    time, first_error = recovered(updates, ends, settled, swing, back)
+    return time, droop[1] - droop[0], first_error
 
 
 def children_cpu():
@@ -341,6 +354,8 @@ def thresholds(folder, sources):
 
 def worse(values):
     """The value further from the band."""
+    if not values or not all(map(math.isfinite, values)):
+        raise liftick.BenchError(f"the thresholds {values} are not all numbers")
     low, high = LIMITS
     return max(values, key=lambda value: max(low - value, value - high))
 

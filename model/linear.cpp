@@ -17,6 +17,24 @@ using Complex = std::complex<double>;
 constexpr double pi = 3.14159265358979323846;
 constexpr double boltzmann = 1.380649e-23;
 
+void positive(double value, const char* name)
+{
+    if (!(value > 0) || !std::isfinite(value))
+        throw Error(std::string("the linear loop needs a positive ") + name + ", not " + std::to_string(value));
+}
+
+// the open loop's parts, which every figure needs
+void check(const LinearLoop& loop)
+{
+    positive(loop.icp, "Icp");
+    positive(loop.gain, "pfd gain");
+    positive(loop.kvco, "Kvco");
+    positive(loop.r1, "R1");
+    positive(loop.c1, "C1");
+    positive(loop.c2, "C2");
+    positive(loop.divide, "division ratio");
+}
+
 Complex impedance(const LinearLoop& loop, Complex s)
 {
     return 1.0 / (s * loop.c2 + 1.0 / (loop.r1 + 1.0 / (s * loop.c1)));
@@ -90,6 +108,9 @@ Shares shares(const Sources& sources, const LinearLoop& loop, double f)
     if (divider.size() >= 2)
         result.divider = std::pow(10.0, log_table(divider, f) / 10) * loop.divide * loop.divide
                          * std::norm(g / (1.0 + g));
+    for (double share : {result.oscillator, result.pump, result.r1, result.divider})
+        if (!std::isfinite(share))
+            throw Error("a noise share at " + std::to_string(f) + " Hz is not a number");
     return result;
 }
 
@@ -106,6 +127,8 @@ double integrate(const std::function<double(double)>& density, double low, doubl
         double weight = (i == 0 || i == intervals) ? 1 : (i % 2 ? 4 : 2);
         sum += weight * density(f) * f;
     }
+    if (!std::isfinite(sum))
+        throw Error("the density to integrate is not a number everywhere");
     return sum * step / 3;
 }
 
@@ -134,12 +157,16 @@ LinearLoop linear_loop(const Parameters& parameters, int band, double vctl)
 
 LoopFigures loop_figures(const LinearLoop& loop)
 {
+    check(loop);
     LoopFigures figures;
     constexpr double low = 1e3;
     constexpr double high = 1e11;
     constexpr int points = 4000;
     double ratio = std::pow(high / low, 1.0 / points);
     double half = 1 / std::sqrt(2.0);
+    // the grid starts at 1 kHz, so a crossover under it would read as the grid's first point
+    if (!(std::abs(open_gain(loop, low)) > 1))
+        throw Error("the open loop's gain is under 1 at 1 kHz");
 
     // peaking on the grid, then refined by golden section
     double best = low;
@@ -195,6 +222,8 @@ LoopFigures loop_figures(const LinearLoop& loop)
 
 double step_error(const LinearLoop& loop, double t)
 {
+    check(loop);
+    positive(loop.reference, "reference");
     // error e in units of the step, the filter's voltages as departures from lock
     double period = 1 / loop.reference;
     double gain = loop.kvco * period / loop.divide;
@@ -234,6 +263,7 @@ std::vector<NoiseRow> phase_noise(const Parameters& parameters, const LinearLoop
 {
     if (parameters.osc_noise.size() == 0 || parameters.pump_noise.size() == 0)
         throw Error("the phase noise needs osc_noise and pump_noise rows");
+    check(loop);
     std::vector<NoiseRow> rows;
     Sources sources(parameters);
     int count = 4 * points_per_decade;
@@ -251,6 +281,8 @@ Jitter jitter(const Parameters& parameters, const LinearLoop& loop)
 {
     if (parameters.osc_noise.size() == 0 || parameters.pump_noise.size() == 0)
         throw Error("the jitter needs osc_noise and pump_noise rows");
+    check(loop);
+    positive(loop.f0, "oscillator frequency");
     Sources sources(parameters);
     auto rms = [&](double Shares::*source) {
         double area = integrate([&](double f) { return shares(sources, loop, f).*source; }, jitter_low,

@@ -305,6 +305,8 @@ std::array<double, 2> extremes(const std::vector<double>& values)
         throw Error("no values to pick from");
     std::array<double, 2> result{values.front(), values.front()};
     for (double v : values) {
+        if (!std::isfinite(v))
+            throw Error("a value to pick from is not a number");
         result[0] = std::min(result[0], v);
         result[1] = std::max(result[1], v);
     }

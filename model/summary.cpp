@@ -255,9 +255,40 @@ std::vector<double> flip_references(const Parameters& parameters, double low, do
     return references;
 }
 
-Summary summary(const Parameters& parameters)
+Summary gather(const std::vector<ReferenceFigures>& references)
 {
     Summary result;
+    std::vector<double> coldstarts;
+    std::vector<double> relocks;
+    std::vector<double> locks;
+    std::vector<double> last;
+    std::vector<double> drifts;
+    for (const ReferenceFigures& figures : references) {
+        const ReferenceRun& run = figures.run;
+        coldstarts.push_back(run.coldstart);
+        relocks.push_back(run.relock);
+        last.push_back(run.vctl);
+        if (run.held)
+            locks.push_back(run.vctl);
+        for (int direction = 0; direction < 2; ++direction) {
+            drifts.push_back(figures.drift[direction]);
+            if (!figures.drift_held[direction])
+                result.failed.insert(run.reference);
+        }
+        if (!run.failure.empty())
+            result.failed.insert(run.reference);
+    }
+    result.references = references.size();
+    result.coldstart = extremes(coldstarts)[1];
+    result.relock = extremes(relocks)[1];
+    // where no reference holds lock, its last vctl, the failures counted
+    result.lock = extremes(locks.empty() ? last : locks);
+    result.drift = extremes(drifts);
+    return result;
+}
+
+Summary summary(const Parameters& parameters)
+{
     std::vector<double> references = lock_references(parameters, usable_low, usable_high);
     for (double reference : flip_references(parameters, usable_low, usable_high))
         references.push_back(reference);
@@ -267,47 +298,36 @@ Summary summary(const Parameters& parameters)
     double cold = parameters.band_at.begin()->first;
     double hot = parameters.band_at.rbegin()->first;
 
-    std::vector<double> coldstarts;
-    std::vector<double> relocks;
-    std::vector<double> locks;
-    std::vector<double> last;
-    std::vector<double> drifts;
+    std::vector<ReferenceFigures> runs;
     std::vector<double> bandwidths;
     std::vector<double> peakings;
     for (double reference : references) {
-        ReferenceRun run = lock_run(parameters, reference);
-        coldstarts.push_back(run.coldstart);
-        relocks.push_back(run.relock);
-        last.push_back(run.vctl);
+        ReferenceFigures figures;
+        figures.run = lock_run(parameters, reference);
+        const ReferenceRun& run = figures.run;
         if (run.held) {
-            LoopFigures figures = loop_figures(linear_loop(parameters, run.band, run.vctl));
-            bandwidths.push_back(figures.bandwidth);
-            peakings.push_back(figures.peaking);
-            locks.push_back(run.vctl);
+            LoopFigures found = loop_figures(linear_loop(parameters, run.band, run.vctl));
+            bandwidths.push_back(found.bandwidth);
+            peakings.push_back(found.peaking);
         }
+        int direction = 0;
         for (auto [from, to] : {std::pair{cold, hot}, std::pair{hot, cold}}) {
             bool held = false;
-            drifts.push_back(drift_run(parameters, reference, from, to, held));
-            if (!held)
-                result.failed.insert(reference);
+            figures.drift[direction] = drift_run(parameters, reference, from, to, held);
+            figures.drift_held[direction] = held;
+            ++direction;
         }
-        if (!run.failure.empty()) {
-            result.failed.insert(reference);
+        if (!run.failure.empty())
             std::cerr << megahertz(reference) << " fails: " << run.failure << "\n";
-        }
         std::cerr << megahertz(reference) << ": band " << run.band << ", vctl " << run.vctl << " V, cold start "
                   << run.coldstart * 1e6 << " us, relock " << run.relock * 1e6 << " us, drift "
-                  << drifts[drifts.size() - 2] << " and " << drifts.back() << " V";
+                  << figures.drift[0] << " and " << figures.drift[1] << " V";
         if (run.drops > 0)
             std::cerr << ", " << run.drops << " lock flags dropped within the settling span";
         std::cerr << "\n";
+        runs.push_back(figures);
     }
-    result.references = references.size();
-    result.coldstart = extremes(coldstarts)[1];
-    result.relock = extremes(relocks)[1];
-    // where no reference holds lock, its last vctl, the failures counted
-    result.lock = extremes(locks.empty() ? last : locks);
-    result.drift = extremes(drifts);
+    Summary result = gather(runs);
     if (!bandwidths.empty()) {
         auto spread = extremes(bandwidths);
         std::cerr << "over the references' lock points: bandwidth " << spread[0] * 1e-6 << " to "

@@ -22,6 +22,14 @@ struct ReferenceRun {
     std::string failure;   // empty where both runs held their first lock flag
 };
 
+// one reference's runs: the cold start and relock, then the drift from cold to hot and from hot to
+// cold, each with whether its start held lock
+struct ReferenceFigures {
+    ReferenceRun run;
+    std::array<double, 2> drift{};
+    std::array<bool, 2> drift_held{};
+};
+
 struct Summary {
     std::size_t references = 0;
     std::set<double> failed;  // references whose cold start, relock or drift start did not hold
@@ -56,6 +64,9 @@ int search_band(const Parameters& parameters, double reference);
 // bisection from the tables' boundaries, within 1e-5 of a count. A reference whose search never
 // ends is returned too, so that its cold start is run and counted
 std::vector<double> flip_references(const Parameters& parameters, double low, double high);
+// the figures over the references: the longest cold start and relock, the spread of the lock points
+// that held (of the last vctl where none held) and of the drift, and the references that failed
+Summary gather(const std::vector<ReferenceFigures>& references);
 Summary summary(const Parameters& parameters);
 
 }

@@ -93,6 +93,35 @@ class Offset(unittest.TestCase):
             pump.charges(wave)
 
 
+class ZeroCharge(unittest.TestCase):
+    """The bench's phase runs, each end's record written in place of the run."""
+
+    def setUp(self):
+        self.folder = pathlib.Path(tempfile.mkdtemp(prefix="test_pump_zero_"))
+        self.addCleanup(shutil.rmtree, self.folder)
+        self.addCleanup(setattr, liftick, "ngspice", liftick.ngspice)
+        liftick.ngspice = self.simulated
+
+    def simulated(self, text, folder, name, minutes=60):
+        for index, (gain, zero) in enumerate(self.ends):
+            phase_wave(folder / f"phase_{index}.txt", gain, zero)
+        return ""
+
+    def test_each_end_its_own(self):
+        self.ends = [(650e-6, -17e-12), (560e-6, 8e-12)]
+        delays = pump.zero_charge_delays(self.folder, "", VDD, 1.2)
+        self.assertEqual(sorted(delays), sorted(pump.ENDS))
+        for vctl, (gain, zero) in zip(pump.ENDS, self.ends):
+            self.assertAlmostEqual(delays[vctl][0] * 1e12, zero * 1e12, delta=0.05)
+            self.assertAlmostEqual(delays[vctl][1] * 1e6, gain * 1e6, delta=0.5)
+
+    def test_reversed_or_dead_end_fails(self):
+        for ends in ([(650e-6, -17e-12), (-560e-6, 8e-12)], [(100e-6, -17e-12), (560e-6, 8e-12)]):
+            self.ends = ends
+            with self.assertRaises(liftick.BenchError):
+                pump.zero_charge_delays(self.folder, "", VDD, 1.2)
+
+
 class Pulses(unittest.TestCase):
     def setUp(self):
         self.folder = pathlib.Path(tempfile.mkdtemp(prefix="test_pump_match_"))
@@ -149,6 +178,50 @@ class Sweep(unittest.TestCase):
             pump_match.read_sweep(self.sweep([*rows[:3], "0.45 4.O0e-4", *rows[4:]]))
         with self.assertRaises(liftick.BenchError):
             pump_match.read_sweep(self.sweep(rows, header="v(v-sweep) i(vother)"))
+        with self.assertRaises(liftick.BenchError):
+            pump_match.read_sweep(self.sweep([*rows[:3], "0.45 nan", *rows[4:]]))
+
+
+def sweeps(up, down, off):
+    """Sweeps as read_sweep gives them: up into vctl, down out of it, and the leakage, at 0.3 V on."""
+    points = [round(0.3 + 0.45 * index, 2) for index in range(len(up))]
+    return {"up": list(zip(points, up)), "down": list(zip(points, [-current for current in down])),
+            "off": list(zip(points, off))}
+
+
+class Currents(unittest.TestCase):
+    def test_known_mismatch_in_both_orders(self):
+        # 410 against 390 uA is 5 % of their mean; the other points match within 1 %
+        up, down = [400e-6, 402e-6, 410e-6], [400e-6, 399e-6, 390e-6]
+        for order in (1, -1):
+            figures, broken = pump_match.sweep_figures(sweeps(up[::order], down[::order], [1e-12, -3e-12, 2e-12]))
+            self.assertIsNone(broken)
+            self.assertAlmostEqual(figures["match_pct"], 5.0, delta=1e-9)
+            self.assertAlmostEqual(figures["up_min"], 400e-6, delta=1e-15)
+            self.assertAlmostEqual(figures["up_max"], 410e-6, delta=1e-15)
+            self.assertAlmostEqual(figures["down_min"], 390e-6, delta=1e-15)
+            self.assertAlmostEqual(figures["down_max"], 400e-6, delta=1e-15)
+            self.assertAlmostEqual(figures["leak"], 3e-12, delta=1e-18)
+
+    def test_mismatch_of_each_sign(self):
+        # down over up by 10 uA at one end and up over down by 6 uA at the other
+        figures, _ = pump_match.sweep_figures(sweeps([395e-6, 403e-6], [405e-6, 397e-6], [0.0, 0.0]))
+        self.assertAlmostEqual(figures["match_pct"], 2.5, delta=1e-9)
+
+    def test_weak_side_gives_no_match(self):
+        for up, down in (([400e-6, 90e-6], [400e-6, 400e-6]), ([400e-6, 400e-6], [80e-6, 400e-6])):
+            figures, broken = pump_match.sweep_figures(sweeps(up, down, [0.0, 0.0]))
+            self.assertNotIn("match_pct", figures)
+            self.assertIn("quarter of Icp", broken)
+
+    def test_missing_or_unpaired_sweeps_fail(self):
+        good = sweeps([400e-6, 400e-6], [400e-6, 400e-6], [0.0, 0.0])
+        for name in ("up", "down", "off"):
+            with self.assertRaises(liftick.BenchError):
+                pump_match.sweep_figures({**good, name: []})
+        shifted = {**good, "down": [(vctl + 0.05, current) for vctl, current in good["down"]]}
+        with self.assertRaises(liftick.BenchError):
+            pump_match.sweep_figures(shifted)
 
 
 if __name__ == "__main__":

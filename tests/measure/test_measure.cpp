@@ -206,6 +206,25 @@ void expect_failure(const Result& result)
     expect(one_line, "stderr is not one line: " + result.err);
 }
 
+// a copy of a written record with a letter after the last number of its middle line, so that the
+// number's value is kept and only the reader can refuse it
+std::string garbled(const std::string& path)
+{
+    std::vector<std::string> lines;
+    std::istringstream text(slurp(path));
+    for (std::string line; std::getline(text, line);)
+        lines.push_back(line);
+    if (lines.size() < 3)
+        throw std::runtime_error(path + ": too short to garble");
+    lines[lines.size() / 2] += "x";
+
+    std::string copy = scratch + "/garbled_" + path.substr(path.rfind('/') + 1);
+    std::ofstream output(copy);
+    for (const std::string& line : lines)
+        output << line << "\n";
+    return copy;
+}
+
 // cases
 
 void freq_differential()
@@ -686,6 +705,32 @@ void ratio_needs_output_edges()
                         "--name", "ratio"}));
 }
 
+// every other reader on a file that is not there and on one with a garbled number
+void missing_and_garbled_files()
+{
+    std::string absent = scratch + "/absent.txt";
+    std::string sine = garbled(sine_file());
+    std::string pulse = garbled(pulse_file());
+    std::string record = garbled(write_record(lock_record({100, 100, 100}), "lock_garbled.txt"));
+    std::string divider = garbled(divider_file(32));
+    std::string bands = garbled(cases + "/bands_worst_first.csv");
+    for (const std::string& file : {sine, absent})
+        expect_failure(run({"freq", file, "--pos", "v(tank_p)", "--neg", "v(tank_n)", "--name", "f"}));
+    for (const std::string& file : {pulse, absent}) {
+        expect_failure(run({"count", file, "--pos", "clk", "--level", "0.6", "--edge", "rise", "--name", "n"}));
+        expect_failure(run({"edges", file, "--pos", "clk", "--level", "0.6", "--edge", "rise"}));
+    }
+    for (const std::string& file : {sine, absent})
+        expect_failure(run({"power", file, "--supply", "v(tank_p):v(tank_n)", "--name", "p"}));
+    for (const std::string& file : {record, absent})
+        expect_failure(clean(file));
+    for (const std::string& file : {divider, absent})
+        expect_failure(run({"ratio", file, "--in", "in_p", "--in-neg", "in_n", "--out", "out", "--out-level", "0.75",
+                            "--name", "ratio"}));
+    for (const std::string& file : {bands, scratch + "/absent.csv"})
+        expect_failure(run({"bands", file, "--lo", "0.3", "--hi", "0.9", "--mid", "0.6"}));
+}
+
 // divided record: a 10 GHz input, and an output rising a quarter input period after an input edge
 // at the end of each listed count of input cycles and falling halfway through each period
 std::string counts_file(const std::string& name, const std::vector<int>& periods)
@@ -754,6 +799,8 @@ void counts_refused()
     expect_failure(run({"counts", file, "--in", "in_p", "--out", "out", "--out-level", "0.6", "--name", "n"}));
     expect_failure(run({"counts", scratch + "/absent.txt", "--in", "in_p", "--in-neg", "in_n", "--out", "out",
                         "--out-level", "0.6", "--name", "n"}));
+    expect_failure(run({"counts", garbled(counts_file("counts_garbled.txt", {31, 33, 32})), "--in", "in_p",
+                        "--in-neg", "in_n", "--out", "out", "--out-level", "0.6", "--name", "n"}));
 }
 
 void settle_last_cycles()
@@ -862,6 +909,7 @@ void correction_refused()
     expect_failure(run({"correction", cases + "/settle_header.csv", minus, "--cycles", "3", "--name", "step"}));
     expect_failure(run({"correction", plus, cases + "/settle_short_row.csv", "--cycles", "3", "--name", "step"}));
     expect_failure(run({"correction", cases + "/settle_time_back.csv", minus, "--cycles", "3", "--name", "step"}));
+    expect_failure(run({"correction", plus, garbled(minus), "--cycles", "3", "--name", "step"}));
 }
 
 void agreement_worst_first()
@@ -957,6 +1005,8 @@ void charge_refused()
                         "--baseline-from", "0.5e-9", "--baseline-to", "3.5e-9", "--name", "q"}));
     expect_failure(run({"charge", scratch + "/absent.txt", "--current", "i(vctl)", "--from", "3e-9", "--to", "8e-9",
                         "--baseline-from", "0.5e-9", "--baseline-to", "3.5e-9", "--name", "q"}));
+    expect_failure(run({"charge", garbled(file), "--current", "i(vctl)", "--from", "3e-9", "--to", "8e-9",
+                        "--baseline-from", "0.5e-9", "--baseline-to", "3.5e-9", "--name", "q"}));
 }
 
 // admittance of r1 in series with c1, c2 across, as an AC run writes it
@@ -1009,6 +1059,8 @@ void filter_refused()
     expect_failure(run({"filter", file, "--real", "yr", "--imag", "yi", "--name", "lpf"}));
     expect_failure(run({"filter", scratch + "/absent.txt", "--real", "yr", "--imag", "yi", "--tolerance", "0.01",
                         "--name", "lpf"}));
+    expect_failure(run({"filter", garbled(file), "--real", "yr", "--imag", "yi", "--tolerance", "0.01",
+                        "--name", "lpf"}));
 }
 
 void shunt_of_known_load()
@@ -1049,6 +1101,8 @@ void shunt_of_known_load()
                         "--to", "1.2e5", "--tolerance", "0.01", "--name", "pump"}));
     expect_failure(run({"shunt", scratch + "/absent.txt", "--real", "yr", "--imag", "yi", "--tolerance", "0.01",
                         "--name", "pump"}));
+    expect_failure(run({"shunt", garbled(file), "--real", "yr", "--imag", "yi", "--tolerance", "0.01",
+                        "--name", "pump"}));
 
     // a filter is no shunt capacitor, and a negative capacitance is refused
     expect_failure(run({"shunt", filter_file("shunt_filter.txt", 5100, 94e-12, 3e-12, 0), "--real", "yr", "--imag",
@@ -1060,13 +1114,18 @@ void shunt_of_known_load()
     expect_failure(run({"shunt", inductive, "--real", "yr", "--imag", "yi", "--tolerance", "0.01", "--name", "pump"}));
 }
 
-// up leads dn by 200 ps in the first cycle, dn leads up in the second; both reset 100 and 140 ps after the later
-std::string overlap_file(const std::string& name, bool cut)
+// up leads dn by 200 ps in the first cycle, dn leads up in the second; both reset 100 and 140 ps after the
+// later, or 140 and 100 ps with widest first
+std::string overlap_file(const std::string& name, bool cut, bool widest_first = false)
 {
     std::vector<double> up_rises = {1.0e-9, 4.4e-9};
     std::vector<double> up_falls = {1.3e-9, 4.54e-9};
     std::vector<double> dn_rises = {1.2e-9, 4.2e-9};
     std::vector<double> dn_falls = {1.3e-9, 4.54e-9};
+    if (widest_first) {
+        up_falls = {1.34e-9, 4.5e-9};
+        dn_falls = {1.34e-9, 4.5e-9};
+    }
     if (cut) {
         up_rises.push_back(6.2e-9);
         dn_rises.push_back(6.3e-9);
@@ -1094,6 +1153,14 @@ void overlap_of_reset_pulses()
     expect_success(later);
     expect_near(later.number("reset_count"), 1, 0, "pulses after 3 ns");
     expect_near(later.number("reset_mean"), 140e-12, 0.1e-12, "overlap after 3 ns");
+
+    Result widest = run({"overlap", overlap_file("overlap_widest_first.txt", true, true), "--first", "v(up)",
+                         "--second", "v(dn)", "--level", "0.6", "--name", "reset"});
+    expect_success(widest);
+    expect_near(widest.number("reset_count"), 2, 0, "pulses, widest first");
+    expect_near(widest.number("reset_mean"), 120e-12, 0.1e-12, "mean overlap, widest first");
+    expect_near(widest.number("reset_min"), 100e-12, 0.1e-12, "least overlap, widest first");
+    expect_near(widest.number("reset_max"), 140e-12, 0.1e-12, "most overlap, widest first");
 }
 
 void overlap_refused()
@@ -1107,6 +1174,10 @@ void overlap_refused()
     std::string both = overlap_file("overlap_refused.txt", false);
     expect_failure(run({"overlap", both, "--first", "v(up)", "--second", "v(dn)", "--name", "reset"}));
     expect_failure(run({"overlap", both, "--first", "v(up)", "--second", "v(x)", "--level", "0.6", "--name", "reset"}));
+    expect_failure(run({"overlap", scratch + "/absent.txt", "--first", "v(up)", "--second", "v(dn)", "--level", "0.6",
+                        "--name", "reset"}));
+    expect_failure(run({"overlap", garbled(both), "--first", "v(up)", "--second", "v(dn)", "--level", "0.6",
+                        "--name", "reset"}));
 }
 
 void sample_of_sweep()
@@ -1134,6 +1205,8 @@ void sample_of_sweep()
     expect_failure(run({"sample", file, "--column", "i(vhold)", "--name", "i"}));
     expect_failure(run({"sample", file, "--column", "i(vdd)", "--at", "0.3", "--name", "i"}));
     expect_failure(run({"sample", file, "--column", "i(vhold)", "--at", "0.3x", "--name", "i"}));
+    expect_failure(run({"sample", scratch + "/absent.txt", "--column", "i(vhold)", "--at", "0.3", "--name", "i"}));
+    expect_failure(run({"sample", garbled(file), "--column", "i(vhold)", "--at", "0.3", "--name", "i"}));
 }
 
 }
@@ -1220,6 +1293,10 @@ void kicks_known_shifts()
     for (double shift : sine.shifts)
         mean += shift / kick_charge / sine.shifts.size();
     expect_near(result.number("isf_mean"), mean, 1e-5 / kick_charge, "mean sensitivity");
+    double squares = 0;
+    for (double shift : sine.shifts)
+        squares += shift * shift / sine.shifts.size();
+    expect_near(result.number("isf_rms"), std::sqrt(squares) / kick_charge, 1e-4 / kick_charge, "rms sensitivity");
 
     // each row is a kick: its phase and its shift over the charge
     std::vector<std::vector<double>> rows = read_rows(table);
@@ -1232,6 +1309,19 @@ void kicks_known_shifts()
         expect_near(row[0], sine.phases[nearest], 2e-3, "kick phase");
         expect_near(row[1] * kick_charge, sine.shifts[nearest], 1e-4, "kick shift");
     }
+}
+
+// a sensitivity whose largest size is negative, near the middle of the cycle
+void kicks_negative_peak()
+{
+    KickedSine sine = kicked_sine("kicked_negative.txt", 0.02, -0.01, 16);
+    Result result = run(kick_arguments(sine.path, 16, scratch + "/isf_negative.csv"));
+    expect_success(result);
+    double peak = 0;
+    for (double shift : sine.shifts)
+        peak = std::max(peak, std::fabs(shift));
+    expect(peak > 0.029, "the kicks reach near -0.03 rad");
+    expect_near(result.number("isf_peak"), peak / kick_charge, 1e-4 / kick_charge, "peak size of a negative sensitivity");
 }
 
 void kicks_refused()
@@ -1257,6 +1347,8 @@ void kicks_refused()
     arguments[std::find(arguments.begin(), arguments.end(), "--neg") - arguments.begin() + 1] = "v(tank_q)";
     expect_failure(run(arguments));
     expect_failure(run(kick_arguments(cases + "/garbled.txt", 16, table)));
+    expect_failure(run(kick_arguments(garbled(sine.path), 16, table)));
+    expect_failure(run(kick_arguments(scratch + "/absent.txt", 16, table)));
 }
 
 void cycle_samples()
@@ -1268,6 +1360,8 @@ void cycle_samples()
     expect_near(result.number("bias_period_ps"), 100, 1e-3, "period");
     std::vector<std::vector<double>> rows = read_rows(table);
     expect(rows.size() == 8, "cycle table has " + std::to_string(rows.size()) + " rows");
+    // the differential 0.3 sin(2 pi 10 GHz t + 0.3) rises through zero at k 100 ps - 4.775 ps
+    expect_near(result.number("bias_start_ns"), 0.6 - 0.3 / (2 * pi * 10e9) * 1e9, 1e-5, "first rise after --from");
     // tank_p is 0.9 + 0.15 sin(x) at the differential's phase x
     for (const std::vector<double>& row : rows) {
         expect_near(row[1], 0.9 + 0.15 * std::sin(row[0]), 2e-4, "tank_p at its phase");
@@ -1277,6 +1371,12 @@ void cycle_samples()
                         "--points", "8", "--table", table, "--name", "bias"}));
     expect_failure(run({"cycle", sine_file(), "--pos", "v(tank_p)", "--neg", "v(tank_n)", "--from", "0.5e-9",
                         "--points", "2", "--table", table, "--name", "bias"}));
+    expect_failure(run({"cycle", sine_file(), "--pos", "v(tank_p)", "--neg", "v(tank_q)", "--from", "0.5e-9",
+                        "--points", "8", "--table", table, "--name", "bias"}));
+    expect_failure(run({"cycle", scratch + "/absent.txt", "--pos", "v(tank_p)", "--neg", "v(tank_n)", "--from",
+                        "0.5e-9", "--points", "8", "--table", table, "--name", "bias"}));
+    expect_failure(run({"cycle", garbled(sine_file()), "--pos", "v(tank_p)", "--neg", "v(tank_n)", "--from",
+                        "0.5e-9", "--points", "8", "--table", table, "--name", "bias"}));
 }
 
 // phase noise from a sensitivity table and bias-point sources
@@ -1319,6 +1419,17 @@ std::vector<std::string> noise_arguments(const std::string& isf, const std::stri
 {
     return {"phasenoise", isf, sources, "--carrier", "1e10", "--pushing", "-2e9", "--from", "1e4", "--to", "1e8",
             "--per-decade", "1", "--table", scratch + "/pn.csv", "--name", "osc"};
+}
+
+std::vector<double> slow_shares(const Result& result)
+{
+    std::vector<double> found;
+    std::istringstream lines(result.out);
+    std::string line;
+    while (std::getline(lines, line))
+        if (line.rfind("osc_slow_share = ", 0) == 0)
+            found.push_back(std::atof(line.substr(17).c_str()));
+    return found;
 }
 
 std::vector<double> levels(const Result& result)
@@ -1378,6 +1489,13 @@ void phasenoise_flicker()
         double rate = 2 * s * h0 * h0 + std::pow(2 * pi * pushing, 2) * 4 * (s + k / f);
         expect_near(found[i], 10 * std::log10(rate / (2 * std::pow(2 * pi * f, 2))), 1e-3, "flicker L");
     }
+    std::vector<double> shares = slow_shares(result);
+    expect(shares.size() == 5, std::to_string(shares.size()) + " slow shares, expected 5");
+    for (std::size_t i = 0; i < shares.size(); ++i) {
+        double f = 1e4 * std::pow(10.0, i);
+        double slow = std::pow(2 * pi * pushing, 2) * 4 * (s + k / f);
+        expect_near(shares[i], slow / (2 * s * h0 * h0 + slow), 1e-6, "slow share");
+    }
 
     // the same slow noise in differential mode flows through the coil and pushes nothing
     auto differential = [&](double f) {
@@ -1418,6 +1536,8 @@ void phasenoise_refused()
     expect_failure(run(arguments));
     expect_failure(run(noise_arguments(isf, cases + "/sources_garbled.csv")));
     expect_failure(run(noise_arguments(scratch + "/absent.csv", sources)));
+    expect_failure(run(noise_arguments(isf, scratch + "/absent_sources.csv")));
+    expect_failure(run(noise_arguments(garbled(isf), sources)));
 }
 
 // vctl at 0.7 V drifting 1 mV over 32 ns, with a 30 uV ripple at 312.5 MHz and 10 uV at twice that
@@ -1541,6 +1661,7 @@ int main(int argc, char** argv)
         {"missing column", missing_column},
         {"garbled number", garbled_number},
         {"denormal accepted, overflow refused", denormal_and_overflow},
+        {"every other reader on a missing or garbled file", missing_and_garbled_files},
         {"wrong number of fields", wrong_field_count},
         {"time going back", time_goes_back},
         {"window outside the data", window_outside},
@@ -1549,7 +1670,7 @@ int main(int argc, char** argv)
         {"counts with the odd periods first", counts_odd_periods_first},
         {"counts with the odd periods last", counts_odd_periods_last},
         {"counts with an input edge on an output edge", counts_edge_on_output_edge},
-        {"counts without output edges, level or file", counts_refused},
+        {"counts without output edges, level or file, or garbled", counts_refused},
         {"settle over the last cycles", settle_last_cycles},
         {"settle of a short or garbled table", settle_refused},
         {"correction of a step", correction_shrinks},
@@ -1561,19 +1682,20 @@ int main(int argc, char** argv)
         {"agreement with a loop that does not correct", agreement_no_correction},
         {"agreement of short, unpaired or garbled tables", agreement_refused},
         {"charge of a current pulse", charge_of_current_pulse},
-        {"charge without window, column or file", charge_refused},
+        {"charge without window, column or file, or garbled", charge_refused},
         {"filter fit of a known network, both ways round", filter_of_known_network},
-        {"filter fit of a capacitor, a scattered record, a short window", filter_refused},
+        {"filter fit of a capacitor, a scattered record, a short window, a garbled or missing file", filter_refused},
         {"shunt fit of a known load, a lagging load, a filter and a negative capacitance", shunt_of_known_load},
-        {"overlap of reset pulses in both orders", overlap_of_reset_pulses},
-        {"overlap of a dead side, without level or column", overlap_refused},
+        {"overlap of reset pulses in both orders, widest last and first", overlap_of_reset_pulses},
+        {"overlap of a dead side, without level, column or file, or garbled", overlap_refused},
         {"sample of a sweep", sample_of_sweep},
         {"kicks of known phase shifts", kicks_known_shifts},
-        {"kicks without charge, past the end, too few, unsettled or garbled", kicks_refused},
-        {"cycle samples of a sine", cycle_samples},
+        {"kicks of a sensitivity whose peak is negative", kicks_negative_peak},
+        {"kicks without charge, past the end, too few, unsettled, garbled or missing", kicks_refused},
+        {"cycle samples of a sine, and without edges, column or file, or garbled", cycle_samples},
         {"phase noise of differential white noise", phasenoise_white_differential},
-        {"phase noise with flicker", phasenoise_flicker},
-        {"phase noise of negative, short, garbled or out-of-range inputs", phasenoise_refused},
+        {"phase noise and slow share with flicker", phasenoise_flicker},
+        {"phase noise of negative, short, garbled, missing or out-of-range inputs", phasenoise_refused},
         {"fundamental of a ripple on a drifting level", fundamental_of_ripple},
         {"fundamental over part periods, or without column or file", fundamental_refused},
         {"average of a current pulse", average_of_current},

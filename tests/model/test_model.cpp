@@ -142,7 +142,7 @@ std::string temporary(const std::string& name, const std::string& text)
 Parameters typical() { return load_parameters(cases + "/tt.params"); }
 
 // second-order loop: C2 a ten-thousandth of C1 puts the third pole four decades up
-void closed_form_loop()
+LinearLoop second_order()
 {
     LinearLoop loop;
     loop.icp = 200e-6;
@@ -153,6 +153,12 @@ void closed_form_loop()
     loop.divide = 32;
     loop.reference = 312.5e6;
     loop.f0 = 10e9;
+    return loop;
+}
+
+void closed_form_loop()
+{
+    LinearLoop loop = second_order();
     double wn = std::sqrt(loop.icp * loop.kvco / (loop.divide * loop.c1));
     double zeta = 0.5 * loop.r1 * std::sqrt(loop.icp * loop.kvco * loop.c1 / loop.divide);
     double a = 1 + 2 * zeta * zeta;
@@ -637,6 +643,215 @@ void worst_pick()
     auto middle = extremes({0.7, 1.18, 0.31, 0.9});
     expect(middle[0] == 0.31 && middle[1] == 1.18, "extremes inside");
     expect_throws([] { extremes({}); }, "extremes of nothing");
+    expect_throws([] { extremes({0.7, std::nan(""), 0.9}); }, "extremes with a value not a number inside");
+    expect_throws([] { extremes({std::nan(""), 0.7, 0.9}); }, "extremes with a value not a number first");
+}
+
+// C1 = 15 C2 puts the pole 16 times over the zero; the gain puts the crossover at their geometric
+// mean, where the margin is atan(4) - atan(1/4) and |G| = Icp Kvco sqrt(16) / (N (C1 + C2) w^2)
+void third_order_margin()
+{
+    LinearLoop loop = second_order();
+    loop.r1 = 2e3;
+    loop.c1 = 150e-12;
+    loop.c2 = 10e-12;
+    double zero = 1 / (loop.r1 * loop.c1);
+    double pole = (loop.c1 + loop.c2) / (loop.r1 * loop.c1 * loop.c2);
+    double crossover = std::sqrt(zero * pole);
+    loop.kvco = loop.divide * (loop.c1 + loop.c2) * crossover * crossover / (4 * loop.icp);
+    LoopFigures figures = loop_figures(loop);
+    expect_near(pole / zero, 16, 1e-9, "pole over zero");
+    expect_near(figures.crossover / (crossover / (2 * pi)), 1, 1e-6, "crossover at the zero and pole's mean");
+    expect_near(figures.phase_margin, (std::atan(4.0) - std::atan(0.25)) * 180 / pi, 1e-3,
+                "phase margin of the third-order loop, degrees");
+
+    // the pfd gain scales the open loop as Icp does
+    LinearLoop halved = loop;
+    halved.icp /= 2;
+    halved.gain = 2;
+    expect_near(loop_figures(halved).phase_margin, figures.phase_margin, 1e-9, "margin with half Icp and a gain of 2");
+}
+
+void loop_figures_refused()
+{
+    expect_throws([] { loop_figures(LinearLoop{}); }, "figures of an empty loop");
+    const std::vector<std::pair<std::string, std::function<void(LinearLoop&)>>> garbled = {
+        {"Icp not a number", [](LinearLoop& loop) { loop.icp = std::nan(""); }},
+        {"zero Kvco", [](LinearLoop& loop) { loop.kvco = 0; }},
+        {"negative C2", [](LinearLoop& loop) { loop.c2 = -6e-15; }},
+        {"infinite R1", [](LinearLoop& loop) { loop.r1 = INFINITY; }},
+        {"zero pfd gain", [](LinearLoop& loop) { loop.gain = 0; }},
+        {"no division ratio", [](LinearLoop& loop) { loop.divide = 0; }},
+    };
+    for (const auto& [what, apply] : garbled) {
+        LinearLoop loop = second_order();
+        apply(loop);
+        expect_throws([&] { loop_figures(loop); }, "loop figures with " + what);
+        expect_throws([&] { step_error(loop, 100e-9); }, "step error with " + what);
+    }
+    LinearLoop unclocked = second_order();
+    unclocked.reference = 0;
+    expect_throws([&] { step_error(unclocked, 100e-9); }, "step error without a reference");
+
+    // loops whose crossover lies just under the grid and far under it, and one whose closed loop
+    // stays up past the grid
+    LinearLoop slow = second_order();
+    slow.icp = 3e-10;
+    expect_throws([&] { loop_figures(slow); }, "figures of a loop at 0.8 of unity gain at 1 kHz");
+    LinearLoop dead = second_order();
+    dead.icp = 1e-15;
+    expect_throws([&] { loop_figures(dead); }, "figures of a loop far under unity gain at 1 kHz");
+    LinearLoop fast = second_order();
+    fast.icp *= 1e6;
+    expect_throws([&] { loop_figures(fast); }, "figures of a loop that does not fall 3 dB below 100 GHz");
+}
+
+// a loop of open gain near 1e4 at 100 MHz passes the pump's, R1's and the divider's noise as in band:
+// the pump's as S Ton / Tref (2 pi N / Icp)^2 / 2, the divider's as N^2 L, and R1's as 4kT R1 / 2
+// (2 pi N / Icp)^2 |1 / (R1 + 1 / (s C1))|^2, whose integral is closed
+void jitter_shares()
+{
+    Parameters p = typical();
+    Table quiet;
+    quiet.add(1e3, -250);
+    quiet.add(1e9, -250);
+    Table pump;
+    pump.add(1e3, 1e-20);
+    pump.add(1e9, 1e-20);
+    Table divider;
+    divider.add(1e3, -150);
+    divider.add(1e9, -150);
+    p.osc_noise = quiet;
+    p.pump_noise = pump;
+    p.divider_noise = divider;
+
+    LinearLoop loop = second_order();
+    loop.icp = 1e-3;
+    loop.kvco = 1e14;
+    loop.r1 = 1e3;
+    loop.c1 = 1e-12;
+    loop.c2 = 1e-16;
+    Jitter j = jitter(p, loop);
+
+    double span = 1e8 - 1e4;
+    double scale = 2 * pi * loop.f0;
+    double in_band = std::pow(2 * pi * loop.divide / loop.icp, 2);
+    double share = p.reset_pulse * p.reference;
+    double pump_rms = std::sqrt(2 * 0.5 * 1e-20 * share * in_band * span) / scale;
+    double divider_rms = std::sqrt(2 * 1e-15 * loop.divide * loop.divide * span) / scale;
+    double tau = loop.r1 * loop.c1;
+    auto rolled = [tau](double f) { return f - std::atan(2 * pi * tau * f) / (2 * pi * tau); };
+    double thermal = 4 * 1.380649e-23 * (p.temperature + 273.15) * loop.r1;
+    double r1_rms = std::sqrt(2 * 0.5 * thermal * in_band / (loop.r1 * loop.r1) * (rolled(1e8) - rolled(1e4))) / scale;
+
+    expect_near(j.pump / pump_rms, 1, 2e-3, "pump's share in band over its closed form");
+    expect_near(j.divider / divider_rms, 1, 2e-3, "divider's share in band over its closed form");
+    expect_near(j.r1 / r1_rms, 1, 2e-3, "R1's share in band over its closed form");
+    expect(j.oscillator < 1e-20, "a quiet oscillator adds no jitter");
+    expect_near(j.total / std::sqrt(pump_rms * pump_rms + divider_rms * divider_rms + r1_rms * r1_rms), 1, 2e-3,
+                "the total of every share in power");
+}
+
+void jitter_refused()
+{
+    Parameters p = typical();
+    LinearLoop loop = linear_loop(p, 7, 0.6);
+    LinearLoop silent = loop;
+    silent.f0 = 0;
+    expect_throws([&] { jitter(p, silent); }, "jitter without the oscillator's frequency");
+    LinearLoop garbled = loop;
+    garbled.c1 = std::nan("");
+    expect_throws([&] { jitter(p, garbled); }, "jitter of a loop with C1 not a number");
+    expect_throws([&] { phase_noise(p, garbled, 10); }, "phase noise of a loop with C1 not a number");
+
+    Parameters broken = p;
+    Table osc;
+    osc.add(1e3, -80);
+    osc.add(1e6, std::nan(""));
+    osc.add(1e9, -160);
+    broken.osc_noise = osc;
+    expect_throws([&] { jitter(broken, loop); }, "jitter of an oscillator row not a number");
+    expect_throws([&] { phase_noise(broken, loop, 10); }, "phase noise of an oscillator row not a number");
+
+    expect_throws([] { integrate_dbc([](double) { return -100.0; }, 0, 1e8); }, "an integral from 0 Hz");
+    expect_throws([] { integrate_dbc([](double) { return -100.0; }, 1e8, 1e4); }, "an integral running down");
+    expect_throws([] { integrate_dbc([](double f) { return f > 1e6 ? std::nan("") : -100.0; }, 1e4, 1e8); },
+                  "an integral of a density not a number above 1 MHz");
+}
+
+// a reference's runs for gather: the cold start and relock in us, the lock vctl, the drifts and
+// whether each drift's start held
+ReferenceFigures reference_figures(double reference, double coldstart, double relock, double vctl,
+                                   std::array<double, 2> drift, bool held = true, std::array<bool, 2> drift_held = {true, true})
+{
+    ReferenceFigures figures;
+    figures.run.reference = reference;
+    figures.run.coldstart = coldstart * 1e-6;
+    figures.run.relock = relock * 1e-6;
+    figures.run.vctl = vctl;
+    figures.run.held = held;
+    figures.run.relocked = held;
+    if (!held)
+        figures.run.failure = "no lock held";
+    figures.drift = drift;
+    figures.drift_held = drift_held;
+    return figures;
+}
+
+// the worst of every figure over the references, found wherever it lies in their order
+void summary_picks()
+{
+    std::vector<ReferenceFigures> runs = {
+        reference_figures(305e6, 16.1, 0.9, 0.52, {0.61, 0.48}),
+        reference_figures(308e6, 12.8, 1.4, 0.97, {1.12, 0.33}),
+        reference_figures(311e6, 14.2, 1.1, 0.74, {0.88, 0.41}),
+        reference_figures(314e6, 13.0, 1.0, 0.66, {0.29, 0.75}),
+        reference_figures(317e6, 17.5, 1.2, 0.81, {1.18, 0.62}),
+    };
+    for (bool reversed : {false, true}) {
+        std::vector<ReferenceFigures> order = runs;
+        if (reversed)
+            std::reverse(order.begin(), order.end());
+        std::string how = reversed ? " in descending order" : " in ascending order";
+        Summary s = gather(order);
+        expect(s.references == 5, "five references" + how);
+        expect(s.failed.empty(), "no failed reference" + how);
+        expect_near(s.coldstart, 17.5e-6, 1e-15, "longest cold start" + how);
+        expect_near(s.relock, 1.4e-6, 1e-15, "longest relock" + how);
+        expect_near(s.lock[0], 0.52, 0, "lowest lock point" + how);
+        expect_near(s.lock[1], 0.97, 0, "highest lock point" + how);
+        expect_near(s.drift[0], 0.29, 0, "lowest drift vctl" + how);
+        expect_near(s.drift[1], 1.18, 0, "highest drift vctl" + how);
+    }
+
+    // a reference that fails its cold start leaves its vctl out of the lock points and reads the
+    // time-outs; one whose drift start does not hold fails too
+    std::vector<ReferenceFigures> failing = runs;
+    failing[1] = reference_figures(308e6, lock_timeout * 1e6, relock_timeout * 1e6, 1.31, {1.12, 0.33}, false);
+    failing[3].drift_held = {true, false};
+    Summary s = gather(failing);
+    expect(s.failed == std::set<double>{308e6, 314e6}, std::to_string(s.failed.size())
+                                                          + " failed references, 308 and 314 MHz expected");
+    expect_near(s.lock[1], 0.81, 0, "highest lock point without the failed reference");
+    expect_near(s.coldstart, lock_timeout, 1e-15, "the failed reference's cold start time-out");
+    expect_near(s.relock, relock_timeout, 1e-15, "the failed reference's relock time-out");
+
+    // where none holds, the last vctl of each
+    std::vector<ReferenceFigures> dead;
+    for (double vctl : {0.74, 0.71, 0.77})
+        dead.push_back(reference_figures(300e6 + 1e6 * dead.size(), 60, 20, vctl, {0.5, 0.5}, false));
+    Summary none = gather(dead);
+    expect(none.failed.size() == 3, "every reference fails where none holds");
+    expect_near(none.lock[0], 0.71, 0, "lowest last vctl where none holds");
+    expect_near(none.lock[1], 0.77, 0, "highest last vctl where none holds");
+
+    expect_throws([] { gather({}); }, "a summary of no reference");
+    std::vector<ReferenceFigures> garbled = runs;
+    garbled[2].run.vctl = std::nan("");
+    expect_throws([&] { gather(garbled); }, "a summary with a lock point not a number");
+    garbled = runs;
+    garbled[4].drift[1] = std::nan("");
+    expect_throws([&] { gather(garbled); }, "a summary with a drift not a number");
 }
 
 void references()
@@ -918,6 +1133,11 @@ int main(int argc, char** argv)
         noise_file();
         bad_files();
         worst_pick();
+        third_order_margin();
+        loop_figures_refused();
+        jitter_shares();
+        jitter_refused();
+        summary_picks();
         references();
         chip_runs();
         program_step();
