@@ -9,7 +9,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/liftick.toml
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all setup measure model model-test test tables tables-built bench lock loop window noise params phase-noise crossings whole behavioural swap plots check clean rtl logic monitor layout gds layout-plot
+.PHONY: all setup measure model model-test test tables tables-built bench lock loop window noise params phase-noise crossings whole behavioural swap plots check clean rtl logic monitor flow layout gds layout-plot
 
 all: measure
 
@@ -23,7 +23,21 @@ test: measure rtl model-test
 	$(MAKE) -C tools/measure BUILD=$(BUILD) test
 	$(PYTHON) tests/benches/test_pump.py
 	$(PYTHON) tests/benches/test_vco.py
+	$(PYTHON) tests/benches/test_spur.py
+	$(PYTHON) tests/benches/test_window.py
+	$(PYTHON) tests/benches/test_noise.py
+	$(PYTHON) tests/benches/test_parameters.py
+	$(PYTHON) tests/benches/test_tuning.py
+	$(PYTHON) tests/benches/test_restart.py
+	$(PYTHON) tests/benches/test_reset.py
+	$(PYTHON) tests/benches/test_dc.py
+	$(PYTHON) tests/benches/test_oscillator.py
 	$(PYTHON) tests/layout/test_reduce.py
+	$(PYTHON) tests/benches/test_flow.py
+
+# the logic through the stock OpenROAD flow, every output under build/flow
+flow:
+	flow/run $(BUILD)/flow
 
 # the loop model around the Verilated logic, build/bin/liftick-model, and its tests
 model:

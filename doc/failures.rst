@@ -372,6 +372,33 @@ Oscillator runs stopped at 2.5 ns
    amplitude still grows by about 5 % after 2.5 ns, and the frequency read to 2.5 ns differed from
    the reading to 3.0 ns by up to 3.6e-4 (3.6 MHz at 10 GHz). A reading taken while the tank still
    grows is a looser measurement, so the runs stop at 3.0 ns.
+Logic flow
+----------
+
+Corner report stopped the final step
+   The flow's final report gives the worst slack over both corners at once, so a report of each
+   corner was added to it. This OpenROAD's report_worst_slack takes no -corner option (STA-0562),
+   and the final step stopped. Fixed with worst_slack -corner.
+
+Failed step taken as done
+   The stock flow keeps a failed step's log and takes the step as done on the next run. Fixed:
+   ``flow/run`` clears its folders before every run.
+
+Density rules on a block
+   The flow's DRC of the final GDS gave 9 markers, all density rules (Activ and Metal1 to Metal4
+   density and the 800 um window's coverage), with metal fill on or off. These rules judge a whole
+   chip after its fill. Fixed: the flow's drc target runs its deck with densityRules=false, and the
+   block takes no metal fill of its own.
+
+Clock root over its fanout
+   With CTS_BUF_DISTANCE of 100 um the roots of fb4 and pclk drove 16 buffers each against the
+   Liberty limit of 8, because the tree's segments here are 18 um and no buffer was placed
+   between. Fixed with 20 um.
+
+Whole flow run twice
+   The monitor's RTL landed between two make calls of one run (finish, then drc), and make rebuilt
+   every step for the second. Fixed with one make call for both goals.
+
 Noise
 -----
 
@@ -557,6 +584,19 @@ Tuning table from one stepped transient
    15.7 % of vctl above about 0.5 MHz), so a step settles over about 300 ns. Point runs, one ngspice
    process each, are kept. The codes that the search can leave get 0.5 and 1.0 V as well as 0.3,
    0.75 and 1.2 V.
+
+Measurements that gave a figure from no input
+   Short tests of every measurement (known answers, worst picks in both orders, missing and
+   garbled inputs) found eight that returned a figure where they should have failed. The linear
+   loop gave a bandwidth and a crossover for an empty or garbled loop, and read about 1 kHz for a
+   loop below unity gain there, and the jitter was infinite with no oscillator frequency; the
+   summary's worst pick ignored a NaN after the first value and returned it when first; the
+   jitter's integration and the noise shares carried a NaN density through; the pump_match sweep
+   reader took "nan", so its match depended on the order; the window's worse threshold and its
+   recovery took a NaN; the spur's slope crashed with a Python error on one point or a repeated
+   vctl; and the noise bench's share check passed a log with no device shares. Each now refuses
+   its input. No figure of a valid run moved: the model's golden figures and every bench's output
+   on valid input are the same.
 
 Loop bench
 ----------

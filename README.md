@@ -89,6 +89,9 @@ and HBTs at their worst case), fast (ff, -40 C, 1.575 V, 1.26 V, best case).
 | power | lock, transistor check | 25.8 mW | | | at most 40 mW at tt |
 | logic_bench | logic, on tt's measured parameters | 0 failures | | | 0 |
 
+The datasheet (`doc/datasheet.rst`) gives the IP's ports, registers and sequences, and every row of
+the specification with its figure from the sign-off run of 4b093bc, or the reason it has none.
+
 The drawn divide-by-2's own sign-off (`signoff run signoff/div2_cml.toml`) passed: the kit's DRC
 deck with no violation, LVS (24 devices after merging and 9 ports), the capacitance extraction, the
 div2 row at every corner and the layout fault. The block is 64.95 x 34.37 um (2,232.3 um2) with
@@ -102,7 +105,7 @@ caught all three faults in 143 s: band_bits_swapped on band_order (4 codes out o
 corner), filter_r1_decade on phase_margin (16.39, 13.51 and 19.87 degrees at tt, slow and fast,
 with a bandwidth of 10.87, 10.55 and 11.31 MHz and peaking of 10.9, 12.6 and 9.2 dB) and
 lock_through_reference_loss on logic_bench (4 failures). The layout fault hold_pair_uncrossed
-failed LVS. The logic bench flags a reference loss 77.85 to 82.75 ns after the reference stops.
+failed LVS. The logic bench flags a reference loss 68.21 to 73.12 ns after the reference stops.
 The reference spur is the worse of the two pump ends (vctl 0.3 and 1.2 V); the stretch rows read
 0.71 ps of jitter and -59.94 dBc at slow. The noise bench gives 0.65 ps of the jitter from the
 oscillator, 0.28 ps from the pump and 0.04 ps from R1, and the oscillator's L(1 MHz) as
@@ -184,7 +187,8 @@ minutes, lock 658 s against 90, noise 427 s against 60, vco 355 s against 30, di
 
 The phase noise by source at slow, a model estimate from the slow corner's parameters
 (`make phase-noise` after that run, 0.71 ps rms from 10 kHz to 100 MHz, as in the sign-off), the
-tuning curves at tt (`make plots`) and the lock transient at tt (`make lock`) are below. Runs
+tuning curves at tt and the lock transient at tt are below; `make plots` remakes all four in
+`doc/`. Runs
 outside signoff take the divide-by-2's reduced extraction too, once `make layout` has built it.
 
 ![tuning curves](doc/tuning_curves.png)
@@ -206,23 +210,26 @@ Both commands set up what they need on a fresh machine with the tools below.
 
 | command | what it does |
 |---|---|
-| `make lock` | the main job: the lock bench at typical (the settling run and the whole transistor loop's ten-cycle check), its figures, and `doc/lock_transient.png`. It runs the bench's own command, so it fails only when the bench does; `make bench BENCH=lock` runs it under `signoff sim` with its rows judged |
+| `make lock` | the main job: the lock bench at typical (the settling run and the whole transistor loop's ten-cycle check), its figures, and the lock transient plot in `build/lock_transient.png`. It runs the bench's own command, so it fails only when the bench does; `make bench BENCH=lock` runs it under `signoff sim` with its rows judged |
 | `make check` | the tests: builds the measurement program and its tests, regenerates the sizing tables, draws and extracts the divide-by-2, runs `signoff run signoff/div2_cml.toml` and `signoff run signoff/liftick.toml`, and prints `signoff/pending` |
 
 Other targets: `make layout` (the divide-by-2's GDS, extraction and reduced netlist in `build/layout/`),
 `make layout-plot` (`doc/div2_cml_layout.png`), `make tables` (rewrites the committed sizing tables), `make bench BENCH=vco CORNER=slow`
 (one bench at one corner), `make loop` (the loop bench at typical), `make window CORNER=slow` (the
 window bench alone), `make noise` (the noise bench at slow), `make params` (the typical
-corner's measured parameters for the logic bench), `make phase-noise` (the phase-noise plot at slow),
-`make rtl` (lint and the reset test), `make logic` (the logic bench), `make model-test`, `make
-crossings` (the shortest benches at the crossings the corners do not pair, outside CI), `make plots`
-(the tuning curves and the layout picture), `make whole` (the whole transistor loop for 260 ns at typical) and `make
+corner's measured parameters for the logic bench), `make phase-noise` (the phase-noise plot at slow, in `build/`),
+`make rtl` (lint and the reset test), `make logic` (the logic bench), `make monitor` (the frequency
+monitor's bench), `make flow` (the logic through the stock OpenROAD flow into `build/flow/`), `make
+model-test`, `make crossings` (the shortest benches at the crossings the corners do not pair,
+outside CI), `make plots` (the committed plots in `doc/`: tuning curves, lock transient, phase
+noise at slow and the layout picture), `make whole` (the whole transistor loop for 260 ns at typical) and `make
 behavioural` (the loop with every block behavioural, for development only).
 
 ## Tools
 
 The project needs ngspice, g++, make, Verilator, Icarus Verilog, python3 (standard library only), gnuplot (installed by
-`scripts/setup` where missing), KLayout, the IHP SG13G2 PDK under `PDK_ROOT`, and `signoff`, the sign-off
+`scripts/setup` where missing), KLayout, OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME`
+(platform ihp-sg13g2) and yosys with its SystemVerilog reader, the IHP SG13G2 PDK under `PDK_ROOT`, and `signoff`, the sign-off
 command, which judges every row of the specification against the project's benches and checks the
 drawn divide-by-2 with the kit's DRC deck, Magic and Netgen. Only a run
 whose last line is SIGNOFF PASS is signed off. Until then `signoff/pending` lists every row and part
