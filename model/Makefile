@@ -48,15 +48,15 @@ $(LIBRARY): $(ANALOG_OBJECTS) $(OBJ)/chip.o $(OBJ)/summary.o
 $(PROGRAM): $(OBJ)/main.o $(LIBRARY) $(LOGIC) | $(BIN)
 	$(CXX) $(CXXFLAGS) $< $(LIBRARY) $(LOGIC) $(VERILATED)/libverilated.a -lpthread -o $@
 
-$(OBJ)/test_model.o: $(TESTS)/test_model.cpp model.hpp summary.hpp | $(OBJ)
+$(OBJ)/test_model.o: $(TESTS)/test_model.cpp $(TESTS)/check.hpp model.hpp summary.hpp | $(OBJ)
 	$(CXX) $(CXXFLAGS) -I$(CURDIR) -c $< -o $@
 
 $(TEST_PROGRAM): $(OBJ)/test_model.o $(LIBRARY) $(LOGIC) | $(BIN)
 	$(CXX) $(CXXFLAGS) $< $(LIBRARY) $(LOGIC) $(VERILATED)/libverilated.a -lpthread -o $@
 
 # the monitor bench's readings, which need no logic
-$(MONITOR_TEST): $(TESTS)/test_monitor.cpp monitor.hpp model.hpp | $(BIN)
-	$(CXX) $(CXXFLAGS) -I$(CURDIR) $< -o $@
+$(MONITOR_TEST): $(TESTS)/test_monitor.cpp $(TESTS)/check.hpp monitor.hpp model.hpp | $(BIN)
+	$(CXX) $(CXXFLAGS) -I$(CURDIR) -I$(TESTS) $< -o $@
 
 test: all
 	$(TEST_PROGRAM) $(PROGRAM) $(CASES)

@@ -3,6 +3,7 @@
 #include "model.hpp"
 
 #include <cstdint>
+#include <cstdio>
 #include <functional>
 #include <iostream>
 #include <sstream>
@@ -53,6 +54,38 @@ private:
     int checks_ = 0;
     int failed_ = 0;
 };
+
+// a case run to its end: an exception is one failed check, and a case with no checks fails
+inline void run_case(std::vector<Case>& cases, const std::string& name, const std::function<void(Case&)>& body)
+{
+    Case test(name);
+    try {
+        body(test);
+    } catch (const std::exception& error) {
+        test.expect(false, std::string("stopped: ") + error.what());
+    }
+    test.expect(test.checks() > 0, "no checks ran");
+    cases.push_back(test);
+}
+
+// the failed cases' count, then each case's failed checks
+inline void print_cases(const std::vector<Case>& cases)
+{
+    int failures = 0;
+    for (const auto& test : cases)
+        failures += test.failed() > 0;
+    std::printf("failures = %d\n", failures);
+    for (const auto& test : cases)
+        std::printf("case_%s_failed = %d\n", test.name().c_str(), test.failed());
+}
+
+inline Parameters bench_parameters(const char* path)
+{
+    Parameters result = load_parameters(path);
+    if (!result.has_window)
+        throw Error("the parameter file has no window");
+    return result;
+}
 
 inline std::string text(double value, int precision = 6)
 {

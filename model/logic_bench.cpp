@@ -861,19 +861,9 @@ int main(int argc, char** argv)
     double detections[2] = {0, 0};
     double stutter_relock = 0;
     try {
-        parameters = load_parameters(argv[1]);
-        if (!parameters.has_window)
-            throw Error("the parameter file has no window");
-
+        parameters = bench_parameters(argv[1]);
         auto run = [&](const std::string& name, const std::function<void(Case&)>& body) {
-            Case test(name);
-            try {
-                body(test);
-            } catch (const std::exception& error) {
-                test.expect(false, std::string("stopped: ") + error.what());
-            }
-            test.expect(test.checks() > 0, "no checks ran");
-            cases.push_back(test);
+            run_case(cases, name, body);
         };
         run("cold_start", [&](Case& test) { cold_start(test, lock_times, acquisitions); });
         run("search_failed", search_failed);
@@ -901,12 +891,7 @@ int main(int argc, char** argv)
         return 1;
     }
 
-    int failures = 0;
-    for (const auto& test : cases)
-        failures += test.failed() > 0;
-    std::printf("failures = %d\n", failures);
-    for (const auto& test : cases)
-        std::printf("case_%s_failed = %d\n", test.name().c_str(), test.failed());
+    print_cases(cases);
     if (!lock_times.empty())
         std::printf("coldstart_max_us = %.4g\n", *std::max_element(lock_times.begin(), lock_times.end()) * 1e6);
     if (!acquisitions.empty())

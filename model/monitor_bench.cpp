@@ -76,6 +76,17 @@ bool lock_from(Case& test, Start& start, double& locked)
     return done;
 }
 
+// lock at the nominal reference and the first valid count after it, read once a microsecond
+bool valid_in_lock(Case& test, Start& start, double& locked, std::vector<Reading>& readings)
+{
+    if (!lock_from(test, start, locked))
+        return false;
+    readings = watch(start, locked + window_span(parameters.reference) + 4 * read_spacing);
+    bool valid = first_valid(readings) >= 0;
+    test.expect(valid, "no valid count one window after lock");
+    return valid;
+}
+
 // cold start at a reference, then three windows in lock: no count before the first whole window
 // after lock, then counts within 2,046 to 2,050 and no flag
 void steady_lock(Case& test, Figures& figures, double reference)
@@ -118,11 +129,10 @@ void relock(Case& test, Figures& figures, double share)
 {
     Start start(parameters, parameters.reference);
     double locked = 0;
-    if (!lock_from(test, start, locked))
+    std::vector<Reading> readings;
+    if (!valid_in_lock(test, start, locked, readings))
         return;
     double window = window_span(parameters.reference);
-    std::vector<Reading> readings = watch(start, locked + window + 4 * read_spacing);
-    test.expect(first_valid(readings) >= 0, "no valid count before the loss");
 
     // windows restart at lock and end every window span from it
     double ends = locked + std::ceil((start.chip.time() - locked) / window) * window;
@@ -163,11 +173,10 @@ void enable_cycle(Case& test, Figures& figures)
 {
     Start start(parameters, parameters.reference);
     double locked = 0;
-    if (!lock_from(test, start, locked))
+    std::vector<Reading> readings;
+    if (!valid_in_lock(test, start, locked, readings))
         return;
     double window = window_span(parameters.reference);
-    std::vector<Reading> readings = watch(start, locked + window + 4 * read_spacing);
-    test.expect(first_valid(readings) >= 0, "no valid count before en fell");
 
     double off = start.chip.time();
     start.chip.set_enable(false);
@@ -276,19 +285,9 @@ int main(int argc, char** argv)
     std::vector<Case> cases;
     Figures figures;
     try {
-        parameters = load_parameters(argv[1]);
-        if (!parameters.has_window)
-            throw Error("the parameter file has no window");
-
+        parameters = bench_parameters(argv[1]);
         auto run = [&](const std::string& name, const std::function<void(Case&)>& body) {
-            Case test(name);
-            try {
-                body(test);
-            } catch (const std::exception& error) {
-                test.expect(false, std::string("stopped: ") + error.what());
-            }
-            test.expect(test.checks() > 0, "no checks ran");
-            cases.push_back(test);
+            run_case(cases, name, body);
         };
         run("locked_low", [&](Case& test) { steady_lock(test, figures, 304.7e6); });
         run("locked_nominal", [&](Case& test) { steady_lock(test, figures, parameters.reference); });
@@ -306,12 +305,7 @@ int main(int argc, char** argv)
         return 1;
     }
 
-    int failures = 0;
-    for (const auto& test : cases)
-        failures += test.failed() > 0;
-    std::printf("failures = %d\n", failures);
-    for (const auto& test : cases)
-        std::printf("case_%s_failed = %d\n", test.name().c_str(), test.failed());
+    print_cases(cases);
     if (figures.locked_counts.empty()) {
         std::cerr << "monitor bench: no valid count in lock\n";
         return 1;

@@ -1,3 +1,4 @@
+#include "check.hpp"
 #include "model.hpp"
 #include "summary.hpp"
 
@@ -13,6 +14,7 @@
 #include <sys/wait.h>
 
 using namespace liftick;
+using namespace check;
 
 namespace {
 
@@ -20,35 +22,6 @@ constexpr double pi = 3.14159265358979323846;
 
 std::string program;
 std::string cases;
-std::vector<std::string> problems;
-int checks = 0;
-
-void expect(bool condition, const std::string& message)
-{
-    ++checks;
-    if (!condition)
-        problems.push_back(message);
-}
-
-void expect_near(double value, double wanted, double tolerance, const std::string& what)
-{
-    std::ostringstream message;
-    message.precision(10);
-    message << what << " is " << value << ", expected " << wanted << " within " << tolerance;
-    expect(std::fabs(value - wanted) <= tolerance, message.str());
-}
-
-void expect_throws(const std::function<void()>& action, const std::string& what)
-{
-    bool thrown = false;
-    try {
-        action();
-    } catch (const Error&) {
-        thrown = true;
-    }
-    expect(thrown, what + " did not fail");
-}
-
 int run(const std::string& arguments)
 {
     std::string command = program + " " + arguments + " >/dev/null 2>&1";
@@ -1117,7 +1090,7 @@ int main(int argc, char** argv)
     }
     program = argv[1];
     cases = argv[2];
-    try {
+    return run_all([] {
         closed_form_loop();
         loop_from_parameters();
         local_slope();
@@ -1146,11 +1119,5 @@ int main(int argc, char** argv)
         without_noise();
         lock_that_drops();
         failing_runs();
-    } catch (const std::exception& error) {
-        problems.push_back(std::string("exception: ") + error.what());
-    }
-    for (const auto& problem : problems)
-        std::cerr << "FAIL " << problem << "\n";
-    std::cout << checks - static_cast<int>(problems.size()) << " passed, " << problems.size() << " failed\n";
-    return problems.empty() ? 0 : 1;
+    });
 }

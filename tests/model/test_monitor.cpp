@@ -1,3 +1,4 @@
+#include "check.hpp"
 #include "monitor.hpp"
 
 #include <functional>
@@ -7,29 +8,9 @@
 
 using namespace liftick;
 using namespace liftick::monitor;
+using namespace check;
 
 namespace {
-
-std::vector<std::string> problems;
-int checks = 0;
-
-void expect(bool condition, const std::string& message)
-{
-    ++checks;
-    if (!condition)
-        problems.push_back(message);
-}
-
-void expect_throws(const std::function<void()>& action, const std::string& what)
-{
-    bool thrown = false;
-    try {
-        action();
-    } catch (const Error&) {
-        thrown = true;
-    }
-    expect(thrown, what + " did not fail");
-}
 
 Reading reading(int count, bool valid = true, bool error = false)
 {
@@ -94,17 +75,11 @@ void farthest_pick()
 
 int main()
 {
-    try {
+    return run_all([] {
         decode_known_words();
         decode_refused();
         threshold();
         flagged_windows();
         farthest_pick();
-    } catch (const std::exception& error) {
-        problems.push_back(std::string("exception: ") + error.what());
-    }
-    for (const auto& problem : problems)
-        std::cerr << "FAIL " << problem << "\n";
-    std::cout << checks - static_cast<int>(problems.size()) << " passed, " << problems.size() << " failed\n";
-    return problems.empty() ? 0 : 1;
+    });
 }
