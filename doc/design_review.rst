@@ -25,8 +25,8 @@ only by luck of the bench, and *low* where a budget is misstated.
      - Loss detected in the fb4 domain, return handled in the ref4 domain (realign for 2 ref4
        cycles, pump enabled on the first fb4 edge), every flop with an asynchronous reset.
      - Logic bench cases relock and relock_after_wide (2 us loss, codes held, relock within the
-       relock row) pass at tt. The loop bench's relock row: 1.12, 0.81 and 1.26 us at tt, slow and
-       fast. The realign's PFD pairing point, where the loop slips a cycle on the return, lies at
+       relock row) pass at tt. The loop bench's relock row: 1.06, 1.10 and 1.20 us at tt, slow and
+       fast (sign-off run of 4b093bc). The realign's PFD pairing point, where the loop slips a cycle on the return, lies at
        287.8, 269.3 and 302.0 MHz, under the usable range (2.7 MHz under it at fast; see the
        design failures).
    * - R2
@@ -119,8 +119,8 @@ only by luck of the bench, and *low* where a budget is misstated.
      - Noise bench: L(1 MHz) of -99.1, -94.9 and -103.7 dBc/Hz at tt, slow and fast on the
        oscillator before its third drift compensation, over the budget, in ``signoff/pending`` as
        ``oscillator_noise``. The loop's phase noise by source at slow on the present oscillator
-       (``make phase-noise``, a model estimate) is in ``doc/phase_noise.png``; the loop bench
-       integrates 0.65, 0.70 and 0.52 ps rms at tt, slow and fast against the 1.5 ps row.
+       (``make phase-noise``, a model estimate) is the README's phase-noise plot; the noise bench
+       integrates 0.705 ps rms at slow against the 1.5 ps row (sign-off run of 4b093bc).
    * - R13
      - Sampling ref4 with fb4 aliases at lock, so a missing reference is not seen.
      - high
@@ -481,6 +481,79 @@ figures are each net's whole capacitance. What the checks cover is in ``doc/div2
        and ptap1 ties under the ground rail. vss is the only net on the substrate.
      - The kit's DRC deck (rule LU.b among its rules) in ``signoff run signoff/div2_cml.toml``;
        antenna and density rules are not run.
+
+Frequency monitor, logic flow and repairs
+-----------------------------------------
+
+The parts that completed the specification, and the repairs found while the loop was reviewed, each
+with the run that covers it. The monitor bench runs ``signoff sim signoff/liftick.toml monitor
+--corner tt`` (the model with tt's parameter file), the flow bench ``signoff sim
+signoff/liftick.toml flow --corner tt``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 25 33
+
+   * - id
+     - finding or part
+     - severity
+     - fix
+     - test or run
+   * - M1
+     - Firmware confirms lock by the monitor, which must flag 0.5 % high and low and never flag a
+       locked loop, across a relock, a cold start or a read of MON.
+     - high
+     - ``rtl/freq_mon.sv``: windows of 2,048 ref4 cycles run free, restart at lock and are
+       discarded across a loss of lock or of the reference, a search, a realign or en low; MON
+       with a valid bit and a snapshot on its low byte.
+     - Monitor bench, 11 cases: count_locked 2,048, flags_missed 0, false_flags 0. A dead copy
+       (the count held at 2,048, error never set) missed all four errors (flags_missed 4). The slip
+       ``tests/faults/monitor_window_kept.patch`` was caught (2,201 published after relock_late,
+       one false flag), and a copy whose MON high reads the live word tore 3 readings of 1,748.
+   * - M2
+     - The logic must route with no violation and no negative slack at slow and fast with a 5 %
+       derate through the kit's stock flow.
+     - high
+     - ``flow/run`` on the stock OpenROAD flow with CORNERS = slow fast, the derate and every
+       crossing bounded in ``flow/constraint.sdc``.
+     - Flow bench: setup slack 2.1722 ns (slow), hold slack 0.0949 ns (fast), 0 route and 0 DRC
+       violations. Copies, each run once through the flow bench: ref4 and fb4 at 1 ns read
+       -4.5636 ns of setup slack; the repair after the tree and after global routing removed and
+       the hold uncertainty at 0.5 ns read -0.3992 ns of hold slack (the repair removed alone still
+       met hold, 0.0508 ns); a router stopped after its first iteration left 194 route violations
+       and 115 DRC markers. Each failed its row.
+   * - M3
+     - Outside signoff up to four ngspice runs rewrote their folder's start-up file at once, and a
+       run could read it half-written and load no OSDI model.
+     - medium
+     - The file is written under another name and renamed into place, and left alone when it
+       reads the same.
+     - ``make params`` at tt stopped so at its -40 C tuning point before the repair and completed
+       after it (433 s, 804 CPU-s on three cores), writing the logic and monitor benches' present
+       parameter file.
+   * - M4
+     - ``make lock``, the README's main job, rewrote a committed plot.
+     - low
+     - ``make lock`` and ``make phase-noise`` plot into ``build/``; ``make plots`` remakes the four
+       committed plots in ``doc/``.
+     - ``make -n lock`` and ``make -n plots``.
+   * - M5
+     - The documents put the reference loss's flag three quiet fb4 cycles after the last ref4 edge,
+       where the logic takes longer.
+     - low
+     - ``rtl/README.md`` gives the logic's own count: the last change comes through the later of
+       the two synchronisers, then three quiet cycles, so the flag comes on the sixth or seventh
+       fb4 edge.
+     - Logic bench at tt: 68.21 to 73.12 ns after the stop on the present parameter file (74.6 ns
+       after the last ref4 edge, the sixth fb4 edge), 77.85 to 82.75 ns on the previous one (84.3 ns,
+       the seventh).
+   * - M6
+     - Measurements added since the first transistor loop lacked known-answer, worst-pick and
+       refused-input tests.
+     - medium
+     - Tests for each, and eight measurements that gave a figure from an empty, NaN or garbled
+       input now refuse it (design failures, Benches).
+     - ``make test``: model 327 checks, monitor 20, measure 66, and the benches' Python tests.
 
 Runs
 ----

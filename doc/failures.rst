@@ -726,7 +726,8 @@ Filter resized for the PFD and pump gain
    twofold from the bottom to the top of the control window. With the third drift compensation's
    oscillator (more junctions on vctl, a gain near lock 20 to 30 % higher) the loop bench reads
    2.99, 4.04 and 2.57 MHz at tt, slow and fast (`signoff sim signoff/liftick.toml loop --corner
-   X`), peaking 0.59, 0.40 and 0.79 dB.
+   X` as recorded at 3f6e61f), peaking 0.59, 0.40 and 0.79 dB. The sign-off run of 4b093bc, with
+   the divider extracted and the model's local slope, reads 3.15, 4.31 and 2.07 MHz.
 
 Relock at fast with the bandwidth scaled down
    The first resizings lowered Icp x R1 by about half and raised C1 by 1.5 to 2 for the zero. The

@@ -14,9 +14,10 @@ only the loop bench's rows need, are not measured here. The noise inputs are the
 free-running oscillator's phase noise (``osc_noise`` rows) and the pump's output current noise
 with up and dn both on (``pump_noise`` rows). The loop bench leaves them out and prints no
 jitter. ngspice has no periodic noise analysis and its devices are silent in transient, so both
-are estimates from simulated sensitivities and device noise. Every figure
-below is from the schematic with estimated wire loads. The bench reads no value out of a netlist;
-it takes only the names of vco_core's internal nodes from its subcircuit.
+are estimates from simulated sensitivities and device noise. In the sign-off run of 4b093bc both
+div2_cml are the drawn divider's reduced extraction and the rest is the schematic with estimated
+wire loads; the development runs named below took the divider's schematic. The bench reads no
+value out of a netlist; it takes only the names of vco_core's internal nodes from its subcircuit.
 
 Oscillator
 ----------
@@ -24,16 +25,17 @@ Oscillator
 The oscillator runs as in the loop (vco_core, coil, ce_buf, cml_outbuf, both div2_cml and bias,
 with their wire loads), in the band that the search leaves at vmid and at the vctl that puts it at
 10 GHz on that band's tuning curve, both from the parameter bench's band table (run alone,
-``benches/noise.py --vmid V`` searches at the given vmid and runs five points from 0.3 to 1.2 V).
+``benches/noise.py --vmid V --out FILE`` searches at the given vmid and runs five points from 0.3
+to 1.2 V).
 vco_core and the coil's centre tap run
 from a supply of their own, whose mean power over the 2 ns before the first kick is the
 oscillator's power.
 
 Impulse sensitivity
-   One transient carries 20 triangular current pulses of 10 fC and 2 ps into tank_p, 20 cycles
+   One transient carries 20 triangular current pulses of 10 fC and 2 ps into tank_p, 18 cycles
    apart and a twentieth of a cycle later each time, so that they sample the cycle evenly. For
-   each kick a line is fitted to the rising crossings of tank_p - tank_n over the 8 cycles before
-   it and over the last 8 cycles before the next kick (at least 11 cycles after it, once the
+   each kick a line is fitted to the rising crossings of tank_p - tank_n over the 6 cycles before
+   it and over the last 6 cycles before the next kick (at least 11 cycles after it, once the
    amplitude has settled). The phase shift is the difference of the two lines at the first
    crossing after the kick, and the kick's phase is taken from the line before it, with zero at
    the differential's rising crossing. ``liftick-measure kicks`` refuses a record whose largest
@@ -83,15 +85,19 @@ Combination
 Checks
    Leeson's formula with the tank's Q of 10, the measured differential amplitude A and the signal
    power that a switched pair of the core's current I gives the tank (I A / pi), with a noise
-   factor of 1, is the floor that the estimate must stay above. The figure of merit is
+   factor of 1, is the floor that the estimate should stay above. ``benches/noise.py`` run alone
+   prints it (``leeson_1m_dbc_hz``) with the noise factor that it implies, but no bench fails on
+   it, and the noise bench (``benches/pll.py noise``) does not compute it, so the sign-off run of
+   4b093bc does not check it. The figure of merit is
    -L(1 MHz) + 20 log(f0 / 1 MHz) - 10 log(P / 1 mW).
 
    These checks do not catch kicks that carry no charge. A copy with the kicks at zero
-   (``tests/faults/noise_kicks_dead.patch``, ``benches/noise.py --vmid 0.6333`` at tt) ran
-   through: the ISF's peak fell from 2.75e-3 to 6.1e-5 rad/fC, but ``liftick-measure kicks``
-   took the record, since the shifts that it found without any charge (about 6e-4 rad) are far
-   above the crossings' scatter, and L(1 MHz) moved only from -88.34 to -88.46 dBc/Hz, because
-   the slow path, which uses the pushing and not the ISF, makes 97 % of it.
+   (``tests/faults/noise_kicks_dead.patch``, ``benches/noise.py --vmid 0.6333`` at tt, a
+   development run recorded at revision f9369e5) ran through: the ISF's peak fell from 2.75e-3
+   to 6.1e-5 rad/fC, but ``liftick-measure kicks`` took the record, since the shifts that it found
+   without any charge (about 6e-4 rad) are far above the crossings' scatter, and L(1 MHz) moved
+   only from -88.34 to -88.46 dBc/Hz, because the slow path, which uses the pushing and not the
+   ISF, makes 97 % of it. The sign-off's fault stage does not run this copy.
 
 Not covered
    The noise of the varactor's base bias and of vctl's own source reaches the frequency through
@@ -111,21 +117,25 @@ PFD's reset pulse of each reference cycle.
 Results at slow
 ---------------
 
-.. list-table:: ``LIFTICK_CORNER=slow python3 benches/pll.py noise``
+.. list-table:: Bench noise at slow (``python3 benches/pll.py noise``), sign-off run of 4b093bc
    :header-rows: 1
 
    * - figure
      - value
    * - band, vctl, f0
-     - 1, 0.500 V, 10.003 GHz
+     - 1, 0.4955 V, 10.004 GHz
    * - core power
      - 2.458 mW
    * - L(1 MHz)
-     - -86.48 dBc/Hz, 95 % of it from the slow path through the pushing
+     - -86.47 dBc/Hz, 95 % of it from the slow path through the pushing
    * - figure of merit
      - 162.57 dB
    * - rj from 10 kHz to 100 MHz
-     - 0.826 ps (oscillator 0.783, pump 0.262, R1 0.033 ps)
+     - 0.705 ps (oscillator 0.648, pump 0.277, R1 0.037 ps)
 
-The oscillator's share sets most of rj. The same bench's L(1 MHz) was -94.9 dBc/Hz at slow on the
-oscillator before its third drift compensation.
+The oscillator's share sets most of rj. The bench does not print the slow path's share: the 95 %
+is the share at 1 MHz that ``liftick-measure phasenoise`` gives on the run's own tables
+(``isf.csv`` and ``sources.csv``) with the pushing of its two push runs, and the L(f) that it
+gives with them matches the run's ``osc_noise`` rows. The noise bench as recorded at revision
+4dd3845 read L(1 MHz) of -94.9 dBc/Hz at slow on the oscillator before its third drift
+compensation (6a8e5de), with its band searched at VDDA/2 rather than at vmid.

@@ -25,7 +25,8 @@ vvar is bound at both ends. Hot, at VDDA 1.575 V and vctl at VDDA, no collector-
 may exceed 1.6 V (row vce_hot), so the hot end is kept where it was. Cold, the tank swing
 forward-biases the junctions near its peaks below the control window: at fast, -40 C, band 11,
 the varactor draws 5.8 uA out of vctl at vctl 0 and 0.3 uA at vctl 0.3 V, and the tank swings
-0.84 V peak to peak at vctl 0, against 0.87 V with the earlier bias.
+0.84 V peak to peak at vctl 0, against 0.87 V with the earlier bias of 4902c9c (development runs
+recorded at 6adcb16 and, for the earlier bias, at e8ec221; their command is not recorded).
 
 vtc is VDDA less two VBE of a low-density npn13G2. Its junctions are not bound by the range of
 vctl, so their reverse bias swings 0.49 V over temperature.
@@ -33,7 +34,8 @@ vctl, so their reverse bias swings 0.49 V over temperature.
 vmid is 0.4225 of VDDA from an rppd divider of its own, buffered. The reference current still
 takes VDDA/2.
 
-.. list-table:: Bias voltages at tt (``python3 benches/blocks/vco.py tt --part centre drift``)
+.. list-table:: Bias voltages at tt (``python3 benches/blocks/vco.py tt --part centre drift``,
+   recorded at 6adcb16)
    :header-rows: 1
 
    * - node
@@ -59,7 +61,11 @@ Control window centre
 The tuning curve compresses towards high vctl, so the frequency halfway between f(0.3 V) and
 f(1.2 V) lies below the window's middle voltage. The table gives two bands near 10 GHz at each
 corner, at the corner's own temperature and supply
-(``python3 benches/blocks/vco.py CORNER --part centre --band N``).
+(``python3 benches/blocks/vco.py CORNER --part centre --band N``). These development runs, and
+those of the next section, were recorded at 6adcb16 on the oscillator of 6a8e5de, whose blocks
+4b093bc holds unchanged; the divide-by-2 was then its schematic, where runs outside signoff now
+take its extraction. The sign-off does not make them. Their vmid agrees with the loop bench's in
+the sign-off run of 4b093bc (0.6333, 0.6013 and 0.6653 V at tt, slow and fast).
 
 .. list-table::
    :header-rows: 1
@@ -122,7 +128,7 @@ Drift with codes held
 
 Each process corner's models were run at -40 C and at 125 C with the corner's supply and the
 codes held (``python3 benches/blocks/vco.py CORNER --part centre drift --band N``, temperature
-set by ``option temp`` in each run).
+set by ``option temp`` in each run, recorded at 6adcb16).
 
 .. list-table::
    :header-rows: 1
@@ -212,7 +218,7 @@ other extreme stays within 0.359 to 1.081 V. These are estimates from the tuning
 bands a corner. The rows themselves are judged by the loop bench over every reference and the
 codes that its search leaves.
 
-.. list-table:: ``signoff sim signoff/liftick.toml loop --corner CORNER -j 1``
+.. list-table:: Bench loop (``python3 benches/pll.py loop``) at each corner, sign-off run of 4b093bc
    :header-rows: 1
 
    * - row
@@ -221,45 +227,49 @@ codes that its search leaves.
      - fast
      - limit
    * - lock_point_drift_min
-     - 0.448 V
-     - 0.356 V
-     - 0.453 V
+     - 0.456 V
+     - 0.359 V
+     - 0.459 V
      - at least 0.3 V
    * - lock_point_drift_max
-     - 0.963 V
-     - 0.985 V
-     - 0.999 V
+     - 0.966 V
+     - 0.974 V
+     - 1.007 V
      - at most 1.2 V
    * - lock_point_min
-     - 0.447 V
-     - 0.428 V
-     - 0.445 V
+     - 0.438 V
+     - 0.421 V
+     - 0.432 V
      - at least 0.35 V
    * - lock_point_max
-     - 0.960 V
-     - 0.985 V
-     - 0.999 V
+     - 0.969 V
+     - 0.955 V
+     - 1.000 V
      - at most 1.15 V
    * - bandwidth
-     - 6.18 MHz
-     - 7.90 MHz
-     - 5.35 MHz
+     - 3.15 MHz
+     - 4.31 MHz
+     - 2.07 MHz
      - 1.5 to 4.5 MHz
 
-The same runs meet peaking, jitter, jitter_stretch, cold_start and relock at every corner.
-Bandwidth moves up with the oscillator's gain near the lock point, which rose from 211 to
-255 MHz/V at tt (band 5) and from 160 to 214 MHz/V at fast (band 10) over vctl 0.5 to 0.7 V
-(``python3 benches/blocks/vco.py CORNER --part centre --band N`` on this and the earlier
-vco_core), because the higher vvar holds the junctions nearer zero bias. At fast the row was met
-before (3.40 MHz) and is missed now. The spread over the corners narrowed from 4.67 / 7.34 /
-3.40 MHz to 6.18 / 7.90 / 5.35 MHz, so a loop gain lowered by 1.76 would put the three corners
-near 3.0 to 4.5 MHz if the bandwidth scales with it, which has not been run.
+The same runs meet peaking, cold_start and relock at every corner. jitter and jitter_stretch are
+judged on the noise bench at slow alone, 0.705 ps in the same sign-off run (Noise estimates,
+Results at slow). Bandwidth moves up with the oscillator's gain near the lock point, which rose
+from 211 to 255 MHz/V at tt (band 5) and from 160 to 214 MHz/V at fast (band 10) over vctl 0.5 to
+0.7 V (``python3 benches/blocks/vco.py CORNER --part centre --band N`` on the vco_core of 6a8e5de
+and on the earlier one of 4902c9c, recorded at 304e0a3), because the higher vvar holds the
+junctions nearer zero bias. With the filter of that time (R1 5.1 kohm, C1 93.9 pF) the loop bench
+read 4.67 / 7.34 / 3.40 MHz on the earlier vco_core and 6.18 / 7.90 / 5.35 MHz on the present one
+(as recorded at 304e0a3), over the row's 4.5 MHz at tt and slow on the earlier vco_core and at
+every corner on the present one. The present design has the filter resized to R1 3.0 kohm and
+C1 234.8 pF (39846e0), and the model's linear loop now takes the tuning table's local slope
+(de042ec); the sign-off run of 4b093bc meets the row at every corner.
 
 The compensation is checked against a copy with the rsil leg replaced by rppd (0.481 V cold and
 0.281 V hot at tt): there the drift at tt, band 6, reads -0.760 / -0.388 / -0.269 % at vctl 0.3 /
-0.75 / 1.2 V.
+0.75 / 1.2 V (a development copy recorded at 6adcb16, whose command is not recorded).
 
-.. list-table:: Drift at tt, band 6, with codes held, before and after
+.. list-table:: Drift at tt, band 6, with codes held, before and after (recorded at 6adcb16)
    :header-rows: 1
 
    * - design
@@ -275,17 +285,20 @@ The compensation is checked against a copy with the rsil leg replaced by rppd (0
      - +0.048 %
      - +0.084 %
 
-The first row was run with the earlier vco_core on the same benches. The first design, vvar
-alone with every junction on vctl, drifted -0.88 % at vctl 0.75 V.
+The first row was run with the earlier vco_core, that of 4902c9c, on the same benches. The first
+design, vvar alone with every junction on vctl, drifted -0.88 % at vctl 0.75 V, as recorded at
+ab36014, where its run is not named.
 
 Oscillator rows
 ---------------
 
-The vco bench runs every band at vctl 0, 0.3, 0.75, 1.2 V and VDDA at each corner, and every
-band at 125 C, VDDA 1.575 V and vctl at VDDA in each corner's process (figure ``vce_hot_v``, row
-vce_hot). The varactor's collectors on vctl set the hot peak.
+The vco bench runs every band at vctl 0, 0.3, 0.75, 1.2 V and VDDA at each corner. The vco_hot
+bench (``python3 benches/vco.py hot``) runs every band at 125 C, VDDA 1.575 V and vctl at VDDA in
+each corner's process (figure ``vce_v``, row vce_hot). The varactor's collectors on vctl set the
+hot peak.
 
-.. list-table:: ``signoff sim signoff/liftick.toml vco --corner CORNER -j 1``
+.. list-table:: Benches vco (``python3 benches/vco.py``) and vco_hot
+   (``python3 benches/vco.py hot``, row vce_hot) at each corner, sign-off run of 4b093bc
    :header-rows: 1
 
    * - row
@@ -295,7 +308,7 @@ vce_hot). The varactor's collectors on vctl set the hot peak.
      - limit
    * - vce_hot
      - 1.492 V
-     - 1.454 V
+     - 1.455 V
      - 1.533 V
      - at most 1.6 V
    * - vce_peak
@@ -304,14 +317,14 @@ vce_hot). The varactor's collectors on vctl set the hot peak.
      - 1.464 V
      - at most 1.6 V
    * - range_low
-     - 8.985 GHz
-     - 8.536 GHz
-     - 9.467 GHz
+     - 8.986 GHz
+     - 8.537 GHz
+     - 9.468 GHz
      - at most 9.75 GHz
    * - range_high
-     - 10.768 GHz
-     - 10.296 GHz
-     - 11.263 GHz
+     - 10.770 GHz
+     - 10.298 GHz
+     - 11.265 GHz
      - at least 10.25 GHz
    * - band_overlap
      - 68.4 %
@@ -319,25 +332,25 @@ vce_hot). The varactor's collectors on vctl set the hot peak.
      - 63.8 %
      - at least 20 %
    * - reach_low
-     - 8.819 GHz
-     - 8.342 GHz
-     - 9.312 GHz
+     - 8.821 GHz
+     - 8.344 GHz
+     - 9.313 GHz
      - at least 8.0 GHz
    * - reach_high
-     - 10.812 GHz
-     - 10.332 GHz
-     - 11.316 GHz
+     - 10.814 GHz
+     - 10.334 GHz
+     - 11.318 GHz
      - at most 12.0 GHz
    * - clock_swing
-     - 822 mV
-     - 581 mV
-     - 1008 mV
+     - 808 mV
+     - 562 mV
+     - 997 mV
      - at least 400 mV
 
 The oscillator gain over the window spans 170 to 299 MHz/V over the bands and corners (kvco
-figures of the same runs), against 127 to 278 MHz/V with the earlier varactor bias, since more
-junctions are on vctl and they sit nearer zero bias when cold. range_high at slow keeps 46 MHz
-of margin.
+figures of the same runs), against 127 to 278 MHz/V with the earlier varactor bias (the vco bench as
+recorded at ab36014), since more junctions are on vctl and they sit nearer zero bias when cold.
+range_high at slow keeps 48 MHz of margin.
 
 Tuning tables
 -------------
@@ -351,10 +364,12 @@ also run at 0.5 and 1.0 V. The drift tables at -40 and 125 C hold the codes that
 at either temperature, at 0.3, 0.75 and 1.2 V.
 
 The curve bends over the window, so the table's spacing sets the gain that the model reads. Point
-runs every 0.05 V on band 6 at tt (``python3 benches/oscillator.py fine --band 6``) give a local
+runs every 0.05 V on band 6 at tt (``python3 benches/oscillator.py fine --band 6``, a development
+run recorded at c9a76a6 on the present oscillator with the divide-by-2's schematic) give a local
 slope of 376 MHz/V at 0.35 V, 284 at 0.5 V, 202 at 0.75 V, 156 at 1.0 V and 137 at 1.15 V.
 
-.. list-table:: Band 6 at tt, vctl 0.35 to 1.15 V, against the 0.05 V runs
+.. list-table:: Band 6 at tt, vctl 0.35 to 1.15 V, against the 0.05 V runs (recorded at
+   c9a76a6)
    :header-rows: 1
 
    * - table points
@@ -381,18 +396,20 @@ slope of 376 MHz/V at 0.35 V, 284 at 0.5 V, 202 at 0.75 V, 156 at 1.0 V and 137 
 The monotone cubic is the Fritsch-Carlson interpolant through the table's points.
 
 One transient a band with vctl stepped can't give the table. The junctions' capacitance couples
-vctl into the varactor's bases, whose common mode is held only by vvar's bias network: an AC run
-at the operating point (band 7, 0.75 V) moves the bases by 15.7 % of vctl from 1 to 20 MHz, with
-the corner near 0.5 MHz, so a step relaxes over about 300 ns. With 0.1 V steps held 25 ns each
-(``python3 benches/oscillator.py step --band 7``) vvar rises from 0.409 to 0.503 V over the
-sequence, and the frequency 25 ns after each step lies 7 to 28 MHz under the point run at that
-level, while the first level agrees within 0.1 MHz. A run on band 13 stepping down from 1.2 V
-read 14 to 37 MHz over the point runs. Settling to a tenth of a step's frequency change would take
-about a microsecond a level. The same coupling means that the gain at the loop's bandwidth, above
-the 0.5 MHz corner, is lower than the DC slope that the tables give, by roughly the share that
-the bases follow.
+vctl into the varactor's bases, whose common mode is held only by vvar's bias network: an AC run at
+the operating point (band 7, 0.75 V) moves the bases by 15.7 % of vctl from 1 to 20 MHz, with the
+corner near 0.5 MHz, so a step relaxes over about 300 ns. With 0.1 V steps held 25 ns each
+(``python3 benches/oscillator.py step --band 7``, recorded at c9a76a6) vvar rises from 0.409 to
+0.503 V over the sequence, and the frequency 25 ns after each step lies 7 to 28 MHz under the point
+run at that level, while the first level agrees within 0.1 MHz. A run on band 13 stepping down from
+1.2 V read 14 to 37 MHz over the point runs. The AC run and the band 13 run were recorded at
+c9a76a6 without their commands. Settling to a tenth of a step's frequency change would take about a
+microsecond a level. The same coupling means that the gain at the loop's bandwidth, above the
+0.5 MHz corner, is lower than the DC slope that the tables give, by roughly the share that the
+bases follow.
 
-Stepping the code at a fixed vctl (runs at tt, 0.3 and 0.75 V, 8 ns a code) settles within 1 to
-2 ns where a bit turns on, but a bit that turns off leaves its switch nodes floating on 20 kohm,
-and the frequency is still up to 6 MHz off 8 ns later. Sequences with bits turning on only would
-save about a quarter of the point runs' CPU by estimate, so the vco bench keeps its point runs too.
+Stepping the code at a fixed vctl (runs at tt, 0.3 and 0.75 V, 8 ns a code, recorded at c9a76a6
+without their command) settles within 1 to 2 ns where a bit turns on, but a bit that turns off
+leaves its switch nodes floating on 20 kohm, and the frequency is still up to 6 MHz off 8 ns later.
+Sequences with bits turning on only would save about a quarter of the point runs' CPU by estimate,
+so the vco bench keeps its point runs too.

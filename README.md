@@ -4,7 +4,8 @@ Liftick is the 10 GHz transmit clock of a 20 Gb/s half-rate serializer on IHP SG
 integer-N charge-pump PLL that multiplies a 312.5 MHz reference by 32. The oscillator is a
 cross-coupled npn13G2 pair on a 0.4 nH centre-tapped coil, tuned finely by a varactor of paralleled
 npn13G2 base-collector junctions and coarsely by a 4-bit cap_cmim bank switched by sg13_lv_nmos.
-A frequency monitor, read by firmware to confirm lock, follows with the control logic.
+The control logic searches the band, watches lock and the reference, and carries a frequency
+monitor that firmware reads to confirm lock.
 
 ```
                      VDDA 1.5 V                                                   VDDD 1.2 V
@@ -33,15 +34,15 @@ A frequency monitor, read by firmware to confirm lock, follows with the control 
 | tspc_div4 | TSPC divide-by-4 on VDDD with a two-inverter input, for ref4 and fb4 |
 | pfd | two TSPC stages; the reset is the NOR of both stages through two kit inverters and a gate load, a pulse of 102, 135 and 188 ps at fast, tt and slow (pump_match bench) |
 | pump | 400 uA current steering with doubled current and switch devices, a replica and a matching amplifier that set the down current equal to the up current, a rail-to-rail buffer holding the dump node at vctl, dis through lshift |
-| lpf | R1 3.0 kohm rppd, C1 234.8 pF and C2 0.1 pF cap_cmim (the varactor adds 2.0 to 2.5 pF on vctl), preset transmission gates on vctl and on the C1 node, driven at VDDA |
+| lpf | R1 3.0 kohm rppd, C1 234.8 pF and C2 0.1 pF cap_cmim (with the varactor, C2 reads 2.26 to 2.90 pF on vctl from fast to slow), preset transmission gates on vctl and on the C1 node, driven at VDDA |
 | bias | VDDA/2 forced across a 37.5 kohm rppd by an amplifier, mirrored by PMOS to 100 uA outputs (60 uA for the second divider); vmid at 0.4225 of VDDA from its own rppd divider (0.63 V at tt, the control window's frequency centre) through a buffer; start-up pull-down |
 | window | up and dn each drive a long ramp (22.3 fF cap_cmim) and a short one, their current sinks' gates held by 2 pF against the pulses' kick; NAND latches compare the leading input's long ramp with the other input's short ramp, so that the gate delays cancel. The ramp current is trimmed by a replica ramp over one ref4 period (I = Ct x VDDA x fref) and holds through a reference loss. wide is sticky over a ref4 period and read on its falling edge |
 | lshift | VDDD to VDDA cross-coupled level shifter |
 
 The loop is sized from the measured oscillator gain at lock and the PFD and pump gain near lock
-(1.27, 1.34 and 1.49 times Icp at fast, tt and slow in the loop bench), with the zero at 226 kHz
+(1.270, 1.341 and 1.483 times Icp at fast, tt and slow in the gain bench), with the zero at 226 kHz
 and the varactor's capacitance on vctl counted into C2. The phase margin at the nominal lock point is
-77.6, 77.0 and 77.2 degrees at tt, slow and fast (row phase_margin, gain bench).
+77.95, 75.55 and 76.95 degrees at tt, slow and fast (row phase_margin, gain bench).
 
 ## Results
 
@@ -243,11 +244,12 @@ that is not met or not built, with its reason.
 | `models/` | the coil's pi model |
 | `layout/` | the divide-by-2's KLayout script, the reduction of its extraction and the layout picture's script, with the reduction's tests in `tests/layout/` |
 | `top/` | `pll_top`, the leaves wired with estimated wire loads between them |
-| `benches/` | the bench commands (`vco` and `vco_hot`, `divider`, `pump`, `pump_match`, `spur`, `loop`, `gain` and `noise` in `pll.py`, `lock`, `logic`, and `window`, whose runs the loop bench makes in sign-off), the block measurements they share (`tuning`, `dc`, `admittance`, `reset`, `restart`, assembled by `parameters`), the behavioural blocks and the plots |
-| `rtl/` | `liftick_ctrl`, the control logic, in SystemVerilog, with its reset test in `tests/rtl/` |
+| `benches/` | the bench commands (`vco` and `vco_hot`, `divider`, `pump`, `pump_match`, `spur`, `loop`, `gain` and `noise` in `pll.py`, `lock`, `logic`, `monitor`, `flow`, and `window`, whose runs the loop bench makes in sign-off), the block measurements they share (`tuning`, `dc`, `admittance`, `reset`, `restart`, assembled by `parameters`), the behavioural blocks and the plots |
+| `rtl/` | `liftick_ctrl`, the control logic with the frequency monitor, in SystemVerilog, with its reset test in `tests/rtl/` |
+| `flow/` | the logic's configuration, constraints and script for the stock OpenROAD flow |
 | `model/` | the loop model around the Verilated logic, with its tests in `tests/model/` |
 | `benches/blocks/` | development scripts and decks of single blocks, each with the corner on the command line (`deck.py CORNER DECK` for the plain decks) |
 | `tables/` | gm/ID, npn13G2 and delay tables, and their generator |
 | `tools/measure/` | `liftick-measure`, the measurement program, with its tests in `tests/measure/` |
 | `signoff/` | the sign-off configurations (the loop's, and the drawn divide-by-2's of kind analog), the locked limits and the pending list |
-| `doc/` | design review, design failures, the drawn divide-by-2, plots |
+| `doc/` | the datasheet, design review, design failures, the drawn divide-by-2, plots |
