@@ -10,10 +10,12 @@ the feedback divider. The control logic, liftick_ctrl, searches the band, watche
 reference, and holds a small register file on an APB subset. The analog blocks run from VDDA
 (1.5 V) and the logic from VDDD (1.2 V).
 
-Every figure in this datasheet comes from the sign-off run of 4b093bc (``.ci/run`` on a clean clone
-of revision 4b093bc on 8 cores) unless it names another run. That run ended SIGNOFF PASS for the
+Every figure in this datasheet comes from the sign-off run of 5357e9c (``.ci/run`` on a clean clone
+of revision 5357e9c on 8 cores) unless it names another run. That run ended SIGNOFF PASS for the
 drawn divide-by-2 (``signoff/div2_cml.toml``) and SIGNOFF OPEN for the loop
-(``signoff/liftick.toml``, 31 of 39 spec items passed), in 10,718 CPU-s and 1,544 s of wall time.
+(``signoff/liftick.toml``, 38 of 39 spec items passed, reset_pulse missed at slow), in 12,803 CPU-s
+and 1,836 s of wall time. Every figure that the sign-off run of 4b093bc also made is the same in
+both runs.
 The IP is therefore not signed off. Only a ``signoff`` run whose last line is SIGNOFF PASS signs it
 off.
 
@@ -325,7 +327,7 @@ Electrical characteristics
 --------------------------
 
 The tables give each row of the specification and of the project's configuration with its limit
-and its figure at each corner where the row is judged, from the sign-off run of 4b093bc. For a row
+and its figure at each corner where the row is judged, from the sign-off run of 5357e9c. For a row
 judged over several values (bands, window ends, both orders, mismatch samples), the figure is the
 worst at that corner, or the range where the row bounds both sides, in the limit's unit. An empty
 cell is a corner at which the row is not judged. The last column names the bench and what the
@@ -491,8 +493,9 @@ The power is report_power on the routed design with its extraction, ref4 and fb4
 pclk at 50 MHz, at the typical Liberty (1.2 V, 25 C) in a session of its own and at the fast
 corner in the flow's final report. It takes the tool's default switching activity, not simulated
 waveforms, so it is an estimate; about half is the clock tree and most of the rest the flops' clock
-pins. The figures come from the flow bench (``signoff sim signoff/liftick.toml flow --corner tt``,
-225.6 s of wall time and 455.2 CPU-s on three threads). LVS of the logic's layout is not run: the
+pins. The figures come from the flow bench in the sign-off run (505 s of wall time and 507 CPU-s
+on three threads, beside the other benches; 225.6 s and 455.2 CPU-s alone under ``signoff sim
+signoff/liftick.toml flow --corner tt``). LVS of the logic's layout is not run: the
 flow's own LVS target fails as installed. The density rules judge a whole chip after its fill and
 are not run on the block.
 
@@ -504,7 +507,7 @@ in this section is an estimate. The phase noise comes from simulated impulse sen
 .noise at the oscillator's bias points (the Noise estimates document gives the method), and the
 supply pushing from short AC runs. None of these figures is judged by a row.
 
-Oscillator's phase noise, free-running, from the noise bench at slow in the sign-off run of 4b093bc
+Oscillator's phase noise, free-running, from the noise bench at slow in the sign-off run of 5357e9c
 (band 1, vctl 0.496 V, 10.004 GHz, core power 2.458 mW):
 
 ==========  ===============
@@ -543,7 +546,7 @@ notes, the jitter row is met only because the loop's bandwidth suppresses the os
 
 No bench measures the supply pushing. The plan's review of the oscillator ran short AC and
 operating-point runs of vco_core with the bias block, the coil and ce_buf at slow on revision
-4c3441c. The netlists of those four blocks are unchanged from 4c3441c to 4b093bc. In those runs the
+4c3441c. The netlists of those four blocks are unchanged from 4c3441c to 5357e9c. In those runs the
 varactor's bases follow VDDA by 0.73 V/V at 1 MHz (0.164 V/V at DC), vtc follows it by 0.888 V/V,
 and the tail's current moves by 1.69 mA per volt, which gives about 240 MHz/V of pushing above
 1 MHz. The design row supply_pushing asks at most 50 MHz/V at the lock point at 1 MHz, so the
@@ -591,11 +594,11 @@ The window's figure excludes its 100 uA bias input from bias.
 Plots
 -----
 
-The first three plots were committed with revision 4b093bc, whose results the README gives from the
-sign-off run of de042ec. The block netlists are the same at both revisions. Runs outside signoff
-take the divider's extraction from 4b093bc on, and it is not recorded which divider netlist the
-lock and phase-noise plots' runs took. The tuning curves come from ``signoff sim``, which takes
-the extraction at both revisions.
+The first three plots were committed with revision 4b093bc, made on the runs of de042ec's design.
+The block netlists are the same from de042ec to 5357e9c. Runs outside signoff take the divider's
+extraction from 4b093bc on, and it is not recorded which divider netlist the lock and phase-noise
+plots' runs took. The tuning curves come from ``signoff sim``, which takes the extraction at every
+one of these revisions.
 
 .. image:: tuning_curves.png
 
@@ -623,7 +626,7 @@ same GDS.
 Not run and pending
 -------------------
 
-The pending list (``signoff/pending``) of revision 4b093bc holds these rows and parts, in short:
+The pending list (``signoff/pending``) of revision 5357e9c holds these rows and parts, in short:
 
 ===========================  =====================================================================
 item                         reason
