@@ -158,7 +158,8 @@ def main():
         start, stop = judged_span()
         ripples = dict(zip(pump.ENDS, liftick.together(
             [lambda index=index, vctl=vctl: ripple(index, vctl) for index, vctl in enumerate(pump.ENDS)])))
-        spurs = {vctl: spur_dbc(gain_lock, slope(curve, vctl), ripples[vctl][0]) for vctl in pump.ENDS}
+        gains = {vctl: slope(curve, vctl) for vctl in pump.ENDS}
+        spurs = {vctl: spur_dbc(gain_lock, gains[vctl], ripples[vctl][0]) for vctl in pump.ENDS}
     except liftick.BenchError as error:
         liftick.fail(str(error))
 
@@ -167,7 +168,7 @@ def main():
     print(f"kvco_lock_mhz_v = {gain_lock / 1e6:.4g}")
     for vctl in pump.ENDS:
         ripple, level = ripples[vctl]
-        print(f"kvco_end_mhz_v = {slope(curve, vctl) / 1e6:.4g}")
+        print(f"kvco_end_mhz_v = {gains[vctl] / 1e6:.4g}")
         print(f"offset_ps = {delays[vctl] * 1e12:.4g}")
         print(f"vctl_mean_v = {level:.4f}")
         print(f"ripple_uv = {ripple * 1e6:.4g}")

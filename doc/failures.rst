@@ -395,6 +395,11 @@ Clock root over its fanout
    Liberty limit of 8, because the tree's segments here are 18 um and no buffer was placed
    between. Fixed with 20 um.
 
+Rising count decoded twice
+   The monitor took fb4's rising count as from_gray of the synchronised Gray word, written again
+   beside the search's sum of both counts, and synthesis kept both decoders: 2,748 cells against
+   2,633 with one named signal feeding both (flow bench at 5357e9c and after).
+
 Whole flow run twice
    The monitor's RTL landed between two make calls of one run (finish, then drc), and make rebuilt
    every step for the second. Fixed with one make call for both goals.

@@ -28,6 +28,7 @@ module liftick_ctrl (
   logic [11:0] falling_gray;
   logic [11:0] rising_sample;
   logic [11:0] falling_sample;
+  logic [11:0] rising_edges;
   logic [11:0] edges;
   logic        lost;
   logic        loss_toggle;
@@ -107,7 +108,8 @@ module liftick_ctrl (
     .q({rising_sample, falling_sample})
   );
 
-  assign edges = from_gray(rising_sample) + from_gray(falling_sample);
+  assign rising_edges = from_gray(rising_sample);
+  assign edges = rising_edges + from_gray(falling_sample);
 
   // fb4 stopped: no edge in STALL ref4 cycles, longer than the realign's own pause
   localparam logic [3:0] STALL = 4'd8;
@@ -176,7 +178,7 @@ module liftick_ctrl (
 
   // frequency monitor: fb4's rising edges over 2,048 ref4 cycles
   freq_mon monitor (
-    .ref4(ref4), .reset_n(ref4_reset_n), .rising(from_gray(rising_sample)),
+    .ref4(ref4), .reset_n(ref4_reset_n), .rising(rising_edges),
     .discard(!tracking || !arm || loss || lock_lost), .lock(lock_held), .count(monitor_count),
     .error(monitor_error), .valid(monitor_valid)
   );
