@@ -10,11 +10,11 @@ the feedback divider. The control logic, liftick_ctrl, searches the band, watche
 reference, and holds a small register file on an APB subset. The analog blocks run from VDDA
 (1.5 V) and the logic from VDDD (1.2 V).
 
-Every figure in this datasheet comes from the sign-off run of 5357e9c (``.ci/run`` on a clean clone
-of revision 5357e9c on 8 cores) unless it names another run. That run ended SIGNOFF PASS for the
+Every figure in this datasheet comes from the sign-off run of e9f6d51 (``.ci/run`` on a clean clone
+of revision e9f6d51 on 8 cores) unless it names another run. That run ended SIGNOFF PASS for the
 drawn divide-by-2 (``signoff/div2_cml.toml``) and SIGNOFF OPEN for the loop
-(``signoff/liftick.toml``, 38 of 39 spec items passed, reset_pulse missed at slow), in 12,803 CPU-s
-and 1,836 s of wall time. Every figure that the sign-off run of 4b093bc also made is the same in
+(``signoff/liftick.toml``, 38 of 39 spec items passed, reset_pulse missed at slow), in 11,349 CPU-s
+and 1,636 s of wall time. Every figure that the sign-off run of 4b093bc also made is the same in
 both runs.
 The IP is therefore not signed off. Only a ``signoff`` run whose last line is SIGNOFF PASS signs it
 off.
@@ -34,7 +34,7 @@ Features
 - Frequency monitor register (MON), counting fb4 over 2,048 ref4 cycles, with an error flag at 6
   counts from 2,048 and a valid bit, read as one snapshot.
 - The logic, liftick_ctrl, routed through the kit's stock OpenROAD flow on sg13g2 cells:
-  2,748 cells, 51,253 um2, with no negative slack at the slow and fast Liberty corners with a 5 %
+  2,633 cells, 50,123 um2, with no negative slack at the slow and fast Liberty corners with a 5 %
   derate.
 - The first CML divide-by-2 is drawn (64.95 x 34.37 um) and simulated from its extraction in every
   bench that holds it.
@@ -327,7 +327,7 @@ Electrical characteristics
 --------------------------
 
 The tables give each row of the specification and of the project's configuration with its limit
-and its figure at each corner where the row is judged, from the sign-off run of 5357e9c. For a row
+and its figure at each corner where the row is judged, from the sign-off run of e9f6d51. For a row
 judged over several values (bands, window ends, both orders, mismatch samples), the figure is the
 worst at that corner, or the range where the row bounds both sides, in the limit's unit. An empty
 cell is a corner at which the row is not judged. The last column names the bench and what the
@@ -374,8 +374,8 @@ lock_typical          >= 32             912                                     
 lock_corners          >= 32             912              915              910              lock, settling run
 model_agreement       <= 20 %           5.98             7.37             5.64             lock, model against the settling run
 logic_bench           0                 0                                                  logic, model with the logic
-setup_slack           >= 0 ns           2.1722                                             flow, routed, worst of slow (2.1722) and fast (2.6686), 5 % derate
-hold_slack            >= 0 ns           0.0949                                             flow, routed, worst of slow (0.3042) and fast (0.0949), 5 % derate
+setup_slack           >= 0 ns           2.182                                              flow, routed, worst of slow (2.182) and fast (2.6701), 5 % derate
+hold_slack            >= 0 ns           0.0891                                             flow, routed, worst of slow (0.2912) and fast (0.0891), 5 % derate
 ====================  ================  ===============  ===============  ===============  ==========================================================
 
 The stretch rows gate nothing and are met. jitter_stretch (at most 1.0 ps at slow) reads 0.71 ps,
@@ -480,22 +480,22 @@ fb4 period of each other.
 ==========================================  ==============================================
 figure                                      value
 ==========================================  ==============================================
-cells, of them flops                        2,748, 469
-standard-cell area                          51,253 um2, 35 % of a 384 x 384 um core
-setup slack, slow and fast                  2.1722 ns and 2.6686 ns (the lock output's path)
-hold slack, slow and fast                   0.3042 ns and 0.0949 ns
+cells, of them flops                        2,633, 469
+standard-cell area                          50,123 um2, at 35 % core utilisation
+setup slack, slow and fast                  2.182 ns and 2.6701 ns
+hold slack, slow and fast                   0.2912 ns and 0.0891 ns
 route violations                            0
 DRC violations                              0 (the flow's deck, 61 rules, density rules off)
-power at typical, 78.1 MHz                  4.37 mW (fast corner: 5.39 mW)
+power at typical, 78.1 MHz                  4.18 mW (fast corner: 5.15 mW)
 ==========================================  ==============================================
 
 The power is report_power on the routed design with its extraction, ref4 and fb4 at 78.1 MHz and
 pclk at 50 MHz, at the typical Liberty (1.2 V, 25 C) in a session of its own and at the fast
 corner in the flow's final report. It takes the tool's default switching activity, not simulated
 waveforms, so it is an estimate; about half is the clock tree and most of the rest the flops' clock
-pins. The figures come from the flow bench in the sign-off run (505 s of wall time and 507 CPU-s
-on three threads, beside the other benches; 225.6 s and 455.2 CPU-s alone under ``signoff sim
-signoff/liftick.toml flow --corner tt``). LVS of the logic's layout is not run: the
+pins. The figures come from the flow bench in the sign-off run (434 s of wall time and 421 CPU-s
+on three threads, beside the other benches; 219 s alone under ``signoff sim signoff/liftick.toml
+flow --corner tt``). LVS of the logic's layout is not run: the
 flow's own LVS target fails as installed. The density rules judge a whole chip after its fill and
 are not run on the block.
 
@@ -507,7 +507,7 @@ in this section is an estimate. The phase noise comes from simulated impulse sen
 .noise at the oscillator's bias points (the Noise estimates document gives the method), and the
 supply pushing from short AC runs. None of these figures is judged by a row.
 
-Oscillator's phase noise, free-running, from the noise bench at slow in the sign-off run of 5357e9c
+Oscillator's phase noise, free-running, from the noise bench at slow in the sign-off run of e9f6d51
 (band 1, vctl 0.496 V, 10.004 GHz, core power 2.458 mW):
 
 ==========  ===============
@@ -546,7 +546,7 @@ notes, the jitter row is met only because the loop's bandwidth suppresses the os
 
 No bench measures the supply pushing. The plan's review of the oscillator ran short AC and
 operating-point runs of vco_core with the bias block, the coil and ce_buf at slow on revision
-4c3441c. The netlists of those four blocks are unchanged from 4c3441c to 5357e9c. In those runs the
+4c3441c. The netlists of those four blocks are unchanged from 4c3441c to e9f6d51. In those runs the
 varactor's bases follow VDDA by 0.73 V/V at 1 MHz (0.164 V/V at DC), vtc follows it by 0.888 V/V,
 and the tail's current moves by 1.69 mA per volt, which gives about 240 MHz/V of pushing above
 1 MHz. The design row supply_pushing asks at most 50 MHz/V at the lock point at 1 MHz, so the
@@ -560,8 +560,8 @@ Power
 The power row is judged on the whole transistor loop at tt, locked, over the last five reference
 cycles of the lock bench's transistor check: 25.80 mW from VDDA and VDDD together. It holds every
 block of pll_top with the divider extracted and the 50 fF loads. liftick_ctrl is not on transistors
-in any bench, so its power is not in that figure; the flow estimates 4.37 mW for it at typical
-(Logic implementation), which brings the IP to about 30.2 mW against the row's 40 mW, and over the
+in any bench, so its power is not in that figure; the flow estimates 4.18 mW for it at typical
+(Logic implementation), which brings the IP to about 30.0 mW against the row's 40 mW, and over the
 plan's 0.5 mW budget for the logic. The same bench prints 19.56 mW at slow and 33.99 mW at fast.
 
 No bench measures each block's power. The table gives the plan's budget, the design currents from
@@ -583,7 +583,7 @@ pfd, pump, window   1.5 mW    pump 400 uA                                     pf
                                                                               tt (loop, the window bench's runs)
 bias                1 mW      100 uA outputs, 60 uA to the                    not measured
                               second divider
-logic               0.5 mW                                                    4.37 mW at typical, vectorless
+logic               0.5 mW                                                    4.18 mW at typical, vectorless
                                                                               (flow)
 total               29.5 mW                                                   25.80 mW at tt without the logic
                                                                               (lock)
@@ -595,7 +595,7 @@ Plots
 -----
 
 The first three plots were committed with revision 4b093bc, made on the runs of de042ec's design.
-The block netlists are the same from de042ec to 5357e9c. Runs outside signoff take the divider's
+The block netlists are the same from de042ec to e9f6d51. Runs outside signoff take the divider's
 extraction from 4b093bc on, and it is not recorded which divider netlist the lock and phase-noise
 plots' runs took. The tuning curves come from ``signoff sim``, which takes the extraction at every
 one of these revisions.
@@ -626,7 +626,7 @@ same GDS.
 Not run and pending
 -------------------
 
-The pending list (``signoff/pending``) of revision 5357e9c holds these rows and parts, in short:
+The pending list (``signoff/pending``) of revision e9f6d51 holds these rows and parts, in short:
 
 ===========================  =====================================================================
 item                         reason

@@ -516,8 +516,9 @@ signoff/liftick.toml flow --corner tt``.
      - high
      - ``flow/run`` on the stock OpenROAD flow with CORNERS = slow fast, the derate and every
        crossing bounded in ``flow/constraint.sdc``.
-     - Flow bench: setup slack 2.1722 ns (slow), hold slack 0.0949 ns (fast), 0 route and 0 DRC
-       violations. Copies, each run once through the flow bench: ref4 and fb4 at 1 ns read
+     - Flow bench in the sign-off run of e9f6d51: setup slack 2.182 ns (slow), hold slack
+       0.0891 ns (fast), 0 route and 0 DRC violations. The copies below were run on the logic of
+       5357e9c, whose own figures were 2.1722 and 0.0949 ns. Copies, each run once through the flow bench: ref4 and fb4 at 1 ns read
        -4.5636 ns of setup slack; the repair after the tree and after global routing removed and
        the hold uncertainty at 0.5 ns read -0.3992 ns of hold slack (the repair removed alone still
        met hold, 0.0508 ns); a router stopped after its first iteration left 194 route violations

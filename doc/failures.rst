@@ -398,7 +398,8 @@ Clock root over its fanout
 Rising count decoded twice
    The monitor took fb4's rising count as from_gray of the synchronised Gray word, written again
    beside the search's sum of both counts, and synthesis kept both decoders: 2,748 cells against
-   2,633 with one named signal feeding both (flow bench at 5357e9c and after).
+   2,633 with one named signal feeding both (flow bench in the sign-off runs of 5357e9c and
+   e9f6d51).
 
 Whole flow run twice
    The monitor's RTL landed between two make calls of one run (finish, then drc), and make rebuilt

@@ -46,7 +46,7 @@ and the varactor's capacitance on vctl counted into C2. The phase margin at the 
 
 ## Results
 
-Every figure below is from the sign-off run of revision 5357e9c (`.ci/run` on a clean clone with an
+Every figure below is from the sign-off run of revision e9f6d51 (`.ci/run` on a clean clone with an
 empty HOME on 8 cores; every figure that the run of de042ec also made is the same). Every block is simulated from its schematic except the
 drawn divide-by-2, whose extraction (reduced as `doc/div2_cml.rst` describes) is simulated in every
 bench that holds it: vco, vco_hot, divider, spur, loop, gain, noise and the lock bench's transistor
@@ -91,13 +91,13 @@ and HBTs at their worst case), fast (ff, -40 C, 1.575 V, 1.26 V, best case).
 | monitor_locked | monitor (model and logic), farthest count from 2,048 in lock | 2,048 | | | 2,046 to 2,050 |
 | monitor_flags | monitor, 0.5 % high and low, unlocked and with lock held | 0 missed | | | 0 |
 | monitor_false_flags | monitor, lock, relock, en and reads across updates | 0 | | | 0 |
-| setup_slack, hold_slack | flow, routed, worst of slow and fast with a 5 % derate | 2.1722 ns, 0.0949 ns | | | at least 0 |
+| setup_slack, hold_slack | flow, routed, worst of slow and fast with a 5 % derate | 2.182 ns, 0.0891 ns | | | at least 0 |
 | route_violations, drc_violations | flow | 0, 0 | | | 0 |
 
 The datasheet (`doc/datasheet.rst`) gives the IP's ports, registers and sequences, and every row of
-the specification with its figure from the sign-off run of 5357e9c, or the reason it has none. The
-logic routes to 2,748 cells and 51,253 um2 of standard cells, with a vectorless estimate of
-4.37 mW at typical (flow bench).
+the specification with its figure from the sign-off run of e9f6d51, or the reason it has none. The
+logic routes to 2,633 cells and 50,123 um2 of standard cells, with a vectorless estimate of
+4.18 mW at typical (flow bench).
 
 The drawn divide-by-2's own sign-off (`signoff run signoff/div2_cml.toml`) passed: the kit's DRC
 deck with no violation, LVS (24 devices after merging and 9 ports), the capacitance extraction, the
@@ -106,9 +106,9 @@ div2 row at every corner and the layout fault. The block is 64.95 x 34.37 um (2,
 about 49 fF hang on the resistor bodies). The div2 bench's output swings 588 and 420 mV at 8.0 and
 12.0 GHz at tt, 423 and 330 mV at slow and 789 and 563 mV at fast.
 
-The spec stage of `signoff/liftick.toml` ended OPEN after 1,512 s with 38 of 39 items passed; the
+The spec stage of `signoff/liftick.toml` ended OPEN after 1,326 s with 38 of 39 items passed; the
 other is reset_pulse at slow, pending. The fault stage
-caught all three faults in 135 s: band_bits_swapped on band_order (4 codes out of order at every
+caught all three faults in 131 s: band_bits_swapped on band_order (4 codes out of order at every
 corner), filter_r1_decade on phase_margin (16.39, 13.51 and 19.87 degrees at tt, slow and fast,
 with a bandwidth of 10.87, 10.55 and 11.31 MHz and peaking of 10.9, 12.6 and 9.2 dB) and
 lock_through_reference_loss on logic_bench (4 failures). The layout fault hold_pair_uncrossed
@@ -155,7 +155,7 @@ the model's noise run.
 
 ### Cost of the sign-off
 
-CPU seconds (user and system) of each bench's runs in the sign-off run of revision 5357e9c on
+CPU seconds (user and system) of each bench's runs in the sign-off run of revision e9f6d51 on
 8 cores (`.ci/run` on a clean clone with an empty HOME), as each bench prints them (`cpu_s`, for the
 logic and monitor benches `cpu_total_s` with their Verilator build; the flow bench's on three
 threads). The pump bench's figure is the sum over its
@@ -164,38 +164,40 @@ that row. A bench runs up to four of its independent ngspice runs at once, each 
 
 | bench | tt | slow | fast | all corners |
 |---|---|---|---|---|
-| div2 (`signoff/div2_cml.toml`) | 147 | 146 | 170 | 464 |
-| vco | 374 | 370 | 444 | 1,187 |
-| vco_hot | 80 | 91 | 87 | 258 |
-| divider | 224 | 213 | 261 | 699 |
-| pump | 452 | 468 | 396 | 1,316 |
-| pump_match | 37 | 35 | 37 | 109 |
-| spur | 169 | 152 | 183 | 504 |
-| loop, with the window bench's runs | 1,001 | 871 | 987 | 2,859 |
-| gain | 90 | 90 | 94 | 274 |
-| noise |  | 192 |  | 192 |
-| lock | 1,237 | 1,185 | 1,334 | 3,757 |
-| logic | 23 |  |  | 23 |
+| div2 (`signoff/div2_cml.toml`) | 136 | 137 | 162 | 435 |
+| vco | 317 | 312 | 376 | 1,006 |
+| vco_hot | 75 | 69 | 73 | 217 |
+| divider | 187 | 180 | 229 | 596 |
+| pump | 399 | 424 | 431 | 1,254 |
+| pump_match | 31 | 31 | 29 | 91 |
+| spur | 142 | 138 | 165 | 445 |
+| loop, with the window bench's runs | 880 | 757 | 867 | 2,504 |
+| gain | 75 | 76 | 80 | 231 |
+| noise |  | 164 |  | 164 |
+| lock | 1,111 | 1,036 | 1,184 | 3,330 |
+| logic | 25 |  |  | 25 |
 | monitor | 19 |  |  | 19 |
-| flow | 507 |  |  | 507 |
-| spec stage of `signoff/liftick.toml` | | | | 11,704 |
-| fault band_bits_swapped (vco_hot) | 70 | 69 | 68 | 207 |
-| fault filter_r1_decade (gain) | 75 | 72 | 78 | 225 |
-| fault lock_through_reference_loss (logic) | 24 |  |  | 24 |
-| builds, tests, tables, the layout, its DRC, LVS and layout fault, and the rest | | | | 180 |
-| whole run | | | | 12,803 |
+| flow | 421 |  |  | 421 |
+| spec stage of `signoff/liftick.toml` | | | | 10,301 |
+| fault band_bits_swapped (vco_hot) | 71 | 70 | 63 | 203 |
+| fault filter_r1_decade (gain) | 71 | 72 | 74 | 217 |
+| fault lock_through_reference_loss (logic) | 23 |  |  | 23 |
+| builds, tests, tables, the layout, its DRC, LVS and layout fault, and the rest | | | | 170 |
+| whole run | | | | 11,349 |
 
-That run took 12,803 CPU-s (12,691 user, 112 system) and 1,836 s (30.6 minutes) of wall time, exit
-0, SIGNOFF PASS for the divide-by-2 and SIGNOFF OPEN for the loop, within the 15,000 CPU-s that the
-sign-off may take with the flow. The run of de042ec, before the monitor and the flow, took
-11,559 CPU-s and 1,669 s. The revision before the drawn divider (63d963b) took 13,269 CPU-s and
-1,944 s on this kind of machine and 21,039 CPU-s and 3,009 s on a slower one, so the CPU budget
+That run took 11,349 CPU-s (11,249 user, 100 system) and 1,636 s (27.3 minutes) of wall time, exit
+0, SIGNOFF PASS for the divide-by-2 and SIGNOFF OPEN for the loop (38 of 39 spec items; its fault
+stage caught all three faults in 131 s), within the 15,000 CPU-s that the sign-off may take with
+the flow. The run of 5357e9c, the same design with the rising count decoded twice in the logic, took
+12,803 CPU-s and 1,836 s on the same machine, and the run of de042ec, before the monitor and the
+flow, 11,559 CPU-s and 1,669 s. The revision before the drawn divider (63d963b) took 13,269 CPU-s
+and 1,944 s on this kind of machine and 21,039 CPU-s and 3,009 s on a slower one, so the CPU budget
 stays pending (`cpu_budget`) until a slower machine's run is recorded. The divide-by-2's own
-configuration costs 464 CPU-s of benches, of which about 85 % is the tank-swing search over every
+configuration costs 435 CPU-s of benches, of which about 85 % is the tank-swing search over every
 band that each of its six runs repeats. Every bench's `minutes` is at least three times its longest
-wall time in that run (loop 874 s against 60 minutes, lock 771 s against 90, flow 505 s against
-30, noise 463 s against 60, vco 370 s against 30, spur 285 s against 40, divider 268 s against 20,
-div2 67 s against 20); the flow's was 20 minutes in that run and is 30 since.
+wall time in the runs of 5357e9c and e9f6d51 (loop 874 s against 60 minutes, lock 771 s against
+90, flow 505 s against 30, noise 463 s against 60, vco 370 s against 30, spur 285 s against 40,
+divider 268 s against 20, div2 67 s against 20).
 
 The phase noise by source at slow, a model estimate from the slow corner's parameters
 (`make phase-noise` after that run, 0.71 ps rms from 10 kHz to 100 MHz, as in the sign-off), the
