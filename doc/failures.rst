@@ -372,6 +372,7 @@ Oscillator runs stopped at 2.5 ns
    amplitude still grows by about 5 % after 2.5 ns, and the frequency read to 2.5 ns differed from
    the reading to 3.0 ns by up to 3.6e-4 (3.6 MHz at 10 GHz). A reading taken while the tank still
    grows is a looser measurement, so the runs stop at 3.0 ns.
+
 Logic flow
 ----------
 
@@ -427,6 +428,7 @@ Mean sensitivity taken for steady currents
    -1.1e-4 to -3.1e-4 rad/fC between two runs at tt whose vctl differed by 16 mV. A steady
    current into the tank flows in the coil, so the slow common-mode current (the tail's) is now
    weighted by the frequency's pushing, measured by moving the core's bias current.
+
 PFD, pump and filter
 --------------------
 
