@@ -119,7 +119,8 @@ params: measure model layout
 # the closed loop's phase noise by source at slow, from the noise bench's run there, plotted in build/
 phase-noise: setup measure model layout
 	set -o pipefail; LIFTICK_CORNER=slow $(PYTHON) benches/pll.py noise | tee $(BUILD)/noise.txt
-	$(PYTHON) benches/plot.py noise $(BUILD)/benches/noise/phase_noise.csv $(BUILD)/phase_noise.png slow
+	$(PYTHON) benches/plot.py noise $(BUILD)/benches/noise/phase_noise.csv \
+		$(BUILD)/benches/noise/oscillator_noise.csv $(BUILD)/phase_noise.png slow
 
 # each block's shortest bench at the crossings that the corners do not pair, outside CI. One run
 # is one target, so make -j2 crossings runs two at a time. Every run keeps its folder and its

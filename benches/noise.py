@@ -2,11 +2,13 @@
 """Noise of the oscillator and the pump, for the loop model's parameter file.
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so both figures
-are estimates from simulated sensitivities and device noise. The oscillator's phase noise combines
-its impulse sensitivity, measured by small charge kicks into tank_p in one transient, with the
-noise current into each tank node from .noise at bias points spread over one cycle (every node of
-vco_core held at its voltage at that point of the cycle). The pump's output current noise comes
-from .noise with up and dn both on and vctl held near the lock point.
+are estimates from simulated sensitivities and device noise. The oscillator's phase noise is the
+sum of three paths, each from .noise at bias points spread over one cycle (every node of vco_core
+held at its voltage at that point of the cycle): the white noise current into each tank node with
+the impulse sensitivity, measured by small charge kicks into tank_p in one transient; the tail's
+slow current with the frequency's pushing by the tail's current alone; and the varactor's base and
+collector bias noise with the frequency's sensitivity to those nodes. The pump's output current
+noise comes from .noise with up and dn both on and vctl held near the lock point.
 """
 
 import argparse
@@ -21,6 +23,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import liftick  # noqa: E402
 import oscillator  # noqa: E402
 import tuning  # noqa: E402
+from oscillator import split_core_supply  # noqa: E402
 
 SHUNT = ".options rshunt=1e8"
 
@@ -40,8 +43,8 @@ OFFSETS = (1e4, 1e8, 4)
 LOW_SWEEP = "dec 3 1e4 1e8"
 PUMP_SWEEP = "dec 4 1e4 1e8"
 
-# the bias current into vco_core moved either way to measure the frequency's pushing by the tail
-PUSH = 10e-6
+# the oscillator's noise paths, in the order of the measure tool's shares
+PATHS = ("white", "tail", "base")
 
 BOLTZMANN = 1.380649e-23
 TANK_Q = 10.0
@@ -91,26 +94,6 @@ def internal_nodes(sources, block):
     return list(dict.fromkeys(nodes))
 
 
-def split_core_supply(text):
-    """The deck with vco_core and its coil on a supply of their own, whose current is the oscillator's."""
-    lines = text.splitlines()
-    changed = 0
-    for index, line in enumerate(lines):
-        words = line.split()
-        if words and words[0] == "xvco" and words[-1] == "vco_core":
-            words[words.index("vdda")] = "vcore"
-            lines[index] = " ".join(words)
-            changed += 1
-        elif words and words[0] == "xcoil":
-            words[3] = "vcore"
-            lines[index] = " ".join(words)
-            changed += 1
-    if changed != 2:
-        raise liftick.BenchError("the oscillator deck has no vco_core or coil line to supply apart")
-    head = "\n".join(lines)
-    return head.replace("vdda vdda 0 {vdd}", "vdda vdda 0 {vdd}\nvcore vcore 0 {vdd}", 1)
-
-
 def controls(band, vctl, vddd):
     return [f"alter vb{bit} dc = {vddd * ((band >> bit) & 1):g}" for bit in range(4)] + [f"alter vctlsource dc = {vctl:g}"]
 
@@ -140,34 +123,11 @@ def kick_deck(sources, band, vctl, period, nodes, charge):
                       ".endc", ".end"]) + "\n"
 
 
-def pushing(folder, sources, band, vctl):
-    """The frequency's pushing by the core's current (Hz/A), from two runs with the bias current into
-    vco_core moved by +-PUSH. Each runs in a process of its own, so both start alike."""
-    _, vddd = liftick.supplies()
-    head = split_core_supply(oscillator.deck(sources, [(band, vctl)], "push", SHUNT).split(".control")[0])
-    found = []
-    for index, current in enumerate((PUSH, -PUSH)):
-        stem = f"push{index}"
-        text = "\n".join([head, "* the bias current moved", f"ipush vdda ib_vco dc {current:g}",
-                          ".control", "set wr_singlescale", "set wr_vecnames", *controls(band, vctl, vddd), "run",
-                          f"wrdata {stem}_0.txt v(tank_p) v(tank_n) v(vcore) i(vcore)", ".endc", ".end"]) + "\n"
-        liftick.ngspice(text, folder, stem)
-        frequency = oscillator.frequency(folder, stem, 0)
-        power = liftick.measure("power", folder / f"{stem}_0.txt", "--supply", "v(vcore):i(vcore)",
-                                "--from", oscillator.SETTLE, "--to", oscillator.STOP, "--name", "core")["core"]
-        found.append((frequency, power))
-    vdd, _ = liftick.supplies()
-    (f_high, p_high), (f_low, p_low) = found
-    moved = (p_high - p_low) / vdd
-    if not abs(moved) > 0.01 * p_low / vdd:
-        raise liftick.BenchError(f"the bias current into vco_core moved its current by only {moved * 1e6:.3g} uA")
-    return (f_high - f_low) / moved
-
-
-def noise_deck(kick_text, band, vctl, nodes, bias, carrier, coil):
+def noise_deck(kick_text, band, vctl, nodes, bias, carrier, coil, sensitivity):
     """.noise at every bias point: vco_core's nodes fed at their voltages there, tank_p and tank_n held
-    by sources whose currents are the outputs. With coil false the coil is left out, since the held
-    tank nodes carry none of its low-frequency noise into the oscillator."""
+    by sources whose currents are the outputs, and the frequency's move by the varactor's bias, from
+    sensitivity's bases_hz_v and vtc_hz_v, as a further output. With coil false the coil is left out,
+    since the held tank nodes carry none of its low-frequency noise into the oscillator."""
     _, vddd = liftick.supplies()
     head = kick_text.split("* triangular charge kicks")[0]
     kept = []
@@ -182,7 +142,11 @@ def noise_deck(kick_text, band, vctl, nodes, bias, carrier, coil):
                     ".options sparse",
                     "vholdp tank_p 0 0", "vholdn tank_n 0 0",
                     "hsensep sensep 0 vholdp 1", "hsensen sensen 0 vholdn 1",
-                    "vnoisein noisein 0 dc 0 ac 1", "rnoisein noisein 0 1meg"]
+                    "vnoisein noisein 0 dc 0 ac 1", "rnoisein noisein 0 1meg",
+                    "* the frequency's move in Hz by the bases' common mode and vtc, noiseless, so that the two",
+                    "* bias noises add with their correlation",
+                    f"bfm fm 0 v = ({sensitivity['bases_hz_v']:.6e}) * (v(xvco.var_p) + v(xvco.var_n)) / 2"
+                    f" + ({sensitivity['vtc_hz_v']:.6e}) * v(xvco.vtc)"]
     for index, node in enumerate(nodes):
         lines += [f"lfeed{index} xvco.{node} feed{index} {FEED}", f"vfeed{index} feed{index} 0 0"]
     lines += [".control", "set sqrnoise", "set wr_singlescale", "set wr_vecnames", *controls(band, vctl, vddd)]
@@ -195,7 +159,7 @@ def noise_deck(kick_text, band, vctl, nodes, bias, carrier, coil):
             # every device's share once, so that a negative one is seen
             lines += [f"noise v(sensep,sensen) vnoisein {sweep.split()[0]} 1 {sweep.split()[-1]} {sweep.split()[-1]} 1",
                       "print all", "destroy all"]
-        for output, name in (("v(sensep)", "pp"), ("v(sensen)", "nn"), ("v(sensep,sensen)", "dd")):
+        for output, name in (("v(sensep)", "pp"), ("v(sensen)", "nn"), ("v(sensep,sensen)", "dd"), ("v(fm)", "ff")):
             lines += [f"noise {output} vnoisein {sweep}", "setplot noise1",
                       f"wrdata {stem}_{point}_{name}.txt onoise_spectrum", "destroy all"]
     lines += ["quit", ".endc", ".end"]
@@ -268,33 +232,39 @@ def oscillator_noise(folder, sources, band, curve):
     spent["kicks"] = cpu() - start
 
     start = cpu()
-    push = pushing(folder, sources, band, vctl)
-    spent["pushing"] = cpu() - start
+    sensitivity = oscillator.sensitivities(folder, sources, band, vctl, SHUNT)
+    spent["sensitivities"] = cpu() - start
 
     start = cpu()
     carrier = 1e12 / cycle["bias_period_ps"]
     bias = bias_rows(folder / "bias.csv")
     for coil, stem in ((True, "carrier"), (False, "low")):
-        log = liftick.ngspice(noise_deck(text, band, vctl, nodes, bias, carrier, coil), folder, f"noise_{stem}")
+        log = liftick.ngspice(noise_deck(text, band, vctl, nodes, bias, carrier, coil, sensitivity), folder,
+                              f"noise_{stem}")
         check_shares(log, f"noise_{stem}")
-    rows = ["phase_rad,freq_hz,s_pp,s_nn,s_dd"]
+    rows = ["phase_rad,freq_hz,s_pp,s_nn,s_dd,s_ff"]
     for point, row in enumerate(bias):
         for stem in ("carrier", "low"):
-            densities = [read_density(folder / f"{stem}_{point}_{name}.txt") for name in ("pp", "nn", "dd")]
-            for (frequency, pp), (_, nn), (_, dd) in zip(*densities):
-                rows.append(f"{row['phase_rad']:.6f},{frequency:.6e},{pp:.6e},{nn:.6e},{dd:.6e}")
+            densities = [read_density(folder / f"{stem}_{point}_{name}.txt") for name in ("pp", "nn", "dd", "ff")]
+            if len({tuple(frequency for frequency, _ in density) for density in densities}) != 1:
+                raise liftick.BenchError(f"the {stem} noise outputs at bias point {point} differ in frequency")
+            for (frequency, pp), (_, nn), (_, dd), (_, ff) in zip(*densities):
+                rows.append(f"{row['phase_rad']:.6f},{frequency:.6e},{pp:.6e},{nn:.6e},{dd:.6e},{ff:.6e}")
     (folder / "sources.csv").write_text("\n".join(rows) + "\n")
     levels = liftick.measure_lines("phasenoise", folder / "isf.csv", folder / "sources.csv", "--carrier", carrier,
-                                   "--pushing", push, "--from", OFFSETS[0], "--to", OFFSETS[1], "--per-decade", OFFSETS[2],
-                                   "--table", folder / "phase_noise.csv", "--name", "osc")
+                                   "--tail-pushing", sensitivity["tail_hz_a"], "--from", OFFSETS[0], "--to", OFFSETS[1],
+                                   "--per-decade", OFFSETS[2], "--table", folder / "oscillator_noise.csv", "--name", "osc")
     spent["bias_noise"] = cpu() - start
 
     offsets = [value for name, value in levels if name == "osc_offset_hz"]
     table = list(zip(offsets, [value for name, value in levels if name == "osc_l_dbc_hz"]))
-    shares = dict(zip(offsets, [value for name, value in levels if name == "osc_slow_share"]))
+    shares = [[value for name, value in levels if name == f"osc_share_{path}"] for path in PATHS]
+    if not offsets or any(len(column) != len(offsets) for column in [table, *shares]):
+        raise liftick.BenchError("liftick-measure phasenoise printed no level and share of every path at every offset")
+    paths = dict(zip(offsets, zip(*shares)))
     amplitude = swing["tank_pp"] / 2
     figures = dict(band=band, vctl=vctl, curve=curve, f0=carrier, amplitude=amplitude, power=power, isf=isf,
-                   shares=shares, kvco=kvco_at(curve, vctl), pushing=push)
+                   paths=paths, kvco=kvco_at(curve, vctl), sensitivity=sensitivity)
     return table, figures, spent
 
 
@@ -303,6 +273,42 @@ def oscillator_figures(figures):
     at_1m = level_at(figures["osc"], 1e6)
     merit = -at_1m + 20 * math.log10(figures["f0"] / 1e6) - 10 * math.log10(figures["power"] / 1e-3)
     return {"l_1m": at_1m, "fom": merit}
+
+
+def path_levels(table, paths, offset):
+    """Each path's L in dBc/Hz and share at an offset of the table, where paths holds the shares
+    (white, tail, base) at every offset of the table."""
+    found = [shares for at, shares in paths.items() if abs(math.log(at / offset)) < 1e-6]
+    if len(found) != 1 or len(found[0]) != len(PATHS):
+        raise liftick.BenchError(f"no share of every path at {offset:g} Hz")
+    if abs(sum(found[0]) - 1) > 1e-3:
+        raise liftick.BenchError(f"the paths' shares at {offset:g} Hz add up to {sum(found[0]):.4g}")
+    total = level_at(table, offset)
+    levels = {}
+    for path, share in zip(PATHS, found[0]):
+        if not share > 0:
+            raise liftick.BenchError(f"the {path} path gives no phase noise at {offset:g} Hz")
+        levels[path] = (total + 10 * math.log10(share), share)
+    return levels
+
+
+def oscillator_lines(figures):
+    """The oscillator's printed figures: L(1 MHz) in total and by path, the figure of merit and the
+    sensitivities that the slow paths rest on."""
+    merits = oscillator_figures(figures)
+    levels = path_levels(figures["osc"], figures["paths"], 1e6)
+    sensitivity = figures["sensitivity"]
+    lines = [f"l_1m_dbc_hz = {merits['l_1m']:.2f}"]
+    lines += [f"l_1m_{path}_dbc_hz = {levels[path][0]:.2f}" for path in PATHS]
+    lines += [f"share_{path}_1m = {levels[path][1]:.3f}" for path in PATHS]
+    # the tail's current noise that its path implies, L = K^2 S_i / (2 f^2)
+    tail_noise = math.sqrt(2 * 1e6 ** 2 * 10 ** (levels["tail"][0] / 10)) / abs(sensitivity["tail_hz_a"])
+    lines += [f"fom_db = {merits['fom']:.2f}",
+              f"tail_pushing_mhz_ma = {sensitivity['tail_hz_a'] * 1e-9:.4g}",
+              f"tail_noise_1m_na_rthz = {tail_noise * 1e9:.4g}",
+              f"bases_mhz_v = {sensitivity['bases_hz_v'] * 1e-6:.4g}",
+              f"vtc_mhz_v = {sensitivity['vtc_hz_v'] * 1e-6:.4g}"]
+    return lines
 
 
 def kvco_at(curve, vctl):
@@ -451,6 +457,7 @@ def main():
     try:
         band, curve = tuning.band_and_curve(folder, arguments.vmid)
         lines, figures = run(folder, liftick.sources_text(), band, curve)
+        report = oscillator_lines(figures)
     except liftick.BenchError as error:
         liftick.fail(str(error))
     pathlib.Path(arguments.out).write_text("".join(line + "\n" for line in lines))
@@ -458,8 +465,7 @@ def main():
     osc = figures["osc"]
     f0 = figures["f0"]
     power = figures["power"]
-    merits = oscillator_figures(figures)
-    at_1m, merit = merits["l_1m"], merits["fom"]
+    at_1m = oscillator_figures(figures)["l_1m"]
     tank = leeson(1e6, f0, figures["amplitude"], power, vdd, temperature)
     pump = figures["pump"]
     jitter, bandwidth, rows = closed_loop(figures, temperature)
@@ -484,14 +490,8 @@ def main():
     print(f"isf_peak_rad_per_fc = {figures['isf']['isf_peak'] * 1e-15:.4g}")
     print(f"isf_mean_rad_per_fc = {figures['isf']['isf_mean'] * 1e-15:.4g}")
     print(f"isf_floor_rad = {figures['isf']['isf_floor_rad']:.3g}")
-    print(f"pushing_mhz_ma = {figures['pushing'] * 1e-9:.4g}")
     print(f"l_10k_dbc_hz = {level_at(osc, 1e4):.2f}")
-    print(f"l_1m_dbc_hz = {at_1m:.2f}")
-    share = nearest(list(figures["shares"].items()), 1e6)
-    print(f"l_1m_fast_dbc_hz = {at_1m + 10 * math.log10(1 - share):.2f}")
-    print(f"slow_share_10k = {nearest(list(figures['shares'].items()), 1e4):.3f}")
-    print(f"slow_share_1m = {nearest(list(figures['shares'].items()), 1e6):.3f}")
-    print(f"fom_db = {merit:.2f}")
+    print("\n".join(report))
     print(f"leeson_1m_dbc_hz = {tank:.2f}")
     print(f"noise_factor_1m = {10 ** ((at_1m - tank) / 10):.3g}")
     print(f"pump_noise_10k_a2_hz = {nearest(pump, 1e4):.4g}")

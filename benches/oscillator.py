@@ -152,6 +152,150 @@ def run(folder, points, stem="point", corner=None, options="", celsius=None, sup
     return [value for part in parts for value in part]
 
 
+# sensitivity runs: vvar and vtc moved about 10 mV each way, the tail by a share of the core's current
+PROBE = 1e-6
+MOVE = 10e-3
+MOVE_LIMITS = (1e-3, 50e-3)
+TAIL_SHARE = 0.04
+# the nodes of each injection's current source, I + name
+INJECTIONS = {"vvar": "0 xvco.vvar", "vtc": "0 xvco.vtc", "tail": "xvco.tail 0"}
+SENSED = ["v(xvco.var_p)", "v(xvco.var_n)", "v(xvco.vtc)", "i(vcore)"]
+# the tail's pushing follows the swing, which settles over about 4 ns, so the moves are read in two
+# windows after it and must agree within SETTLED of the largest frequency move
+SENSE_STOP = 6e-9
+SENSE_WINDOWS = ((3e-9, 4.5e-9), (4.5e-9, 6e-9))
+SETTLED = 0.03
+
+
+def split_core_supply(text):
+    """A deck with vco_core and its coil on a supply of their own, vcore, at VDDA, whose current is the
+    oscillator's."""
+    lines = text.splitlines()
+    supply = [index for index, line in enumerate(lines) if line.split()[:3] == ["vdda", "vdda", "0"]]
+    changed = 0
+    for index, line in enumerate(lines):
+        words = line.split()
+        if words and words[0] == "xvco" and words[-1] == "vco_core":
+            words[words.index("vdda")] = "vcore"
+            lines[index] = " ".join(words)
+            changed += 1
+        elif words and words[0] == "xcoil":
+            words[3] = "vcore"
+            lines[index] = " ".join(words)
+            changed += 1
+    if changed != 2 or len(supply) != 1:
+        raise liftick.BenchError("the oscillator deck has no vco_core, coil or VDDA line to supply apart")
+    lines.insert(supply[0] + 1, "vcore vcore 0 " + " ".join(lines[supply[0]].split()[3:]))
+    return "\n".join(lines) + "\n"
+
+
+def injected_deck(sources, band, vctl, stem, currents, options="", supply=None):
+    """The point deck with the core on its own supply and dc currents into vco_core's nodes, by name
+    of INJECTIONS, and the sensed nodes written."""
+    text = split_core_supply(deck(sources, [(band, vctl)], stem, options, stop=SENSE_STOP, extra_probes=SENSED,
+                                  supply=supply))
+    netlist, control = text.split("\n.control\n")
+    # dc current sources into vco_core's nodes, instruments of the bench
+    lines = [f"i{name} {nodes} dc {currents.get(name, 0.0):.6e}" for name, nodes in INJECTIONS.items()]
+    return "\n".join([netlist, *lines, ".control", control])
+
+
+def bias_sensitivities(vvar, vtc):
+    """Hz/V of the bases' common mode and of vtc from the moves (frequency_hz, bases_v, vtc_v) that an
+    injection into vvar and one into vtc gave, each of which moves both nodes."""
+    determinant = vvar["bases_v"] * vtc["vtc_v"] - vvar["vtc_v"] * vtc["bases_v"]
+    scale = abs(vvar["bases_v"] * vtc["vtc_v"]) + abs(vvar["vtc_v"] * vtc["bases_v"])
+    if not abs(determinant) > 0.1 * scale:
+        raise liftick.BenchError("the injections into vvar and vtc moved the bases and vtc too alike to tell "
+                                 "their paths apart")
+    bases = (vvar["frequency_hz"] * vtc["vtc_v"] - vtc["frequency_hz"] * vvar["vtc_v"]) / determinant
+    collectors = (vtc["frequency_hz"] * vvar["bases_v"] - vvar["frequency_hz"] * vtc["bases_v"]) / determinant
+    return bases, collectors
+
+
+def check_move(what, move):
+    """A node's move for one injection, in volts, within MOVE_LIMITS."""
+    if not MOVE_LIMITS[0] <= abs(move) <= MOVE_LIMITS[1]:
+        raise liftick.BenchError(f"{what} moved {move * 1e3:.4g} mV, outside {MOVE_LIMITS[0] * 1e3:g} to "
+                                 f"{MOVE_LIMITS[1] * 1e3:g} mV")
+
+
+def sensitivities(folder, sources, band, vctl, options="", supply=None, celsius=None):
+    """The frequency's sensitivity at (band, vctl) to the varactor bases' common mode (bases_hz_v), to
+    vtc (vtc_hz_v) and to the pair's tail current (tail_hz_a), from point runs with dc currents into
+    vvar, vtc and the tail either way. moves holds each injection's plus run less its minus run in the
+    last window."""
+    def operating_points():
+        # each node's dc resistance from an operating point with and without PROBE into it
+        netlist, control = injected_deck(sources, band, vctl, "sens_op", {}, options, supply).split("\n.control\n")
+        steps = ["set numdgt=10", *control.split("\nrun\n")[0].splitlines()]
+        for index, name in enumerate((None, "vvar", "vtc")):
+            if name:
+                steps += [f"alter i{other} dc = {PROBE if other == name else 0:g}" for other in INJECTIONS]
+            steps += ["op", f"let bases{index} = (v(xvco.var_p) + v(xvco.var_n)) / 2",
+                      f"let vtc{index} = v(xvco.vtc)", f"let core{index} = -i(vcore)",
+                      f"print bases{index} vtc{index} core{index}"]
+        text = "\n".join([netlist, ".control", *steps, ".endc", ".end"]) + "\n"
+        log = liftick.ngspice(liftick.at_temperature(text, celsius), folder, "sens_op")
+        if celsius is not None:
+            liftick.check_temperature(log, [celsius] * 3, "sens_op")
+        return {f"{name}{index}": liftick.echoed(log, f"{name}{index}", "sens_op")
+                for name in ("bases", "vtc", "core") for index in range(3)}
+
+    dc = operating_points()
+    resistance = {"vvar": (dc["bases1"] - dc["bases0"]) / PROBE, "vtc": (dc["vtc2"] - dc["vtc0"]) / PROBE}
+    for name, value in resistance.items():
+        if not value > 0:
+            raise liftick.BenchError(f"{name} reads {value:.4g} ohm at dc")
+    if not dc["core0"] > 0:
+        raise liftick.BenchError(f"vco_core draws {dc['core0'] * 1e3:.4g} mA at its operating point")
+    currents = {"vvar": MOVE / resistance["vvar"], "vtc": MOVE / resistance["vtc"], "tail": TAIL_SHARE * dc["core0"]}
+
+    def point(name, sign):
+        stem = f"sens_{name}_{'plus' if sign > 0 else 'minus'}"
+        text = injected_deck(sources, band, vctl, stem, {name: sign * currents[name]}, options, supply)
+        log = liftick.ngspice(liftick.at_temperature(text, celsius), folder, stem)
+        if celsius is not None:
+            liftick.check_temperature(log, [celsius], stem)
+        wave = folder / f"{stem}_0.txt"
+        windows = []
+        for start, stop in SENSE_WINDOWS:
+            rate = liftick.measure("freq", wave, "--pos", "v(tank_p)", "--neg", "v(tank_n)", "--from", start,
+                                   "--to", stop, "--name", "f")["f"]
+            # whole periods, so that the tank's ripple averages out
+            end = start + int((stop - start) * rate) / rate
+            var_p, var_n, vtc, core = [liftick.measure("average", wave, "--pos", column, "--from", start, "--to", end,
+                                                       "--name", "v")["v"] for column in SENSED]
+            windows.append({"frequency_hz": rate, "bases_v": (var_p + var_n) / 2, "vtc_v": vtc, "core_a": -core})
+        return windows
+
+    runs = [(name, sign) for name in INJECTIONS for sign in (1, -1)]
+    found = liftick.together([lambda name=name, sign=sign: point(name, sign) for name, sign in runs])
+    results = dict(zip(runs, found))
+    spans = [{name: results[name, 1][window]["frequency_hz"] - results[name, -1][window]["frequency_hz"]
+              for name in INJECTIONS} for window in range(len(SENSE_WINDOWS))]
+    largest = max(abs(span) for span in spans[-1].values())
+    for name in INJECTIONS:
+        if not abs(spans[-1][name] - spans[0][name]) <= SETTLED * largest:
+            raise liftick.BenchError(f"the frequency's move for the injection into {name} went from "
+                                     f"{spans[0][name] / 1e6:.4g} to {spans[-1][name] / 1e6:.4g} MHz between windows, "
+                                     "so the oscillator had not settled")
+    moves = {}
+    for name in INJECTIONS:
+        moves[name] = {key: results[name, 1][-1][key] - results[name, -1][-1][key] for key in results[name, 1][-1]}
+        moves[name]["injected_a"] = 2 * currents[name]
+    check_move(f"the bases' common mode, with {currents['vvar'] * 1e6:.4g} uA into vvar,", moves["vvar"]["bases_v"] / 2)
+    check_move(f"vtc, with {currents['vtc'] * 1e6:.4g} uA into vtc,", moves["vtc"]["vtc_v"] / 2)
+    taken = moves["tail"]["core_a"] / moves["tail"]["injected_a"]
+    if not 0.5 <= taken <= 1.5:
+        raise liftick.BenchError(f"the core's current moved {taken:.3g} times the current injected into the tail, "
+                                 "so the injection does not reach the pair alone")
+    bases, collectors = bias_sensitivities(moves["vvar"], moves["vtc"])
+    return {"bases_hz_v": bases, "vtc_hz_v": collectors,
+            "tail_hz_a": moves["tail"]["frequency_hz"] / moves["tail"]["core_a"], "moves": moves,
+            "resistance_ohm": resistance, "core_a": dc["core0"]}
+
+
 def varactor_capacitance(folder, band, vctl, step=0.05, corner=None, options=""):
     """Capacitance on vctl with the tank running at band and vctl, from the charge that a step of
     vctl draws through 100 ohm. It includes vctl's 20 fF wire load."""

@@ -99,6 +99,7 @@ def main():
     try:
         if options.bench == "noise":
             figures, path = measure_noise(folder, sources)
+            report = noise.oscillator_lines(figures["noise"])
             jitter = model("noise", path, "--out", folder / "phase_noise.csv")
             missing = [name for name in JITTER if name not in jitter]
             if missing:
@@ -124,13 +125,11 @@ def main():
         liftick.fail(str(error))
 
     if options.bench == "noise":
-        oscillator = noise.oscillator_figures(figures["noise"])
         print(f"band = {figures['lock_band']}")
         print(f"vctl_v = {figures['noise']['vctl']:.4f}")
         print(f"f0_ghz = {figures['noise']['f0'] / 1e9:.5f}")
         print(f"core_power_mw = {figures['noise']['power'] * 1e3:.4g}")
-        print(f"l_1m_dbc_hz = {oscillator['l_1m']:.2f}")
-        print(f"fom_db = {oscillator['fom']:.2f}")
+        print("\n".join(report))
         print_model(JITTER, jitter)
         return
 

@@ -255,6 +255,63 @@ void freq_too_few_edges()
     expect_failure(run({"freq", cases + "/short_record.txt", "--pos", "clk", "--level", "0.6", "--name", "f_clk"}));
 }
 
+// differential clock at 10 GHz whose p side is high for the duty's share of each period, with 10 ps ramps
+std::string duty_file(const std::string& name, double duty)
+{
+    std::vector<double> rises;
+    std::vector<double> falls;
+    for (int k = 0; k < 10; ++k) {
+        rises.push_back(0.05e-9 + k * 100e-12);
+        falls.push_back(rises.back() + duty * 100e-12);
+    }
+    return write_wave(name, {"time", "v(clk_p)", "v(clk_n)"}, 1101, [&](int i) {
+        double t = i * 1e-12;
+        double high = logic(t, rises, falls) / 1.2;
+        return std::vector<double>{t, 0.9 + 0.3 * high, 1.2 - 0.3 * high};
+    });
+}
+
+void duty_of_clocks()
+{
+    for (double duty : {0.5, 0.4}) {
+        std::string file = duty_file("duty.txt", duty);
+        Result result = run({"duty", file, "--pos", "v(clk_p)", "--neg", "v(clk_n)", "--from", "0.2e-9", "--name",
+                             "d"});
+        expect_success(result);
+        expect_near(result.number("d"), 100 * duty, 0.01, "duty of a " + std::to_string(duty) + " clock");
+
+        // the sides swapped, and one side against its mid level
+        Result swapped = run({"duty", file, "--pos", "v(clk_n)", "--neg", "v(clk_p)", "--from", "0.2e-9", "--name",
+                              "d"});
+        expect_success(swapped);
+        expect_near(swapped.number("d"), 100 * (1 - duty), 0.01, "duty with the sides swapped");
+        Result single = run({"duty", file, "--pos", "v(clk_p)", "--level", "1.05", "--name", "d"});
+        expect_success(single);
+        expect_near(single.number("d"), 100 * duty, 0.01, "duty of one side");
+    }
+}
+
+void duty_refused()
+{
+    std::string file = duty_file("duty_refused.txt", 0.4);
+    // two rising edges, at 0.35 and 0.45 ns
+    expect_failure(run({"duty", file, "--pos", "v(clk_p)", "--neg", "v(clk_n)", "--from", "0.3e-9", "--to",
+                        "0.5e-9", "--name", "d"}));
+    expect_failure(run({"duty", file, "--pos", "v(clk_p)", "--name", "d"}));
+    expect_failure(run({"duty", file, "--pos", "v(clk_p)", "--neg", "v(clk_x)", "--name", "d"}));
+    expect_failure(run({"duty", garbled(file), "--pos", "v(clk_p)", "--neg", "v(clk_n)", "--name", "d"}));
+    expect_failure(run({"duty", scratch + "/absent.txt", "--pos", "v(clk_p)", "--neg", "v(clk_n)", "--name", "d"}));
+
+    // a glitch puts a second falling edge in one period
+    std::vector<double> rises{0.05e-9, 0.15e-9, 0.2e-9, 0.25e-9, 0.35e-9};
+    std::vector<double> falls{0.09e-9, 0.18e-9, 0.22e-9, 0.29e-9, 0.39e-9};
+    std::string glitch = write_wave("duty_glitch.txt", {"time", "clk"}, 501, [&](int i) {
+        double t = i * 1e-12;
+        return std::vector<double>{t, logic(t, rises, falls)};
+    });
+    expect_failure(run({"duty", glitch, "--pos", "clk", "--level", "0.6", "--name", "d"}));
+}
+
 void count_rise_and_fall()
 {
     std::string file = pulse_file();
@@ -1394,7 +1451,7 @@ std::string isf_file(const std::string& name, const std::function<double(double)
 }
 
 struct Density {
-    double pp, nn, dd;
+    double pp, nn, dd, ff = 0;
 };
 
 std::string sources_file(const std::string& name, int points, const Density& carrier,
@@ -1402,45 +1459,44 @@ std::string sources_file(const std::string& name, int points, const Density& car
 {
     std::string path = scratch + "/" + name;
     std::FILE* file = std::fopen(path.c_str(), "w");
-    std::fprintf(file, "phase_rad,freq_hz,s_pp,s_nn,s_dd\n");
+    std::fprintf(file, "phase_rad,freq_hz,s_pp,s_nn,s_dd,s_ff\n");
     for (int i = 0; i < points; ++i) {
         double x = 2 * pi * i / points;
-        std::fprintf(file, "%.9f,1e10,%.9e,%.9e,%.9e\n", x, carrier.pp, carrier.nn, carrier.dd);
+        std::fprintf(file, "%.9f,1e10,%.9e,%.9e,%.9e,%.9e\n", x, carrier.pp, carrier.nn, carrier.dd, carrier.ff);
         for (double f = 1e3; f < 1.5e9; f *= 10) {
             Density density = slow(f);
-            std::fprintf(file, "%.9f,%.6e,%.9e,%.9e,%.9e\n", x, f, density.pp, density.nn, density.dd);
+            std::fprintf(file, "%.9f,%.6e,%.9e,%.9e,%.9e,%.9e\n", x, f, density.pp, density.nn, density.dd,
+                         density.ff);
         }
     }
     std::fclose(file);
     return path;
 }
 
-std::vector<std::string> noise_arguments(const std::string& isf, const std::string& sources)
+std::vector<std::string> noise_arguments(const std::string& isf, const std::string& sources,
+                                         const std::string& tail_pushing = "-2e9")
 {
-    return {"phasenoise", isf, sources, "--carrier", "1e10", "--pushing", "-2e9", "--from", "1e4", "--to", "1e8",
-            "--per-decade", "1", "--table", scratch + "/pn.csv", "--name", "osc"};
+    return {"phasenoise", isf, sources, "--carrier", "1e10", "--tail-pushing", tail_pushing, "--from", "1e4", "--to",
+            "1e8", "--per-decade", "1", "--table", scratch + "/pn.csv", "--name", "osc"};
 }
 
-std::vector<double> slow_shares(const Result& result)
+// every value that the run printed under one name, in order
+std::vector<double> printed(const Result& result, const std::string& name)
 {
     std::vector<double> found;
     std::istringstream lines(result.out);
     std::string line;
+    std::string prefix = name + " = ";
     while (std::getline(lines, line))
-        if (line.rfind("osc_slow_share = ", 0) == 0)
-            found.push_back(std::atof(line.substr(17).c_str()));
+        if (line.rfind(prefix, 0) == 0)
+            found.push_back(std::atof(line.substr(prefix.size()).c_str()));
     return found;
 }
 
-std::vector<double> levels(const Result& result)
+// L(f) of a rate density in (rad/s)^2/Hz
+double level_of(double rate, double f)
 {
-    std::vector<double> found;
-    std::istringstream lines(result.out);
-    std::string line;
-    while (std::getline(lines, line))
-        if (line.rfind("osc_l_dbc_hz = ", 0) == 0)
-            found.push_back(std::atof(line.substr(15).c_str()));
-    return found;
+    return 10 * std::log10(rate / (2 * std::pow(2 * pi * f, 2)));
 }
 
 void phasenoise_white_differential()
@@ -1454,12 +1510,12 @@ void phasenoise_white_differential()
     Result result = run(noise_arguments(isf, sources));
     expect_success(result);
     expect_near(result.number("osc_fast_rate"), 2 * s * h0 * h0, 1e-6 * s * h0 * h0, "fast rate");
-    std::vector<double> found = levels(result);
+    std::vector<double> found = printed(result, "osc_l_dbc_hz");
     expect(found.size() == 5, std::to_string(found.size()) + " offsets, expected 5");
-    for (std::size_t i = 0; i < found.size(); ++i) {
-        double f = 1e4 * std::pow(10.0, i);
-        expect_near(found[i], 10 * std::log10(2 * s * h0 * h0 / (2 * std::pow(2 * pi * f, 2))), 1e-3, "white L");
-    }
+    for (std::size_t i = 0; i < found.size(); ++i)
+        expect_near(found[i], level_of(2 * s * h0 * h0, 1e4 * std::pow(10.0, i)), 1e-3, "white L");
+    for (double share : printed(result, "osc_share_white"))
+        expect_near(share, 1, 1e-9, "white share of white noise alone");
 
     // the same noise in common mode moves no phase
     std::string common = sources_file("common.csv", 8, {s, s, 0}, [&](double) { return Density{s, s, 0}; });
@@ -1469,7 +1525,7 @@ void phasenoise_white_differential()
 void phasenoise_flicker()
 {
     // differential white noise as above, and slow common-mode current s + k/f a node, whose sum
-    // 4 (s + k/f) pushes the frequency by -2 GHz/A
+    // 4 (s + k/f) pushes the frequency by -2 GHz/A of the tail's current
     double h0 = 1e12;
     double s = 1e-22;
     double k = 1e-16;
@@ -1482,19 +1538,16 @@ void phasenoise_flicker()
     std::string sources = sources_file("flicker.csv", 6, {s, s, 4 * s}, slow);
     Result result = run(noise_arguments(isf, sources));
     expect_success(result);
-    std::vector<double> found = levels(result);
-    expect(found.size() == 5, std::to_string(found.size()) + " offsets, expected 5");
-    for (std::size_t i = 0; i < found.size(); ++i) {
+    std::vector<double> found = printed(result, "osc_l_dbc_hz");
+    std::vector<double> shares = printed(result, "osc_share_tail");
+    std::vector<double> bases = printed(result, "osc_share_base");
+    expect(found.size() == 5 && shares.size() == 5 && bases.size() == 5, "5 offsets expected");
+    for (std::size_t i = 0; i < found.size() && i < shares.size() && i < bases.size(); ++i) {
         double f = 1e4 * std::pow(10.0, i);
-        double rate = 2 * s * h0 * h0 + std::pow(2 * pi * pushing, 2) * 4 * (s + k / f);
-        expect_near(found[i], 10 * std::log10(rate / (2 * std::pow(2 * pi * f, 2))), 1e-3, "flicker L");
-    }
-    std::vector<double> shares = slow_shares(result);
-    expect(shares.size() == 5, std::to_string(shares.size()) + " slow shares, expected 5");
-    for (std::size_t i = 0; i < shares.size(); ++i) {
-        double f = 1e4 * std::pow(10.0, i);
-        double slow = std::pow(2 * pi * pushing, 2) * 4 * (s + k / f);
-        expect_near(shares[i], slow / (2 * s * h0 * h0 + slow), 1e-6, "slow share");
+        double tail = std::pow(2 * pi * pushing, 2) * 4 * (s + k / f);
+        expect_near(found[i], level_of(2 * s * h0 * h0 + tail, f), 1e-3, "flicker L");
+        expect_near(shares[i], tail / (2 * s * h0 * h0 + tail), 1e-6, "tail share");
+        expect_near(bases[i], 0, 1e-12, "base share without base noise");
     }
 
     // the same slow noise in differential mode flows through the coil and pushes nothing
@@ -1504,15 +1557,60 @@ void phasenoise_flicker()
     };
     Result quiet = run(noise_arguments(isf, sources_file("differential.csv", 6, {s, s, 4 * s}, differential)));
     expect_success(quiet);
-    std::vector<double> white = levels(quiet);
-    for (std::size_t i = 0; i < white.size(); ++i) {
-        double f = 1e4 * std::pow(10.0, i);
-        expect_near(white[i], 10 * std::log10(2 * s * h0 * h0 / (2 * std::pow(2 * pi * f, 2))), 1e-3, "white L alone");
-    }
+    std::vector<double> white = printed(quiet, "osc_l_dbc_hz");
+    for (std::size_t i = 0; i < white.size(); ++i)
+        expect_near(white[i], level_of(2 * s * h0 * h0, 1e4 * std::pow(10.0, i)), 1e-3, "white L alone");
 
     // more common-mode density than two currents can have
     auto impossible = [&](double) { return Density{s, s, -s}; };
     expect_failure(run(noise_arguments(isf, sources_file("impossible.csv", 6, {s, s, 4 * s}, impossible))));
+}
+
+void phasenoise_bases()
+{
+    // frequency noise c + k/f Hz^2/Hz from the varactor's bias gives L = S_f / (2 f^2), beside the
+    // white noise above and the tail's common-mode current s a node at -2 GHz/A; the carrier rows'
+    // s_ff is never used. Each slow path is made the larger in turn, so a swapped pair of shares fails.
+    double h0 = 1e12;
+    double s = 1e-22;
+    std::string isf = isf_file("isf_cos_bases.csv", [&](double x) { return h0 * std::cos(x); }, 12);
+    double tail = std::pow(2 * pi * 2e9, 2) * 4 * s;
+    for (double c : {1e-4 * tail, 1e-1 * tail}) {
+        double k = 1e4 * c;
+        auto slow = [&](double f) { return Density{s, s, 0, c + k / f}; };
+        std::string sources = sources_file("bases.csv", 6, {s, s, 4 * s, 1e30}, slow);
+        Result result = run(noise_arguments(isf, sources));
+        expect_success(result);
+        std::vector<double> found = printed(result, "osc_l_dbc_hz");
+        std::vector<double> whites = printed(result, "osc_share_white");
+        std::vector<double> tails = printed(result, "osc_share_tail");
+        std::vector<double> bases = printed(result, "osc_share_base");
+        expect(found.size() == 5 && whites.size() == 5 && tails.size() == 5 && bases.size() == 5,
+               "5 offsets expected");
+        for (std::size_t i = 0; i < found.size() && i < whites.size() && i < tails.size() && i < bases.size(); ++i) {
+            double f = 1e4 * std::pow(10.0, i);
+            double white = 2 * s * h0 * h0;
+            double base = std::pow(2 * pi, 2) * (c + k / f);
+            double total = white + tail + base;
+            expect_near(found[i], level_of(total, f), 1e-3, "L with the bases' path");
+            expect_near(whites[i], white / total, 1e-6, "white share");
+            expect_near(tails[i], tail / total, 1e-6, "tail share");
+            expect_near(bases[i], base / total, 1e-6, "base share");
+        }
+    }
+
+    // the bases alone, with no tail pushing: S_f / (2 f^2) exactly
+    double c = 1e3;
+    Result alone = run(noise_arguments(isf, sources_file("bases_alone.csv", 6, {s, s, 4 * s, 0},
+                                                         [&](double) { return Density{s, s, 0, c}; }), "0"));
+    expect_success(alone);
+    std::vector<double> found = printed(alone, "osc_l_dbc_hz");
+    expect(found.size() == 5, std::to_string(found.size()) + " offsets, expected 5");
+    for (std::size_t i = 0; i < found.size(); ++i) {
+        double f = 1e4 * std::pow(10.0, i);
+        expect_near(found[i], 10 * std::log10(2 * s * h0 * h0 / (2 * std::pow(2 * pi * f, 2)) + c / (2 * f * f)),
+                    1e-3, "L of the bases alone");
+    }
 }
 
 void phasenoise_refused()
@@ -1522,6 +1620,9 @@ void phasenoise_refused()
     std::string isf = isf_file("isf_ok.csv", [&](double x) { return h0 * std::cos(x); }, 16);
     std::string negative = sources_file("negative.csv", 8, {s, -s, 4 * s}, [&](double) { return Density{s, s, 4 * s}; });
     expect_failure(run(noise_arguments(isf, negative)));
+    std::string negative_ff =
+        sources_file("negative_ff.csv", 8, {s, s, 4 * s}, [&](double) { return Density{s, s, 4 * s, -1}; });
+    expect_failure(run(noise_arguments(isf, negative_ff)));
     std::string sources = sources_file("sources_ok.csv", 8, {s, s, 4 * s}, [&](double) { return Density{s, s, 4 * s}; });
     std::string few = isf_file("isf_few.csv", [&](double x) { return h0 * std::cos(x); }, 5);
     expect_failure(run(noise_arguments(few, sources)));
@@ -1534,10 +1635,15 @@ void phasenoise_refused()
     arguments = noise_arguments(isf, sources);
     arguments.erase(arguments.begin() + 5, arguments.begin() + 7);
     expect_failure(run(arguments));
+    arguments = noise_arguments(isf, sources);
+    arguments[5] = "--pushing";
+    expect_failure(run(arguments));
     expect_failure(run(noise_arguments(isf, cases + "/sources_garbled.csv")));
+    expect_failure(run(noise_arguments(isf, cases + "/sources_no_ff.csv")));
     expect_failure(run(noise_arguments(scratch + "/absent.csv", sources)));
     expect_failure(run(noise_arguments(isf, scratch + "/absent_sources.csv")));
     expect_failure(run(noise_arguments(garbled(isf), sources)));
+    expect_failure(run(noise_arguments(isf, garbled(sources))));
 }
 
 // vctl at 0.7 V drifting 1 mV over 32 ns, with a 30 uV ripple at 312.5 MHz and 10 uV at twice that
@@ -1638,6 +1744,8 @@ int main(int argc, char** argv)
         {"freq single-ended in a window", freq_single_ended_window},
         {"freq without --neg needs --level", freq_needs_level},
         {"freq with too few edges", freq_too_few_edges},
+        {"duty of 50 and 40 % clocks, either side", duty_of_clocks},
+        {"duty of a short, glitched, garbled or missing record", duty_refused},
         {"count of rising and falling edges", count_rise_and_fall},
         {"edges of a 250 ps pulse", edges_of_pulse},
         {"swing of an offset sine", swing_of_offset_sine},
@@ -1694,7 +1802,8 @@ int main(int argc, char** argv)
         {"kicks without charge, past the end, too few, unsettled, garbled or missing", kicks_refused},
         {"cycle samples of a sine, and without edges, column or file, or garbled", cycle_samples},
         {"phase noise of differential white noise", phasenoise_white_differential},
-        {"phase noise and slow share with flicker", phasenoise_flicker},
+        {"phase noise and tail share with flicker", phasenoise_flicker},
+        {"phase noise of the varactor bias's frequency noise, shares by path", phasenoise_bases},
         {"phase noise of negative, short, garbled, missing or out-of-range inputs", phasenoise_refused},
         {"fundamental of a ripple on a drifting level", fundamental_of_ripple},
         {"fundamental over part periods, or without column or file", fundamental_refused},

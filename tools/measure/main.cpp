@@ -12,6 +12,7 @@ namespace {
 
 const std::map<std::string, std::set<std::string>> allowed = {
     {"freq", {"pos", "neg", "level", "from", "to", "name"}},
+    {"duty", {"pos", "neg", "level", "from", "to", "name"}},
     {"count", {"pos", "neg", "level", "edge", "from", "to", "name"}},
     {"edges", {"pos", "neg", "level", "edge", "from", "to"}},
     {"swing", {"pos", "neg", "from", "to", "name"}},
@@ -31,7 +32,7 @@ const std::map<std::string, std::set<std::string>> allowed = {
     {"kicks", {"pos", "neg", "level", "first", "spacing", "count", "charge", "window", "settle", "width", "table",
                "name"}},
     {"cycle", {"pos", "neg", "level", "from", "points", "table", "name"}},
-    {"phasenoise", {"carrier", "pushing", "from", "to", "per-decade", "table", "name"}},
+    {"phasenoise", {"carrier", "tail-pushing", "from", "to", "per-decade", "table", "name"}},
     {"average", {"pos", "neg", "from", "to", "name"}},
     {"fundamental", {"pos", "frequency", "from", "to", "name"}},
 };
@@ -203,13 +204,14 @@ std::vector<std::string> run(const Options& options)
         for (long i = 0; i <= steps; ++i)
             offsets.push_back(from * std::pow(10.0, static_cast<double>(i) / per_decade));
         PhaseNoise noise = phase_noise(read_isf(options.files[0]), read_sources(options.files[1]),
-                                       options.number("carrier"), options.number("pushing"), offsets);
+                                       options.number("carrier"), options.number("tail-pushing"), offsets);
         std::string name = options.text("name");
         std::ofstream output(options.text("table"));
-        output << "offset_hz,l_dbc_hz,slow_share\n";
+        output << "offset_hz,l_dbc_hz,share_white,share_tail,share_base\n";
         char row[128];
         for (const NoiseLine& line : noise.lines) {
-            std::snprintf(row, sizeof row, "%.6e,%.4f,%.5f\n", line.offset, line.level, line.slow_share);
+            std::snprintf(row, sizeof row, "%.6e,%.4f,%.6f,%.6f,%.6f\n", line.offset, line.level, line.white,
+                          line.tail, line.base);
             output << row;
         }
         if (!output.flush())
@@ -218,7 +220,9 @@ std::vector<std::string> run(const Options& options)
         for (const NoiseLine& line : noise.lines) {
             lines.push_back(figure(name + "_offset_hz", line.offset));
             lines.push_back(figure(name + "_l_dbc_hz", line.level));
-            lines.push_back(figure(name + "_slow_share", line.slow_share));
+            lines.push_back(figure(name + "_share_white", line.white));
+            lines.push_back(figure(name + "_share_tail", line.tail));
+            lines.push_back(figure(name + "_share_base", line.base));
         }
         return lines;
     }
@@ -469,6 +473,13 @@ std::vector<std::string> run(const Options& options)
         std::string name = options.text("name");
         std::vector<double> rising = crossings(time, input.value, input.level, Edge::rise, window);
         lines.push_back(figure(name, frequency(rising)));
+        return lines;
+    }
+
+    if (command == "duty") {
+        std::vector<double> rising = crossings(time, input.value, input.level, Edge::rise, window);
+        std::vector<double> falling = crossings(time, input.value, input.level, Edge::fall, window);
+        lines.push_back(figure(options.text("name"), 100 * duty_cycle(rising, falling)));
         return lines;
     }
 

@@ -194,6 +194,26 @@ double frequency(const std::vector<double>& rising)
     return (rising.size() - 1) / (rising.back() - rising.front());
 }
 
+double duty_cycle(const std::vector<double>& rising, const std::vector<double>& falling)
+{
+    double mean = 1 / frequency(rising);
+    double high = 0;
+    for (std::size_t k = 0; k + 1 < rising.size(); ++k) {
+        // a runt pulse or a lost edge shows as a period far from the mean
+        double period = rising[k + 1] - rising[k];
+        if (std::fabs(period - mean) > 0.2 * mean) {
+            char text[120];
+            std::snprintf(text, sizeof text, "a period of %.4g s against a mean of %.4g s", period, mean);
+            throw Failure(text);
+        }
+        auto fall = std::upper_bound(falling.begin(), falling.end(), rising[k]);
+        if (fall == falling.end() || *fall >= rising[k + 1])
+            throw Failure("a period without a falling edge");
+        high += *fall - rising[k];
+    }
+    return high / (rising.back() - rising.front());
+}
+
 Swing swing(const Series& time, const Series& value, Window window)
 {
     Swing result{-std::numeric_limits<double>::infinity(), std::numeric_limits<double>::infinity()};

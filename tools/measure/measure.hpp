@@ -41,6 +41,7 @@ enum class Edge { rise, fall };
 std::vector<double> crossings(const Series& time, const Series& value, double level, Edge edge,
                               Window window);
 double frequency(const std::vector<double>& rising);
+double duty_cycle(const std::vector<double>& rising, const std::vector<double>& falling);
 
 struct Swing {
     double max;
@@ -187,12 +188,16 @@ struct SourceRow {
     double pp;
     double nn;
     double dd;
+    double ff;
 };
 
+// the level in dBc/Hz and each path's share of it
 struct NoiseLine {
     double offset;
     double level;
-    double slow_share;
+    double white;
+    double tail;
+    double base;
 };
 
 struct PhaseNoise {
@@ -202,6 +207,6 @@ struct PhaseNoise {
 
 std::vector<SourceRow> read_sources(const std::string& path);
 PhaseNoise phase_noise(const std::vector<IsfPoint>& isf, const std::vector<SourceRow>& sources, double carrier,
-                       double pushing, const std::vector<double>& offsets);
+                       double tail_pushing, const std::vector<double>& offsets);
 
 }

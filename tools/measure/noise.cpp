@@ -192,20 +192,21 @@ double isf_at(const std::vector<IsfPoint>& isf, double phase)
 std::vector<SourceRow> read_sources(const std::string& path)
 {
     std::vector<SourceRow> rows;
-    read_csv(path, "phase_rad,freq_hz,s_pp,s_nn,s_dd", [&](const std::vector<std::string>& fields,
-                                                         const std::string& place) {
+    read_csv(path, "phase_rad,freq_hz,s_pp,s_nn,s_dd,s_ff", [&](const std::vector<std::string>& fields,
+                                                              const std::string& place) {
         SourceRow row{};
         row.phase = parse_number(fields[0], place);
         row.frequency = parse_number(fields[1], place);
         row.pp = parse_number(fields[2], place);
         row.nn = parse_number(fields[3], place);
         row.dd = parse_number(fields[4], place);
+        row.ff = parse_number(fields[5], place);
         if (row.phase < 0 || row.phase >= 2 * pi)
             throw Failure(place + "phase outside 0 to 2 pi");
         if (!(row.frequency > 0))
             throw Failure(place + "frequency must be positive");
         // a negative density is a model fault (a switch's thermal noise), never a source
-        if (row.pp < 0 || row.nn < 0 || row.dd < 0)
+        if (row.pp < 0 || row.nn < 0 || row.dd < 0 || row.ff < 0)
             throw Failure(place + "negative noise density");
         rows.push_back(row);
     });
@@ -213,7 +214,7 @@ std::vector<SourceRow> read_sources(const std::string& path)
 }
 
 PhaseNoise phase_noise(const std::vector<IsfPoint>& isf, const std::vector<SourceRow>& sources, double carrier,
-                       double pushing, const std::vector<double>& offsets)
+                       double tail_pushing, const std::vector<double>& offsets)
 {
     if (isf.size() < 8)
         throw Failure("the sensitivity needs at least 8 points");
@@ -264,8 +265,8 @@ PhaseNoise phase_noise(const std::vector<IsfPoint>& isf, const std::vector<Sourc
         return std::max(0.0, ap * ap + an * an + 2 * correlation * ap * an);
     };
 
-    // slow common-mode current is the tail's, and moves the frequency by the measured pushing
-    auto slow_rate = [&](double frequency) {
+    // slow common-mode current is the tail's, and moves the frequency by the tail's measured pushing
+    auto tail_rate = [&](double frequency) {
         double common = 0;
         for (const auto& [phase, rows] : points) {
             const SourceRow& row = rows.at(frequency);
@@ -275,7 +276,15 @@ PhaseNoise phase_noise(const std::vector<IsfPoint>& isf, const std::vector<Sourc
                               + " Hz are not those of two currents");
             common += std::max(0.0, density);
         }
-        return std::pow(2 * pi * pushing, 2) * common / points.size();
+        return std::pow(2 * pi * tail_pushing, 2) * common / points.size();
+    };
+
+    // the varactor's bias noise as the frequency noise density in Hz^2/Hz
+    auto base_rate = [&](double frequency) {
+        double density = 0;
+        for (const auto& [phase, rows] : points)
+            density += rows.at(frequency).ff;
+        return std::pow(2 * pi, 2) * density / points.size();
     };
 
     // white noise at the carrier over the whole cycle, each node with its sensitivity
@@ -295,12 +304,15 @@ PhaseNoise phase_noise(const std::vector<IsfPoint>& isf, const std::vector<Sourc
         throw Failure("the white noise gives no phase noise");
 
     // the carrier's density stands for the noise near every harmonic but zero, where a steady current
-    // into the tank flows through the coil and the pushing takes over
+    // into the tank flows through the coil and the tail's pushing takes over
     double fast = std::max(0.0, white - coherent(carrier));
     std::vector<double> frequencies(low_frequencies.begin(), low_frequencies.end());
-    std::vector<double> slow_rates;
-    for (double frequency : frequencies)
-        slow_rates.push_back(slow_rate(frequency));
+    std::vector<double> tail_rates;
+    std::vector<double> base_rates;
+    for (double frequency : frequencies) {
+        tail_rates.push_back(tail_rate(frequency));
+        base_rates.push_back(base_rate(frequency));
+    }
     double top = frequencies.back();
 
     PhaseNoise result{fast, {}};
@@ -311,14 +323,16 @@ PhaseNoise phase_noise(const std::vector<IsfPoint>& isf, const std::vector<Sourc
         std::size_t upper = 1;
         while (upper + 1 < frequencies.size() && frequencies[upper] < offset)
             ++upper;
-        double share = std::log(offset / frequencies[upper - 1]) / std::log(frequencies[upper] / frequencies[upper - 1]);
-        share = std::clamp(share, 0.0, 1.0);
-        double slow = slow_rates[upper - 1] + (slow_rates[upper] - slow_rates[upper - 1]) * share;
+        double weight = std::log(offset / frequencies[upper - 1]) / std::log(frequencies[upper] / frequencies[upper - 1]);
+        weight = std::clamp(weight, 0.0, 1.0);
+        double tail = tail_rates[upper - 1] + (tail_rates[upper] - tail_rates[upper - 1]) * weight;
+        double base = base_rates[upper - 1] + (base_rates[upper] - base_rates[upper - 1]) * weight;
+        double total = fast + tail + base;
         // L = S_phi / 2, with S_phi the rate's density over (2 pi f)^2
         double scale = 2 * std::pow(2 * pi * offset, 2);
-        if (!(fast + slow > 0))
+        if (!(total > 0))
             throw Failure("no phase noise at " + text(offset) + " Hz");
-        result.lines.push_back({offset, 10 * std::log10((fast + slow) / scale), slow / (fast + slow)});
+        result.lines.push_back({offset, 10 * std::log10(total / scale), fast / total, tail / total, base / total});
     }
     return result;
 }
