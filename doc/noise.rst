@@ -55,10 +55,19 @@ Noise at the bias points
    default solver, because KLU breaks .noise, and every device's share at one point is checked
    for a negative or missing value.
 
-Pushing
-   Two short runs move the bias current into vco_core by +10 and -10 uA. The change of frequency
-   over the change of the core's current is the pushing (Hz/A). The bias current also sets the
-   varactor's base bias, so the figure includes that path.
+Sensitivities
+   ``oscillator.sensitivities`` runs the point deck at the lock point with a DC current injected,
+   a current source of the bench, into one node at a time: the varactor's base bias vvar, its
+   collector bias vtc and the pair's tail node, each way. An operating point first reads the
+   nodes' DC resistance and sizes the injections for a move of about 10 mV (and 4 % of the core's
+   current at the tail). Each run lasts 6 ns and is read over whole periods from 3 to 4.5 and from
+   4.5 to 6 ns; a frequency move that differs between the two windows by more than 3 % of the
+   largest fails the bench. The bases' sensitivity (Hz per volt of the mean of var_p and var_n)
+   and vtc's come from one 2 x 2 solve over the measured moves of both nodes in both injections,
+   so that a cross move is not booked to the wrong path. The tail's pushing (Hz/A) is the
+   frequency's move over the measured move of the core's supply current, with vco_core and the
+   coil on a supply of their own: the tail's current alone moves, not ibias, which would move
+   the varactor's bias as well.
 
 Combination
    The white part follows Hajimiri and Lee with the cyclostationary noise of each bias point:
@@ -72,15 +81,28 @@ Combination
    cycle and D is the same sum's term at zero frequency (each node's noise weighted coherently by
    its sensitivity). A steady current into the tank flows through the coil, so the term at zero
    frequency comes instead from the slow common-mode current, which is the tail's, through the
-   pushing K:
+   tail's pushing K:
 
    .. math::
 
-      L_s(f) = \frac{(2 \pi K)^2 \langle 2 S_{pp}(f) + 2 S_{nn}(f) - S_{dd}(f) \rangle}{2 (2 \pi f)^2}
+      L_t(f) = \frac{(2 \pi K)^2 \langle 2 S_{pp}(f) + 2 S_{nn}(f) - S_{dd}(f) \rangle}{2 (2 \pi f)^2}
 
-   L(f) = L_w(f) + L_s(f), the single-sided phase noise, from 10 kHz to 100 MHz at four points a
-   decade. ``liftick-measure phasenoise`` computes it from the two tables that the bench writes
-   (``isf.csv`` and ``sources.csv``).
+   The varactor's bias networks reach the frequency through the junctions' capacitance, not as a
+   current into the tank. The .noise deck at the bias points carries a noiseless behavioural
+   source whose voltage is the bases' sensitivity times the mean of v(var_p) and v(var_n) plus
+   vtc's sensitivity times v(vtc), so that the two networks' correlation is kept; its density
+   S_f is the frequency noise in Hz^2/Hz, and
+
+   .. math::
+
+      L_b(f) = \frac{\langle S_f(f) \rangle}{2 f^2}
+
+   L(f) = L_w(f) + L_t(f) + L_b(f), the single-sided phase noise, from 10 kHz to 100 MHz at four
+   points a decade. ``liftick-measure phasenoise`` computes it and each path's share from the two
+   tables that the bench writes (``isf.csv`` and ``sources.csv``), and the bench prints L(1 MHz)
+   in total and by path (``l_1m_white_dbc_hz``, ``l_1m_tail_dbc_hz``, ``l_1m_base_dbc_hz`` and the
+   shares ``share_white_1m``, ``share_tail_1m`` and ``share_base_1m``). The ``osc_noise`` rows,
+   the model's input for the jitter, are the total, so the jitter holds every path.
 
 Checks
    Leeson's formula with the tank's Q of 10, the measured differential amplitude A and the signal
@@ -100,10 +122,10 @@ Checks
    ISF, makes 97 % of it. The sign-off's fault stage does not run this copy.
 
 Not covered
-   The noise of the varactor's base bias and of vctl's own source reaches the frequency through
-   the varactor's capacitance, not as a current into the tank, and is left out. The buffers'
-   noise enters only through their loading at the bias points. No ``divider_noise`` row is
-   measured.
+   vctl's own source is the loop's (pump and R1) and is counted there. The buffers' noise enters
+   only through their loading at the bias points. No ``divider_noise`` row is measured. The
+   tail's pushing is a DC figure, so a slower effect of the tail on the bases' bias would be
+   counted at full size.
 
 Pump
 ----
