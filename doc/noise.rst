@@ -139,7 +139,8 @@ PFD's reset pulse of each reference cycle.
 Results at slow
 ---------------
 
-.. list-table:: Bench noise at slow (``python3 benches/pll.py noise``), sign-off run of 4b093bc
+.. list-table:: Bench noise at slow (``signoff sim signoff/liftick.toml noise --corner slow``, the
+   bench by path at revision 9f3476d, on the oscillator of 4b093bc)
    :header-rows: 1
 
    * - figure
@@ -149,15 +150,18 @@ Results at slow
    * - core power
      - 2.458 mW
    * - L(1 MHz)
-     - -86.47 dBc/Hz, 95 % of it from the slow path through the pushing
+     - -91.40 dBc/Hz: white -99.31 (16 %), tail -96.28 (33 %), bases -94.30 dBc/Hz (51 %)
+   * - sensitivities
+     - tail 56.06 MHz/mA (0.387 nA/rtHz of tail noise at 1 MHz), bases -463.4 MHz/V, vtc
+       93.9 MHz/V
    * - figure of merit
-     - 162.57 dB
+     - 167.50 dB
    * - rj from 10 kHz to 100 MHz
-     - 0.705 ps (oscillator 0.648, pump 0.277, R1 0.037 ps)
+     - 0.505 ps (oscillator 0.421, pump 0.277, R1 0.037 ps)
 
-The oscillator's share sets most of rj. The bench does not print the slow path's share: the 95 %
-is the share at 1 MHz that ``liftick-measure phasenoise`` gives on the run's own tables
-(``isf.csv`` and ``sources.csv``) with the pushing of its two push runs, and the L(f) that it
-gives with them matches the run's ``osc_noise`` rows. The noise bench as recorded at revision
+The sign-off run of 4b093bc, with the earlier bench that moved ibias for its pushing and left the
+bases' bias out, read -86.47 dBc/Hz and an rj of 0.705 ps on the same oscillator: ibias moves the
+varactor's base bias as well as the tail, so that bench multiplied the tail's noise by both paths.
+The noise bench as recorded at revision
 4dd3845 read L(1 MHz) of -94.9 dBc/Hz at slow on the oscillator before its third drift
 compensation (6a8e5de), with its band searched at VDDA/2 rather than at vmid.
